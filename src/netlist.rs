@@ -1,0 +1,194 @@
+use crate::arrays::{ArrayCell, ArrayDevice};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+pub const MOS_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
+pub const RESISTOR_MODELS: [&str; 1] = ["rppd"];
+
+// RPPD FROM THE KIT'S MODEL CARD
+pub const RPPD_SHEET_OHM: f64 = 260.0; // typical sheet resistance
+pub const RPPD_HEAD_OHM_UM: f64 = 35.0; // one contact head, times width
+pub const RPPD_WIDTH_BIAS_UM: f64 = 0.006;
+pub const RPPD_MIN_UM: f64 = 0.5;
+
+/// Resistance of one straight rppd segment (w and l in um) at the typical corner.
+pub fn rppd_ohm(w: f64, l: f64) -> f64 {
+    RPPD_SHEET_OHM * l / (w + RPPD_WIDTH_BIAS_UM) + 2.0 * RPPD_HEAD_OHM_UM / w
+}
+
+/// Body length that gives `ohm` at width w, on the 5 nm grid.
+pub fn rppd_length(w: f64, ohm: f64) -> Result<f64, String> {
+    let body = ohm - 2.0 * RPPD_HEAD_OHM_UM / w;
+    let l = body * (w + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM;
+    let l = (l / 0.005).round() * 0.005;
+    if l < RPPD_MIN_UM {
+        return Err(format!("an rppd segment of {ohm} ohm at w {w} um needs l {l:.3} um, under the kit's {RPPD_MIN_UM} um"));
+    }
+    Ok(l)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub model: String,
+    pub params: BTreeMap<String, String>,
+    pub line: usize,
+}
+
+impl Instance {
+    pub fn microns(&self, key: &str) -> Option<f64> {
+        let text = self.params.get(key)?;
+        let number = text.trim_end_matches('u');
+        let value: f64 = number.parse().ok()?;
+        Some(if text.ends_with('u') { value } else { value * 1e6 })
+    }
+
+    /// The device that this unit belongs to: XM1_3 is a unit of M1.
+    pub fn device(&self) -> &str {
+        let name = self.name.strip_prefix('X').unwrap_or(&self.name);
+        name.rsplit_once('_').map(|(device, _)| device).unwrap_or(name)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subcircuit {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub instances: Vec<Instance>,
+}
+
+fn format_um(value: f64) -> String {
+    let text = format!("{value:.3}");
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    format!("{text}u")
+}
+
+fn mos_line(out: &mut String, name: &str, nets: &[String], device: &ArrayDevice) {
+    let l = device.l.unwrap_or(0.13);
+    let ng = device.ng.unwrap_or(1);
+    let _ = writeln!(out, "X{name} {} {} w={} l={} ng={ng}", nets.join(" "), device.model, format_um(device.w), format_um(l));
+}
+
+/// The array cell as a subcircuit, one instance a unit.
+pub fn write_cell(cell: &ArrayCell, source: &str) -> Result<String, String> {
+    let mut out = String::new();
+    let _ = writeln!(out, "* {} written by morgm netlist from {source}", cell.name);
+    let _ = writeln!(out, ".subckt {} {}", cell.name, cell.ports.join(" "));
+    for device in &cell.device {
+        if MOS_MODELS.contains(&device.model.as_str()) {
+            if device.nets.len() != 4 {
+                return Err(format!("{}: {} needs four nets (d g s b)", cell.name, device.name));
+            }
+            for unit in 1..=device.units {
+                mos_line(&mut out, &format!("{}_{unit}", device.name), &device.nets, device);
+            }
+        } else if RESISTOR_MODELS.contains(&device.model.as_str()) {
+            write_series(&mut out, cell, device)?;
+        } else {
+            return Err(format!("{}: {} has the unknown model {}", cell.name, device.name, device.model));
+        }
+    }
+    let _ = writeln!(out, ".ends {}", cell.name);
+    Ok(out)
+}
+
+/// Segments from nets[0] to nets[1], each turned so that a series node lies
+/// on the same side of both segments it joins.
+fn write_series(out: &mut String, cell: &ArrayCell, device: &ArrayDevice) -> Result<(), String> {
+    let total = device.resistance.ok_or_else(|| format!("{}: {} has no resistance", cell.name, device.name))?;
+    if device.nets.len() != 3 {
+        return Err(format!("{}: {} needs three nets (first end, last end, body)", cell.name, device.name));
+    }
+    let count = device.units;
+    let l = rppd_length(device.w, total / count as f64)?;
+    let node = |index: usize| -> String {
+        if index == 0 {
+            device.nets[0].clone()
+        } else if index == count {
+            device.nets[1].clone()
+        } else {
+            format!("{}_{index}", device.name.to_lowercase())
+        }
+    };
+    for unit in 1..=count {
+        let (left, right) = (node(unit - 1), node(unit));
+        // terminal 1 is the bottom head, so even segments are written turned round
+        let (bottom, top) = if unit % 2 == 1 { (left, right) } else { (right, left) };
+        let _ = writeln!(out, "X{}_{unit} {bottom} {top} {} rppd w={} l={}", device.name, device.nets[2], format_um(device.w), format_um(l));
+    }
+    Ok(())
+}
+
+/// Reads the subcircuits of a netlist that morgm wrote. Unknown models and
+/// lines it can't read are errors that name the file and line.
+pub fn parse(path: &Path) -> Result<Vec<Subcircuit>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    parse_text(&text, &path.display().to_string())
+}
+
+pub fn parse_text(text: &str, origin: &str) -> Result<Vec<Subcircuit>, String> {
+    let mut cells = Vec::new();
+    let mut open: Option<Subcircuit> = None;
+    for (index, raw) in text.lines().enumerate() {
+        let number = index + 1;
+        let line = raw.trim();
+        let fail = |why: &str| Err(format!("{origin}:{number}: {why}: {line}"));
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let keyword = words[0].to_lowercase();
+        if keyword == ".subckt" {
+            if open.is_some() || words.len() < 2 {
+                return fail("a .subckt inside another or without a name");
+            }
+            open = Some(Subcircuit { name: words[1].to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), instances: Vec::new() });
+        } else if keyword == ".ends" {
+            match open.take() {
+                Some(cell) => cells.push(cell),
+                None => return fail(".ends without .subckt"),
+            }
+        } else if keyword.starts_with('x') {
+            let Some(cell) = open.as_mut() else { return fail("an instance outside a subcircuit") };
+            let split = words.iter().position(|word| word.contains('=')).unwrap_or(words.len());
+            if split < 3 {
+                return fail("an instance needs nets and a model");
+            }
+            let model = words[split - 1].to_string();
+            let expected = if MOS_MODELS.contains(&model.as_str()) {
+                4
+            } else if RESISTOR_MODELS.contains(&model.as_str()) {
+                3
+            } else {
+                return fail(&format!("unknown device {model}"));
+            };
+            let nets: Vec<String> = words[1..split - 1].iter().map(|w| w.to_string()).collect();
+            if nets.len() != expected {
+                return fail(&format!("{model} takes {expected} nets"));
+            }
+            let mut params = BTreeMap::new();
+            for word in &words[split..] {
+                let Some((key, value)) = word.split_once('=') else { return fail("a parameter without a value") };
+                params.insert(key.to_lowercase(), value.to_string());
+            }
+            if params.contains_key("m") {
+                return fail("m= on an instance; repeat the instance instead");
+            }
+            let instance = Instance { name: words[0].to_string(), nets, model, params, line: number };
+            for key in ["w", "l"] {
+                if instance.microns(key).is_none() {
+                    return fail(&format!("no readable {key}"));
+                }
+            }
+            cell.instances.push(instance);
+        } else {
+            return fail("a line that morgm does not read");
+        }
+    }
+    if open.is_some() {
+        return Err(format!("{origin}: a .subckt without .ends"));
+    }
+    Ok(cells)
+}

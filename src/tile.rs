@@ -1,0 +1,315 @@
+use crate::arrays::{ArrayCell, RingKind};
+use crate::geometry::*;
+use crate::leaves::{leaf_for, Leaf};
+use crate::netlist::{Instance, Subcircuit, MOS_MODELS};
+use crate::pattern::Pattern;
+use crate::ring;
+use std::collections::BTreeMap;
+
+// SPACINGS IN NM
+const MOS_GAP: i64 = 400; // between leaf outlines in a row
+const RES_GAP: i64 = 500;
+const BAND_GAP: i64 = 250; // terminal end to the first strap
+const STRAP: i64 = 290; // Metal2 strap height, 0.05 around Via1
+const STRAP_PITCH: i64 = 500;
+const VIA: i64 = 190;
+const PAD: i64 = 290; // Metal1 or Metal3 around a via
+const STUB: i64 = 260; // gate and head stubs
+const ROW_GAP: i64 = 800;
+const RISER_PITCH: i64 = 600;
+const CLEARANCE: i64 = 500; // array outline to the ring's Activ
+
+// GATE CONTACT BELOW THE ACTIV
+const POLY_BAR_TOP: i64 = -110;
+const POLY_BAR_BOTTOM: i64 = -410;
+const GATE_CONT_TOP: i64 = -180;
+const GATE_BAR_BOTTOM: i64 = -440;
+const CONT: i64 = 160;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Side {
+    Up,
+    Down,
+    Link,
+}
+
+/// One terminal to be wired: where it leaves its leaf, and towards which band.
+struct Terminal {
+    net: String,
+    side: Side,
+    start: Rect, // metal the stub starts from
+    narrow: bool, // keep the leaf's own strip width
+}
+
+struct Slot {
+    leaf: String,
+    nets: Vec<String>,
+    model: String,
+    x: i64,
+}
+
+pub struct Tiled {
+    pub drawing: Drawing,
+    pub ports: BTreeMap<String, Rect>, // labelled Metal2 of each port
+    pub ring_inner: Rect,
+}
+
+fn units_by_device(cell: &Subcircuit) -> BTreeMap<String, Vec<&Instance>> {
+    let mut units: BTreeMap<String, Vec<&Instance>> = BTreeMap::new();
+    for instance in &cell.instances {
+        units.entry(instance.device().to_string()).or_default().push(instance);
+    }
+    units
+}
+
+pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>) -> Result<Tiled, String> {
+    let pattern = Pattern::parse(&spec.pattern)?;
+    let mut units = units_by_device(cell);
+    let mut letters = BTreeMap::new();
+    for (index, device) in spec.device.iter().enumerate() {
+        let letter = (b'A' + index as u8) as char;
+        let found = units.get(&device.name).map(Vec::len).unwrap_or(0);
+        if found != pattern.count(letter) {
+            return Err(format!("{}: the netlist has {found} units of {} but the pattern places {}", cell.name, device.name, pattern.count(letter)));
+        }
+        letters.insert(letter, device.name.clone());
+    }
+    if let Some(extra) = units.keys().find(|name| !spec.device.iter().any(|device| &device.name == *name)) {
+        return Err(format!("{}: the netlist has {extra}, which the array does not place", cell.name));
+    }
+    let mut drawing = Drawing { name: cell.name.clone(), ..Default::default() };
+    let rail = spec.ring.net.clone();
+
+    // ROWS
+    let mut row_y = 0;
+    let mut straps: Vec<(String, Rect)> = Vec::new();
+    let mut units_x = (i64::MAX, i64::MIN);
+    let mut row_bands = Vec::new();
+    for letters_in_row in &pattern.rows {
+        let mut slots = Vec::new();
+        for letter in letters_in_row {
+            let device = letters.get(letter).ok_or_else(|| format!("{}: the pattern letter {letter} names no device", cell.name))?;
+            let instance = units.get_mut(device).and_then(|list| if list.is_empty() { None } else { Some(list.remove(0)) }).unwrap();
+            slots.push(Slot { leaf: leaf_for(instance, None).name, nets: instance.nets.clone(), model: instance.model.clone(), x: 0 });
+        }
+        let first = cell.instances.iter().find(|i| Some(i.device()) == letters.get(&letters_in_row[0]).map(String::as_str)).unwrap();
+        let dummy_fingers = MOS_MODELS.contains(&first.model.as_str()).then_some(1);
+        let dummy = |instance: &Instance| Slot {
+            leaf: leaf_for(instance, dummy_fingers).name,
+            nets: vec![rail.clone(); instance.nets.len()],
+            model: instance.model.clone(),
+            x: 0,
+        };
+        slots.insert(0, dummy(first));
+        slots.push(dummy(first));
+
+        let gap = if MOS_MODELS.contains(&first.model.as_str()) { MOS_GAP } else { RES_GAP };
+        let mut cursor = 0;
+        for slot in &mut slots {
+            let leaf = leaves.get(&slot.leaf).ok_or_else(|| format!("{}: leaf {} is not in leaves.pins.json", cell.name, slot.leaf))?;
+            slot.x = cursor - leaf.bbox.x0;
+            cursor += leaf.bbox.width() + gap;
+        }
+        let mut row = Drawing::default();
+        let (bands, _) = draw_row(&mut row, &slots, leaves, 0, &spec.ports, &rail)?;
+        let low = bands.iter().map(|(_, y)| *y).chain([bounds(&row, leaves).y0]).min().unwrap();
+        let high = bands.iter().map(|(_, y)| *y + STRAP).chain([bounds(&row, leaves).y1]).max().unwrap();
+        let shift = row_y - low;
+        row.translate(0, shift);
+        drawing.shapes.extend(row.shapes);
+        drawing.placements.extend(row.placements);
+        for slot in &slots {
+            let leaf = &leaves[&slot.leaf];
+            units_x.0 = units_x.0.min(slot.x + leaf.bbox.x0);
+            units_x.1 = units_x.1.max(slot.x + leaf.bbox.x1);
+        }
+        row_bands.push(bands.into_iter().map(|(net, y)| (net, y + shift)).collect::<Vec<_>>());
+        row_y = high + shift + ROW_GAP;
+    }
+
+    // RISERS for nets strapped in more than one band
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for bands in &row_bands {
+        for (net, _) in bands {
+            *count.entry(net.clone()).or_default() += 1;
+        }
+    }
+    let risers: Vec<String> = count.iter().filter(|(net, n)| **n > 1 && **net != rail).map(|(net, _)| net.clone()).collect();
+    let left = units_x.0 - RISER_PITCH * risers.len() as i64;
+    for bands in &row_bands {
+        for (net, y) in bands {
+            straps.push((net.clone(), Rect::new(left - PAD, *y, units_x.1, *y + STRAP)));
+        }
+    }
+    for (index, net) in risers.iter().enumerate() {
+        let x = units_x.0 - RISER_PITCH * (index as i64 + 1) + PAD / 2;
+        let ys: Vec<i64> = straps.iter().filter(|(n, _)| n == net).map(|(_, r)| r.center_y()).collect();
+        let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        drawing.add(METAL3, Rect::new(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2), Some(net));
+        for y in ys {
+            drawing.add(VIA2, Rect::centered(x, y, VIA, VIA), Some(net));
+        }
+    }
+
+    // RING around everything drawn so far
+    let mut outline = drawing.shapes.iter().map(|s| s.rect).chain(straps.iter().map(|(_, r)| *r)).fold(None, |acc: Option<Rect>, r| Some(acc.map_or(r, |a| a.union(&r)))).unwrap();
+    for placement in &drawing.placements {
+        outline = outline.union(&leaves[&placement.leaf].bbox.shifted(placement.x, placement.y));
+    }
+    let inner = outline.grown(CLEARANCE);
+    let drawn_ring = ring::draw(&mut drawing, inner, spec.ring.kind, &rail);
+    ring::check_closed(&drawing, &drawn_ring)?;
+
+    // STRAPS, the ring's own net reaching across to the ring
+    for (net, rect) in &straps {
+        let mut rect = *rect;
+        if *net == rail {
+            rect = Rect::new(drawn_ring.center.x0 - PAD / 2, rect.y0, drawn_ring.center.x1 + PAD / 2, rect.y1);
+            for x in [drawn_ring.center.x0, drawn_ring.center.x1] {
+                drawing.add(VIA1, Rect::centered(x, rect.center_y(), VIA, VIA), Some(net));
+            }
+        }
+        drawing.add(METAL2, rect, Some(net));
+    }
+
+    // PORT LABELS on the first strap of each port
+    let mut ports = BTreeMap::new();
+    for port in &spec.ports {
+        let rect = drawing.on(METAL2).find(|s| s.net.as_deref() == Some(port)).map(|s| s.rect);
+        let rect = rect.ok_or_else(|| format!("{}: the port {port} has no strap to label", cell.name))?;
+        drawing.add(METAL2_PIN, rect, Some(port));
+        drawing.labels.push(Label { layer: METAL2_TEXT, text: port.clone(), x: rect.center_x(), y: rect.center_y() });
+        ports.insert(port.clone(), rect);
+    }
+    if let Some(missing) = cell.ports.iter().find(|p| !spec.ports.contains(p)) {
+        return Err(format!("{}: the netlist's port {missing} is not in the array's ports", cell.name));
+    }
+
+    // ORIGIN at the lower left of the outline
+    let outline = bounds(&drawing, leaves);
+    drawing.translate(-outline.x0, -outline.y0);
+    let ring_inner = inner.shifted(-outline.x0, -outline.y0);
+    for rect in ports.values_mut() {
+        *rect = rect.shifted(-outline.x0, -outline.y0);
+    }
+    Ok(Tiled { drawing, ports, ring_inner })
+}
+
+pub fn bounds(drawing: &Drawing, leaves: &BTreeMap<String, Leaf>) -> Rect {
+    let mut outline: Option<Rect> = None;
+    for shape in &drawing.shapes {
+        outline = Some(outline.map_or(shape.rect, |o| o.union(&shape.rect)));
+    }
+    for placement in &drawing.placements {
+        let rect = leaves[&placement.leaf].bbox.shifted(placement.x, placement.y);
+        outline = Some(outline.map_or(rect, |o| o.union(&rect)));
+    }
+    outline.unwrap_or(Rect::new(0, 0, 0, 0))
+}
+
+/// Places one row and wires its terminals. Returns the y of each strap by net
+/// and band, and the top of the row.
+fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Leaf>, y: i64, ports: &[String], rail: &str) -> Result<(Vec<(String, i64)>, i64), String> {
+    let mut terminals: Vec<Terminal> = Vec::new();
+    let mut top = i64::MIN;
+    let mut bottom = i64::MAX;
+    let _ = &mut top;
+    for slot in slots {
+        let leaf = &leaves[&slot.leaf];
+        drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y });
+        let at = |r: &Rect| r.shifted(slot.x, y);
+        if MOS_MODELS.contains(&slot.model.as_str()) {
+            let (drain, gate, source) = (&slot.nets[0], &slot.nets[1], &slot.nets[2]);
+            for (key, net) in [("d", drain), ("s", source)] {
+                for rect in leaf.terminals.get(key).ok_or_else(|| format!("leaf {} has no terminal {key}", leaf.name))? {
+                    terminals.push(Terminal { net: net.clone(), side: Side::Up, start: at(rect), narrow: true });
+                }
+            }
+            let fingers: Vec<Rect> = leaf.terminals.get("g").ok_or_else(|| format!("leaf {} has no gate", leaf.name))?.iter().map(at).collect();
+            let bar = gate_contact(drawing, &fingers, y, gate);
+            terminals.push(Terminal { net: gate.clone(), side: Side::Down, start: bar, narrow: false });
+        } else {
+            for (key, net, side) in [("1", &slot.nets[0], Side::Down), ("2", &slot.nets[1], Side::Up)] {
+                let head = at(&leaf.terminals.get(key).ok_or_else(|| format!("leaf {} has no terminal {key}", leaf.name))?[0]);
+                let side = if ports.contains(net) || net == rail { side } else { Side::Link };
+                terminals.push(Terminal { net: net.clone(), side, start: head, narrow: false });
+            }
+        }
+    }
+    for terminal in &terminals {
+        match terminal.side {
+            Side::Up => top = top.max(terminal.start.y1),
+            Side::Down => bottom = bottom.min(terminal.start.y0),
+            Side::Link => {}
+        }
+    }
+
+    // BANDS, nets in order of first use
+    let mut bands: Vec<(String, Side, i64)> = Vec::new();
+    let mut up_nets: Vec<String> = Vec::new();
+    let mut down_nets: Vec<String> = Vec::new();
+    for terminal in &terminals {
+        let list = match terminal.side {
+            Side::Up => &mut up_nets,
+            Side::Down => &mut down_nets,
+            Side::Link => continue,
+        };
+        if !list.contains(&terminal.net) {
+            list.push(terminal.net.clone());
+        }
+    }
+    for (index, net) in up_nets.iter().enumerate() {
+        bands.push((net.clone(), Side::Up, top + BAND_GAP + STRAP_PITCH * index as i64));
+    }
+    for (index, net) in down_nets.iter().enumerate() {
+        bands.push((net.clone(), Side::Down, bottom - BAND_GAP - STRAP - STRAP_PITCH * index as i64));
+    }
+    let row_top = top + BAND_GAP + STRAP_PITCH * up_nets.len().saturating_sub(1) as i64 + STRAP;
+
+    // STUBS AND VIAS
+    for terminal in &terminals {
+        if terminal.side == Side::Link {
+            continue;
+        }
+        let strap = bands.iter().find(|(net, side, _)| *net == terminal.net && *side == terminal.side).map(|(_, _, y)| *y).unwrap();
+        let center = strap + STRAP / 2;
+        let x = terminal.start.center_x();
+        let width = if terminal.narrow { terminal.start.width() } else { STUB };
+        let stub = match terminal.side {
+            Side::Up => Rect::new(x - width / 2, terminal.start.y1 - 10, x - width / 2 + width, center),
+            _ => Rect::new(x - width / 2, center, x - width / 2 + width, terminal.start.y0 + 10),
+        };
+        drawing.add(METAL1, stub, Some(&terminal.net));
+        drawing.add(METAL1, Rect::centered(x, center, PAD, PAD), Some(&terminal.net));
+        drawing.add(VIA1, Rect::centered(x, center, VIA, VIA), Some(&terminal.net));
+    }
+
+    // SERIES LINKS between heads of one net
+    let mut links: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for terminal in terminals.iter().filter(|t| t.side == Side::Link) {
+        links.entry(&terminal.net).or_default().push(terminal.start);
+    }
+    for (net, heads) in links {
+        if heads.len() != 2 || heads[0].y0 != heads[1].y0 {
+            return Err(format!("the series node {net} does not join two heads on one side"));
+        }
+        drawing.add(METAL1, heads[0].union(&heads[1]), Some(net));
+    }
+    Ok((bands.into_iter().map(|(net, _, y)| (net, y)).collect(), row_top))
+}
+
+/// Joins the gate fingers below the Activ with a poly bar, contacts it and
+/// covers it in Metal1. Returns the Metal1 bar.
+fn gate_contact(drawing: &mut Drawing, fingers: &[Rect], y: i64, net: &str) -> Rect {
+    let first = fingers.iter().map(|f| f.center_x()).min().unwrap();
+    let last = fingers.iter().map(|f| f.center_x()).max().unwrap();
+    let cont_bottom = y + GATE_CONT_TOP - CONT;
+    for finger in fingers {
+        drawing.add(CONT, Rect::centered(finger.center_x(), cont_bottom + CONT / 2, CONT, CONT), Some(net));
+    }
+    let poly = Rect::new(first - CONT / 2 - 70, y + POLY_BAR_BOTTOM, last - CONT / 2 + CONT + 70, y + POLY_BAR_TOP);
+    drawing.add(GATPOLY, poly, Some(net));
+    let bar = Rect::new(first - CONT / 2 - 50, y + GATE_BAR_BOTTOM, last - CONT / 2 + CONT + 50, y + GATE_CONT_TOP);
+    drawing.add(METAL1, bar, Some(net));
+    bar
+}
