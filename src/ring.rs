@@ -4,7 +4,7 @@ use crate::geometry::*;
 // RING SIZES IN NM
 const ACTIV_WIDTH: i64 = 360;
 const METAL_WIDTH: i64 = 290;
-const CONT: i64 = 160;
+const CONT_SIZE: i64 = 160;
 const CONT_PITCH: i64 = 400;
 const PSD_OVER: i64 = 30;
 const NWELL_OVER: i64 = 240;
@@ -46,19 +46,19 @@ pub fn draw(drawing: &mut Drawing, inner: Rect, kind: RingKind, net: &str) -> Dr
 
     // CONTACTS, the corners only once
     let along = |from: i64, to: i64| {
-        let count = ((to - from - CONT) / CONT_PITCH).max(0) + 1;
-        let spare = to - from - CONT - (count - 1) * CONT_PITCH;
-        (0..count).map(move |k| from + spare / 2 + k * CONT_PITCH + CONT / 2)
+        let count = ((to - from - CONT_SIZE) / CONT_PITCH).max(0) + 1;
+        let spare = to - from - CONT_SIZE - (count - 1) * CONT_PITCH;
+        (0..count).map(move |k| from + spare / 2 + k * CONT_PITCH + CONT_SIZE / 2)
     };
     let half = ACTIV_WIDTH / 2;
     for x in along(center.x0 - half + 100, center.x1 + half - 100) {
         for y in [center.y0, center.y1] {
-            drawing.add(CONT, Rect::centered(x, y, CONT, CONT), Some(net));
+            drawing.add(CONT, Rect::centered(x, y, CONT_SIZE, CONT_SIZE), Some(net));
         }
     }
     for y in along(center.y0 + half + 100, center.y1 - half - 100) {
         for x in [center.x0, center.x1] {
-            drawing.add(CONT, Rect::centered(x, y, CONT, CONT), Some(net));
+            drawing.add(CONT, Rect::centered(x, y, CONT_SIZE, CONT_SIZE), Some(net));
         }
     }
     DrawnRing { center, activ, metal }

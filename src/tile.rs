@@ -1,4 +1,4 @@
-use crate::arrays::{ArrayCell, RingKind};
+use crate::arrays::ArrayCell;
 use crate::geometry::*;
 use crate::leaves::{leaf_for, Leaf};
 use crate::netlist::{Instance, Subcircuit, MOS_MODELS};
@@ -24,7 +24,7 @@ const POLY_BAR_TOP: i64 = -110;
 const POLY_BAR_BOTTOM: i64 = -410;
 const GATE_CONT_TOP: i64 = -180;
 const GATE_BAR_BOTTOM: i64 = -440;
-const CONT: i64 = 160;
+const CONT_SIZE: i64 = 160;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Side {
@@ -213,7 +213,6 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
     let mut terminals: Vec<Terminal> = Vec::new();
     let mut top = i64::MIN;
     let mut bottom = i64::MAX;
-    let _ = &mut top;
     for slot in slots {
         let leaf = &leaves[&slot.leaf];
         drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y });
@@ -303,13 +302,13 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
 fn gate_contact(drawing: &mut Drawing, fingers: &[Rect], y: i64, net: &str) -> Rect {
     let first = fingers.iter().map(|f| f.center_x()).min().unwrap();
     let last = fingers.iter().map(|f| f.center_x()).max().unwrap();
-    let cont_bottom = y + GATE_CONT_TOP - CONT;
+    let cont_bottom = y + GATE_CONT_TOP - CONT_SIZE;
     for finger in fingers {
-        drawing.add(CONT, Rect::centered(finger.center_x(), cont_bottom + CONT / 2, CONT, CONT), Some(net));
+        drawing.add(CONT, Rect::centered(finger.center_x(), cont_bottom + CONT_SIZE / 2, CONT_SIZE, CONT_SIZE), Some(net));
     }
-    let poly = Rect::new(first - CONT / 2 - 70, y + POLY_BAR_BOTTOM, last - CONT / 2 + CONT + 70, y + POLY_BAR_TOP);
+    let poly = Rect::new(first - CONT_SIZE / 2 - 70, y + POLY_BAR_BOTTOM, last - CONT_SIZE / 2 + CONT_SIZE + 70, y + POLY_BAR_TOP);
     drawing.add(GATPOLY, poly, Some(net));
-    let bar = Rect::new(first - CONT / 2 - 50, y + GATE_BAR_BOTTOM, last - CONT / 2 + CONT + 50, y + GATE_CONT_TOP);
+    let bar = Rect::new(first - CONT_SIZE / 2 - 50, y + GATE_BAR_BOTTOM, last - CONT_SIZE / 2 + CONT_SIZE + 50, y + GATE_CONT_TOP);
     drawing.add(METAL1, bar, Some(net));
     bar
 }

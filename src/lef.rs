@@ -1,0 +1,92 @@
+use crate::geometry::*;
+use lef21::*;
+use rust_decimal::prelude::ToPrimitive;
+use std::collections::BTreeMap;
+
+fn decimal(nanometres: i64) -> LefDecimal {
+    LefDecimal::new(nanometres, 3)
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r.x0), decimal(r.y0)), LefPoint::new(decimal(r.x1), decimal(r.y1))))
+}
+
+fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: name.into(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+}
+
+/// A block macro: each port's labelled Metal2 as its pin, every other piece of
+/// metal under an obstruction. Metal1 and Metal3 are blocked over the whole cell.
+pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, directions: &BTreeMap<String, String>) -> Result<String, String> {
+    let mut cell = LefMacro::new(drawing.name.clone());
+    cell.class = Some(LefMacroClass::Block { tp: None });
+    cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
+    cell.size = Some((decimal(outline.width()), decimal(outline.height())));
+    cell.foreign = Some(LefForeign { cell_name: drawing.name.clone(), pt: Some(LefPoint::new(decimal(0), decimal(0))), orient: Default::default() });
+    cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+
+    // PINS
+    for (name, shape) in ports {
+        let direction = match directions.get(name).map(String::as_str) {
+            Some("input") => LefPinDirection::Input,
+            Some("output") => LefPinDirection::Output { tristate: false },
+            _ => LefPinDirection::Inout,
+        };
+        let use_ = match name.as_str() {
+            "vdd" => LefPinUse::Power,
+            "vss" => LefPinUse::Ground,
+            _ => LefPinUse::Signal,
+        };
+        cell.pins.push(LefPin {
+            name: name.clone(),
+            direction: Some(direction),
+            use_: Some(use_),
+            shape: None,
+            ports: vec![LefPort { class: None, layers: vec![layer("Metal2", &[*shape])] }],
+            ..Default::default()
+        });
+    }
+
+    // OBSTRUCTIONS
+    let pinned: Vec<&Rect> = ports.values().collect();
+    let others: Vec<Rect> = drawing.on(METAL2).map(|s| s.rect).filter(|r| !pinned.contains(&r)).collect();
+    cell.obs.push(layer("Metal1", &[outline]));
+    if !others.is_empty() {
+        cell.obs.push(layer("Metal2", &others));
+    }
+    if drawing.on(METAL3).next().is_some() {
+        cell.obs.push(layer("Metal3", &[outline]));
+    }
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.units = Some(LefUnits { database_microns: Some(LefDbuPerMicron::try_new(LefDecimal::from(1000)).map_err(|e| format!("{e:?}"))?), ..Default::default() });
+    library.macros.push(cell);
+    let text = library.to_string().map_err(|error| format!("{}: LEF not written: {error:?}", drawing.name))?;
+
+    // lef21 0.2.0 ends the MACRO line with a semicolon, which LEF readers,
+    // its own among them, refuse. The line is written without it.
+    let wrong = format!("MACRO {} ; ", drawing.name);
+    Ok(text.lines().map(|line| if line.trim_end() == wrong.trim_end() { format!("MACRO {}", drawing.name) } else { line.trim_end().to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+}
+
+/// Pins of a LEF read back, as (name, layer, rectangle in nm).
+pub fn read_pins(path: &std::path::Path) -> Result<Vec<(String, String, Rect)>, String> {
+    let library = LefLibrary::open(path).map_err(|error| format!("{}: LEF not read: {error:?}", path.display()))?;
+    let mut pins = Vec::new();
+    for cell in &library.macros {
+        for pin in &cell.pins {
+            for port in &pin.ports {
+                for geometries in &port.layers {
+                    for geometry in &geometries.geometries {
+                        if let LefGeometry::Shape(LefShape::Rect(a, b)) = geometry {
+                            let nm = |d: &LefDecimal| (*d * LefDecimal::from(1000)).round().to_i64().unwrap_or(i64::MAX);
+                            pins.push((pin.name.clone(), geometries.layer_name.clone(), Rect::new(nm(&a.x), nm(&a.y), nm(&b.x), nm(&b.y))));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    Ok(pins)
+}

@@ -1,0 +1,9 @@
+pub mod arrays;
+pub mod gds;
+pub mod geometry;
+pub mod leaves;
+pub mod lef;
+pub mod netlist;
+pub mod pattern;
+pub mod ring;
+pub mod tile;

@@ -1,0 +1,98 @@
+use clap::{Parser, Subcommand};
+use morgm::{arrays, gds, leaves, lef, netlist, tile};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "morgm", version, about = "Netlists and tiles the TIA's device arrays on IHP SG13G2")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Writes one netlist a cell from the arrays table
+    Netlist {
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        out: PathBuf,
+    },
+    /// Lists the leaves that the cells' netlists need, for leaves.py
+    Leaves {
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "build/layout/leaves.json")]
+        out: PathBuf,
+    },
+    /// Places a cell's units, rings and straps, and writes its GDS and LEF
+    Tile {
+        cell: String,
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "build/layout")]
+        leaves: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    }
+    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+fn cell_netlist(netlists: &Path, name: &str) -> Result<netlist::Subcircuit, String> {
+    let path = netlists.join(format!("{name}.spice"));
+    let cells = netlist::parse(&path)?;
+    cells.into_iter().find(|cell| cell.name == name).ok_or_else(|| format!("{}: no subcircuit {name}", path.display()))
+}
+
+fn run(cli: Cli) -> Result<(), String> {
+    match cli.command {
+        Command::Netlist { arrays, out } => {
+            let file = arrays::read(&arrays)?;
+            for cell in &file.cell {
+                let text = netlist::write_cell(cell, &arrays.display().to_string())?;
+                write(&out.join(format!("{}.spice", cell.name)), &text)?;
+            }
+        }
+        Command::Leaves { arrays, netlists, out } => {
+            let file = arrays::read(&arrays)?;
+            let cells = file.cell.iter().map(|cell| cell_netlist(&netlists, &cell.name)).collect::<Result<Vec<_>, _>>()?;
+            let list = leaves::LeafList { leaves: leaves::requests(&cells) };
+            write(&out, &(serde_json::to_string_pretty(&list).map_err(|e| e.to_string())? + "\n"))?;
+        }
+        Command::Tile { cell, arrays, netlists, leaves: folder, out } => {
+            let file = arrays::read(&arrays)?;
+            let spec = file.cell.iter().find(|c| c.name == cell).ok_or_else(|| format!("{}: no cell {cell}", arrays.display()))?;
+            let subcircuit = cell_netlist(&netlists, &cell)?;
+            let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
+            let tiled = tile::tile(spec, &subcircuit, &pins)?;
+            let outline = tile::bounds(&tiled.drawing, &pins);
+            std::fs::create_dir_all(out.join("gds")).map_err(|error| format!("{}: {error}", out.join("gds").display()))?;
+            gds::write(&tiled.drawing, &folder.join("leaves.gds"), &out.join("gds").join(format!("{cell}.gds")))?;
+            let text = lef::write(&tiled.drawing, outline, &tiled.ports, &BTreeMap::new())?;
+            write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", arrays.display()))?;
+        }
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("morgm: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

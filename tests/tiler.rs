@@ -1,0 +1,228 @@
+use gds21::*;
+use morgm::arrays::ArrayFile;
+use morgm::geometry::*;
+use morgm::leaves::{self, Leaf};
+use morgm::netlist::{self, Subcircuit};
+use morgm::pattern::Pattern;
+use morgm::{gds, lef, ring, tile};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn case(name: &str) -> (morgm::arrays::ArrayCell, Subcircuit, BTreeMap<String, Leaf>) {
+    let file: ArrayFile = toml::from_str(&std::fs::read_to_string(cases().join("arrays.toml")).unwrap()).unwrap();
+    let spec = file.cell.into_iter().find(|c| c.name == name).unwrap();
+    let text = netlist::write_cell(&spec, "tests/cases/arrays.toml").unwrap();
+    let cell = netlist::parse_text(&text, name).unwrap().remove(0);
+    let pins = leaves::read_pins(&cases().join("leaves.pins.json")).unwrap();
+    (spec, cell, pins)
+}
+
+// PATTERNS
+#[test]
+fn common_centroid_puts_both_centroids_on_one_point() {
+    let pattern = Pattern::parse("ABBA/BAAB").unwrap();
+    assert_eq!(pattern.centroid('A'), pattern.centroid('B'));
+    assert!(pattern.common_centroid());
+    assert!(!Pattern::parse("AABB/AABB").unwrap().common_centroid());
+}
+
+#[test]
+fn unequal_counts_in_both_orders() {
+    for text in ["AAAABAAAA", "BBBBABBBB"] {
+        let pattern = Pattern::parse(text).unwrap();
+        assert_eq!(pattern.centroid('A').unwrap().0, 4.0, "{text}");
+        assert_eq!(pattern.centroid('B').unwrap().0, 4.0, "{text}");
+        assert!(pattern.common_centroid(), "{text}");
+    }
+    for text in ["AAAAB", "BAAAA"] {
+        assert!(!Pattern::parse(text).unwrap().common_centroid(), "{text}");
+    }
+}
+
+#[test]
+fn interdigitated_row_alternates_as_written() {
+    for text in ["ABABA", "BABAB"] {
+        let pattern = Pattern::parse(text).unwrap();
+        let row = pattern.sequence(0);
+        assert_eq!(row, text);
+        assert!(row.as_bytes().windows(2).all(|pair| pair[0] != pair[1]), "{text}");
+    }
+    assert!(Pattern::parse("AB/").is_err());
+    assert!(Pattern::parse("AbA").is_err());
+}
+
+#[test]
+fn tiler_follows_the_pattern_with_a_dummy_at_each_end() {
+    let (spec, cell, pins) = case("case_pair");
+    let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+    // rows of six, sorted bottom to top and left to right
+    let mut placed: Vec<(i64, i64, String)> = tiled.drawing.placements.iter().map(|p| (p.y, p.x, p.leaf.clone())).collect();
+    placed.sort();
+    assert_eq!(placed.len(), 12);
+    let rows: Vec<i64> = placed.iter().map(|p| p.0).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    assert_eq!(rows.len(), 2);
+
+    // the drain strip of each unit lands on its own device's strap
+    let drains: Vec<Vec<String>> = rows
+        .iter()
+        .map(|&y| {
+            placed
+                .iter()
+                .filter(|p| p.0 == y)
+                .map(|p| {
+                    let strip = pins[&p.2].terminals["d"][0].shifted(p.1, p.0);
+                    let stub = tiled.drawing.on(METAL1).find(|s| s.rect.x0 == strip.x0 && s.rect.y0 == strip.y1 - 10).unwrap();
+                    stub.net.clone().unwrap()
+                })
+                .collect()
+        })
+        .collect();
+    assert_eq!(drains[0], ["t", "a", "b", "b", "a", "t"]);
+    assert_eq!(drains[1], ["t", "b", "a", "a", "b", "t"]);
+}
+
+// RING
+#[test]
+fn ring_is_closed_around_every_case() {
+    for name in ["case_pair", "case_chain"] {
+        let (spec, cell, pins) = case(name);
+        let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+        let center = tiled.ring_inner.grown(180);
+        for layer in [ACTIV, METAL1] {
+            let shapes: Vec<Rect> = tiled.drawing.on(layer).map(|s| s.rect).collect();
+            assert_eq!(ring::first_gap(&shapes, center), None, "{name}");
+        }
+        let outline = tile::bounds(&tiled.drawing, &pins);
+        for placement in &tiled.drawing.placements {
+            assert!(tiled.ring_inner.contains(&pins[&placement.leaf].bbox.shifted(placement.x, placement.y)), "{name}");
+        }
+        assert!(outline.contains(&tiled.ring_inner));
+    }
+}
+
+#[test]
+fn ring_with_one_side_missing_is_refused() {
+    let inner = Rect::new(0, 0, 5000, 3000);
+    for side in 0..4 {
+        let mut drawing = Drawing { name: "case_ring".into(), ..Default::default() };
+        let drawn = ring::draw(&mut drawing, inner, morgm::arrays::RingKind::Ptap, "vss");
+        let missing = drawn.metal[side];
+        drawing.shapes.retain(|s| !(s.layer == METAL1 && s.rect == missing));
+        let error = ring::check_closed(&drawing, &drawn).unwrap_err();
+        assert!(error.contains("Metal1 is open"), "{error}");
+    }
+    let mut drawing = Drawing { name: "case_ring".into(), ..Default::default() };
+    let drawn = ring::draw(&mut drawing, inner, morgm::arrays::RingKind::Ntap, "t");
+    assert!(ring::check_closed(&drawing, &drawn).is_ok());
+}
+
+// GDS AND LEF
+fn leaves_gds(pins: &BTreeMap<String, Leaf>, path: &Path) {
+    let mut library = GdsLibrary::new("leaves");
+    for (name, leaf) in pins {
+        let mut cell = GdsStruct::new(name.clone());
+        let r = leaf.body;
+        cell.elems.push(
+            GdsBoundary { layer: 1, datatype: 0, xy: GdsPoint::vec(&[(r.x0 as i32, r.y0 as i32), (r.x1 as i32, r.y0 as i32), (r.x1 as i32, r.y1 as i32), (r.x0 as i32, r.y1 as i32), (r.x0 as i32, r.y0 as i32)]), ..Default::default() }.into(),
+        );
+        library.structs.push(cell);
+    }
+    library.save(path).unwrap();
+}
+
+#[test]
+fn gds_reads_back_with_its_cells_and_labels() {
+    let (spec, cell, pins) = case("case_pair");
+    let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+    let folder = scratch("gds_readback");
+    leaves_gds(&pins, &folder.join("leaves.gds"));
+    gds::write(&tiled.drawing, &folder.join("leaves.gds"), &folder.join("case_pair.gds")).unwrap();
+
+    let library = GdsLibrary::load(folder.join("case_pair.gds")).unwrap();
+    let mut names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    names.sort();
+    assert_eq!(names, ["case_pair", "morgm_pmos_w2_l0p13_ng1"]);
+    let top = library.structs.iter().find(|s| s.name == "case_pair").unwrap();
+    let mut labels: Vec<String> = top.elems.iter().filter_map(|e| if let GdsElement::GdsTextElem(t) = e { Some(t.string.clone()) } else { None }).collect();
+    labels.sort();
+    assert_eq!(labels, ["a", "b", "g", "t"]);
+    let references = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(_))).count();
+    assert_eq!(references, 12);
+    let again = std::fs::read(folder.join("case_pair.gds")).unwrap();
+    gds::write(&tiled.drawing, &folder.join("leaves.gds"), &folder.join("case_pair.gds")).unwrap();
+    assert_eq!(again, std::fs::read(folder.join("case_pair.gds")).unwrap(), "two writes differ");
+}
+
+#[test]
+fn each_lef_pin_lies_on_metal_of_its_own_net() {
+    for name in ["case_pair", "case_chain"] {
+        let (spec, cell, pins) = case(name);
+        let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+        let outline = tile::bounds(&tiled.drawing, &pins);
+        let text = lef::write(&tiled.drawing, outline, &tiled.ports, &BTreeMap::new()).unwrap();
+        let path = scratch("lef_pins").join(format!("{name}.lef"));
+        std::fs::write(&path, text).unwrap();
+        let read = lef::read_pins(&path).unwrap();
+        assert_eq!(read.len(), spec.ports.len(), "{name}");
+        for (pin, layer, rect) in read {
+            assert_eq!(layer, "Metal2");
+            let under = tiled.drawing.on(METAL2).filter(|s| s.rect.contains(&rect)).collect::<Vec<_>>();
+            assert!(!under.is_empty(), "{name}: pin {pin} has no Metal2 under it");
+            assert!(under.iter().all(|s| s.net.as_deref() == Some(pin.as_str())), "{name}: pin {pin} lies on another net");
+        }
+    }
+}
+
+// INPUTS THAT MUST FAIL
+#[test]
+fn missing_pins_file_names_the_file() {
+    let error = leaves::read_pins(Path::new("tests/cases/no_such.pins.json")).unwrap_err();
+    assert!(error.contains("no_such.pins.json"), "{error}");
+}
+
+#[test]
+fn garbled_pins_file_names_the_file_and_line() {
+    let path = cases().join("garbled.pins.json");
+    let error = leaves::read_pins(&path).unwrap_err();
+    assert!(error.contains("garbled.pins.json:4:"), "{error}");
+}
+
+#[test]
+fn unknown_device_names_the_file_and_line() {
+    let error = netlist::parse(&cases().join("unknown_device.spice")).unwrap_err();
+    assert!(error.contains("unknown_device.spice:3:"), "{error}");
+    assert!(error.contains("unknown device nokit_nmos"), "{error}");
+}
+
+#[test]
+fn m_on_an_instance_is_refused() {
+    let text = ".subckt c a b\nXM1 a b b b sg13_lv_nmos w=2u l=0.13u m=2\n.ends c\n";
+    let error = netlist::parse_text(text, "case.spice").unwrap_err();
+    assert!(error.starts_with("case.spice:2:"), "{error}");
+}
+
+// RPPD AGAINST THE KIT'S SHEET AND HEAD RESISTANCE
+#[test]
+fn rppd_segment_matches_the_hand_calculation() {
+    let (_, cell, _) = case("case_chain");
+    let segment = &cell.instances[0];
+    assert_eq!(segment.params["l"], "0.6u");
+    assert_eq!(segment.params["w"], "1u");
+    // 260 ohm/sq over 0.6 um / (1 + 0.006) um, and 35 ohm um at each of two heads
+    let hand = 260.0 * 0.6 / 1.006 + 2.0 * 35.0 / 1.0;
+    assert!((hand - 225.069_f64).abs() < 0.01);
+    let written = netlist::rppd_ohm(segment.microns("w").unwrap(), segment.microns("l").unwrap());
+    assert!((written - hand).abs() < 0.01, "{written}");
+    assert!((4.0 * written - 900.0).abs() < 900.0 * 0.01);
+    assert_eq!(cell.instances.len(), 4);
+}
