@@ -103,6 +103,4 @@ Three further cases were raised against the plan after these fixes. The design w
      - The junction is computed from well area and perimeter and added to ``t`` (and to ``nd`` for the well of MR) in sizing and prediction. If the extraction leaves it out, it is added explicitly to the simulated netlist.
      - Not built yet (morgm:model:nwell_junction).
 
-The extraction of the ``tia_pair`` layout is to be read for the well junction on ``t``, to decide whether the simulated netlist needs the explicit junction.
-
-EXTRACTION RESULT PENDING
+We read the extraction of ``tia_pair`` that ``signoff extract signoff/tia.toml tia_pair`` wrote from the layout of this issue. Its n-well covers 417.69 µm² with a perimeter of 87.58 µm, as measured with KLayout on build/gds/tia_pair.gds. At the kit's diode values for the well (70.13 aF/µm² and 0.471 fF/µm) that is about 29 fF of area and 41 fF of sidewall, about 71 fF at 0 V. The extracted netlist holds only 0.36 fF from ``t`` to the substrate, all of it wiring, because Magic's SG13G2 extraction rules define no well junction. The junction must therefore be added explicitly to the simulated netlist, and the row stays open as morgm:model:nwell_junction.

@@ -1,0 +1,52 @@
+# tia_tail written by morgm tile from layout/arrays.toml
+VERSION 5.8 ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO tia_tail
+    CLASS BLOCK  ;
+    FOREIGN tia_tail 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 63.530 BY 7.220 ;
+    SYMMETRY X Y ;
+    PIN nb
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 1.100 1.100 62.430 1.390 ;
+        END
+    END nb
+    PIN nd
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 1.100 5.830 62.430 6.120 ;
+        END
+    END nd
+    PIN t
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 1.100 5.330 62.430 5.620 ;
+        END
+    END t
+    PIN vdd
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER Metal2 ;
+                RECT 0.275 4.830 63.255 5.120 ;
+        END
+    END vdd
+    OBS
+        LAYER Metal1 ;
+            RECT 0.000 0.000 63.530 7.220 ;
+        LAYER Metal2 ;
+            RECT 0.275 1.600 63.255 1.890 ;
+    END
+END tia_tail
+END LIBRARY
+

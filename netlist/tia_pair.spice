@@ -1,0 +1,11 @@
+* tia_pair written by morgm netlist from layout/arrays.toml
+.subckt tia_pair x vb t out vss
+XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM2_3 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM2_4 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM3_1 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM3_2 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM3_3 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
+XM3_4 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
+.ends tia_pair

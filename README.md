@@ -1,0 +1,46 @@
+# morgm
+
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. This first release builds the four device arrays of the TIA core at the plan's starting sizes and carries them through sign-off. Sizing, the bandgap, the floorplan and the benches are not built yet, and signoff/pending lists every item that is still open.
+
+## Set-up
+
+    make         # netlists, leaves and the GDS and LEF of the four array cells
+    make test    # cargo test, the build and signoff run signoff/tia.toml
+
+`make views` copies the built netlists and LEF over the committed ones in netlist/ and lef/, which signoff holds equal to the built ones.
+
+## Cells
+
+| cell | devices | pattern | ring | area (µm²) |
+|---|---|---|---|---|
+| tia_input | M1, sg13_lv_nmos, 15 units of 2 µm, L 0.13 µm | one row of 15 | ptap to vss | 140.11 |
+| tia_pair | M2 and M3, sg13_lv_pmos, 4 units of 16 µm each in 8 fingers | ABBA over BAAB | ntap to t, own n-well | 417.69 |
+| tia_tail | M4, 8 units of 20 µm in 10 fingers, and MREF, 1 unit | AAAABAAAA | ntap to vdd | 458.69 |
+| tia_feedback | RF, 4 rppd segments of w 1 µm and l 0.6 µm in series, 900 Ω | one row of 4 | ptap to vss | 69 |
+
+Every row has a one-finger dummy at each end, with all its terminals on the ring's net. The areas are those of the signoff run named under CI.
+
+## Flow
+
+1. `morgm netlist` writes build/netlist/CELL.spice from layout/arrays.toml, one instance a unit.
+2. `morgm leaves` lists the leaves that these netlists and their dummies need in build/layout/leaves.json.
+3. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
+4. `morgm tile CELL` places the leaves from the pattern, draws the gate contacts, the Metal2 straps and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds and build/lef/CELL.lef.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Rust and cargo | morgm, with clap, serde, serde_json, toml, gds21 0.2.0, lef21 0.2.0 and rust_decimal from crates.io |
+| KLayout 0.30 | layout/leaves.py and tests/pcell_pin.py, run with KLAYOUT_PATH at the kit's klayout folder |
+| Python 3 with the klayout module | the damage script of the rf_segment_open fault |
+| IHP SG13G2 in $PDK_ROOT | the PCells and, through signoff, the DRC and LVS decks and the models |
+| signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+
+lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, so src/lef.rs writes that line without it.
+
+## CI
+
+.ci/run installs KLayout and the klayout Python module if they are missing, builds with CARGO_HOME inside the clone and RUSTUP_HOME=/root/.rustup, runs `make test`, prints signoff/pending, and fails unless signoff's verdict is SIGNOFF PASS or SIGNOFF OPEN.
+
+CI_TIMES
