@@ -43,4 +43,9 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 .ci/run installs KLayout and the klayout Python module if they are missing, builds with CARGO_HOME inside the clone and RUSTUP_HOME=/root/.rustup, runs `make test`, prints signoff/pending, and fails unless signoff's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
-CI_TIMES
+| run | cores | time |
+|---|---|---|
+| .ci/run on a clean clone of dff297b, empty HOME | 8 | 48 s |
+| the same under `taskset -c 0,1` | 2 | 87 s |
+
+Both runs ended with SIGNOFF OPEN: lef, rebuilt, lvs, pex, drc and faults passed for the four cells, and spec is open on the six binding rows in signoff/pending. The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells come from these runs.
