@@ -59,18 +59,9 @@ def make_static(layout, proxy, name):
     cell = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     cell.name = name
 
-    # Library subcells would otherwise keep their proxy names and library references.
-    replaced = {}
-    for index in list(cell.called_cells()):
-        child = layout.cell(index)
-        if child.is_proxy():
-            static = layout.cell(layout.convert_cell_to_static(index))
-            static.name = layout.unique_cell_name(f"{name}_{child.basename()}")
-            replaced[index] = static.cell_index()
-    for index in [cell.cell_index()] + list(cell.called_cells()):
-        for instance in layout.cell(index).each_inst():
-            if instance.cell_index in replaced:
-                instance.cell_index = replaced[instance.cell_index]
+    # None of the PCells used here draws subcells, and a leaf that did would keep library references.
+    if cell.child_cells():
+        fail(f"leaf {name} holds subcells, which leaves.py does not copy")
     return cell
 
 

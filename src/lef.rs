@@ -17,7 +17,7 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
 
 /// A block macro: each port's labelled Metal2 as its pin, every other piece of
 /// metal under an obstruction. Metal1 and Metal3 are blocked over the whole cell.
-pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, directions: &BTreeMap<String, String>) -> Result<String, String> {
+pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>) -> Result<String, String> {
     let mut cell = LefMacro::new(drawing.name.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });
     cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
@@ -27,11 +27,6 @@ pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, d
 
     // PINS
     for (name, shape) in ports {
-        let direction = match directions.get(name).map(String::as_str) {
-            Some("input") => LefPinDirection::Input,
-            Some("output") => LefPinDirection::Output { tristate: false },
-            _ => LefPinDirection::Inout,
-        };
         let use_ = match name.as_str() {
             "vdd" => LefPinUse::Power,
             "vss" => LefPinUse::Ground,
@@ -39,7 +34,7 @@ pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, d
         };
         cell.pins.push(LefPin {
             name: name.clone(),
-            direction: Some(direction),
+            direction: Some(LefPinDirection::Inout),
             use_: Some(use_),
             shape: None,
             ports: vec![LefPort { class: None, layers: vec![layer("Metal2", &[*shape])] }],

@@ -1,6 +1,5 @@
 use clap::{Parser, Subcommand};
 use morgm::{arrays, gds, leaves, lef, netlist, tile};
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -43,10 +42,15 @@ enum Command {
     },
 }
 
-fn write(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+fn make_parent(path: &Path) -> Result<(), String> {
+    match path.parent() {
+        Some(folder) => std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display())),
+        None => Ok(()),
     }
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    make_parent(path)?;
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
@@ -78,9 +82,10 @@ fn run(cli: Cli) -> Result<(), String> {
             let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
             let tiled = tile::tile(spec, &subcircuit, &pins)?;
             let outline = tile::bounds(&tiled.drawing, &pins);
-            std::fs::create_dir_all(out.join("gds")).map_err(|error| format!("{}: {error}", out.join("gds").display()))?;
-            gds::write(&tiled.drawing, &folder.join("leaves.gds"), &out.join("gds").join(format!("{cell}.gds")))?;
-            let text = lef::write(&tiled.drawing, outline, &tiled.ports, &BTreeMap::new())?;
+            let gds_path = out.join("gds").join(format!("{cell}.gds"));
+            make_parent(&gds_path)?;
+            gds::write(&tiled.drawing, &folder.join("leaves.gds"), &gds_path)?;
+            let text = lef::write(&tiled.drawing, outline, &tiled.ports)?;
             write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", arrays.display()))?;
         }
     }

@@ -42,9 +42,7 @@ if cell is None or cell.bbox().empty():
 shapes = pya.Region(cell.begin_shapes_rec(layout.layer(8, 2))).merged()
 source = "Metal1 pin (8/2)"
 if shapes.is_empty():
-    contacts = pya.Region(cell.begin_shapes_rec(layout.layer(6, 0))) & pya.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
-    shapes = pya.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged().interacting(contacts)
-    source = "Metal1 over Cont and Activ"
+    fail("nmos PCell draws no Metal1 pin shapes (8/2)")
 
 # The PCell draws its S pin first, on the leftmost strip, and D on the next one.
 strips = sorted((polygon.bbox() for polygon in shapes.each()), key=lambda box: box.left)

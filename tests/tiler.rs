@@ -169,7 +169,7 @@ fn each_lef_pin_lies_on_metal_of_its_own_net() {
         let (spec, cell, pins) = case(name);
         let tiled = tile::tile(&spec, &cell, &pins).unwrap();
         let outline = tile::bounds(&tiled.drawing, &pins);
-        let text = lef::write(&tiled.drawing, outline, &tiled.ports, &BTreeMap::new()).unwrap();
+        let text = lef::write(&tiled.drawing, outline, &tiled.ports).unwrap();
         let path = scratch("lef_pins").join(format!("{name}.lef"));
         std::fs::write(&path, text).unwrap();
         let read = lef::read_pins(&path).unwrap();
