@@ -5,5 +5,6 @@ pub mod leaves;
 pub mod lef;
 pub mod netlist;
 pub mod pattern;
+pub mod relations;
 pub mod ring;
 pub mod tile;
