@@ -3,7 +3,7 @@ Design review
 
 The design is the ``tia`` block for IHP SG13G2 at 1.2 V, a feedback TIA whose gate reference and tail current come from a sub-1 V current-mode bandgap, as set out in the plan (morgm architecture). Every finding of the Design review of the first plan changed the plan, and no limit of the specification was eased.
 
-So far we have only the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). These have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped`` and ``rf_segment_open``. There is no sizing, no testbench, no bandgap and no gm/ID table yet. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
+So far we have the gm/ID tables, the article's relations and the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped`` and ``rf_segment_open``. There is no sizing, no testbench and no bandgap yet. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
 
 Findings on the first plan
 --------------------------
@@ -35,7 +35,7 @@ Findings on the first plan
    * - The model's capacitances leave out the junctions. PSP reports a Cdd of 3.8 fF for a 160 µm M4, where an AC run gives 260 fF.
      - Degrades every prediction
      - Table capacitances are taken from the AC admittance.
-     - A gm/ID table row against a second simulation at the same bias. Not built yet (morgm:gmid).
+     - ``table_capacitances_against_a_transient_charge`` in tests/gmid.rs holds Cgg, Cgs, Cgd, Cdd and Csb of the committed nmos tt row (L 0.13 µm, VDS 0.4 V, VGS 0.6 V) within 2% of a transient charge measurement of the same device. ``table_row_against_a_direct_operating_point`` also requires the table's Cgg to exceed three times the model's operating-point cgg there (5.72 fF against 1.52 fF for the 4 µm device).
    * - The rd2_from_iss fault cannot fail output_dc. RF carries no DC, and RD2 = VGS1/ISS moves ``out`` by only −35 to −49 mV, inside ±100 mV.
      - Blocks sign-off (faults check)
      - The fault entry expects spec:bandwidth to fail instead, which drops to 2.4 to 2.8 GHz.
@@ -51,7 +51,7 @@ Findings on the first plan
    * - The rebuilt check compares the gm/ID tables with themselves. morgm gmid writes into the committed folder, and a stale table can never fail.
      - Check cannot fail
      - Tables are built in the build folder and compared with the committed copy.
-     - The rebuilt check, and a test with a planted stale table. Not built yet (morgm:gmid).
+     - The rebuilt check holds tables/gmid to the tables that ``make tables`` builds in build/tables/gmid in every CI run. The fault ``stale_gmid_table`` changes one value of the committed nmos tt table in a copy of the project, and the faults check requires rebuilt to fail on it.
    * - A stale estimate feeds the sizing. With an old parasitics file in the tree, pass 1 sizes from it, the committed netlist becomes a third iteration, and the rebuilt check can fail.
      - Blocks sign-off
      - Pass 1 reads no estimate, pass 2 reads only the output of pass 1, and both are Makefile targets.

@@ -1,10 +1,14 @@
 pub mod arrays;
 pub mod gds;
 pub mod geometry;
+pub mod gmid;
 pub mod leaves;
 pub mod lef;
+pub mod limits;
 pub mod netlist;
+pub mod ngspice;
 pub mod pattern;
+pub mod raw;
 pub mod relations;
 pub mod ring;
 pub mod tile;

@@ -1,10 +1,10 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, gds, leaves, lef, netlist, tile};
+use morgm::{arrays, gds, gmid, leaves, lef, netlist, tile};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 #[derive(Parser)]
-#[command(name = "morgm", version, about = "Netlists and tiles the TIA's device arrays on IHP SG13G2")]
+#[command(name = "morgm", version, about = "Tables, netlists and tiles for the TIA and its bandgap on IHP SG13G2")]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -39,6 +39,33 @@ enum Command {
         leaves: PathBuf,
         #[arg(long, default_value = "build")]
         out: PathBuf,
+    },
+    /// Runs the gm/ID sweeps of both MOS kinds at every corner and writes their tables
+    Gmid {
+        #[arg(long, default_value = "signoff/tia.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tests/cases/gmid")]
+        decks: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        runs: PathBuf,
+        #[arg(long, default_value = "build/tables/gmid")]
+        out: PathBuf,
+        /// ngspice runs at once, one thread each (default: one a core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Prints one column of a gm/ID table at a gm/ID, L and VDS
+    Lookup {
+        table: PathBuf,
+        #[arg(long)]
+        gm_id: f64,
+        #[arg(long)]
+        l: f64,
+        #[arg(long)]
+        vds: f64,
+        /// a column's key (id, gm_id, gds_id, cgg, cgs, cgd, cdd, csb, vth, sid, vgs) or header name
+        #[arg(long)]
+        column: String,
     },
 }
 
@@ -87,6 +114,17 @@ fn run(cli: Cli) -> Result<(), String> {
             gds::write(&tiled.drawing, &folder.join("leaves.gds"), &gds_path)?;
             let text = lef::write(&tiled.drawing, outline, &tiled.ports)?;
             write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", arrays.display()))?;
+        }
+        Command::Gmid { limits, decks, runs, out, jobs } => {
+            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            for path in gmid::build(&limits, &decks, &runs, &out, workers)? {
+                println!("morgm gmid: wrote {}", path.display());
+            }
+        }
+        Command::Lookup { table, gm_id, l, vds, column } => {
+            let column = gmid::Column::parse(&column)?;
+            let value = gmid::read_table(&table)?.lookup(gm_id, l, vds, column)?;
+            println!("{} = {}", column.header(), gmid::significant(value));
         }
     }
     Ok(())

@@ -1,0 +1,55 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// The IHP SG13G2 kit under PDK_ROOT.
+pub fn kit() -> Result<PathBuf, String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
+    let kit = Path::new(&root).join("ihp-sg13g2");
+    let models = kit.join("libs.tech/ngspice/models");
+    if !models.join("cornerMOSlv.lib").is_file() {
+        return Err(format!("{}: no cornerMOSlv.lib, so PDK_ROOT holds no ihp-sg13g2 kit", models.display()));
+    }
+    Ok(kit)
+}
+
+/// The .spiceinit of a run folder: the kit's model folder and its compiled models, one thread.
+pub fn spiceinit(kit: &Path) -> String {
+    let models = kit.join("libs.tech/ngspice/models");
+    let osdi = kit.join("libs.tech/ngspice/osdi");
+    let mut text = String::from("set num_threads=1\n");
+    text += &format!("setcs sourcepath = ( $sourcepath {} )\n", models.display());
+    for model in ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"] {
+        text += &format!("osdi {}\n", osdi.join(model).display());
+    }
+    text
+}
+
+/// Runs one deck in batch mode inside its own, emptied, run folder and returns the log.
+pub fn run(deck: &Path, folder: &Path, kit: &Path) -> Result<String, String> {
+    let deck = std::fs::canonicalize(deck).map_err(|error| format!("{}: {error}", deck.display()))?;
+    if folder.exists() {
+        std::fs::remove_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    }
+    std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    std::fs::write(folder.join(".spiceinit"), spiceinit(kit)).map_err(|error| format!("{}: {error}", folder.display()))?;
+
+    let log_path = folder.join("ngspice.log");
+    let output = Command::new("ngspice")
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .args(["-b", "-o", "ngspice.log"])
+        .arg(&deck)
+        .output()
+        .map_err(|error| format!("ngspice could not be started: {error}"))?;
+    let said = String::from_utf8_lossy(&output.stderr).trim().to_string();
+    if !output.status.success() {
+        return Err(format!("ngspice failed on {} ({}): {said} (see {})", deck.display(), output.status, log_path.display()));
+    }
+    let log = std::fs::read_to_string(&log_path).map_err(|error| format!("{}: {error}", log_path.display()))?;
+
+    // ngspice goes on after many errors in batch mode, so the log is read for them.
+    if let Some(line) = log.lines().chain(said.lines()).find(|line| line.to_lowercase().contains("error")) {
+        return Err(format!("ngspice on {}: {line} (see {})", deck.display(), log_path.display()));
+    }
+    Ok(log)
+}

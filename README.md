@@ -1,13 +1,13 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. This first release builds the four device arrays of the TIA core at the plan's starting sizes and carries them through sign-off. Sizing, the bandgap, the floorplan and the benches are not built yet, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. Sizing, the bandgap, the floorplan and the benches are not built yet, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
     make         # netlists, leaves and the GDS and LEF of the four array cells
-    make test    # cargo test, the build and signoff run signoff/tia.toml
+    make test    # cargo test, the build, fresh gm/ID tables and signoff run signoff/tia.toml
 
-`make views` copies the built netlists and LEF over the committed ones in netlist/ and lef/, which signoff holds equal to the built ones.
+`make views` copies the built netlists, LEF and gm/ID tables over the committed ones in netlist/, lef/ and tables/gmid/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps alone.
 
 ## Cells
 
@@ -19,6 +19,27 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
 | tia_feedback | RF, 4 rppd segments of w 1 µm and l 0.6 µm in series, 900 Ω | one row of 4 | ptap to vss | 69 |
 
 Every row has a one-finger dummy at each end, with all its terminals on the ring's net. The areas are those of the signoff run named under CI.
+
+## gm/ID tables
+
+`morgm gmid` writes one sweep deck for each MOS kind, corner and channel length into tests/cases/gmid/, runs each in its own folder under build/gmid/ with one ngspice thread, and spreads the runs over the cores (`--jobs` sets how many run at once). It writes build/tables/gmid/{nmos,pmos}_{tt,slow,fast,slow_cold}.csv. The corners are those of signoff/tia.limits.toml, plus the slow-cold crossing (ss, −40 °C). The committed copy in tables/gmid/ is what sizing reads.
+
+The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (w=4u ng=2, drain shared). VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.1 V to 0.6 V, for L of 0.13, 0.18, 0.25, 0.35, 0.5 and 1.0 µm. Every value is a magnitude and is given per µm of width.
+
+| column | meaning |
+|---|---|
+| l_um, vds_v, vgs_v | bias point |
+| id_ua_per_um | drain current |
+| gm_id_per_v, gds_id_per_v | gm/ID and gds/ID |
+| cgg, cgs, cgd, cdd, csb (ff_per_um) | from the imaginary part of the AC admittance at 100 MHz, junctions and overlaps included |
+| vth_v | the model's threshold voltage |
+| sid_pa2_per_hz_um | white drain noise current with the gate at AC ground, the gate resistance's noise included |
+
+`morgm lookup TABLE --gm-id G --l L --vds V --column C` interpolates any column at a gm/ID on the strong-inversion side of the gm/ID peak, and linearly between lengths and drain voltages. It refuses a point outside the table.
+
+One row (nmos, tt, L 0.13 µm, VDS 0.4 V, VGS 0.6 V) is held within 2% to decks in tests/cases/gmid_check/ that simulate the device alone: a direct .op with gm and gds taken as current differences, a transient charge measurement of all five capacitances, and a .noise analysis. In a `cargo test --test gmid` run on this machine the five capacitances and the noise agreed with the table within 0.3%. At that bias the table's Cgg is 5.72 fF for the 4 µm device, where the model's operating-point cgg reports 1.52 fF, because that value leaves out the overlaps.
+
+On this machine `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`.
 
 ## Flow
 
@@ -32,6 +53,7 @@ Every row has a one-finger dummy at each end, with all its terminals on the ring
 | tool | use |
 |---|---|
 | Rust and cargo | morgm, with clap, serde, serde_json, toml, gds21 0.2.0, lef21 0.2.0 and rust_decimal from crates.io |
+| ngspice 45 | the gm/ID sweeps and the decks of the table tests, with the kit's PSP models loaded from PDK_ROOT |
 | KLayout 0.30 | layout/leaves.py and tests/pcell_pin.py, run with KLAYOUT_PATH at the kit's klayout folder |
 | Python 3 with the klayout module | the damage script of the rf_segment_open fault |
 | IHP SG13G2 in $PDK_ROOT | the PCells and, through signoff, the DRC and LVS decks and the models |
