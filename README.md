@@ -63,11 +63,11 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 ## CI
 
-.ci/run installs KLayout and the klayout Python module if they are missing, builds with CARGO_HOME inside the clone and RUSTUP_HOME=/root/.rustup, runs `make test`, prints signoff/pending, and fails unless signoff's verdict is SIGNOFF PASS or SIGNOFF OPEN.
+.ci/run installs KLayout, ngspice and the klayout Python module if they are missing, builds with CARGO_HOME inside the clone and RUSTUP_HOME=/root/.rustup, runs `make test`, prints signoff/pending, and fails unless signoff's verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 | run | cores | time |
 |---|---|---|
-| .ci/run on a clean clone of dff297b, empty HOME | 8 | 48 s |
-| the same under `taskset -c 0,1` | 2 | 87 s |
+| .ci/run on a clean clone of d3e3fbf, empty HOME | 8 | 58 s |
+| the same under `taskset -c 0,1` | 2 | 104 s |
 
-Both runs ended with SIGNOFF OPEN: lef, rebuilt, lvs, pex, drc and faults passed for the four cells, and spec is open on the six binding rows in signoff/pending. The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells come from these runs.
+Both runs ended with SIGNOFF OPEN: lef, rebuilt (netlists, LEF and the eight gm/ID tables), lvs, pex, drc and faults (guard_ring_dropped, rf_segment_open and stale_gmid_table) passed, and spec is open on the six binding rows in signoff/pending. The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells come from these runs.
