@@ -42,14 +42,16 @@ pub fn run(deck: &Path, folder: &Path, kit: &Path) -> Result<String, String> {
         .output()
         .map_err(|error| format!("ngspice could not be started: {error}"))?;
     let said = String::from_utf8_lossy(&output.stderr).trim().to_string();
-    if !output.status.success() {
-        return Err(format!("ngspice failed on {} ({}): {said} (see {})", deck.display(), output.status, log_path.display()));
-    }
-    let log = std::fs::read_to_string(&log_path).map_err(|error| format!("{}: {error}", log_path.display()))?;
+    let log = std::fs::read_to_string(&log_path).unwrap_or_default();
 
     // ngspice goes on after many errors in batch mode, so the log is read for them.
-    if let Some(line) = log.lines().chain(said.lines()).find(|line| line.to_lowercase().contains("error")) {
-        return Err(format!("ngspice on {}: {line} (see {})", deck.display(), log_path.display()));
+    let error = log.lines().chain(said.lines()).find(|line| line.to_lowercase().contains("error"));
+    if !output.status.success() || error.is_some() {
+        let why = error.unwrap_or(&said);
+        return Err(format!("ngspice on {} ({}): {why} (see {})", deck.display(), output.status, log_path.display()));
+    }
+    if log.is_empty() {
+        return Err(format!("ngspice on {}: no log in {}", deck.display(), log_path.display()));
     }
     Ok(log)
 }

@@ -273,3 +273,13 @@ fn table_noise_against_a_noise_analysis() {
     let figures = simulate("noise.sp");
     close(row.get(Column::Sid), figure(&figures, "sid_a2_per_hz") * 1e24 / gmid::WIDTH_UM, 0.02, "sid");
 }
+
+#[test]
+fn a_deck_that_ngspice_refuses_fails_the_run() {
+    let kit = ngspice::kit().unwrap();
+    let folder = scratch("bad_deck");
+    let deck = folder.join("bad.sp");
+    std::fs::write(&deck, "bad deck\n.lib cornerMOSlv.lib mos_tt\nVg g 0 0.6\nX1 g g 0 0 nokit_nmos w=4u l=0.13u\n.control\nop\n.endc\n.end\n").unwrap();
+    let error = ngspice::run(&deck, &folder.join("run"), &kit).unwrap_err();
+    assert!(error.to_lowercase().contains("error") && error.contains("bad.sp"), "{error}");
+}
