@@ -496,18 +496,19 @@ struct Job {
     folder: PathBuf,
 }
 
+/// Every sweep: each device kind at each corner and channel length, in table order.
+fn sweeps(corners: &[Corner]) -> Vec<(Kind, &Corner, f64)> {
+    Kind::ALL.into_iter().flat_map(|kind| corners.iter().flat_map(move |corner| LENGTHS.map(|l| (kind, corner, l)))).collect()
+}
+
 /// Writes every sweep deck into `decks`.
 pub fn write_decks(corners: &[Corner], decks: &Path) -> Result<Vec<PathBuf>, String> {
     std::fs::create_dir_all(decks).map_err(|error| format!("{}: {error}", decks.display()))?;
     let mut paths = Vec::new();
-    for kind in Kind::ALL {
-        for corner in corners {
-            for l in LENGTHS {
-                let path = decks.join(deck_name(kind, corner, l));
-                std::fs::write(&path, deck(kind, corner, l)?).map_err(|error| format!("{}: {error}", path.display()))?;
-                paths.push(path);
-            }
-        }
+    for (kind, corner, l) in sweeps(corners) {
+        let path = decks.join(deck_name(kind, corner, l));
+        std::fs::write(&path, deck(kind, corner, l)?).map_err(|error| format!("{}: {error}", path.display()))?;
+        paths.push(path);
     }
     Ok(paths)
 }
@@ -517,16 +518,15 @@ pub fn write_decks(corners: &[Corner], decks: &Path) -> Result<Vec<PathBuf>, Str
 pub fn build(limits_file: &Path, decks: &Path, runs: &Path, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
     let kit = ngspice::kit()?;
     let corners = corners(limits_file)?;
-    write_decks(&corners, decks)?;
-    let mut jobs = Vec::new();
-    for kind in Kind::ALL {
-        for corner in &corners {
-            for l in LENGTHS {
-                let name = deck_name(kind, corner, l);
-                jobs.push(Job { kind, corner: corner.clone(), l, deck: decks.join(&name), folder: runs.join(name.trim_end_matches(".sp")) });
-            }
-        }
-    }
+    let paths = write_decks(&corners, decks)?;
+    let jobs: Vec<Job> = sweeps(&corners)
+        .into_iter()
+        .zip(paths)
+        .map(|((kind, corner, l), deck)| {
+            let folder = runs.join(deck.file_stem().expect("a deck path has a file name"));
+            Job { kind, corner: corner.clone(), l, deck, folder }
+        })
+        .collect();
 
     // RUNS
     let next = AtomicUsize::new(0);
