@@ -5,9 +5,9 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all tables test views clean
+.PHONY: all pass1 tables test repeat views clean
 
-all: $(CELLS:%=build/gds/%.gds)
+all: $(CELLS:%=build/gds/%.gds) build/netlist/tia_core.spice
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
@@ -25,6 +25,16 @@ build/layout/leaves.gds: build/layout/leaves.json layout/leaves.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/leaves.py \
 		-rd leaves=build/layout/leaves.json -rd gds=$@ -rd pins=build/layout/leaves.pins.json
 
+# SIZING, PASS 1
+# Pass 1 reads no layout estimate. It also rewrites the schematic test decks in tests/cases/tia_core.
+pass1: build/pass1/design.toml
+
+build/pass1/design.toml: signoff/tia.limits.toml $(wildcard tables/gmid/*.csv) $(MORGM)
+	$(MORGM) size --out $@
+
+build/netlist/tia_core.spice: build/pass1/design.toml $(MORGM)
+	$(MORGM) netlist --design $< --out build/netlist --benches build/benches
+
 # ARRAYS
 build/gds/%.gds: build/layout/leaves.gds build/netlist/.stamp $(MORGM)
 	$(MORGM) tile $*
@@ -41,14 +51,27 @@ build/tables/gmid/.stamp: signoff/tia.limits.toml $(MORGM)
 # Copies the built netlists, LEF and tables over the committed ones, which signoff holds equal.
 views: all tables
 	mkdir -p netlist lef tables/gmid
-	cp $(CELLS:%=build/netlist/%.spice) netlist/
+	mkdir -p design/pass1
+	cp $(CELLS:%=build/netlist/%.spice) build/netlist/tia_core.spice netlist/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/tables/gmid/*.csv tables/gmid/
+	cp build/pass1/design.toml design/pass1/
 
 test:
 	cargo test --locked
 	$(MAKE) all tables
+	$(MAKE) repeat
 	signoff run signoff/tia.toml
+
+# Sizes and netlists a second time from nothing, and requires byte-equal files.
+repeat: all
+	rm -rf build/repeat
+	mkdir -p build/repeat
+	cp build/netlist/*.spice build/pass1/design.toml build/repeat/
+	rm -rf build/pass1 build/netlist/tia_core.spice
+	$(MAKE) all
+	for file in build/repeat/*.spice; do cmp $$file build/netlist/$$(basename $$file) || exit 1; done
+	cmp build/repeat/design.toml build/pass1/design.toml
 
 clean:
 	rm -rf build

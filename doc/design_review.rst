@@ -3,7 +3,7 @@ Design review
 
 The design is the ``tia`` block for IHP SG13G2 at 1.2 V, a feedback TIA whose gate reference and tail current come from a sub-1 V current-mode bandgap, as set out in the plan (morgm architecture). Every finding of the Design review of the first plan changed the plan, and no limit of the specification was eased.
 
-So far we have the gm/ID tables, the article's relations and the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped`` and ``rf_segment_open``. There is no sizing, no testbench and no bandgap yet. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
+So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core, and the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped`` and ``rf_segment_open``. There is no testbench of the block and no bandgap yet. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
 
 Findings on the first plan
 --------------------------
@@ -19,19 +19,19 @@ Findings on the first plan
    * - Nothing decouples vb. The bandgap leaves about 64 kΩ at vb, the gate of M3 follows ``t``, and the slow-corner bandwidth drops from 6.97 GHz to 0.93 GHz.
      - Blocks bandwidth and noise
      - CVB of at least 2 pF from vb to vss beside M3. The source impedance of vb is part of the prediction model.
-     - tia:spec:bandwidth on the extracted ``tia`` and a netlister test that CVB is written. Not built yet (tia:spec:bandwidth, morgm:netlister).
+     - ``the_core_netlist_holds_every_unit_and_both_decouplings`` in tests/tia_core.rs requires CVB on vb and CNB on nb, each at least 2 pF at every corner of the design (2.04 pF of CVB at slow_cold). Sizing predicts with 64 kΩ behind vb. tia:spec:bandwidth on the extracted ``tia`` is not built yet (tia:spec:bandwidth).
    * - A real tail mirror costs the slow corner its bandwidth. M4 (8 × 20 µm) with nb undecoupled puts 110 to 260 fF on ``t`` and gives 4.3 to 4.9 GHz before wiring, against 7.6 GHz with an ideal tail.
      - Blocks bandwidth
      - The tail mirror and CNB (at least 2 pF from nb to vdd) are modelled from the first pass, and the pair width and ISS are in the sizing grid. The new start gives 5.4 to 5.7 GHz at slow with 5 fF of wiring a node.
-     - tia:spec:bandwidth at the three corners, on the schematic and then extracted. Not built yet (morgm:sizing:tia, tia:spec:bandwidth).
+     - The tail mirror, CNB, the pair unit and Iref are in the sizing grid. ``prediction_against_the_schematic_at_every_corner`` holds the model, mirror included, to ngspice runs of netlist/tia_core.spice at tt, slow, fast and slow_cold. tia:spec:bandwidth is not built yet (tia:spec:bandwidth).
    * - CF is sized at the fast corner alone. With the real tail, slow and slow-cold peak more than fast (1.7 dB at slow-cold with 5 fF a node).
      - Blocks peaking
      - CF is sized against the largest peaking over the corners and the crossings.
-     - tia:spec:peaking and the crossings run. Not built yet (tia:spec:peaking, morgm:study:crossings).
+     - Sizing takes CF as the least that holds the greatest peaking over tt, slow, fast and slow_cold to 1.0 dB. ``least_bandwidth_and_greatest_peaking_in_both_orders`` in tests/tia_core.rs checks that pick. tia:spec:peaking and the crossings run are not built yet (tia:spec:peaking, morgm:study:crossings).
    * - The tail runs out of headroom and the mirror does not track. At ss, −40 °C and 1.14 V the VSD of M4 falls to 0.10 V and ISS to 0.6 mA. A fixed Rb gives ISS of 0.75, 0.94 and 1.12 mA over slow, tt and fast, and no width of M4 reaches a VDSsat of 90 mV or less.
      - Blocks sizing, degrades balance
      - Headroom is budgeted at slow-cold, Rb is replaced by the replica MR with its gate at vb, and VDSsat is taken as 2·ID/gm with 50 mV of margin.
-     - A sizing test with a case just past the margin, and the op testbench at the crossings. Not built yet (morgm:sizing:tia, morgm:study:crossings).
+     - ``headroom_rule_just_past_and_just_inside`` in tests/tia_core.rs, and sizing checks the rule at tt, slow, fast and slow_cold. MR breaks it at tt and fast in every grid point (morgm:sizing:headroom_mr). The op testbench at the crossings is not built yet (morgm:study:crossings).
    * - The model's capacitances leave out the junctions. PSP reports a Cdd of 3.8 fF for a 160 µm M4, where an AC run gives 260 fF.
      - Degrades every prediction
      - Table capacitances are taken from the AC admittance.
@@ -55,11 +55,11 @@ Findings on the first plan
    * - A stale estimate feeds the sizing. With an old parasitics file in the tree, pass 1 sizes from it, the committed netlist becomes a third iteration, and the rebuilt check can fail.
      - Blocks sign-off
      - Pass 1 reads no estimate, pass 2 reads only the output of pass 1, and both are Makefile targets.
-     - ``make`` run twice gives equal netlists, within ``make test``. Not built yet (morgm:sizing:tia).
+     - ``make repeat`` within ``make test`` sizes and netlists a second time from nothing and requires byte-equal netlists and design file. Pass 1 is the Makefile target ``pass1`` and reads no estimate. Pass 2 is not built yet (morgm:layout:tia_core).
    * - RD1 exceeds the rppd current limit at fast. About 0.95 mA flows in 3 µm of width (0.315 mA/µm) with bcs resistors at 1.26 V.
      - Degrades reliability, no sign-off check
      - Every rppd width is sized at its largest corner current, which makes RD1 at least 4.5 µm wide.
-     - A sizing test with a case just past 0.3 mA/µm. Not built yet (morgm:sizing:tia).
+     - ``rppd_current_rule_just_past_and_just_inside`` in tests/tia_core.rs. The design's RD1 carries 0.719 mA at fast in 2.4 µm of width.
    * - CI does not close on 2 cores. A 25 minute run on 8 cores scales to about 80 minutes on 2, against the 60 minute limit.
      - Blocks CI
      - Only ``tia``, ``tia_core`` and ``bandgap`` are signed off once built, each fault is one named entry, and every CI time is measured under ``taskset -c 0,1`` and written in the README.

@@ -61,6 +61,7 @@ pub enum Column {
     Cgg,
     Cgs,
     Cgd,
+    Cdg,
     Cdd,
     Csb,
     Vth,
@@ -68,7 +69,7 @@ pub enum Column {
 }
 
 impl Column {
-    pub const ALL: [Column; 13] = [
+    pub const ALL: [Column; 14] = [
         Column::L,
         Column::Vds,
         Column::Vgs,
@@ -78,6 +79,7 @@ impl Column {
         Column::Cgg,
         Column::Cgs,
         Column::Cgd,
+        Column::Cdg,
         Column::Cdd,
         Column::Csb,
         Column::Vth,
@@ -95,6 +97,7 @@ impl Column {
             Column::Cgg => "cgg",
             Column::Cgs => "cgs",
             Column::Cgd => "cgd",
+            Column::Cdg => "cdg",
             Column::Cdd => "cdd",
             Column::Csb => "csb",
             Column::Vth => "vth",
@@ -114,6 +117,7 @@ impl Column {
             Column::Cgg => "cgg_ff_per_um",
             Column::Cgs => "cgs_ff_per_um",
             Column::Cgd => "cgd_ff_per_um",
+            Column::Cdg => "cdg_ff_per_um",
             Column::Cdd => "cdd_ff_per_um",
             Column::Csb => "csb_ff_per_um",
             Column::Vth => "vth_v",
@@ -136,7 +140,7 @@ impl Column {
 /// One bias point of the reference device, every value a magnitude and per um of width.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Row {
-    pub values: [f64; 13],
+    pub values: [f64; 14],
 }
 
 impl Row {
@@ -186,7 +190,8 @@ pub fn deck(kind: Kind, corner: &Corner, l: f64) -> Result<String, String> {
         let _ = writeln!(text, "\n* VDS {vds} V");
         let _ = writeln!(text, "Vd{n} d{n} 0 dc {drain}");
         let _ = writeln!(text, "VgA{n} gA{n} g dc 0 ac 1");
-        let _ = writeln!(text, "XA{n} d{n} gA{n} 0 0 {model} {size}");
+        let _ = writeln!(text, "VdA{n} dA{n} 0 dc {drain}");
+        let _ = writeln!(text, "XA{n} dA{n} gA{n} 0 0 {model} {size}");
         let _ = writeln!(text, "VgB{n} gB{n} g dc 0");
         let _ = writeln!(text, "VdB{n} dB{n} 0 dc {drain} ac 1");
         let _ = writeln!(text, "XB{n} dB{n} gB{n} 0 0 {model} {size}");
@@ -203,7 +208,7 @@ pub fn deck(kind: Kind, corner: &Corner, l: f64) -> Result<String, String> {
         let device = device_path(kind, 'a', n);
         let params: Vec<String> = ["vgs", "vds", "ids", "gm", "gds", "vth", "sid", "rg"].iter().map(|param| format!("@{device}[{param}]")).collect();
         let _ = writeln!(text, "save {}", params.join(" "));
-        let _ = writeln!(text, "save i(vga{n}) i(vgb{n}) i(vdb{n}) i(vgc{n}) i(vbc{n})");
+        let _ = writeln!(text, "save i(vga{n}) i(vda{n}) i(vgb{n}) i(vdb{n}) i(vgc{n}) i(vbc{n})");
     }
     let _ = writeln!(text, "let k = 0");
     let _ = writeln!(text, "while k < {VGS_POINTS}");
@@ -272,6 +277,7 @@ pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64
             let cap = |source: String, sense: f64| imaginary(plot, &source).map(|value| sense * value / omega).map_err(fail);
             let cgg = cap(format!("vga{n}"), -1.0)?;
             let cgd = cap(format!("vgb{n}"), 1.0)?;
+            let cdg = cap(format!("vda{n}"), 1.0)?;
             let cdd = cap(format!("vdb{n}"), -1.0)?;
             let cgs = cap(format!("vgc{n}"), 1.0)?;
             let csb = cap(format!("vbc{n}"), 1.0)?;
@@ -283,7 +289,7 @@ pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64
             let sid = read("sid")? + four_kt * read("rg")? * gm * gm;
 
             let per_um = |value: f64| value / WIDTH_UM;
-            let mut values = [0.0; 13];
+            let mut values = [0.0; 14];
             values[Column::L.index()] = l;
             values[Column::Vds.index()] = *vds;
             values[Column::Vgs.index()] = vgs;
@@ -293,6 +299,7 @@ pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64
             values[Column::Cgg.index()] = per_um(cgg * 1e15);
             values[Column::Cgs.index()] = per_um(cgs * 1e15);
             values[Column::Cgd.index()] = per_um(cgd * 1e15);
+            values[Column::Cdg.index()] = per_um(cdg * 1e15);
             values[Column::Cdd.index()] = per_um(cdd * 1e15);
             values[Column::Csb.index()] = per_um(csb * 1e15);
             values[Column::Vth.index()] = read("vth")?.abs();
@@ -377,7 +384,7 @@ pub fn parse_table(text: &str, origin: &str) -> Result<Table, String> {
         if fields.len() != Column::ALL.len() {
             return Err(format!("{origin}:{number}: {} fields, {} expected", fields.len(), Column::ALL.len()));
         }
-        let mut values = [0.0; 13];
+        let mut values = [0.0; 14];
         for (slot, field) in values.iter_mut().zip(&fields) {
             *slot = match field.trim().parse::<f64>() {
                 Ok(value) if value.is_finite() => value,
@@ -447,6 +454,42 @@ impl Table {
             }
         }
         Ok(value)
+    }
+
+    /// Every column at a VGS, L and VDS inside the table, linear in each of the three.
+    pub fn at_vgs(&self, l: f64, vds: f64, vgs: f64) -> Result<Row, String> {
+        let outside = |what: &str, value: f64, list: &[f64]| format!("{}: {what} {value} V or um lies outside the table's {} to {}", self.origin, list[0], list[list.len() - 1]);
+        let (l_index, l_fraction) = bracket(&self.lengths, l).ok_or_else(|| outside("L", l, &self.lengths))?;
+        let (v_index, v_fraction) = bracket(&self.drains, vds).ok_or_else(|| outside("VDS", vds, &self.drains))?;
+        let mut values = [0.0; 14];
+        for (l_step, l_weight) in [(0, 1.0 - l_fraction), (1, l_fraction)] {
+            for (v_step, v_weight) in [(0, 1.0 - v_fraction), (1, v_fraction)] {
+                let weight = l_weight * v_weight;
+                if weight == 0.0 {
+                    continue;
+                }
+                let rows = &self.curves[(l_index + l_step) * self.drains.len() + v_index + v_step].rows;
+                let (first, last) = (rows[0].get(Column::Vgs), rows[rows.len() - 1].get(Column::Vgs));
+                if !(first..=last).contains(&vgs) {
+                    return Err(format!("{}: VGS {vgs} V lies outside the table's {first} to {last} V", self.origin));
+                }
+                let above = rows.partition_point(|row| row.get(Column::Vgs) < vgs).clamp(1, rows.len() - 1);
+                let (a, b) = (&rows[above - 1], &rows[above]);
+                let fraction = (vgs - a.get(Column::Vgs)) / (b.get(Column::Vgs) - a.get(Column::Vgs));
+                for (slot, (low, high)) in values.iter_mut().zip(a.values.iter().zip(&b.values)) {
+                    *slot += weight * (low + fraction * (high - low));
+                }
+            }
+        }
+        Ok(Row { values })
+    }
+
+    pub fn lengths(&self) -> &[f64] {
+        &self.lengths
+    }
+
+    pub fn drains(&self) -> &[f64] {
+        &self.drains
     }
 
     fn along(&self, curve: &Curve, gm_id: f64, column: Column) -> Result<f64, String> {

@@ -1,4 +1,6 @@
 pub mod arrays;
+pub mod complex;
+pub mod device;
 pub mod gds;
 pub mod geometry;
 pub mod gmid;
@@ -10,5 +12,8 @@ pub mod ngspice;
 pub mod pattern;
 pub mod raw;
 pub mod relations;
+pub mod schematic;
 pub mod ring;
+pub mod sizing;
+pub mod tia;
 pub mod tile;

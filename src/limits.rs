@@ -22,10 +22,39 @@ impl Corner {
     }
 }
 
-// Only the corners are read here; the rows belong to signoff.
+/// A row of the specification table, as sizing reads it.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+pub struct Row {
+    pub name: String,
+    pub figure: String,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    #[serde(default)]
+    pub stretch: bool,
+}
+
 #[derive(Debug, Deserialize)]
 struct LimitsFile {
     corner: Option<Vec<Corner>>,
+    spec: Option<Vec<Row>>,
+}
+
+/// The binding limit of a named row: its min or its max, as `bound` asks.
+pub fn binding(path: &Path, name: &str, bound: &str) -> Result<f64, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    binding_in(&text, &path.display().to_string(), name, bound)
+}
+
+pub fn binding_in(text: &str, origin: &str, name: &str, bound: &str) -> Result<f64, String> {
+    let file: LimitsFile = toml::from_str(text).map_err(|error| format!("{origin}: {error}"))?;
+    let rows = file.spec.unwrap_or_default();
+    let row = rows.iter().find(|row| row.name == name && !row.stretch).ok_or_else(|| format!("{origin}: no binding row {name}"))?;
+    let value = match bound {
+        "min" => row.min,
+        "max" => row.max,
+        _ => return Err(format!("{origin}: row {name}: '{bound}' is neither min nor max")),
+    };
+    value.ok_or_else(|| format!("{origin}: row {name} has no {bound}"))
 }
 
 /// The slow-cold crossing, where the slow process meets the cold end of the range.

@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, gds, gmid, leaves, lef, netlist, tile};
+use morgm::{arrays, gds, gmid, leaves, lef, netlist, schematic, sizing, tile};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -12,12 +12,16 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Writes one netlist a cell from the arrays table
+    /// Writes one netlist a cell from the arrays table, and the TIA core from a design file
     Netlist {
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
+        #[arg(long)]
+        design: Option<PathBuf>,
         #[arg(long, default_value = "build/netlist")]
         out: PathBuf,
+        #[arg(long, default_value = "build/benches")]
+        benches: PathBuf,
     },
     /// Lists the leaves that the cells' netlists need, for leaves.py
     Leaves {
@@ -51,6 +55,21 @@ enum Command {
         #[arg(long, default_value = "build/tables/gmid")]
         out: PathBuf,
         /// ngspice runs at once, one thread each (default: one a core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// Sizes the TIA core from the specification and the gm/ID tables, and predicts its figures
+    Size {
+        #[arg(long, default_value = "signoff/tia.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tables/gmid")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/pass1/design.toml")]
+        out: PathBuf,
+        /// where the schematic test decks of the design are written
+        #[arg(long, default_value = "tests/cases/tia_core")]
+        decks: PathBuf,
+        /// grid points sized at once (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -89,11 +108,16 @@ fn cell_netlist(netlists: &Path, name: &str) -> Result<netlist::Subcircuit, Stri
 
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
-        Command::Netlist { arrays, out } => {
+        Command::Netlist { arrays, design, out, benches } => {
             let file = arrays::read(&arrays)?;
             for cell in &file.cell {
                 let text = netlist::write_cell(cell, &arrays.display().to_string())?;
                 write(&out.join(format!("{}.spice", cell.name)), &text)?;
+            }
+            if let Some(path) = design {
+                let design = sizing::read_design(&path)?;
+                write(&out.join("tia_core.spice"), &netlist::write_tia_core(&design.sizes, &path.display().to_string())?)?;
+                write(&benches.join("design.inc"), &sizing::design_include(&design, &path.display().to_string())?)?;
             }
         }
         Command::Leaves { arrays, netlists, out } => {
@@ -119,6 +143,19 @@ fn run(cli: Cli) -> Result<(), String> {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
             for path in gmid::build(&limits, &decks, &runs, &out, workers)? {
                 println!("morgm gmid: wrote {}", path.display());
+            }
+        }
+        Command::Size { limits, tables, out, decks, jobs } => {
+            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            let library = sizing::Library::read(&limits, &tables)?;
+            let targets = sizing::Targets::from_limits(&limits)?;
+            let design = sizing::size(&library, &targets, workers)?;
+            write(&out, &sizing::write_design(&design)?)?;
+            println!("morgm size: wrote {}", out.display());
+            let core = netlist::write_tia_core(&design.sizes, &out.display().to_string())?;
+            for corner in &library.corners {
+                let path = decks.join(format!("{}.sp", corner.name));
+                write(&path, &schematic::deck(&design.sizes, &design.surround, corner, &core)?)?;
             }
         }
         Command::Lookup { table, gm_id, l, vds, column } => {

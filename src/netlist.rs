@@ -1,15 +1,18 @@
 use crate::arrays::{ArrayCell, ArrayDevice};
+use crate::tia::{self, Resistor, Sizes};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
 pub const MOS_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
 pub const RESISTOR_MODELS: [&str; 1] = ["rppd"];
+pub const CAPACITOR_MODELS: [&str; 1] = ["cap_cmim"];
 
 // RPPD FROM THE KIT'S MODEL CARD
 pub const RPPD_SHEET_OHM: f64 = 260.0; // typical sheet resistance
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0; // one contact head, times width
-pub const RPPD_WIDTH_BIAS_UM: f64 = 0.006;
+// The subcircuit widens the drawn width by 6 nm and the r3_cmc card by another 6 nm.
+pub const RPPD_WIDTH_BIAS_UM: f64 = 0.012;
 pub const RPPD_MIN_UM: f64 = 0.5;
 
 /// Resistance of one straight rppd segment (w and l in um) at the typical corner.
@@ -17,11 +20,12 @@ pub fn rppd_ohm(w: f64, l: f64) -> f64 {
     RPPD_SHEET_OHM * l / (w + RPPD_WIDTH_BIAS_UM) + 2.0 * RPPD_HEAD_OHM_UM / w
 }
 
-/// Body length that gives `ohm` at width w, on the 5 nm grid.
+/// Body length that gives `ohm` at width w, on the 10 nm grid. The PCell centres its contacts
+/// on the body, so an odd number of 5 nm steps puts them off the 5 nm drawing grid.
 pub fn rppd_length(w: f64, ohm: f64) -> Result<f64, String> {
     let body = ohm - 2.0 * RPPD_HEAD_OHM_UM / w;
     let l = body * (w + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM;
-    let l = (l / 0.005).round() * 0.005;
+    let l = (l / 0.01).round() / 100.0;
     if l < RPPD_MIN_UM {
         return Err(format!("an rppd segment of {ohm} ohm at w {w} um needs l {l:.3} um, under the kit's {RPPD_MIN_UM} um"));
     }
@@ -161,6 +165,8 @@ pub fn parse_text(text: &str, origin: &str) -> Result<Vec<Subcircuit>, String> {
                 4
             } else if RESISTOR_MODELS.contains(&model.as_str()) {
                 3
+            } else if CAPACITOR_MODELS.contains(&model.as_str()) {
+                2
             } else {
                 return fail(&format!("unknown device {model}"));
             };
@@ -191,4 +197,90 @@ pub fn parse_text(text: &str, origin: &str) -> Result<Vec<Subcircuit>, String> {
         return Err(format!("{origin}: a .subckt without .ends"));
     }
     Ok(cells)
+}
+
+// TIA CORE
+/// Segment lines of a rppd chain from `first` to `last`, each turned so that a series node lies
+/// on the same side of both segments it joins.
+fn chain(out: &mut String, name: &str, first: &str, last: &str, body: &str, part: &Resistor) {
+    let node = |index: usize| -> String {
+        if index == 0 {
+            first.to_string()
+        } else if index == part.segments {
+            last.to_string()
+        } else {
+            format!("{}_{index}", name.to_lowercase())
+        }
+    };
+    for unit in 1..=part.segments {
+        let (left, right) = (node(unit - 1), node(unit));
+        let (bottom, top) = if unit % 2 == 1 { (left, right) } else { (right, left) };
+        let _ = writeln!(out, "X{name}_{unit} {bottom} {top} {body} rppd w={} l={}", format_um(part.w), format_um(part.l));
+    }
+}
+
+fn units(out: &mut String, name: &str, count: usize, nets: &str, model: &str, w: f64, l: f64, fingers: u32) {
+    for unit in 1..=count {
+        let _ = writeln!(out, "X{name}_{unit} {nets} {model} w={} l={} ng={fingers}", format_um(w), format_um(l));
+    }
+}
+
+/// Refuses a unit that the tiler can't draw: a finger under 0.3 um or off the 10 nm grid, or a
+/// rppd segment under the kit's width or length.
+pub fn drawable(name: &str, w: f64, fingers: u32) -> Result<(), String> {
+    let finger = w / fingers as f64;
+    let on_grid = ((finger * 100.0).round() - finger * 100.0).abs() < 1e-6;
+    if finger < 0.3 - 1e-9 || !on_grid {
+        return Err(format!("{name}: a finger of {finger} um, which must be at least 0.3 um and on the 10 nm grid"));
+    }
+    Ok(())
+}
+
+fn drawable_segment(name: &str, part: &Resistor) -> Result<(), String> {
+    if part.w < RPPD_MIN_UM - 1e-9 || part.l < RPPD_MIN_UM - 1e-9 || part.segments == 0 {
+        return Err(format!("{name}: {} segments of w {} um and l {} um, under the kit's {RPPD_MIN_UM} um", part.segments, part.w, part.l));
+    }
+    Ok(())
+}
+
+pub const TIA_CORE_PORTS: [&str; 6] = ["in", "out", "vdd", "vss", "vb", "iref"];
+
+/// The TIA core as one subcircuit, one instance a unit. Node nb of the plan is the port iref.
+pub fn write_tia_core(sizes: &Sizes, source: &str) -> Result<String, String> {
+    let pair_fingers = (sizes.pair_unit_um / tia::FINGER_UM).round() as u32;
+    let tail_fingers = (sizes.tail_unit_um / tia::FINGER_UM).round() as u32;
+    let cap_fingers = (tia::CAP_UNIT_UM / tia::FINGER_UM).round() as u32;
+    drawable("M1", tia::M1_UNIT_UM, 2)?;
+    drawable("M2, M3, MR", sizes.pair_unit_um, pair_fingers)?;
+    drawable("M4, MREF", sizes.tail_unit_um, tail_fingers)?;
+    drawable("CVB, CNB", tia::CAP_UNIT_UM, cap_fingers)?;
+    drawable("ML", tia::ML_UM, tia::ML_FINGERS)?;
+    for (name, part) in [("RD1", &sizes.rd1), ("RD2", &sizes.rd2), ("RF", &sizes.rf)] {
+        drawable_segment(name, part)?;
+    }
+
+    let (n, p) = ("sg13_lv_nmos", "sg13_lv_pmos");
+    let mut out = String::new();
+    let _ = writeln!(out, "* tia_core written by morgm netlist from {source}");
+    let _ = writeln!(out, ".subckt tia_core {}", TIA_CORE_PORTS.join(" "));
+    let _ = writeln!(out, "* INPUT STAGE");
+    units(&mut out, "M1", sizes.m1_units, "x in vss vss", n, tia::M1_UNIT_UM, tia::L, 2);
+    chain(&mut out, "RD1", "vdd", "x", "vss", &sizes.rd1);
+    let _ = writeln!(out, "* PAIR AND LOAD");
+    units(&mut out, "M2", tia::PAIR_UNITS, "vss x t t", p, sizes.pair_unit_um, tia::L, pair_fingers);
+    units(&mut out, "M3", tia::PAIR_UNITS, "out vb t t", p, sizes.pair_unit_um, tia::L, pair_fingers);
+    chain(&mut out, "RD2", "out", "vss", "vss", &sizes.rd2);
+    let _ = writeln!(out, "* FEEDBACK");
+    chain(&mut out, "RF", "out", "in", "vss", &sizes.rf);
+    let _ = writeln!(out, "XCF in out cap_cmim w={} l={}", format_um(sizes.cf_um), format_um(sizes.cf_um));
+    let _ = writeln!(out, "* TAIL MIRROR AND DECOUPLING");
+    units(&mut out, "M4", tia::TAIL_UNITS, "t iref vdd vdd", p, sizes.tail_unit_um, tia::L, tail_fingers);
+    units(&mut out, "MREF", 1, "nd iref vdd vdd", p, sizes.tail_unit_um, tia::L, tail_fingers);
+    units(&mut out, "MR", sizes.mr_units, "iref vb nd nd", p, sizes.pair_unit_um, tia::L, pair_fingers);
+    units(&mut out, "CVB", sizes.cvb_units, "vss vb vss vss", n, tia::CAP_UNIT_UM, tia::CAP_L, cap_fingers);
+    units(&mut out, "CNB", sizes.cnb_units, "vdd iref vdd vdd", p, tia::CAP_UNIT_UM, tia::CAP_L, cap_fingers);
+    let _ = writeln!(out, "* LOAD OF THE NEXT STAGE");
+    units(&mut out, "ML", 1, "vdd out vss vss", n, tia::ML_UM, tia::L, tia::ML_FINGERS);
+    let _ = writeln!(out, ".ends tia_core");
+    Ok(out)
 }

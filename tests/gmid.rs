@@ -118,7 +118,7 @@ fn garbled_or_missing_tables_name_the_file_and_line() {
     for (file, needle) in [
         ("missing_column.csv", "missing_column.csv:2: the header must read"),
         ("not_a_number.csv", "not_a_number.csv:5: 'one' is not a number"),
-        ("short_row.csv", "short_row.csv:4: 12 fields, 13 expected"),
+        ("short_row.csv", "short_row.csv:4: 13 fields, 14 expected"),
     ] {
         let error = gmid::read_table(&folder.join(file)).unwrap_err();
         assert!(error.contains(needle), "{file}: {error}");
@@ -262,7 +262,7 @@ fn table_row_against_a_direct_operating_point() {
 fn table_capacitances_against_a_transient_charge() {
     let row = committed_row();
     let figures = simulate("charge.sp");
-    for (column, name) in [(Column::Cgg, "cgg_f"), (Column::Cgs, "cgs_f"), (Column::Cgd, "cgd_f"), (Column::Cdd, "cdd_f"), (Column::Csb, "csb_f")] {
+    for (column, name) in [(Column::Cgg, "cgg_f"), (Column::Cgs, "cgs_f"), (Column::Cgd, "cgd_f"), (Column::Cdg, "cdg_f"), (Column::Cdd, "cdd_f"), (Column::Csb, "csb_f")] {
         close(row.get(column), figure(&figures, name) * 1e15 / gmid::WIDTH_UM, 0.02, name);
     }
 }

@@ -218,11 +218,11 @@ fn rppd_segment_matches_the_hand_calculation() {
     let segment = &cell.instances[0];
     assert_eq!(segment.params["l"], "0.6u");
     assert_eq!(segment.params["w"], "1u");
-    // 260 ohm/sq over 0.6 um / (1 + 0.006) um, and 35 ohm um at each of two heads
-    let hand = 260.0 * 0.6 / 1.006 + 2.0 * 35.0 / 1.0;
-    assert!((hand - 225.069_f64).abs() < 0.01);
+    // 260 ohm/sq over 0.6 um / (1 + 0.012) um, and 35 ohm um at each of two heads
+    let hand = 260.0 * 0.6 / 1.012 + 2.0 * 35.0 / 1.0;
+    assert!((hand - 224.150_f64).abs() < 0.01);
     let written = netlist::rppd_ohm(segment.microns("w").unwrap(), segment.microns("l").unwrap());
     assert!((written - hand).abs() < 0.01, "{written}");
-    assert!((4.0 * written - 900.0).abs() < 900.0 * 0.01);
+    assert!((4.0 * written - 896.6).abs() < 896.6 * 0.01);
     assert_eq!(cell.instances.len(), 4);
 }

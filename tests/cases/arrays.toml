@@ -35,5 +35,5 @@ name = "RS"
 model = "rppd"
 nets = ["p", "n", "vss"]
 units = 4
-resistance = 900.0
+resistance = 896.6
 w = 1.0

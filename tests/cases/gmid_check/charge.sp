@@ -23,6 +23,8 @@ XS ds gs ss bs sg13_lv_nmos w=4u l=0.13u ng=2
 tran 0.1p 500p 0 0.1p
 meas tran qgg_up integ i(vgg) from=100p to=200p
 meas tran qgg_down integ i(vgg) from=300p to=400p
+meas tran qdg_up integ i(vda) from=100p to=200p
+meas tran qdg_down integ i(vda) from=300p to=400p
 meas tran qgd_up integ i(vgd) from=100p to=200p
 meas tran qgd_down integ i(vgd) from=300p to=400p
 meas tran qdd_up integ i(vdd) from=100p to=200p
@@ -32,11 +34,13 @@ meas tran qgs_down integ i(vgs) from=300p to=400p
 meas tran qbs_up integ i(vbs) from=100p to=200p
 meas tran qbs_down integ i(vbs) from=300p to=400p
 let cgg = -(qgg_up - qgg_down)/(2*0.01)
+let cdg = (qdg_up - qdg_down)/(2*0.01)
 let cgd = (qgd_up - qgd_down)/(2*0.01)
 let cdd = -(qdd_up - qdd_down)/(2*0.01)
 let cgs = (qgs_up - qgs_down)/(2*0.01)
 let csb = (qbs_up - qbs_down)/(2*0.01)
 echo cgg_f = $&cgg
+echo cdg_f = $&cdg
 echo cgd_f = $&cgd
 echo cdd_f = $&cdd
 echo cgs_f = $&cgs

@@ -1,0 +1,143 @@
+use crate::gmid::{Column, Table};
+use crate::limits::Corner;
+use crate::netlist::{RPPD_HEAD_OHM_UM, RPPD_WIDTH_BIAS_UM};
+
+/// A MOS device at one bias: SI units, magnitudes, the whole device.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Mos {
+    pub id: f64,
+    pub gm: f64,
+    pub gds: f64,
+    pub cgg: f64,
+    pub cgd: f64, // drain to gate: gate current for a drain step
+    pub cdg: f64, // gate to drain: drain current for a gate step
+    pub cdd: f64,
+    pub sid: f64, // A^2/Hz
+    pub vgs: f64,
+    pub vds: f64,
+}
+
+impl Mos {
+    /// The saturation voltage that the headroom rule uses, 2·ID/gm.
+    pub fn vdsat(&self) -> f64 {
+        2.0 * self.id / self.gm
+    }
+
+    pub fn headroom(&self) -> f64 {
+        self.vds - self.vdsat()
+    }
+}
+
+/// A device of width `w_um` at a bias inside or near the table. Past the table's last VDS
+/// the current grows with the table's own gds there, and below its first VDS it falls
+/// linearly to zero. Both only steer the operating-point search, and a point that settles
+/// below the first VDS breaks the headroom rule anyway.
+pub fn mos(table: &Table, w_um: f64, l: f64, vgs: f64, vds: f64) -> Result<Mos, String> {
+    let drains = table.drains();
+    let (first, last) = (drains[0], drains[drains.len() - 1]);
+    let inside = vds.clamp(first, last);
+    let top = 1.2;
+    let gate = vgs.clamp(0.0, top);
+    let row = table.at_vgs(l, inside, gate)?;
+    let per_um = |column: Column| row.get(column) * w_um;
+
+    let mut id = per_um(Column::Id) * 1e-6;
+    let mut gm = row.get(Column::GmId) * id;
+    let mut gds = row.get(Column::GdsId) * id;
+    if vgs > top {
+        id += gm * (vgs - top);
+    } else if vgs < 0.0 {
+        let scale = (row.get(Column::GmId) * vgs).exp();
+        id *= scale;
+        gm *= scale;
+        gds *= scale;
+    }
+    if vds > last {
+        let scale = 1.0 + gds / id * (vds - last);
+        id *= scale;
+        gm *= scale;
+    } else if vds < first {
+        let scale = vds.max(0.0) / first;
+        gds = id / first;
+        id *= scale;
+        gm *= scale;
+    }
+    Ok(Mos {
+        id,
+        gm,
+        gds,
+        cgg: per_um(Column::Cgg) * 1e-15,
+        cgd: per_um(Column::Cgd) * 1e-15,
+        cdg: per_um(Column::Cdg) * 1e-15,
+        cdd: per_um(Column::Cdd) * 1e-15,
+        sid: per_um(Column::Sid) * 1e-24,
+        vgs,
+        vds,
+    })
+}
+
+/// Gate capacitance of a MOS capacitor (drain, source and bulk on one node) at its gate bias.
+/// The table's lowest VDS stands in for zero.
+pub fn mos_capacitor(table: &Table, w_um: f64, l: f64, vgs: f64) -> Result<f64, String> {
+    let row = table.at_vgs(l, table.drains()[0], vgs.clamp(0.0, 1.2))?;
+    Ok(row.get(Column::Cgg) * w_um * 1e-15)
+}
+
+// PASSIVES FROM THE KIT'S MODEL CARDS
+const RPPD_TC1: f64 = 170e-6;
+const RPPD_TC2: f64 = 0.4e-6;
+const RPPD_HEAD_TC1: f64 = -950e-6;
+const RPPD_AREA_F_PER_UM2: f64 = 90e-18;
+const RPPD_EDGE_F_PER_UM: f64 = 25e-18;
+const RPPD_HEAD_UM: f64 = 0.86;
+const CMIM_AREA_F_PER_UM2: f64 = 1.5e-15;
+const CMIM_EDGE_F_PER_UM: f64 = 40e-18;
+const NOMINAL_C: f64 = 27.0;
+
+/// The rppd sheet resistance of a corner's resistor section.
+pub fn rppd_sheet(corner: &Corner) -> Result<f64, String> {
+    match corner.res.as_deref() {
+        None | Some("typ") => Ok(260.0),
+        Some("bcs") => Ok(234.0),
+        Some("wcs") => Ok(286.0),
+        Some(other) => Err(format!("corner {}: unknown resistor corner '{other}'", corner.name)),
+    }
+}
+
+/// One straight rppd segment at a corner's sheet resistance and temperature.
+pub fn rppd_ohm_at(w: f64, l: f64, corner: &Corner) -> Result<f64, String> {
+    let rise = corner.temp - NOMINAL_C;
+    let body = rppd_sheet(corner)? * l / (w + RPPD_WIDTH_BIAS_UM) * (1.0 + RPPD_TC1 * rise + RPPD_TC2 * rise * rise);
+    let heads = 2.0 * RPPD_HEAD_OHM_UM / w * (1.0 + RPPD_HEAD_TC1 * rise);
+    Ok(body + heads)
+}
+
+/// The capacitance to the substrate at each end of one rppd segment.
+pub fn rppd_end_capacitance(w: f64, l: f64) -> f64 {
+    let length = l + RPPD_HEAD_UM;
+    RPPD_AREA_F_PER_UM2 * 0.5 * length * w + RPPD_EDGE_F_PER_UM * (length + w)
+}
+
+pub fn cmim_scale(corner: &Corner) -> Result<f64, String> {
+    match corner.cap.as_deref() {
+        None | Some("typ") => Ok(1.0),
+        Some("bcs") => Ok(0.9),
+        Some("wcs") => Ok(1.1),
+        Some(other) => Err(format!("corner {}: unknown capacitor corner '{other}'", corner.name)),
+    }
+}
+
+/// A cap_cmim of w by l um at a corner.
+pub fn cmim(w: f64, l: f64, corner: &Corner) -> Result<f64, String> {
+    Ok(cmim_scale(corner)? * CMIM_AREA_F_PER_UM2 * w * l + CMIM_EDGE_F_PER_UM * 2.0 * (w + l))
+}
+
+/// The kit's ddnwpsub junction (n-well to substrate, no deep-well spacing) at a reverse bias,
+/// from its 27 C area, edge and corner terms. It reads about 1% low at 75 C and 8% high at -40 C.
+pub fn nwell_junction(area_um2: f64, perimeter_um: f64, reverse: f64) -> f64 {
+    let v = reverse.max(0.0);
+    let area = 70.13e-18 * area_um2 / (1.0 + v / 0.3357).powf(0.3874);
+    let edge = 471.3008e-18 * perimeter_um / (1.0 + v / 0.6372219).powf(0.2842892);
+    let corner = 389.8354e-18 * 14.4 / (1.0 + v / 0.51).powf(0.3029153);
+    area + edge + corner
+}

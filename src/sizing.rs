@@ -1,0 +1,457 @@
+use crate::gmid::{self, Kind, Table};
+use crate::limits::{self, Corner};
+use crate::tia::{self, Break, Models, OperatingPoint, Prediction, Resistor, Sizes, Surround};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+// GRID
+pub const VB: [f64; 9] = [0.22, 0.23, 0.24, 0.25, 0.26, 0.27, 0.28, 0.29, 0.30];
+pub const M1_UNITS: [usize; 6] = [7, 8, 9, 10, 11, 12];
+pub const RD1_OHM: [f64; 11] = [1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1500.0, 1600.0, 1700.0, 1800.0, 1900.0, 2000.0];
+pub const PAIR_UNIT_UM: [f64; 4] = [8.0, 10.0, 12.0, 16.0];
+pub const TAIL_UNIT_UM: [f64; 4] = [24.0, 32.0, 40.0, 48.0];
+pub const MR_UNITS: usize = 1; // one pair unit, at the density of M3
+pub const IREF_UA: [f64; 9] = [120.0, 130.0, 140.0, 150.0, 160.0, 170.0, 180.0, 190.0, 200.0];
+pub const RF_OHM: [f64; 15] = [650.0, 675.0, 700.0, 725.0, 750.0, 775.0, 800.0, 825.0, 850.0, 875.0, 900.0, 925.0, 950.0, 975.0, 1000.0];
+pub const CF_UM: [f64; 17] = [3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 12.0, 13.0];
+
+// DESIGN MARGINS UNDER THE SPECIFICATION'S LIMITS
+pub const ZT_MARGIN_DB: f64 = 1.0;
+pub const PEAKING_MARGIN_DB: f64 = 0.5;
+pub const NOISE_MARGIN_PA: f64 = 2.0;
+pub const BANDGAP_ALLOWANCE_MA: f64 = 0.5; // the bandgap's own current, and margin
+
+// RESISTOR DRAWING
+pub const RPPD_STEP_UM: f64 = 0.1; // widths are rounded up to this
+pub const LONGEST_SEGMENT_UM: f64 = 8.0;
+pub const RF_WIDTH_UM: f64 = 1.0;
+
+// PASS 1 SURROUNDINGS
+pub const CIN_FF: f64 = 50.0;
+pub const WIRING_FF: [f64; 4] = [10.0, 10.0, 10.0, 15.0]; // in, x, out, t
+pub const VB_SOURCE_OHM: f64 = 64e3;
+
+/// The limits that sizing aims at, from the specification's binding rows less the margins.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Targets {
+    pub zt_dbohm: f64,
+    pub bw_ghz: f64,
+    pub peaking_db: f64,
+    pub in_pa_rthz: f64,
+    pub idd_ma: f64,
+}
+
+impl Targets {
+    pub fn from_limits(path: &Path) -> Result<Targets, String> {
+        Ok(Targets {
+            zt_dbohm: limits::binding(path, "transimpedance", "min")? + ZT_MARGIN_DB,
+            bw_ghz: limits::binding(path, "bandwidth", "min")?,
+            peaking_db: limits::binding(path, "peaking", "max")? - PEAKING_MARGIN_DB,
+            in_pa_rthz: limits::binding(path, "noise", "max")? - NOISE_MARGIN_PA,
+            idd_ma: limits::binding(path, "supply_current", "max")? - BANDGAP_ALLOWANCE_MA,
+        })
+    }
+}
+
+/// Both tables of every corner that sizing visits.
+#[derive(Debug)]
+pub struct Library {
+    pub corners: Vec<Corner>,
+    tables: Vec<(Table, Table)>,
+}
+
+impl Library {
+    pub fn read(limits_file: &Path, tables: &Path) -> Result<Library, String> {
+        let corners = gmid::corners(limits_file)?;
+        let mut pairs = Vec::new();
+        for corner in &corners {
+            let read = |kind: Kind| gmid::read_table(&tables.join(format!("{}.csv", gmid::table_name(kind, corner))));
+            pairs.push((read(Kind::Nmos)?, read(Kind::Pmos)?));
+        }
+        Ok(Library { corners, tables: pairs })
+    }
+
+    pub fn models(&self, index: usize) -> Models<'_> {
+        Models { corner: &self.corners[index], nmos: &self.tables[index].0, pmos: &self.tables[index].1 }
+    }
+
+    pub fn index(&self, name: &str) -> Result<usize, String> {
+        self.corners.iter().position(|corner| corner.name == name).ok_or_else(|| format!("no corner {name}"))
+    }
+}
+
+pub fn greatest(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::NEG_INFINITY, f64::max)
+}
+
+pub fn least(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::INFINITY, f64::min)
+}
+
+pub fn surround(sizes: &Sizes) -> Surround {
+    let round = |well: tia::Well| tia::Well { area_um2: rounded(well.area_um2), perimeter_um: rounded(well.perimeter_um) };
+    Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: round(tia::pair_well(sizes)), replica_well: round(tia::replica_well(sizes)) }
+}
+
+fn round_up(value: f64, step: f64) -> f64 {
+    let steps = ((value / step) * (1.0 - 1e-9)).ceil();
+    steps / (1.0 / step).round()
+}
+
+fn width_for(current: f64) -> f64 {
+    round_up((current * 1e3 / tia::RPPD_MA_PER_UM).max(0.5), RPPD_STEP_UM)
+}
+
+/// One point of the DC grid.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Choice {
+    pub vb: f64,
+    pub m1_units: usize,
+    pub rd1_ohm: f64,
+    pub pair_unit_um: f64,
+    pub tail_unit_um: f64,
+    pub mr_units: usize,
+    pub iref_ua: f64,
+}
+
+/// Every DC grid point, in a fixed order.
+pub fn choices() -> Vec<Choice> {
+    let mut list = Vec::new();
+    for vb in VB {
+        for m1_units in M1_UNITS {
+            for rd1_ohm in RD1_OHM {
+                for pair_unit_um in PAIR_UNIT_UM {
+                    for tail_unit_um in TAIL_UNIT_UM {
+                        for iref_ua in IREF_UA {
+                            list.push(Choice { vb, m1_units, rd1_ohm, pair_unit_um, tail_unit_um, mr_units: MR_UNITS, iref_ua });
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list
+}
+
+/// Why a grid point was refused, or its DC sizes and operating points at every corner.
+pub enum Outcome {
+    Refused(Break),
+    NoPoint(String),
+    Sized(Box<Sizes>, Vec<OperatingPoint>),
+}
+
+/// One DC choice sized and checked against the rules at every corner.
+pub fn size_dc(choice: &Choice, library: &Library) -> Outcome {
+    let (sizes, points) = match dc_sizes(choice, library) {
+        Ok(sized) => sized,
+        Err(error) => return Outcome::NoPoint(error),
+    };
+    match check(&sizes, &points, library) {
+        Some(rule) => Outcome::Refused(rule),
+        None => Outcome::Sized(Box::new(sizes), points),
+    }
+}
+
+/// Rule items that no grid point meets, each with its row in signoff/pending. They are
+/// still computed and written into the design file.
+pub const UNMET: [(&str, &str); 1] = [("headroom", "MR")];
+
+pub fn unmet(rule: &Break) -> bool {
+    UNMET.iter().any(|&(name, part)| rule.rule == name && rule.part == part)
+}
+
+/// The first rule that a sized point breaks: headroom, table range and rppd current at every
+/// corner, then the RD2 balance at the typical corner.
+pub fn check(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Option<Break> {
+    for (point, corner) in points.iter().zip(&library.corners) {
+        if let Some(first) = tia::corner_rules(sizes, point, corner).into_iter().find(|rule| !unmet(rule)) {
+            return Some(first);
+        }
+    }
+    let typical = library.index("tt").ok()?;
+    tia::balance_rule(&points[typical], &library.corners[typical])
+}
+
+fn points(sizes: &Sizes, library: &Library) -> Result<Vec<OperatingPoint>, String> {
+    (0..library.corners.len()).map(|index| tia::operating_point(sizes, &library.models(index))).collect()
+}
+
+/// RD1, RD2 and the decoupling for one DC choice, and its operating point at every corner.
+pub fn dc_sizes(choice: &Choice, library: &Library) -> Result<(Sizes, Vec<OperatingPoint>), String> {
+    let typical = library.index("tt")?;
+    let placeholder = Resistor { segments: 1, w: 1.0, l: 1.0 };
+    let mut sizes = Sizes {
+        vb: choice.vb,
+        iref_ua: choice.iref_ua,
+        m1_units: choice.m1_units,
+        pair_unit_um: choice.pair_unit_um,
+        tail_unit_um: choice.tail_unit_um,
+        mr_units: choice.mr_units,
+        rd1: Resistor::design(choice.rd1_ohm, 3.0, LONGEST_SEGMENT_UM)?,
+        rd2: placeholder,
+        rf: placeholder,
+        cf_um: CF_UM[0],
+        cvb_units: 1,
+        cnb_units: 1,
+    };
+
+    // RD2 = VGS1/(ISS/2) at the typical corner, which moves VGS1 a little, so it is iterated
+    let mut rd2_ohm = 1200.0;
+    let mut width = 2.0;
+    for _ in 0..4 {
+        sizes.rd2 = Resistor::design(rd2_ohm, width, LONGEST_SEGMENT_UM)?;
+        let point = tia::operating_point(&sizes, &library.models(typical))?;
+        rd2_ohm = crate::relations::pair_load(point.vout, point.iss)?;
+        width = width_for(point.i3 * 1.25);
+    }
+
+    // WIDTHS FOR THE LARGEST CORNER CURRENT
+    let first = points(&sizes, library)?;
+    let most = |current: fn(&OperatingPoint) -> f64| greatest(first.iter().map(current));
+    sizes.rd1 = Resistor::design(choice.rd1_ohm, width_for(most(|point| point.id1)), LONGEST_SEGMENT_UM)?;
+    sizes.rd2 = Resistor::design(rd2_ohm, width_for(most(|point| point.i3)), LONGEST_SEGMENT_UM)?;
+
+    // DECOUPLING OF AT LEAST 2 PF AT EVERY CORNER
+    let least = |capacitance: fn(&OperatingPoint) -> f64| least(first.iter().map(capacitance));
+    sizes.cvb_units = (tia::CAP_MIN_F / least(|point| point.cvb)).ceil() as usize;
+    sizes.cnb_units = (tia::CAP_MIN_F / least(|point| point.cnb)).ceil() as usize;
+    let points = points(&sizes, library)?;
+    Ok((sizes, points))
+}
+
+// AC CHOICES ON A COARSE GRID
+const COARSE_PER_DECADE: usize = 25;
+
+fn coarse_frequencies() -> Vec<f64> {
+    let mut list = vec![tia::AC_START];
+    list.extend(tia::frequencies(3e8, 3e10, COARSE_PER_DECADE));
+    list
+}
+
+/// Low-frequency Zt at every corner.
+fn lowest_zt(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<f64, String> {
+    let mut least = f64::INFINITY;
+    for (index, point) in points.iter().enumerate() {
+        let models = library.models(index);
+        let net = tia::network(sizes, &surround(sizes), &models, point)?;
+        let zt = tia::transimpedance(&net, &[tia::AC_START])?[0];
+        least = least.min(20.0 * zt.log10());
+    }
+    Ok(least)
+}
+
+/// The least bandwidth and the greatest peaking over the corners, on the coarse grid.
+pub fn coarse(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<(f64, f64), String> {
+    let frequency = coarse_frequencies();
+    let (mut bandwidth, mut peaking) = (f64::INFINITY, 0.0_f64);
+    for (index, point) in points.iter().enumerate() {
+        let models = library.models(index);
+        let net = tia::network(sizes, &surround(sizes), &models, point)?;
+        let (_, crossing, peak) = tia::response_figures(&frequency, &tia::transimpedance(&net, &frequency)?)?;
+        bandwidth = least([bandwidth, crossing.unwrap_or(frequency[frequency.len() - 1])].into_iter());
+        peaking = greatest([peaking, peak].into_iter());
+    }
+    Ok((bandwidth, peaking))
+}
+
+/// The least RF that meets the transimpedance target, then the least CF that meets the
+/// peaking target. Returns the sizes and the coarse least bandwidth, or None.
+pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Library, targets: &Targets) -> Result<Option<(Sizes, f64)>, String> {
+    let mut chosen = None;
+    for rf_ohm in RF_OHM {
+        sizes.rf = Resistor::design(rf_ohm, RF_WIDTH_UM, LONGEST_SEGMENT_UM)?;
+        let points = refresh(&sizes, points, library)?;
+        if lowest_zt(&sizes, &points, library)? >= targets.zt_dbohm {
+            chosen = Some(points);
+            break;
+        }
+    }
+    let Some(points) = chosen else { return Ok(None) };
+
+    // peaking falls as CF grows, so the least CF that holds it is found by bisection
+    let peaking_at = |sizes: &mut Sizes, cf_um: f64| -> Result<(f64, f64), String> {
+        sizes.cf_um = cf_um;
+        coarse(sizes, &points, library)
+    };
+    let (mut low, mut high) = (0, CF_UM.len() - 1);
+    let (_, worst) = peaking_at(&mut sizes, CF_UM[high])?;
+    if worst > targets.peaking_db {
+        return Ok(None);
+    }
+    let (_, least) = peaking_at(&mut sizes, CF_UM[low])?;
+    if least <= targets.peaking_db {
+        high = low;
+    }
+    while high - low > 1 {
+        let middle = (low + high) / 2;
+        if peaking_at(&mut sizes, CF_UM[middle])?.1 <= targets.peaking_db {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    let (bandwidth, _) = peaking_at(&mut sizes, CF_UM[high])?;
+    Ok(Some((sizes, bandwidth)))
+}
+
+/// RF carries no DC, so only its value in the points changes.
+fn refresh(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<Vec<OperatingPoint>, String> {
+    points
+        .iter()
+        .zip(&library.corners)
+        .map(|(point, corner)| {
+            let mut point = point.clone();
+            point.rf_ohm = sizes.rf.ohm_at(corner)?;
+            Ok(point)
+        })
+        .collect()
+}
+
+// THE DESIGN FILE
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CornerFigures {
+    pub prediction: Prediction,
+    pub operating_point: OperatingPoint,
+    pub headroom_mv: BTreeMap<String, f64>,
+    pub cvb_pf: f64,
+    pub cnb_pf: f64,
+}
+
+/// Five significant digits, which keeps the design file short and steady.
+pub fn rounded(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    let scale = 10f64.powi(4 - value.abs().log10().floor() as i32);
+    (value * scale).round() / scale
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Design {
+    pub note: String,
+    pub sizes: Sizes,
+    pub surround: Surround,
+    pub targets: Targets,
+    pub search: BTreeMap<String, usize>,
+    pub corner: Vec<CornerFigures>,
+}
+
+impl Design {
+    /// The output DC level at the typical corner, which the benches hold the block to.
+    pub fn vout_design(&self) -> Result<f64, String> {
+        self.corner.iter().find(|figures| figures.prediction.corner == "tt").map(|figures| figures.prediction.vout_v).ok_or_else(|| "the design has no tt corner".to_string())
+    }
+}
+
+pub fn read_design(path: &Path) -> Result<Design, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+pub fn write_design(design: &Design) -> Result<String, String> {
+    let text = toml::to_string(design).map_err(|error| error.to_string())?;
+    Ok(format!("# Written by morgm size.\n{text}"))
+}
+
+/// Every figure at every corner, for one set of sizes.
+pub fn figures(sizes: &Sizes, surround: &Surround, library: &Library) -> Result<Vec<CornerFigures>, String> {
+    let mut list = Vec::new();
+    for index in 0..library.corners.len() {
+        let (point, prediction) = tia::predict(sizes, surround, &library.models(index))?;
+        let headroom_mv = point.devices.iter().map(|(name, device)| (name.clone(), (device.headroom() * 1e4).round() / 10.0)).collect();
+        let mut shown = point.clone();
+        for value in [&mut shown.vx, &mut shown.vout, &mut shown.vt, &mut shown.vnb, &mut shown.vnd, &mut shown.iref, &mut shown.id1, &mut shown.iss, &mut shown.i3, &mut shown.iml, &mut shown.idd, &mut shown.rd1_ohm, &mut shown.rd2_ohm, &mut shown.rf_ohm] {
+            *value = rounded(*value);
+        }
+        let mut prediction = prediction;
+        for value in [&mut prediction.zt_dbohm, &mut prediction.bw_ghz, &mut prediction.peaking_db, &mut prediction.in_pa_rthz, &mut prediction.idd_ma, &mut prediction.vout_v, &mut prediction.iss_ma, &mut prediction.iref_ua] {
+            *value = rounded(*value);
+        }
+        list.push(CornerFigures { prediction, operating_point: shown, headroom_mv, cvb_pf: rounded(point.cvb * 1e12), cnb_pf: rounded(point.cnb * 1e12) });
+    }
+    Ok(list)
+}
+
+/// Whether every corner meets the targets, and the least bandwidth over the corners.
+pub fn judge(figures: &[CornerFigures], targets: &Targets) -> (bool, f64) {
+    let meets = figures.iter().all(|corner| {
+        let p = &corner.prediction;
+        p.zt_dbohm >= targets.zt_dbohm && p.peaking_db <= targets.peaking_db && p.in_pa_rthz <= targets.in_pa_rthz && p.idd_ma <= targets.idd_ma
+    });
+    (meets, least(figures.iter().map(|corner| corner.prediction.bw_ghz)))
+}
+
+const FINALISTS: usize = 24;
+
+/// The whole search: DC grid, feedback, then the finalists at full resolution.
+pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Design, String> {
+    let grid = choices();
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results = std::sync::Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(choice) = grid.get(index) else { break };
+                let outcome = match size_dc(choice, library) {
+                    Outcome::Sized(sizes, points) => match size_feedback(*sizes, &points, library, targets) {
+                        Ok(Some((sizes, bandwidth))) => Ok(Ok((sizes, bandwidth))),
+                        Ok(None) => Ok(Err("feedback".to_string())),
+                        Err(error) => Err(error),
+                    },
+                    Outcome::Refused(rule) => Ok(Err(rule.rule.to_string())),
+                    Outcome::NoPoint(_) => Ok(Err("no_operating_point".to_string())),
+                };
+                results.lock().expect("no worker panics while holding the lock").push((index, outcome));
+            });
+        }
+    });
+    let mut results = results.into_inner().expect("no worker panics while holding the lock");
+    results.sort_by_key(|(index, _)| *index);
+
+    let mut search = BTreeMap::new();
+    search.insert("grid_points".to_string(), grid.len());
+    let mut candidates = Vec::new();
+    for (index, outcome) in results {
+        match outcome? {
+            Ok((sizes, bandwidth)) => candidates.push((index, sizes, bandwidth)),
+            Err(reason) => *search.entry(format!("refused_{reason}")).or_insert(0) += 1,
+        }
+    }
+    search.insert("sized".to_string(), candidates.len());
+    if candidates.is_empty() {
+        return Err(format!("no grid point meets the rules and targets: {search:?}"));
+    }
+
+    // FINALISTS: best coarse bandwidth first, grid order breaks ties
+    candidates.sort_by(|a, b| b.2.total_cmp(&a.2).then(a.0.cmp(&b.0)));
+    let mut best: Option<(f64, Sizes, Vec<CornerFigures>)> = None;
+    for (_, sizes, _) in candidates.into_iter().take(FINALISTS) {
+        let around = surround(&sizes);
+        let list = figures(&sizes, &around, library)?;
+        let (meets, bandwidth) = judge(&list, targets);
+        if meets && best.as_ref().is_none_or(|(top, _, _)| bandwidth > *top) {
+            best = Some((bandwidth, sizes, list));
+        }
+    }
+    let (_, sizes, corner) = best.ok_or_else(|| format!("none of the {FINALISTS} finalists meets every target at full resolution"))?;
+    Ok(Design {
+        note: "Pass 1: no layout estimate read; wiring allowance and wells estimated from the drawn array cells.".into(),
+        surround: surround(&sizes),
+        sizes,
+        targets: targets.clone(),
+        search,
+        corner,
+    })
+}
+
+/// The design values that the benches hold the block to, as SPICE parameters.
+pub fn design_include(design: &Design, source: &str) -> Result<String, String> {
+    Ok(format!(
+        "* Design values of the TIA core, written by morgm netlist from {source}\n.param vout_design = {:.4}\n.param vb_design = {}\n.param iref_design = {}u\n",
+        design.vout_design()?,
+        design.sizes.vb,
+        design.sizes.iref_ua
+    ))
+}

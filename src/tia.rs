@@ -1,0 +1,615 @@
+use crate::complex::{self, Complex};
+use crate::device::{self, Mos};
+use crate::gmid::Table;
+use crate::limits::Corner;
+use crate::netlist;
+use crate::relations::BOLTZMANN;
+use serde::{Deserialize, Serialize};
+
+// UNITS THAT THE TILER PLACES
+pub const L: f64 = 0.13;
+pub const FINGER_UM: f64 = 2.0;
+pub const M1_UNIT_UM: f64 = 4.0; // two fingers on a shared drain
+pub const PAIR_UNITS: usize = 4; // of M2 and of M3, ABBA over BAAB
+pub const TAIL_UNITS: usize = 8; // M4, with MREF one more unit of the same row
+pub const CAP_UNIT_UM: f64 = 20.0;
+pub const CAP_L: f64 = 1.0;
+pub const ML_UM: f64 = 5.0;
+pub const ML_FINGERS: u32 = 2;
+pub const CAP_MIN_F: f64 = 2e-12; // CVB and CNB, at the corner where each is least
+
+/// A rppd written as equal straight segments in series.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Resistor {
+    pub segments: usize,
+    pub w: f64, // um
+    pub l: f64, // um, one segment's body
+}
+
+impl Resistor {
+    pub fn ohm_at(&self, corner: &Corner) -> Result<f64, String> {
+        Ok(self.segments as f64 * device::rppd_ohm_at(self.w, self.l, corner)?)
+    }
+
+    pub fn typical_ohm(&self) -> f64 {
+        self.segments as f64 * netlist::rppd_ohm(self.w, self.l)
+    }
+
+    /// Substrate capacitance at each end: the end segment's own, plus half of the others'.
+    pub fn end_capacitance(&self) -> f64 {
+        self.segments as f64 * device::rppd_end_capacitance(self.w, self.l)
+    }
+
+    /// The segments for `ohm` at width w, each no longer than `longest` um.
+    pub fn design(ohm: f64, w: f64, longest: f64) -> Result<Resistor, String> {
+        let mut segments = 1;
+        loop {
+            let l = netlist::rppd_length(w, ohm / segments as f64)?;
+            if l <= longest {
+                return Ok(Resistor { segments, w, l });
+            }
+            segments += 1;
+        }
+    }
+}
+
+/// The TIA core's sizes. Widths are per unit and in um.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Sizes {
+    pub vb: f64,      // V
+    pub iref_ua: f64, // at the typical corner
+    pub m1_units: usize,
+    pub pair_unit_um: f64,
+    pub tail_unit_um: f64,
+    pub mr_units: usize, // of the pair's unit
+    pub rd1: Resistor,
+    pub rd2: Resistor,
+    pub rf: Resistor,
+    pub cf_um: f64, // side of a square cap_cmim
+    pub cvb_units: usize,
+    pub cnb_units: usize,
+}
+
+impl Sizes {
+    pub fn w1(&self) -> f64 {
+        self.m1_units as f64 * M1_UNIT_UM
+    }
+
+    pub fn pair_um(&self) -> f64 {
+        PAIR_UNITS as f64 * self.pair_unit_um
+    }
+}
+
+/// A drawn n-well tied to a signal node.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Well {
+    pub area_um2: f64,
+    pub perimeter_um: f64,
+}
+
+// WELL ESTIMATE FROM THE DRAWN TIA_PAIR AND TIA_TAIL
+// A row's well grows by one finger pitch a finger, over a fixed ring and end allowance.
+const FINGER_PITCH_UM: f64 = 0.5824;
+const ROW_ALLOWANCE_UM: f64 = 9.95;
+const PAIR_WELL_HEIGHT_UM: f64 = 14.04; // two rows
+const ROW_WELL_HEIGHT_UM: f64 = 7.22; // one row
+
+fn row_well(fingers_per_row: f64, height: f64) -> Well {
+    let length = ROW_ALLOWANCE_UM + FINGER_PITCH_UM * fingers_per_row;
+    Well { area_um2: length * height, perimeter_um: 2.0 * (length + height) }
+}
+
+/// The pair's well: two rows of two M2 and two M3 units and a dummy at each end.
+pub fn pair_well(sizes: &Sizes) -> Well {
+    let fingers = (self::PAIR_UNITS as f64) * sizes.pair_unit_um / FINGER_UM + 2.0;
+    row_well(fingers, PAIR_WELL_HEIGHT_UM)
+}
+
+/// The well of MR: its units and a dummy at each end.
+pub fn replica_well(sizes: &Sizes) -> Well {
+    row_well(sizes.mr_units as f64 * sizes.pair_unit_um / FINGER_UM + 2.0, ROW_WELL_HEIGHT_UM)
+}
+
+/// What surrounds the core: the bench's input capacitance, the wiring of in, x, out and t,
+/// the source resistance of vb (zero for an ideal source) and the wells.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Surround {
+    pub cin_ff: f64,
+    pub wiring_ff: [f64; 4], // in, x, out, t
+    pub vb_source_ohm: f64,
+    pub pair_well: Well,
+    pub replica_well: Well,
+}
+
+/// One corner's tables.
+pub struct Models<'a> {
+    pub corner: &'a Corner,
+    pub nmos: &'a Table,
+    pub pmos: &'a Table,
+}
+
+/// Iref follows 1/R of the bandgap's rppd, taken here on a long segment where the sheet dominates.
+pub fn iref_at(iref_ua: f64, corner: &Corner) -> Result<f64, String> {
+    let typical = Corner { name: "tt".into(), process: "tt".into(), vdd: corner.vdd, temp: 27.0, res: None, cap: None, hbt: None };
+    let ratio = device::rppd_ohm_at(0.5, 17.5, &typical)? / device::rppd_ohm_at(0.5, 17.5, corner)?;
+    Ok(iref_ua * 1e-6 * ratio)
+}
+
+// OPERATING POINT
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct OperatingPoint {
+    pub vx: f64,
+    pub vout: f64,
+    pub vt: f64,
+    pub vnb: f64,
+    pub vnd: f64,
+    pub iref: f64,
+    pub id1: f64,
+    pub iss: f64,
+    pub i3: f64,
+    pub iml: f64,
+    pub idd: f64,
+    pub rd1_ohm: f64,
+    pub rd2_ohm: f64,
+    pub rf_ohm: f64,
+    #[serde(skip)]
+    pub devices: Vec<(String, Mos)>,
+    #[serde(skip)]
+    pub cvb: f64,
+    #[serde(skip)]
+    pub cnb: f64,
+}
+
+impl OperatingPoint {
+    pub fn device(&self, name: &str) -> &Mos {
+        &self.devices.iter().find(|(device, _)| device == name).expect("every device has a point").1
+    }
+}
+
+/// The root of a function that changes sign on [low, high], by the Illinois method.
+/// Without a sign change it returns the end where |f| is least when `clamp` is set.
+fn root(mut f: impl FnMut(f64) -> Result<f64, String>, low: f64, high: f64, clamp: bool, what: &str) -> Result<f64, String> {
+    let (mut a, mut b) = (low, high);
+    let (mut fa, mut fb) = (f(a)?, f(b)?);
+    if fa == 0.0 {
+        return Ok(a);
+    }
+    if fb == 0.0 {
+        return Ok(b);
+    }
+    if fa.signum() == fb.signum() {
+        if clamp {
+            return Ok(if fa.abs() < fb.abs() { a } else { b });
+        }
+        return Err(format!("no operating point: {what} does not change sign from {low} to {high} V"));
+    }
+    let mut side = 0;
+    for _ in 0..100 {
+        let c = (a * fb - b * fa) / (fb - fa);
+        let fc = f(c)?;
+        if fc == 0.0 || (b - a).abs() < 1e-9 {
+            return Ok(c);
+        }
+        if fc.signum() == fb.signum() {
+            b = c;
+            fb = fc;
+            if side == -1 {
+                fa /= 2.0;
+            }
+            side = -1;
+        } else {
+            a = c;
+            fa = fc;
+            if side == 1 {
+                fb /= 2.0;
+            }
+            side = 1;
+        }
+    }
+    Ok((a * fb - b * fa) / (fb - fa))
+}
+
+/// The DC operating point at one corner, from the tables alone.
+pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint, String> {
+    let corner = models.corner;
+    let vdd = corner.vdd;
+    let (nmos, pmos) = (models.nmos, models.pmos);
+    let rd1 = sizes.rd1.ohm_at(corner)?;
+    let rd2 = sizes.rd2.ohm_at(corner)?;
+    let rf = sizes.rf.ohm_at(corner)?;
+    let iref = iref_at(sizes.iref_ua, corner)?;
+    let vb = sizes.vb;
+    let (w1, wp, wt) = (sizes.w1(), sizes.pair_um(), sizes.tail_unit_um * TAIL_UNITS as f64);
+    let (wu, wr) = (sizes.pair_unit_um * sizes.mr_units as f64, sizes.tail_unit_um);
+
+    // MIRROR: MREF at Iref with MR holding nd
+    let nd_for = |vnb: f64| root(|vnd| Ok(device::mos(pmos, wr, L, vdd - vnb, vdd - vnd)?.id - iref), vnb, vdd, true, "the MREF current");
+    let vnb = root(
+        |vnb| {
+            let vnd = nd_for(vnb)?;
+            Ok(device::mos(pmos, wu, L, vnd - vb, vnd - vnb)?.id - iref)
+        },
+        0.0,
+        vdd - 0.1,
+        false,
+        "the MR current",
+    )?;
+    let vnd = nd_for(vnb)?;
+
+    // CORE: out sets ID1, then x, then t through M3, and the tail must carry M2 and M3
+    let x_for = |vout: f64| root(|vx| Ok(device::mos(nmos, w1, L, vout, vx)?.id - (vdd - vx) / rd1), 0.0, vdd, true, "the M1 current");
+    let t_for = |vout: f64| root(|vt| Ok(device::mos(pmos, wp, L, vt - vb, vt - vout)?.id - vout / rd2), vout.max(vb), vdd, true, "the M3 current");
+    let balance = |vout: f64| -> Result<f64, String> {
+        let (vx, vt) = (x_for(vout)?, t_for(vout)?);
+        let pair = device::mos(pmos, wp, L, vt - vx, vt)?.id + device::mos(pmos, wp, L, vt - vb, vt - vout)?.id;
+        Ok(pair - device::mos(pmos, wt, L, vdd - vnb, vdd - vt)?.id)
+    };
+    let vout = root(balance, 0.2, vdd - 0.05, false, "the tail balance")?;
+    let (vx, vt) = (x_for(vout)?, t_for(vout)?);
+
+    let m1 = device::mos(nmos, w1, L, vout, vx)?;
+    let m2 = device::mos(pmos, wp, L, vt - vx, vt)?;
+    let m3 = device::mos(pmos, wp, L, vt - vb, vt - vout)?;
+    let m4 = device::mos(pmos, wt, L, vdd - vnb, vdd - vt)?;
+    let mref = device::mos(pmos, wr, L, vdd - vnb, vdd - vnd)?;
+    let mr = device::mos(pmos, wu, L, vnd - vb, vnd - vnb)?;
+    let ml = device::mos(nmos, ML_UM, L, vout, vdd)?;
+    let id1 = (vdd - vx) / rd1;
+    let cap_w = CAP_UNIT_UM;
+    let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, cap_w, CAP_L, vb)?;
+    let cnb = sizes.cnb_units as f64 * device::mos_capacitor(pmos, cap_w, CAP_L, vdd - vnb)?;
+    let devices = vec![
+        ("M1".to_string(), m1),
+        ("M2".to_string(), m2),
+        ("M3".to_string(), m3),
+        ("M4".to_string(), m4),
+        ("MREF".to_string(), mref),
+        ("MR".to_string(), mr),
+        ("ML".to_string(), ml),
+    ];
+    Ok(OperatingPoint {
+        vx,
+        vout,
+        vt,
+        vnb,
+        vnd,
+        iref,
+        id1,
+        iss: m4.id,
+        i3: m3.id,
+        iml: ml.id,
+        idd: id1 + m4.id + mref.id + ml.id,
+        rd1_ohm: rd1,
+        rd2_ohm: rd2,
+        rf_ohm: rf,
+        devices,
+        cvb,
+        cnb,
+    })
+}
+
+// SMALL-SIGNAL MODEL
+pub const NODES: [&str; 7] = ["in", "x", "out", "t", "nb", "nd", "vb"];
+const IN: usize = 0;
+const X: usize = 1;
+const OUT: usize = 2;
+const T: usize = 3;
+const NB: usize = 4;
+const ND: usize = 5;
+const VB: usize = 6;
+type Node = Option<usize>; // None is AC ground
+
+enum Element {
+    Conductance(Node, Node, f64),
+    Capacitance(Node, Node, f64),
+    Transconductance { from: Node, to: Node, plus: Node, minus: Node, gm: f64 },
+    Charge { nodes: [Node; 3], matrix: [[f64; 3]; 3] }, // current into node i is j omega matrix[i][j] v[j]
+}
+
+/// The linear network of the core at its operating point, with its noise sources
+/// as (node, node, A^2/Hz).
+pub struct Network {
+    elements: Vec<Element>,
+    pub noise: Vec<(Node, Node, f64)>,
+}
+
+impl Network {
+    fn mos(&mut self, nmos: bool, drain: Node, gate: Node, source: Node, point: &Mos) {
+        let (from, to, plus, minus) = if nmos { (drain, source, gate, source) } else { (source, drain, source, gate) };
+        self.elements.push(Element::Transconductance { from, to, plus, minus, gm: point.gm });
+        self.elements.push(Element::Conductance(drain, source, point.gds));
+        // Gate and drain rows from the tables. The source row and the source column follow from
+        // charge conservation, with the bulk on the source as in every device of this core.
+        let (cgs, cds) = (point.cgg - point.cgd, point.cdd - point.cdg);
+        let matrix = [
+            [point.cgg, -point.cgd, -cgs],
+            [-point.cdg, point.cdd, -cds],
+            [-(point.cgg - point.cdg), -(point.cdd - point.cgd), cgs + cds],
+        ];
+        self.elements.push(Element::Charge { nodes: [gate, drain, source], matrix });
+        self.noise.push((drain, source, point.sid));
+    }
+
+    fn resistor(&mut self, a: Node, b: Node, ohm: f64, part: &Resistor, kelvin: f64) {
+        self.elements.push(Element::Conductance(a, b, 1.0 / ohm));
+        let ends = part.end_capacitance();
+        self.elements.push(Element::Capacitance(a, None, ends));
+        self.elements.push(Element::Capacitance(b, None, ends));
+        self.noise.push((a, b, 4.0 * BOLTZMANN * kelvin / ohm));
+    }
+
+    fn capacitor(&mut self, a: Node, b: Node, farad: f64) {
+        self.elements.push(Element::Capacitance(a, b, farad));
+    }
+
+    /// The admittance matrix at angular frequency omega.
+    fn matrix(&self, omega: f64) -> Vec<Complex> {
+        let n = NODES.len();
+        let mut y = vec![Complex::ZERO; n * n];
+        let mut add = |row: Node, column: Node, value: Complex| {
+            if let (Some(r), Some(c)) = (row, column) {
+                y[r * n + c] += value;
+            }
+        };
+        for element in &self.elements {
+            match *element {
+                Element::Conductance(a, b, g) => {
+                    let value = Complex::new(g, 0.0);
+                    add(a, a, value);
+                    add(b, b, value);
+                    add(a, b, -value);
+                    add(b, a, -value);
+                }
+                Element::Capacitance(a, b, c) => {
+                    let value = Complex::new(0.0, omega * c);
+                    add(a, a, value);
+                    add(b, b, value);
+                    add(a, b, -value);
+                    add(b, a, -value);
+                }
+                Element::Charge { nodes, matrix } => {
+                    for (row, terminal) in nodes.iter().enumerate() {
+                        for (column, other) in nodes.iter().enumerate() {
+                            add(*terminal, *other, Complex::new(0.0, omega * matrix[row][column]));
+                        }
+                    }
+                }
+                Element::Transconductance { from, to, plus, minus, gm } => {
+                    let value = Complex::new(gm, 0.0);
+                    add(from, plus, value);
+                    add(from, minus, -value);
+                    add(to, plus, -value);
+                    add(to, minus, value);
+                }
+            }
+        }
+        y
+    }
+
+    /// Voltages at every node for 1 A into `node`.
+    pub fn drive(&self, omega: f64, node: usize) -> Result<Vec<Complex>, String> {
+        let mut current = vec![Complex::ZERO; NODES.len()];
+        current[node] = Complex::new(1.0, 0.0);
+        complex::solve(self.matrix(omega), current)
+    }
+
+    /// The voltage at `node` for 1 A into each node: a row of the impedance matrix.
+    pub fn sensitivity(&self, omega: f64, node: usize) -> Result<Vec<Complex>, String> {
+        let n = NODES.len();
+        let y = self.matrix(omega);
+        let mut transposed = vec![Complex::ZERO; n * n];
+        for r in 0..n {
+            for c in 0..n {
+                transposed[c * n + r] = y[r * n + c];
+            }
+        }
+        let mut unit = vec![Complex::ZERO; n];
+        unit[node] = Complex::new(1.0, 0.0);
+        complex::solve(transposed, unit)
+    }
+}
+
+/// The core's network at one corner's operating point.
+pub fn network(sizes: &Sizes, surround: &Surround, models: &Models, point: &OperatingPoint) -> Result<Network, String> {
+    let corner = models.corner;
+    let kelvin = corner.temp + 273.15;
+    let mut net = Network { elements: Vec::new(), noise: Vec::new() };
+    let (input, x, out, t, nb, nd, vb) = (Some(IN), Some(X), Some(OUT), Some(T), Some(NB), Some(ND), Some(VB));
+
+    // BENCH AND WIRING
+    net.capacitor(input, None, surround.cin_ff * 1e-15);
+    for (node, farad) in [input, x, out, t].into_iter().zip(surround.wiring_ff) {
+        net.capacitor(node, None, farad * 1e-15);
+    }
+    if surround.vb_source_ohm > 0.0 {
+        net.elements.push(Element::Conductance(vb, None, 1.0 / surround.vb_source_ohm));
+        net.noise.push((vb, None, 4.0 * BOLTZMANN * kelvin / surround.vb_source_ohm));
+    } else {
+        net.elements.push(Element::Conductance(vb, None, 1e3));
+    }
+
+    // DEVICES
+    net.mos(true, x, input, None, point.device("M1"));
+    net.mos(false, None, x, t, point.device("M2"));
+    net.mos(false, out, vb, t, point.device("M3"));
+    net.mos(false, t, nb, None, point.device("M4"));
+    net.mos(false, nd, nb, None, point.device("MREF"));
+    net.mos(false, nb, vb, nd, point.device("MR"));
+    net.mos(true, None, out, None, point.device("ML"));
+    net.resistor(None, x, point.rd1_ohm, &sizes.rd1, kelvin);
+    net.resistor(out, None, point.rd2_ohm, &sizes.rd2, kelvin);
+    net.resistor(out, input, point.rf_ohm, &sizes.rf, kelvin);
+    net.capacitor(out, input, device::cmim(sizes.cf_um, sizes.cf_um, corner)?);
+    net.capacitor(vb, None, point.cvb);
+    net.capacitor(nb, None, point.cnb);
+    let pair = surround.pair_well;
+    let replica = surround.replica_well;
+    net.capacitor(t, None, device::nwell_junction(pair.area_um2, pair.perimeter_um, point.vt));
+    net.capacitor(nd, None, device::nwell_junction(replica.area_um2, replica.perimeter_um, point.vnd));
+    Ok(net)
+}
+
+// FIGURES
+pub const AC_START: f64 = 1e6;
+pub const AC_STOP: f64 = 1e11;
+pub const NOISE_START: f64 = 1e8;
+pub const POINTS_PER_DECADE: usize = 50;
+
+/// Log-spaced frequencies from start to stop, both included.
+pub fn frequencies(start: f64, stop: f64, per_decade: usize) -> Vec<f64> {
+    let decades = (stop / start).log10();
+    let count = (decades * per_decade as f64).round() as usize;
+    (0..=count).map(|k| start * 10f64.powf(k as f64 / per_decade as f64)).collect()
+}
+
+/// Zt at 1 MHz, the first -3 dB crossing (interpolated in dB against log f) and the peak over
+/// the low-frequency value, from a magnitude response on rising frequencies.
+pub fn response_figures(frequency: &[f64], magnitude: &[f64]) -> Result<(f64, Option<f64>, f64), String> {
+    if frequency.len() != magnitude.len() || frequency.len() < 2 {
+        return Err(format!("a response of {} frequencies and {} magnitudes", frequency.len(), magnitude.len()));
+    }
+    if frequency.windows(2).any(|pair| pair[1] <= pair[0]) || magnitude.iter().any(|m| !m.is_finite() || *m <= 0.0) {
+        return Err("a response whose frequencies do not rise or whose magnitudes are not positive".into());
+    }
+    let low = magnitude[0];
+    let decibel = |m: f64| 20.0 * (m / low).log10();
+    let peak = magnitude.iter().map(|&m| decibel(m)).fold(0.0, f64::max);
+    let mut bandwidth = None;
+    for k in 1..frequency.len() {
+        let (a, b) = (decibel(magnitude[k - 1]), decibel(magnitude[k]));
+        if b < -3.0103 {
+            let fraction = (a + 3.0103) / (a - b);
+            let (fa, fb) = (frequency[k - 1].log10(), frequency[k].log10());
+            bandwidth = Some(10f64.powf(fa + fraction * (fb - fa)));
+            break;
+        }
+    }
+    Ok((low, bandwidth, peak))
+}
+
+/// The integral of a density over rising frequencies, by trapezoids.
+pub fn integrate(frequency: &[f64], density: &[f64]) -> Result<f64, String> {
+    if frequency.len() != density.len() || frequency.len() < 2 {
+        return Err(format!("{} frequencies and {} densities", frequency.len(), density.len()));
+    }
+    let mut sum = 0.0;
+    for k in 1..frequency.len() {
+        let step = frequency[k] - frequency[k - 1];
+        if step <= 0.0 || !density[k].is_finite() || density[k] < 0.0 {
+            return Err(format!("at {} Hz: a step of {step} Hz or a density of {}", frequency[k], density[k]));
+        }
+        sum += 0.5 * (density[k] + density[k - 1]) * step;
+    }
+    Ok(sum)
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Prediction {
+    pub corner: String,
+    pub zt_dbohm: f64,
+    pub bw_ghz: f64,
+    pub peaking_db: f64,
+    pub in_pa_rthz: f64,
+    pub idd_ma: f64,
+    pub vout_v: f64,
+    pub iss_ma: f64,
+    pub iref_ua: f64,
+}
+
+/// The transimpedance response at every frequency of the list.
+pub fn transimpedance(net: &Network, frequency: &[f64]) -> Result<Vec<f64>, String> {
+    frequency.iter().map(|f| Ok(net.drive(2.0 * std::f64::consts::PI * f, IN)?[OUT].abs())).collect()
+}
+
+/// Output noise density (V^2/Hz) at every frequency of the list.
+pub fn output_noise(net: &Network, frequency: &[f64]) -> Result<Vec<f64>, String> {
+    let mut density = Vec::with_capacity(frequency.len());
+    for f in frequency {
+        let z = net.sensitivity(2.0 * std::f64::consts::PI * f, OUT)?;
+        let at = |node: Node| node.map(|index| z[index]).unwrap_or(Complex::ZERO);
+        density.push(net.noise.iter().map(|&(a, b, psd)| psd * (at(a) - at(b)).norm_sqr()).sum());
+    }
+    Ok(density)
+}
+
+/// Zt, bandwidth and peaking on the bench's grid.
+pub fn ac_figures(net: &Network) -> Result<(f64, Option<f64>, f64), String> {
+    let frequency = frequencies(AC_START, AC_STOP, POINTS_PER_DECADE);
+    response_figures(&frequency, &transimpedance(net, &frequency)?)
+}
+
+/// Every figure at one corner.
+pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(OperatingPoint, Prediction), String> {
+    let point = operating_point(sizes, models)?;
+    let net = network(sizes, surround, models, &point)?;
+    let (zt, bandwidth, peaking) = ac_figures(&net)?;
+    let bandwidth = bandwidth.ok_or_else(|| format!("corner {}: no -3 dB crossing below {AC_STOP} Hz", models.corner.name))?;
+    let frequency = frequencies(NOISE_START, AC_STOP, POINTS_PER_DECADE);
+    let total = integrate(&frequency, &output_noise(&net, &frequency)?)?;
+    let density = crate::relations::input_noise_density(total, zt, bandwidth)?;
+    let prediction = Prediction {
+        corner: models.corner.name.clone(),
+        zt_dbohm: 20.0 * zt.log10(),
+        bw_ghz: bandwidth / 1e9,
+        peaking_db: peaking,
+        in_pa_rthz: density * 1e12,
+        idd_ma: point.idd * 1e3,
+        vout_v: point.vout,
+        iss_ma: point.iss * 1e3,
+        iref_ua: point.iref * 1e6,
+    };
+    Ok((point, prediction))
+}
+
+// RULES
+pub const HEADROOM_V: f64 = 0.05;
+pub const RPPD_MA_PER_UM: f64 = 0.3;
+pub const RD2_TOLERANCE: f64 = 0.01;
+pub const TABLE_VDS_V: f64 = 0.1; // below this the tables are extrapolated
+
+/// A rule that a grid point breaks, with the corner and the device.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Break {
+    pub rule: &'static str,
+    pub corner: String,
+    pub part: String,
+    pub value: f64,
+}
+
+impl std::fmt::Display for Break {
+    fn fmt(&self, out: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self.rule {
+            "headroom" => write!(out, "headroom: {} at {} has VDS - 2 ID/gm = {:.1} mV, under {} mV", self.part, self.corner, self.value * 1e3, HEADROOM_V * 1e3),
+            "table_range" => write!(out, "table_range: {} at {} has VDS {:.3} V, under the tables' {TABLE_VDS_V} V", self.part, self.corner, self.value),
+            "rppd_current" => write!(out, "rppd_current: {} at {} carries {:.3} mA per um of width, over {RPPD_MA_PER_UM}", self.part, self.corner, self.value),
+            _ => write!(out, "{}: {} at {} is {:.4} off the rule value", self.rule, self.part, self.corner, self.value),
+        }
+    }
+}
+
+/// The headroom and rppd current rules at one corner.
+pub fn corner_rules(sizes: &Sizes, point: &OperatingPoint, corner: &Corner) -> Vec<Break> {
+    let mut breaks = Vec::new();
+    for (name, device) in &point.devices {
+        if device.headroom() < HEADROOM_V {
+            breaks.push(Break { rule: "headroom", corner: corner.name.clone(), part: name.clone(), value: device.headroom() });
+        }
+        if device.vds < TABLE_VDS_V {
+            breaks.push(Break { rule: "table_range", corner: corner.name.clone(), part: name.clone(), value: device.vds });
+        }
+    }
+    for (name, current, part) in [("RD1", point.id1, &sizes.rd1), ("RD2", point.i3, &sizes.rd2)] {
+        let density = current * 1e3 / part.w;
+        if density > RPPD_MA_PER_UM {
+            breaks.push(Break { rule: "rppd_current", corner: corner.name.clone(), part: name.into(), value: density });
+        }
+    }
+    breaks
+}
+
+/// RD2 = VGS1/(ISS/2) at the typical corner, where the pair is balanced by design.
+pub fn balance_rule(point: &OperatingPoint, corner: &Corner) -> Option<Break> {
+    let target = crate::relations::pair_load(point.vout, point.iss).ok()?;
+    let error = point.rd2_ohm / target - 1.0;
+    (error.abs() > RD2_TOLERANCE).then(|| Break { rule: "rd2_balance", corner: corner.name.clone(), part: "RD2".into(), value: error })
+}

@@ -1,0 +1,4 @@
+# A limits file cut off inside a row.
+[[spec]]
+name = "transimpedance"
+min = 

@@ -1,13 +1,13 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. Sizing, the bandgap, the floorplan and the benches are not built yet, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. The bandgap, the floorplan and the benches of the block are not built yet, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
-    make         # netlists, leaves and the GDS and LEF of the four array cells
-    make test    # cargo test, the build, fresh gm/ID tables and signoff run signoff/tia.toml
+    make         # the TIA core's sizing and netlist, and the GDS and LEF of the four array cells
+    make test    # cargo test, the build, fresh gm/ID tables, the repeat check and signoff run signoff/tia.toml
 
-`make views` copies the built netlists, LEF and gm/ID tables over the committed ones in netlist/, lef/ and tables/gmid/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps alone.
+`make views` copies the built netlists, LEF, gm/ID tables and pass-1 design file over the committed ones in netlist/, lef/, tables/gmid/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps alone, and `make pass1` the sizing alone. `make repeat` sizes and netlists a second time from nothing and fails unless the files come out byte-equal.
 
 ## Cells
 
@@ -32,6 +32,7 @@ The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (
 | id_ua_per_um | drain current |
 | gm_id_per_v, gds_id_per_v | gm/ID and gds/ID |
 | cgg, cgs, cgd, cdd, csb (ff_per_um) | from the imaginary part of the AC admittance at 100 MHz, junctions and overlaps included |
+| cdg (ff_per_um) | drain current for a gate step, which differs from cgd in saturation |
 | vth_v | the model's threshold voltage |
 | sid_pa2_per_hz_um | white drain noise current with the gate at AC ground, the gate resistance's noise included |
 
@@ -40,6 +41,12 @@ The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (
 One row (nmos, tt, L 0.13 µm, VDS 0.4 V, VGS 0.6 V) is held within 2% to decks in tests/cases/gmid_check/ that simulate the device alone: a direct .op with gm and gds taken as current differences, a transient charge measurement of all five capacitances, and a .noise analysis. In a `cargo test --test gmid` run on this machine the five capacitances and the noise agreed with the table within 0.3%. At that bias the table's Cgg is 5.72 fF for the 4 µm device, where the model's operating-point cgg reports 1.52 fF, because that value leaves out the overlaps.
 
 On this machine `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`.
+
+## TIA core sizing
+
+`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice, one instance a unit, and build/benches/design.inc with the design value of the output DC level. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
+
+On this machine `morgm size` took 13 s on 8 cores.
 
 ## Flow
 
