@@ -96,12 +96,11 @@ const NOMINAL_C: f64 = 27.0;
 
 /// The rppd sheet resistance of a corner's resistor section.
 pub fn rppd_sheet(corner: &Corner) -> Result<f64, String> {
-    match corner.res.as_deref() {
-        None | Some("typ") => Ok(260.0),
-        Some("bcs") => Ok(234.0),
-        Some("wcs") => Ok(286.0),
-        Some(other) => Err(format!("corner {}: unknown resistor corner '{other}'", corner.name)),
-    }
+    Ok(match corner.res_corner()? {
+        "bcs" => 234.0,
+        "wcs" => 286.0,
+        _ => 260.0,
+    })
 }
 
 /// One straight rppd segment at a corner's sheet resistance and temperature.
@@ -119,12 +118,11 @@ pub fn rppd_end_capacitance(w: f64, l: f64) -> f64 {
 }
 
 pub fn cmim_scale(corner: &Corner) -> Result<f64, String> {
-    match corner.cap.as_deref() {
-        None | Some("typ") => Ok(1.0),
-        Some("bcs") => Ok(0.9),
-        Some("wcs") => Ok(1.1),
-        Some(other) => Err(format!("corner {}: unknown capacitor corner '{other}'", corner.name)),
-    }
+    Ok(match corner.cap_corner()? {
+        "bcs" => 0.9,
+        "wcs" => 1.1,
+        _ => 1.0,
+    })
 }
 
 /// A cap_cmim of w by l um at a corner.

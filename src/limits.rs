@@ -20,6 +20,24 @@ impl Corner {
             other => Err(format!("corner {}: unknown process '{other}'", self.name)),
         }
     }
+
+    /// The resistor corner (typ, bcs or wcs), typ where the corner names none.
+    pub fn res_corner(&self) -> Result<&str, String> {
+        passive(&self.res, "resistor", &self.name)
+    }
+
+    /// The capacitor corner (typ, bcs or wcs), typ where the corner names none.
+    pub fn cap_corner(&self) -> Result<&str, String> {
+        passive(&self.cap, "capacitor", &self.name)
+    }
+}
+
+fn passive<'a>(value: &'a Option<String>, kind: &str, corner: &str) -> Result<&'a str, String> {
+    match value.as_deref() {
+        None => Ok("typ"),
+        Some(name @ ("typ" | "bcs" | "wcs")) => Ok(name),
+        Some(other) => Err(format!("corner {corner}: unknown {kind} corner '{other}'")),
+    }
 }
 
 /// A row of the specification table, as sizing reads it.
@@ -39,22 +57,31 @@ struct LimitsFile {
     spec: Option<Vec<Row>>,
 }
 
-/// The binding limit of a named row: its min or its max, as `bound` asks.
-pub fn binding(path: &Path, name: &str, bound: &str) -> Result<f64, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
-    binding_in(&text, &path.display().to_string(), name, bound)
+/// The rows of a limits file.
+pub struct Spec {
+    origin: String,
+    rows: Vec<Row>,
 }
 
-pub fn binding_in(text: &str, origin: &str, name: &str, bound: &str) -> Result<f64, String> {
-    let file: LimitsFile = toml::from_str(text).map_err(|error| format!("{origin}: {error}"))?;
-    let rows = file.spec.unwrap_or_default();
-    let row = rows.iter().find(|row| row.name == name && !row.stretch).ok_or_else(|| format!("{origin}: no binding row {name}"))?;
-    let value = match bound {
-        "min" => row.min,
-        "max" => row.max,
-        _ => return Err(format!("{origin}: row {name}: '{bound}' is neither min nor max")),
-    };
-    value.ok_or_else(|| format!("{origin}: row {name} has no {bound}"))
+impl Spec {
+    pub fn read(path: &Path) -> Result<Spec, String> {
+        let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+        let origin = path.display().to_string();
+        let file: LimitsFile = toml::from_str(&text).map_err(|error| format!("{origin}: {error}"))?;
+        Ok(Spec { origin, rows: file.spec.unwrap_or_default() })
+    }
+
+    /// The limit of a named binding row: its min or its max, as `bound` asks.
+    pub fn binding(&self, name: &str, bound: &str) -> Result<f64, String> {
+        let origin = &self.origin;
+        let row = self.rows.iter().find(|row| row.name == name && !row.stretch).ok_or_else(|| format!("{origin}: no binding row {name}"))?;
+        let value = match bound {
+            "min" => row.min,
+            "max" => row.max,
+            _ => return Err(format!("{origin}: row {name}: '{bound}' is neither min nor max")),
+        };
+        value.ok_or_else(|| format!("{origin}: row {name} has no {bound}"))
+    }
 }
 
 /// The slow-cold crossing, where the slow process meets the cold end of the range.
@@ -75,6 +102,8 @@ pub fn parse_corners(text: &str, origin: &str) -> Result<Vec<Corner>, String> {
     }
     for corner in &corners {
         corner.mos_section().map_err(|error| format!("{origin}: {error}"))?;
+        corner.res_corner().map_err(|error| format!("{origin}: {error}"))?;
+        corner.cap_corner().map_err(|error| format!("{origin}: {error}"))?;
         if corners.iter().filter(|other| other.name == corner.name).count() > 1 {
             return Err(format!("{origin}: corner {} is given twice", corner.name));
         }

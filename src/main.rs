@@ -106,6 +106,11 @@ fn cell_netlist(netlists: &Path, name: &str) -> Result<netlist::Subcircuit, Stri
     cells.into_iter().find(|cell| cell.name == name).ok_or_else(|| format!("{}: no subcircuit {name}", path.display()))
 }
 
+/// Threads for a parallel step: as asked, or one a core.
+fn workers(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1))
+}
+
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
         Command::Netlist { arrays, design, out, benches } => {
@@ -140,13 +145,13 @@ fn run(cli: Cli) -> Result<(), String> {
             write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", arrays.display()))?;
         }
         Command::Gmid { limits, decks, runs, out, jobs } => {
-            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            let workers = workers(jobs);
             for path in gmid::build(&limits, &decks, &runs, &out, workers)? {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
         Command::Size { limits, tables, out, decks, jobs } => {
-            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            let workers = workers(jobs);
             let library = sizing::Library::read(&limits, &tables)?;
             let targets = sizing::Targets::from_limits(&limits)?;
             let design = sizing::size(&library, &targets, workers)?;

@@ -98,30 +98,14 @@ pub fn write_cell(cell: &ArrayCell, source: &str) -> Result<String, String> {
     Ok(out)
 }
 
-/// Segments from nets[0] to nets[1], each turned so that a series node lies
-/// on the same side of both segments it joins.
+/// An array device's equal rppd segments from nets[0] to nets[1].
 fn write_series(out: &mut String, cell: &ArrayCell, device: &ArrayDevice) -> Result<(), String> {
     let total = device.resistance.ok_or_else(|| format!("{}: {} has no resistance", cell.name, device.name))?;
     if device.nets.len() != 3 {
         return Err(format!("{}: {} needs three nets (first end, last end, body)", cell.name, device.name));
     }
-    let count = device.units;
-    let l = rppd_length(device.w, total / count as f64)?;
-    let node = |index: usize| -> String {
-        if index == 0 {
-            device.nets[0].clone()
-        } else if index == count {
-            device.nets[1].clone()
-        } else {
-            format!("{}_{index}", device.name.to_lowercase())
-        }
-    };
-    for unit in 1..=count {
-        let (left, right) = (node(unit - 1), node(unit));
-        // terminal 1 is the bottom head, so even segments are written turned round
-        let (bottom, top) = if unit % 2 == 1 { (left, right) } else { (right, left) };
-        let _ = writeln!(out, "X{}_{unit} {bottom} {top} {} rppd w={} l={}", device.name, device.nets[2], format_um(device.w), format_um(l));
-    }
+    let part = Resistor { segments: device.units, w: device.w, l: rppd_length(device.w, total / device.units as f64)? };
+    chain(out, &device.name, &device.nets[0], &device.nets[1], &device.nets[2], &part);
     Ok(())
 }
 

@@ -7,12 +7,7 @@ use std::path::Path;
 
 /// The kit's section names of a corner: MOS, resistors, capacitors, diodes.
 pub fn sections(corner: &Corner) -> Result<[String; 4], String> {
-    let passive = |value: &Option<String>| match value.as_deref() {
-        None | Some("typ") => Ok("typ".to_string()),
-        Some(kind @ ("bcs" | "wcs")) => Ok(kind.to_string()),
-        Some(other) => Err(format!("corner {}: unknown passive corner '{other}'", corner.name)),
-    };
-    Ok([corner.mos_section()?, format!("res_{}", passive(&corner.res)?), format!("cap_{}", passive(&corner.cap)?), format!("dio_{}", corner.process)])
+    Ok([corner.mos_section()?, format!("res_{}", corner.res_corner()?), format!("cap_{}", corner.cap_corner()?), format!("dio_{}", corner.process)])
 }
 
 /// A rectangle with the well's area and perimeter, for ddnwpsub's w and l.

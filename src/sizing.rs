@@ -44,12 +44,13 @@ pub struct Targets {
 
 impl Targets {
     pub fn from_limits(path: &Path) -> Result<Targets, String> {
+        let spec = limits::Spec::read(path)?;
         Ok(Targets {
-            zt_dbohm: limits::binding(path, "transimpedance", "min")? + ZT_MARGIN_DB,
-            bw_ghz: limits::binding(path, "bandwidth", "min")?,
-            peaking_db: limits::binding(path, "peaking", "max")? - PEAKING_MARGIN_DB,
-            in_pa_rthz: limits::binding(path, "noise", "max")? - NOISE_MARGIN_PA,
-            idd_ma: limits::binding(path, "supply_current", "max")? - BANDGAP_ALLOWANCE_MA,
+            zt_dbohm: spec.binding("transimpedance", "min")? + ZT_MARGIN_DB,
+            bw_ghz: spec.binding("bandwidth", "min")?,
+            peaking_db: spec.binding("peaking", "max")? - PEAKING_MARGIN_DB,
+            in_pa_rthz: spec.binding("noise", "max")? - NOISE_MARGIN_PA,
+            idd_ma: spec.binding("supply_current", "max")? - BANDGAP_ALLOWANCE_MA,
         })
     }
 }
@@ -132,6 +133,12 @@ pub fn choices() -> Vec<Choice> {
         }
     }
     list
+}
+
+/// What became of one grid point in the whole search.
+enum Found {
+    Candidate(Sizes, f64),
+    Refused(String),
 }
 
 /// Why a grid point was refused, or its DC sizes and operating points at every corner.
@@ -231,14 +238,12 @@ fn coarse_frequencies() -> Vec<f64> {
 
 /// Low-frequency Zt at every corner.
 fn lowest_zt(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<f64, String> {
-    let mut least = f64::INFINITY;
+    let mut values = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let models = library.models(index);
-        let net = tia::network(sizes, &surround(sizes), &models, point)?;
-        let zt = tia::transimpedance(&net, &[tia::AC_START])?[0];
-        least = least.min(20.0 * zt.log10());
+        let net = tia::network(sizes, &surround(sizes), &library.models(index), point)?;
+        values.push(20.0 * tia::transimpedance(&net, &[tia::AC_START])?[0].log10());
     }
-    Ok(least)
+    Ok(least(values.into_iter()))
 }
 
 /// The least bandwidth and the greatest peaking over the corners, on the coarse grid.
@@ -258,21 +263,22 @@ pub fn coarse(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Re
 /// The least RF that meets the transimpedance target, then the least CF that meets the
 /// peaking target. Returns the sizes and the coarse least bandwidth, or None.
 pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Library, targets: &Targets) -> Result<Option<(Sizes, f64)>, String> {
-    let mut chosen = None;
+    let mut found = false;
     for rf_ohm in RF_OHM {
         sizes.rf = Resistor::design(rf_ohm, RF_WIDTH_UM, LONGEST_SEGMENT_UM)?;
-        let points = refresh(&sizes, points, library)?;
-        if lowest_zt(&sizes, &points, library)? >= targets.zt_dbohm {
-            chosen = Some(points);
+        if lowest_zt(&sizes, points, library)? >= targets.zt_dbohm {
+            found = true;
             break;
         }
     }
-    let Some(points) = chosen else { return Ok(None) };
+    if !found {
+        return Ok(None);
+    }
 
     // peaking falls as CF grows, so the least CF that holds it is found by bisection
     let peaking_at = |sizes: &mut Sizes, cf_um: f64| -> Result<(f64, f64), String> {
         sizes.cf_um = cf_um;
-        coarse(sizes, &points, library)
+        coarse(sizes, points, library)
     };
     let (mut low, mut high) = (0, CF_UM.len() - 1);
     let (_, worst) = peaking_at(&mut sizes, CF_UM[high])?;
@@ -293,19 +299,6 @@ pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Libr
     }
     let (bandwidth, _) = peaking_at(&mut sizes, CF_UM[high])?;
     Ok(Some((sizes, bandwidth)))
-}
-
-/// RF carries no DC, so only its value in the points changes.
-fn refresh(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<Vec<OperatingPoint>, String> {
-    points
-        .iter()
-        .zip(&library.corners)
-        .map(|(point, corner)| {
-            let mut point = point.clone();
-            point.rf_ohm = sizes.rf.ohm_at(corner)?;
-            Ok(point)
-        })
-        .collect()
 }
 
 // THE DESIGN FILE
@@ -394,14 +387,11 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                 let Some(choice) = grid.get(index) else { break };
-                let outcome = match size_dc(choice, library) {
-                    Outcome::Sized(sizes, points) => match size_feedback(*sizes, &points, library, targets) {
-                        Ok(Some((sizes, bandwidth))) => Ok(Ok((sizes, bandwidth))),
-                        Ok(None) => Ok(Err("feedback".to_string())),
-                        Err(error) => Err(error),
-                    },
-                    Outcome::Refused(rule) => Ok(Err(rule.rule.to_string())),
-                    Outcome::NoPoint(_) => Ok(Err("no_operating_point".to_string())),
+                let outcome: Result<Found, String> = match size_dc(choice, library) {
+                    Outcome::Sized(sizes, points) => size_feedback(*sizes, &points, library, targets)
+                        .map(|sized| sized.map_or(Found::Refused("feedback".into()), |(sizes, bandwidth)| Found::Candidate(sizes, bandwidth))),
+                    Outcome::Refused(rule) => Ok(Found::Refused(rule.rule.to_string())),
+                    Outcome::NoPoint(_) => Ok(Found::Refused("no_operating_point".into())),
                 };
                 results.lock().expect("no worker panics while holding the lock").push((index, outcome));
             });
@@ -415,8 +405,8 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
     let mut candidates = Vec::new();
     for (index, outcome) in results {
         match outcome? {
-            Ok((sizes, bandwidth)) => candidates.push((index, sizes, bandwidth)),
-            Err(reason) => *search.entry(format!("refused_{reason}")).or_insert(0) += 1,
+            Found::Candidate(sizes, bandwidth) => candidates.push((index, sizes, bandwidth)),
+            Found::Refused(reason) => *search.entry(format!("refused_{reason}")).or_insert(0) += 1,
         }
     }
     search.insert("sized".to_string(), candidates.len());

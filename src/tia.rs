@@ -31,11 +31,7 @@ impl Resistor {
         Ok(self.segments as f64 * device::rppd_ohm_at(self.w, self.l, corner)?)
     }
 
-    pub fn typical_ohm(&self) -> f64 {
-        self.segments as f64 * netlist::rppd_ohm(self.w, self.l)
-    }
-
-    /// Substrate capacitance at each end: the end segment's own, plus half of the others'.
+    /// Substrate capacitance at each end of the chain: half of every segment's own.
     pub fn end_capacitance(&self) -> f64 {
         self.segments as f64 * device::rppd_end_capacitance(self.w, self.l)
     }
@@ -101,7 +97,7 @@ fn row_well(fingers_per_row: f64, height: f64) -> Well {
 
 /// The pair's well: two rows of two M2 and two M3 units and a dummy at each end.
 pub fn pair_well(sizes: &Sizes) -> Well {
-    let fingers = (self::PAIR_UNITS as f64) * sizes.pair_unit_um / FINGER_UM + 2.0;
+    let fingers = (PAIR_UNITS as f64) * sizes.pair_unit_um / FINGER_UM + 2.0;
     row_well(fingers, PAIR_WELL_HEIGHT_UM)
 }
 
@@ -255,9 +251,8 @@ pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint,
     let mr = device::mos(pmos, wu, L, vnd - vb, vnd - vnb)?;
     let ml = device::mos(nmos, ML_UM, L, vout, vdd)?;
     let id1 = (vdd - vx) / rd1;
-    let cap_w = CAP_UNIT_UM;
-    let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, cap_w, CAP_L, vb)?;
-    let cnb = sizes.cnb_units as f64 * device::mos_capacitor(pmos, cap_w, CAP_L, vdd - vnb)?;
+    let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, CAP_UNIT_UM, CAP_L, vb)?;
+    let cnb = sizes.cnb_units as f64 * device::mos_capacitor(pmos, CAP_UNIT_UM, CAP_L, vdd - vnb)?;
     let devices = vec![
         ("M1".to_string(), m1),
         ("M2".to_string(), m2),
@@ -353,15 +348,8 @@ impl Network {
         };
         for element in &self.elements {
             match *element {
-                Element::Conductance(a, b, g) => {
-                    let value = Complex::new(g, 0.0);
-                    add(a, a, value);
-                    add(b, b, value);
-                    add(a, b, -value);
-                    add(b, a, -value);
-                }
-                Element::Capacitance(a, b, c) => {
-                    let value = Complex::new(0.0, omega * c);
+                Element::Conductance(a, b, g) | Element::Capacitance(a, b, g) => {
+                    let value = if matches!(element, Element::Conductance(..)) { Complex::new(g, 0.0) } else { Complex::new(0.0, omega * g) };
                     add(a, a, value);
                     add(b, b, value);
                     add(a, b, -value);
@@ -438,7 +426,7 @@ pub fn network(sizes: &Sizes, surround: &Surround, models: &Models, point: &Oper
     net.mos(true, None, out, None, point.device("ML"));
     net.resistor(None, x, point.rd1_ohm, &sizes.rd1, kelvin);
     net.resistor(out, None, point.rd2_ohm, &sizes.rd2, kelvin);
-    net.resistor(out, input, point.rf_ohm, &sizes.rf, kelvin);
+    net.resistor(out, input, sizes.rf.ohm_at(corner)?, &sizes.rf, kelvin);
     net.capacitor(out, input, device::cmim(sizes.cf_um, sizes.cf_um, corner)?);
     net.capacitor(vb, None, point.cvb);
     net.capacitor(nb, None, point.cnb);

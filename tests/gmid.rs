@@ -1,21 +1,11 @@
 use morgm::gmid::{self, bracket, Column, Row, Table};
 use morgm::{limits, ngspice, raw};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+mod common;
 
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
+use common::{cases, root, scratch};
+use std::path::PathBuf;
 
-fn cases() -> PathBuf {
-    root().join("tests/cases")
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn close(actual: f64, expected: f64, tolerance: f64, what: &str) {
     let error = (actual / expected - 1.0).abs();

@@ -2,21 +2,10 @@ use morgm::device::Mos;
 use morgm::sizing::{self, CornerFigures, Design, Library, Targets};
 use morgm::tia::{self, OperatingPoint, Prediction, Resistor};
 use morgm::{limits, netlist, ngspice, schematic};
-use std::path::{Path, PathBuf};
+mod common;
 
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
+use common::{cases, root, scratch};
 
-fn cases() -> PathBuf {
-    root().join("tests/cases")
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn library() -> Library {
     Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid")).unwrap()
@@ -253,4 +242,14 @@ fn the_design_include_carries_the_output_level() {
     let text = sizing::design_include(&design, "design.toml").unwrap();
     let tt = design.corner.iter().find(|corner| corner.prediction.corner == "tt").unwrap();
     assert!(text.contains(&format!(".param vout_design = {:.4}", tt.prediction.vout_v)), "{text}");
+}
+
+#[test]
+fn an_unknown_passive_corner_is_refused_when_the_limits_are_read() {
+    let corner = "[[corner]]\nname = \"slow\"\nprocess = \"ss\"\nvdd = 1.14\ntemp = 75\n";
+    assert!(limits::parse_corners(&format!("{corner}res = \"wcs\"\ncap = \"bcs\"\n"), "good.toml").is_ok());
+    let error = limits::parse_corners(&format!("{corner}res = \"high\"\n"), "bad.toml").unwrap_err();
+    assert!(error.starts_with("bad.toml: corner slow: unknown resistor corner 'high'"), "{error}");
+    let error = limits::parse_corners(&format!("{corner}cap = \"low\"\n"), "bad.toml").unwrap_err();
+    assert!(error.contains("unknown capacitor corner 'low'"), "{error}");
 }
