@@ -7,7 +7,7 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 .PHONY: all pass1 tables test repeat views clean
 
-all: $(CELLS:%=build/gds/%.gds) build/netlist/tia_core.spice
+all: $(CELLS:%=build/gds/%.gds) build/netlist/tia_core.spice build/netlist/bandgap.spice
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
@@ -26,13 +26,14 @@ build/layout/leaves.gds: build/layout/leaves.json layout/leaves.py
 		-rd leaves=build/layout/leaves.json -rd gds=$@ -rd pins=build/layout/leaves.pins.json
 
 # SIZING, PASS 1
-# Pass 1 reads no layout estimate. It also rewrites the schematic test decks in tests/cases/tia_core.
+# Pass 1 reads no layout estimate. It also rewrites the schematic test decks in tests/cases/tia_core
+# and the bandgap's VBE decks in tests/cases/bandgap, which it runs under build/runs.
 pass1: build/pass1/design.toml
 
 build/pass1/design.toml: signoff/tia.limits.toml $(wildcard tables/gmid/*.csv) $(MORGM)
 	$(MORGM) size --out $@
 
-build/netlist/tia_core.spice: build/pass1/design.toml $(MORGM)
+build/netlist/tia_core.spice build/netlist/bandgap.spice build/benches/design.inc &: build/pass1/design.toml $(MORGM)
 	$(MORGM) netlist --design $< --out build/netlist --benches build/benches
 
 # ARRAYS
@@ -52,7 +53,7 @@ build/tables/gmid/.stamp: signoff/tia.limits.toml $(MORGM)
 views: all tables
 	mkdir -p netlist lef tables/gmid
 	mkdir -p design/pass1
-	cp $(CELLS:%=build/netlist/%.spice) build/netlist/tia_core.spice netlist/
+	cp $(CELLS:%=build/netlist/%.spice) build/netlist/tia_core.spice build/netlist/bandgap.spice netlist/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/tables/gmid/*.csv tables/gmid/
 	cp build/pass1/design.toml design/pass1/
@@ -68,7 +69,7 @@ repeat: all
 	rm -rf build/repeat
 	mkdir -p build/repeat
 	cp build/netlist/*.spice build/pass1/design.toml build/repeat/
-	rm -rf build/pass1 build/netlist/tia_core.spice
+	rm -rf build/pass1 build/runs build/netlist/tia_core.spice build/netlist/bandgap.spice
 	$(MAKE) all
 	for file in build/repeat/*.spice; do cmp $$file build/netlist/$$(basename $$file) || exit 1; done
 	cmp build/repeat/design.toml build/pass1/design.toml

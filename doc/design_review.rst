@@ -3,7 +3,7 @@ Design review
 
 The design is the ``tia`` block for IHP SG13G2 at 1.2 V, a feedback TIA whose gate reference and tail current come from a sub-1 V current-mode bandgap, as set out in the plan (morgm architecture). Every finding of the Design review of the first plan changed the plan, and no limit of the specification was eased.
 
-So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core, and the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped`` and ``rf_segment_open``. There is no testbench of the block and no bandgap yet. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
+So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, and the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped``, ``rf_segment_open`` and ``startup_removed``. There is no testbench of the TIA block and no bandgap layout yet. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
 
 Findings on the first plan
 --------------------------
@@ -59,7 +59,7 @@ Findings on the first plan
    * - RD1 exceeds the rppd current limit at fast. About 0.95 mA flows in 3 µm of width (0.315 mA/µm) with bcs resistors at 1.26 V.
      - Degrades reliability, no sign-off check
      - Every rppd width is sized at its largest corner current, which makes RD1 at least 4.5 µm wide.
-     - ``rppd_current_rule_just_past_and_just_inside`` in tests/tia_core.rs. The design's RD1 carries 0.719 mA at fast in 2.4 µm of width.
+     - ``rppd_current_rule_just_past_and_just_inside`` in tests/tia_core.rs. The design's RD1 carries 0.723 mA at fast in 2.5 µm of width, widened from 2.4 µm once the bandgap's Iref at fast was known.
    * - CI does not close on 2 cores. A 25 minute run on 8 cores scales to about 80 minutes on 2, against the 60 minute limit.
      - Blocks CI
      - Only ``tia``, ``tia_core`` and ``bandgap`` are signed off once built, each fault is one named entry, and every CI time is measured under ``taskset -c 0,1`` and written in the README.
@@ -71,16 +71,16 @@ Findings on the first plan
    * - The bandgap has a second operating point. With the start-up sensing the mirror's NMOS diode, the core sat at a = b = 0.11 V and Vb = 26 mV at tt and 1.14 V, and a DC temperature sweep fell into that state at some corners.
      - Blocks every row through Vb and Iref
      - The start-up senses node a. The bandgap testbench sweeps temperature and supply in both directions, and the startup row ramps the supply at every corner and crossing.
-     - The bandgap testbench, the startup row and the crossings run. Not built yet (morgm:sizing:bandgap, morgm:study:crossings).
+     - (14) The bandgap testbench sweeps temperature and supply up and down, and the row vref_split holds sweep_split_mv to 1 mV (0.0006 mV at most on the schematic, signoff run of this issue). The startup row starts every run from the low state too. ``split_takes_the_greatest_first_or_last`` and ``split_of_a_step_in_one_point`` in tests/bench.rs hold the split code. The crossings run is not built yet (morgm:study:crossings), and the rows wait on the bandgap layout (tia:spec:vref_split).
    * - rhigh would move Iref with temperature. Iref follows 1/R, and rhigh's −2300 ppm/K moves the tail current by ±13% over −40 °C to 75 °C.
      - Degrades the TIA's margins at the corners
      - The bandgap resistors are rppd (170 ppm/K).
-     - iref_ua of the bandgap testbench at the three corners. Not built yet (morgm:sizing:bandgap).
+     - (15) R1, R2A, R2B and R3 are rppd. The bandgap testbench measured Iref of 150.1, 133.2 and 172.3 µA at tt, slow and fast, close to 1/R of rppd, and the row vref_design_iref holds it within 5% of morgm's prediction at each corner (0.97% at most). ``prediction_against_the_schematic_at_every_corner`` in tests/bandgap.rs holds Vb and Iref to ngspice at all four corners.
 
 Later cases
 -----------
 
-Three further cases were raised against the plan after these fixes. The design will follow the rule given for each, and none of them is built yet.
+Further cases were raised against the plan after these fixes, the first three as issue 6 and the others in a later review. The number in brackets is the finding's number in that review.
 
 .. list-table::
    :header-rows: 1
@@ -92,12 +92,20 @@ Three further cases were raised against the plan after these fixes. The design w
      - Covered by
    * - The startup row passes a bandgap that locks low. The row asks for Vb within 1% of its own final value. A core stuck with node a at 0.5 V and both npn off carries 6.7 µA a branch and rests at Vb = 0.12 V instead of 0.26 V, and that rest is its final value.
      - Check cannot fail, blocks every row through Vb and Iref
-     - settle_us counts until Vb stays within 1% of its final value and within 20 mV of the design value. Iref is judged against its design value in the same way, and a run that never enters the band fails.
-     - Not built yet (morgm:bench:startup_design_value).
+     - settle_us counts from the moment the supply is full until Vb stays within 20 mV of the design value and Iref within 5% of the corner's design value. A run that ends outside either band prints 1000.
+     - (16) The startup row. ``settle_never_entering_the_band_gives_1000``, ``settle_leaving_the_band_at_the_end_gives_1000``, ``settle_counts_the_last_entry`` and ``settle_just_past_10_us`` in tests/bench.rs. The fault ``startup_removed`` leaves the core in its low state, and the faults check of the signoff run requires spec:startup to fail on it.
    * - A few millivolts of OTA offset can hold the bandgap low, and no start-up run includes mismatch. At −40 °C (VBE of 0.79 V at 5 µA) with node a at 0.65 V, Q1 carries about 5 nA and a and b differ by at most 2.5 mV across 75 kΩ. A 5 mV offset of the wrong sign or 1% of mirror mismatch outweighs this.
      - Blocks every row through Vb and Iref
-     - The startup testbench runs fixed-seed mismatch samples at the cold and hot extremes and is judged on absolute Vb. The start-up trip window is specified against VBE over temperature with OTA and mirror offset included, and must still pull at 0.65 V cold and be off at 0.65 V hot.
-     - Not built yet (morgm:bench:startup_mismatch).
+     - The startup testbench runs fixed-seed mismatch samples at every corner and is judged on absolute Vb and Iref. The start-up compares node a with the VBE of a replica npn13G2 at about 0.5 µA, never with a MOS threshold, and its window is specified against VBE over temperature with three sigma of amplifier, mirror and comparator offset.
+     - (18) The startup row over 10 mismatch samples at tt, slow and fast (0.139 µs at most on the schematic). Sizing refuses a window margin under zero at any temperature of any corner (least 25.2 mV, doc/bandgap.md), tested by ``headroom_and_window_rules_just_past_and_just_inside``, ``the_window_takes_the_least_margin_in_either_order`` and ``the_sized_bandgap_keeps_every_rule`` in tests/bandgap.rs. The row waits on the bandgap layout (tia:spec:startup).
+   * - A fast supply ramp starts a Banba core that has no start-up at all. Without a start-up the core sat at Vb = 0 in an operating point, yet settled at 0.287 V after a 1 µs or 10 µs ramp.
+     - Check cannot fail
+     - The startup testbench starts from the low state at full supply (the mirror gate held at vdd by .ic, without uic), after a 100 µs ramp and after a 1 µs ramp, and takes the slowest. The row counts only once ``startup_removed`` fails it.
+     - (17) benches/startup.sp and the fault ``startup_removed``, which the faults check of the signoff run shows failing spec:startup. Without the start-up the low-state run stays near 0 V.
+   * - The tail current at slow was taken from an ideal Iref. An Iref of 150 µA at tt is about 136 µA at slow, where rppd is 10% high, and the probe point of 5.17 GHz and 1.25 dB becomes 5.06 GHz and 1.48 dB.
+     - Degrades bandwidth and peaking
+     - Prediction and the TIA's testbenches take Iref from the bandgap at each corner.
+     - (19) After sizing the bandgap, ``morgm size`` predicts the TIA with the bandgap's Iref of each corner (131.9 µA at slow), widens RD1 and RD2 where that Iref needs it, and writes the schematic decks of tests/cases/tia_core with the same Iref, which ``prediction_against_the_schematic_at_every_corner`` in tests/tia_core.rs runs. The top-level ac testbench that holds the bandgap is not built yet (tia:spec:bandwidth).
    * - The pair's n-well junction on ``t`` is missing from the budget and the predictions. The four-terminal sg13_lv_pmos has no substrate node, and its model cannot hold the well-to-substrate junction. A well holding 128 µm of PMOS, its dummies and its ring covers a few hundred µm², typically tens of fF, and the slow corner stood at 5.4 GHz against 5 GHz before this load.
      - Blocks bandwidth
      - The junction is computed from well area and perimeter and added to ``t`` (and to ``nd`` for the well of MR) in sizing and prediction. If the extraction leaves it out, it is added explicitly to the simulated netlist.

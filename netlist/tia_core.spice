@@ -11,8 +11,8 @@ XM1_7 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_8 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRD1_1 vdd rd1_1 vss rppd w=2.4u l=6.69u
-XRD1_2 x rd1_1 vss rppd w=2.4u l=6.69u
+XRD1_1 vdd rd1_1 vss rppd w=2.5u l=6.98u
+XRD1_2 x rd1_1 vss rppd w=2.5u l=6.98u
 * PAIR AND LOAD
 XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8

@@ -10,7 +10,7 @@ use std::sync::Mutex;
 pub const VGS_STEP: f64 = 0.01;
 pub const VGS_POINTS: usize = 121; // 0 to 1.2 V
 pub const VDS: [f64; 6] = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6];
-pub const LENGTHS: [f64; 6] = [0.13, 0.18, 0.25, 0.35, 0.5, 1.0];
+pub const LENGTHS: [f64; 7] = [0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0];
 
 // REFERENCE DEVICE
 pub const FINGER_UM: f64 = 2.0;

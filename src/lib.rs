@@ -1,4 +1,6 @@
 pub mod arrays;
+pub mod bandgap;
+pub mod bench;
 pub mod complex;
 pub mod device;
 pub mod gds;

@@ -30,6 +30,16 @@ impl Corner {
     pub fn cap_corner(&self) -> Result<&str, String> {
         passive(&self.cap, "capacitor", &self.name)
     }
+
+    /// The HBT corner (typ, bcs or wcs), typ where the corner names none.
+    pub fn hbt_corner(&self) -> Result<&str, String> {
+        passive(&self.hbt, "HBT", &self.name)
+    }
+
+    /// The same corner at another temperature.
+    pub fn at_temperature(&self, temp: f64) -> Corner {
+        Corner { temp, ..self.clone() }
+    }
 }
 
 fn passive<'a>(value: &'a Option<String>, kind: &str, corner: &str) -> Result<&'a str, String> {

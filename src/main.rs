@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, gds, gmid, leaves, lef, netlist, schematic, sizing, tile};
+use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, netlist, ngspice, schematic, sizing, tile};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -69,9 +69,28 @@ enum Command {
         /// where the schematic test decks of the design are written
         #[arg(long, default_value = "tests/cases/tia_core")]
         decks: PathBuf,
+        /// where the bandgap's VBE decks are written
+        #[arg(long, default_value = "tests/cases/bandgap")]
+        bandgap_decks: PathBuf,
+        /// run folders of the VBE decks
+        #[arg(long, default_value = "build/runs")]
+        runs: PathBuf,
         /// grid points sized at once (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
+    },
+    /// Reduces a bandgap bench's run folder to its figures, as the bench's post step
+    Bench {
+        /// bandgap or startup
+        bench: String,
+        /// the run folder (default: $SIGNOFF_DIR)
+        #[arg(long)]
+        folder: Option<PathBuf>,
+        /// the corner whose design values apply (default: $SIGNOFF_CORNER)
+        #[arg(long)]
+        corner: Option<String>,
+        #[arg(long, default_value = "build/benches/design.inc")]
+        include: PathBuf,
     },
     /// Prints one column of a gm/ID table at a gm/ID, L and VDS
     Lookup {
@@ -122,6 +141,8 @@ fn run(cli: Cli) -> Result<(), String> {
             if let Some(path) = design {
                 let design = sizing::read_design(&path)?;
                 write(&out.join("tia_core.spice"), &netlist::write_tia_core(&design.sizes, &path.display().to_string())?)?;
+                let bandgap = design.bandgap.as_ref().ok_or_else(|| format!("{}: no bandgap section", path.display()))?;
+                write(&out.join("bandgap.spice"), &netlist::write_bandgap(&bandgap.sizes, &path.display().to_string())?)?;
                 write(&benches.join("design.inc"), &sizing::design_include(&design, &path.display().to_string())?)?;
             }
         }
@@ -150,18 +171,54 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
-        Command::Size { limits, tables, out, decks, jobs } => {
+        Command::Size { limits, tables, out, decks, bandgap_decks, runs, jobs } => {
             let workers = workers(jobs);
-            let library = sizing::Library::read(&limits, &tables)?;
+            let mut library = sizing::Library::read(&limits, &tables)?;
             let targets = sizing::Targets::from_limits(&limits)?;
-            let design = sizing::size(&library, &targets, workers)?;
+            let mut design = sizing::size(&library, &targets, workers)?;
+
+            // BANDGAP, for the TIA's vb and Iref
+            let vbe = bandgap::vbe_runs(&library.corners, &bandgap_decks, &runs)?;
+            let vnb: Vec<(String, f64)> = design.corner.iter().map(|figures| (figures.prediction.corner.clone(), figures.operating_point.vnb)).collect();
+            let mismatch = bandgap::Mismatch::read(&ngspice::kit()?)?;
+            let sized = bandgap::size(design.sizes.vb, design.sizes.iref_ua, &vnb, &vbe, &library, &mismatch)?;
+            for figures in &sized.corner {
+                for broken in bandgap::rules(&sized.sizes, &figures.prediction, &figures.window) {
+                    println!("morgm size: bandgap rule {} at {}: {}", broken.rule, broken.corner, broken.detail);
+                }
+            }
+            // TIA FIGURES AGAIN, with the bandgap's Iref at each corner
+            library.use_bandgap(&sized)?;
+            if sizing::widen_for_bandgap(&mut design.sizes, &library)? {
+                println!("morgm size: RD1 or RD2 widened for the bandgap's Iref");
+            }
+            design.corner = sizing::figures(&design.sizes, &design.surround, &library)?;
+            design.bandgap = Some(sized);
             write(&out, &sizing::write_design(&design)?)?;
             println!("morgm size: wrote {}", out.display());
             let core = netlist::write_tia_core(&design.sizes, &out.display().to_string())?;
-            for corner in &library.corners {
+            for (index, corner) in library.corners.iter().enumerate() {
                 let path = decks.join(format!("{}.sp", corner.name));
-                write(&path, &schematic::deck(&design.sizes, &design.surround, corner, &core)?)?;
+                let iref = library.models(index).iref.ok_or("no bandgap Iref")?;
+                write(&path, &schematic::deck(&design.sizes, &design.surround, corner, iref, &core)?)?;
             }
+        }
+        Command::Bench { bench: name, folder, corner, include } => {
+            let from_env = |name: &str| std::env::var(name).map_err(|_| format!("{name} is not set, and no value was given"));
+            let folder = match folder {
+                Some(path) => path,
+                None => PathBuf::from(from_env("SIGNOFF_DIR")?),
+            };
+            let corner = match corner {
+                Some(name) => name,
+                None => from_env("SIGNOFF_CORNER")?,
+            };
+            let figures = match name.as_str() {
+                "bandgap" => bench::bandgap_figures(&folder, &corner, &include)?,
+                "startup" => bench::startup_figures(&folder, &corner, &include)?,
+                other => return Err(format!("no bench '{other}': bandgap or startup")),
+            };
+            print!("{}", bench::format_figures(&figures));
         }
         Command::Lookup { table, gm_id, l, vds, column } => {
             let column = gmid::Column::parse(&column)?;

@@ -1,4 +1,5 @@
 use crate::arrays::{ArrayCell, ArrayDevice};
+use crate::bandgap;
 use crate::tia::{self, Resistor, Sizes};
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -7,6 +8,7 @@ use std::path::Path;
 pub const MOS_MODELS: [&str; 2] = ["sg13_lv_nmos", "sg13_lv_pmos"];
 pub const RESISTOR_MODELS: [&str; 1] = ["rppd"];
 pub const CAPACITOR_MODELS: [&str; 1] = ["cap_cmim"];
+pub const BIPOLAR_MODELS: [&str; 1] = ["npn13G2"];
 
 // RPPD FROM THE KIT'S MODEL CARD
 pub const RPPD_SHEET_OHM: f64 = 260.0; // typical sheet resistance
@@ -151,6 +153,8 @@ pub fn parse_text(text: &str, origin: &str) -> Result<Vec<Subcircuit>, String> {
                 3
             } else if CAPACITOR_MODELS.contains(&model.as_str()) {
                 2
+            } else if BIPOLAR_MODELS.contains(&model.as_str()) {
+                4
             } else {
                 return fail(&format!("unknown device {model}"));
             };
@@ -167,7 +171,8 @@ pub fn parse_text(text: &str, origin: &str) -> Result<Vec<Subcircuit>, String> {
                 return fail("m= on an instance; repeat the instance instead");
             }
             let instance = Instance { name: words[0].to_string(), nets, model, params, line: number };
-            for key in ["w", "l"] {
+            let keys = if BIPOLAR_MODELS.contains(&instance.model.as_str()) { ["le", "we"] } else { ["w", "l"] };
+            for key in keys {
                 if instance.microns(key).is_none() {
                     return fail(&format!("no readable {key}"));
                 }
@@ -266,5 +271,70 @@ pub fn write_tia_core(sizes: &Sizes, source: &str) -> Result<String, String> {
     let _ = writeln!(out, "* LOAD OF THE NEXT STAGE");
     units(&mut out, "ML", 1, "vdd out vss vss", n, tia::ML_UM, tia::L, tia::ML_FINGERS);
     let _ = writeln!(out, ".ends tia_core");
+    Ok(out)
+}
+
+pub const BANDGAP_PORTS: [&str; 4] = ["vdd", "vss", "vb", "iref"];
+
+fn npn_units(out: &mut String, name: &str, count: usize, node: &str) {
+    for unit in 1..=count {
+        let _ = writeln!(out, "X{name}_{unit} {node} {node} vss vss npn13G2 Nx=1 le={} we={}", format_um(bandgap::EMITTER_LE), format_um(bandgap::EMITTER_WE));
+    }
+}
+
+/// The bandgap's start-up: the replica npn13G2, its comparator and the pull-down on the mirror gate.
+fn start_up(out: &mut String) {
+    let _ = writeln!(out, "* START-UP");
+    for unit in &bandgap::START_UP {
+        let model = if unit.nmos { "sg13_lv_nmos" } else { "sg13_lv_pmos" };
+        units(out, unit.name, 1, unit.nets, model, unit.w, unit.l, unit.fingers);
+    }
+    npn_units(out, "QS", 1, "s");
+}
+
+/// The bandgap as one subcircuit, one instance a unit.
+pub fn write_bandgap(sizes: &bandgap::Sizes, source: &str) -> Result<String, String> {
+    drawable("MP1, MP2, MP3, MP4, ML1, ML2", bandgap::MIRROR_W, 1)?;
+    drawable("MN1, MN2, MT", bandgap::SINK_W, 1)?;
+    drawable("MA, MB", bandgap::OTA_PAIR_W, bandgap::OTA_PAIR_FINGERS)?;
+    for unit in &bandgap::START_UP {
+        drawable(unit.name, unit.w, unit.fingers)?;
+    }
+    for (name, part) in [("R1", &sizes.r1), ("R2A, R2B", &sizes.r2), ("R3", &sizes.r3)] {
+        drawable_segment(name, part)?;
+    }
+    if sizes.sink_units == 0 {
+        return Err("MN2: no units".into());
+    }
+
+    let (n, p) = ("sg13_lv_nmos", "sg13_lv_pmos");
+    let (mirror_w, mirror_l, sink_w, sink_l) = (bandgap::MIRROR_W, bandgap::MIRROR_L, bandgap::SINK_W, bandgap::SINK_L);
+    let mut out = String::new();
+    let _ = writeln!(out, "* bandgap written by morgm netlist from {source}");
+    let _ = writeln!(out, ".subckt bandgap {}", BANDGAP_PORTS.join(" "));
+    let _ = writeln!(out, "* MIRROR");
+    units(&mut out, "MP1", bandgap::LEG_UNITS, "a g vdd vdd", p, mirror_w, mirror_l, 1);
+    units(&mut out, "MP2", bandgap::LEG_UNITS, "b g vdd vdd", p, mirror_w, mirror_l, 1);
+    units(&mut out, "MP3", bandgap::LEG_UNITS, "vb g vdd vdd", p, mirror_w, mirror_l, 1);
+    units(&mut out, "MP4", bandgap::IREF_LEG_UNITS, "ng g vdd vdd", p, mirror_w, mirror_l, 1);
+    let _ = writeln!(out, "* CORE");
+    npn_units(&mut out, "Q1", 1, "a");
+    npn_units(&mut out, "Q2", bandgap::Q2_UNITS, "c");
+    chain(&mut out, "R1", "b", "c", "vss", &sizes.r1);
+    chain(&mut out, "R2A", "a", "vss", "vss", &sizes.r2);
+    chain(&mut out, "R2B", "b", "vss", "vss", &sizes.r2);
+    chain(&mut out, "R3", "vb", "vss", "vss", &sizes.r3);
+    let _ = writeln!(out, "* AMPLIFIER");
+    units(&mut out, "MA", 1, "g a cs vss", n, bandgap::OTA_PAIR_W, bandgap::OTA_PAIR_L, bandgap::OTA_PAIR_FINGERS);
+    units(&mut out, "MB", 1, "d b cs vss", n, bandgap::OTA_PAIR_W, bandgap::OTA_PAIR_L, bandgap::OTA_PAIR_FINGERS);
+    units(&mut out, "ML1", 1, "d d vdd vdd", p, mirror_w, mirror_l, 1);
+    units(&mut out, "ML2", 1, "g d vdd vdd", p, mirror_w, mirror_l, 1);
+    units(&mut out, "MT", bandgap::OTA_TAIL_UNITS, "cs ng vss vss", n, sink_w, sink_l, 1);
+    let _ = writeln!(out, "XCC g vdd cap_cmim w={} l={}", format_um(bandgap::CC_UM), format_um(bandgap::CC_UM));
+    let _ = writeln!(out, "* IREF SINK");
+    units(&mut out, "MN1", bandgap::SINK_REF_UNITS, "ng ng vss vss", n, sink_w, sink_l, 1);
+    units(&mut out, "MN2", sizes.sink_units, "iref ng vss vss", n, sink_w, sink_l, 1);
+    start_up(&mut out);
+    let _ = writeln!(out, ".ends bandgap");
     Ok(out)
 }

@@ -23,15 +23,14 @@ pub fn rectangle(well: &Well) -> Result<(f64, f64), String> {
 
 /// The test deck of the core's schematic at one corner: the core, an ideal vb and Iref, the
 /// bench's input capacitance, the wiring allowance and the wells' junctions.
-pub fn deck(sizes: &Sizes, surround: &Surround, corner: &Corner, core: &str) -> Result<String, String> {
+pub fn deck(sizes: &Sizes, surround: &Surround, corner: &Corner, iref: f64, core: &str) -> Result<String, String> {
     let [mos, res, cap, dio] = sections(corner)?;
-    let iref = tia::iref_at(sizes.iref_ua, corner)?;
     let [w_in, w_x, w_out, w_t] = surround.wiring_ff;
     let (pair_w, pair_l) = rectangle(&surround.pair_well)?;
     let (replica_w, replica_l) = rectangle(&surround.replica_well)?;
     let mut text = String::new();
     let _ = writeln!(text, "tia_core schematic at corner {} ({}, {} C, {} V) against morgm's prediction", corner.name, corner.process, corner.temp, corner.vdd);
-    let _ = writeln!(text, "* Written by morgm size. vb and Iref are ideal sources, Iref at this corner's resistor corner.");
+    let _ = writeln!(text, "* Written by morgm size. vb and Iref are ideal sources, Iref at the bandgap's predicted value.");
     for (library, section) in [("cornerMOSlv.lib", mos), ("cornerRES.lib", res), ("cornerCAP.lib", cap), ("cornerDIO.lib", dio)] {
         let _ = writeln!(text, ".lib {library} {section}");
     }

@@ -60,6 +60,7 @@ impl Targets {
 pub struct Library {
     pub corners: Vec<Corner>,
     tables: Vec<(Table, Table)>,
+    iref: Vec<Option<f64>>,
 }
 
 impl Library {
@@ -70,11 +71,21 @@ impl Library {
             let read = |kind: Kind| gmid::read_table(&tables.join(format!("{}.csv", gmid::table_name(kind, corner))));
             pairs.push((read(Kind::Nmos)?, read(Kind::Pmos)?));
         }
-        Ok(Library { corners, tables: pairs })
+        let iref = vec![None; corners.len()];
+        Ok(Library { corners, tables: pairs, iref })
     }
 
     pub fn models(&self, index: usize) -> Models<'_> {
-        Models { corner: &self.corners[index], nmos: &self.tables[index].0, pmos: &self.tables[index].1 }
+        Models { corner: &self.corners[index], nmos: &self.tables[index].0, pmos: &self.tables[index].1, iref: self.iref[index] }
+    }
+
+    /// Takes Iref at each corner from the sized bandgap, in place of 1/R of a typical rppd.
+    pub fn use_bandgap(&mut self, design: &crate::bandgap::Design) -> Result<(), String> {
+        for (index, corner) in self.corners.iter().enumerate() {
+            let figures = design.corner.iter().find(|figures| figures.prediction.corner == corner.name).ok_or_else(|| format!("the bandgap has no corner {}", corner.name))?;
+            self.iref[index] = Some(figures.prediction.iref_ua * 1e-6);
+        }
+        Ok(())
     }
 
     pub fn index(&self, name: &str) -> Result<usize, String> {
@@ -182,6 +193,23 @@ pub fn check(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Opt
 
 fn points(sizes: &Sizes, library: &Library) -> Result<Vec<OperatingPoint>, String> {
     (0..library.corners.len()).map(|index| tia::operating_point(sizes, &library.models(index))).collect()
+}
+
+/// Widens RD1 and RD2 where the bandgap's Iref, which the search did not know, pushes their
+/// largest corner current past the rppd limit. Returns whether anything changed.
+pub fn widen_for_bandgap(sizes: &mut Sizes, library: &Library) -> Result<bool, String> {
+    let typical = &library.corners[library.index("tt")?];
+    let list = points(sizes, library)?;
+    let mut changed = false;
+    for (part, current) in [(&mut sizes.rd1, greatest(list.iter().map(|point| point.id1))), (&mut sizes.rd2, greatest(list.iter().map(|point| point.i3)))] {
+        let width = width_for(current);
+        if width > part.w + 1e-9 {
+            let ohm = part.ohm_at(typical)?.round();
+            *part = Resistor::design(ohm, width, LONGEST_SEGMENT_UM)?;
+            changed = true;
+        }
+    }
+    Ok(changed)
 }
 
 /// RD1, RD2 and the decoupling for one DC choice, and its operating point at every corner.
@@ -328,6 +356,7 @@ pub struct Design {
     pub targets: Targets,
     pub search: BTreeMap<String, usize>,
     pub corner: Vec<CornerFigures>,
+    pub bandgap: Option<crate::bandgap::Design>,
 }
 
 impl Design {
@@ -433,15 +462,22 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
         targets: targets.clone(),
         search,
         corner,
+        bandgap: None,
     })
 }
 
-/// The design values that the benches hold the block to, as SPICE parameters.
+/// The design values that the benches hold the blocks to, as SPICE parameters. Iref at each
+/// corner is the bandgap's predicted value, which the TIA's figures also use.
 pub fn design_include(design: &Design, source: &str) -> Result<String, String> {
-    Ok(format!(
-        "* Design values of the TIA core, written by morgm netlist from {source}\n.param vout_design = {:.4}\n.param vb_design = {}\n.param iref_design = {}u\n",
+    let bandgap = design.bandgap.as_ref().ok_or_else(|| format!("{source}: no bandgap section"))?;
+    let mut text = format!(
+        "* Design values of the TIA core and the bandgap, written by morgm netlist from {source}\n.param vout_design = {:.4}\n.param vb_design = {}\n.param iref_design = {}u\n",
         design.vout_design()?,
         design.sizes.vb,
         design.sizes.iref_ua
-    ))
+    );
+    for figures in &bandgap.corner {
+        text += &format!(".param iref_design_{} = {}u\n", figures.prediction.corner, figures.prediction.iref_ua);
+    }
+    Ok(text)
 }

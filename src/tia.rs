@@ -117,11 +117,12 @@ pub struct Surround {
     pub replica_well: Well,
 }
 
-/// One corner's tables.
+/// One corner's tables, and the bandgap's Iref there once the bandgap is sized.
 pub struct Models<'a> {
     pub corner: &'a Corner,
     pub nmos: &'a Table,
     pub pmos: &'a Table,
+    pub iref: Option<f64>, // A
 }
 
 /// Iref follows 1/R of the bandgap's rppd, taken here on a long segment where the sheet dominates.
@@ -164,7 +165,7 @@ impl OperatingPoint {
 
 /// The root of a function that changes sign on [low, high], by the Illinois method.
 /// Without a sign change it returns the end where |f| is least when `clamp` is set.
-fn root(mut f: impl FnMut(f64) -> Result<f64, String>, low: f64, high: f64, clamp: bool, what: &str) -> Result<f64, String> {
+pub fn root(mut f: impl FnMut(f64) -> Result<f64, String>, low: f64, high: f64, clamp: bool, what: &str) -> Result<f64, String> {
     let (mut a, mut b) = (low, high);
     let (mut fa, mut fb) = (f(a)?, f(b)?);
     if fa == 0.0 {
@@ -213,7 +214,10 @@ pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint,
     let rd1 = sizes.rd1.ohm_at(corner)?;
     let rd2 = sizes.rd2.ohm_at(corner)?;
     let rf = sizes.rf.ohm_at(corner)?;
-    let iref = iref_at(sizes.iref_ua, corner)?;
+    let iref = match models.iref {
+        Some(value) => value,
+        None => iref_at(sizes.iref_ua, corner)?,
+    };
     let vb = sizes.vb;
     let (w1, wp, wt) = (sizes.w1(), sizes.pair_um(), sizes.tail_unit_um * TAIL_UNITS as f64);
     let (wu, wr) = (sizes.pair_unit_um * sizes.mr_units as f64, sizes.tail_unit_um);

@@ -7,8 +7,11 @@ mod common;
 use common::{cases, root, scratch};
 
 
+/// The tables of every corner, with Iref at each corner from the design's bandgap.
 fn library() -> Library {
-    Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid")).unwrap()
+    let mut library = Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid")).unwrap();
+    library.use_bandgap(design().bandgap.as_ref().unwrap()).unwrap();
+    library
 }
 
 fn design() -> Design {
@@ -46,7 +49,8 @@ fn prediction_against_the_schematic_at_every_corner() {
     for (index, corner) in library.corners.iter().enumerate() {
         let path = cases().join("tia_core").join(format!("{}.sp", corner.name));
         let committed = std::fs::read_to_string(&path).unwrap();
-        assert_eq!(committed, schematic::deck(&design.sizes, &design.surround, corner, &core).unwrap(), "{} is stale: run make", path.display());
+        let iref = library.models(index).iref.unwrap();
+        assert_eq!(committed, schematic::deck(&design.sizes, &design.surround, corner, iref, &core).unwrap(), "{} is stale: run make", path.display());
 
         let folder = scratch("tia_core").join(&corner.name);
         let log = ngspice::run(&path, &folder, &kit).unwrap();
@@ -131,7 +135,8 @@ fn the_sized_design_keeps_every_rule_that_is_not_listed() {
     let library = library();
     let design = design();
     let points: Vec<OperatingPoint> = (0..library.corners.len()).map(|index| tia::operating_point(&design.sizes, &library.models(index)).unwrap()).collect();
-    assert!(sizing::check(&design.sizes, &points, &library).is_none());
+    let broken = sizing::check(&design.sizes, &points, &library);
+    assert!(broken.is_none(), "{broken:?}");
     // the listed rule is still broken, and its pending row says so
     let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
     for (rule, part) in sizing::UNMET {

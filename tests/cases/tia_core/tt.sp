@@ -1,5 +1,5 @@
 tia_core schematic at corner tt (tt, 27 C, 1.2 V) against morgm's prediction
-* Written by morgm size. vb and Iref are ideal sources, Iref at this corner's resistor corner.
+* Written by morgm size. vb and Iref are ideal sources, Iref at the bandgap's predicted value.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -19,8 +19,8 @@ XM1_7 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_8 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRD1_1 vdd rd1_1 vss rppd w=2.4u l=6.69u
-XRD1_2 x rd1_1 vss rppd w=2.4u l=6.69u
+XRD1_1 vdd rd1_1 vss rppd w=2.5u l=6.98u
+XRD1_2 x rd1_1 vss rppd w=2.5u l=6.98u
 * PAIR AND LOAD
 XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
@@ -105,7 +105,7 @@ XML_1 vdd out vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 Xdut in out vdd 0 vb iref tia_core
 Vdd vdd 0 dc 1.2
 Vvb vb 0 dc 0.26
-Iref iref 0 dc 150.0000u
+Iref iref 0 dc 150.0100u
 Iin 0 in dc 0 ac 1
 Cin in 0 50f
 * WIRING ALLOWANCE AND WELLS

@@ -1,10 +1,10 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. The bandgap, the floorplan and the benches of the block are not built yet, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md) and of the bandgap (doc/bandgap.md), the bandgap's testbenches, and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. The layouts of the core, the bandgap and the top, and the testbenches of the TIA block, are not built yet, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
-    make         # the TIA core's sizing and netlist, and the GDS and LEF of the four array cells
+    make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the four array cells
     make test    # cargo test, the build, fresh gm/ID tables, the repeat check and signoff run signoff/tia.toml
 
 `make views` copies the built netlists, LEF, gm/ID tables and pass-1 design file over the committed ones in netlist/, lef/, tables/gmid/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps alone, and `make pass1` the sizing alone. `make repeat` sizes and netlists a second time from nothing and fails unless the files come out byte-equal.
@@ -24,7 +24,7 @@ Every row has a one-finger dummy at each end, with all its terminals on the ring
 
 `morgm gmid` writes one sweep deck for each MOS kind, corner and channel length into tests/cases/gmid/, runs each in its own folder under build/gmid/ with one ngspice thread, and spreads the runs over the cores (`--jobs` sets how many run at once). It writes build/tables/gmid/{nmos,pmos}_{tt,slow,fast,slow_cold}.csv. The corners are those of signoff/tia.limits.toml, plus the slow-cold crossing (ss, −40 °C). The committed copy in tables/gmid/ is what sizing reads.
 
-The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (w=4u ng=2, drain shared). VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.1 V to 0.6 V, for L of 0.13, 0.18, 0.25, 0.35, 0.5 and 1.0 µm. Every value is a magnitude and is given per µm of width.
+The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (w=4u ng=2, drain shared). VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.1 V to 0.6 V, for L of 0.13, 0.18, 0.25, 0.35, 0.5, 1.0 and 2.0 µm. The bandgap's mirror, amplifier and sink use the 2 µm length. Every value is a magnitude and is given per µm of width.
 
 | column | meaning |
 |---|---|
@@ -40,13 +40,19 @@ The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (
 
 One row (nmos, tt, L 0.13 µm, VDS 0.4 V, VGS 0.6 V) is held within 2% to decks in tests/cases/gmid_check/ that simulate the device alone: a direct .op with gm and gds taken as current differences, a transient charge measurement of all five capacitances, and a .noise analysis. In a `cargo test --test gmid` run on this machine the five capacitances and the noise agreed with the table within 0.3%. At that bias the table's Cgg is 5.72 fF for the 4 µm device, where the model's operating-point cgg reports 1.52 fF, because that value leaves out the overlaps.
 
-On this machine `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`.
+With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`. With seven it took 2.8 s on 8 cores.
 
 ## TIA core sizing
 
-`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice, one instance a unit, and build/benches/design.inc with the design value of the output DC level. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
+`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice and build/netlist/bandgap.spice, one instance a unit, and build/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner). The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
-On this machine `morgm size` took 13 s on 8 cores.
+## Bandgap sizing and testbenches
+
+In the same run `morgm size` sizes the bandgap from the TIA's vb, Iref and node nb. It writes one VBE deck a corner into tests/cases/bandgap/, runs each under build/runs/ with one ngspice thread, and sets R1, R2 and R3, the Iref sink and the start-up from the result. The TIA's final figures then use the bandgap's Iref at each corner. doc/bandgap.md gives the circuit, the sizes, the start-up window and the measured figures.
+
+The testbenches benches/bandgap.sp and benches/startup.sp are plain ngspice decks that signoff runs at each corner. Each writes its sweeps or transients into its run folder, and its post step `morgm bench bandgap` or `morgm bench startup` (run folder from $SIGNOFF_DIR, corner from $SIGNOFF_CORNER) prints the figures from them and from build/benches/design.inc.
+
+On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs included.
 
 ## Flow
 
@@ -60,7 +66,7 @@ On this machine `morgm size` took 13 s on 8 cores.
 | tool | use |
 |---|---|
 | Rust and cargo | morgm, with clap, serde, serde_json, toml, gds21 0.2.0, lef21 0.2.0 and rust_decimal from crates.io |
-| ngspice 45 | the gm/ID sweeps and the decks of the table tests, with the kit's PSP models loaded from PDK_ROOT |
+| ngspice 45 | the gm/ID sweeps, the VBE runs, the decks of the tests and the testbenches, with the kit's PSP, r3_cmc and VBIC models loaded from PDK_ROOT |
 | KLayout 0.30 | layout/leaves.py and tests/pcell_pin.py, run with KLAYOUT_PATH at the kit's klayout folder |
 | Python 3 with the klayout module | the damage script of the rf_segment_open fault |
 | IHP SG13G2 in $PDK_ROOT | the PCells and, through signoff, the DRC and LVS decks and the models |
