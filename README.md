@@ -80,7 +80,7 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 | run | cores | time |
 |---|---|---|
-| .ci/run on a clean clone of 63eb801, empty HOME | 8 | 108 s |
-| the same under `taskset -c 0,1` | 2 | 288 s |
+| .ci/run on a clean clone of d0759dd, empty HOME | 8 | 235 s |
+| the same under `taskset -c 0,1` | 2 | 599 s |
 
-Both runs ended with SIGNOFF OPEN: lef, rebuilt (netlists with tia_core, LEF, the eight gm/ID tables and the pass-1 design file), lvs, pex, drc and faults (guard_ring_dropped, rf_segment_open and stale_gmid_table) passed, and spec is open on the six binding rows in signoff/pending. The sizing runs twice in each, once for the build and once in `make repeat`. The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells come from these runs.
+Both runs ended with SIGNOFF OPEN: lef, rebuilt (the netlists with tia_core and bandgap, LEF, the eight gm/ID tables and the pass-1 design file), lvs, pex, drc and faults (guard_ring_dropped, rf_segment_open, startup_removed and stale_gmid_table) passed, and spec is open on the six binding rows and on the bandgap's five project rows, which the schematic meets while the bandgap has no layout. The spec check took 132 s and the faults check 294 s of the 2-core run, most of it the startup testbench over 10 mismatch samples at three corners, once as a row and once under startup_removed. The sizing runs twice in each, once for the build and once in `make repeat`. The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells come from these runs.
