@@ -1,3 +1,4 @@
+use crate::bench;
 use crate::device::{self, Mos};
 use crate::gmid::Table;
 use crate::limits::Corner;
@@ -239,15 +240,14 @@ pub struct Fit {
 /// voltage is the run's own VBE difference, which carries the devices' ideality. R2/R1 makes
 /// Vb equal at both ends of the range, with `mirror` giving MP3's current over MP1's for a
 /// VBE at node a. Without that term the drain of MP1 moving with VBE tilts Vb by about 3 mV.
-pub fn core_resistors(run: &VbeRun, branch: f64, mirror: &dyn Fn(f64) -> Result<f64, String>) -> Result<(f64, f64, f64, f64, f64), String> {
+pub fn core_resistors(run: &VbeRun, typical: &Corner, branch: f64, mirror: &dyn Fn(f64) -> Result<f64, String>) -> Result<(f64, f64, f64, f64, f64), String> {
     let (cold, hot) = (run.temperature[0], run.temperature[run.temperature.len() - 1]);
     let delta = run.delta(NOMINAL_C)?;
     let mut r1 = delta / (branch / 3.0);
-    let typical = Corner { name: "tt".into(), process: "tt".into(), vdd: 1.2, temp: NOMINAL_C, res: None, cap: None, hbt: None };
     let mut result = None;
     for _ in 0..50 {
         let current = |celsius: f64| -> Result<f64, String> {
-            let scale = device::rppd_ohm_at(RESISTOR_W, 100.0, &typical.at_temperature(celsius))? / device::rppd_ohm_at(RESISTOR_W, 100.0, &typical)?;
+            let scale = device::rppd_ohm_at(RESISTOR_W, 100.0, &typical.at_temperature(celsius))? / device::rppd_ohm_at(RESISTOR_W, 100.0, typical)?;
             Ok(run.delta(celsius)? / (r1 * scale))
         };
         let (vbe_cold, vbe_hot) = (run.vbe(cold, current(cold)?)?, run.vbe(hot, current(hot)?)?);
@@ -290,6 +290,7 @@ pub struct Prediction {
     pub vb_v: f64,
     pub iref_ua: f64,
     pub branch_ua: f64,
+    pub output_ua: f64, // MP3's current, through R3
     pub idd_ua: f64, // the bandgap's own current, the Iref leg excluded
     pub vbe_v: f64,
     pub replica_v: f64,
@@ -352,6 +353,7 @@ pub fn predict(sizes: &Sizes, run: &VbeRun, models: &Models, vnb: f64) -> Result
         vb_v: vb,
         iref_ua: mn2.id * 1e6,
         branch_ua: current * 1e6,
+        output_ua: mp3.id * 1e6,
         idd_ua: (2.0 * current + mp3.id + mp4.id + tail.id + start_up) * 1e6,
         vbe_v: vbe,
         replica_v: run.replica(corner.temp)?,
@@ -368,28 +370,14 @@ pub struct Mismatch {
     pub pmos_beta: f64,
 }
 
-pub fn mismatch_value(text: &str, name: &str, origin: &str) -> Result<f64, String> {
-    for line in text.lines() {
-        let line = line.trim();
-        let Some(rest) = line.strip_prefix(".param") else { continue };
-        let Some((key, value)) = rest.split_once('=') else { continue };
-        if key.trim() == name {
-            return value.trim().parse().map_err(|_| format!("{origin}: {name} = '{}' is not a number", value.trim()));
-        }
-    }
-    Err(format!("{origin}: no .param {name}"))
-}
-
 impl Mismatch {
     /// Reads the coefficients from the kit's MOS mismatch library.
     pub fn read(kit: &Path) -> Result<Mismatch, String> {
         let path = kit.join("libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib");
-        let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
-        let origin = path.display().to_string();
         Ok(Mismatch {
-            nmos_vt: mismatch_value(&text, "sg13g2_lv_nmos_delvto_mm", &origin)?,
-            pmos_vt: mismatch_value(&text, "sg13g2_lv_pmos_delvto_mm", &origin)?,
-            pmos_beta: mismatch_value(&text, "sg13g2_lv_pmos_factuo_mm", &origin)?,
+            nmos_vt: bench::read_param_value(&path, "sg13g2_lv_nmos_delvto_mm")?,
+            pmos_vt: bench::read_param_value(&path, "sg13g2_lv_pmos_delvto_mm")?,
+            pmos_beta: bench::read_param_value(&path, "sg13g2_lv_pmos_factuo_mm")?,
         })
     }
 
@@ -459,7 +447,7 @@ pub struct Break {
     pub detail: String,
 }
 
-pub fn rules(sizes: &Sizes, prediction: &Prediction, window: &Window) -> Vec<Break> {
+pub fn rules(prediction: &Prediction, window: &Window) -> Vec<Break> {
     let mut list = Vec::new();
     let corner = prediction.corner.clone();
     for (device, margin) in &prediction.headroom_mv {
@@ -467,8 +455,7 @@ pub fn rules(sizes: &Sizes, prediction: &Prediction, window: &Window) -> Vec<Bre
             list.push(Break { rule: "headroom", corner: corner.clone(), detail: format!("{device} has {margin} mV over 2 ID/gm, under {} mV", HEADROOM_V * 1e3) });
         }
     }
-    let densest = prediction.branch_ua.max(prediction.vb_v / sizes.r3.ohm_at(&crate::limits::slow_cold()).unwrap_or(f64::INFINITY) * 1e6);
-    let density = densest * 1e-3 / RESISTOR_W;
+    let density = prediction.branch_ua.max(prediction.output_ua) * 1e-3 / RESISTOR_W;
     if density > RPPD_MA_PER_UM {
         list.push(Break { rule: "rppd_current", corner: corner.clone(), detail: format!("{density:.3} mA/um in a {RESISTOR_W} um rppd") });
     }
@@ -527,7 +514,7 @@ pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], libra
             let mp1 = biased(models.pmos, LEG_W, MIRROR_L, current, corner.vdd - vbe, "MP1 gate")?;
             drain_ratio(models.pmos, &mp1, LEG_W, MIRROR_L, corner.vdd - vb)
         };
-        let (q, vbe, slope, ratio, r1) = core_resistors(run, current, &mirror)?;
+        let (q, vbe, slope, ratio, r1) = core_resistors(run, corner, current, &mirror)?;
         let (cold, hot) = (run.temperature[0], run.temperature[run.temperature.len() - 1]);
         let sizes = sized(current, sinks, r1, ratio * r1, r3)?;
         let prediction = predict(&sizes, run, &library.models(typical), find_vnb("tt")?)?;
@@ -564,7 +551,7 @@ pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], libra
         let run = find_run(name)?;
         let mut prediction = predict(&sizes, run, &models, find_vnb(name)?)?;
         let mut window = window(&sizes, run, &models, mismatch)?;
-        for value in [&mut prediction.vb_v, &mut prediction.iref_ua, &mut prediction.branch_ua, &mut prediction.idd_ua, &mut prediction.vbe_v, &mut prediction.replica_v] {
+        for value in [&mut prediction.vb_v, &mut prediction.iref_ua, &mut prediction.branch_ua, &mut prediction.output_ua, &mut prediction.idd_ua, &mut prediction.vbe_v, &mut prediction.replica_v] {
             *value = crate::sizing::rounded(*value);
         }
         for value in [&mut window.pull_mv, &mut window.off_mv, &mut window.stuck_v, &mut window.running_v, &mut window.comparator_mv, &mut window.amplifier_mv, &mut window.mirror_pct, &mut window.stuck_offset_mv] {

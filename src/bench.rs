@@ -180,8 +180,8 @@ fn assignments(body: &str) -> Option<Vec<(String, String)>> {
     Some(list)
 }
 
-/// The value of one `.param` of a design include. A missing, repeated or unreadable one fails.
-pub fn design_value(text: &str, name: &str, origin: &str) -> Result<f64, String> {
+/// The value of one `.param` of a SPICE file. A missing, repeated or unreadable one fails.
+pub fn param_value(text: &str, name: &str, origin: &str) -> Result<f64, String> {
     let mut found: Option<(usize, String)> = None;
     for (index, line) in text.lines().enumerate() {
         let line = line.trim();
@@ -209,20 +209,11 @@ pub fn design_value(text: &str, name: &str, origin: &str) -> Result<f64, String>
     spice_number(&value).ok_or_else(|| format!("{origin}:{}: .param {name} = '{value}' is not a number", index + 1))
 }
 
-pub fn read_design_value(path: &Path, name: &str) -> Result<f64, String> {
-    design_value(&read_text(path)?, name, &path.display().to_string())
+pub fn read_param_value(path: &Path, name: &str) -> Result<f64, String> {
+    param_value(&read_text(path)?, name, &path.display().to_string())
 }
 
 // LOG
-
-/// A printed `name = number` of an ngspice log. A missing, unreadable or non-finite one fails.
-pub fn printed(log: &str, name: &str) -> Result<f64, String> {
-    let value = schematic::printed(log, name)?;
-    if !value.is_finite() {
-        return Err(format!("{name} = {value} is not a finite number"));
-    }
-    Ok(value)
-}
 
 // FIGURES
 
@@ -370,9 +361,9 @@ impl Sweep {
 fn design_pair(include: &Path, corner: &str) -> Result<(f64, f64), String> {
     let text = read_text(include)?;
     let origin = include.display().to_string();
-    let vb_design = design_value(&text, "vb_design", &origin)?;
+    let vb_design = param_value(&text, "vb_design", &origin)?;
     let name = format!("iref_design_{corner}");
-    let iref_design = design_value(&text, &name, &origin)?;
+    let iref_design = param_value(&text, &name, &origin)?;
     if iref_design == 0.0 {
         return Err(format!("{origin}: .param {name} is zero"));
     }
@@ -383,7 +374,7 @@ fn design_pair(include: &Path, corner: &str) -> Result<(f64, f64), String> {
 pub fn bandgap_figures(folder: &Path, corner: &str, include: &Path) -> Result<Vec<(String, f64)>, String> {
     let log_path = folder.join("run.log");
     let log = read_text(&log_path)?;
-    let in_log = |name: &str| printed(&log, name).map_err(|error| format!("{}: {error}", log_path.display()));
+    let in_log = |name: &str| schematic::printed(&log, name).map_err(|error| format!("{}: {error}", log_path.display()));
     let vb_v = in_log("vb_v")?;
     let iref_ua = in_log("iref_ua")?;
     let (vb_design, iref_design) = design_pair(include, corner)?;

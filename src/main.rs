@@ -183,7 +183,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let mismatch = bandgap::Mismatch::read(&ngspice::kit()?)?;
             let sized = bandgap::size(design.sizes.vb, design.sizes.iref_ua, &vnb, &vbe, &library, &mismatch)?;
             for figures in &sized.corner {
-                for broken in bandgap::rules(&sized.sizes, &figures.prediction, &figures.window) {
+                for broken in bandgap::rules(&figures.prediction, &figures.window) {
                     println!("morgm size: bandgap rule {} at {}: {}", broken.rule, broken.corner, broken.detail);
                 }
             }

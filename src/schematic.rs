@@ -80,12 +80,12 @@ pub struct Measured {
     pub iss_ma: f64,
 }
 
-/// A printed `name = number` in an ngspice log. A missing or unreadable one fails.
+/// A printed `name = number` in an ngspice log. A missing, unreadable or non-finite one fails.
 pub fn printed(log: &str, name: &str) -> Result<f64, String> {
     let prefix = format!("{name} = ");
     let line = log.lines().find(|line| line.trim_start().starts_with(&prefix)).ok_or_else(|| format!("the log prints no {name}"))?;
     let text = line.trim_start()[prefix.len()..].split_whitespace().next().unwrap_or("");
-    text.parse().map_err(|_| format!("{name} = '{text}' is not a number"))
+    text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| format!("{name} = '{text}' is not a finite number"))
 }
 
 /// Reads one run folder of a deck.

@@ -98,29 +98,32 @@ fn broken(list: Vec<Break>) -> Vec<&'static str> {
 
 #[test]
 fn headroom_and_window_rules_just_past_and_just_inside() {
-    let sizes = design().bandgap.unwrap().sizes;
-    assert_eq!(broken(bandgap::rules(&sizes, &prediction(50.1), &window(0.1, 0.1))), Vec::<&str>::new());
-    assert_eq!(broken(bandgap::rules(&sizes, &prediction(49.9), &window(0.1, 0.1))), vec!["headroom"]);
-    assert_eq!(broken(bandgap::rules(&sizes, &prediction(50.1), &window(-0.1, 0.1))), vec!["startup_window"]);
-    assert_eq!(broken(bandgap::rules(&sizes, &prediction(50.1), &window(0.1, -0.1))), vec!["startup_window"]);
+    assert_eq!(broken(bandgap::rules(&prediction(50.1), &window(0.1, 0.1))), Vec::<&str>::new());
+    assert_eq!(broken(bandgap::rules(&prediction(49.9), &window(0.1, 0.1))), vec!["headroom"]);
+    assert_eq!(broken(bandgap::rules(&prediction(50.1), &window(-0.1, 0.1))), vec!["startup_window"]);
+    assert_eq!(broken(bandgap::rules(&prediction(50.1), &window(0.1, -0.1))), vec!["startup_window"]);
 }
 
 #[test]
 fn rppd_current_rule_just_past_and_just_inside() {
-    let sizes = design().bandgap.unwrap().sizes;
-    let mut inside = prediction(60.0);
-    inside.branch_ua = 149.0; // 0.298 mA/um in 0.5 um
-    assert!(broken(bandgap::rules(&sizes, &inside, &window(1.0, 1.0))).is_empty());
-    let mut past = prediction(60.0);
-    past.branch_ua = 151.0;
-    assert_eq!(broken(bandgap::rules(&sizes, &past, &window(1.0, 1.0))), vec!["rppd_current"]);
+    // 0.298 and 0.302 mA/um in 0.5 um, in the core branches and in R3 in turn
+    for (branch, output) in [(149.0, 14.0), (14.0, 149.0)] {
+        let mut inside = prediction(60.0);
+        (inside.branch_ua, inside.output_ua) = (branch, output);
+        assert!(broken(bandgap::rules(&inside, &window(1.0, 1.0))).is_empty());
+    }
+    for (branch, output) in [(151.0, 14.0), (14.0, 151.0)] {
+        let mut past = prediction(60.0);
+        (past.branch_ua, past.output_ua) = (branch, output);
+        assert_eq!(broken(bandgap::rules(&past, &window(1.0, 1.0))), vec!["rppd_current"]);
+    }
 }
 
 #[test]
 fn the_sized_bandgap_keeps_every_rule() {
     let bandgap = design().bandgap.unwrap();
     for figures in &bandgap.corner {
-        let list = bandgap::rules(&bandgap.sizes, &figures.prediction, &figures.window);
+        let list = bandgap::rules(&figures.prediction, &figures.window);
         assert!(list.is_empty(), "{}: {list:?}", figures.prediction.corner);
     }
 }
@@ -151,18 +154,32 @@ fn the_window_takes_the_least_margin_in_either_order() {
 }
 
 // INPUTS
+/// An ASCII raw file of a VBE run with the given vectors, one point at -40 C.
+fn vbe_raw(vectors: &[&str], values: &[&str]) -> String {
+    let mut text = format!("Title: vbe\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: {}\nNo. Points: 1\nVariables:\n\t0\ttemp-sweep\ttemp-sweep\n", vectors.len() + 1);
+    for (index, vector) in vectors.iter().enumerate() {
+        text += &format!("\t{}\t{vector}\tvoltage\n", index + 1);
+    }
+    text += "Values:\n 0\t-4.0e+01\n";
+    for value in values {
+        text += &format!("\t{value}\n");
+    }
+    text
+}
+
 #[test]
 fn a_missing_or_garbled_vbe_run_fails_with_its_file() {
     let folder = scratch("bandgap_inputs");
-    let missing = folder.join("no_such.raw");
-    let error = bandgap::read_vbe_run(&missing, "tt").unwrap_err();
+    let error = bandgap::read_vbe_run(&folder.join("no_such.raw"), "tt").unwrap_err();
     assert!(error.contains("no_such.raw"), "{error}");
 
-    let garbled = cases().join("bandgap_inputs/garbled_vbe.raw");
+    let garbled = folder.join("garbled_vbe.raw");
+    std::fs::write(&garbled, vbe_raw(&["v(a)", "v(c)", "v(s)", "i(vdd)"], &["7.8e-01", "not-a-number", "7.4e-01", "-5.5e-07"])).unwrap();
     let error = bandgap::read_vbe_run(&garbled, "tt").unwrap_err();
     assert!(error.contains("garbled_vbe.raw:"), "{error}");
 
-    let no_replica = cases().join("bandgap_inputs/no_replica.raw");
+    let no_replica = folder.join("no_replica.raw");
+    std::fs::write(&no_replica, vbe_raw(&["v(a)", "v(c)", "i(vdd)"], &["7.8e-01", "7.4e-01", "-5.5e-07"])).unwrap();
     let error = bandgap::read_vbe_run(&no_replica, "tt").unwrap_err();
     assert!(error.contains("no_replica.raw") && error.contains("v(s)"), "{error}");
 }
@@ -189,11 +206,9 @@ fn the_committed_vbe_run_reads_and_matches_its_deck() {
 fn the_kit_mismatch_coefficients_are_read_and_a_missing_one_fails() {
     let mismatch = Mismatch::read(&ngspice::kit().unwrap()).unwrap();
     assert!(mismatch.nmos_vt > 0.001 && mismatch.nmos_vt < 0.01, "{mismatch:?}");
-    let text = ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n";
-    assert_eq!(bandgap::mismatch_value(text, "sg13g2_lv_nmos_delvto_mm", "lib").unwrap(), 0.0039);
-    assert!(bandgap::mismatch_value(text, "sg13g2_lv_pmos_delvto_mm", "lib").unwrap_err().contains("no .param sg13g2_lv_pmos_delvto_mm"));
-    let error = bandgap::mismatch_value(".param sg13g2_lv_nmos_delvto_mm = 3.9m?\n", "sg13g2_lv_nmos_delvto_mm", "lib").unwrap_err();
-    assert!(error.contains("not a number"), "{error}");
+    assert!(mismatch.pmos_vt > 0.001 && mismatch.pmos_vt < 0.01 && mismatch.pmos_beta > 0.0, "{mismatch:?}");
+    let error = Mismatch::read(std::path::Path::new("nokit")).unwrap_err();
+    assert!(error.contains("sg13g2_moslv_mismatch.lib"), "{error}");
 }
 
 // NETLIST

@@ -1,4 +1,5 @@
 use morgm::bench::*;
+use morgm::schematic::printed;
 use std::path::{Path, PathBuf};
 mod common;
 
@@ -109,11 +110,11 @@ fn missing_data_file_fails_naming_it() {
 #[test]
 fn design_values_of_the_include() {
     let path = include();
-    assert_near(read_design_value(&path, "vb_design").unwrap(), 0.26);
-    assert_near(read_design_value(&path, "vout_design").unwrap(), 0.5882);
-    assert_near(read_design_value(&path, "iref_design_tt").unwrap() * 1e6, 150.0);
-    assert_near(read_design_value(&path, "iref_design_slow").unwrap() * 1e6, 135.4);
-    assert_near(read_design_value(&path, "iref_design_fast").unwrap() * 1e6, 167.2);
+    assert_near(read_param_value(&path, "vb_design").unwrap(), 0.26);
+    assert_near(read_param_value(&path, "vout_design").unwrap(), 0.5882);
+    assert_near(read_param_value(&path, "iref_design_tt").unwrap() * 1e6, 150.0);
+    assert_near(read_param_value(&path, "iref_design_slow").unwrap() * 1e6, 135.4);
+    assert_near(read_param_value(&path, "iref_design_fast").unwrap() * 1e6, 167.2);
 }
 
 #[test]
@@ -142,41 +143,41 @@ fn spice_numbers_carry_their_scale() {
 #[test]
 fn design_value_reads_several_assignments_on_a_line() {
     let text = ".param a=1 b = 2k\n.PARAM c = 3m\n";
-    assert_near(design_value(text, "a", "x.inc").unwrap(), 1.0);
-    assert_near(design_value(text, "b", "x.inc").unwrap(), 2e3);
-    assert_near(design_value(text, "C", "x.inc").unwrap(), 3e-3);
+    assert_near(param_value(text, "a", "x.inc").unwrap(), 1.0);
+    assert_near(param_value(text, "b", "x.inc").unwrap(), 2e3);
+    assert_near(param_value(text, "C", "x.inc").unwrap(), 3e-3);
 }
 
 #[test]
 fn missing_corner_in_the_include_fails() {
     let path = include();
-    assert_fails(read_design_value(&path, "iref_design_hot"), &[&path.display().to_string(), "iref_design_hot"]);
+    assert_fails(read_param_value(&path, "iref_design_hot"), &[&path.display().to_string(), "iref_design_hot"]);
 }
 
 #[test]
 fn duplicate_design_value_fails() {
     let text = ".param vb_design = 0.26\n.param iref_design_tt = 150u\n.param vb_design = 0.27\n";
-    assert_fails(design_value(text, "vb_design", "design.inc"), &["design.inc", "vb_design", "twice"]);
+    assert_fails(param_value(text, "vb_design", "design.inc"), &["design.inc", "vb_design", "twice"]);
 }
 
 #[test]
 fn commented_design_value_is_not_a_duplicate() {
     let text = "* .param vb_design = 0.3\n.param vb_design = 0.26\n";
-    assert_near(design_value(text, "vb_design", "design.inc").unwrap(), 0.26);
+    assert_near(param_value(text, "vb_design", "design.inc").unwrap(), 0.26);
 }
 
 #[test]
 fn unparsable_design_value_fails() {
     let text = ".param vb_design = {vb_typ*1.1}\n";
-    assert_fails(design_value(text, "vb_design", "design.inc"), &["design.inc:1:", "vb_design"]);
+    assert_fails(param_value(text, "vb_design", "design.inc"), &["design.inc:1:", "vb_design"]);
     let text = ".param vb_design = 0.26V2\n";
-    assert_fails(design_value(text, "vb_design", "design.inc"), &["design.inc:1:", "vb_design"]);
+    assert_fails(param_value(text, "vb_design", "design.inc"), &["design.inc:1:", "vb_design"]);
 }
 
 #[test]
 fn garbled_param_line_fails() {
     let text = ".param vb_design = 0.26\n.param iref_design_tt 150u\n";
-    assert_fails(design_value(text, "vb_design", "design.inc"), &["design.inc:2:"]);
+    assert_fails(param_value(text, "vb_design", "design.inc"), &["design.inc:2:"]);
 }
 
 // LOG
