@@ -7,7 +7,7 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 .PHONY: all pass1 tables test repeat views clean
 
-all: $(CELLS:%=build/gds/%.gds) build/netlist/tia_core.spice build/netlist/bandgap.spice
+all: $(CELLS:%=build/gds/%.gds) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
@@ -33,7 +33,7 @@ pass1: build/pass1/design.toml
 build/pass1/design.toml: signoff/tia.limits.toml $(wildcard tables/gmid/*.csv) $(MORGM)
 	$(MORGM) size --out $@
 
-build/netlist/tia_core.spice build/netlist/bandgap.spice build/benches/design.inc &: build/pass1/design.toml $(MORGM)
+build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice build/benches/design.inc &: build/pass1/design.toml $(MORGM)
 	$(MORGM) netlist --design $< --out build/netlist --benches build/benches
 
 # ARRAYS
@@ -53,7 +53,7 @@ build/tables/gmid/.stamp: signoff/tia.limits.toml $(MORGM)
 views: all tables
 	mkdir -p netlist lef tables/gmid
 	mkdir -p design/pass1
-	cp $(CELLS:%=build/netlist/%.spice) build/netlist/tia_core.spice build/netlist/bandgap.spice netlist/
+	cp $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice netlist/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/tables/gmid/*.csv tables/gmid/
 	cp build/pass1/design.toml design/pass1/
@@ -63,13 +63,14 @@ test:
 	$(MAKE) all tables
 	$(MAKE) repeat
 	signoff run signoff/tia.toml
+	$(MORGM) verify
 
 # Sizes and netlists a second time from nothing, and requires byte-equal files.
 repeat: all
 	rm -rf build/repeat
 	mkdir -p build/repeat
 	cp build/netlist/*.spice build/pass1/design.toml build/repeat/
-	rm -rf build/pass1 build/runs build/netlist/tia_core.spice build/netlist/bandgap.spice
+	rm -rf build/pass1 build/runs build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 	$(MAKE) all
 	for file in build/repeat/*.spice; do cmp $$file build/netlist/$$(basename $$file) || exit 1; done
 	cmp build/repeat/design.toml build/pass1/design.toml

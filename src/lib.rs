@@ -18,4 +18,6 @@ pub mod schematic;
 pub mod ring;
 pub mod sizing;
 pub mod tia;
+pub mod tia_bench;
 pub mod tile;
+pub mod verify;

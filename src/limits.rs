@@ -81,6 +81,10 @@ impl Spec {
         Ok(Spec { origin, rows: file.spec.unwrap_or_default() })
     }
 
+    pub fn rows(&self) -> &[Row] {
+        &self.rows
+    }
+
     /// The limit of a named binding row: its min or its max, as `bound` asks.
     pub fn binding(&self, name: &str, bound: &str) -> Result<f64, String> {
         let origin = &self.origin;

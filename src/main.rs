@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, netlist, ngspice, schematic, sizing, tile};
+use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, netlist, ngspice, schematic, sizing, tia_bench, tile, verify};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -79,9 +79,9 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// Reduces a bandgap bench's run folder to its figures, as the bench's post step
+    /// Reduces a bench's run folder to its figures, as the bench's post step
     Bench {
-        /// bandgap or startup
+        /// bandgap, startup, ac, noise or op
         bench: String,
         /// the run folder (default: $SIGNOFF_DIR)
         #[arg(long)]
@@ -91,6 +91,22 @@ enum Command {
         corner: Option<String>,
         #[arg(long, default_value = "build/benches/design.inc")]
         include: PathBuf,
+    },
+    /// Holds morgm's predictions to the figures of a signoff run, each within its band
+    Verify {
+        #[arg(long, default_value = "build/signoff/tia/report.json")]
+        report: PathBuf,
+        #[arg(long, default_value = "build/pass1/design.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "signoff/tia.agreement.toml")]
+        bands: PathBuf,
+        #[arg(long, default_value = "signoff/tia.limits.toml")]
+        limits: PathBuf,
+        /// the configuration, for the project's own rows
+        #[arg(long, default_value = "signoff/tia.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// Prints one column of a gm/ID table at a gm/ID, L and VDS
     Lookup {
@@ -143,6 +159,7 @@ fn run(cli: Cli) -> Result<(), String> {
                 write(&out.join("tia_core.spice"), &netlist::write_tia_core(&design.sizes, &path.display().to_string())?)?;
                 let bandgap = design.bandgap.as_ref().ok_or_else(|| format!("{}: no bandgap section", path.display()))?;
                 write(&out.join("bandgap.spice"), &netlist::write_bandgap(&bandgap.sizes, &path.display().to_string())?)?;
+                write(&out.join("tia.spice"), &netlist::write_tia(&path.display().to_string()))?;
                 write(&benches.join("design.inc"), &sizing::design_include(&design, &path.display().to_string())?)?;
             }
         }
@@ -164,6 +181,8 @@ fn run(cli: Cli) -> Result<(), String> {
             gds::write(&tiled.drawing, &folder.join("leaves.gds"), &gds_path)?;
             let text = lef::write(&tiled.drawing, outline, &tiled.ports)?;
             write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", arrays.display()))?;
+            let wells = serde_json::to_string_pretty(&tile::wells(&tiled.drawing)).map_err(|error| error.to_string())?;
+            write(&out.join("layout").join(format!("{cell}.wells.json")), &(wells + "\n"))?;
         }
         Command::Gmid { limits, decks, runs, out, jobs } => {
             let workers = workers(jobs);
@@ -216,9 +235,23 @@ fn run(cli: Cli) -> Result<(), String> {
             let figures = match name.as_str() {
                 "bandgap" => bench::bandgap_figures(&folder, &corner, &include)?,
                 "startup" => bench::startup_figures(&folder, &corner, &include)?,
-                other => return Err(format!("no bench '{other}': bandgap or startup")),
+                "ac" => tia_bench::ac_figures(&folder)?,
+                "noise" => tia_bench::noise_figures(&folder)?,
+                "op" => tia_bench::op_figures(&folder, &include)?,
+                other => return Err(format!("no bench '{other}': bandgap, startup, ac, noise or op")),
             };
             print!("{}", bench::format_figures(&figures));
+        }
+        Command::Verify { report, design, bands, limits, config, pending } => {
+            let design = sizing::read_design(&design)?;
+            let bands = verify::read_bands(&bands)?;
+            let pending = std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
+            let lines = verify::verify(&report, &design, &bands, &[&limits, &config], &pending)?;
+            print!("{}", verify::table(&lines));
+            let misses = lines.iter().filter(|line| line.fails()).count();
+            if misses > 0 {
+                return Err(format!("{misses} of {} figures lie outside their band or were not measured, and signoff/pending lists none of them", lines.len()));
+            }
         }
         Command::Lookup { table, gm_id, l, vds, column } => {
             let column = gmid::Column::parse(&column)?;

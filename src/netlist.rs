@@ -338,3 +338,16 @@ pub fn write_bandgap(sizes: &bandgap::Sizes, source: &str) -> Result<String, Str
     let _ = writeln!(out, ".ends bandgap");
     Ok(out)
 }
+
+pub const TIA_PORTS: [&str; 4] = ["in", "out", "vdd", "vss"];
+
+/// The block: the core and its bandgap, joined by vb and iref.
+pub fn write_tia(source: &str) -> String {
+    let mut out = String::new();
+    let _ = writeln!(out, "* tia written by morgm netlist from {source}");
+    let _ = writeln!(out, ".subckt tia {}", TIA_PORTS.join(" "));
+    let _ = writeln!(out, "Xcore in out vdd vss vb iref tia_core");
+    let _ = writeln!(out, "Xbandgap vdd vss vb iref bandgap");
+    let _ = writeln!(out, ".ends tia");
+    out
+}

@@ -1,7 +1,7 @@
 use crate::limits::Corner;
-use crate::raw;
 use crate::relations;
 use crate::tia::{self, Sizes, Surround, Well};
+use crate::tia_bench;
 use std::fmt::Write;
 use std::path::Path;
 
@@ -90,26 +90,8 @@ pub fn printed(log: &str, name: &str) -> Result<f64, String> {
 
 /// Reads one run folder of a deck.
 pub fn measure(folder: &Path, log: &str) -> Result<Measured, String> {
-    let ac = raw::read(&folder.join("ac.raw"))?;
-    let plot = ac.last().ok_or("ac.raw holds no plot")?;
-    let (mut frequency, mut magnitude) = (Vec::new(), Vec::new());
-    for point in 0..plot.points.len() {
-        frequency.push(plot.value("frequency", point)?.0);
-        let (re, im) = plot.value("v(out)", point)?;
-        magnitude.push((re * re + im * im).sqrt());
-    }
-    let (zt, bandwidth, peaking) = tia::response_figures(&frequency, &magnitude)?;
-    let bandwidth = bandwidth.ok_or("no -3 dB crossing in the ac run")?;
-
-    let noise = raw::read(&folder.join("noise.raw"))?;
-    let plot = noise.last().ok_or("noise.raw holds no plot")?;
-    let (mut frequency, mut density) = (Vec::new(), Vec::new());
-    for point in 0..plot.points.len() {
-        frequency.push(plot.value("frequency", point)?.0);
-        let amplitude = plot.value("onoise_spectrum", point)?.0;
-        density.push(amplitude * amplitude);
-    }
-    let total = tia::integrate(&frequency, &density)?;
+    let (zt, bandwidth, peaking) = tia_bench::transimpedance(folder)?;
+    let total = tia_bench::output_noise(folder)?;
     Ok(Measured {
         zt_dbohm: 20.0 * zt.log10(),
         bw_ghz: bandwidth / 1e9,

@@ -333,6 +333,7 @@ pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Libr
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct CornerFigures {
     pub prediction: Prediction,
+    pub schematic: Prediction, // the same with no wiring, as the schematic benches have it
     pub operating_point: OperatingPoint,
     pub headroom_mv: BTreeMap<String, f64>,
     pub cvb_pf: f64,
@@ -386,13 +387,25 @@ pub fn figures(sizes: &Sizes, surround: &Surround, library: &Library) -> Result<
         for value in [&mut shown.vx, &mut shown.vout, &mut shown.vt, &mut shown.vnb, &mut shown.vnd, &mut shown.iref, &mut shown.id1, &mut shown.iss, &mut shown.i3, &mut shown.iml, &mut shown.idd, &mut shown.rd1_ohm, &mut shown.rd2_ohm, &mut shown.rf_ohm] {
             *value = rounded(*value);
         }
-        let mut prediction = prediction;
-        for value in [&mut prediction.zt_dbohm, &mut prediction.bw_ghz, &mut prediction.peaking_db, &mut prediction.in_pa_rthz, &mut prediction.idd_ma, &mut prediction.vout_v, &mut prediction.iss_ma, &mut prediction.iref_ua] {
-            *value = rounded(*value);
-        }
-        list.push(CornerFigures { prediction, operating_point: shown, headroom_mv, cvb_pf: rounded(point.cvb * 1e12), cnb_pf: rounded(point.cnb * 1e12) });
+        let bare = Surround { wiring_ff: [0.0; 4], ..surround.clone() };
+        let (_, schematic) = tia::predict(sizes, &bare, &library.models(index))?;
+        list.push(CornerFigures {
+            prediction: rounded_prediction(prediction),
+            schematic: rounded_prediction(schematic),
+            operating_point: shown,
+            headroom_mv,
+            cvb_pf: rounded(point.cvb * 1e12),
+            cnb_pf: rounded(point.cnb * 1e12),
+        });
     }
     Ok(list)
+}
+
+fn rounded_prediction(mut prediction: Prediction) -> Prediction {
+    for value in [&mut prediction.zt_dbohm, &mut prediction.bw_ghz, &mut prediction.peaking_db, &mut prediction.in_pa_rthz, &mut prediction.idd_ma, &mut prediction.vout_v, &mut prediction.iss_ma, &mut prediction.iref_ua] {
+        *value = rounded(*value);
+    }
+    prediction
 }
 
 /// Whether every corner meets the targets, and the least bandwidth over the corners.
@@ -478,6 +491,12 @@ pub fn design_include(design: &Design, source: &str) -> Result<String, String> {
     );
     for figures in &bandgap.corner {
         text += &format!(".param iref_design_{} = {}u\n", figures.prediction.corner, figures.prediction.iref_ua);
+    }
+
+    // WELLS TIED TO SIGNAL NODES, as ddnwpsub's w and l
+    for (name, well) in [("pair_well", &design.surround.pair_well), ("replica_well", &design.surround.replica_well)] {
+        let (w, l) = crate::schematic::rectangle(well)?;
+        text += &format!(".param {name}_w = {w:.3}u {name}_l = {l:.3}u\n");
     }
     Ok(text)
 }

@@ -195,6 +195,27 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
     Ok(Tiled { drawing, ports, ring_inner })
 }
 
+/// A drawn n-well and the net that ties it, for the benches' ddnwpsub junction.
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct Well {
+    pub net: String,
+    pub area_um2: f64,
+    pub perimeter_um: f64,
+}
+
+/// The n-wells that the tiler draws itself, one for each ntap ring. Each ring's well covers
+/// its whole array, and the wells inside the leaves lie within it.
+pub fn wells(drawing: &Drawing) -> Vec<Well> {
+    drawing
+        .on(NWELL)
+        .map(|shape| Well {
+            net: shape.net.clone().unwrap_or_default(),
+            area_um2: microns(shape.rect.width()) * microns(shape.rect.height()),
+            perimeter_um: 2.0 * microns(shape.rect.width() + shape.rect.height()),
+        })
+        .collect()
+}
+
 pub fn bounds(drawing: &Drawing, leaves: &BTreeMap<String, Leaf>) -> Rect {
     let mut outline: Option<Rect> = None;
     for shape in &drawing.shapes {

@@ -1,17 +1,7 @@
 use std::path::Path;
-use std::process::Command;
+mod common;
 
-fn klayout(script: &str, vars: &[(&str, String)]) -> (bool, String) {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let mut command = Command::new("klayout");
-    command.current_dir(root).env("KLAYOUT_PATH", format!("{pdk}/ihp-sg13g2/libs.tech/klayout")).args(["-zz", "-r", script]);
-    for (key, value) in vars {
-        command.args(["-rd", &format!("{key}={value}")]);
-    }
-    let output = command.output().expect("klayout must be on PATH");
-    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr))
-}
+use common::klayout;
 
 // One nmos leaf is drawn by leaves.py and its s and d strips are held to the
 // Metal1 pin shapes of a PCell drawn afresh.

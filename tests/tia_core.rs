@@ -151,12 +151,16 @@ fn figures(bandwidths: &[f64], peaks: &[f64]) -> Vec<CornerFigures> {
     bandwidths
         .iter()
         .zip(peaks)
-        .map(|(&bw_ghz, &peaking_db)| CornerFigures {
-            prediction: Prediction { corner: "c".into(), zt_dbohm: 56.0, bw_ghz, peaking_db, in_pa_rthz: 9.0, idd_ma: 2.0, vout_v: 0.6, iss_ma: 1.0, iref_ua: 150.0 },
-            operating_point: OperatingPoint::default(),
-            headroom_mv: Default::default(),
-            cvb_pf: 3.0,
-            cnb_pf: 2.5,
+        .map(|(&bw_ghz, &peaking_db)| {
+            let prediction = Prediction { corner: "c".into(), zt_dbohm: 56.0, bw_ghz, peaking_db, in_pa_rthz: 9.0, idd_ma: 2.0, vout_v: 0.6, iss_ma: 1.0, iref_ua: 150.0 };
+            CornerFigures {
+                schematic: prediction.clone(),
+                prediction,
+                operating_point: OperatingPoint::default(),
+                headroom_mv: Default::default(),
+                cvb_pf: 3.0,
+                cnb_pf: 2.5,
+            }
         })
         .collect()
 }

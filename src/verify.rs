@@ -1,0 +1,267 @@
+use crate::limits;
+use crate::schematic::printed;
+use crate::sizing::Design;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+fn read_text(path: &Path) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+// AGREEMENT BANDS
+
+/// A locked band on predicted against measured: a ratio, or a difference in the figure's unit.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Band {
+    pub figure: String,
+    pub ratio: Option<[f64; 2]>,
+    pub difference: Option<[f64; 2]>,
+}
+
+impl Band {
+    /// The ratio or difference of a pair, and whether it lies inside the band.
+    pub fn judge(&self, predicted: f64, measured: f64) -> Result<(f64, bool), String> {
+        let (value, [low, high]) = match (self.ratio, self.difference) {
+            (Some(range), None) => {
+                if measured == 0.0 {
+                    return Err(format!("{}: a measured value of zero has no ratio", self.figure));
+                }
+                (predicted / measured, range)
+            }
+            (None, Some(range)) => (predicted - measured, range),
+            _ => return Err(format!("{}: a band needs exactly one of ratio and difference", self.figure)),
+        };
+        if !value.is_finite() {
+            return Err(format!("{}: predicted {predicted} against measured {measured} is not finite", self.figure));
+        }
+        Ok((value, low <= value && value <= high))
+    }
+
+    fn describe(&self) -> String {
+        match (self.ratio, self.difference) {
+            (Some([low, high]), _) => format!("ratio {low} to {high}"),
+            (_, Some([low, high])) => format!("difference {low} to {high}"),
+            _ => "no band".into(),
+        }
+    }
+}
+
+#[derive(Deserialize)]
+struct BandFile {
+    band: Vec<Band>,
+}
+
+pub fn read_bands(path: &Path) -> Result<Vec<Band>, String> {
+    let file: BandFile = toml::from_str(&read_text(path)?).map_err(|error| format!("{}: {error}", path.display()))?;
+    for band in &file.band {
+        band.judge(1.0, 1.0).map_err(|error| format!("{}: {error}", path.display()))?;
+    }
+    Ok(file.band)
+}
+
+// PENDING ROWS
+
+/// The reason of the pending row that lists a figure at a corner: morgm:verify:FIGURE for
+/// every corner, or morgm:verify:FIGURE:CORNER for one.
+pub fn listed(pending: &str, figure: &str, corner: &str) -> Option<String> {
+    let whole = format!("morgm:verify:{figure}");
+    let one = format!("{whole}:{corner}");
+    pending.lines().find_map(|line| {
+        let (key, reason) = line.trim().split_once(char::is_whitespace).unwrap_or((line.trim(), ""));
+        (key == whole || key == one).then(|| reason.trim().to_string())
+    })
+}
+
+// MEASURED FIGURES
+
+/// Whether signoff measured a bench on the schematic: its row has an item ROW/schematic.
+/// A report without a spec check, or without items, fails.
+pub fn schematic_rows(report: &str, origin: &str) -> Result<Vec<String>, String> {
+    let json: serde_json::Value = serde_json::from_str(report).map_err(|error| format!("{origin}: {error}"))?;
+    json.get("verdict").and_then(|verdict| verdict.as_str()).ok_or_else(|| format!("{origin}: no verdict"))?;
+    let items = json
+        .get("checks")
+        .and_then(|checks| checks.get("spec"))
+        .and_then(|spec| spec.get("items"))
+        .and_then(|items| items.as_array())
+        .ok_or_else(|| format!("{origin}: no items of a spec check, so signoff measured nothing"))?;
+    let mut rows = Vec::new();
+    for item in items {
+        let name = item.get("name").and_then(|name| name.as_str()).ok_or_else(|| format!("{origin}: a spec item without a name"))?;
+        if let Some(row) = name.strip_suffix("/schematic") {
+            rows.push(row.to_string());
+        }
+    }
+    Ok(rows)
+}
+
+/// A figure BENCH.NAME that a bench printed at a corner, from the run's own log or its post step's.
+pub fn measured(spec_folder: &Path, figure: &str, corner: &str) -> Result<f64, String> {
+    let (bench, name) = figure.split_once('.').ok_or_else(|| format!("{figure}: not BENCH.NAME"))?;
+    let folder = spec_folder.join(bench).join(corner);
+    let mut said = Vec::new();
+    for log in ["run.log", "post.log"] {
+        let path = folder.join(log);
+        let Ok(text) = std::fs::read_to_string(&path) else { continue };
+        match printed(&text, name) {
+            Ok(value) => return Ok(value),
+            Err(error) => said.push(format!("{}: {error}", path.display())),
+        }
+    }
+    if said.is_empty() {
+        return Err(format!("{}: no run.log or post.log, so {figure} was not measured at {corner}", folder.display()));
+    }
+    Err(said.join("; "))
+}
+
+// PREDICTED FIGURES
+
+/// morgm's prediction of a figure at a corner: the schematic form, with no wiring, or the
+/// form with wiring that the extracted netlist is held to.
+pub fn predicted(design: &Design, figure: &str, corner: &str, schematic: bool) -> Result<f64, String> {
+    let bandgap = design.bandgap.as_ref().ok_or("the design has no bandgap section")?;
+    let gap = bandgap.corner.iter().find(|figures| figures.prediction.corner == corner).ok_or_else(|| format!("the bandgap has no corner {corner}"))?;
+    let core = design.corner.iter().find(|figures| figures.prediction.corner == corner).ok_or_else(|| format!("the design has no corner {corner}"))?;
+    let form = if schematic { &core.schematic } else { &core.prediction };
+    Ok(match figure {
+        "ac.zt_dbohm" => form.zt_dbohm,
+        "ac.bw_ghz" => form.bw_ghz,
+        "ac.peaking_db" => form.peaking_db,
+        "noise.in_pa_rthz" => form.in_pa_rthz,
+        "op.idd_ma" => form.idd_ma + gap.prediction.idd_ua * 1e-3,
+        "op.vout_v" => form.vout_v,
+        "bandgap.vb_v" => gap.prediction.vb_v,
+        "bandgap.iref_ua" => gap.prediction.iref_ua,
+        other => return Err(format!("morgm predicts no figure {other}")),
+    })
+}
+
+// COMPARISON
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Status {
+    Inside,
+    Outside,
+    Open(String), // a pending row lists it, with its reason
+    Missing(String),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Line {
+    pub corner: String,
+    pub figure: String,
+    pub form: &'static str,
+    pub predicted: Option<f64>,
+    pub measured: Option<f64>,
+    pub value: Option<f64>, // ratio or difference
+    pub band: String,
+    pub status: Status,
+}
+
+impl Line {
+    /// A miss that no pending row lists.
+    pub fn fails(&self) -> bool {
+        matches!(self.status, Status::Outside | Status::Missing(_))
+    }
+}
+
+/// One figure at one corner, from its prediction and its measurement, each of which may have failed.
+pub fn compare(band: &Band, corner: &str, form: &'static str, predicted: Result<f64, String>, measured: Result<f64, String>, pending: &str) -> Line {
+    let mut line = Line {
+        corner: corner.into(),
+        figure: band.figure.clone(),
+        form,
+        predicted: predicted.as_ref().ok().copied(),
+        measured: measured.as_ref().ok().copied(),
+        value: None,
+        band: band.describe(),
+        status: Status::Inside,
+    };
+    let judged = predicted.and_then(|p| measured.and_then(|m| band.judge(p, m)));
+    line.status = match judged {
+        Ok((value, inside)) => {
+            line.value = Some(value);
+            if inside {
+                Status::Inside
+            } else {
+                Status::Outside
+            }
+        }
+        Err(error) => Status::Missing(error),
+    };
+    if line.status != Status::Inside {
+        if let Some(reason) = listed(pending, &band.figure, corner) {
+            line.status = Status::Open(reason);
+        }
+    }
+    line
+}
+
+/// The bench of each row that a limits or configuration file names, as bench -> rows.
+fn bench_rows(files: &[&Path]) -> Result<BTreeMap<String, Vec<String>>, String> {
+    let mut map: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for path in files {
+        for row in limits::Spec::read(path)?.rows() {
+            if let Some((bench, _)) = row.figure.split_once('.') {
+                map.entry(bench.to_string()).or_default().push(row.name.clone());
+            }
+        }
+    }
+    Ok(map)
+}
+
+/// Every band at every corner of the limits file, against the signoff run of `report`.
+pub fn verify(report: &Path, design: &Design, bands: &[Band], limits_files: &[&Path], pending: &str) -> Result<Vec<Line>, String> {
+    let rows_on_schematic = schematic_rows(&read_text(report)?, &report.display().to_string())?;
+    let spec_folder = report.parent().ok_or("the report has no folder")?.join("spec");
+    let corners = limits::read_corners(limits_files[0])?;
+    let benches = bench_rows(limits_files)?;
+    let mut lines = Vec::new();
+    for corner in &corners {
+        for band in bands {
+            let (bench, name) = band.figure.split_once('.').unwrap_or(("", ""));
+            if name == "wiring_fF" {
+                let missing = || Err(format!("the tiler writes no wiring estimate of {bench} yet, and signoff extracts no layout of it"));
+                lines.push(compare(band, &corner.name, "layout", missing(), missing(), pending));
+                continue;
+            }
+            let rows = benches.get(bench).cloned().unwrap_or_default();
+            let schematic = rows.iter().any(|row| rows_on_schematic.contains(row));
+            let form = if schematic { "schematic" } else { "extracted" };
+            let predicted = if rows.is_empty() { Err(format!("no row of the specification is measured by a bench {bench}")) } else { predicted(design, &band.figure, &corner.name, schematic) };
+            let measured = measured(&spec_folder, &band.figure, &corner.name);
+            lines.push(compare(band, &corner.name, form, predicted, measured, pending));
+        }
+    }
+    Ok(lines)
+}
+
+fn number(value: Option<f64>) -> String {
+    value.map_or("".into(), |value| format!("{value:.4}"))
+}
+
+/// The comparison as a Markdown table.
+pub fn table(lines: &[Line]) -> String {
+    let mut text = String::from("| corner | figure | form | predicted | measured | ratio or difference | band | status |\n|---|---|---|---|---|---|---|---|\n");
+    for line in lines {
+        let status = match &line.status {
+            Status::Inside => "inside".to_string(),
+            Status::Outside => "OUTSIDE".to_string(),
+            Status::Open(reason) => format!("open: {reason}"),
+            Status::Missing(error) => format!("MISSING: {error}"),
+        };
+        text += &format!(
+            "| {} | {} | {} | {} | {} | {} | {} | {status} |\n",
+            line.corner,
+            line.figure,
+            line.form,
+            number(line.predicted),
+            number(line.measured),
+            number(line.value),
+            line.band
+        );
+    }
+    text
+}

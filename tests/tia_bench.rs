@@ -1,0 +1,116 @@
+use morgm::ngspice;
+use morgm::tia_bench::*;
+use std::path::PathBuf;
+mod common;
+
+use common::{cases, scratch};
+
+/// Runs a test deck in a folder of the calling test's own.
+fn run(deck: &str, test: &str) -> PathBuf {
+    let folder = scratch(&format!("tia_bench/{test}"));
+    ngspice::run(&cases().join("tia_bench").join(format!("{deck}.sp")), &folder, &ngspice::kit().unwrap()).unwrap();
+    folder
+}
+
+fn figure(list: &[(String, f64)], name: &str) -> f64 {
+    list.iter().find(|(key, _)| key == name).unwrap_or_else(|| panic!("no {name} in {list:?}")).1
+}
+
+fn within(actual: f64, expected: f64, fraction: f64) -> bool {
+    (actual - expected).abs() <= fraction * expected.abs()
+}
+
+// SECOND CALCULATIONS ON TEST DECKS
+
+#[test]
+fn ac_figures_of_a_single_pole_without_peak() {
+    let figures = ac_figures(&run("rc", "ac_figures_of_a_single_pole_without_peak")).unwrap();
+    println!("{figures:?}");
+    assert!((figure(&figures, "zt_dbohm") - 60.0).abs() < 0.01);
+    assert!(within(figure(&figures, "bw_ghz"), 5.0, 0.01));
+    assert_eq!(figure(&figures, "peaking_db"), 0.0);
+}
+
+#[test]
+fn ac_figures_of_a_second_order_response_with_peak() {
+    // Q = 1 at fn = 5 GHz: -3 dB at 6.360 GHz and 1.249 dB of peaking
+    let figures = ac_figures(&run("rlc", "ac_figures_of_a_second_order_response_with_peak")).unwrap();
+    println!("{figures:?}");
+    assert!((figure(&figures, "zt_dbohm") - 60.0).abs() < 0.01);
+    assert!(within(figure(&figures, "bw_ghz"), 6.360, 0.01));
+    assert!((figure(&figures, "peaking_db") - 1.249).abs() < 0.02);
+}
+
+#[test]
+fn integrate_and_divide_returns_the_white_density_of_a_single_pole() {
+    // 4kT/R of 1 kOhm at 27 C is 4.071 pA/rtHz. Integrating from 100 MHz rather than 0 and to
+    // 100 GHz rather than infinity loses 4.5% of the power, so the figure reads 2.3% low.
+    let figures = noise_figures(&run("rc", "integrate_and_divide_returns_the_white_density_of_a_single_pole")).unwrap();
+    println!("{figures:?}");
+    let white = (4.0 * morgm::relations::BOLTZMANN * 300.15 / 1e3).sqrt() * 1e12;
+    assert!(within(figure(&figures, "in_pa_rthz"), white, 0.05), "{figures:?} against {white}");
+}
+
+// MISSING AND GARBLED RUN FOLDERS
+
+#[test]
+fn missing_raw_files_fail_naming_them() {
+    let folder = scratch("tia_bench/empty");
+    let _ = std::fs::remove_file(folder.join("ac.raw"));
+    assert!(ac_figures(&folder).unwrap_err().contains("ac.raw"));
+    let folder = run("rlc", "missing_raw_files_fail_naming_them");
+    assert!(noise_figures(&folder).unwrap_err().contains("noise.raw"));
+}
+
+#[test]
+fn garbled_raw_file_fails() {
+    let folder = scratch("tia_bench/garbled");
+    let text = std::fs::read_to_string(run("rc", "garbled_raw_file_fails").join("ac.raw")).unwrap();
+    let cut = &text[..text.len() * 2 / 3];
+    std::fs::write(folder.join("ac.raw"), cut).unwrap();
+    assert!(ac_figures(&folder).unwrap_err().contains("ac.raw"));
+}
+
+#[test]
+fn response_without_a_crossing_fails() {
+    let folder = scratch("tia_bench/flat");
+    let raw = "Title: flat\nDate: now\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tv(out)\tvoltage\nValues:\n0\t1e6,0\n\t1000,0\n1\t1e11,0\n\t999,0\n";
+    std::fs::write(folder.join("ac.raw"), raw).unwrap();
+    assert!(ac_figures(&folder).unwrap_err().contains("within 3 dB"));
+}
+
+// HEADROOM AND OUTPUT LEVEL
+
+#[test]
+fn least_headroom_in_both_orders() {
+    let log = "headroom_m1_mv = 80\nheadroom_mr_mv = -23.5\nheadroom_m4_mv = 70\n";
+    assert_eq!(least_headroom(log).unwrap(), ("mr".to_string(), -23.5));
+    let log = "headroom_mr_mv = 70\nheadroom_m1_mv = 49.9\n";
+    assert_eq!(least_headroom(log).unwrap(), ("m1".to_string(), 49.9));
+    let log = "headroom_m1_mv = 49.9\nheadroom_mr_mv = 70\n";
+    assert_eq!(least_headroom(log).unwrap(), ("m1".to_string(), 49.9));
+}
+
+#[test]
+fn missing_or_garbled_headroom_fails() {
+    assert!(least_headroom("idd_ma = 2.2\n").unwrap_err().contains("no headroom"));
+    assert!(least_headroom("headroom_m1_mv = 80\nheadroom_m2_mv = nan\n").unwrap_err().contains("headroom_m2_mv"));
+    assert!(least_headroom("headroom_m1_mv = 80\nheadroom_m2_mv = \n").unwrap_err().contains("headroom_m2_mv"));
+    assert!(least_headroom("headroom_mv = 80\n").unwrap_err().contains("headroom_mv"));
+}
+
+#[test]
+fn output_offset_against_the_design_value() {
+    // the include holds vout_design = 0.5882
+    let include = cases().join("bench/design.inc");
+    let folder = scratch("tia_bench/op");
+    std::fs::write(folder.join("run.log"), "idd_ma = 2.2\nvout_v = 0.6882\nheadroom_m1_mv = 51\nheadroom_m3_mv = 49\n").unwrap();
+    let figures = op_figures(&folder, &include).unwrap();
+    assert!((figure(&figures, "vout_offset_mv") - 100.0).abs() < 1e-9);
+    assert_eq!(figure(&figures, "headroom_mv"), 49.0);
+
+    std::fs::write(folder.join("run.log"), "idd_ma = 2.2\nheadroom_m1_mv = 51\n").unwrap();
+    assert!(op_figures(&folder, &include).unwrap_err().contains("vout_v"));
+    std::fs::write(folder.join("run.log"), "vout_v = 0.5\nheadroom_m1_mv = 51\n").unwrap();
+    assert!(op_figures(&folder, &cases().join("bench/missing.inc")).unwrap_err().contains("missing.inc"));
+}

@@ -1,0 +1,166 @@
+use morgm::sizing;
+use morgm::verify::*;
+use std::path::{Path, PathBuf};
+mod common;
+
+use common::{root, scratch};
+
+fn ratio_band() -> Band {
+    Band { figure: "ac.bw_ghz".into(), ratio: Some([0.75, 1.33]), difference: None }
+}
+
+fn difference_band() -> Band {
+    Band { figure: "ac.zt_dbohm".into(), ratio: None, difference: Some([-2.0, 2.0]) }
+}
+
+// BANDS, JUST INSIDE AND JUST OUTSIDE EACH END
+
+#[test]
+fn ratio_just_outside_each_end_of_its_band() {
+    let band = ratio_band();
+    assert!(band.judge(0.7501, 1.0).unwrap().1);
+    assert!(!band.judge(0.7499, 1.0).unwrap().1);
+    assert!(band.judge(1.3299, 1.0).unwrap().1);
+    assert!(!band.judge(1.3301, 1.0).unwrap().1);
+    // a factor of two in either sense
+    assert!(!band.judge(2.0, 1.0).unwrap().1);
+    assert!(!band.judge(1.0, 2.0).unwrap().1);
+}
+
+#[test]
+fn difference_just_outside_each_end_of_its_band() {
+    let band = difference_band();
+    assert!(band.judge(55.0, 56.999).unwrap().1);
+    assert!(!band.judge(55.0, 57.001).unwrap().1);
+    assert!(band.judge(56.999, 55.0).unwrap().1);
+    assert!(!band.judge(57.001, 55.0).unwrap().1);
+}
+
+#[test]
+fn band_with_both_or_neither_form_fails() {
+    let both = Band { figure: "x.y".into(), ratio: Some([0.5, 2.0]), difference: Some([-1.0, 1.0]) };
+    assert!(both.judge(1.0, 1.0).is_err());
+    let neither = Band { figure: "x.y".into(), ratio: None, difference: None };
+    assert!(neither.judge(1.0, 1.0).is_err());
+    assert!(ratio_band().judge(1.0, 0.0).is_err());
+}
+
+#[test]
+fn locked_bands_read() {
+    let bands = read_bands(&root().join("signoff/tia.agreement.toml")).unwrap();
+    assert!(bands.iter().any(|band| band.figure == "ac.bw_ghz" && band.ratio == Some([0.75, 1.33])));
+    let folder = scratch("verify_bands");
+    std::fs::write(folder.join("bad.toml"), "[[band]]\nfigure = \"ac.bw_ghz\"\nratio = [0.75]\n").unwrap();
+    assert!(read_bands(&folder.join("bad.toml")).is_err());
+}
+
+// PENDING ROWS
+
+#[test]
+fn a_listed_miss_is_open_and_an_unlisted_one_fails() {
+    let pending = "morgm:verify:ac.bw_ghz:slow   the wiring of in moves it\nmorgm:verify:tia_core.wiring_fF  no layout yet\n";
+    let outside = compare(&ratio_band(), "slow", "schematic", Ok(2.0), Ok(1.0), pending);
+    assert_eq!(outside.status, Status::Open("the wiring of in moves it".into()));
+    assert!(!outside.fails());
+    let elsewhere = compare(&ratio_band(), "tt", "schematic", Ok(2.0), Ok(1.0), pending);
+    assert_eq!(elsewhere.status, Status::Outside);
+    assert!(elsewhere.fails());
+    let inside = compare(&ratio_band(), "tt", "schematic", Ok(1.0), Ok(1.0), pending);
+    assert_eq!(inside.status, Status::Inside);
+    assert_eq!(listed(pending, "tia_core.wiring_fF", "fast").as_deref(), Some("no layout yet"));
+    assert_eq!(listed(pending, "ac.bw", "slow"), None);
+}
+
+#[test]
+fn a_missing_figure_fails() {
+    let line = compare(&ratio_band(), "tt", "schematic", Ok(1.0), Err("no bw_ghz".into()), "");
+    assert!(matches!(line.status, Status::Missing(ref error) if error.contains("bw_ghz")));
+    assert!(line.fails());
+}
+
+// REPORTS
+
+const REPORT: &str = r#"{"verdict": "SIGNOFF OPEN", "checks": {"spec": {"status": "fail", "items": [
+    {"name": "transimpedance", "status": "fail"},
+    {"name": "transimpedance/schematic", "status": "pass"},
+    {"name": "noise/schematic", "status": "pass"},
+    {"name": "supply_current/schematic", "status": "pass"},
+    {"name": "vref_design/schematic", "status": "pass"}]}}}"#;
+
+#[test]
+fn rows_measured_on_the_schematic() {
+    assert_eq!(schematic_rows(REPORT, "report.json").unwrap(), vec!["transimpedance", "noise", "supply_current", "vref_design"]);
+}
+
+#[test]
+fn garbled_report_fails() {
+    assert!(schematic_rows("{\"verdict\": ", "report.json").unwrap_err().contains("report.json"));
+    assert!(schematic_rows("{\"checks\": {}}", "report.json").unwrap_err().contains("no verdict"));
+    assert!(schematic_rows("{\"verdict\": \"SIGNOFF FAIL\", \"checks\": {}}", "report.json").unwrap_err().contains("spec"));
+}
+
+fn design() -> sizing::Design {
+    sizing::read_design(&root().join("design/pass1/design.toml")).unwrap()
+}
+
+/// A signoff folder whose benches printed every figure of the tia at tt, slow and fast, each
+/// equal to the design's prediction of the schematic, but for one figure left out at one corner.
+fn signoff_folder(name: &str, skip: Option<(&str, &str)>) -> PathBuf {
+    let folder = scratch(&format!("verify/{name}"));
+    let _ = std::fs::remove_dir_all(&folder);
+    let design = design();
+    let benches = [("ac", "post.log", vec!["zt_dbohm", "bw_ghz", "peaking_db"]), ("noise", "post.log", vec!["in_pa_rthz"]), ("op", "run.log", vec!["idd_ma", "vout_v"]), ("bandgap", "run.log", vec!["vb_v", "iref_ua"])];
+    for corner in ["tt", "slow", "fast"] {
+        for (bench, log, names) in &benches {
+            let run = folder.join("spec").join(bench).join(corner);
+            std::fs::create_dir_all(&run).unwrap();
+            let mut text = String::new();
+            for name in names {
+                let figure = format!("{bench}.{name}");
+                if skip != Some((name, corner)) {
+                    text += &format!("{name} = {}\n", predicted(&design, &figure, corner, true).unwrap());
+                }
+            }
+            std::fs::write(run.join(log), text).unwrap();
+        }
+    }
+    std::fs::write(folder.join("report.json"), REPORT).unwrap();
+    folder
+}
+
+fn run_verify(folder: &Path, pending: &str) -> Vec<Line> {
+    let design = design();
+    let bands = read_bands(&root().join("signoff/tia.agreement.toml")).unwrap();
+    let limits = root().join("signoff/tia.limits.toml");
+    let config = root().join("signoff/tia.toml");
+    verify(&folder.join("report.json"), &design, &bands, &[&limits, &config], pending).unwrap()
+}
+
+const NO_WIRING: &str = "morgm:verify:tia_core.wiring_fF   no layout yet\n";
+
+#[test]
+fn every_figure_at_every_corner_against_the_design() {
+    let lines = run_verify(&signoff_folder("whole", None), NO_WIRING);
+    println!("{}", table(&lines));
+    assert_eq!(lines.len(), 27);
+    let tt_zt = lines.iter().find(|line| line.corner == "tt" && line.figure == "ac.zt_dbohm").unwrap();
+    assert_eq!(tt_zt.form, "schematic");
+    assert_eq!(tt_zt.measured, Some(design().corner[0].schematic.zt_dbohm));
+    assert!(lines.iter().filter(|line| line.figure != "tia_core.wiring_fF").all(|line| line.status == Status::Inside));
+    assert!(lines.iter().filter(|line| line.figure == "tia_core.wiring_fF").all(|line| matches!(line.status, Status::Open(_))));
+}
+
+#[test]
+fn a_figure_missing_from_the_run_fails() {
+    let lines = run_verify(&signoff_folder("missing", Some(("vout_v", "slow"))), NO_WIRING);
+    let missing: Vec<&Line> = lines.iter().filter(|line| line.fails()).collect();
+    assert_eq!(missing.len(), 1, "{}", table(&lines));
+    assert_eq!((missing[0].corner.as_str(), missing[0].figure.as_str()), ("slow", "op.vout_v"));
+    assert!(matches!(missing[0].status, Status::Missing(_)));
+}
+
+#[test]
+fn an_unlisted_wiring_figure_fails() {
+    let lines = run_verify(&signoff_folder("wiring", None), "");
+    assert_eq!(lines.iter().filter(|line| line.fails() && line.figure == "tia_core.wiring_fF").count(), 3);
+}

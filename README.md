@@ -1,11 +1,11 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md) and of the bandgap (doc/bandgap.md), the bandgap's testbenches, and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. The layouts of the core, the bandgap and the top, and the testbenches of the TIA block, are not built yet, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. The layouts of the core, the bandgap and the top are not built yet, so every row is held to the schematic, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
     make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the four array cells
-    make test    # cargo test, the build, fresh gm/ID tables, the repeat check and signoff run signoff/tia.toml
+    make test    # cargo test, the build, fresh gm/ID tables, the repeat check, signoff run signoff/tia.toml and morgm verify
 
 `make views` copies the built netlists, LEF, gm/ID tables and pass-1 design file over the committed ones in netlist/, lef/, tables/gmid/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps alone, and `make pass1` the sizing alone. `make repeat` sizes and netlists a second time from nothing and fails unless the files come out byte-equal.
 
@@ -46,6 +46,12 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 `morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice and build/netlist/bandgap.spice, one instance a unit, and build/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner). The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
+## TIA block and its testbenches
+
+`morgm netlist` also writes build/netlist/tia.spice, the block `tia` with one `tia_core` and one `bandgap` joined by vb and iref, and ports in, out, vdd and vss. The testbenches benches/ac.sp, benches/noise.sp and benches/op.sp drive `in` from an ideal current source with 50 fF, add the kit's ddnwpsub on the wells tied to `t` and `nd`, and print zt_dbohm, bw_ghz and peaking_db, in_pa_rthz, and idd_ma, vout_v, vout_offset_mv and headroom_mv. Their post steps are `morgm bench ac`, `morgm bench noise` and `morgm bench op`. The design values and the wells' sizes reach every testbench through build/benches/design.inc, which signoff/tia.toml includes. doc/tia.md gives the testbenches, the figures on the schematic at each corner and the faults.
+
+`morgm verify` (in `make test`, after `signoff run`) prints morgm's prediction beside the measured figure at each corner for Zt, bandwidth, peaking, noise, supply current, the output level, Vb and Iref, each against its band in signoff/tia.agreement.toml, and exits 1 on a miss that signoff/pending does not list (doc/predictions.md).
+
 ## Bandgap sizing and testbenches
 
 In the same run `morgm size` sizes the bandgap from the TIA's vb, Iref and node nb. It writes one VBE deck a corner into tests/cases/bandgap/, runs each under build/runs/ with one ngspice thread, and sets R1, R2 and R3, the Iref sink and the start-up from the result. The TIA's final figures then use the bandgap's Iref at each corner. doc/bandgap.md gives the circuit, the sizes, the start-up window and the measured figures.
@@ -59,7 +65,7 @@ On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs i
 1. `morgm netlist` writes build/netlist/CELL.spice from layout/arrays.toml, one instance a unit.
 2. `morgm leaves` lists the leaves that these netlists and their dummies need in build/layout/leaves.json.
 3. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
-4. `morgm tile CELL` places the leaves from the pattern, draws the gate contacts, the Metal2 straps and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds and build/lef/CELL.lef.
+4. `morgm tile CELL` places the leaves from the pattern, draws the gate contacts, the Metal2 straps and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
 
 ## Tools
 
@@ -68,7 +74,7 @@ On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs i
 | Rust and cargo | morgm, with clap, serde, serde_json, toml, gds21 0.2.0, lef21 0.2.0 and rust_decimal from crates.io |
 | ngspice 45 | the gm/ID sweeps, the VBE runs, the decks of the tests and the testbenches, with the kit's PSP, r3_cmc and VBIC models loaded from PDK_ROOT |
 | KLayout 0.30 | layout/leaves.py and tests/pcell_pin.py, run with KLAYOUT_PATH at the kit's klayout folder |
-| Python 3 with the klayout module | the damage script of the rf_segment_open fault |
+| Python 3 with the klayout module | the damage script of the rf_segment_open fault and tests/well_measure.py, which measures the drawn wells; plain Python 3 runs tests/faults/halve_resistor.py |
 | IHP SG13G2 in $PDK_ROOT | the PCells and, through signoff, the DRC and LVS decks and the models |
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 
@@ -76,7 +82,7 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 ## CI
 
-.ci/run installs KLayout, ngspice and the klayout Python module if they are missing, builds with CARGO_HOME inside the clone and RUSTUP_HOME=/root/.rustup, runs `make test`, prints signoff/pending, and fails unless signoff's verdict is SIGNOFF PASS or SIGNOFF OPEN.
+.ci/run installs KLayout, ngspice and the klayout Python module if they are missing, builds with CARGO_HOME inside the clone and RUSTUP_HOME=/root/.rustup, runs `make test`, prints signoff/pending, and fails unless signoff's verdict is SIGNOFF PASS or SIGNOFF OPEN. `morgm verify` prints after signoff, so the verdict is read from signoff's own last line.
 
 | run | cores | time |
 |---|---|---|

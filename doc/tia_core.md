@@ -64,7 +64,7 @@ MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is clo
 
 ## Predicted figures
 
-The prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (417.7 µm², 87.6 µm) and on `nd` (113.9 µm², 46.0 µm). The well sizes are estimated from the drawn tia_pair and tia_tail until the tiler reports them. The supply current is that of the core. The bandgap draws 103 to 128 µA more (Bandgap, section Predicted and measured figures).
+The prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (417.7 µm², 87.6 µm) and on `nd` (113.9 µm², 46.0 µm). The well sizes are estimated from the drawn tia_pair and tia_tail. The tiler now reports the wells it draws (doc/tia.md, section Well junctions), and the sized arrays will take the junction from those figures. The supply current is that of the core. The bandgap draws 103 to 128 µA more (Bandgap, section Predicted and measured figures).
 
 | figure | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
@@ -82,6 +82,18 @@ The design value of the output DC level is the tt figure, 0.5882 V, which `morgm
 - Peaking 0.52 dB at fast. Sizing holds the predicted peaking to 1.0 dB because the model reads 0.25 to 0.54 dB high.
 - Noise 5.9 pA/√Hz at slow.
 - Supply current 1.52 mA at fast for the core, and 1.39 mA once the bandgap's 128 µA at fast is added.
+
+## The pair's n-well junction
+
+The n-well of M2 and M3 is tied to `t` and carries a junction to the substrate that sg13_lv_pmos leaves out. Sizing and prediction add it at the well's bias, and every testbench of the block adds the kit's ddnwpsub with the same area and perimeter (doc/tia.md, section Well junctions). The figures below come from the ac testbench on the schematic of `tia`. The column with the junction is the signoff run of the CI section of the README. The column without it is `signoff sim signoff/tia.toml ac --schematic` at each corner on the same commit, with a copy of benches/ac.sp that lacks the two ddnwpsub lines.
+
+| corner | V(t) | junction on t | bandwidth with | bandwidth without | peaking with | peaking without |
+|---|---|---|---|---|---|---|
+| tt | 0.850 V | 54.58 fF | 5.949 GHz | 6.040 GHz | 0.106 dB | 0 |
+| slow | 0.891 V | 54.54 fF | 5.223 GHz | 5.303 GHz | 0.092 dB | 0 |
+| fast | 0.824 V | 50.61 fF | 6.956 GHz | 7.041 GHz | 0.213 dB | 0 |
+
+The junction costs 1.5% of the bandwidth at slow and adds about 0.1 dB of peaking, and the slow corner still meets 5 GHz on the schematic, so the design is left as sized. At 0 V the same well would present 76 fF, which is why the junction is taken at its bias.
 
 ## Sizing
 
