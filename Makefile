@@ -21,8 +21,12 @@ build/netlist/.stamp: layout/arrays.toml $(MORGM)
 build/layout/leaves.json: build/netlist/.stamp
 	$(MORGM) leaves --out $@
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two KLayout runs that start together (the faults check builds copies at once) can
+# delete each other's files. Each tree gets a temporary folder of its own.
 build/layout/leaves.gds: build/layout/leaves.json layout/leaves.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/leaves.py \
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/leaves.py \
 		-rd leaves=build/layout/leaves.json -rd gds=$@ -rd pins=build/layout/leaves.pins.json
 
 # SIZING, PASS 1
