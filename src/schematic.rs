@@ -1,5 +1,4 @@
 use crate::limits::Corner;
-use crate::relations;
 use crate::tia::{self, Sizes, Surround, Well};
 use crate::tia_bench;
 use std::fmt::Write;
@@ -91,12 +90,12 @@ pub fn printed(log: &str, name: &str) -> Result<f64, String> {
 /// Reads one run folder of a deck.
 pub fn measure(folder: &Path, log: &str) -> Result<Measured, String> {
     let (zt, bandwidth, peaking) = tia_bench::transimpedance(folder)?;
-    let total = tia_bench::output_noise(folder)?;
+    let (input, _) = tia_bench::input_noise(folder, zt, bandwidth)?;
     Ok(Measured {
         zt_dbohm: 20.0 * zt.log10(),
         bw_ghz: bandwidth / 1e9,
         peaking_db: peaking,
-        in_pa_rthz: relations::input_noise_density(total, zt, bandwidth)? * 1e12,
+        in_pa_rthz: input * 1e12,
         idd_ma: printed(log, "idd_ma")?,
         vout_v: printed(log, "vout_v")?,
         iss_ma: printed(log, "iss_ma")?,

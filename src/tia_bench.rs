@@ -43,17 +43,18 @@ pub fn ac_figures(folder: &Path) -> Result<Vec<(String, f64)>, String> {
 /// range, divided by Zt squared and pi/2 times the bandwidth, both from ac.raw.
 pub fn noise_figures(folder: &Path) -> Result<Vec<(String, f64)>, String> {
     let (zt, bandwidth, _) = transimpedance(folder)?;
-    let total = output_noise(folder)?;
-    let input = relations::input_noise_density(total, zt, bandwidth)?;
+    let (input, total) = input_noise(folder, zt, bandwidth)?;
     Ok(vec![("in_pa_rthz".into(), input * 1e12), ("onoise_uv".into(), total.sqrt() * 1e6)])
 }
 
-/// The output noise in V^2, integrated over the whole range of noise.raw.
-pub fn output_noise(folder: &Path) -> Result<f64, String> {
+/// The input noise density in A/rtHz for a Zt in ohm and a bandwidth in Hz, and the output
+/// noise in V^2 integrated over the whole range of noise.raw.
+pub fn input_noise(folder: &Path, zt: f64, bandwidth: f64) -> Result<(f64, f64), String> {
     let path = folder.join("noise.raw");
     let (frequency, amplitude) = magnitude(&path, "onoise_spectrum")?;
     let density: Vec<f64> = amplitude.iter().map(|value| value * value).collect();
-    tia::integrate(&frequency, &density).map_err(|error| format!("{}: {error}", path.display()))
+    let total = tia::integrate(&frequency, &density).map_err(|error| format!("{}: {error}", path.display()))?;
+    Ok((relations::input_noise_density(total, zt, bandwidth)?, total))
 }
 
 /// The least of the `headroom_DEVICE_mv = number` lines of a log, with its device. Any other
