@@ -1,4 +1,4 @@
-CELLS := tia_input tia_pair tia_tail tia_feedback
+CELLS := tia_input tia_pair tia_tail tia_replica tia_rd1 tia_rd2 tia_feedback tia_cf tia_cvb tia_cnb tia_load
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KLAYOUT ?= klayout
@@ -7,18 +7,16 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 .PHONY: all pass1 tables test repeat views clean
 
-all: $(CELLS:%=build/gds/%.gds) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
+
+all: $(CELLS:%=build/gds/%.gds) $(NETLISTS) build/layout/wells.stamp
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
 	touch $@
 
-# NETLISTS AND LEAVES
-build/netlist/.stamp: layout/arrays.toml $(MORGM)
-	$(MORGM) netlist --arrays layout/arrays.toml --out build/netlist
-	touch $@
-
-build/layout/leaves.json: build/netlist/.stamp
+# LEAVES of every unit and dummy that the arrays place
+build/layout/leaves.json: build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
 	$(MORGM) leaves --out $@
 
 # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
@@ -34,20 +32,32 @@ build/layout/leaves.gds: build/layout/leaves.json layout/leaves.py
 # and the bandgap's VBE decks in tests/cases/bandgap, which it runs under build/runs.
 pass1: build/pass1/design.toml
 
-build/pass1/design.toml: signoff/tia.limits.toml $(wildcard tables/gmid/*.csv) $(MORGM)
+build/pass1/design.toml: signoff/tia.limits.toml $(wildcard tables/gmid/*.csv) tables/wells.csv $(MORGM)
 	$(MORGM) size --out $@
 
-build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice build/benches/design.inc &: build/pass1/design.toml $(MORGM)
+# NETLISTS of the core, the bandgap, the block and each array's part of the core
+$(NETLISTS) build/benches/design.inc &: build/pass1/design.toml layout/arrays.toml $(MORGM)
 	$(MORGM) netlist --design $< --out build/netlist --benches build/benches
 
-# ARRAYS
-build/gds/%.gds: build/layout/leaves.gds build/netlist/.stamp $(MORGM)
+# ARRAYS, placed from the units of the core's netlist
+build/gds/%.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
 	$(MORGM) tile $*
+
+# WELLS
+# Sizing reads the committed tables/wells.csv, the wells that the tiler draws on t and nd at every
+# pair unit of the grid. This is the fresh table that signoff holds the committed copy to.
+build/tables/wells.csv: build/layout/leaves.gds layout/arrays.toml $(MORGM)
+	$(MORGM) wells --out $@
+
+# The wells drawn for the design must be the ones its sizing used.
+build/layout/wells.stamp: $(CELLS:%=build/gds/%.gds) build/pass1/design.toml
+	$(MORGM) wells --design build/pass1/design.toml
+	touch $@
 
 # GM/ID TABLES
 # Sizing reads the committed tables/gmid, so `make` runs no sweep. These are the fresh
 # ones that signoff holds the committed copy to.
-tables: build/tables/gmid/.stamp
+tables: build/tables/gmid/.stamp build/tables/wells.csv
 
 build/tables/gmid/.stamp: signoff/tia.limits.toml $(MORGM)
 	$(MORGM) gmid --limits signoff/tia.limits.toml
@@ -57,9 +67,10 @@ build/tables/gmid/.stamp: signoff/tia.limits.toml $(MORGM)
 views: all tables
 	mkdir -p netlist lef tables/gmid
 	mkdir -p design/pass1
-	cp $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice netlist/
+	cp $(NETLISTS) netlist/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp build/tables/gmid/*.csv tables/gmid/
+	cp build/tables/wells.csv tables/
 	cp build/pass1/design.toml design/pass1/
 
 test:
@@ -69,14 +80,16 @@ test:
 	signoff run signoff/tia.toml
 	$(MORGM) verify
 
-# Sizes and netlists a second time from nothing, and requires byte-equal files.
+# Sizes, netlists and tiles a second time from nothing, and requires byte-equal files.
 repeat: all
 	rm -rf build/repeat
 	mkdir -p build/repeat
-	cp build/netlist/*.spice build/pass1/design.toml build/repeat/
-	rm -rf build/pass1 build/runs build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
+	cp build/netlist/*.spice build/pass1/design.toml build/gds/*.gds build/lef/*.lef build/repeat/
+	rm -rf build/pass1 build/runs build/netlist build/gds build/lef build/layout
 	$(MAKE) all
 	for file in build/repeat/*.spice; do cmp $$file build/netlist/$$(basename $$file) || exit 1; done
+	for file in build/repeat/*.gds; do cmp $$file build/gds/$$(basename $$file) || exit 1; done
+	for file in build/repeat/*.lef; do cmp $$file build/lef/$$(basename $$file) || exit 1; done
 	cmp build/repeat/design.toml build/pass1/design.toml
 
 clean:

@@ -12,6 +12,9 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 METAL1 = (8, 0)
 POLYRES = (128, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+TOPMETAL1 = (126, 0)
 
 
 def setting(name, default):
@@ -104,6 +107,17 @@ def rppd_pins(layout, cell, name):
     return body.bbox(), {"1": [microns(heads[0])], "2": [microns(heads[1])]}
 
 
+def cmim_pins(layout, cell, name):
+    body = region(layout, cell, MIM)
+    top = region(layout, cell, TOPMETAL1)
+    bottom = region(layout, cell, METAL5)
+    if body.is_empty() or top.count() != 1 or bottom.count() != 1:
+        fail(f"{leaves_path}: leaf {name} needs one MIM, one TopMetal1 and one Metal5 plate")
+
+    # Terminal 1 is the top plate, PLUS of the PCell, and 2 the bottom plate.
+    return body.bbox(), {"1": [microns(top.bbox())], "2": [microns(bottom.bbox())]}
+
+
 # MAIN
 
 leaves_path = setting("leaves", "build/layout/leaves.json")
@@ -126,7 +140,7 @@ for leaf in requests:
     pcell = leaf["pcell"]
     if library.layout().pcell_declaration(pcell) is None:
         fail(f"{leaves_path}: leaf {name} asks for unknown pcell {pcell}")
-    if pcell not in MOS_PCELLS + ("rppd",):
+    if pcell not in MOS_PCELLS + ("rppd", "cmim"):
         fail(f"{leaves_path}: no terminal rules for pcell {pcell} (leaf {name})")
 
     params = dict(leaf.get("params", {}))
@@ -145,6 +159,8 @@ for leaf in requests:
 
     if pcell in MOS_PCELLS:
         body, terminals = mos_pins(layout, cell, name)
+    elif pcell == "cmim":
+        body, terminals = cmim_pins(layout, cell, name)
     else:
         body, terminals = rppd_pins(layout, cell, name)
     pins[name] = {"bbox": microns(cell.bbox()), "body": microns(body), "terminals": terminals}

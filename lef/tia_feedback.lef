@@ -1,4 +1,4 @@
-# tia_feedback written by morgm tile from layout/arrays.toml
+# tia_feedback written by morgm tile from build/netlist/tia_core.spice
 VERSION 5.8 ;
 UNITS
     DATABASE MICRONS 1000 ;
@@ -7,14 +7,14 @@ MACRO tia_feedback
     CLASS BLOCK  ;
     FOREIGN tia_feedback 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 12.970 BY 5.320 ;
+    SIZE 7.270 BY 7.270 ;
     SYMMETRY X Y ;
     PIN in
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 12.080 1.180 ;
+                RECT 0.890 6.090 6.380 6.380 ;
         END
     END in
     PIN out
@@ -22,7 +22,7 @@ MACRO tia_feedback
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.390 12.080 1.680 ;
+                RECT 0.890 0.890 6.380 1.180 ;
         END
     END out
     PIN vss
@@ -30,14 +30,14 @@ MACRO tia_feedback
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 4.140 12.905 4.430 ;
+                RECT 0.065 5.590 7.205 5.880 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 12.970 5.320 ;
+            RECT 0.000 0.000 7.270 7.270 ;
         LAYER Metal2 ;
-            RECT 0.065 1.890 12.905 2.180 ;
+            RECT 0.065 1.390 7.205 1.680 ;
     END
 END tia_feedback
 END LIBRARY

@@ -1,4 +1,4 @@
-# tia_pair written by morgm tile from layout/arrays.toml
+# tia_pair written by morgm tile from build/netlist/tia_core.spice
 VERSION 5.8 ;
 UNITS
     DATABASE MICRONS 1000 ;

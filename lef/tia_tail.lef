@@ -1,4 +1,4 @@
-# tia_tail written by morgm tile from layout/arrays.toml
+# tia_tail written by morgm tile from build/netlist/tia_core.spice
 VERSION 5.8 ;
 UNITS
     DATABASE MICRONS 1000 ;
@@ -7,22 +7,22 @@ MACRO tia_tail
     CLASS BLOCK  ;
     FOREIGN tia_tail 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 63.530 BY 7.220 ;
+    SIZE 91.070 BY 7.220 ;
     SYMMETRY X Y ;
-    PIN nb
+    PIN iref
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.100 62.430 1.390 ;
+                RECT 1.100 1.100 89.970 1.390 ;
         END
-    END nb
+    END iref
     PIN nd
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 5.830 62.430 6.120 ;
+                RECT 1.100 5.830 89.970 6.120 ;
         END
     END nd
     PIN t
@@ -30,7 +30,7 @@ MACRO tia_tail
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 5.330 62.430 5.620 ;
+                RECT 1.100 5.330 89.970 5.620 ;
         END
     END t
     PIN vdd
@@ -38,14 +38,14 @@ MACRO tia_tail
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 4.830 63.255 5.120 ;
+                RECT 0.275 4.830 90.795 5.120 ;
         END
     END vdd
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 63.530 7.220 ;
+            RECT 0.000 0.000 91.070 7.220 ;
         LAYER Metal2 ;
-            RECT 0.275 1.600 63.255 1.890 ;
+            RECT 0.275 1.600 90.795 1.890 ;
     END
 END tia_tail
 END LIBRARY

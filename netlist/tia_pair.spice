@@ -1,5 +1,5 @@
-* tia_pair written by morgm netlist from layout/arrays.toml
-.subckt tia_pair x vb t out vss
+* tia_pair written by morgm netlist from build/netlist/tia_core.spice
+.subckt tia_pair vss x t out vb
 XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_3 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8

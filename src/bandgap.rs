@@ -4,6 +4,7 @@ use crate::gmid::Table;
 use crate::limits::Corner;
 use crate::ngspice;
 use crate::raw;
+use crate::netlist::{self, Circuit, Group, Size, Unit};
 use crate::tia::{self, Models, Resistor};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -37,6 +38,65 @@ pub struct StartUnit {
     pub w: f64,
     pub l: f64,
     pub fingers: u32,
+}
+
+pub const BANDGAP_PORTS: [&str; 4] = ["vdd", "vss", "vb", "iref"];
+
+fn npn_units(name: &str, count: usize, node: &str) -> Vec<Unit> {
+    let nets = vec![node.to_string(), node.to_string(), "vss".into(), "vss".into()];
+    (1..=count).map(|unit| Unit { name: format!("{name}_{unit}"), model: "npn13G2".into(), nets: nets.clone(), size: Size::Npn { le: EMITTER_LE, we: EMITTER_WE } }).collect()
+}
+
+/// The sized bandgap, one unit a PCell.
+pub fn circuit(sizes: &Sizes) -> Result<Circuit, String> {
+    if sizes.sink_units == 0 {
+        return Err("MN2: no units".into());
+    }
+    let (n, p) = ("sg13_lv_nmos", "sg13_lv_pmos");
+    let group = |title: &str, parts: Vec<Vec<Unit>>| Group { title: title.into(), units: parts.into_iter().flatten().collect() };
+    let series = |name: &str, first: &str, last: &str, part: &Resistor| netlist::series(name, first, last, "vss", part.segments, part.w, part.l);
+    let cc = Unit { name: "CC".into(), model: "cap_cmim".into(), nets: vec!["g".into(), "vdd".into()], size: Size::Cmim { w: CC_UM, l: CC_UM } };
+    let mut start_up: Vec<Vec<Unit>> = START_UP.iter().map(|unit| netlist::repeat(unit.name, 1, if unit.nmos { n } else { p }, unit.nets, unit.w, unit.l, unit.fingers)).collect();
+    start_up.push(npn_units("QS", 1, "s"));
+    Ok(Circuit {
+        name: "bandgap".into(),
+        ports: BANDGAP_PORTS.iter().map(|port| port.to_string()).collect(),
+        groups: vec![
+            group(
+                "MIRROR",
+                vec![
+                    netlist::repeat("MP1", LEG_UNITS, p, "a g vdd vdd", MIRROR_W, MIRROR_L, 1),
+                    netlist::repeat("MP2", LEG_UNITS, p, "b g vdd vdd", MIRROR_W, MIRROR_L, 1),
+                    netlist::repeat("MP3", LEG_UNITS, p, "vb g vdd vdd", MIRROR_W, MIRROR_L, 1),
+                    netlist::repeat("MP4", IREF_LEG_UNITS, p, "ng g vdd vdd", MIRROR_W, MIRROR_L, 1),
+                ],
+            ),
+            group(
+                "CORE",
+                vec![
+                    npn_units("Q1", 1, "a"),
+                    npn_units("Q2", Q2_UNITS, "c"),
+                    series("R1", "b", "c", &sizes.r1),
+                    series("R2A", "a", "vss", &sizes.r2),
+                    series("R2B", "b", "vss", &sizes.r2),
+                    series("R3", "vb", "vss", &sizes.r3),
+                ],
+            ),
+            group(
+                "AMPLIFIER",
+                vec![
+                    netlist::repeat("MA", 1, n, "g a cs vss", OTA_PAIR_W, OTA_PAIR_L, OTA_PAIR_FINGERS),
+                    netlist::repeat("MB", 1, n, "d b cs vss", OTA_PAIR_W, OTA_PAIR_L, OTA_PAIR_FINGERS),
+                    netlist::repeat("ML1", 1, p, "d d vdd vdd", MIRROR_W, MIRROR_L, 1),
+                    netlist::repeat("ML2", 1, p, "g d vdd vdd", MIRROR_W, MIRROR_L, 1),
+                    netlist::repeat("MT", OTA_TAIL_UNITS, n, "cs ng vss vss", SINK_W, SINK_L, 1),
+                    vec![cc],
+                ],
+            ),
+            group("IREF SINK", vec![netlist::repeat("MN1", SINK_REF_UNITS, n, "ng ng vss vss", SINK_W, SINK_L, 1), netlist::repeat("MN2", sizes.sink_units, n, "iref ng vss vss", SINK_W, SINK_L, 1)]),
+            group("START-UP", start_up),
+        ],
+    })
 }
 
 // START-UP

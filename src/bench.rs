@@ -1,4 +1,3 @@
-use crate::schematic;
 use std::path::Path;
 
 /// Reported when a transient ends out of band, far above any settling limit.
@@ -374,7 +373,7 @@ fn design_pair(include: &Path, corner: &str) -> Result<(f64, f64), String> {
 pub fn bandgap_figures(folder: &Path, corner: &str, include: &Path) -> Result<Vec<(String, f64)>, String> {
     let log_path = folder.join("run.log");
     let log = read_text(&log_path)?;
-    let in_log = |name: &str| schematic::printed(&log, name).map_err(|error| format!("{}: {error}", log_path.display()));
+    let in_log = |name: &str| printed(&log, name).map_err(|error| format!("{}: {error}", log_path.display()));
     let vb_v = in_log("vb_v")?;
     let iref_ua = in_log("iref_ua")?;
     let (vb_design, iref_design) = design_pair(include, corner)?;
@@ -426,4 +425,12 @@ pub fn startup_figures(folder: &Path, corner: &str, include: &Path) -> Result<Ve
 
 pub fn format_figures(list: &[(String, f64)]) -> String {
     list.iter().map(|(name, value)| format!("{name} = {value:.6}\n")).collect()
+}
+
+/// A printed `name = number` in an ngspice log. A missing, unreadable or non-finite one fails.
+pub fn printed(log: &str, name: &str) -> Result<f64, String> {
+    let prefix = format!("{name} = ");
+    let line = log.lines().find(|line| line.trim_start().starts_with(&prefix)).ok_or_else(|| format!("the log prints no {name}"))?;
+    let text = line.trim_start()[prefix.len()..].split_whitespace().next().unwrap_or("");
+    text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| format!("{name} = '{text}' is not a finite number"))
 }

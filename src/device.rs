@@ -1,6 +1,5 @@
 use crate::gmid::{Column, Table};
 use crate::limits::Corner;
-use crate::netlist::{RPPD_HEAD_OHM_UM, RPPD_WIDTH_BIAS_UM};
 
 /// A MOS device at one bias: SI units, magnitudes, the whole device.
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
@@ -84,6 +83,11 @@ pub fn mos_capacitor(table: &Table, w_um: f64, l: f64, vgs: f64) -> Result<f64, 
 }
 
 // PASSIVES FROM THE KIT'S MODEL CARDS
+pub const RPPD_SHEET_OHM: f64 = 260.0; // typical sheet resistance
+pub const RPPD_HEAD_OHM_UM: f64 = 35.0; // one contact head, times width
+// The subcircuit widens the drawn width by 6 nm and the r3_cmc card by another 6 nm.
+pub const RPPD_WIDTH_BIAS_UM: f64 = 0.012;
+pub const RPPD_MIN_UM: f64 = 0.5; // the kit's least width and length
 const RPPD_TC1: f64 = 170e-6;
 const RPPD_TC2: f64 = 0.4e-6;
 const RPPD_HEAD_TC1: f64 = -950e-6;
@@ -109,6 +113,23 @@ pub fn rppd_ohm_at(w: f64, l: f64, corner: &Corner) -> Result<f64, String> {
     let body = rppd_sheet(corner)? * l / (w + RPPD_WIDTH_BIAS_UM) * (1.0 + RPPD_TC1 * rise + RPPD_TC2 * rise * rise);
     let heads = 2.0 * RPPD_HEAD_OHM_UM / w * (1.0 + RPPD_HEAD_TC1 * rise);
     Ok(body + heads)
+}
+
+/// Resistance of one straight rppd segment (w and l in um) at the typical corner.
+pub fn rppd_ohm(w: f64, l: f64) -> f64 {
+    RPPD_SHEET_OHM * l / (w + RPPD_WIDTH_BIAS_UM) + 2.0 * RPPD_HEAD_OHM_UM / w
+}
+
+/// Body length that gives `ohm` at width w, on the 10 nm grid. The PCell centres its contacts
+/// on the body, so an odd number of 5 nm steps puts them off the 5 nm drawing grid.
+pub fn rppd_length(w: f64, ohm: f64) -> Result<f64, String> {
+    let body = ohm - 2.0 * RPPD_HEAD_OHM_UM / w;
+    let l = body * (w + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM;
+    let l = (l / 0.01).round() / 100.0;
+    if l < RPPD_MIN_UM {
+        return Err(format!("an rppd segment of {ohm} ohm at w {w} um needs l {l:.3} um, under the kit's {} um", RPPD_MIN_UM));
+    }
+    Ok(l)
 }
 
 /// The capacitance to the substrate at each end of one rppd segment.

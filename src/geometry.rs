@@ -16,6 +16,13 @@ pub const VIA1: Layer = Layer(19, 0);
 pub const VIA2: Layer = Layer(29, 0);
 pub const METAL3: Layer = Layer(30, 0);
 pub const NWELL: Layer = Layer(31, 0);
+pub const MIM: Layer = Layer(36, 0);
+pub const VIA3: Layer = Layer(49, 0);
+pub const METAL4: Layer = Layer(50, 0);
+pub const VIA4: Layer = Layer(66, 0);
+pub const METAL5: Layer = Layer(67, 0);
+pub const TOPVIA1: Layer = Layer(125, 0);
+pub const TOPMETAL1: Layer = Layer(126, 0);
 
 /// Coordinates are integer nanometres, the database unit of the GDS.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]

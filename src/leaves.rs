@@ -41,6 +41,7 @@ pub fn pcell_of(model: &str) -> &'static str {
     match model {
         "sg13_lv_nmos" => "nmos",
         "sg13_lv_pmos" => "pmos",
+        "cap_cmim" => "cmim",
         _ => "rppd",
     }
 }

@@ -16,7 +16,7 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
 }
 
 /// A block macro: each port's labelled Metal2 as its pin, every other piece of
-/// metal under an obstruction. Metal1 and Metal3 are blocked over the whole cell.
+/// metal under an obstruction. Metal1, and Metal3 and above where drawn, are blocked over the whole cell.
 pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>) -> Result<String, String> {
     let mut cell = LefMacro::new(drawing.name.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });
@@ -49,8 +49,10 @@ pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>) -
     if !others.is_empty() {
         cell.obs.push(layer("Metal2", &others));
     }
-    if drawing.on(METAL3).next().is_some() {
-        cell.obs.push(layer("Metal3", &[outline]));
+    for (metal, name) in [(METAL3, "Metal3"), (METAL4, "Metal4"), (METAL5, "Metal5"), (TOPMETAL1, "TopMetal1")] {
+        if drawing.on(metal).next().is_some() {
+            cell.obs.push(layer(name, &[outline]));
+        }
     }
 
     let mut library = LefLibrary::new();

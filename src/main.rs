@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, netlist, ngspice, schematic, sizing, tia_bench, tile, verify};
+use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, netlist, ngspice, schematic, sizing, tia, tia_bench, tile, verify, wells};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -12,12 +12,12 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Writes one netlist a cell from the arrays table, and the TIA core from a design file
+    /// Writes the TIA core, the bandgap and the block from a design file, and each array cell's part of the core
     Netlist {
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
-        #[arg(long)]
-        design: Option<PathBuf>,
+        #[arg(long, default_value = "build/pass1/design.toml")]
+        design: PathBuf,
         #[arg(long, default_value = "build/netlist")]
         out: PathBuf,
         #[arg(long, default_value = "build/benches")]
@@ -32,7 +32,7 @@ enum Command {
         #[arg(long, default_value = "build/layout/leaves.json")]
         out: PathBuf,
     },
-    /// Places a cell's units, rings and straps, and writes its GDS and LEF
+    /// Places an array's units of the core's netlist, its ring and straps, and writes its GDS, LEF and wells
     Tile {
         cell: String,
         #[arg(long, default_value = "layout/arrays.toml")]
@@ -43,6 +43,18 @@ enum Command {
         leaves: PathBuf,
         #[arg(long, default_value = "build")]
         out: PathBuf,
+    },
+    /// Tiles the arrays whose ring ties a well to a signal node at every pair unit of the grid, and writes their
+    /// wells; with --design, holds the wells drawn for the design to the ones its sizing used
+    Wells {
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        #[arg(long, default_value = "build/layout")]
+        leaves: PathBuf,
+        #[arg(long, default_value = "build/tables/wells.csv")]
+        out: PathBuf,
+        #[arg(long)]
+        design: Option<PathBuf>,
     },
     /// Runs the gm/ID sweeps of both MOS kinds at every corner and writes their tables
     Gmid {
@@ -64,6 +76,9 @@ enum Command {
         limits: PathBuf,
         #[arg(long, default_value = "tables/gmid")]
         tables: PathBuf,
+        /// the tiler's wells at every pair unit of the grid
+        #[arg(long, default_value = "tables/wells.csv")]
+        wells: PathBuf,
         #[arg(long, default_value = "build/pass1/design.toml")]
         out: PathBuf,
         /// where the schematic test decks of the design are written
@@ -135,10 +150,23 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
-fn cell_netlist(netlists: &Path, name: &str) -> Result<netlist::Subcircuit, String> {
-    let path = netlists.join(format!("{name}.spice"));
-    let cells = netlist::parse(&path)?;
-    cells.into_iter().find(|cell| cell.name == name).ok_or_else(|| format!("{}: no subcircuit {name}", path.display()))
+fn core_netlist(path: &Path) -> Result<netlist::Subcircuit, String> {
+    let cells = netlist::parse(path)?;
+    cells.into_iter().find(|cell| cell.name == "tia_core").ok_or_else(|| format!("{}: no subcircuit tia_core", path.display()))
+}
+
+/// The arrays whose ring ties a well to a signal node, drawn for each reference design of the
+/// sizing grid: (sizes, the array's netlist, the array).
+fn well_cells(arrays: &Path) -> Result<Vec<(tia::Sizes, netlist::Subcircuit, arrays::ArrayCell)>, String> {
+    let specs: Vec<arrays::ArrayCell> = arrays::read(arrays)?.cell.into_iter().filter(|cell| cell.ring.kind == arrays::RingKind::Ntap && cell.ring.net != "vdd").collect();
+    let mut list = Vec::new();
+    for sizes in sizing::well_references()? {
+        let core = netlist::parse_text(&netlist::write(&tia::core(&sizes), "the sizing grid")?, "the sizing grid")?.remove(0);
+        for spec in &specs {
+            list.push((sizes.clone(), spec.netlist(&core)?, spec.clone()));
+        }
+    }
+    Ok(list)
 }
 
 /// Threads for a parallel step: as asked, or one a core.
@@ -148,31 +176,36 @@ fn workers(jobs: Option<usize>) -> usize {
 
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
-        Command::Netlist { arrays, design, out, benches } => {
-            let file = arrays::read(&arrays)?;
-            for cell in &file.cell {
-                let text = netlist::write_cell(cell, &arrays.display().to_string())?;
-                write(&out.join(format!("{}.spice", cell.name)), &text)?;
-            }
-            if let Some(path) = design {
-                let design = sizing::read_design(&path)?;
-                write(&out.join("tia_core.spice"), &netlist::write_tia_core(&design.sizes, &path.display().to_string())?)?;
-                let bandgap = design.bandgap.as_ref().ok_or_else(|| format!("{}: no bandgap section", path.display()))?;
-                write(&out.join("bandgap.spice"), &netlist::write_bandgap(&bandgap.sizes, &path.display().to_string())?)?;
-                write(&out.join("tia.spice"), &netlist::write_tia(&path.display().to_string()))?;
-                write(&benches.join("design.inc"), &sizing::design_include(&design, &path.display().to_string())?)?;
+        Command::Netlist { arrays, design: path, out, benches } => {
+            let design = sizing::read_design(&path)?;
+            let source = path.display().to_string();
+            let core = netlist::write(&tia::core(&design.sizes), &source)?;
+            write(&out.join("tia_core.spice"), &core)?;
+            let bandgap = design.bandgap.as_ref().ok_or_else(|| format!("{source}: no bandgap section"))?;
+            write(&out.join("bandgap.spice"), &netlist::write(&bandgap::circuit(&bandgap.sizes)?, &source)?)?;
+            write(&out.join("tia.spice"), &tia::top(&source))?;
+            write(&benches.join("design.inc"), &sizing::design_include(&design, &source)?)?;
+
+            // ARRAY CELLS, each the core's units of its devices
+            let core_path = out.join("tia_core.spice");
+            let core = core_netlist(&core_path)?;
+            for cell in &arrays::read(&arrays)?.cell {
+                let part = cell.netlist(&core)?;
+                write(&out.join(format!("{}.spice", cell.name)), &netlist::write_parsed(&part, &core_path.display().to_string()))?;
             }
         }
         Command::Leaves { arrays, netlists, out } => {
-            let file = arrays::read(&arrays)?;
-            let cells = file.cell.iter().map(|cell| cell_netlist(&netlists, &cell.name)).collect::<Result<Vec<_>, _>>()?;
+            let core = core_netlist(&netlists.join("tia_core.spice"))?;
+            let mut cells = arrays::read(&arrays)?.cell.iter().map(|cell| cell.netlist(&core)).collect::<Result<Vec<_>, _>>()?;
+            cells.extend(well_cells(&arrays)?.into_iter().map(|(_, cell, _)| cell));
             let list = leaves::LeafList { leaves: leaves::requests(&cells) };
             write(&out, &(serde_json::to_string_pretty(&list).map_err(|e| e.to_string())? + "\n"))?;
         }
         Command::Tile { cell, arrays, netlists, leaves: folder, out } => {
             let file = arrays::read(&arrays)?;
             let spec = file.cell.iter().find(|c| c.name == cell).ok_or_else(|| format!("{}: no cell {cell}", arrays.display()))?;
-            let subcircuit = cell_netlist(&netlists, &cell)?;
+            let core_path = netlists.join("tia_core.spice");
+            let subcircuit = spec.netlist(&core_netlist(&core_path)?)?;
             let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
             let tiled = tile::tile(spec, &subcircuit, &pins)?;
             let outline = tile::bounds(&tiled.drawing, &pins);
@@ -180,9 +213,34 @@ fn run(cli: Cli) -> Result<(), String> {
             make_parent(&gds_path)?;
             gds::write(&tiled.drawing, &folder.join("leaves.gds"), &gds_path)?;
             let text = lef::write(&tiled.drawing, outline, &tiled.ports)?;
-            write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", arrays.display()))?;
+            write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", core_path.display()))?;
             let wells = serde_json::to_string_pretty(&tile::wells(&tiled.drawing)).map_err(|error| error.to_string())?;
             write(&out.join("layout").join(format!("{cell}.wells.json")), &(wells + "\n"))?;
+        }
+        Command::Wells { arrays, leaves: folder, out, design } => {
+            let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
+            if let Some(path) = design {
+                let design = sizing::read_design(&path)?;
+                let used = [("t", design.surround.pair_well), ("nd", design.surround.replica_well)].map(|(net, well)| (net.to_string(), well.area_um2, well.perimeter_um));
+                let mut drawn = Vec::new();
+                for cell in arrays::read(&arrays)?.cell {
+                    let report = folder.join(format!("{}.wells.json", cell.name));
+                    let text = std::fs::read_to_string(&report).map_err(|error| format!("{}: {error}", report.display()))?;
+                    let list: Vec<tile::Well> = serde_json::from_str(&text).map_err(|error| format!("{}: {error}", report.display()))?;
+                    drawn.extend(list.into_iter().map(|well| (well.net, well.area_um2, well.perimeter_um)));
+                }
+                wells::compare(&drawn, &used).map_err(|error| format!("{}: {error}", path.display()))?;
+                println!("morgm wells: the wells drawn for {} are the ones its sizing used", path.display());
+                return Ok(());
+            }
+            let mut table = wells::Table::default();
+            for (sizes, cell, spec) in well_cells(&arrays)? {
+                let tiled = tile::tile(&spec, &cell, &pins)?;
+                for well in tile::wells(&tiled.drawing).into_iter().filter(|well| well.net == spec.ring.net) {
+                    table.rows.push(wells::Row { pair_unit_um: sizes.pair_unit_um, mr_units: sizes.mr_units, net: well.net, area_um2: well.area_um2, perimeter_um: well.perimeter_um });
+                }
+            }
+            write(&out, &table.write(&arrays.display().to_string()))?;
         }
         Command::Gmid { limits, decks, runs, out, jobs } => {
             let workers = workers(jobs);
@@ -190,9 +248,9 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
-        Command::Size { limits, tables, out, decks, bandgap_decks, runs, jobs } => {
+        Command::Size { limits, tables, wells, out, decks, bandgap_decks, runs, jobs } => {
             let workers = workers(jobs);
-            let mut library = sizing::Library::read(&limits, &tables)?;
+            let mut library = sizing::Library::read(&limits, &tables, &wells)?;
             let targets = sizing::Targets::from_limits(&limits)?;
             let mut design = sizing::size(&library, &targets, workers)?;
 
@@ -215,7 +273,7 @@ fn run(cli: Cli) -> Result<(), String> {
             design.bandgap = Some(sized);
             write(&out, &sizing::write_design(&design)?)?;
             println!("morgm size: wrote {}", out.display());
-            let core = netlist::write_tia_core(&design.sizes, &out.display().to_string())?;
+            let core = netlist::write(&tia::core(&design.sizes), &out.display().to_string())?;
             for (index, corner) in library.corners.iter().enumerate() {
                 let path = decks.join(format!("{}.sp", corner.name));
                 let iref = library.models(index).iref.ok_or("no bandgap Iref")?;

@@ -1,3 +1,4 @@
+pub use crate::bench::printed;
 use crate::limits::Corner;
 use crate::tia::{self, Sizes, Surround, Well};
 use crate::tia_bench;
@@ -77,14 +78,6 @@ pub struct Measured {
     pub idd_ma: f64,
     pub vout_v: f64,
     pub iss_ma: f64,
-}
-
-/// A printed `name = number` in an ngspice log. A missing, unreadable or non-finite one fails.
-pub fn printed(log: &str, name: &str) -> Result<f64, String> {
-    let prefix = format!("{name} = ");
-    let line = log.lines().find(|line| line.trim_start().starts_with(&prefix)).ok_or_else(|| format!("the log prints no {name}"))?;
-    let text = line.trim_start()[prefix.len()..].split_whitespace().next().unwrap_or("");
-    text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| format!("{name} = '{text}' is not a finite number"))
 }
 
 /// Reads one run folder of a deck.

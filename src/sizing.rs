@@ -59,12 +59,13 @@ impl Targets {
 #[derive(Debug)]
 pub struct Library {
     pub corners: Vec<Corner>,
+    pub wells: crate::wells::Table,
     tables: Vec<(Table, Table)>,
     iref: Vec<Option<f64>>,
 }
 
 impl Library {
-    pub fn read(limits_file: &Path, tables: &Path) -> Result<Library, String> {
+    pub fn read(limits_file: &Path, tables: &Path, wells: &Path) -> Result<Library, String> {
         let corners = gmid::corners(limits_file)?;
         let mut pairs = Vec::new();
         for corner in &corners {
@@ -72,7 +73,7 @@ impl Library {
             pairs.push((read(Kind::Nmos)?, read(Kind::Pmos)?));
         }
         let iref = vec![None; corners.len()];
-        Ok(Library { corners, tables: pairs, iref })
+        Ok(Library { corners, wells: crate::wells::Table::read(wells)?, tables: pairs, iref })
     }
 
     pub fn models(&self, index: usize) -> Models<'_> {
@@ -101,9 +102,39 @@ pub fn least(values: impl Iterator<Item = f64>) -> f64 {
     values.fold(f64::INFINITY, f64::min)
 }
 
-pub fn surround(sizes: &Sizes) -> Surround {
-    let round = |well: tia::Well| tia::Well { area_um2: rounded(well.area_um2), perimeter_um: rounded(well.perimeter_um) };
-    Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: round(tia::pair_well(sizes)), replica_well: round(tia::replica_well(sizes)) }
+/// The bench's input, the wiring allowance, and the wells on t and nd as the tiler draws them
+/// for these sizes.
+pub fn surround(sizes: &Sizes, wells: &crate::wells::Table) -> Result<Surround, String> {
+    let well = |net: &str| -> Result<tia::Well, String> {
+        let row = wells.find(sizes.pair_unit_um, sizes.mr_units, net)?;
+        Ok(tia::Well { area_um2: rounded(row.area_um2), perimeter_um: rounded(row.perimeter_um) })
+    };
+    Ok(Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: well("t")?, replica_well: well("nd")? })
+}
+
+/// A design at each pair unit of the grid, whose pair and replica arrays give the well table.
+/// Only the pair's unit and MR's count set those arrays.
+pub fn well_references() -> Result<Vec<Sizes>, String> {
+    let resistor = |ohm: f64| Resistor::design(ohm, RF_WIDTH_UM, LONGEST_SEGMENT_UM);
+    PAIR_UNIT_UM
+        .iter()
+        .map(|&pair_unit_um| {
+            Ok(Sizes {
+                vb: VB[0],
+                iref_ua: IREF_UA[0],
+                m1_units: M1_UNITS[0],
+                pair_unit_um,
+                tail_unit_um: TAIL_UNIT_UM[0],
+                mr_units: MR_UNITS,
+                rd1: resistor(RD1_OHM[0])?,
+                rd2: resistor(RD1_OHM[0])?,
+                rf: resistor(RF_OHM[0])?,
+                cf_um: CF_UM[0],
+                cvb_units: 1,
+                cnb_units: 1,
+            })
+        })
+        .collect()
 }
 
 fn round_up(value: f64, step: f64) -> f64 {
@@ -268,7 +299,7 @@ fn coarse_frequencies() -> Vec<f64> {
 fn lowest_zt(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<f64, String> {
     let mut values = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let net = tia::network(sizes, &surround(sizes), &library.models(index), point)?;
+        let net = tia::network(sizes, &surround(sizes, &library.wells)?, &library.models(index), point)?;
         values.push(20.0 * tia::transimpedance(&net, &[tia::AC_START])?[0].log10());
     }
     Ok(least(values.into_iter()))
@@ -280,7 +311,7 @@ pub fn coarse(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Re
     let (mut bandwidth, mut peaking) = (f64::INFINITY, 0.0_f64);
     for (index, point) in points.iter().enumerate() {
         let models = library.models(index);
-        let net = tia::network(sizes, &surround(sizes), &models, point)?;
+        let net = tia::network(sizes, &surround(sizes, &library.wells)?, &models, point)?;
         let (_, crossing, peak) = tia::response_figures(&frequency, &tia::transimpedance(&net, &frequency)?)?;
         bandwidth = least([bandwidth, crossing.unwrap_or(frequency[frequency.len() - 1])].into_iter());
         peaking = greatest([peaking, peak].into_iter());
@@ -460,7 +491,7 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
     candidates.sort_by(|a, b| b.2.total_cmp(&a.2).then(a.0.cmp(&b.0)));
     let mut best: Option<(f64, Sizes, Vec<CornerFigures>)> = None;
     for (_, sizes, _) in candidates.into_iter().take(FINALISTS) {
-        let around = surround(&sizes);
+        let around = surround(&sizes, &library.wells)?;
         let list = figures(&sizes, &around, library)?;
         let (meets, bandwidth) = judge(&list, targets);
         if meets && best.as_ref().is_none_or(|(top, _, _)| bandwidth > *top) {
@@ -469,8 +500,8 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
     }
     let (_, sizes, corner) = best.ok_or_else(|| format!("none of the {FINALISTS} finalists meets every target at full resolution"))?;
     Ok(Design {
-        note: "Pass 1: no layout estimate read; wiring allowance and wells estimated from the drawn array cells.".into(),
-        surround: surround(&sizes),
+        note: "Pass 1: no layout estimate read; wiring allowance, and the wells as the tiler draws them.".into(),
+        surround: surround(&sizes, &library.wells)?,
         sizes,
         targets: targets.clone(),
         search,

@@ -2,8 +2,9 @@ use crate::complex::{self, Complex};
 use crate::device::{self, Mos};
 use crate::gmid::Table;
 use crate::limits::Corner;
-use crate::netlist;
+use crate::netlist::{self, Circuit, Group, Unit};
 use crate::relations::BOLTZMANN;
+pub use crate::response::{frequencies, integrate, response_figures};
 use serde::{Deserialize, Serialize};
 
 // UNITS THAT THE TILER PLACES
@@ -40,13 +41,65 @@ impl Resistor {
     pub fn design(ohm: f64, w: f64, longest: f64) -> Result<Resistor, String> {
         let mut segments = 1;
         loop {
-            let l = netlist::rppd_length(w, ohm / segments as f64)?;
+            let l = device::rppd_length(w, ohm / segments as f64)?;
             if l <= longest {
                 return Ok(Resistor { segments, w, l });
             }
             segments += 1;
         }
     }
+}
+
+impl Resistor {
+    /// The segments in series from `first` to `last`, over the substrate.
+    pub fn units(&self, name: &str, first: &str, last: &str) -> Vec<Unit> {
+        netlist::series(name, first, last, "vss", self.segments, self.w, self.l)
+    }
+}
+
+pub const TIA_CORE_PORTS: [&str; 6] = ["in", "out", "vdd", "vss", "vb", "iref"];
+pub const TIA_PORTS: [&str; 4] = ["in", "out", "vdd", "vss"];
+
+/// The sized core, one unit a PCell. Node nb of the plan is the port iref.
+pub fn core(sizes: &Sizes) -> Circuit {
+    let pair_fingers = (sizes.pair_unit_um / FINGER_UM).round() as u32;
+    let tail_fingers = (sizes.tail_unit_um / FINGER_UM).round() as u32;
+    let cap_fingers = (CAP_UNIT_UM / FINGER_UM).round() as u32;
+    let (n, p) = ("sg13_lv_nmos", "sg13_lv_pmos");
+    let group = |title: &str, parts: Vec<Vec<Unit>>| Group { title: title.into(), units: parts.into_iter().flatten().collect() };
+    let cf = Unit { name: "CF".into(), model: "cap_cmim".into(), nets: vec!["in".into(), "out".into()], size: netlist::Size::Cmim { w: sizes.cf_um, l: sizes.cf_um } };
+    Circuit {
+        name: "tia_core".into(),
+        ports: TIA_CORE_PORTS.iter().map(|port| port.to_string()).collect(),
+        groups: vec![
+            group("INPUT STAGE", vec![netlist::repeat("M1", sizes.m1_units, n, "x in vss vss", M1_UNIT_UM, L, 2), sizes.rd1.units("RD1", "vdd", "x")]),
+            group(
+                "PAIR AND LOAD",
+                vec![
+                    netlist::repeat("M2", PAIR_UNITS, p, "vss x t t", sizes.pair_unit_um, L, pair_fingers),
+                    netlist::repeat("M3", PAIR_UNITS, p, "out vb t t", sizes.pair_unit_um, L, pair_fingers),
+                    sizes.rd2.units("RD2", "out", "vss"),
+                ],
+            ),
+            group("FEEDBACK", vec![sizes.rf.units("RF", "out", "in"), vec![cf]]),
+            group(
+                "TAIL MIRROR AND DECOUPLING",
+                vec![
+                    netlist::repeat("M4", TAIL_UNITS, p, "t iref vdd vdd", sizes.tail_unit_um, L, tail_fingers),
+                    netlist::repeat("MREF", 1, p, "nd iref vdd vdd", sizes.tail_unit_um, L, tail_fingers),
+                    netlist::repeat("MR", sizes.mr_units, p, "iref vb nd nd", sizes.pair_unit_um, L, pair_fingers),
+                    netlist::repeat("CVB", sizes.cvb_units, n, "vss vb vss vss", CAP_UNIT_UM, CAP_L, cap_fingers),
+                    netlist::repeat("CNB", sizes.cnb_units, p, "vdd iref vdd vdd", CAP_UNIT_UM, CAP_L, cap_fingers),
+                ],
+            ),
+            group("LOAD OF THE NEXT STAGE", vec![netlist::repeat("ML", 1, n, "vdd out vss vss", ML_UM, L, ML_FINGERS)]),
+        ],
+    }
+}
+
+/// The block: the core and its bandgap, joined by vb and iref.
+pub fn top(source: &str) -> String {
+    netlist::write_hierarchy("tia", &TIA_PORTS, &[("core", "in out vdd vss vb iref", "tia_core"), ("bandgap", "vdd vss vb iref", "bandgap")], source)
 }
 
 /// The TIA core's sizes. Widths are per unit and in um.
@@ -81,29 +134,6 @@ impl Sizes {
 pub struct Well {
     pub area_um2: f64,
     pub perimeter_um: f64,
-}
-
-// WELL ESTIMATE FROM THE DRAWN TIA_PAIR AND TIA_TAIL
-// A row's well grows by one finger pitch a finger, over a fixed ring and end allowance.
-const FINGER_PITCH_UM: f64 = 0.5824;
-const ROW_ALLOWANCE_UM: f64 = 9.95;
-const PAIR_WELL_HEIGHT_UM: f64 = 14.04; // two rows
-const ROW_WELL_HEIGHT_UM: f64 = 7.22; // one row
-
-fn row_well(fingers_per_row: f64, height: f64) -> Well {
-    let length = ROW_ALLOWANCE_UM + FINGER_PITCH_UM * fingers_per_row;
-    Well { area_um2: length * height, perimeter_um: 2.0 * (length + height) }
-}
-
-/// The pair's well: two rows of two M2 and two M3 units and a dummy at each end.
-pub fn pair_well(sizes: &Sizes) -> Well {
-    let fingers = (PAIR_UNITS as f64) * sizes.pair_unit_um / FINGER_UM + 2.0;
-    row_well(fingers, PAIR_WELL_HEIGHT_UM)
-}
-
-/// The well of MR: its units and a dummy at each end.
-pub fn replica_well(sizes: &Sizes) -> Well {
-    row_well(sizes.mr_units as f64 * sizes.pair_unit_um / FINGER_UM + 2.0, ROW_WELL_HEIGHT_UM)
 }
 
 /// What surrounds the core: the bench's input capacitance, the wiring of in, x, out and t,
@@ -446,54 +476,6 @@ pub const AC_START: f64 = 1e6;
 pub const AC_STOP: f64 = 1e11;
 pub const NOISE_START: f64 = 1e8;
 pub const POINTS_PER_DECADE: usize = 50;
-
-/// Log-spaced frequencies from start to stop, both included.
-pub fn frequencies(start: f64, stop: f64, per_decade: usize) -> Vec<f64> {
-    let decades = (stop / start).log10();
-    let count = (decades * per_decade as f64).round() as usize;
-    (0..=count).map(|k| start * 10f64.powf(k as f64 / per_decade as f64)).collect()
-}
-
-/// Zt at 1 MHz, the first -3 dB crossing (interpolated in dB against log f) and the peak over
-/// the low-frequency value, from a magnitude response on rising frequencies.
-pub fn response_figures(frequency: &[f64], magnitude: &[f64]) -> Result<(f64, Option<f64>, f64), String> {
-    if frequency.len() != magnitude.len() || frequency.len() < 2 {
-        return Err(format!("a response of {} frequencies and {} magnitudes", frequency.len(), magnitude.len()));
-    }
-    if frequency.windows(2).any(|pair| pair[1] <= pair[0]) || magnitude.iter().any(|m| !m.is_finite() || *m <= 0.0) {
-        return Err("a response whose frequencies do not rise or whose magnitudes are not positive".into());
-    }
-    let low = magnitude[0];
-    let decibel = |m: f64| 20.0 * (m / low).log10();
-    let peak = magnitude.iter().map(|&m| decibel(m)).fold(0.0, f64::max);
-    let mut bandwidth = None;
-    for k in 1..frequency.len() {
-        let (a, b) = (decibel(magnitude[k - 1]), decibel(magnitude[k]));
-        if b < -3.0103 {
-            let fraction = (a + 3.0103) / (a - b);
-            let (fa, fb) = (frequency[k - 1].log10(), frequency[k].log10());
-            bandwidth = Some(10f64.powf(fa + fraction * (fb - fa)));
-            break;
-        }
-    }
-    Ok((low, bandwidth, peak))
-}
-
-/// The integral of a density over rising frequencies, by trapezoids.
-pub fn integrate(frequency: &[f64], density: &[f64]) -> Result<f64, String> {
-    if frequency.len() != density.len() || frequency.len() < 2 {
-        return Err(format!("{} frequencies and {} densities", frequency.len(), density.len()));
-    }
-    let mut sum = 0.0;
-    for k in 1..frequency.len() {
-        let step = frequency[k] - frequency[k - 1];
-        if step <= 0.0 || !density[k].is_finite() || density[k] < 0.0 {
-            return Err(format!("at {} Hz: a step of {step} Hz or a density of {}", frequency[k], density[k]));
-        }
-        sum += 0.5 * (density[k] + density[k - 1]) * step;
-    }
-    Ok(sum)
-}
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Prediction {

@@ -1,8 +1,7 @@
-use crate::bench::read_param_value;
+use crate::bench::{printed, read_param_value};
 use crate::raw;
 use crate::relations;
-use crate::schematic::printed;
-use crate::tia;
+use crate::response;
 use std::path::Path;
 
 // ASCII RAW FILES OF A RUN FOLDER
@@ -25,7 +24,7 @@ pub fn magnitude(path: &Path, vector: &str) -> Result<(Vec<f64>, Vec<f64>), Stri
 pub fn transimpedance(folder: &Path) -> Result<(f64, f64, f64), String> {
     let path = folder.join("ac.raw");
     let (frequency, magnitude) = magnitude(&path, "v(out)")?;
-    let (zt, bandwidth, peaking) = tia::response_figures(&frequency, &magnitude).map_err(|error| format!("{}: {error}", path.display()))?;
+    let (zt, bandwidth, peaking) = response::response_figures(&frequency, &magnitude).map_err(|error| format!("{}: {error}", path.display()))?;
     let top = frequency[frequency.len() - 1];
     let bandwidth = bandwidth.ok_or_else(|| format!("{}: the response stays within 3 dB up to {top} Hz", path.display()))?;
     Ok((zt, bandwidth, peaking))
@@ -53,7 +52,7 @@ pub fn input_noise(folder: &Path, zt: f64, bandwidth: f64) -> Result<(f64, f64),
     let path = folder.join("noise.raw");
     let (frequency, amplitude) = magnitude(&path, "onoise_spectrum")?;
     let density: Vec<f64> = amplitude.iter().map(|value| value * value).collect();
-    let total = tia::integrate(&frequency, &density).map_err(|error| format!("{}: {error}", path.display()))?;
+    let total = response::integrate(&frequency, &density).map_err(|error| format!("{}: {error}", path.display()))?;
     Ok((relations::input_noise_density(total, zt, bandwidth)?, total))
 }
 

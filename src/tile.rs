@@ -1,8 +1,7 @@
 use crate::arrays::ArrayCell;
 use crate::geometry::*;
 use crate::leaves::{leaf_for, Leaf};
-use crate::netlist::{Instance, Subcircuit, MOS_MODELS};
-use crate::pattern::Pattern;
+use crate::netlist::{self, Instance, Subcircuit, CAPACITOR_MODELS, MOS_MODELS, RESISTOR_MODELS};
 use crate::ring;
 use std::collections::BTreeMap;
 
@@ -18,6 +17,7 @@ const STUB: i64 = 260; // gate and head stubs
 const ROW_GAP: i64 = 800;
 const RISER_PITCH: i64 = 600;
 const CLEARANCE: i64 = 500; // array outline to the ring's Activ
+const TIE_PAD: i64 = 500; // Metal2 over the ring, 0.144 um2 at least
 
 // GATE CONTACT BELOW THE ACTIV
 const POLY_BAR_TOP: i64 = -110;
@@ -48,6 +48,7 @@ struct Slot {
     x: i64,
 }
 
+#[derive(Debug)]
 pub struct Tiled {
     pub drawing: Drawing,
     pub ports: BTreeMap<String, Rect>, // labelled Metal2 of each port
@@ -62,21 +63,23 @@ fn units_by_device(cell: &Subcircuit) -> BTreeMap<String, Vec<&Instance>> {
     units
 }
 
+/// Places the units of `cell`, the array's own netlist, in the array's pattern.
 pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>) -> Result<Tiled, String> {
-    let pattern = Pattern::parse(&spec.pattern)?;
-    let mut units = units_by_device(cell);
-    let mut letters = BTreeMap::new();
-    for (index, device) in spec.device.iter().enumerate() {
-        let letter = (b'A' + index as u8) as char;
-        let found = units.get(&device.name).map(Vec::len).unwrap_or(0);
-        if found != pattern.count(letter) {
-            return Err(format!("{}: the netlist has {found} units of {} but the pattern places {}", cell.name, device.name, pattern.count(letter)));
+    for instance in &cell.instances {
+        let model = instance.model.as_str();
+        if MOS_MODELS.contains(&model) {
+            netlist::drawable(&instance.name, instance.microns("w").unwrap_or(0.0), instance.fingers()).map_err(|error| format!("{}: {error}", cell.name))?;
+        } else if !RESISTOR_MODELS.contains(&model) && !CAPACITOR_MODELS.contains(&model) {
+            return Err(format!("{}: {} is a {model}, which the tiler does not draw", cell.name, instance.name));
         }
-        letters.insert(letter, device.name.clone());
     }
-    if let Some(extra) = units.keys().find(|name| !spec.device.iter().any(|device| &device.name == *name)) {
+    let mut units = units_by_device(cell);
+    if let Some(extra) = units.keys().find(|name| !spec.devices.contains(name)) {
         return Err(format!("{}: the netlist has {extra}, which the array does not place", cell.name));
     }
+    let counts: Vec<usize> = spec.devices.iter().map(|device| units.get(device).map(Vec::len).unwrap_or(0)).collect();
+    let pattern = spec.pattern(&counts)?;
+    let letters: BTreeMap<char, String> = spec.devices.iter().enumerate().map(|(index, device)| ((b'A' + index as u8) as char, device.clone())).collect();
     let mut drawing = Drawing { name: cell.name.clone(), ..Default::default() };
     let rail = spec.ring.net.clone();
 
@@ -100,8 +103,10 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
             model: instance.model.clone(),
             x: 0,
         };
-        slots.insert(0, dummy(first));
-        slots.push(dummy(first));
+        if !CAPACITOR_MODELS.contains(&first.model.as_str()) {
+            slots.insert(0, dummy(first));
+            slots.push(dummy(first));
+        }
 
         let gap = if MOS_MODELS.contains(&first.model.as_str()) { MOS_GAP } else { RES_GAP };
         let mut cursor = 0;
@@ -111,7 +116,7 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
             cursor += leaf.bbox.width() + gap;
         }
         let mut row = Drawing::default();
-        let (bands, _) = draw_row(&mut row, &slots, leaves, 0, &spec.ports, &rail)?;
+        let (bands, _) = draw_row(&mut row, &slots, leaves, 0, &cell.ports, &rail)?;
         let low = bands.iter().map(|(_, y)| *y).chain([bounds(&row, leaves).y0]).min().unwrap();
         let high = bands.iter().map(|(_, y)| *y + STRAP).chain([bounds(&row, leaves).y1]).max().unwrap();
         let shift = row_y - low;
@@ -172,17 +177,22 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
         drawing.add(METAL2, rect, Some(net));
     }
 
+    // RING NET, for a cell whose units give it no strap
+    if !drawing.on(METAL2).any(|shape| shape.net.as_deref() == Some(rail.as_str())) {
+        let x = drawn_ring.center.x0;
+        let y = drawn_ring.center.center_y();
+        drawing.add(VIA1, Rect::centered(x, y, VIA, VIA), Some(&rail));
+        drawing.add(METAL2, Rect::centered(x, y, PAD, TIE_PAD), Some(&rail));
+    }
+
     // PORT LABELS on the first strap of each port
     let mut ports = BTreeMap::new();
-    for port in &spec.ports {
+    for port in &cell.ports {
         let rect = drawing.on(METAL2).find(|s| s.net.as_deref() == Some(port)).map(|s| s.rect);
         let rect = rect.ok_or_else(|| format!("{}: the port {port} has no strap to label", cell.name))?;
         drawing.add(METAL2_PIN, rect, Some(port));
         drawing.labels.push(Label { layer: METAL2_TEXT, text: port.clone(), x: rect.center_x(), y: rect.center_y() });
         ports.insert(port.clone(), rect);
-    }
-    if let Some(missing) = cell.ports.iter().find(|p| !spec.ports.contains(p)) {
-        return Err(format!("{}: the netlist's port {missing} is not in the array's ports", cell.name));
     }
 
     // ORIGIN at the lower left of the outline
@@ -238,7 +248,9 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
         let leaf = &leaves[&slot.leaf];
         drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y });
         let at = |r: &Rect| r.shifted(slot.x, y);
-        if MOS_MODELS.contains(&slot.model.as_str()) {
+        if CAPACITOR_MODELS.contains(&slot.model.as_str()) {
+            cmim_plates(drawing, at(&leaf.body), &slot.nets[0], &slot.nets[1]);
+        } else if MOS_MODELS.contains(&slot.model.as_str()) {
             let (drain, gate, source) = (&slot.nets[0], &slot.nets[1], &slot.nets[2]);
             for (key, net) in [("d", drain), ("s", source)] {
                 for rect in leaf.terminals.get(key).ok_or_else(|| format!("leaf {} has no terminal {key}", leaf.name))? {
@@ -255,6 +267,9 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
                 terminals.push(Terminal { net: net.clone(), side, start: head, narrow: false });
             }
         }
+    }
+    if terminals.is_empty() {
+        return Ok((Vec::new(), y));
     }
     for terminal in &terminals {
         match terminal.side {
@@ -316,6 +331,32 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
         drawing.add(METAL1, heads[0].union(&heads[1]), Some(net));
     }
     Ok((bands.into_iter().map(|(net, _, y)| (net, y)).collect(), row_top))
+}
+
+// CMIM PLATES DOWN TO METAL2, in nm from the MIM's box
+const ARM_HALF: i64 = 820; // TopMetal1 is 1.64 um wide at least
+const ARM_START: i64 = 1000; // inside the MIM, where the top plate always lies
+const ARM_END: i64 = 1750; // past the bottom plate's 0.6 um margin, a Metal5 space and a TopVia1
+const ISLAND: (i64, i64, i64) = (310, 810, 1430); // Metal5 under the TopVia1: half width, bottom, top
+const TOP_VIA: (i64, i64, i64) = (210, 910, 1330);
+const STACK_PAD: i64 = 380; // Metal2 to Metal4, 0.144 um2 at least
+const PLUS_STACK: i64 = 1120; // centre of the stack above the MIM
+const MINUS_STACK: i64 = -300; // centre of the stack in the bottom plate's margin
+
+/// The top plate (PLUS) leaves the MIM on a TopMetal1 arm to a TopVia1 on a Metal5 island, and
+/// both plates then drop to a Metal2 pad through Via4, Via3 and Via2.
+fn cmim_plates(drawing: &mut Drawing, mim: Rect, plus: &str, minus: &str) {
+    let x = mim.center_x();
+    let top = mim.y1;
+    drawing.add(TOPMETAL1, Rect::new(x - ARM_HALF, top - ARM_START, x + ARM_HALF, top + ARM_END), Some(plus));
+    drawing.add(METAL5, Rect::new(x - ISLAND.0, top + ISLAND.1, x + ISLAND.0, top + ISLAND.2), Some(plus));
+    drawing.add(TOPVIA1, Rect::new(x - TOP_VIA.0, top + TOP_VIA.1, x + TOP_VIA.0, top + TOP_VIA.2), Some(plus));
+    for (net, y) in [(plus, top + PLUS_STACK), (minus, mim.y0 + MINUS_STACK)] {
+        for (via, metal) in [(VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)] {
+            drawing.add(via, Rect::centered(x, y, VIA, VIA), Some(net));
+            drawing.add(metal, Rect::centered(x, y, STACK_PAD, STACK_PAD), Some(net));
+        }
+    }
 }
 
 /// Joins the gate fingers below the Activ with a poly bar, contacts it and

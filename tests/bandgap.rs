@@ -11,7 +11,7 @@ fn design() -> Design {
 }
 
 fn library() -> Library {
-    Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid")).unwrap()
+    Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid"), &root().join("tables/wells.csv")).unwrap()
 }
 
 // SECOND CALCULATIONS
@@ -232,12 +232,12 @@ fn the_bandgap_netlist_holds_every_unit_and_its_start_up() {
 fn a_bandgap_unit_the_tiler_cannot_draw_is_refused() {
     let mut sizes = design().bandgap.unwrap().sizes;
     sizes.r1 = Resistor { segments: 2, w: 0.5, l: 0.3 };
-    let error = netlist::write_bandgap(&sizes, "design.toml").unwrap_err();
-    assert!(error.starts_with("R1:"), "{error}");
+    let error = netlist::write(&bandgap::circuit(&sizes).unwrap(), "design.toml").unwrap_err();
+    assert!(error.starts_with("bandgap: R1_1:"), "{error}");
     let mut sizes = design().bandgap.unwrap().sizes;
     sizes.r3 = Resistor { segments: 1, w: 0.4, l: 10.0 };
-    let error = netlist::write_bandgap(&sizes, "design.toml").unwrap_err();
-    assert!(error.starts_with("R3:"), "{error}");
+    let error = netlist::write(&bandgap::circuit(&sizes).unwrap(), "design.toml").unwrap_err();
+    assert!(error.starts_with("bandgap: R3_1:"), "{error}");
     assert!(netlist::drawable("MS0", 0.25, 1).unwrap_err().starts_with("MS0:"));
     assert!(netlist::drawable("MS0", 0.305, 1).unwrap_err().starts_with("MS0:"));
 }

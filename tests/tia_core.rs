@@ -9,7 +9,7 @@ use common::{cases, root, scratch};
 
 /// The tables of every corner, with Iref at each corner from the design's bandgap.
 fn library() -> Library {
-    let mut library = Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid")).unwrap();
+    let mut library = Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid"), &root().join("tables/wells.csv")).unwrap();
     library.use_bandgap(design().bandgap.as_ref().unwrap()).unwrap();
     library
 }
@@ -40,7 +40,7 @@ fn prediction_against_the_schematic_at_every_corner() {
     let library = library();
     let design = design();
     let kit = ngspice::kit().unwrap();
-    let core = netlist::write_tia_core(&design.sizes, "build/pass1/design.toml").unwrap();
+    let core = netlist::write(&tia::core(&design.sizes), "build/pass1/design.toml").unwrap();
     let mut ideal = design.surround.clone();
     ideal.vb_source_ohm = 0.0;
 
@@ -202,9 +202,9 @@ fn missing_or_garbled_limits_and_tables_fail_with_their_names() {
     assert!(error.contains("garbled.limits.toml"), "{error}");
     let error = Targets::from_limits(&cases().join("tia_core_inputs/no_noise_row.limits.toml")).unwrap_err();
     assert!(error.contains("no_noise_row.limits.toml") && error.contains("noise"), "{error}");
-    let error = Library::read(&root().join("signoff/tia.limits.toml"), &cases().join("no_such_tables")).unwrap_err();
+    let error = Library::read(&root().join("signoff/tia.limits.toml"), &cases().join("no_such_tables"), &root().join("tables/wells.csv")).unwrap_err();
     assert!(error.contains("no_such_tables") && error.contains("nmos_tt.csv"), "{error}");
-    let error = Library::read(&root().join("signoff/tia.limits.toml"), &cases().join("gmid_tables")).unwrap_err();
+    let error = Library::read(&root().join("signoff/tia.limits.toml"), &cases().join("gmid_tables"), &root().join("tables/wells.csv")).unwrap_err();
     assert!(error.contains("nmos_tt.csv"), "{error}");
     let error = sizing::read_design(&cases().join("tia_core_inputs/garbled_design.toml")).unwrap_err();
     assert!(error.contains("garbled_design.toml"), "{error}");
@@ -214,10 +214,10 @@ fn missing_or_garbled_limits_and_tables_fail_with_their_names() {
 #[test]
 fn the_core_netlist_holds_every_unit_and_both_decouplings() {
     let design = design();
-    let text = netlist::write_tia_core(&design.sizes, "case").unwrap();
+    let text = netlist::write(&tia::core(&design.sizes), "case").unwrap();
     let cells = netlist::parse_text(&text, "tia_core.spice").unwrap();
     let core = &cells[0];
-    assert_eq!(core.ports, netlist::TIA_CORE_PORTS);
+    assert_eq!(core.ports, tia::TIA_CORE_PORTS);
     let count = |device: &str| core.instances.iter().filter(|instance| instance.device() == device).count();
     assert_eq!(count("M1"), design.sizes.m1_units);
     assert_eq!((count("M2"), count("M3"), count("M4"), count("MREF"), count("MR"), count("ML")), (4, 4, 8, 1, 1, 1));
@@ -241,8 +241,8 @@ fn a_unit_the_tiler_cannot_draw_is_refused() {
     assert!(netlist::drawable("M9", 0.61, 2).unwrap_err().starts_with("M9:"));
     let mut sizes = design().sizes;
     sizes.pair_unit_um = 16.1;
-    let error = netlist::write_tia_core(&sizes, "case").unwrap_err();
-    assert!(error.starts_with("M2, M3, MR:"), "{error}");
+    let error = netlist::write(&tia::core(&sizes), "case").unwrap_err();
+    assert!(error.starts_with("tia_core: M2_1: a finger of 2.0125"), "{error}");
 }
 
 #[test]

@@ -21,10 +21,108 @@ fn scratch(name: &str) -> PathBuf {
 fn case(name: &str) -> (morgm::arrays::ArrayCell, Subcircuit, BTreeMap<String, Leaf>) {
     let file: ArrayFile = toml::from_str(&std::fs::read_to_string(cases().join("arrays.toml")).unwrap()).unwrap();
     let spec = file.cell.into_iter().find(|c| c.name == name).unwrap();
-    let text = netlist::write_cell(&spec, "tests/cases/arrays.toml").unwrap();
-    let cell = netlist::parse_text(&text, name).unwrap().remove(0);
+    let core = netlist::parse(&cases().join("tiler/core.spice")).unwrap().remove(0);
+    let cell = spec.netlist(&core).unwrap();
     let pins = leaves::read_pins(&cases().join("leaves.pins.json")).unwrap();
     (spec, cell, pins)
+}
+
+fn spec(text: &str) -> morgm::arrays::ArrayCell {
+    let file: ArrayFile = toml::from_str(text).unwrap();
+    file.cell.into_iter().next().unwrap()
+}
+
+// PATTERNS OF THE ARRAYS
+#[test]
+fn array_patterns_follow_the_counts_of_the_netlist() {
+    let centre = spec("[[cell]]\nname = \"c\"\ndevices = [\"M4\", \"MREF\"]\npattern = \"centre\"\nring = { kind = \"ntap\", net = \"vdd\" }\n");
+    assert_eq!(centre.pattern(&[8, 1]).unwrap(), Pattern::parse("AAAABAAAA").unwrap());
+    assert_eq!(centre.pattern(&[9, 2]).unwrap(), Pattern::parse("AAAABBAAAAA").unwrap());
+    assert!(centre.pattern(&[8]).is_err());
+
+    let centroid = spec("[[cell]]\nname = \"p\"\ndevices = [\"M2\", \"M3\"]\npattern = \"centroid\"\nring = { kind = \"ntap\", net = \"t\" }\n");
+    assert_eq!(centroid.pattern(&[4, 4]).unwrap(), Pattern::parse("ABBA/BAAB").unwrap());
+    assert!(centroid.pattern(&[4, 4]).unwrap().common_centroid());
+    assert!(centroid.pattern(&[6, 6]).unwrap().common_centroid());
+    for counts in [[4, 2], [2, 4], [3, 3]] {
+        assert!(centroid.pattern(&counts).unwrap_err().starts_with("p: a common centroid"), "{counts:?}");
+    }
+
+    let rows = spec("[[cell]]\nname = \"r\"\ndevices = [\"CVB\"]\npattern = \"row\"\nrows = 6\nring = { kind = \"ptap\", net = \"vss\" }\n");
+    let lengths: Vec<usize> = rows.pattern(&[41]).unwrap().rows.iter().map(Vec::len).collect();
+    assert_eq!(lengths, [7, 7, 7, 7, 7, 6]);
+    assert_eq!(rows.pattern(&[6]).unwrap().rows.len(), 6);
+    assert!(rows.pattern(&[5]).unwrap_err().contains("6 rows"));
+    assert!(rows.pattern(&[0]).is_err());
+}
+
+#[test]
+fn an_array_file_that_places_a_device_twice_or_rows_in_a_centroid_is_refused() {
+    let error = morgm::arrays::read(&cases().join("tiler/shared_device.toml")).unwrap_err();
+    assert!(error.contains("shared_device.toml") && error.contains("case_one and case_two"), "{error}");
+    let path = scratch("arrays_rows").join("rows.toml");
+    std::fs::write(&path, "[[cell]]\nname = \"p\"\ndevices = [\"A\", \"B\"]\npattern = \"centroid\"\nrows = 2\nring = { kind = \"ptap\", net = \"vss\" }\n").unwrap();
+    assert!(morgm::arrays::read(&path).unwrap_err().contains("rows"));
+    assert!(morgm::arrays::read(&cases().join("no_such_arrays.toml")).unwrap_err().contains("no_such_arrays.toml"));
+}
+
+// AN ARRAY'S PART OF THE CORE
+#[test]
+fn an_array_netlist_takes_its_units_and_the_nets_that_leave_them() {
+    let (_, pair, _) = case("case_pair");
+    assert_eq!(pair.ports, ["a", "g", "t", "b"]);
+    assert_eq!(pair.instances.len(), 8);
+    let (_, chain, _) = case("case_chain");
+    assert_eq!(chain.ports, ["p", "vss", "n"], "the series nodes rs_1 to rs_3 stay inside");
+    let core = netlist::parse(&cases().join("tiler/core.spice")).unwrap().remove(0);
+    let error = netlist::part(&core, "case_none", &["MZ".to_string()], "vss").unwrap_err();
+    assert!(error.contains("no unit of MZ"), "{error}");
+}
+
+#[test]
+fn a_unit_the_tiler_cannot_draw_fails_with_its_name() {
+    let (spec, mut cell, pins) = case("case_pair");
+    cell.instances[0].params.insert("w".into(), "0.25u".into());
+    let error = tile::tile(&spec, &cell, &pins).unwrap_err();
+    assert!(error.contains("XMA_1: a finger of 0.25"), "{error}");
+
+    let (spec, mut cell, pins) = case("case_chain");
+    cell.instances[1].model = "npn13G2".into();
+    let error = tile::tile(&spec, &cell, &pins).unwrap_err();
+    assert!(error.contains("XRS_2 is a npn13G2"), "{error}");
+
+    let (spec, cell, mut pins) = case("case_pair");
+    pins.remove("morgm_pmos_w2_l0p13_ng1");
+    let error = tile::tile(&spec, &cell, &pins).unwrap_err();
+    assert!(error.contains("leaf morgm_pmos_w2_l0p13_ng1 is not in leaves.pins.json"), "{error}");
+}
+
+// The ring and the straps take the longest row, whichever row that is.
+#[test]
+fn rows_of_unequal_length_in_both_orders_lie_inside_the_ring_and_their_straps() {
+    let mut longest = Vec::new();
+    for name in ["case_rows", "case_rows_swapped"] {
+        let (spec, cell, pins) = case(name);
+        let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+        let boxes: Vec<(i64, Rect)> = tiled.drawing.placements.iter().map(|p| (p.y, pins[&p.leaf].bbox.shifted(p.x, p.y))).collect();
+        let rows: std::collections::BTreeSet<i64> = boxes.iter().map(|(y, _)| *y).collect();
+        assert_eq!(rows.len(), 2, "{name}");
+        let extent = |y: i64| boxes.iter().filter(|(row, _)| *row == y).map(|(_, r)| r.x1).max().unwrap();
+        let (bottom, top) = (*rows.first().unwrap(), *rows.last().unwrap());
+        longest.push(extent(bottom) > extent(top));
+        let right = extent(bottom).max(extent(top));
+        for (_, rect) in &boxes {
+            assert!(tiled.ring_inner.contains(rect), "{name}: a unit outside the ring");
+        }
+        let well = tile::wells(&tiled.drawing);
+        assert_eq!(well.len(), 1, "{name}");
+        let nwell = tiled.drawing.on(NWELL).next().unwrap().rect;
+        assert!(boxes.iter().all(|(_, r)| nwell.contains(r)), "{name}: a unit outside the well");
+        for strap in tiled.drawing.on(METAL2).filter(|s| s.net.as_deref() == Some("g")) {
+            assert!(strap.rect.x1 >= right - 1000, "{name}: a gate strap stops at {} short of {right}", strap.rect.x1);
+        }
+    }
+    assert_eq!(longest, [false, true], "case_rows has its longer row on top, case_rows_swapped at the bottom");
 }
 
 // PATTERNS
@@ -173,7 +271,7 @@ fn each_lef_pin_lies_on_metal_of_its_own_net() {
         let path = scratch("lef_pins").join(format!("{name}.lef"));
         std::fs::write(&path, text).unwrap();
         let read = lef::read_pins(&path).unwrap();
-        assert_eq!(read.len(), spec.ports.len(), "{name}");
+        assert_eq!(read.len(), cell.ports.len(), "{name}");
         for (pin, layer, rect) in read {
             assert_eq!(layer, "Metal2");
             let under = tiled.drawing.on(METAL2).filter(|s| s.rect.contains(&rect)).collect::<Vec<_>>();
@@ -221,7 +319,7 @@ fn rppd_segment_matches_the_hand_calculation() {
     // 260 ohm/sq over 0.6 um / (1 + 0.012) um, and 35 ohm um at each of two heads
     let hand = 260.0 * 0.6 / 1.012 + 2.0 * 35.0 / 1.0;
     assert!((hand - 224.150_f64).abs() < 0.01);
-    let written = netlist::rppd_ohm(segment.microns("w").unwrap(), segment.microns("l").unwrap());
+    let written = morgm::device::rppd_ohm(segment.microns("w").unwrap(), segment.microns("l").unwrap());
     assert!((written - hand).abs() < 0.01, "{written}");
     assert!((4.0 * written - 896.6).abs() < 896.6 * 0.01);
     assert_eq!(cell.instances.len(), 4);

@@ -1,5 +1,6 @@
-# Deliberate test bug: removes the first Metal1 link between two RF segments
-# from the built tia_feedback layout, which opens the series chain.
+# Deliberate test bug: removes the top-level Metal1 on the upper head of RF's first segment in
+# the built tia_feedback layout (the stub to its strap, or the link to the next segment), which
+# leaves that end of RF open.
 import sys
 import klayout.db as db
 
@@ -11,15 +12,19 @@ layout.read(PATH)
 top = layout.cell("tia_feedback")
 if top is None:
     sys.exit(f"{PATH}: no cell tia_feedback")
-segments = [inst.bbox() for inst in top.each_inst() if "rppd" in inst.cell.name]
-metal = layout.layer(*METAL1)
 
-# A link is top-level Metal1 that lies on two segments at once.
-for shape in top.shapes(metal).each():
-    box = shape.bbox()
-    if sum(1 for segment in segments if segment.overlaps(box)) == 2:
-        top.shapes(metal).erase(shape)
-        layout.write(PATH)
-        print(f"{PATH}: removed the Metal1 link at {box.to_s()}")
-        sys.exit(0)
-sys.exit(f"{PATH}: no Metal1 link between two segments was found")
+# The row holds a dummy at each end, so the first segment is the second from the left.
+segments = sorted((inst.bbox() for inst in top.each_inst() if "rppd" in inst.cell.name), key=lambda box: box.left)
+if len(segments) < 3:
+    sys.exit(f"{PATH}: {len(segments)} rppd leaves, expected a segment between two dummies")
+first = segments[1]
+upper = db.Box(first.left, first.center().y, first.right, first.top)
+
+metal = layout.layer(*METAL1)
+doomed = [shape for shape in top.shapes(metal).each() if shape.bbox().overlaps(upper)]
+if not doomed:
+    sys.exit(f"{PATH}: no Metal1 on the upper head of RF's first segment")
+for shape in doomed:
+    print(f"{PATH}: removed Metal1 at {shape.bbox().to_s()}")
+    top.shapes(metal).erase(shape)
+layout.write(PATH)

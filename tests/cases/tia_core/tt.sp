@@ -113,8 +113,8 @@ Cwin in 0 10f
 Cwx xdut.x 0 10f
 Cwout out 0 10f
 Cwt xdut.t 0 15f
-Xpairwell xdut.t 0 ddnwpsub w=14.040u l=29.752u
-Xreplicawell xdut.nd 0 ddnwpsub w=7.220u l=15.774u
+Xpairwell xdut.t 0 ddnwpsub w=14.040u l=29.750u
+Xreplicawell xdut.nd 0 ddnwpsub w=6.720u l=11.150u
 
 .control
 set filetype=ascii

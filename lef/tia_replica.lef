@@ -1,0 +1,44 @@
+# tia_replica written by morgm tile from build/netlist/tia_core.spice
+VERSION 5.8 ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO tia_replica
+    CLASS BLOCK  ;
+    FOREIGN tia_replica 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 11.150 BY 6.720 ;
+    SYMMETRY X Y ;
+    PIN iref
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 1.100 5.330 10.050 5.620 ;
+        END
+    END iref
+    PIN nd
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 0.275 4.830 10.875 5.120 ;
+        END
+    END nd
+    PIN vb
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 1.100 1.100 10.050 1.390 ;
+        END
+    END vb
+    OBS
+        LAYER Metal1 ;
+            RECT 0.000 0.000 11.150 6.720 ;
+        LAYER Metal2 ;
+            RECT 0.275 1.600 10.875 1.890 ;
+    END
+END tia_replica
+END LIBRARY
+

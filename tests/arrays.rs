@@ -1,0 +1,71 @@
+use gds21::*;
+use std::path::Path;
+use std::process::Command;
+mod common;
+
+use common::{cases, klayout, root, scratch};
+
+fn morgm(args: &[&str]) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_morgm")).current_dir(root()).args(args).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr))
+}
+
+fn leaf_references(path: &Path, cell: &str) -> Vec<String> {
+    let library = GdsLibrary::load(path).unwrap();
+    let top = library.structs.iter().find(|s| s.name == cell).unwrap();
+    top.elems.iter().filter_map(|e| if let GdsElement::GdsStructRef(r) = e { Some(r.name.clone()) } else { None }).collect()
+}
+
+fn lef_size(path: &Path) -> String {
+    std::fs::read_to_string(path).unwrap().lines().find(|line| line.trim_start().starts_with("SIZE")).unwrap().trim().to_string()
+}
+
+/// Netlists, leaves and tiles of tia_input and tia_pair from a design file, into `folder`.
+fn build(design: &Path, folder: &Path) {
+    let text = |path: &Path| path.display().to_string();
+    let (netlists, layout) = (folder.join("netlist"), folder.join("layout"));
+    let (ok, said) = morgm(&["netlist", "--design", &text(design), "--out", &text(&netlists), "--benches", &text(&folder.join("benches"))]);
+    assert!(ok, "{said}");
+    let (ok, said) = morgm(&["leaves", "--netlists", &text(&netlists), "--out", &text(&layout.join("leaves.json"))]);
+    assert!(ok, "{said}");
+    let (ok, said) = klayout("layout/leaves.py", &[("leaves", text(&layout.join("leaves.json"))), ("gds", text(&layout.join("leaves.gds"))), ("pins", text(&layout.join("leaves.pins.json")))]);
+    assert!(ok, "{said}");
+    for cell in ["tia_input", "tia_pair"] {
+        let (ok, said) = morgm(&["tile", cell, "--netlists", &text(&netlists), "--leaves", &text(&layout), "--out", &text(folder)]);
+        assert!(ok, "{said}");
+    }
+}
+
+// M1's count of units and the pair's unit width, changed in the design file alone, reach the GDS
+// and the LEF.
+#[test]
+fn a_size_changed_in_the_design_reaches_the_gds_and_lef() {
+    let committed = root().join("design/pass1/design.toml");
+    let text = std::fs::read_to_string(&committed).unwrap();
+    assert!(text.contains("\nm1_units = 10\n") && text.contains("\npair_unit_um = 16.0\n"), "the committed design has other sizes; change this case");
+    let changed = scratch("arrays_changed");
+    std::fs::write(changed.join("design.toml"), text.replace("\nm1_units = 10\n", "\nm1_units = 12\n").replace("\npair_unit_um = 16.0\n", "\npair_unit_um = 12.0\n")).unwrap();
+    let original = scratch("arrays_original");
+    build(&committed, &original);
+    build(&changed.join("design.toml"), &changed);
+
+    let units = |folder: &Path| leaf_references(&folder.join("gds/tia_input.gds"), "tia_input");
+    assert_eq!(units(&original).len(), 10 + 2);
+    assert_eq!(units(&changed).len(), 12 + 2);
+    let pair = leaf_references(&changed.join("gds/tia_pair.gds"), "tia_pair");
+    assert_eq!(pair.iter().filter(|name| name.as_str() == "morgm_pmos_w12_l0p13_ng6").count(), 8, "{pair:?}");
+    for cell in ["tia_input", "tia_pair"] {
+        let lef = |folder: &Path| lef_size(&folder.join(format!("lef/{cell}.lef")));
+        assert_ne!(lef(&original), lef(&changed), "{cell}");
+    }
+}
+
+#[test]
+fn a_missing_or_garbled_netlist_given_to_the_tiler_fails_with_its_name() {
+    let (ok, said) = morgm(&["tile", "tia_input", "--netlists", "tests/cases/no_such_folder", "--out", &scratch("tile_missing").display().to_string()]);
+    assert!(!ok && said.contains("no_such_folder/tia_core.spice"), "{said}");
+    let (ok, said) = morgm(&["tile", "tia_input", "--netlists", &cases().join("tiler/garbled").display().to_string(), "--out", &scratch("tile_garbled").display().to_string()]);
+    assert!(!ok && said.contains("garbled/tia_core.spice:4:"), "{said}");
+    let (ok, said) = morgm(&["tile", "tia_nothing", "--out", &scratch("tile_nothing").display().to_string()]);
+    assert!(!ok && said.contains("no cell tia_nothing"), "{said}");
+}
