@@ -11,6 +11,7 @@ pub mod lef;
 pub mod limits;
 pub mod netlist;
 pub mod ngspice;
+pub mod node_cap;
 pub mod pattern;
 pub mod raw;
 pub mod relations;

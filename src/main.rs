@@ -1,5 +1,6 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, netlist, ngspice, schematic, sizing, tia, tia_bench, tile, verify, wells};
+use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, limits, netlist, ngspice, node_cap, schematic, sizing, tia, tia_bench, tile, verify, wells};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -136,6 +137,27 @@ enum Command {
         #[arg(long)]
         column: String,
     },
+    /// Measures the small-signal capacitance of one port of a cell's netlist, every port held at its bias
+    Cap {
+        netlist: PathBuf,
+        #[arg(long)]
+        cell: String,
+        /// a corner of the limits file
+        #[arg(long)]
+        corner: String,
+        /// the port whose capacitance is measured
+        #[arg(long)]
+        node: String,
+        /// the DC level of every port, as net=volts,...
+        #[arg(long, value_delimiter = ',', required = true)]
+        bias: Vec<String>,
+        #[arg(long, default_value = "signoff/tia.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/cap")]
+        runs: PathBuf,
+        #[arg(long, default_value_t = 1e6)]
+        frequency: f64,
+    },
 }
 
 fn make_parent(path: &Path) -> Result<(), String> {
@@ -167,6 +189,19 @@ fn well_cells(arrays: &Path) -> Result<Vec<(tia::Sizes, netlist::Subcircuit, arr
         }
     }
     Ok(list)
+}
+
+/// The levels of --bias, each net=volts once.
+fn bias_levels(list: &[String]) -> Result<BTreeMap<String, f64>, String> {
+    let mut levels = BTreeMap::new();
+    for item in list {
+        let (net, volts) = item.split_once('=').ok_or_else(|| format!("--bias {item}: net=volts expected"))?;
+        let volts = volts.trim().parse::<f64>().ok().filter(|volts| volts.is_finite()).ok_or_else(|| format!("--bias {item}: '{volts}' is not a number of volts"))?;
+        if levels.insert(net.trim().to_string(), volts).is_some() {
+            return Err(format!("--bias gives {net} twice"));
+        }
+    }
+    Ok(levels)
 }
 
 /// Threads for a parallel step: as asked, or one a core.
@@ -315,6 +350,15 @@ fn run(cli: Cli) -> Result<(), String> {
             let column = gmid::Column::parse(&column)?;
             let value = gmid::read_table(&table)?.lookup(gm_id, l, vds, column)?;
             println!("{} = {}", column.header(), gmid::significant(value));
+        }
+        Command::Cap { netlist, cell, corner, node, bias, limits, runs, frequency } => {
+            let corners = limits::read_corners(&limits)?;
+            let corner = corners.iter().find(|other| other.name == corner).ok_or_else(|| format!("{}: no corner {corner}", limits.display()))?;
+            let text = std::fs::read_to_string(&netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
+            let ports = node_cap::ports(&text, &cell, &netlist.display().to_string())?;
+            let deck = node_cap::deck(&text, &cell, &ports, &bias_levels(&bias)?, &node, corner, frequency)?;
+            let value = node_cap::measure(&deck, &runs.join(format!("{cell}_{}_{node}", corner.name)))?;
+            println!("{node}_ff = {value:.4}");
         }
     }
     Ok(())
