@@ -5,11 +5,11 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 tables test repeat views clean
+.PHONY: all pass1 tables test repeat views caps clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 
-all: $(CELLS:%=build/gds/%.gds) $(NETLISTS) build/layout/wells.stamp
+all: $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
@@ -49,7 +49,8 @@ build/gds/%.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arr
 build/tables/wells.csv: build/layout/leaves.gds layout/arrays.toml $(MORGM)
 	$(MORGM) wells --out $@
 
-# The wells drawn for the design must be the ones its sizing used.
+# The wells drawn for the design must be the ones its sizing used. This is a test and not part of
+# the build, so that a fault which draws no well still reaches signoff's LVS.
 build/layout/wells.stamp: $(CELLS:%=build/gds/%.gds) build/pass1/design.toml
 	$(MORGM) wells --design build/pass1/design.toml
 	touch $@
@@ -76,6 +77,7 @@ views: all tables
 test:
 	cargo test --locked
 	$(MAKE) all tables
+	$(MAKE) build/layout/wells.stamp
 	$(MAKE) repeat
 	signoff run signoff/tia.toml
 	$(MORGM) verify
@@ -91,6 +93,12 @@ repeat: all
 	for file in build/repeat/*.gds; do cmp $$file build/gds/$$(basename $$file) || exit 1; done
 	for file in build/repeat/*.lef; do cmp $$file build/lef/$$(basename $$file) || exit 1; done
 	cmp build/repeat/design.toml build/pass1/design.toml
+
+# CAPACITANCE of in, x and out inside each array, schematic against Magic's extraction, at the
+# slow corner's operating point of the design. Not part of the build; doc/tia_core.md quotes it.
+caps: all
+	signoff extract signoff/tia.toml $(CELLS)
+	$(MORGM) caps | tee build/caps.md
 
 clean:
 	rm -rf build

@@ -7,14 +7,14 @@ MACRO tia_cvb
     CLASS BLOCK  ;
     FOREIGN tia_cvb 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 107.930 BY 29.900 ;
+    SIZE 107.930 BY 32.900 ;
     SYMMETRY X Y ;
     PIN vb
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 107.040 1.180 ;
+                RECT 0.890 1.890 107.040 2.180 ;
         END
     END vb
     PIN vss
@@ -22,31 +22,31 @@ MACRO tia_cvb
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 4.620 107.865 4.910 ;
+                RECT 0.065 5.120 107.865 5.410 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 107.930 29.900 ;
+            RECT 0.000 0.000 107.930 32.900 ;
         LAYER Metal2 ;
-            RECT 0.065 1.390 107.865 1.680 ;
-            RECT 0.065 9.440 107.865 9.730 ;
+            RECT 0.065 0.890 107.865 1.180 ;
+            RECT 0.065 10.440 107.865 10.730 ;
+            RECT 0.890 7.210 107.040 7.500 ;
             RECT 0.065 6.210 107.865 6.500 ;
-            RECT 0.890 5.710 107.040 6.000 ;
-            RECT 0.065 14.260 107.865 14.550 ;
-            RECT 0.065 11.030 107.865 11.320 ;
-            RECT 0.890 10.530 107.040 10.820 ;
-            RECT 0.065 19.080 107.865 19.370 ;
-            RECT 0.065 15.850 107.865 16.140 ;
-            RECT 0.890 15.350 107.040 15.640 ;
-            RECT 0.065 23.900 107.865 24.190 ;
-            RECT 0.065 20.670 107.865 20.960 ;
-            RECT 0.890 20.170 107.040 20.460 ;
-            RECT 0.065 28.720 107.865 29.010 ;
-            RECT 0.065 25.490 107.865 25.780 ;
-            RECT 0.890 24.990 107.040 25.280 ;
+            RECT 0.065 15.760 107.865 16.050 ;
+            RECT 0.890 12.530 107.040 12.820 ;
+            RECT 0.065 11.530 107.865 11.820 ;
+            RECT 0.065 21.080 107.865 21.370 ;
+            RECT 0.890 17.850 107.040 18.140 ;
+            RECT 0.065 16.850 107.865 17.140 ;
+            RECT 0.065 26.400 107.865 26.690 ;
+            RECT 0.890 23.170 107.040 23.460 ;
+            RECT 0.065 22.170 107.865 22.460 ;
+            RECT 0.065 31.720 107.865 32.010 ;
+            RECT 0.890 28.490 107.040 28.780 ;
+            RECT 0.065 27.490 107.865 27.780 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 107.930 29.900 ;
+            RECT 0.000 0.000 107.930 32.900 ;
     END
 END tia_cvb
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO tia_feedback
     CLASS BLOCK  ;
     FOREIGN tia_feedback 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 7.270 BY 7.270 ;
+    SIZE 7.270 BY 8.270 ;
     SYMMETRY X Y ;
     PIN in
         DIRECTION INOUT ;
@@ -22,7 +22,7 @@ MACRO tia_feedback
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 6.380 1.180 ;
+                RECT 0.890 1.890 6.380 2.180 ;
         END
     END out
     PIN vss
@@ -30,14 +30,14 @@ MACRO tia_feedback
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 5.590 7.205 5.880 ;
+                RECT 0.065 7.090 7.205 7.380 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 7.270 7.270 ;
+            RECT 0.000 0.000 7.270 8.270 ;
         LAYER Metal2 ;
-            RECT 0.065 1.390 7.205 1.680 ;
+            RECT 0.065 0.890 7.205 1.180 ;
     END
 END tia_feedback
 END LIBRARY

@@ -7,14 +7,14 @@ MACRO tia_load
     CLASS BLOCK  ;
     FOREIGN tia_load 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.810 BY 6.800 ;
+    SIZE 5.810 BY 7.300 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 4.920 1.180 ;
+                RECT 0.890 1.890 4.920 2.180 ;
         END
     END out
     PIN vdd
@@ -30,14 +30,14 @@ MACRO tia_load
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 5.120 5.745 5.410 ;
+                RECT 0.065 6.120 5.745 6.410 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 5.810 6.800 ;
+            RECT 0.000 0.000 5.810 7.300 ;
         LAYER Metal2 ;
-            RECT 0.065 1.390 5.745 1.680 ;
+            RECT 0.065 0.890 5.745 1.180 ;
     END
 END tia_load
 END LIBRARY

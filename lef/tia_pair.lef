@@ -7,7 +7,7 @@ MACRO tia_pair
     CLASS BLOCK  ;
     FOREIGN tia_pair 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 29.750 BY 14.040 ;
+    SIZE 29.750 BY 17.040 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
@@ -22,7 +22,7 @@ MACRO tia_pair
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 5.330 29.475 5.620 ;
+                RECT 0.275 7.830 29.475 8.120 ;
         END
     END t
     PIN vb
@@ -30,7 +30,7 @@ MACRO tia_pair
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.100 28.650 1.390 ;
+                RECT 1.100 2.100 28.650 2.390 ;
         END
     END vb
     PIN vss
@@ -38,7 +38,7 @@ MACRO tia_pair
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 5.830 28.650 6.120 ;
+                RECT 1.100 7.330 28.650 7.620 ;
         END
     END vss
     PIN x
@@ -46,22 +46,22 @@ MACRO tia_pair
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.600 28.650 1.890 ;
+                RECT 1.100 3.100 28.650 3.390 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 29.750 14.040 ;
+            RECT 0.000 0.000 29.750 17.040 ;
         LAYER Metal2 ;
-            RECT 0.275 2.100 29.475 2.390 ;
-            RECT 0.275 11.650 29.475 11.940 ;
-            RECT 1.100 12.150 28.650 12.440 ;
-            RECT 1.100 12.650 28.650 12.940 ;
-            RECT 0.275 8.420 29.475 8.710 ;
-            RECT 1.100 7.920 28.650 8.210 ;
-            RECT 1.100 7.420 28.650 7.710 ;
+            RECT 0.275 1.100 29.475 1.390 ;
+            RECT 1.100 14.150 28.650 14.440 ;
+            RECT 1.100 15.150 28.650 15.440 ;
+            RECT 0.275 15.650 29.475 15.940 ;
+            RECT 1.100 10.920 28.650 11.210 ;
+            RECT 1.100 9.920 28.650 10.210 ;
+            RECT 0.275 8.920 29.475 9.210 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 29.750 14.040 ;
+            RECT 0.000 0.000 29.750 17.040 ;
     END
 END tia_pair
 END LIBRARY

@@ -7,14 +7,14 @@ MACRO tia_rd1
     CLASS BLOCK  ;
     FOREIGN tia_rd1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 15.170 BY 11.700 ;
+    SIZE 14.370 BY 12.060 ;
     SYMMETRY X Y ;
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.390 14.280 1.680 ;
+                RECT 0.890 1.390 13.480 1.680 ;
         END
     END vdd
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_rd1
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 10.520 15.105 10.810 ;
+                RECT 0.065 10.880 14.305 11.170 ;
         END
     END vss
     PIN x
@@ -30,14 +30,14 @@ MACRO tia_rd1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 14.280 1.180 ;
+                RECT 0.890 2.390 13.480 2.680 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 15.170 11.700 ;
+            RECT 0.000 0.000 14.370 12.060 ;
         LAYER Metal2 ;
-            RECT 0.065 1.890 15.105 2.180 ;
+            RECT 0.065 0.890 14.305 1.180 ;
     END
 END tia_rd1
 END LIBRARY

@@ -7,14 +7,14 @@ MACRO tia_rd2
     CLASS BLOCK  ;
     FOREIGN tia_rd2 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 14.370 BY 8.270 ;
+    SIZE 11.470 BY 12.720 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 13.480 1.180 ;
+                RECT 0.890 1.890 10.580 2.180 ;
         END
     END out
     PIN vss
@@ -22,14 +22,14 @@ MACRO tia_rd2
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 7.090 14.305 7.380 ;
+                RECT 0.065 11.540 11.405 11.830 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 14.370 8.270 ;
+            RECT 0.000 0.000 11.470 12.720 ;
         LAYER Metal2 ;
-            RECT 0.065 1.390 14.305 1.680 ;
+            RECT 0.065 0.890 11.405 1.180 ;
     END
 END tia_rd2
 END LIBRARY

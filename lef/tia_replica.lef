@@ -7,7 +7,7 @@ MACRO tia_replica
     CLASS BLOCK  ;
     FOREIGN tia_replica 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 11.150 BY 6.720 ;
+    SIZE 11.150 BY 7.720 ;
     SYMMETRY X Y ;
     PIN iref
         DIRECTION INOUT ;
@@ -22,7 +22,7 @@ MACRO tia_replica
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 4.830 10.875 5.120 ;
+                RECT 0.275 6.330 10.875 6.620 ;
         END
     END nd
     PIN vb
@@ -30,14 +30,14 @@ MACRO tia_replica
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.100 10.050 1.390 ;
+                RECT 1.100 2.100 10.050 2.390 ;
         END
     END vb
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 11.150 6.720 ;
+            RECT 0.000 0.000 11.150 7.720 ;
         LAYER Metal2 ;
-            RECT 0.275 1.600 10.875 1.890 ;
+            RECT 0.275 1.100 10.875 1.390 ;
     END
 END tia_replica
 END LIBRARY

@@ -7,14 +7,14 @@ MACRO tia_tail
     CLASS BLOCK  ;
     FOREIGN tia_tail 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 91.070 BY 7.220 ;
+    SIZE 91.070 BY 8.720 ;
     SYMMETRY X Y ;
     PIN iref
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.100 89.970 1.390 ;
+                RECT 1.100 2.100 89.970 2.390 ;
         END
     END iref
     PIN nd
@@ -22,7 +22,7 @@ MACRO tia_tail
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 5.830 89.970 6.120 ;
+                RECT 1.100 6.330 89.970 6.620 ;
         END
     END nd
     PIN t
@@ -38,14 +38,14 @@ MACRO tia_tail
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 4.830 90.795 5.120 ;
+                RECT 0.275 7.330 90.795 7.620 ;
         END
     END vdd
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 91.070 7.220 ;
+            RECT 0.000 0.000 91.070 8.720 ;
         LAYER Metal2 ;
-            RECT 0.275 1.600 90.795 1.890 ;
+            RECT 0.275 1.100 90.795 1.390 ;
     END
 END tia_tail
 END LIBRARY

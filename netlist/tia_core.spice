@@ -11,8 +11,9 @@ XM1_7 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_8 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRD1_1 vdd rd1_1 vss rppd w=2.5u l=6.98u
-XRD1_2 x rd1_1 vss rppd w=2.5u l=6.98u
+XM1_11 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XRD1_1 vdd rd1_1 vss rppd w=2.3u l=6.84u
+XRD1_2 x rd1_1 vss rppd w=2.3u l=6.84u
 * PAIR AND LOAD
 XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
@@ -22,11 +23,10 @@ XM3_1 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_2 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_3 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_4 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
-XRD2_1 out rd2_1 vss rppd w=2.3u l=4.05u
-XRD2_2 vss rd2_1 vss rppd w=2.3u l=4.05u
+XRD2_1 out vss vss rppd w=2.4u l=8u
 * FEEDBACK
 XRF_1 out in vss rppd w=1u l=2.55u
-XCF in out cap_cmim w=10u l=10u
+XCF in out cap_cmim w=9.5u l=9.5u
 * TAIL MIRROR AND DECOUPLING
 XM4_1 t iref vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
 XM4_2 t iref vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
@@ -79,6 +79,7 @@ XCVB_38 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_39 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_40 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_41 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
+XCVB_42 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCNB_1 vdd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 XCNB_2 vdd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 XCNB_3 vdd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10

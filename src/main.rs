@@ -137,6 +137,25 @@ enum Command {
         #[arg(long)]
         column: String,
     },
+    /// Measures in, x and out inside each array cell, in its schematic and in Magic's extraction, at a corner's
+    /// operating point of the design
+    Caps {
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        #[arg(long, default_value = "build/pass1/design.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        /// where `signoff extract` writes CELL.spice
+        #[arg(long, default_value = "build/extracted")]
+        extracted: PathBuf,
+        #[arg(long, default_value = "slow")]
+        corner: String,
+        #[arg(long, default_value = "signoff/tia.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/caps")]
+        runs: PathBuf,
+    },
     /// Measures the small-signal capacitance of one port of a cell's netlist, every port held at its bias
     Cap {
         netlist: PathBuf,
@@ -350,6 +369,42 @@ fn run(cli: Cli) -> Result<(), String> {
             let column = gmid::Column::parse(&column)?;
             let value = gmid::read_table(&table)?.lookup(gm_id, l, vds, column)?;
             println!("{} = {}", column.header(), gmid::significant(value));
+        }
+        Command::Caps { arrays, design: path, netlists, extracted, corner, limits, runs } => {
+            let design = sizing::read_design(&path)?;
+            let corners = limits::read_corners(&limits)?;
+            let corner = corners.iter().find(|other| other.name == corner).ok_or_else(|| format!("{}: no corner {corner}", limits.display()))?;
+            let figures = design.corner.iter().find(|figures| figures.prediction.corner == corner.name).ok_or_else(|| format!("{}: no corner {}", path.display(), corner.name))?;
+            let point = &figures.operating_point;
+            let levels = [("in", point.vout), ("out", point.vout), ("x", point.vx), ("t", point.vt), ("iref", point.vnb), ("nd", point.vnd), ("vb", design.sizes.vb), ("vdd", corner.vdd), ("vss", 0.0)];
+            let bias: BTreeMap<String, f64> = levels.iter().map(|(net, volts)| (net.to_string(), *volts)).collect();
+            println!("| cell | node | schematic fF | extracted fF |");
+            println!("|---|---|---|---|");
+            for cell in arrays::read(&arrays)?.cell {
+                let schematic = netlists.join(format!("{}.spice", cell.name));
+                let text = std::fs::read_to_string(&schematic).map_err(|error| format!("{}: {error}", schematic.display()))?;
+                if !node_cap::ports(&text, &cell.name, &schematic.display().to_string())?.iter().any(|port| ["in", "x", "out"].contains(&port.as_str())) {
+                    continue;
+                }
+                let mut measured = Vec::new();
+                for (form, folder) in [("schematic", &netlists), ("extracted", &extracted)] {
+                    let file = folder.join(format!("{}.spice", cell.name));
+                    let text = std::fs::read_to_string(&file).map_err(|error| format!("{}: {error}", file.display()))?;
+                    let ports = node_cap::ports(&text, &cell.name, &file.display().to_string())?;
+                    let levels: BTreeMap<String, f64> = ports.iter().map(|port| (port.clone(), bias.get(port).copied().unwrap_or(f64::NAN))).collect();
+                    if let Some((port, _)) = levels.iter().find(|(_, volts)| volts.is_nan()) {
+                        return Err(format!("{}: no level for the port {port}", file.display()));
+                    }
+                    for node in ["in", "x", "out"].into_iter().filter(|node| ports.iter().any(|port| port == node)) {
+                        let deck = node_cap::deck(&text, &cell.name, &ports, &levels, node, corner, 1e6)?;
+                        measured.push((form, node, node_cap::measure(&deck, &runs.join(format!("{}_{form}_{node}", cell.name)))?));
+                    }
+                }
+                for (_, node, schematic) in measured.iter().filter(|(form, _, _)| *form == "schematic") {
+                    let extracted = measured.iter().find(|(other, name, _)| *other == "extracted" && name == node).map(|(_, _, value)| *value).ok_or_else(|| format!("{}: no {node} in the extraction", cell.name))?;
+                    println!("| {} | {node} | {schematic:.1} | {extracted:.1} |", cell.name);
+                }
+            }
         }
         Command::Cap { netlist, cell, corner, node, bias, limits, runs, frequency } => {
             let corners = limits::read_corners(&limits)?;

@@ -11,6 +11,7 @@ const RES_GAP: i64 = 500;
 const BAND_GAP: i64 = 250; // terminal end to the first strap
 const STRAP: i64 = 290; // Metal2 strap height, 0.05 around Via1
 const STRAP_PITCH: i64 = 500;
+const SIGNAL_PITCH: i64 = 1000; // beside a signal strap, a third of the sidewall coupling at 500
 const VIA: i64 = 190;
 const PAD: i64 = 290; // Metal1 or Metal3 around a via
 const STUB: i64 = 260; // gate and head stubs
@@ -280,6 +281,8 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
     }
 
     // BANDS, nets in order of first use
+    // Signal nets take the bands nearest the row, then the supplies, then the ring's own net, so
+    // the stubs of a signal net stay short and no stub of a quiet net runs beside them.
     let mut bands: Vec<(String, Side, i64)> = Vec::new();
     let mut up_nets: Vec<String> = Vec::new();
     let mut down_nets: Vec<String> = Vec::new();
@@ -293,13 +296,29 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
             list.push(terminal.net.clone());
         }
     }
-    for (index, net) in up_nets.iter().enumerate() {
-        bands.push((net.clone(), Side::Up, top + BAND_GAP + STRAP_PITCH * index as i64));
+    let quiet = |net: &String| if net == rail { 2 } else { usize::from(net == "vdd" || net == "vss") };
+    up_nets.sort_by_key(quiet);
+    down_nets.sort_by_key(quiet);
+    let offsets = |nets: &[String]| -> Vec<i64> {
+        let mut offset = 0;
+        nets.iter()
+            .enumerate()
+            .map(|(index, net)| {
+                if index > 0 {
+                    offset += if quiet(&nets[index - 1]) == 0 || quiet(net) == 0 { SIGNAL_PITCH } else { STRAP_PITCH };
+                }
+                offset
+            })
+            .collect()
+    };
+    let (up_offsets, down_offsets) = (offsets(&up_nets), offsets(&down_nets));
+    for (net, offset) in up_nets.iter().zip(&up_offsets) {
+        bands.push((net.clone(), Side::Up, top + BAND_GAP + offset));
     }
-    for (index, net) in down_nets.iter().enumerate() {
-        bands.push((net.clone(), Side::Down, bottom - BAND_GAP - STRAP - STRAP_PITCH * index as i64));
+    for (net, offset) in down_nets.iter().zip(&down_offsets) {
+        bands.push((net.clone(), Side::Down, bottom - BAND_GAP - STRAP - offset));
     }
-    let row_top = top + BAND_GAP + STRAP_PITCH * up_nets.len().saturating_sub(1) as i64 + STRAP;
+    let row_top = top + BAND_GAP + up_offsets.last().copied().unwrap_or(0) + STRAP;
 
     // STUBS AND VIAS
     for terminal in &terminals {

@@ -42,18 +42,23 @@ fn build(design: &Path, folder: &Path) {
 fn a_size_changed_in_the_design_reaches_the_gds_and_lef() {
     let committed = root().join("design/pass1/design.toml");
     let text = std::fs::read_to_string(&committed).unwrap();
-    assert!(text.contains("\nm1_units = 10\n") && text.contains("\npair_unit_um = 16.0\n"), "the committed design has other sizes; change this case");
+    let value = |key: &str| -> f64 { text.lines().find_map(|line| line.strip_prefix(&format!("{key} = "))).unwrap().parse().unwrap() };
+    let (m1_units, pair_unit) = (value("m1_units") as usize, value("pair_unit_um"));
+    let other_pair = if pair_unit == 12.0 { 16.0 } else { 12.0 };
     let changed = scratch("arrays_changed");
-    std::fs::write(changed.join("design.toml"), text.replace("\nm1_units = 10\n", "\nm1_units = 12\n").replace("\npair_unit_um = 16.0\n", "\npair_unit_um = 12.0\n")).unwrap();
+    let edited = text.replace(&format!("\nm1_units = {m1_units}\n"), &format!("\nm1_units = {}\n", m1_units + 2)).replace(&format!("\npair_unit_um = {pair_unit:.1}\n"), &format!("\npair_unit_um = {other_pair:.1}\n"));
+    assert_ne!(edited, text);
+    std::fs::write(changed.join("design.toml"), edited).unwrap();
     let original = scratch("arrays_original");
     build(&committed, &original);
     build(&changed.join("design.toml"), &changed);
 
     let units = |folder: &Path| leaf_references(&folder.join("gds/tia_input.gds"), "tia_input");
-    assert_eq!(units(&original).len(), 10 + 2);
-    assert_eq!(units(&changed).len(), 12 + 2);
+    assert_eq!(units(&original).len(), m1_units + 2);
+    assert_eq!(units(&changed).len(), m1_units + 4);
     let pair = leaf_references(&changed.join("gds/tia_pair.gds"), "tia_pair");
-    assert_eq!(pair.iter().filter(|name| name.as_str() == "morgm_pmos_w12_l0p13_ng6").count(), 8, "{pair:?}");
+    let leaf = format!("morgm_pmos_w{other_pair}_l0p13_ng{}", other_pair as u32 / 2);
+    assert_eq!(pair.iter().filter(|name| **name == leaf).count(), 8, "{pair:?}");
     for cell in ["tia_input", "tia_pair"] {
         let lef = |folder: &Path| lef_size(&folder.join(format!("lef/{cell}.lef")));
         assert_ne!(lef(&original), lef(&changed), "{cell}");
@@ -68,4 +73,12 @@ fn a_missing_or_garbled_netlist_given_to_the_tiler_fails_with_its_name() {
     assert!(!ok && said.contains("garbled/tia_core.spice:4:"), "{said}");
     let (ok, said) = morgm(&["tile", "tia_nothing", "--out", &scratch("tile_nothing").display().to_string()]);
     assert!(!ok && said.contains("no cell tia_nothing"), "{said}");
+}
+
+#[test]
+fn the_capacitance_table_fails_on_a_missing_extraction_with_its_name() {
+    let (ok, said) = morgm(&["caps", "--design", "design/pass1/design.toml", "--netlists", "netlist", "--extracted", "tests/cases/no_such_extraction", "--runs", &scratch("caps_missing").display().to_string()]);
+    assert!(!ok && said.contains("no_such_extraction/tia_input.spice"), "{said}");
+    let (ok, said) = morgm(&["caps", "--design", "design/pass1/design.toml", "--netlists", "netlist", "--corner", "nocorner"]);
+    assert!(!ok && said.contains("no corner nocorner"), "{said}");
 }

@@ -143,3 +143,61 @@ tests/cases/tia_core/ holds one deck a corner, written by `morgm size`. Each run
 | slow_cold | peaking (dB) | 0.90 | 0.35 |
 
 Every figure is inside its band, and the test lists no miss. The bandwidth is predicted 1 to 3% low and the peaking 0.25 to 0.54 dB high, so the model errs on the safe side of both rows.
+
+## Arrays
+
+The core's units are drawn in eleven array cells, each placed by `morgm tile` from the units of netlist/tia_core.spice. layout/arrays.toml names the devices of each array, its pattern and its ring, and `morgm netlist` writes each array's own part of the core as netlist/CELL.spice, which is the schematic of its LVS. A size changed in the design file therefore reaches the GDS and LEF with no hand edit. Every unit is one PCell with the netlist's finger count, so the two fingers of an M1 unit share their drain. Every row has a one-finger dummy at each end with all terminals on the ring's net, except the single cmim of CF, and every array has its own closed guard ring, which is also its only substrate or well tie.
+
+| cell | devices | pattern | ring | area (µm²) | n-well |
+|---|---|---|---|---|---|
+| tia_input | M1, 11 units of 4 µm in 2 fingers | one row | ptap to vss | 167.97 | |
+| tia_pair | M2 and M3, 4 units of 16 µm each in 8 fingers | ABBA over BAAB | ntap to t | 506.94 | 506.94 µm², 93.58 µm, on t |
+| tia_tail | M4, 8 units of 32 µm in 16 fingers, and MREF, 1 unit | MREF in the middle of one row | ntap to vdd | 794.13 | on vdd |
+| tia_replica | MR, 1 unit as M3's | one row | ntap to nd | 86.08 | 86.08 µm², 37.74 µm, on nd |
+| tia_rd1 | RD1, 2 rppd segments of w 2.3 µm and l 6.84 µm in series | one row | ptap to vss | 173.30 | |
+| tia_rd2 | RD2, one rppd segment of w 2.4 µm and l 8 µm | one row | ptap to vss | 145.90 | |
+| tia_feedback | RF, one rppd segment of w 1 µm and l 2.55 µm | one row | ptap to vss | 60.12 | |
+| tia_cf | CF, one cap_cmim of 9.5 × 9.5 µm | one unit | ptap to vss | 170.10 | |
+| tia_cvb | CVB, 42 units of 20 µm in 10 fingers, L 1 µm | six rows | ptap to vss | 3550.90 | |
+| tia_cnb | CNB, 11 units of 20 µm in 10 fingers, L 1 µm | two rows | ntap to vdd | 1189.70 | on vdd |
+| tia_load | ML, 1 unit of 5 µm in 2 fingers | one row | ptap to vss | 42.41 | |
+
+Inside an array, each drain and source strip continues on Metal1 to a Metal2 strap above the row, and the gate contact bar below the row reaches its strap below. Nets strapped in more than one row are joined by Metal3 risers at the left. The top plate of CF leaves the MIM on a 1.64 µm TopMetal1 arm to a TopVia1 on a Metal5 island outside the bottom plate, and both plates drop to a Metal2 pad through Via4, Via3 and Via2, so every port of every array is labelled on Metal2. The areas are those of the signoff run named in the CI section of the README.
+
+### Wells
+
+The pair's n-well and MR's each cover their own array and ring and nothing more, and the rings are their only ties, to `t` and to `nd`. `morgm tile` reports every well it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds those figures to KLayout's merged NWell of the same GDS. Sizing cannot read the wells of its own result, so `morgm wells` tiles tia_pair and tia_replica at every pair unit of the sizing grid and writes tables/wells.csv, which sizing reads and signoff's rebuilt check holds to the fresh table. `make test` then holds the wells drawn for the chosen design to the ones its sizing used (`morgm wells --design`, within 0.1%). The schematic testbenches take the junction from the same design values through build/benches/design.inc.
+
+### Straps and the capacitance of in, x and out
+
+The straps decide most of the wiring that an array adds to `in`, `x` and `out`. Within a row, signal nets take the bands nearest the row, then vss and vdd, then the ring's own net, so the stubs of a signal net are the shortest and no stub of a quiet net runs beside them. Straps beside a signal strap are 1 µm apart (0.71 µm of space), and two quiet straps are 0.5 µm apart. Magic's sidewall term for Metal2 falls with the space, from 0.23 fF/µm at 0.21 µm to 0.06 fF/µm at 0.71 µm. The cost is a taller array, which took the pair's well from 417.69 to 506.94 µm² and its junction on `t` with it. We kept the wide pitch because it moved far more from `x` and `out` than the well adds to `t`. Measured with `morgm caps` on the arrays of the design of commit 97b54d3 (M1 of 10 units, CF of 10 µm), before and after this change:
+
+| cell | node | first-use order, 0.5 µm pitch | signal nets first, 1 µm beside them |
+|---|---|---|---|
+| tia_input | in | 57.6 fF | 53.5 fF |
+| tia_input | x | 40.9 fF | 37.2 fF |
+| tia_pair | x | 82.9 fF | 68.7 fF |
+| tia_pair | out | 69.1 fF | 54.3 fF |
+| tia_rd1 | x | 5.6 fF | 3.3 fF |
+| tia_rd2 | out | 4.7 fF | 2.5 fF |
+| tia_feedback | in, out | 1.9 fF | 0.9 fF |
+
+In tia_pair at the first pitch, 13.4 fF of `x` was coupling to the vb strap beside it.
+
+`make caps` extracts each array with `signoff extract` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (in and out at 0.604 V, x at 0.314 V, t at 0.890 V, vdd at 1.14 V) and the other ports at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. This is the run of `make caps` on the commit that the CI section of the README names.
+
+| cell | node | schematic | extracted | wiring in the extraction |
+|---|---|---|---|---|
+| tia_input | in | 59.4 fF | 58.5 fF | 6.5 fF, 1.25 fF of it to x |
+| tia_input | x | 32.3 fF | 40.9 fF | 9.5 fF |
+| tia_pair | x | 71.4 fF | 68.8 fF | 15.0 fF, 8.3 fF of it to t |
+| tia_pair | out | 38.7 fF | 54.2 fF | 18.4 fF, 11.3 fF of it to t |
+| tia_rd1 | x | 1.6 fF | 3.1 fF | 2.0 fF |
+| tia_rd2 | out | 1.2 fF | 2.3 fF | 1.7 fF |
+| tia_feedback | in | 0.2 fF | 0.9 fF | 1.0 fF |
+| tia_feedback | out | 0.2 fF | 0.9 fF | 1.0 fF |
+| tia_cf | in | 150.5 fF | 152.9 fF | 2.5 fF, 0.85 fF of it to out |
+| tia_cf | out | 150.5 fF | 153.7 fF | 3.2 fF |
+| tia_load | out | 6.4 fF | 6.6 fF | 1.0 fF |
+
+The wiring column sums the capacitors that Magic writes on the net. Part of it belongs to the PCells rather than to the straps: the drain and source strips of a finger run side by side on Metal1, about 0.3 fF a drain strip at this pitch, and over the pair's n-well each strip also couples to `t`. Against the schematic form, the arrays add about 2 fF to `in`, 7.5 fF to `x` (8.6 fF in tia_input and 1.5 fF in tia_rd1, less 2.6 fF in the pair's extracted gates) and 21 fF to `out`, 15.5 fF of it in tia_pair, before any wiring between arrays. The pass-1 allowance is 10 fF on each, so `out` is over it inside its arrays alone. The routing between arrays (morgm:layout:tia_core) and pass 2 (with the extracted form) decide the bandwidth row from here.
