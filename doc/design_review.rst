@@ -3,7 +3,7 @@ Design review
 
 The design is the ``tia`` block for IHP SG13G2 at 1.2 V, a feedback TIA whose gate reference and tail current come from a sub-1 V current-mode bandgap, as set out in the plan (morgm architecture). Every finding of the Design review of the first plan changed the plan, and no limit of the specification was eased.
 
-So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, the testbenches of the ``tia`` block on its schematic with ``morgm verify``, and the first array cells (``tia_input``, ``tia_pair``, ``tia_tail`` and ``tia_feedback``). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped``, ``rf_segment_open``, ``startup_removed``, ``rd2_from_iss``, ``rd2_halved`` and ``rf_halved``. No block has a layout yet, so every row of ``tia`` is held to its schematic. Figures named "signoff run" come from the run in the CI section of the README. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
+So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, the testbenches of the ``tia`` block on its schematic with ``morgm verify``, and the eleven array cells of the TIA core, placed from its sized netlist (doc/tia_core.md, section Arrays). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped``, ``rf_segment_open``, ``startup_removed``, ``rd2_from_iss``, ``rd2_halved`` and ``rf_halved``. No block has a layout yet, so every row of ``tia`` is held to its schematic. Figures named "signoff run" come from the run in the CI section of the README. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
 
 Findings on the first plan
 --------------------------
@@ -19,19 +19,19 @@ Findings on the first plan
    * - Nothing decouples vb. The bandgap leaves about 64 kΩ at vb, the gate of M3 follows ``t``, and the slow-corner bandwidth drops from 6.97 GHz to 0.93 GHz.
      - Blocks bandwidth and noise
      - CVB of at least 2 pF from vb to vss beside M3. The source impedance of vb is part of the prediction model.
-     - ``the_core_netlist_holds_every_unit_and_both_decouplings`` in tests/tia_core.rs requires CVB on vb and CNB on nb, each at least 2 pF at every corner of the design (2.04 pF of CVB at slow_cold). Sizing predicts with 64 kΩ behind vb. The ac testbench drives ``tia``, where the bandgap itself sits behind vb, and meets 5 GHz on the schematic at every corner (5.22 GHz at slow, signoff run). The extracted ``tia`` waits on its layout (tia:spec:bandwidth).
+     - ``the_core_netlist_holds_every_unit_and_both_decouplings`` in tests/tia_core.rs requires CVB on vb and CNB on nb, each at least 2 pF at every corner of the design (2.05 pF of CVB at slow_cold). Sizing predicts with 64 kΩ behind vb. The ac testbench drives ``tia``, where the bandgap itself sits behind vb, and meets 5 GHz on the schematic at every corner (5.11 GHz at slow, signoff run). The extracted ``tia`` waits on its layout (tia:spec:bandwidth).
    * - A real tail mirror costs the slow corner its bandwidth. M4 (8 × 20 µm) with nb undecoupled puts 110 to 260 fF on ``t`` and gives 4.3 to 4.9 GHz before wiring, against 7.6 GHz with an ideal tail.
      - Blocks bandwidth
      - The tail mirror and CNB (at least 2 pF from nb to vdd) are modelled from the first pass, and the pair width and ISS are in the sizing grid. The new start gives 5.4 to 5.7 GHz at slow with 5 fF of wiring a node.
-     - The tail mirror, CNB, the pair unit and Iref are in the sizing grid. ``prediction_against_the_schematic_at_every_corner`` holds the model, mirror included, to ngspice runs of netlist/tia_core.spice at tt, slow, fast and slow_cold. The schematic of ``tia`` gives 5.95, 5.22 and 6.96 GHz at tt, slow and fast (signoff run). The extracted ``tia`` waits on its layout (tia:spec:bandwidth).
+     - The tail mirror, CNB, the pair unit and Iref are in the sizing grid. ``prediction_against_the_schematic_at_every_corner`` holds the model, mirror included, to ngspice runs of netlist/tia_core.spice at tt, slow, fast and slow_cold. The schematic of ``tia`` gives 5.82, 5.11 and 6.80 GHz at tt, slow and fast (signoff run). The extracted ``tia`` waits on its layout (tia:spec:bandwidth).
    * - CF is sized at the fast corner alone. With the real tail, slow and slow-cold peak more than fast (1.7 dB at slow-cold with 5 fF a node).
      - Blocks peaking
      - CF is sized against the largest peaking over the corners and the crossings.
-     - Sizing takes CF as the least that holds the greatest peaking over tt, slow, fast and slow_cold to 1.0 dB. ``least_bandwidth_and_greatest_peaking_in_both_orders`` in tests/tia_core.rs checks that pick. The schematic of ``tia`` peaks by 0.21 dB at most, at fast (signoff run). The extracted ``tia`` waits on its layout (tia:spec:peaking), and the crossings are not run yet (morgm:study:crossings).
+     - Sizing takes CF as the least that holds the greatest peaking over tt, slow, fast and slow_cold to 1.0 dB. ``least_bandwidth_and_greatest_peaking_in_both_orders`` in tests/tia_core.rs checks that pick. The schematic of ``tia`` peaks by 0.06 dB at most, at fast (signoff run). The extracted ``tia`` waits on its layout (tia:spec:peaking), and the crossings are not run yet (morgm:study:crossings).
    * - The tail runs out of headroom and the mirror does not track. At ss, −40 °C and 1.14 V the VSD of M4 falls to 0.10 V and ISS to 0.6 mA. A fixed Rb gives ISS of 0.75, 0.94 and 1.12 mA over slow, tt and fast, and no width of M4 reaches a VDSsat of 90 mV or less.
      - Blocks sizing, degrades balance
      - Headroom is budgeted at slow-cold, Rb is replaced by the replica MR with its gate at vb, and VDSsat is taken as 2·ID/gm with 50 mV of margin.
-     - ``headroom_rule_just_past_and_just_inside`` in tests/tia_core.rs, and sizing checks the rule at tt, slow, fast and slow_cold. MR breaks it at tt and fast in every grid point (morgm:sizing:headroom_mr). The op testbench measures VDS − vdss of every MOS device of the core on the block, and the row headroom holds it to 50 mV at every corner. On the schematic MR misses it at tt and fast (−23 and −102 mV, signoff run) and every other device keeps at least 57 mV (tia:spec:headroom/schematic). The op testbench is not run at the crossings yet (morgm:study:crossings).
+     - ``headroom_rule_just_past_and_just_inside`` in tests/tia_core.rs, and sizing checks the rule at tt, slow, fast and slow_cold. MR breaks it at tt and fast in every grid point (morgm:sizing:headroom_mr). The op testbench measures VDS − vdss of every MOS device of the core on the block, and the row headroom holds it to 50 mV at every corner. On the schematic MR misses it at tt and fast (−25 and −104 mV, signoff run) and every other device keeps at least 61.7 mV (tia:spec:headroom/schematic). The op testbench is not run at the crossings yet (morgm:study:crossings).
    * - The model's capacitances leave out the junctions. PSP reports a Cdd of 3.8 fF for a 160 µm M4, where an AC run gives 260 fF.
      - Degrades every prediction
      - Table capacitances are taken from the AC admittance.
@@ -39,7 +39,7 @@ Findings on the first plan
    * - The rd2_from_iss fault cannot fail output_dc. RF carries no DC, and RD2 = VGS1/ISS moves ``out`` by only −35 to −49 mV, inside ±100 mV.
      - Blocks sign-off (faults check)
      - The fault entry expects spec:bandwidth to fail instead, which drops to 2.4 to 2.8 GHz.
-     - The fault ``rd2_from_iss`` patches the relation that sizing uses. Sizing then refuses every grid point, because M3 takes the whole tail and M4 loses its headroom at slow (30.9 mV at the pass-1 point), so no netlist carries the fault and the faults check takes the refusal of ``make pass1`` as the catch. The fault ``rd2_halved`` plants the same error in the built netlist, and spec:bandwidth fails on it (0.32 GHz at slow, signoff run).
+     - The fault ``rd2_from_iss`` patches the relation that sizing uses. Sizing then refuses every grid point, because M3 takes the whole tail and M4 loses its headroom at slow, so no netlist carries the fault and the faults check takes the refusal of ``make pass1`` as the catch. The fault ``rd2_halved`` plants the same error in the built netlist, and spec:bandwidth fails on it (0.32 GHz at slow, signoff run).
    * - A locked agreement band has no measured figure. The band holds op.vout_v, but the op testbench prints only idd_ma and vout_offset_mv.
      - Blocks morgm verify
      - The op testbench prints vout_v.
@@ -59,7 +59,7 @@ Findings on the first plan
    * - RD1 exceeds the rppd current limit at fast. About 0.95 mA flows in 3 µm of width (0.315 mA/µm) with bcs resistors at 1.26 V.
      - Degrades reliability, no sign-off check
      - Every rppd width is sized at its largest corner current, which makes RD1 at least 4.5 µm wide.
-     - ``rppd_current_rule_just_past_and_just_inside`` in tests/tia_core.rs. The design's RD1 carries 0.723 mA at fast in 2.5 µm of width, widened from 2.4 µm once the bandgap's Iref at fast was known.
+     - ``rppd_current_rule_just_past_and_just_inside`` in tests/tia_core.rs. The design's RD1 carries 0.686 mA at fast in 2.3 µm of width.
    * - CI does not close on 2 cores. A 25 minute run on 8 cores scales to about 80 minutes on 2, against the 60 minute limit.
      - Blocks CI
      - Only ``tia``, ``tia_core`` and ``bandgap`` are signed off once built, each fault is one named entry, and every CI time is measured under ``taskset -c 0,1`` and written in the README.
@@ -67,7 +67,7 @@ Findings on the first plan
    * - transimpedance_1k is out of reach. Zt stays below RF, RF above about 1.1 kΩ costs the slow-corner bandwidth, and at RF = 800 Ω Zt cannot pass 59 dBΩ.
      - Stretch row only
      - None, because this topology cannot reach the row without failing the binding bandwidth row. The row stays printed as unmet with its best figure.
-     - The stretch row, printed unmet in every signoff run (55.13 dBΩ at fast on the schematic, signoff run).
+     - The stretch row, printed unmet in every signoff run (55.17 dBΩ at fast on the schematic, signoff run).
    * - The bandgap has a second operating point. With the start-up sensing the mirror's NMOS diode, the core sat at a = b = 0.11 V and Vb = 26 mV at tt and 1.14 V, and a DC temperature sweep fell into that state at some corners.
      - Blocks every row through Vb and Iref
      - The start-up senses node a. The bandgap testbench sweeps temperature and supply in both directions, and the startup row ramps the supply at every corner and crossing.
@@ -75,7 +75,7 @@ Findings on the first plan
    * - rhigh would move Iref with temperature. Iref follows 1/R, and rhigh's −2300 ppm/K moves the tail current by ±13% over −40 °C to 75 °C.
      - Degrades the TIA's margins at the corners
      - The bandgap resistors are rppd (170 ppm/K).
-     - (15) R1, R2A, R2B and R3 are rppd. The bandgap testbench measured Iref of 150.1, 133.2 and 172.3 µA at tt, slow and fast, close to 1/R of rppd, and the row vref_design_iref holds it within 5% of morgm's prediction at each corner (0.97% at most). ``prediction_against_the_schematic_at_every_corner`` in tests/bandgap.rs holds Vb and Iref to ngspice at all four corners.
+     - (15) R1, R2A, R2B and R3 are rppd. The bandgap testbench measured Iref of 160.2, 142.1 and 184.0 µA at tt, slow and fast, close to 1/R of rppd, and the row vref_design_iref holds it within 5% of morgm's prediction at each corner (1.11% at most). ``prediction_against_the_schematic_at_every_corner`` in tests/bandgap.rs holds Vb and Iref to ngspice at all four corners.
 
 Later cases
 -----------
@@ -97,7 +97,7 @@ Further cases were raised against the plan after these fixes, the first three as
    * - A few millivolts of OTA offset can hold the bandgap low, and no start-up run includes mismatch. At −40 °C (VBE of 0.79 V at 5 µA) with node a at 0.65 V, Q1 carries about 5 nA and a and b differ by at most 2.5 mV across 75 kΩ. A 5 mV offset of the wrong sign or 1% of mirror mismatch outweighs this.
      - Blocks every row through Vb and Iref
      - The startup testbench runs fixed-seed mismatch samples at every corner and is judged on absolute Vb and Iref. The start-up compares node a with the VBE of a replica npn13G2 at about 0.5 µA, never with a MOS threshold, and its window is specified against VBE over temperature with three sigma of amplifier, mirror and comparator offset.
-     - (18) The startup row over 10 mismatch samples at tt, slow and fast (0.139 µs at most on the schematic). Sizing refuses a window margin under zero at any temperature of any corner (least 25.2 mV, doc/bandgap.md), tested by ``headroom_and_window_rules_just_past_and_just_inside``, ``the_window_takes_the_least_margin_in_either_order`` and ``the_sized_bandgap_keeps_every_rule`` in tests/bandgap.rs. The row waits on the bandgap layout (tia:spec:startup).
+     - (18) The startup row over 10 mismatch samples at tt, slow and fast (0.141 µs at most on the schematic). Sizing refuses a window margin under zero at any temperature of any corner (least 24.6 mV, doc/bandgap.md), tested by ``headroom_and_window_rules_just_past_and_just_inside``, ``the_window_takes_the_least_margin_in_either_order`` and ``the_sized_bandgap_keeps_every_rule`` in tests/bandgap.rs. The row waits on the bandgap layout (tia:spec:startup).
    * - A fast supply ramp starts a Banba core that has no start-up at all. Without a start-up the core sat at Vb = 0 in an operating point, yet settled at 0.287 V after a 1 µs or 10 µs ramp.
      - Check cannot fail
      - The startup testbench starts from the low state at full supply (the mirror gate held at vdd by .ic, without uic), after a 100 µs ramp and after a 1 µs ramp, and takes the slowest. The row counts only once ``startup_removed`` fails it.
@@ -105,14 +105,14 @@ Further cases were raised against the plan after these fixes, the first three as
    * - The tail current at slow was taken from an ideal Iref. An Iref of 150 µA at tt is about 136 µA at slow, where rppd is 10% high, and the probe point of 5.17 GHz and 1.25 dB becomes 5.06 GHz and 1.48 dB.
      - Degrades bandwidth and peaking
      - Prediction and the TIA's testbenches take Iref from the bandgap at each corner.
-     - (19) After sizing the bandgap, ``morgm size`` predicts the TIA with the bandgap's Iref of each corner (131.9 µA at slow), widens RD1 and RD2 where that Iref needs it, and writes the schematic decks of tests/cases/tia_core with the same Iref, which ``prediction_against_the_schematic_at_every_corner`` in tests/tia_core.rs runs. Every testbench of ``tia`` holds the bandgap, whose Iref at slow was 133.2 µA in the bandgap testbench, and the schematic meets 5.22 GHz and 0.09 dB there (signoff run).
+     - (19) After sizing the bandgap, ``morgm size`` predicts the TIA with the bandgap's Iref of each corner (140.6 µA at slow), widens RD1 and RD2 where that Iref needs it, and writes the schematic decks of tests/cases/tia_core with the same Iref, which ``prediction_against_the_schematic_at_every_corner`` in tests/tia_core.rs runs. Every testbench of ``tia`` holds the bandgap, whose Iref at slow was 142.1 µA in the bandgap testbench, and the schematic meets 5.11 GHz there with no peaking (signoff run).
    * - The headroom rule and the bandwidth row cannot both be met at the starting point. VSD3 + VSD4 = VDD − VGS1 = 0.444 V at slow against 0.407 V of VDSsat for M3 and M4, so Vb only moves the shortfall between the two devices.
      - Blocks bandwidth, or sizing finds nothing
      - Sizing treats Vb, W1, RD1, the pair, the tail and Iref as one trade with the rule kept at every corner and at slow_cold, and the margin on bandwidth is made in layout.
-     - (20) ``headroom_rule_just_past_and_just_inside`` in tests/tia_core.rs and the sizing grid. On the block the row headroom holds the op testbench's VDS − vdss to 50 mV at every corner. On the schematic M3 keeps 57 to 76 mV and M4 71 to 282 mV, and only MR misses (tia:spec:headroom/schematic, signoff run).
+     - (20) ``headroom_rule_just_past_and_just_inside`` in tests/tia_core.rs and the sizing grid. On the block the row headroom holds the op testbench's VDS − vdss to 50 mV at every corner. On the schematic M3 keeps 62 to 80 mV and M4 73 to 283 mV, and only MR misses (tia:spec:headroom/schematic, signoff run).
    * - The pair's n-well junction on ``t`` is missing from the budget and the predictions. The four-terminal sg13_lv_pmos has no substrate node, and its model cannot hold the well-to-substrate junction. A well holding 128 µm of PMOS, its dummies and its ring covers a few hundred µm², typically tens of fF, and the slow corner stood at 5.4 GHz against 5 GHz before this load.
      - Blocks bandwidth
      - The junction is computed from well area and perimeter and added to ``t`` (and to ``nd`` for the well of MR) in sizing and prediction. If the extraction leaves it out, it is added explicitly to the simulated netlist.
-     - (21) Every testbench of ``tia`` adds the kit's ddnwpsub on ``t`` and ``nd`` with the well's area and perimeter, and the ac testbench prints its capacitance at the operating point (54.54 fF on ``t`` at slow on the schematic, against 54.06 fF from the kit's diode values at the same bias, signoff run). It costs 1.5% of the bandwidth at slow (doc/tia_core.md). ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds the tiler's well figures to KLayout. That the junction lands on ``t`` of the extracted netlist waits on the layout (morgm:model:nwell_junction).
+     - (21) Every testbench of ``tia`` adds the kit's ddnwpsub on ``t`` and ``nd`` with the well's area and perimeter, and the ac testbench prints its capacitance at the operating point (60.59 fF on ``t`` at slow on the schematic, signoff run). It costs 1.3% of the bandwidth at slow (doc/tia_core.md). ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds the tiler's well figures to KLayout. Sizing and the testbenches take the wells from tables/wells.csv, which `morgm wells` writes from the pair and replica arrays tiled at every pair unit of the grid, and ``make test`` holds the wells drawn for the design to the ones sizing used (``morgm wells --design``, tested by ``drawn_wells_are_held_to_the_ones_sizing_used`` in tests/wells.rs). That the junction lands on ``t`` of the extracted netlist waits on the layout (morgm:model:nwell_junction).
 
-We read the extraction of ``tia_pair`` that ``signoff extract signoff/tia.toml tia_pair`` wrote from the layout of this issue. Its n-well covers 417.69 µm² with a perimeter of 87.58 µm, as measured with KLayout on build/gds/tia_pair.gds. At the kit's diode values for the well (70.13 aF/µm² and 0.471 fF/µm) that is about 29 fF of area and 41 fF of sidewall, about 71 fF at 0 V. The extracted netlist holds only 0.36 fF from ``t`` to the substrate, all of it wiring, because Magic's SG13G2 extraction rules define no well junction. The junction must therefore be added explicitly to the simulated netlist, and the row stays open as morgm:model:nwell_junction.
+We read the extraction of the first ``tia_pair``, drawn at the plan's starting sizes, that ``signoff extract signoff/tia.toml tia_pair`` wrote. Its n-well covers 417.69 µm² with a perimeter of 87.58 µm, as measured with KLayout on build/gds/tia_pair.gds. At the kit's diode values for the well (70.13 aF/µm² and 0.471 fF/µm) that is about 29 fF of area and 41 fF of sidewall, about 71 fF at 0 V. The extracted netlist holds only 0.36 fF from ``t`` to the substrate, all of it wiring, because Magic's SG13G2 extraction rules define no well junction. The junction must therefore be added explicitly to the simulated netlist, and the row stays open as morgm:model:nwell_junction.

@@ -28,3 +28,26 @@ fn leaf_terminals_match_the_pcell_pins() {
     let (ok, log) = klayout("tests/pcell_pin.py", &[("pins", edited.display().to_string()), ("leaf", "morgm_nmos_w2_l0p13_ng1".into())]);
     assert!(!ok, "{log}");
 }
+
+// A cmim leaf: terminal 2 is the Metal5 bottom plate, 0.6 um around the MIM on every side, and
+// terminal 1 the TopMetal1 top plate over the MIM's middle.
+#[test]
+fn cmim_leaf_gives_both_plates() {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("pcell_cmim");
+    std::fs::create_dir_all(&folder).unwrap();
+    let list = r#"{"leaves":[{"name":"morgm_cmim_w9p5_l9p5","pcell":"cmim","params":{"w":"9.5u","l":"9.5u"}}]}"#;
+    std::fs::write(folder.join("leaves.json"), list).unwrap();
+    let pins = folder.join("leaves.pins.json");
+    let (ok, log) = klayout(
+        "layout/leaves.py",
+        &[("leaves", folder.join("leaves.json").display().to_string()), ("gds", folder.join("leaves.gds").display().to_string()), ("pins", pins.display().to_string())],
+    );
+    assert!(ok, "{log}");
+    let leaves = morgm::leaves::read_pins(&pins).unwrap();
+    let leaf = &leaves["morgm_cmim_w9p5_l9p5"];
+    assert_eq!((leaf.body.width(), leaf.body.height()), (9500, 9500));
+    assert_eq!(leaf.terminals["2"][0], leaf.body.grown(600));
+    let top = leaf.terminals["1"][0];
+    assert_eq!((top.center_x(), top.center_y()), (leaf.body.center_x(), leaf.body.center_y()));
+    assert!(top.width() > 8000 && top.width() < 10000, "{top:?}");
+}

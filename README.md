@@ -1,24 +1,31 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the four device arrays of the TIA core at the plan's starting sizes, which it carries through sign-off. The layouts of the core, the bandgap and the top are not built yet, so every row is held to the schematic, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the eleven device arrays of the TIA core, placed from the sized netlist and carried through sign-off (doc/tia_core.md, section Arrays). The floorplan and routing of the core, and the layouts of the bandgap and the top, are not built yet, so every row is held to the schematic, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
-    make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the four array cells
-    make test    # cargo test, the build, fresh gm/ID tables, the repeat check, signoff run signoff/tia.toml and morgm verify
+    make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the eleven array cells
+    make test    # cargo test, the build, fresh tables, the wells check, the repeat check, signoff run signoff/tia.toml and morgm verify
 
-`make views` copies the built netlists, LEF, gm/ID tables and pass-1 design file over the committed ones in netlist/, lef/, tables/gmid/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps alone, and `make pass1` the sizing alone. `make repeat` sizes and netlists a second time from nothing and fails unless the files come out byte-equal.
+`make views` copies the built netlists, LEF, gm/ID tables, well table and pass-1 design file over the committed ones in netlist/, lef/, tables/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, and `make pass1` the sizing alone. `make repeat` sizes, netlists and tiles a second time from nothing and fails unless the netlists, design file, GDS and LEF come out byte-equal. `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
 
 ## Cells
 
 | cell | devices | pattern | ring | area (µm²) |
 |---|---|---|---|---|
-| tia_input | M1, sg13_lv_nmos, 15 units of 2 µm, L 0.13 µm | one row of 15 | ptap to vss | 140.11 |
-| tia_pair | M2 and M3, sg13_lv_pmos, 4 units of 16 µm each in 8 fingers | ABBA over BAAB | ntap to t, own n-well | 417.69 |
-| tia_tail | M4, 8 units of 20 µm in 10 fingers, and MREF, 1 unit | AAAABAAAA | ntap to vdd | 458.69 |
-| tia_feedback | RF, 4 rppd segments of w 1 µm and l 0.6 µm in series, 900 Ω | one row of 4 | ptap to vss | 69 |
+| tia_input | M1 | one row | ptap to vss | 167.97 |
+| tia_pair | M2 and M3 | ABBA over BAAB | ntap to t, own n-well | 506.94 |
+| tia_tail | M4 and MREF | MREF in the middle of one row | ntap to vdd | 794.13 |
+| tia_replica | MR | one row | ntap to nd, own n-well | 86.08 |
+| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 173.30 |
+| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 145.90 |
+| tia_feedback | RF | one row of rppd segments | ptap to vss | 60.12 |
+| tia_cf | CF | one cap_cmim | ptap to vss | 170.10 |
+| tia_cvb | CVB | six rows | ptap to vss | 3550.90 |
+| tia_cnb | CNB | two rows | ntap to vdd | 1189.70 |
+| tia_load | ML | one row | ptap to vss | 42.41 |
 
-Every row has a one-finger dummy at each end, with all its terminals on the ring's net. The areas are those of the signoff run named under CI.
+Each array holds every unit of its devices as netlist/tia_core.spice lists them, one PCell a unit, and every MOS or rppd row has a one-finger dummy at each end with all its terminals on the ring's net. The areas are those of the signoff run named under CI.
 
 ## gm/ID tables
 
@@ -44,7 +51,7 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 ## TIA core sizing
 
-`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice and build/netlist/bandgap.spice, one instance a unit, and build/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner). The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
+`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice and build/netlist/bandgap.spice, one instance a unit, each array's part of the core as build/netlist/CELL.spice, and build/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner). The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
 ## TIA block and its testbenches
 
@@ -62,10 +69,12 @@ On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs i
 
 ## Flow
 
-1. `morgm netlist` writes build/netlist/CELL.spice from layout/arrays.toml, one instance a unit.
-2. `morgm leaves` lists the leaves that these netlists and their dummies need in build/layout/leaves.json.
-3. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
-4. `morgm tile CELL` places the leaves from the pattern, draws the gate contacts, the Metal2 straps and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
+1. `morgm size` writes build/pass1/design.toml, and `morgm netlist` the netlists of the core, the bandgap and the block. The TIA and bandgap modules make each design as one list of instances, and the netlister writes any such list.
+2. `morgm netlist` also writes each array's part of the core, from layout/arrays.toml, which names only the devices, pattern and ring of each array.
+3. `morgm leaves` lists the leaves that the arrays and their dummies need in build/layout/leaves.json, with those of the pair and replica arrays at every pair unit of the sizing grid.
+4. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
+5. `morgm tile CELL` places the units of build/netlist/tia_core.spice in the array's pattern, draws the gate contacts, the Metal2 straps, the Metal3 risers, the plate connections of a cmim and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
+6. `morgm wells` tiles the pair and replica arrays at every pair unit of the grid and writes build/tables/wells.csv, and `morgm wells --design` holds the wells drawn for the design to the ones its sizing used.
 
 ## Tools
 

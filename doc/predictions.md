@@ -12,32 +12,32 @@ Printed by `morgm verify` after the signoff run of the CI section of the README.
 
 | corner | figure | form | predicted | measured | ratio or difference | band | status |
 |---|---|---|---|---|---|---|---|
-| tt | ac.zt_dbohm | schematic | 55.7310 | 55.7260 | 0.0050 | difference -2 to 2 | inside |
-| tt | ac.bw_ghz | schematic | 5.7770 | 5.9492 | 0.9711 | ratio 0.75 to 1.33 | inside |
-| tt | ac.peaking_db | schematic | 0.3701 | 0.1057 | 0.2644 | difference -1 to 1 | inside |
-| tt | noise.in_pa_rthz | schematic | 8.6372 | 8.7796 | 0.9838 | ratio 0.75 to 1.33 | inside |
-| tt | op.idd_ma | schematic | 2.2035 | 2.2079 | 0.9980 | ratio 0.85 to 1.18 | inside |
-| tt | op.vout_v | schematic | 0.5882 | 0.5885 | -0.0003 | difference -0.05 to 0.05 | inside |
-| tt | bandgap.vb_v | schematic | 0.2600 | 0.2592 | 0.0008 | difference -0.02 to 0.02 | inside |
-| tt | bandgap.iref_ua | schematic | 150.0100 | 150.0770 | 0.9996 | ratio 0.85 to 1.18 | inside |
+| tt | ac.zt_dbohm | schematic | 55.7610 | 55.7688 | -0.0078 | difference -2 to 2 | inside |
+| tt | ac.bw_ghz | schematic | 5.6501 | 5.8157 | 0.9715 | ratio 0.75 to 1.33 | inside |
+| tt | ac.peaking_db | schematic | 0.1982 | 0.0000 | 0.1982 | difference -1 to 1 | inside |
+| tt | noise.in_pa_rthz | schematic | 8.8129 | 8.9666 | 0.9829 | ratio 0.75 to 1.33 | inside |
+| tt | op.idd_ma | schematic | 2.2473 | 2.2518 | 0.9980 | ratio 0.85 to 1.18 | inside |
+| tt | op.vout_v | schematic | 0.5764 | 0.5766 | -0.0003 | difference -0.05 to 0.05 | inside |
+| tt | bandgap.vb_v | schematic | 0.2500 | 0.2492 | 0.0008 | difference -0.02 to 0.02 | inside |
+| tt | bandgap.iref_ua | schematic | 159.9600 | 160.2200 | 0.9984 | ratio 0.85 to 1.18 | inside |
 | tt | tia_core.wiring_fF | layout |  |  |  | ratio 0.67 to 1.5 | open: the tiler writes no wiring estimate of tia_core and tia_core has no layout yet (morgm:layout:tia_core) |
-| slow | ac.zt_dbohm | schematic | 56.3420 | 56.3372 | 0.0048 | difference -2 to 2 | inside |
-| slow | ac.bw_ghz | schematic | 5.0750 | 5.2234 | 0.9716 | ratio 0.75 to 1.33 | inside |
-| slow | ac.peaking_db | schematic | 0.3536 | 0.0916 | 0.2620 | difference -1 to 1 | inside |
-| slow | noise.in_pa_rthz | schematic | 9.0073 | 9.1608 | 0.9832 | ratio 0.75 to 1.33 | inside |
-| slow | op.idd_ma | schematic | 1.8825 | 1.8884 | 0.9969 | ratio 0.85 to 1.18 | inside |
-| slow | op.vout_v | schematic | 0.6036 | 0.6037 | -0.0001 | difference -0.05 to 0.05 | inside |
-| slow | bandgap.vb_v | schematic | 0.2614 | 0.2606 | 0.0008 | difference -0.02 to 0.02 | inside |
-| slow | bandgap.iref_ua | schematic | 131.8800 | 133.1580 | 0.9904 | ratio 0.85 to 1.18 | inside |
+| slow | ac.zt_dbohm | schematic | 56.3990 | 56.3893 | 0.0097 | difference -2 to 2 | inside |
+| slow | ac.bw_ghz | schematic | 4.9796 | 5.1071 | 0.9750 | ratio 0.75 to 1.33 | inside |
+| slow | ac.peaking_db | schematic | 0.2486 | 0.0000 | 0.2486 | difference -1 to 1 | inside |
+| slow | noise.in_pa_rthz | schematic | 9.1798 | 9.3401 | 0.9828 | ratio 0.75 to 1.33 | inside |
+| slow | op.idd_ma | schematic | 1.9219 | 1.9281 | 0.9968 | ratio 0.85 to 1.18 | inside |
+| slow | op.vout_v | schematic | 0.5921 | 0.5922 | -0.0001 | difference -0.05 to 0.05 | inside |
+| slow | bandgap.vb_v | schematic | 0.2514 | 0.2506 | 0.0008 | difference -0.02 to 0.02 | inside |
+| slow | bandgap.iref_ua | schematic | 140.5600 | 142.1140 | 0.9891 | ratio 0.85 to 1.18 | inside |
 | slow | tia_core.wiring_fF | layout |  |  |  | ratio 0.67 to 1.5 | open: the tiler writes no wiring estimate of tia_core and tia_core has no layout yet (morgm:layout:tia_core) |
-| fast | ac.zt_dbohm | schematic | 55.1160 | 55.1313 | -0.0153 | difference -2 to 2 | inside |
-| fast | ac.bw_ghz | schematic | 6.7286 | 6.9556 | 0.9674 | ratio 0.75 to 1.33 | inside |
-| fast | ac.peaking_db | schematic | 0.4988 | 0.2132 | 0.2856 | difference -1 to 1 | inside |
-| fast | noise.in_pa_rthz | schematic | 7.9972 | 8.0943 | 0.9880 | ratio 0.75 to 1.33 | inside |
-| fast | op.idd_ma | schematic | 2.6118 | 2.6135 | 0.9994 | ratio 0.85 to 1.18 | inside |
-| fast | op.vout_v | schematic | 0.5817 | 0.5819 | -0.0002 | difference -0.05 to 0.05 | inside |
-| fast | bandgap.vb_v | schematic | 0.2598 | 0.2587 | 0.0010 | difference -0.02 to 0.02 | inside |
-| fast | bandgap.iref_ua | schematic | 173.3800 | 172.2750 | 1.0064 | ratio 0.85 to 1.18 | inside |
+| fast | ac.zt_dbohm | schematic | 55.1470 | 55.1702 | -0.0232 | difference -2 to 2 | inside |
+| fast | ac.bw_ghz | schematic | 6.5819 | 6.7955 | 0.9686 | ratio 0.75 to 1.33 | inside |
+| fast | ac.peaking_db | schematic | 0.3208 | 0.0583 | 0.2625 | difference -1 to 1 | inside |
+| fast | noise.in_pa_rthz | schematic | 8.1546 | 8.2721 | 0.9858 | ratio 0.75 to 1.33 | inside |
+| fast | op.idd_ma | schematic | 2.6623 | 2.6641 | 0.9993 | ratio 0.85 to 1.18 | inside |
+| fast | op.vout_v | schematic | 0.5697 | 0.5698 | -0.0001 | difference -0.05 to 0.05 | inside |
+| fast | bandgap.vb_v | schematic | 0.2499 | 0.2489 | 0.0010 | difference -0.02 to 0.02 | inside |
+| fast | bandgap.iref_ua | schematic | 184.9700 | 183.9900 | 1.0053 | ratio 0.85 to 1.18 | inside |
 | fast | tia_core.wiring_fF | layout |  |  |  | ratio 0.67 to 1.5 | open: the tiler writes no wiring estimate of tia_core and tia_core has no layout yet (morgm:layout:tia_core) |
 
-Every figure lies inside its band. The bandwidth is predicted 3% low at each corner and the peaking 0.26 to 0.29 dB high, as in the core's own comparison (doc/tia_core.md, section Prediction against the schematic), so the model errs on the safe side of both rows.
+Every figure lies inside its band. The bandwidth is predicted 2.5 to 3.1% low and the peaking 0.20 to 0.26 dB high, as in the core's own comparison (doc/tia_core.md, section Prediction against the schematic), so the model errs on the safe side of both rows.

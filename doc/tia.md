@@ -7,7 +7,7 @@ The block `tia` holds one `tia_core` and one `bandgap`. The bandgap drives the g
 | port | direction | description |
 |---|---|---|
 | in | input | photodiode current |
-| out | output | to the next stage, DC level VGS1 (0.588 V at tt) |
+| out | output | to the next stage, DC level VGS1 (0.576 V at tt) |
 | vdd | supply | 1.14 V to 1.26 V |
 | vss | ground | substrate and ground |
 
@@ -29,9 +29,9 @@ Note that op.sp reads each device by its schematic name (@n.xdut.xcore.xm1_1.nsg
 
 ## Well junctions
 
-The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the estimate in the design file (417.71 µm² and 87.58 µm for the pair, 113.89 µm² and 45.99 µm for MR). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 417.69 µm² and 87.58 µm.
+The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them (506.94 µm² and 93.58 µm for the pair, 86.078 µm² and 37.74 µm for MR). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 506.94 µm² and 93.58 µm.
 
-The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 54.54 fF at slow with `t` at 0.891 V, against 54.0 fF from the kit's diode values in `device::nwell_junction` at the same bias, and MR's well 26.28 fF.
+The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 60.59 fF at slow with `t` at 0.887 V, and MR's well 22.03 fF.
 
 ## Figures on the schematic
 
@@ -39,29 +39,29 @@ From the signoff run of the CI section of the README. Every binding row is met o
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| Zt (dBΩ) | 55.73 | 56.34 | 55.13 | ≥ 54 |
-| bandwidth (GHz) | 5.949 | 5.223 | 6.956 | ≥ 5 |
-| peaking (dB) | 0.106 | 0.092 | 0.213 | ≤ 1.5 |
-| input noise (pA/√Hz) | 8.78 | 9.16 | 8.09 | ≤ 15 |
-| supply current (mA) | 2.208 | 1.888 | 2.614 | ≤ 4 |
-| output level (V) | 0.5885 | 0.6037 | 0.5819 | |
-| least headroom (mV) | −23.0 (MR) | 70.8 (M4) | −101.9 (MR) | ≥ 50 |
+| Zt (dBΩ) | 55.77 | 56.39 | 55.17 | ≥ 54 |
+| bandwidth (GHz) | 5.816 | 5.107 | 6.796 | ≥ 5 |
+| peaking (dB) | 0 | 0 | 0.058 | ≤ 1.5 |
+| input noise (pA/√Hz) | 8.97 | 9.34 | 8.27 | ≤ 15 |
+| supply current (mA) | 2.252 | 1.928 | 2.664 | ≤ 4 |
+| output level (V) | 0.5766 | 0.5922 | 0.5698 | |
+| least headroom (mV) | −25.1 (MR) | 72.7 (M4) | −104.4 (MR) | ≥ 50 |
 
-Over the 40 mismatch samples at tt the output level lies between −3.2 mV and +3.3 mV of its design value of 0.5882 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (55.13 dBΩ at fast against 60).
+Over the 40 mismatch samples at tt the output level lies between −4.3 mV and +3.4 mV of its design value of 0.5764 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (55.17 dBΩ at fast against 60).
 
-The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 57 mV at every corner.
+The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 61.7 mV at every corner.
 
 | device | tt | slow | fast | 2·ID/gm margin at slow, from sizing |
 |---|---|---|---|---|
-| M1 | 116.4 | 135.4 | 106.3 | 140.6 |
-| M2 | 657.2 | 695.3 | 641.5 | 713.0 |
-| M3 | 59.7 | 75.7 | 57.0 | 73.3 |
-| M4 | 179.9 | 70.8 | 281.5 | 88.6 |
-| MREF | 169.6 | 79.2 | 241.5 | 97.6 |
-| MR | −23.0 | 97.6 | −101.9 | 98.3 |
-| ML | 1016.6 | 959.4 | 1079.6 | 952.2 |
+| M1 | 111.6 | 129.8 | 103.0 | 138.1 |
+| M2 | 650.0 | 688.1 | 634.3 | 704.0 |
+| M3 | 64.2 | 79.9 | 61.7 | 76.0 |
+| M4 | 181.7 | 72.7 | 283.2 | 89.3 |
+| MREF | 170.5 | 80.6 | 242.0 | 97.6 |
+| MR | −25.1 | 95.6 | −104.4 | 94.4 |
+| ML | 1022.3 | 964.4 | 1086.3 | 959.5 |
 
-The last column is the margin that sizing computes from the gm/ID tables, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 18 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2.
+The last column is the margin that sizing computes from the gm/ID tables, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 17 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2.
 
 ## Faults
 
@@ -69,6 +69,6 @@ The last column is the margin that sizing computes from the gm/ID tables, VDS �
 |---|---|---|
 | rd2_from_iss | tests/faults/rd2_from_iss.patch takes the pair load as VGS1/ISS in the relation that sizing uses | `make pass1` fails with "no grid point meets the rules" |
 | rd2_halved | tests/faults/halve_resistor.py RD2 doubles the width of every RD2 segment in the built netlist | spec:bandwidth (0.32 GHz at slow) |
-| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.49 dBΩ at fast) |
+| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.58 dBΩ at fast) |
 
-With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. At the pass-1 grid point M4 keeps 30.9 mV at slow against 50 mV. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (3.93, 0.32 and 2.09 GHz at tt, slow and fast).
+With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (2.74, 0.32 and 2.06 GHz at tt, slow and fast).

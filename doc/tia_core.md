@@ -18,82 +18,82 @@ Everything below is pass 1, which reads no layout estimate. The figures come fro
 
 | device | units | unit size | value |
 |---|---|---|---|
-| M1 | 10 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm | W 40 µm |
-| RD1 | 2 segments | rppd w 2.5 µm, l 6.98 µm | 1501 Ω |
+| M1 | 11 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm | W 44 µm |
+| RD1 | 2 segments | rppd w 2.3 µm, l 6.84 µm | 1599 Ω |
 | M2, M3 | 4 each | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm | W 64 µm each |
-| RD2 | 2 segments | rppd w 2.3 µm, l 4.05 µm | 972 Ω |
+| RD2 | 1 segment | rppd w 2.4 µm, l 8 µm | 892 Ω |
 | RF | 1 segment | rppd w 1 µm, l 2.55 µm | 725 Ω |
-| CF | 1 | cap_cmim 10 × 10 µm | 152 fF |
+| CF | 1 | cap_cmim 9.5 × 9.5 µm | 137 fF at tt from the kit's cmim terms |
 | M4 | 8 | sg13_lv_pmos w 32 µm, 16 fingers, L 0.13 µm | W 256 µm |
 | MREF | 1 | as one unit of M4 | |
 | MR | 1 | as one unit of M3 | |
-| CVB | 41 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb | 2.04 pF at slow_cold, 3.89 pF at tt |
-| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb | 2.16 pF at slow, 2.2 pF at tt |
+| CVB | 42 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb | 2.05 pF at slow_cold, 3.72 pF at tt |
+| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb | 2.18 pF at slow, 2.22 pF at tt |
 | ML | 1 | sg13_lv_nmos w 5 µm, 2 fingers, L 0.13 µm | |
 
-Vb is 0.26 V and Iref is 150 µA at tt. Resistor values are at tt. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm (RD1 0.723 mA at fast in 2.5 µm, RD2 0.664 mA in 2.3 µm). The search gave RD1 2.4 µm, and the bandgap's Iref at fast raises ID1 past what that width carries, so RD1 is widened after the bandgap is sized.
+Vb is 0.25 V and Iref is 160 µA at tt. Resistor values are at tt. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm (RD1 0.686 mA at fast in 2.3 µm, RD2 0.712 mA in 2.4 µm).
 
 ## Operating point
 
-The operating point is solved from the tables at each corner, with Iref at the bandgap's predicted value (150.0 µA at tt, 131.9 µA at slow, 173.4 µA at fast and 132.1 µA at slow_cold). The slow_cold column is the crossing (ss, −40 °C, 1.14 V).
+The operating point is solved from the tables at each corner, with Iref at the bandgap's predicted value (160.0 µA at tt, 140.6 µA at slow, 185.0 µA at fast and 140.8 µA at slow_cold). The slow_cold column is the crossing (ss, −40 °C, 1.14 V).
 
 | node or current | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| x (V) | 0.299 | 0.314 | 0.285 | 0.336 |
-| in, out (V) | 0.588 | 0.604 | 0.582 | 0.655 |
-| t (V) | 0.851 | 0.890 | 0.826 | 0.949 |
-| nb (V) | 0.677 | 0.577 | 0.760 | 0.511 |
-| nd (V) | 0.862 | 0.881 | 0.866 | 0.925 |
-| ID1 (mA) | 0.601 | 0.499 | 0.723 | 0.492 |
-| M3 (mA) | 0.605 | 0.565 | 0.664 | 0.620 |
-| ML (mA) | 0.127 | 0.104 | 0.149 | 0.096 |
+| x (V) | 0.288 | 0.303 | 0.276 | 0.328 |
+| in, out (V) | 0.576 | 0.592 | 0.570 | 0.645 |
+| t (V) | 0.847 | 0.886 | 0.822 | 0.945 |
+| nb (V) | 0.673 | 0.573 | 0.756 | 0.507 |
+| nd (V) | 0.859 | 0.878 | 0.864 | 0.921 |
+| ID1 (mA) | 0.570 | 0.474 | 0.686 | 0.467 |
+| M3 (mA) | 0.646 | 0.601 | 0.712 | 0.665 |
+| ML (mA) | 0.113 | 0.093 | 0.132 | 0.085 |
 
 Headroom is VDS − 2·ID/gm in mV, and the rule asks for 50 mV at every corner.
 
 | device | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| M1 | 122 | 141 | 108 | 184 |
-| M2 | 669 | 713 | 645 | 818 |
-| M3 | 57 | 73 | 51 | 108 |
-| M4 | 195 | 89 | 291 | 56 |
-| MREF | 184 | 98 | 251 | 81 |
-| MR | −37 | 98 | −152 | 246 |
-| ML | 1009 | 952 | 1072 | 978 |
+| M1 | 120 | 138 | 107 | 183 |
+| M2 | 660 | 704 | 637 | 810 |
+| M3 | 60 | 76 | 54 | 109 |
+| M4 | 196 | 89 | 291 | 58 |
+| MREF | 184 | 98 | 250 | 82 |
+| MR | −42 | 94 | −159 | 241 |
+| ML | 1017 | 960 | 1079 | 985 |
 
 MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold. The replica still does its work in triode: at fast the predicted and simulated tail currents agree within 0.1%. The sizing checks every other device against the rule, and MR stays open as morgm:sizing:headroom_mr in signoff/pending with the attempts made.
 
 ## Predicted figures
 
-The prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (417.7 µm², 87.6 µm) and on `nd` (113.9 µm², 46.0 µm). The well sizes are estimated from the drawn tia_pair and tia_tail. The tiler now reports the wells it draws (doc/tia.md, section Well junctions), and the sized arrays will take the junction from those figures. The supply current is that of the core. The bandgap draws 103 to 128 µA more (Bandgap, section Predicted and measured figures).
+The prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (506.9 µm², 93.6 µm) and on `nd` (86.1 µm², 37.7 µm). The well sizes are those that the tiler draws in tia_pair and tia_replica at the chosen pair unit, which sizing reads from tables/wells.csv (section Arrays, subsection Wells). The supply current is that of the core. The bandgap draws 100 to 125 µA more (Bandgap, section Predicted and measured figures).
 
 | figure | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|
-| Zt (dBΩ) | 55.73 | 56.34 | 55.12 | 56.71 | ≥ 54 |
-| bandwidth (GHz) | 5.21 | 4.57 | 6.08 | 5.00 | ≥ 5 |
-| peaking (dB) | 0.81 | 0.77 | 0.98 | 0.55 | ≤ 1.5 |
-| input noise (pA/√Hz) | 8.74 | 9.10 | 8.09 | 7.40 | ≤ 15 |
-| supply current, core (mA) | 2.089 | 1.779 | 2.483 | 1.736 | ≤ 4 with the bandgap |
-| output DC level (V) | 0.5882 | 0.6036 | 0.5817 | 0.6554 | |
-| tail current (mA) | 1.212 | 1.045 | 1.438 | 1.016 | |
+| Zt (dBΩ) | 55.76 | 56.40 | 55.15 | 56.76 | ≥ 54 |
+| bandwidth (GHz) | 5.11 | 4.50 | 5.96 | 4.92 | ≥ 5 |
+| peaking (dB) | 0.66 | 0.68 | 0.85 | 0.47 | ≤ 1.5 |
+| input noise (pA/√Hz) | 8.90 | 9.27 | 8.25 | 7.55 | ≤ 15 |
+| supply current, core (mA) | 2.136 | 1.822 | 2.538 | 1.779 | ≤ 4 with the bandgap |
+| output DC level (V) | 0.5764 | 0.5921 | 0.5697 | 0.6450 | |
+| tail current (mA) | 1.293 | 1.115 | 1.535 | 1.086 | |
 
-The design value of the output DC level is the tt figure, 0.5882 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification the margins are:
+The design value of the output DC level is the tt figure, 0.5764 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification the margins are:
 - Zt 1.1 dB at fast, the least, which is the 1 dB that sizing keeps.
-- Bandwidth −0.43 GHz at slow (4.57 GHz). The row is not met with this wiring allowance, and the margin must come from the layout of `in`, `x` and `out`. Note that slow_cold meets it by only 2 MHz.
-- Peaking 0.52 dB at fast. Sizing holds the predicted peaking to 1.0 dB because the model reads 0.25 to 0.54 dB high.
-- Noise 5.9 pA/√Hz at slow.
-- Supply current 1.52 mA at fast for the core, and 1.39 mA once the bandgap's 128 µA at fast is added.
+- Bandwidth −0.50 GHz at slow (4.50 GHz). The row is not met with this wiring allowance, and the margin must come from the layout of `in`, `x` and `out`. Note that slow_cold misses it too, by 0.08 GHz (4.92 GHz).
+- Peaking 0.65 dB at fast. Sizing holds the predicted peaking to 1.0 dB because the model reads 0.21 to 0.56 dB high.
+- Noise 5.7 pA/√Hz at slow.
+- Supply current 1.46 mA at fast for the core, and 1.34 mA once the bandgap's 125 µA at fast is added.
 
 ## The pair's n-well junction
 
-The n-well of M2 and M3 is tied to `t` and carries a junction to the substrate that sg13_lv_pmos leaves out. Sizing and prediction add it at the well's bias, and every testbench of the block adds the kit's ddnwpsub with the same area and perimeter (doc/tia.md, section Well junctions). The figures below come from the ac testbench on the schematic of `tia`. The column with the junction is the signoff run of the CI section of the README. The column without it is `signoff sim signoff/tia.toml ac --schematic` at each corner on the same commit, with a copy of benches/ac.sp that lacks the two ddnwpsub lines.
+The n-well of M2 and M3 is tied to `t` and carries a junction to the substrate that sg13_lv_pmos leaves out. Sizing and prediction add it at the well's bias, and every testbench of the block adds the kit's ddnwpsub with the same area and perimeter (doc/tia.md, section Well junctions). The figures below come from the ac testbench on the schematic of `tia`. The column with the junction is the signoff run of the CI section of the README. The column without it is `signoff sim signoff/tia.toml ac --schematic` at each corner on the same commit, with a copy of benches/ac.sp that lacks the two ddnwpsub lines and the four lines that print their capacitance.
 
 | corner | V(t) | junction on t | bandwidth with | bandwidth without | peaking with | peaking without |
 |---|---|---|---|---|---|---|
-| tt | 0.850 V | 54.58 fF | 5.949 GHz | 6.040 GHz | 0.106 dB | 0 |
-| slow | 0.891 V | 54.54 fF | 5.223 GHz | 5.303 GHz | 0.092 dB | 0 |
-| fast | 0.824 V | 50.61 fF | 6.956 GHz | 7.041 GHz | 0.213 dB | 0 |
+| tt | 0.846 V | 60.69 fF | 5.816 GHz | 5.885 GHz | 0 | 0 |
+| slow | 0.887 V | 60.59 fF | 5.107 GHz | 5.174 GHz | 0 | 0 |
+| fast | 0.820 V | 56.09 fF | 6.796 GHz | 6.867 GHz | 0.058 dB | 0 |
 
-The junction costs 1.5% of the bandwidth at slow and adds about 0.1 dB of peaking, and the slow corner still meets 5 GHz on the schematic, so the design is left as sized. At 0 V the same well would present 76 fF, which is why the junction is taken at its bias.
+The junction costs 1.3% of the bandwidth at slow and adds 0.06 dB of peaking at fast and none at tt and slow. The slow corner still meets 5 GHz on the schematic, by 0.11 GHz, so the design is left as sized.
 
 ## Sizing
 
@@ -101,7 +101,7 @@ The search is a fixed grid, so every run gives the same answer. Each point fixes
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Of 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range, 220 the rppd current, and 35 found no RF and CF. 465 were sized.
+Of 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range, 220 the rppd current, and 43 found no RF and CF. 457 were sized.
 
 ## Model
 
@@ -113,36 +113,36 @@ tests/cases/tia_core/ holds one deck a corner, written by `morgm size`. Each run
 
 | corner | figure | predicted | simulated |
 |---|---|---|---|
-| tt | Zt (dBΩ) | 55.75 | 55.73 |
-| tt | bandwidth (GHz) | 5.24 | 5.37 |
-| tt | noise (pA/√Hz) | 8.80 | 8.95 |
-| tt | supply (mA) | 2.089 | 2.090 |
-| tt | out (V) | 0.5882 | 0.5883 |
-| tt | tail current (mA) | 1.212 | 1.211 |
-| tt | peaking (dB) | 0.97 | 0.72 |
-| slow | Zt (dBΩ) | 56.36 | 56.34 |
-| slow | bandwidth (GHz) | 4.60 | 4.71 |
-| slow | noise (pA/√Hz) | 9.17 | 9.32 |
-| slow | supply (mA) | 1.779 | 1.782 |
-| slow | out (V) | 0.6036 | 0.6037 |
-| slow | tail current (mA) | 1.045 | 1.045 |
-| slow | peaking (dB) | 0.93 | 0.66 |
-| fast | Zt (dBΩ) | 55.13 | 55.14 |
-| fast | bandwidth (GHz) | 6.11 | 6.29 |
-| fast | noise (pA/√Hz) | 8.16 | 8.26 |
-| fast | supply (mA) | 2.483 | 2.483 |
-| fast | out (V) | 0.5817 | 0.5817 |
-| fast | tail current (mA) | 1.438 | 1.437 |
-| fast | peaking (dB) | 1.17 | 0.88 |
-| slow_cold | Zt (dBΩ) | 56.73 | 56.69 |
-| slow_cold | bandwidth (GHz) | 5.06 | 5.13 |
-| slow_cold | noise (pA/√Hz) | 7.52 | 7.63 |
-| slow_cold | supply (mA) | 1.736 | 1.742 |
-| slow_cold | out (V) | 0.6554 | 0.6555 |
-| slow_cold | tail current (mA) | 1.016 | 1.020 |
-| slow_cold | peaking (dB) | 0.90 | 0.35 |
+| tt | Zt (dBΩ) | 55.78 | 55.77 |
+| tt | bandwidth (GHz) | 5.15 | 5.27 |
+| tt | noise (pA/√Hz) | 8.97 | 9.13 |
+| tt | supply (mA) | 2.136 | 2.137 |
+| tt | out (V) | 0.5764 | 0.5764 |
+| tt | tail current (mA) | 1.293 | 1.292 |
+| tt | peaking (dB) | 0.84 | 0.63 |
+| slow | Zt (dBΩ) | 56.41 | 56.39 |
+| slow | bandwidth (GHz) | 4.53 | 4.62 |
+| slow | noise (pA/√Hz) | 9.34 | 9.49 |
+| slow | supply (mA) | 1.822 | 1.824 |
+| slow | out (V) | 0.5921 | 0.5922 |
+| slow | tail current (mA) | 1.115 | 1.115 |
+| slow | peaking (dB) | 0.86 | 0.56 |
+| fast | Zt (dBΩ) | 55.16 | 55.17 |
+| fast | bandwidth (GHz) | 6.00 | 6.17 |
+| fast | noise (pA/√Hz) | 8.32 | 8.43 |
+| fast | supply (mA) | 2.538 | 2.537 |
+| fast | out (V) | 0.5697 | 0.5696 |
+| fast | tail current (mA) | 1.535 | 1.534 |
+| fast | peaking (dB) | 1.03 | 0.79 |
+| slow_cold | Zt (dBΩ) | 56.77 | 56.73 |
+| slow_cold | bandwidth (GHz) | 4.98 | 5.02 |
+| slow_cold | noise (pA/√Hz) | 7.68 | 7.78 |
+| slow_cold | supply (mA) | 1.779 | 1.781 |
+| slow_cold | out (V) | 0.6450 | 0.6450 |
+| slow_cold | tail current (mA) | 1.086 | 1.087 |
+| slow_cold | peaking (dB) | 0.80 | 0.24 |
 
-Every figure is inside its band, and the test lists no miss. The bandwidth is predicted 1 to 3% low and the peaking 0.25 to 0.54 dB high, so the model errs on the safe side of both rows.
+Every figure is inside its band, and the test lists no miss. The bandwidth is predicted 1 to 3% low and the peaking 0.21 to 0.56 dB high, so the model errs on the safe side of both rows.
 
 ## Arrays
 
@@ -184,7 +184,7 @@ The straps decide most of the wiring that an array adds to `in`, `x` and `out`. 
 
 In tia_pair at the first pitch, 13.4 fF of `x` was coupling to the vb strap beside it.
 
-`make caps` extracts each array with `signoff extract` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (in and out at 0.604 V, x at 0.314 V, t at 0.890 V, vdd at 1.14 V) and the other ports at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. This is the run of `make caps` on the commit that the CI section of the README names.
+`make caps` extracts each array with `signoff extract` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (in and out at 0.592 V, x at 0.303 V, t at 0.886 V, vdd at 1.14 V) and every port but the measured one at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. This is the run of `make caps` on the commit that the CI section of the README names.
 
 | cell | node | schematic | extracted | wiring in the extraction |
 |---|---|---|---|---|
