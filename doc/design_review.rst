@@ -55,7 +55,7 @@ Findings on the first plan
    * - A stale estimate feeds the sizing. With an old parasitics file in the tree, pass 1 sizes from it, the committed netlist becomes a third iteration, and the rebuilt check can fail.
      - Blocks sign-off
      - Pass 1 reads no estimate, pass 2 reads only the output of pass 1, and both are Makefile targets.
-     - ``make repeat`` within ``make test`` sizes and netlists a second time from nothing and requires byte-equal netlists and design file. Pass 1 is the Makefile target ``pass1`` and reads no estimate. Pass 2 is not built yet (morgm:layout:tia_core).
+     - ``make repeat`` within ``make test`` sizes, netlists and tiles a second time from nothing and requires byte-equal netlists, design file, GDS and LEF. Pass 1 is the Makefile target ``pass1`` and reads no estimate. Pass 2 is not built yet (morgm:layout:tia_core).
    * - RD1 exceeds the rppd current limit at fast. About 0.95 mA flows in 3 µm of width (0.315 mA/µm) with bcs resistors at 1.26 V.
      - Degrades reliability, no sign-off check
      - Every rppd width is sized at its largest corner current, which makes RD1 at least 4.5 µm wide.
