@@ -5,11 +5,11 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 tables test repeat views caps clean
+.PHONY: all pass1 tables test repeat views caps antenna clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 
-all: $(CELLS:%=build/gds/%.gds) $(NETLISTS)
+all: build/gds/tia_core.gds $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
@@ -43,6 +43,10 @@ $(NETLISTS) build/benches/design.inc &: build/pass1/design.toml layout/arrays.to
 build/gds/%.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
 	$(MORGM) tile $*
 
+# THE CORE, its arrays placed in the floorplan and the nets between them routed
+build/gds/tia_core.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
+	$(MORGM) core
+
 # WELLS
 # Sizing reads the committed tables/wells.csv, the wells that the tiler draws on t and nd at every
 # pair unit of the grid. This is the fresh table that signoff holds the committed copy to.
@@ -69,7 +73,7 @@ views: all tables
 	mkdir -p netlist lef tables/gmid
 	mkdir -p design/pass1
 	cp $(NETLISTS) netlist/
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/lef/%.lef) build/lef/tia_core.lef lef/
 	cp build/tables/gmid/*.csv tables/gmid/
 	cp build/tables/wells.csv tables/
 	cp build/pass1/design.toml design/pass1/
@@ -78,6 +82,7 @@ test:
 	cargo test --locked
 	$(MAKE) all tables
 	$(MAKE) build/layout/wells.stamp
+	$(MAKE) antenna
 	$(MAKE) repeat
 	signoff run signoff/tia.toml
 	$(MORGM) verify
@@ -93,6 +98,14 @@ repeat: all
 	for file in build/repeat/*.gds; do cmp $$file build/gds/$$(basename $$file) || exit 1; done
 	for file in build/repeat/*.lef; do cmp $$file build/lef/$$(basename $$file) || exit 1; done
 	cmp build/repeat/design.toml build/pass1/design.toml
+
+# ANTENNA RULES on the core, which signoff does not run. With --antenna_only the kit's script
+# writes a dated folder where it is started, so it starts in an emptied folder of build/.
+antenna: build/gds/tia_core.gds
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	cd build/antenna && python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=../gds/tia_core.gds --topcell=tia_core --antenna_only
+	$(MORGM) antenna build/antenna
 
 # CAPACITANCE of in, x and out inside each array, schematic against Magic's extraction, at the
 # slow corner's operating point of the design. Not part of the build; doc/tia_core.md quotes it.

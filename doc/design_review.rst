@@ -3,7 +3,7 @@ Design review
 
 The design is the ``tia`` block for IHP SG13G2 at 1.2 V, a feedback TIA whose gate reference and tail current come from a sub-1 V current-mode bandgap, as set out in the plan (morgm architecture). Every finding of the Design review of the first plan changed the plan, and no limit of the specification was eased.
 
-So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, the testbenches of the ``tia`` block on its schematic with ``morgm verify``, and the eleven array cells of the TIA core, placed from its sized netlist (doc/tia_core.md, section Arrays). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped``, ``rf_segment_open``, ``startup_removed``, ``rd2_from_iss``, ``rd2_halved`` and ``rf_halved``. No block has a layout yet, so every row of ``tia`` is held to its schematic. Figures named "signoff run" come from the run in the CI section of the README. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
+So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, the testbenches of the ``tia`` block on its schematic with ``morgm verify``, and the eleven array cells of the TIA core, placed from its sized netlist (doc/tia_core.md, section Arrays). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped``, ``rf_segment_open``, ``startup_removed``, ``rd2_from_iss``, ``rd2_halved`` and ``rf_halved``. The core ``tia_core`` is placed and routed and is measured on its extraction by the core testbench (doc/tia_core.md, section Core layout). The bandgap and the top have no layout yet, so every row of ``tia`` is held to its schematic. Figures named "signoff run" come from the run in the CI section of the README. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
 
 Findings on the first plan
 --------------------------

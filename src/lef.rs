@@ -18,6 +18,16 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
 /// A block macro: each port's labelled Metal2 as its pin, every other piece of
 /// metal under an obstruction. Metal1, and Metal3 and above where drawn, are blocked over the whole cell.
 pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>) -> Result<String, String> {
+    write_on(drawing, outline, ports, METAL2)
+}
+
+const METALS: [(Layer, &str); 6] = [(METAL1, "Metal1"), (METAL2, "Metal2"), (METAL3, "Metal3"), (METAL4, "Metal4"), (METAL5, "Metal5"), (TOPMETAL1, "TopMetal1")];
+
+/// The same with the pins on another metal. The metal of the pins keeps its other pieces as
+/// obstructions, the metals below it are blocked whole, and those above it wherever drawn.
+pub fn write_on(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, pin_layer: Layer) -> Result<String, String> {
+    let pin_index = METALS.iter().position(|(layer, _)| *layer == pin_layer).ok_or("pins on a layer that is no metal")?;
+    let pin_name = METALS[pin_index].1;
     let mut cell = LefMacro::new(drawing.name.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });
     cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
@@ -37,20 +47,22 @@ pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>) -
             direction: Some(LefPinDirection::Inout),
             use_: Some(use_),
             shape: None,
-            ports: vec![LefPort { class: None, layers: vec![layer("Metal2", &[*shape])] }],
+            ports: vec![LefPort { class: None, layers: vec![layer(pin_name, &[*shape])] }],
             ..Default::default()
         });
     }
 
     // OBSTRUCTIONS
     let pinned: Vec<&Rect> = ports.values().collect();
-    let others: Vec<Rect> = drawing.on(METAL2).map(|s| s.rect).filter(|r| !pinned.contains(&r)).collect();
-    cell.obs.push(layer("Metal1", &[outline]));
-    if !others.is_empty() {
-        cell.obs.push(layer("Metal2", &others));
-    }
-    for (metal, name) in [(METAL3, "Metal3"), (METAL4, "Metal4"), (METAL5, "Metal5"), (TOPMETAL1, "TopMetal1")] {
-        if drawing.on(metal).next().is_some() {
+    for (index, (metal, name)) in METALS.iter().enumerate() {
+        if index < pin_index {
+            cell.obs.push(layer(name, &[outline]));
+        } else if index == pin_index {
+            let others: Vec<Rect> = drawing.on(*metal).map(|s| s.rect).filter(|r| !pinned.contains(&r)).collect();
+            if !others.is_empty() {
+                cell.obs.push(layer(name, &others));
+            }
+        } else if drawing.on(*metal).next().is_some() {
             cell.obs.push(layer(name, &[outline]));
         }
     }

@@ -1,8 +1,10 @@
+pub mod antenna;
 pub mod arrays;
 pub mod bandgap;
 pub mod bench;
 pub mod complex;
 pub mod device;
+pub mod floorplan;
 pub mod gds;
 pub mod geometry;
 pub mod gmid;
@@ -16,6 +18,7 @@ pub mod pattern;
 pub mod raw;
 pub mod relations;
 pub mod response;
+pub mod route;
 pub mod schematic;
 pub mod ring;
 pub mod sizing;

@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{arrays, bandgap, bench, gds, gmid, leaves, lef, limits, netlist, ngspice, node_cap, schematic, sizing, tia, tia_bench, tile, verify, wells};
+use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, route, schematic, sizing, tia, tia_bench, tile, verify, wells};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -45,6 +45,21 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Places the arrays of the core in the floorplan, routes the nets between them and writes the core's GDS and LEF
+    Core {
+        #[arg(long, default_value = "layout/floorplan.toml")]
+        floorplan: PathBuf,
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "build/layout")]
+        leaves: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Fails unless the one antenna report under a folder, from the kit's run_drc.py, holds no violation
+    Antenna { folder: PathBuf },
     /// Tiles the arrays whose ring ties a well to a signal node at every pair unit of the grid, and writes their
     /// wells; with --design, holds the wells drawn for the design to the ones its sizing used
     Wells {
@@ -97,7 +112,7 @@ enum Command {
     },
     /// Reduces a bench's run folder to its figures, as the bench's post step
     Bench {
-        /// bandgap, startup, ac, noise or op
+        /// bandgap, startup, ac, noise, op or core
         bench: String,
         /// the run folder (default: $SIGNOFF_DIR)
         #[arg(long)]
@@ -271,6 +286,55 @@ fn run(cli: Cli) -> Result<(), String> {
             let wells = serde_json::to_string_pretty(&tile::wells(&tiled.drawing)).map_err(|error| error.to_string())?;
             write(&out.join("layout").join(format!("{cell}.wells.json")), &(wells + "\n"))?;
         }
+        Command::Core { floorplan: plan_path, arrays, netlists, leaves: folder, out } => {
+            let plan = floorplan::Floorplan::read(&plan_path)?;
+            let file = arrays::read(&arrays)?;
+            let core_path = netlists.join("tia_core.spice");
+            let core = core_netlist(&core_path)?;
+            let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
+            let mut tiled = std::collections::BTreeMap::new();
+            for name in plan.cells() {
+                let spec = file.cell.iter().find(|cell| cell.name == name).ok_or_else(|| format!("{}: {name} is no array of {}", plan_path.display(), arrays.display()))?;
+                tiled.insert(name.clone(), tile::tile(spec, &spec.netlist(&core)?, &pins)?);
+            }
+            if let Some(missing) = file.cell.iter().find(|cell| !tiled.contains_key(&cell.name)) {
+                return Err(format!("{}: the floorplan does not place {}", plan_path.display(), missing.name));
+            }
+            let placed = floorplan::place(&plan, &floorplan::outlines(&tiled, &pins))?;
+            let mut drawing = floorplan::merge(&plan.name, &placed, &tiled);
+            let mut accesses = Vec::new();
+            for place in &placed {
+                for (net, rect) in &tiled[&place.name].ports {
+                    accesses.push(route::Access { net: net.clone(), cell: place.name.clone(), rect: rect.shifted(place.x, place.y) });
+                }
+            }
+            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["t", "nd", "vdd", "vss"])?;
+
+            // PORTS on the first drop of each port's net
+            let mut ports = std::collections::BTreeMap::new();
+            for port in &core.ports {
+                let net = routed.iter().find(|net| &net.net == port).ok_or_else(|| format!("{}: the port {port} is not routed", plan.name))?;
+                let rect = net.drops[0];
+                drawing.add(geometry::METAL3_PIN, rect, Some(port));
+                drawing.labels.push(geometry::Label { layer: geometry::METAL3_TEXT, text: port.clone(), x: rect.center_x(), y: rect.center_y() });
+                ports.insert(port.clone(), rect);
+            }
+            let outline = tile::bounds(&drawing, &pins);
+            let gds_path = out.join("gds").join(format!("{}.gds", plan.name));
+            make_parent(&gds_path)?;
+            gds::write(&drawing, &folder.join("leaves.gds"), &gds_path)?;
+            let text = lef::write_on(&drawing, outline, &ports, geometry::METAL3)?;
+            write(&out.join("lef").join(format!("{}.lef", plan.name)), &format!("# {} written by morgm core from {} and {}\n{text}", plan.name, plan_path.display(), core_path.display()))?;
+        }
+        Command::Antenna { folder } => {
+            let path = antenna::report(&folder)?;
+            let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+            let list = antenna::violations(&text, &path.display().to_string())?;
+            if !list.is_empty() {
+                return Err(format!("{}: {} antenna violations: {}", path.display(), list.len(), list.join(", ")));
+            }
+            println!("morgm antenna: {} holds no violation", path.display());
+        }
         Command::Wells { arrays, leaves: folder, out, design } => {
             let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
             if let Some(path) = design {
@@ -349,8 +413,13 @@ fn run(cli: Cli) -> Result<(), String> {
                 "startup" => bench::startup_figures(&folder, &corner, &include)?,
                 "ac" => tia_bench::ac_figures(&folder)?,
                 "noise" => tia_bench::noise_figures(&folder)?,
+                "core" => {
+                    let mut list = tia_bench::ac_figures(&folder)?;
+                    list.extend(tia_bench::noise_figures(&folder)?);
+                    list
+                }
                 "op" => tia_bench::op_figures(&folder, &include)?,
-                other => return Err(format!("no bench '{other}': bandgap, startup, ac, noise or op")),
+                other => return Err(format!("no bench '{other}': bandgap, startup, ac, noise, op or core")),
             };
             print!("{}", bench::format_figures(&figures));
         }

@@ -45,3 +45,21 @@ pub fn integrate(frequency: &[f64], density: &[f64]) -> Result<f64, String> {
     }
     Ok(sum)
 }
+
+/// The lowest point of a magnitude response before its peak, in dB against the first point:
+/// the least value ahead of the highest local maximum. A response with no local maximum has no
+/// dip and gives 0.
+pub fn dip_db(frequency: &[f64], magnitude: &[f64]) -> Result<f64, String> {
+    if frequency.len() != magnitude.len() || frequency.len() < 3 {
+        return Err(format!("a response of {} frequencies and {} magnitudes", frequency.len(), magnitude.len()));
+    }
+    if frequency.windows(2).any(|pair| pair[1] <= pair[0]) || magnitude.iter().any(|m| !m.is_finite() || *m <= 0.0) {
+        return Err("a response whose frequencies do not rise or whose magnitudes are not positive".into());
+    }
+    let decibel: Vec<f64> = magnitude.iter().map(|m| 20.0 * (m / magnitude[0]).log10()).collect();
+    let peak = (1..decibel.len() - 1).filter(|&k| decibel[k] > decibel[k - 1] && decibel[k] >= decibel[k + 1]).max_by(|&a, &b| decibel[a].total_cmp(&decibel[b]).then(b.cmp(&a)));
+    Ok(match peak {
+        Some(peak) => decibel[..peak].iter().copied().fold(0.0, f64::min),
+        None => 0.0,
+    })
+}

@@ -32,10 +32,14 @@ pub fn transimpedance(folder: &Path) -> Result<(f64, f64, f64), String> {
 
 // FIGURES
 
-/// Zt at the first frequency, the first -3 dB crossing and the peaking, from ac.raw.
+/// Zt at the first frequency, the first -3 dB crossing, the peaking and the lowest point before
+/// the peak, from ac.raw.
 pub fn ac_figures(folder: &Path) -> Result<Vec<(String, f64)>, String> {
     let (zt, bandwidth, peaking) = transimpedance(folder)?;
-    Ok(vec![("zt_dbohm".into(), 20.0 * zt.log10()), ("bw_ghz".into(), bandwidth / 1e9), ("peaking_db".into(), peaking)])
+    let path = folder.join("ac.raw");
+    let (frequency, magnitude) = magnitude(&path, "v(out)")?;
+    let dip = response::dip_db(&frequency, &magnitude).map_err(|error| format!("{}: {error}", path.display()))?;
+    Ok(vec![("zt_dbohm".into(), 20.0 * zt.log10()), ("bw_ghz".into(), bandwidth / 1e9), ("peaking_db".into(), peaking), ("dip_db".into(), dip)])
 }
 
 /// Input noise density by integrate-and-divide: the output noise in noise.raw over its whole

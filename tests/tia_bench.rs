@@ -29,6 +29,7 @@ fn ac_figures_of_a_single_pole_without_peak() {
     assert!((figure(&figures, "zt_dbohm") - 60.0).abs() < 0.01);
     assert!(within(figure(&figures, "bw_ghz"), 5.0, 0.01));
     assert_eq!(figure(&figures, "peaking_db"), 0.0);
+    assert_eq!(figure(&figures, "dip_db"), 0.0);
 }
 
 #[test]
@@ -39,6 +40,35 @@ fn ac_figures_of_a_second_order_response_with_peak() {
     assert!((figure(&figures, "zt_dbohm") - 60.0).abs() < 0.01);
     assert!(within(figure(&figures, "bw_ghz"), 6.360, 0.01));
     assert!((figure(&figures, "peaking_db") - 1.249).abs() < 0.02);
+    assert_eq!(figure(&figures, "dip_db"), 0.0, "the response rises to its peak without a dip");
+}
+
+// The dip is the band edge: the first -3 dB crossing lies in the dip, ahead of the peak.
+#[test]
+fn ac_figures_of_a_response_that_dips_before_its_peak() {
+    let figures = ac_figures(&run("dip", "ac_figures_of_a_response_that_dips_before_its_peak")).unwrap();
+    println!("{figures:?}");
+    assert!((figure(&figures, "dip_db") + 3.2).abs() < 0.02);
+    assert!((figure(&figures, "peaking_db") - 1.670).abs() < 0.02);
+    let bandwidth = figure(&figures, "bw_ghz");
+    assert!(bandwidth > 1.0 && bandwidth < 2.51, "{bandwidth}");
+}
+
+#[test]
+fn dip_takes_the_highest_peak_in_either_order() {
+    let frequency: Vec<f64> = (0..9).map(|k| 1e6 * 10f64.powi(k)).collect();
+    let db = |values: &[f64]| values.iter().map(|v| 10f64.powf(v / 20.0)).collect::<Vec<f64>>();
+    // a small bump, a dip to -2, then a higher peak; and the same with the higher peak first
+    let later = db(&[0.0, 0.5, -1.0, -2.0, 1.0, -1.0, -5.0, -9.0, -20.0]);
+    assert!((morgm::response::dip_db(&frequency, &later).unwrap() + 2.0).abs() < 1e-9);
+    let earlier = db(&[0.0, 1.0, -1.0, -2.0, 0.5, -1.0, -5.0, -9.0, -20.0]);
+    assert_eq!(morgm::response::dip_db(&frequency, &earlier).unwrap(), 0.0);
+    let falling = db(&[0.0, -0.1, -1.0, -2.0, -3.0, -4.0, -5.0, -9.0, -20.0]);
+    assert_eq!(morgm::response::dip_db(&frequency, &falling).unwrap(), 0.0);
+    assert!(morgm::response::dip_db(&frequency[..2], &later[..2]).is_err());
+    let mut garbled = later.clone();
+    garbled[3] = f64::NAN;
+    assert!(morgm::response::dip_db(&frequency, &garbled).is_err());
 }
 
 #[test]

@@ -1,0 +1,134 @@
+# tia_core written by morgm core from layout/floorplan.toml and build/netlist/tia_core.spice
+VERSION 5.8 ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO tia_core
+    CLASS BLOCK  ;
+    FOREIGN tia_core 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 107.930 BY 102.050 ;
+    SYMMETRY X Y ;
+    PIN in
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal3 ;
+                RECT 5.790 40.990 6.080 47.155 ;
+        END
+    END in
+    PIN iref
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal3 ;
+                RECT 34.470 55.860 34.760 81.680 ;
+        END
+    END iref
+    PIN out
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal3 ;
+                RECT 5.790 36.685 6.080 37.185 ;
+        END
+    END out
+    PIN vb
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal3 ;
+                RECT 106.450 1.890 106.740 52.920 ;
+        END
+    END vb
+    PIN vdd
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER Metal3 ;
+                RECT 40.640 40.065 41.840 88.365 ;
+        END
+    END vdd
+    PIN vss
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER Metal3 ;
+                RECT 104.960 4.665 106.160 46.185 ;
+        END
+    END vss
+    OBS
+        LAYER Metal1 ;
+            RECT 0.000 0.000 107.930 102.050 ;
+        LAYER Metal2 ;
+            RECT 0.000 0.000 107.930 102.050 ;
+        LAYER Metal3 ;
+            RECT 1.180 1.890 1.470 28.780 ;
+            RECT 15.320 46.820 15.700 47.200 ;
+            RECT 15.320 35.900 15.700 36.280 ;
+            RECT 19.560 66.580 19.850 74.690 ;
+            RECT 18.960 62.350 19.250 71.460 ;
+            RECT 18.360 67.580 18.650 75.690 ;
+            RECT 17.760 63.350 18.050 70.460 ;
+            RECT 1.390 92.110 1.680 97.720 ;
+            RECT 15.365 46.760 15.655 47.260 ;
+            RECT 21.530 46.865 21.820 52.710 ;
+            RECT 21.530 55.650 21.820 62.930 ;
+            RECT 12.890 62.535 13.180 63.035 ;
+            RECT 44.430 62.640 44.720 63.640 ;
+            RECT 15.365 35.945 15.655 37.080 ;
+            RECT 33.740 36.685 34.030 37.185 ;
+            RECT 41.550 36.685 41.840 37.185 ;
+            RECT 43.830 36.790 44.120 66.870 ;
+            RECT 44.340 67.625 45.540 85.365 ;
+            RECT 20.145 67.625 21.345 85.365 ;
+            RECT 88.470 84.165 89.670 85.365 ;
+            RECT 66.700 84.165 67.900 85.365 ;
+            RECT 45.830 84.165 47.030 85.365 ;
+            RECT 23.160 84.165 24.360 85.365 ;
+            RECT 1.400 84.165 2.600 85.365 ;
+            RECT 34.470 52.525 34.760 53.025 ;
+            RECT 43.230 52.630 43.520 62.640 ;
+            RECT 89.380 81.285 89.670 81.785 ;
+            RECT 97.120 81.390 97.410 92.400 ;
+            RECT 32.985 56.405 34.185 86.865 ;
+            RECT 86.970 85.165 88.170 86.865 ;
+            RECT 68.200 85.165 69.400 86.865 ;
+            RECT 42.830 85.165 44.030 86.865 ;
+            RECT 24.660 85.165 25.860 86.865 ;
+            RECT 2.900 85.165 4.100 86.865 ;
+            RECT 11.380 61.185 12.580 88.365 ;
+            RECT 89.290 86.165 90.490 88.365 ;
+            RECT 66.710 86.165 67.910 88.365 ;
+            RECT 44.930 86.165 46.130 88.365 ;
+            RECT 22.750 86.165 23.950 88.365 ;
+            RECT 0.575 86.165 1.775 88.365 ;
+            RECT 95.630 87.165 96.830 96.085 ;
+            RECT 72.920 87.165 74.120 96.085 ;
+            RECT 48.800 87.165 50.000 96.085 ;
+            RECT 24.690 87.165 25.890 96.085 ;
+            RECT 2.075 87.165 3.275 96.085 ;
+            RECT 85.160 4.665 86.360 46.185 ;
+            RECT 63.960 4.665 65.160 46.185 ;
+            RECT 42.360 4.665 43.560 46.185 ;
+            RECT 21.560 4.665 22.760 46.185 ;
+            RECT 1.765 4.665 2.965 46.185 ;
+            RECT 4.305 41.535 5.505 46.185 ;
+            RECT 8.880 41.115 10.080 46.185 ;
+            RECT 33.655 44.985 34.855 47.185 ;
+            RECT 39.165 40.565 40.365 46.185 ;
+            RECT 20.040 44.985 21.240 57.395 ;
+            RECT 6.365 44.985 7.565 57.395 ;
+            RECT 13.715 45.440 14.005 71.420 ;
+            RECT 37.620 44.985 38.820 68.325 ;
+            RECT 23.070 44.985 24.270 68.325 ;
+        LAYER Metal4 ;
+            RECT 0.000 0.000 107.930 102.050 ;
+        LAYER Metal5 ;
+            RECT 0.000 0.000 107.930 102.050 ;
+        LAYER TopMetal1 ;
+            RECT 0.000 0.000 107.930 102.050 ;
+    END
+END tia_core
+END LIBRARY
+

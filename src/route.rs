@@ -1,0 +1,193 @@
+use crate::geometry::*;
+
+// WIRES IN NM
+const WIRE: i64 = 290; // Metal3 drops and Metal4 trunks, 0.05 around a via
+const VIA: i64 = 190;
+const SPACE: i64 = 250; // Metal3 and Metal4, 0.24 um beside a wide wire and a grid step
+const WIDE: i64 = 1200; // a net that carries DC current, three vias across
+const VIA_PITCH: i64 = 410;
+const DROP_EVERY: i64 = 20_000; // along a strap of a net that carries DC current
+const LEAST: i64 = 500; // a wire at least this long, for the 0.144 um2 of Mn.d
+const STEP: i64 = 100; // drop positions along a strap
+const EDGE: i64 = 300; // a drop this far inside its strap's ends
+const TRACK: i64 = 500; // trunk positions
+
+/// A port strap of an array that its net must reach.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Access {
+    pub net: String,
+    pub cell: String,
+    pub rect: Rect, // Metal2
+}
+
+/// One routed net: a Metal3 drop from each of its straps to its Metal4 trunk.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Routed {
+    pub net: String,
+    pub drops: Vec<Rect>,
+    pub trunk: Rect,
+}
+
+/// True when the two rectangles keep `space` between them.
+pub fn clear(a: &Rect, b: &Rect, space: i64) -> bool {
+    a.x1 + space <= b.x0 || b.x1 + space <= a.x0 || a.y1 + space <= b.y0 || b.y1 + space <= a.y0
+}
+
+fn stretched(rect: Rect, vertical: bool) -> Rect {
+    if vertical && rect.height() < LEAST {
+        let grow = (LEAST - rect.height() + 1) / 2;
+        Rect::new(rect.x0, rect.y0 - grow, rect.x1, rect.y1 + grow)
+    } else if !vertical && rect.width() < LEAST {
+        let grow = (LEAST - rect.width() + 1) / 2;
+        Rect::new(rect.x0 - grow, rect.y0, rect.x1 + grow, rect.y1)
+    } else {
+        rect
+    }
+}
+
+/// Trunk heights to try, nearest the preferred one first, the lower of two equal ones first.
+pub fn track_order(preferred: i64, low: i64, high: i64) -> Vec<i64> {
+    let mut list = Vec::new();
+    let mut k = 0;
+    loop {
+        let (below, above) = (preferred - k * TRACK, preferred + k * TRACK);
+        if below < low && above > high {
+            break;
+        }
+        if below >= low {
+            list.push(below);
+        }
+        if k > 0 && above <= high {
+            list.push(above);
+        }
+        k += 1;
+    }
+    list
+}
+
+/// The free drop nearest `target` along [west, east], from a strap at height `from` to a trunk at `y`.
+#[allow(clippy::too_many_arguments)]
+fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, net: &str, metal3: &[(Rect, String)], taken: &[Rect]) -> Option<Rect> {
+    let mut step = 0;
+    loop {
+        if target - (step / 2) * STEP < west && target + (step / 2 + 1) * STEP > east {
+            return None;
+        }
+        let offset = if step % 2 == 0 { -(step / 2) * STEP } else { (step / 2 + 1) * STEP };
+        let x = target + offset;
+        step += 1;
+        if x < west || x > east {
+            continue;
+        }
+        let candidate = stretched(Rect::new(x - width / 2, from.min(y) - width / 2, x + width / 2, from.max(y) + width / 2), true);
+        let free = metal3.iter().all(|(rect, other)| clear(rect, &candidate, SPACE) || (other == net && rect.touches(&candidate)));
+        if free && taken.iter().all(|other| clear(other, &candidate, SPACE)) {
+            return Some(candidate);
+        }
+    }
+}
+
+/// Routes each net of `order` that reaches two straps or more, in that order, and then any
+/// other such net by name. Each strap gets a Metal3 drop at the rightmost free place along it,
+/// and the drops of a net meet on one Metal4 trunk at the free height nearest their median.
+///
+/// Nets in `wide` carry DC current between arrays. Their drops and trunk are wide, with three
+/// vias across each junction, and a long strap of theirs takes a drop every 20 um, because a
+/// single via and the thin straps would drop tens of mV.
+pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str]) -> Result<Vec<Routed>, String> {
+    let mut nets: Vec<String> = order.iter().map(|net| net.to_string()).collect();
+    let mut rest: Vec<String> = accesses.iter().map(|access| access.net.clone()).filter(|net| !nets.contains(net)).collect();
+    rest.sort();
+    rest.dedup();
+    nets.extend(rest);
+
+    let outline = drawing.shapes.iter().map(|shape| shape.rect).reduce(|a, b| a.union(&b)).ok_or("nothing to route in")?;
+    // Metal of the same net may touch, so each obstacle keeps its net.
+    let mut metal3: Vec<(Rect, String)> = drawing.on(METAL3).map(|shape| (shape.rect, shape.net.clone().unwrap_or_default())).collect();
+    let mut metal4: Vec<(Rect, String)> = drawing.on(METAL4).map(|shape| (shape.rect, shape.net.clone().unwrap_or_default())).collect();
+    let mut routed = Vec::new();
+    for net in nets {
+        let straps: Vec<&Access> = accesses.iter().filter(|access| access.net == net).collect();
+        if straps.len() < 2 {
+            continue;
+        }
+        let mut heights: Vec<i64> = straps.iter().map(|access| access.rect.center_y()).collect();
+        heights.sort();
+        let preferred = heights[heights.len() / 2];
+        let width = if wide.contains(&net.as_str()) { WIDE } else { WIRE };
+        let mut found = None;
+        let mut blocked = String::from("the trunk");
+        'tracks: for y in track_order(preferred, outline.y0 + width, outline.y1 - width) {
+            let mut drops: Vec<(Rect, i64)> = Vec::new();
+            for access in &straps {
+                let strap = access.rect;
+                let from = strap.center_y();
+                // A wide net falls back to one narrow drop on a strap with no room for wide ones.
+                let mut placed = None;
+                for width in [width, WIRE].into_iter().take(if width == WIRE { 1 } else { 2 }) {
+                    let edge = EDGE + width / 2;
+                    // A strap too short for two places takes its drop in the middle.
+                    let (west, east) = if strap.width() < 2 * edge { (strap.center_x(), strap.center_x()) } else { (strap.x0 + edge, strap.x1 - edge) };
+                    let count = if width == WIDE { ((east - west) / DROP_EVERY + 1) as usize } else { 1 };
+                    let mut list = Vec::new();
+                    for index in 0..count {
+                        // the free place nearest each target, the first target at the east end
+                        let target = if count == 1 { east } else { east - (east - west) * index as i64 / (count as i64 - 1) };
+                        // on the drawing grid with the via's half width, and inside the strap
+                        let target = if count == 1 { target } else { (target.div_euclid(10) * 10).clamp(west, east) };
+                        let taken: Vec<Rect> = drops.iter().map(|(drop, _)| *drop).chain(list.iter().copied()).collect();
+                        match free_drop(target, west, east, from, y, width, &net, &metal3, &taken) {
+                            Some(drop) => list.push(drop),
+                            None => break,
+                        }
+                    }
+                    if list.len() == count {
+                        placed = Some(list);
+                        break;
+                    }
+                }
+                let Some(list) = placed else {
+                    blocked = format!("the strap of {} in {}", net, access.cell);
+                    continue 'tracks;
+                };
+                drops.extend(list.into_iter().map(|drop| (drop, from)));
+            }
+            let west = drops.iter().map(|(drop, _)| drop.x0).min().unwrap();
+            let east = drops.iter().map(|(drop, _)| drop.x1).max().unwrap();
+            let trunk = stretched(Rect::new(west, y - width / 2, east, y + width / 2), false);
+            // Metal of the same net may join a wire but must not pass it closer than the space.
+            if metal4.iter().all(|(rect, other)| clear(rect, &trunk, SPACE) || (*other == net && rect.touches(&trunk))) {
+                found = Some((drops, trunk, y));
+                break;
+            }
+        }
+        let (drops, trunk, y) = found.ok_or_else(|| format!("{}: no free Metal4 track and Metal3 drops for {net}, last held up by {blocked}", drawing.name))?;
+        // A via closer than 0.22 um to one of the same layer (the stack of a cmim) is left out.
+        let existing: Vec<(Layer, Rect)> = drawing.shapes.iter().filter(|shape| shape.layer == VIA2 || shape.layer == VIA3).map(|shape| (shape.layer, shape.rect)).collect();
+        let via = |drawing: &mut Drawing, layer: Layer, rect: Rect| {
+            if !existing.iter().any(|(other, at)| *other == layer && !clear(at, &rect, 220)) {
+                drawing.add(layer, rect, Some(&net));
+            }
+        };
+        for (drop, from) in &drops {
+            let across: Vec<i64> = if drop.width() == WIDE { vec![-VIA_PITCH, 0, VIA_PITCH] } else { vec![0] };
+            let x = drop.center_x();
+            drawing.add(METAL3, *drop, Some(&net));
+            for dx in &across {
+                let strap = straps.iter().map(|access| access.rect).find(|strap| strap.center_y() == *from && strap.x0 <= x && x <= strap.x1);
+                if strap.is_some_and(|strap| x + dx - VIA / 2 - 50 >= strap.x0 && x + dx + VIA / 2 + 50 <= strap.x1) || *dx == 0 {
+                    via(drawing, VIA2, Rect::centered(x + dx, *from, VIA, VIA));
+                }
+                for dy in &across {
+                    via(drawing, VIA3, Rect::centered(x + dx, y + dy, VIA, VIA));
+                }
+            }
+        }
+        drawing.add(METAL4, trunk, Some(&net));
+        let drops: Vec<Rect> = drops.into_iter().map(|(drop, _)| drop).collect();
+        metal3.extend(drops.iter().map(|drop| (*drop, net.clone())));
+        metal4.push((trunk, net.clone()));
+        routed.push(Routed { net, drops, trunk });
+    }
+    Ok(routed)
+}

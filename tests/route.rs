@@ -1,0 +1,103 @@
+use morgm::floorplan::{self, Floorplan};
+use morgm::geometry::*;
+use morgm::route::{self, Access};
+use std::collections::BTreeMap;
+
+fn strap(net: &str, cell: &str, x0: i64, y: i64, x1: i64) -> Access {
+    Access { net: net.into(), cell: cell.into(), rect: Rect::new(x0, y, x1, y + 290) }
+}
+
+fn base() -> Drawing {
+    let mut drawing = Drawing { name: "case".into(), ..Default::default() };
+    drawing.add(METAL1, Rect::new(0, 0, 40_000, 40_000), Some("vss"));
+    drawing
+}
+
+#[test]
+fn tracks_are_tried_nearest_first_and_the_lower_of_two_first() {
+    assert_eq!(route::track_order(5000, 4000, 6500), [5000, 4500, 5500, 4000, 6000, 6500]);
+    assert_eq!(route::track_order(4000, 4000, 5000), [4000, 4500, 5000]);
+    assert_eq!(route::track_order(5000, 4000, 5000), [5000, 4500, 4000]);
+    assert!(route::clear(&Rect::new(0, 0, 100, 100), &Rect::new(350, 0, 400, 100), 250));
+    assert!(!route::clear(&Rect::new(0, 0, 100, 100), &Rect::new(340, 0, 400, 100), 250));
+    assert!(!route::clear(&Rect::new(340, 0, 400, 100), &Rect::new(0, 0, 100, 100), 250));
+}
+
+// The trunk takes the median strap's height, with the straps given in either order.
+#[test]
+fn a_net_meets_on_one_trunk_at_its_median_strap() {
+    for order in [[0, 1, 2], [2, 1, 0]] {
+        let list = [strap("a", "one", 1000, 5000, 9000), strap("a", "two", 2000, 20_000, 12_000), strap("a", "three", 1000, 30_000, 8000)];
+        let accesses: Vec<Access> = order.iter().map(|&k| list[k].clone()).collect();
+        let mut drawing = base();
+        let routed = route::route(&mut drawing, &accesses, &["a"], &[]).unwrap();
+        assert_eq!(routed.len(), 1);
+        assert_eq!(routed[0].trunk.center_y(), 20_145, "{order:?}");
+        assert_eq!(routed[0].drops.len(), 3);
+        assert_eq!(drawing.on(VIA2).count(), 3);
+        assert_eq!(drawing.on(VIA3).count(), 3);
+        for (drop, access) in routed[0].drops.iter().zip(&accesses) {
+            assert!(drop.x0 >= access.rect.x0 && drop.x1 <= access.rect.x1, "a drop off its strap");
+        }
+    }
+}
+
+#[test]
+fn a_wide_net_takes_three_vias_and_a_drop_every_20_um() {
+    let accesses = [strap("vdd", "one", 0, 5000, 38_000), strap("vdd", "two", 0, 20_000, 10_000)];
+    let mut drawing = base();
+    let routed = route::route(&mut drawing, &accesses, &[], &["vdd"]).unwrap();
+    assert_eq!(routed[0].drops.len(), 3, "two drops on the 38 um strap, one on the 10 um strap");
+    assert!(routed[0].drops.iter().all(|drop| drop.width() == 1200));
+    assert_eq!(drawing.on(VIA3).count(), 27);
+}
+
+#[test]
+fn a_strap_with_no_free_place_fails_with_its_net_and_cell() {
+    let mut drawing = base();
+    drawing.add(METAL3, Rect::new(0, 0, 40_000, 40_000), Some("other"));
+    let accesses = [strap("a", "one", 1000, 5000, 9000), strap("a", "two", 1000, 9000, 9000)];
+    let error = route::route(&mut drawing, &accesses, &["a"], &[]).unwrap_err();
+    assert!(error.contains("for a") && error.contains("the strap of a in"), "{error}");
+}
+
+#[test]
+fn rows_stack_the_gap_apart_and_a_cell_placed_twice_is_refused() {
+    let plan: Floorplan = toml::from_str("name = \"c\"\ngap_um = 2.0\n[[row]]\ncells = [\"a\", \"b\"]\n[[row]]\ncells = [\"c\"]\n").unwrap();
+    let sizes: BTreeMap<String, Rect> = [("a", Rect::new(0, 0, 5000, 3000)), ("b", Rect::new(0, 0, 4000, 7000)), ("c", Rect::new(0, 0, 9000, 1000))].into_iter().map(|(n, r)| (n.to_string(), r)).collect();
+    let placed = floorplan::place(&plan, &sizes).unwrap();
+    let at = |name: &str| placed.iter().find(|p| p.name == name).unwrap().outline;
+    assert_eq!(at("b"), Rect::new(7000, 0, 11_000, 7000));
+    assert_eq!(at("c").y0, 9000, "the taller cell of the first row sets its height");
+    let mut missing = sizes.clone();
+    missing.remove("c");
+    assert!(floorplan::place(&plan, &missing).unwrap_err().contains("places c"));
+
+    let folder = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("floorplan_twice");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("plan.toml"), "name = \"c\"\ngap_um = 2.0\n[[row]]\ncells = [\"a\", \"a\"]\n").unwrap();
+    assert!(Floorplan::read(&folder.join("plan.toml")).unwrap_err().contains("a is placed twice"));
+    assert!(Floorplan::read(&folder.join("no_such.toml")).unwrap_err().contains("no_such.toml"));
+}
+
+// A pad as narrow as a cmim's stack takes its drop at its centre, even off the 10 nm steps.
+#[test]
+fn a_pad_takes_its_drop_at_its_centre() {
+    let accesses = [
+        Access { net: "in".into(), cell: "pad".into(), rect: Rect::new(10_005, 5000, 10_385, 5380) },
+        strap("in", "row", 2000, 15_000, 20_000),
+    ];
+    let mut drawing = base();
+    let routed = route::route(&mut drawing, &accesses, &["in"], &["in"]).unwrap();
+    assert_eq!(routed[0].drops[0].center_x(), 10_195);
+}
+
+#[test]
+fn a_wide_net_falls_back_to_a_narrow_drop_where_a_wide_one_has_no_room() {
+    let mut drawing = base();
+    drawing.add(METAL3, Rect::new(1200, 0, 1500, 40_000), Some("other"));
+    let accesses = [strap("vdd", "short", 0, 5000, 3000), strap("vdd", "long", 0, 20_000, 30_000)];
+    let routed = route::route(&mut drawing, &accesses, &[], &["vdd"]).unwrap();
+    let widths: Vec<i64> = routed[0].drops.iter().map(Rect::width).collect();
+    assert_eq!(widths, [290, 1200, 1200]);
+}

@@ -1,13 +1,13 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the eleven device arrays of the TIA core, placed from the sized netlist and carried through sign-off (doc/tia_core.md, section Arrays). The floorplan and routing of the core, and the layouts of the bandgap and the top, are not built yet, so every row is held to the schematic, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the layout of the TIA core: eleven device arrays placed from the sized netlist, a floorplan and the routing between them, carried through sign-off and measured on its extraction (doc/tia_core.md, sections Arrays and Core layout). The layouts of the bandgap and the top are not built yet, so the rows of the block are held to the schematic, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
-    make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the eleven array cells
-    make test    # cargo test, the build, fresh tables, the wells check, the repeat check, signoff run signoff/tia.toml and morgm verify
+    make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the core and its eleven arrays
+    make test    # cargo test, the build, fresh tables, the wells check, the antenna rules, the repeat check, signoff run signoff/tia.toml and morgm verify
 
-`make views` copies the built netlists, LEF, gm/ID tables, well table and pass-1 design file over the committed ones in netlist/, lef/, tables/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, and `make pass1` the sizing alone. `make repeat` sizes, netlists and tiles a second time from nothing and fails unless the netlists, design file, GDS and LEF come out byte-equal. `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
+`make views` copies the built netlists, LEF, gm/ID tables, well table and pass-1 design file over the committed ones in netlist/, lef/, tables/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, and `make pass1` the sizing alone. `make repeat` sizes, netlists and tiles a second time from nothing and fails unless the netlists, design file, GDS and LEF come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
 
 ## Cells
 
@@ -24,6 +24,7 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
 | tia_cvb | CVB | six rows | ptap to vss | 3550.90 |
 | tia_cnb | CNB | two rows | ntap to vdd | 1189.70 |
 | tia_load | ML | one row | ptap to vss | 42.41 |
+| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 11014 |
 
 Each array holds every unit of its devices as netlist/tia_core.spice lists them, one PCell a unit, and every MOS or rppd row has a one-finger dummy at each end with all its terminals on the ring's net. The areas are those of the signoff run named under CI.
 
@@ -74,7 +75,8 @@ On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs i
 3. `morgm leaves` lists the leaves that the arrays and their dummies need in build/layout/leaves.json, with those of the pair and replica arrays at every pair unit of the sizing grid.
 4. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
 5. `morgm tile CELL` places the units of build/netlist/tia_core.spice in the array's pattern, draws the gate contacts, the Metal2 straps, the Metal3 risers, the plate connections of a cmim and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
-6. `morgm wells` tiles the pair and replica arrays at every pair unit of the grid and writes build/tables/wells.csv, and `morgm wells --design` holds the wells drawn for the design to the ones its sizing used.
+6. `morgm core` places the arrays in the rows of layout/floorplan.toml, routes each net between them on Metal3 drops and a Metal4 trunk, labels the ports on Metal3 and writes build/gds/tia_core.gds and build/lef/tia_core.lef.
+7. `morgm wells` tiles the pair and replica arrays at every pair unit of the grid and writes build/tables/wells.csv, and `morgm wells --design` holds the wells drawn for the design to the ones its sizing used.
 
 ## Tools
 

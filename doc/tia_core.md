@@ -201,3 +201,28 @@ In tia_pair at the first pitch, 13.4 fF of `x` was coupling to the vb strap besi
 | tia_load | out | 6.4 fF | 6.6 fF | 1.0 fF |
 
 The wiring column sums the capacitors that Magic writes on the net. Part of it belongs to the PCells rather than to the straps: the drain and source strips of a finger run side by side on Metal1, about 0.3 fF a drain strip at this pitch, and over the pair's n-well each strip also couples to `t`. Against the schematic form, the arrays add about 2 fF to `in`, 7.5 fF to `x` (8.6 fF in tia_input and 1.5 fF in tia_rd1, less 2.6 fF in the pair's extracted gates) and 21 fF to `out`, 15.5 fF of it in tia_pair, before any wiring between arrays. The pass-1 allowance is 10 fF on each, so `out` is over it inside its arrays alone. The routing between arrays (morgm:layout:tia_core) and pass 2 (with the extracted form) decide the bandwidth row from here.
+
+## Core layout
+
+`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are CVB, then RF, CF, RD2 and ML, then M1 and MR, then RD1 and the pair, then the tail, then CNB, each row filled from the left with 2 µm between cells and rows. This puts RF and CF under M1's gate strap, RD1 above M1's drain and beside the pair, and RD2 and ML under the pair's output. The decoupling arrays lie at the top and bottom, off the paths of `in`, `x` and `out`. The core measures 107.93 × 102.05 µm.
+
+Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below), so they are narrow. A wide net also falls back to one narrow drop on a strap with no room for wide ones. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
+
+tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `make test` runs the kit's antenna deck on it (`make antenna`) and fails on any violation or a missing report. The array cells are checked inside the core and no longer on their own.
+
+### The extracted core
+
+The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. The figures are from `signoff sim signoff/tia.toml core` at each corner on the layout of this commit, and the schematic and capacitance-only columns from the same command with `--schematic` and with tia_core's parasitics set to "c".
+
+| figure | tt | slow | fast | slow, schematic | slow, capacitance only | limit |
+|---|---|---|---|---|---|---|
+| Zt (dBΩ) | 56.06 | 56.66 | 55.47 | 56.39 | 56.39 | ≥ 54 |
+| bandwidth (GHz) | 4.13 | 3.69 | 4.72 | 5.13 | 4.17 | ≥ 5 |
+| peaking (dB) | 2.11 | 1.99 | 2.34 | 0.09 | 1.12 | ≤ 1.5 |
+| dip before the peak (dB) | −0.77 | −0.89 | −0.67 | −2.20 | −1.19 | ≥ −2 |
+| input noise (pA/√Hz) | 10.61 | 11.06 | 9.75 | 9.37 | 9.24 | ≤ 15 |
+| supply current (mA) | 2.103 | 1.799 | 2.488 | 1.824 | 1.824 | ≤ 4 |
+
+The extracted core misses the bandwidth at every corner and the peaking at every corner, and both rows stand in signoff/pending. Two things move the slow corner from 5.13 to 3.69 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.17 GHz. Magic's extraction puts 15.2 fF of wiring on `in`, 31.9 fF on `x`, 36.5 fF on `out` and 138 fF on `t`, against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.69 GHz and raises the peaking from 1.1 to 2.0 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
+
+The next steps are the tiler's estimate of every net, so that pass 2 sizes against the drawn wiring and chooses CF again, and the wiring of `t`, which carries 138 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
