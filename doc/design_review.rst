@@ -3,7 +3,7 @@ Design review
 
 The design is the ``tia`` block for IHP SG13G2 at 1.2 V, a feedback TIA whose gate reference and tail current come from a sub-1 V current-mode bandgap, as set out in the plan (morgm architecture). Every finding of the Design review of the first plan changed the plan, and no limit of the specification was eased.
 
-So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, the testbenches of the ``tia`` block on its schematic with ``morgm verify``, and the eleven array cells of the TIA core, placed from its sized netlist (doc/tia_core.md, section Arrays). The cells have their netlists, tiled GDS and LEF, DRC, LVS and extraction in CI, and the faults ``guard_ring_dropped``, ``rf_segment_open``, ``startup_removed``, ``rd2_from_iss``, ``rd2_halved`` and ``rf_halved``. The core ``tia_core`` is placed and routed and is measured on its extraction by the core testbench (doc/tia_core.md, section Core layout). The bandgap and the top have no layout yet, so every row of ``tia`` is held to its schematic. Figures named "signoff run" come from the run in the CI section of the README. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
+So far we have the gm/ID tables, the article's relations, the sizing and netlist of the TIA core and of the bandgap, the bandgap's testbenches on its schematic, the testbenches of the ``tia`` block on its schematic with ``morgm verify``, and the eleven array cells of the TIA core, placed from its sized netlist (doc/tia_core.md, section Arrays). The cells have their netlists, tiled GDS and LEF, and are checked in CI by DRC, LVS and extraction inside tia_core, with the faults ``guard_ring_dropped``, ``rf_segment_open``, ``startup_removed``, ``rd2_from_iss``, ``rd2_halved`` and ``rf_halved``. The core ``tia_core`` is placed and routed and is measured on its extraction by the core testbench (doc/tia_core.md, section Core layout). The bandgap and the top have no layout yet, so every row of ``tia`` is held to its schematic. Figures named "signoff run" come from the run in the CI section of the README. Where the covering test waits on one of these, the table says "not built yet" and names the key that stays in the pending list until the test is met.
 
 Findings on the first plan
 --------------------------
@@ -116,3 +116,37 @@ Further cases were raised against the plan after these fixes, the first three as
      - (21) Every testbench of ``tia`` adds the kit's ddnwpsub on ``t`` and ``nd`` with the well's area and perimeter, and the ac testbench prints its capacitance at the operating point (60.59 fF on ``t`` at slow on the schematic, signoff run). It costs 1.3% of the bandwidth at slow (doc/tia_core.md). ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds the tiler's well figures to KLayout. Sizing and the testbenches take the wells from tables/wells.csv, which `morgm wells` writes from the pair and replica arrays tiled at every pair unit of the grid, and ``make test`` holds the wells drawn for the design to the ones sizing used (``morgm wells --design``, tested by ``drawn_wells_are_held_to_the_ones_sizing_used`` in tests/wells.rs). That the junction lands on ``t`` of the extracted netlist waits on the layout (morgm:model:nwell_junction).
 
 We read the extraction of the first ``tia_pair``, drawn at the plan's starting sizes, that ``signoff extract signoff/tia.toml tia_pair`` wrote. Its n-well covers 417.69 µm² with a perimeter of 87.58 µm, as measured with KLayout on build/gds/tia_pair.gds. At the kit's diode values for the well (70.13 aF/µm² and 0.471 fF/µm) that is about 29 fF of area and 41 fF of sidewall, about 71 fF at 0 V. The extracted netlist holds only 0.36 fF from ``t`` to the substrate, all of it wiring, because Magic's SG13G2 extraction rules define no well junction. The junction must therefore be added explicitly to the simulated netlist, and the row stays open as morgm:model:nwell_junction.
+
+The extracted form and pass 2
+-----------------------------
+
+These cases came from a review of the extracted form and of pass 2, after pass-1 sizing. Where the covering test waits on pass 2 or on the tiler's estimate, the row names the pending key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 28 24
+
+   * - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - CF sized for peaking alone can leave a mid-band dip. In the extracted form the pass-1 CF dipped to −3 dB at 1.7 GHz at slow_cold.
+     - Blocks bandwidth at a crossing
+     - The ac post step prints the lowest point before the peak (dip_db), the bandwidth is the first −3 dB crossing, and a project row holds dip_db at −2 dB or above on the extracted core.
+     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.89 dB at slow, doc/tia_core.md, section Core layout). The core's schematic dips to −2.20 dB at slow. Choosing CF with the cmim at its corner and the fast-hot tables wait on pass 2.
+   * - A floorplan in signal order puts RF and CF far from M1's gate, and ``in`` runs 50 to 80 µm beside other nets.
+     - Misses the slow bandwidth row
+     - The floorplan closes the loop around M1, and each net's wiring is reported against 10 fF.
+     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap, and the extraction of tia_core holds 15.2 fF of wiring on ``in`` (doc/tia_core.md). The estimate against the extraction waits on the tiler's estimate (morgm:layout:tia_core), and the core misses the bandwidth row (tia:spec:core_bandwidth).
+   * - Pass 2's inputs are not tied to the layout and tables they describe.
+     - CI could pass a stale or faultless build
+     - A tree for each pass, a digest in the estimate, the faults acting after pass 2.
+     - (24) Not built yet. ``make repeat`` holds the netlists, the design file, GDS and LEF byte-equal from nothing.
+   * - The transimpedance margin could be spent to zero.
+     - CI flaky once the row is met
+     - A guard band of 0.5 dB on Zt at every corner.
+     - (25) Pass-1 sizing keeps 1 dB over 54 dBΩ, and the extracted core holds 55.47 dBΩ at fast (doc/tia_core.md). The guard-band test of pass 2 is not built yet.
+   * - CVB biased below threshold gives a fifth of its inversion capacitance.
+     - Misses the slow bandwidth row if drawn so
+     - CVB is sized at its bias, and the floorplan keeps it off the fast paths.
+     - (26) Sizing sizes CVB from the tables at its own bias (42 units, 2.05 pF at slow_cold, design/pass1/design.toml), tia_cvb draws those units, and the floorplan puts it in the bottom row, away from ``in``, ``x`` and ``out``.

@@ -200,7 +200,7 @@ In tia_pair at the first pitch, 13.4 fF of `x` was coupling to the vb strap besi
 | tia_cf | out | 150.5 fF | 153.7 fF | 3.2 fF |
 | tia_load | out | 6.4 fF | 6.6 fF | 1.0 fF |
 
-The wiring column sums the capacitors that Magic writes on the net. Part of it belongs to the PCells rather than to the straps: the drain and source strips of a finger run side by side on Metal1, about 0.3 fF a drain strip at this pitch, and over the pair's n-well each strip also couples to `t`. Against the schematic form, the arrays add about 2 fF to `in`, 7.5 fF to `x` (8.6 fF in tia_input and 1.5 fF in tia_rd1, less 2.6 fF in the pair's extracted gates) and 21 fF to `out`, 15.5 fF of it in tia_pair, before any wiring between arrays. The pass-1 allowance is 10 fF on each, so `out` is over it inside its arrays alone. The routing between arrays (morgm:layout:tia_core) and pass 2 (with the extracted form) decide the bandwidth row from here.
+The wiring column sums the capacitors that Magic writes from the net's pieces to every other net, counted with a one-off script on build/extracted/CELL.spice of the same run, which the project does not keep. Part of it belongs to the PCells rather than to the straps: the drain and source strips of a finger run side by side on Metal1, about 0.3 fF a drain strip at this pitch, and over the pair's n-well each strip also couples to `t`. Against the schematic form, the arrays add about 2 fF to `in`, 7.5 fF to `x` (8.6 fF in tia_input and 1.5 fF in tia_rd1, less 2.6 fF in the pair's extracted gates) and 21 fF to `out`, 15.5 fF of it in tia_pair, before any wiring between arrays. The pass-1 allowance is 10 fF on each, so `out` is over it inside its arrays alone. The routing between arrays (morgm:layout:tia_core) and pass 2 (with the extracted form) decide the bandwidth row from here.
 
 ## Core layout
 
@@ -223,6 +223,6 @@ The core testbench (benches/core_ac.sp) drives the extraction as the specificati
 | input noise (pA/√Hz) | 10.61 | 11.06 | 9.75 | 9.37 | 9.24 | ≤ 15 |
 | supply current (mA) | 2.103 | 1.799 | 2.488 | 1.824 | 1.824 | ≤ 4 |
 
-The extracted core misses the bandwidth at every corner and the peaking at every corner, and both rows stand in signoff/pending. Two things move the slow corner from 5.13 to 3.69 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.17 GHz. Magic's extraction puts 15.2 fF of wiring on `in`, 31.9 fF on `x`, 36.5 fF on `out` and 138 fF on `t`, against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.69 GHz and raises the peaking from 1.1 to 2.0 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
+The extracted core misses the bandwidth at every corner and the peaking at every corner, and both rows stand in signoff/pending. Two things move the slow corner from 5.13 to 3.69 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.17 GHz. Magic's extraction puts 15.2 fF of wiring on `in`, 31.9 fF on `x`, 36.5 fF on `out` and 138 fF on `t` (summed as in section Arrays from `signoff extract signoff/tia.toml tia_core`), against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.69 GHz and raises the peaking from 1.1 to 2.0 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
 
 The next steps are the tiler's estimate of every net, so that pass 2 sizes against the drawn wiring and chooses CF again, and the wiring of `t`, which carries 138 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
