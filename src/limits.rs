@@ -36,6 +36,11 @@ impl Corner {
         passive(&self.hbt, "HBT", &self.name)
     }
 
+    /// The kit's section names of this corner: MOS, resistors, capacitors, diodes.
+    pub fn sections(&self) -> Result<[String; 4], String> {
+        Ok([self.mos_section()?, format!("res_{}", self.res_corner()?), format!("cap_{}", self.cap_corner()?), format!("dio_{}", self.process)])
+    }
+
     /// The same corner at another temperature.
     pub fn at_temperature(&self, temp: f64) -> Corner {
         Corner { temp, ..self.clone() }

@@ -225,6 +225,11 @@ fn well_cells(arrays: &Path) -> Result<Vec<(tia::Sizes, netlist::Subcircuit, arr
     Ok(list)
 }
 
+/// A corner of the limits file, by name.
+fn corner_of(limits: &Path, name: &str) -> Result<limits::Corner, String> {
+    limits::read_corners(limits)?.into_iter().find(|corner| corner.name == name).ok_or_else(|| format!("{}: no corner {name}", limits.display()))
+}
+
 /// The levels of --bias, each net=volts once.
 fn bias_levels(list: &[String]) -> Result<BTreeMap<String, f64>, String> {
     let mut levels = BTreeMap::new();
@@ -441,8 +446,7 @@ fn run(cli: Cli) -> Result<(), String> {
         }
         Command::Caps { arrays, design: path, netlists, extracted, corner, limits, runs } => {
             let design = sizing::read_design(&path)?;
-            let corners = limits::read_corners(&limits)?;
-            let corner = corners.iter().find(|other| other.name == corner).ok_or_else(|| format!("{}: no corner {corner}", limits.display()))?;
+            let corner = &corner_of(&limits, &corner)?;
             let figures = design.corner.iter().find(|figures| figures.prediction.corner == corner.name).ok_or_else(|| format!("{}: no corner {}", path.display(), corner.name))?;
             let point = &figures.operating_point;
             let levels = [("in", point.vout), ("out", point.vout), ("x", point.vx), ("t", point.vt), ("iref", point.vnb), ("nd", point.vnd), ("vb", design.sizes.vb), ("vdd", corner.vdd), ("vss", 0.0)];
@@ -450,16 +454,15 @@ fn run(cli: Cli) -> Result<(), String> {
             println!("| cell | node | schematic fF | extracted fF |");
             println!("|---|---|---|---|");
             for cell in arrays::read(&arrays)?.cell {
-                let schematic = netlists.join(format!("{}.spice", cell.name));
-                let text = std::fs::read_to_string(&schematic).map_err(|error| format!("{}: {error}", schematic.display()))?;
-                if !node_cap::ports(&text, &cell.name, &schematic.display().to_string())?.iter().any(|port| ["in", "x", "out"].contains(&port.as_str())) {
-                    continue;
-                }
                 let mut measured = Vec::new();
                 for (form, folder) in [("schematic", &netlists), ("extracted", &extracted)] {
                     let file = folder.join(format!("{}.spice", cell.name));
                     let text = std::fs::read_to_string(&file).map_err(|error| format!("{}: {error}", file.display()))?;
                     let ports = node_cap::ports(&text, &cell.name, &file.display().to_string())?;
+                    // An array without in, x or out is not measured, and its extraction not read.
+                    if form == "schematic" && !ports.iter().any(|port| ["in", "x", "out"].contains(&port.as_str())) {
+                        break;
+                    }
                     let levels: BTreeMap<String, f64> = ports.iter().map(|port| (port.clone(), bias.get(port).copied().unwrap_or(f64::NAN))).collect();
                     if let Some((port, _)) = levels.iter().find(|(_, volts)| volts.is_nan()) {
                         return Err(format!("{}: no level for the port {port}", file.display()));
@@ -476,8 +479,7 @@ fn run(cli: Cli) -> Result<(), String> {
             }
         }
         Command::Cap { netlist, cell, corner, node, bias, limits, runs, frequency } => {
-            let corners = limits::read_corners(&limits)?;
-            let corner = corners.iter().find(|other| other.name == corner).ok_or_else(|| format!("{}: no corner {corner}", limits.display()))?;
+            let corner = &corner_of(&limits, &corner)?;
             let text = std::fs::read_to_string(&netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
             let ports = node_cap::ports(&text, &cell, &netlist.display().to_string())?;
             let deck = node_cap::deck(&text, &cell, &ports, &bias_levels(&bias)?, &node, corner, frequency)?;

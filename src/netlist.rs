@@ -42,12 +42,6 @@ pub struct Circuit {
     pub groups: Vec<Group>,
 }
 
-impl Circuit {
-    pub fn units(&self) -> impl Iterator<Item = &Unit> {
-        self.groups.iter().flat_map(|group| group.units.iter())
-    }
-}
-
 /// `count` equal MOS units NAME_1 to NAME_count on nets "d g s b", each of `fingers` fingers.
 pub fn repeat(name: &str, count: usize, model: &str, nets: &str, w: f64, l: f64, fingers: u32) -> Vec<Unit> {
     let size = Size::Mos { finger: w / fingers as f64, fingers, l };

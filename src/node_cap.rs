@@ -7,11 +7,6 @@ use std::path::Path;
 /// The name under which a deck prints the node's capacitance in fF.
 pub const PRINTED: &str = "cap_ff";
 
-/// The kit's section names of a corner: MOS, resistors, capacitors, diodes.
-fn sections(corner: &Corner) -> Result<[String; 4], String> {
-    Ok([corner.mos_section()?, format!("res_{}", corner.res_corner()?), format!("cap_{}", corner.cap_corner()?), format!("dio_{}", corner.process)])
-}
-
 /// The ports of a cell, in order, from its `.subckt` line and the `+` lines that continue it.
 pub fn ports(netlist: &str, cell: &str, origin: &str) -> Result<Vec<String>, String> {
     let lines: Vec<&str> = netlist.lines().collect();
@@ -64,7 +59,7 @@ pub fn deck(netlist: &str, cell: &str, ports: &[String], bias: &BTreeMap<String,
         return Err(format!("the frequency is {frequency_hz} Hz, which is not a positive number"));
     }
 
-    let [mos, res, cap, dio] = sections(corner)?;
+    let [mos, res, cap, dio] = corner.sections()?;
     let mut text = String::new();
     let _ = writeln!(text, "Capacitance of {node} in {cell} at corner {} ({}, {} C) at {frequency_hz:e} Hz", corner.name, corner.process, corner.temp);
     for (library, section) in [("cornerMOSlv.lib", mos), ("cornerRES.lib", res), ("cornerCAP.lib", cap), ("cornerDIO.lib", dio)] {

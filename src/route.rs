@@ -162,8 +162,9 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
             }
         }
         let (drops, trunk, y) = found.ok_or_else(|| format!("{}: no free Metal4 track and Metal3 drops for {net}, last held up by {blocked}", drawing.name))?;
-        // A via closer than 0.22 um to one of the same layer (the stack of a cmim) is left out.
-        let existing: Vec<(Layer, Rect)> = drawing.shapes.iter().filter(|shape| shape.layer == VIA2 || shape.layer == VIA3).map(|shape| (shape.layer, shape.rect)).collect();
+        // A via closer than 0.22 um to one of the same layer and net (the stack of a cmim) is left
+        // out, because that via already joins the same two metals.
+        let existing: Vec<(Layer, Rect)> = drawing.shapes.iter().filter(|shape| (shape.layer == VIA2 || shape.layer == VIA3) && shape.net.as_deref() == Some(net.as_str())).map(|shape| (shape.layer, shape.rect)).collect();
         let via = |drawing: &mut Drawing, layer: Layer, rect: Rect| {
             if !existing.iter().any(|(other, at)| *other == layer && !clear(at, &rect, 220)) {
                 drawing.add(layer, rect, Some(&net));

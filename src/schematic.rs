@@ -5,11 +5,6 @@ use crate::tia_bench;
 use std::fmt::Write;
 use std::path::Path;
 
-/// The kit's section names of a corner: MOS, resistors, capacitors, diodes.
-pub fn sections(corner: &Corner) -> Result<[String; 4], String> {
-    Ok([corner.mos_section()?, format!("res_{}", corner.res_corner()?), format!("cap_{}", corner.cap_corner()?), format!("dio_{}", corner.process)])
-}
-
 /// A rectangle with the well's area and perimeter, for ddnwpsub's w and l.
 pub fn rectangle(well: &Well) -> Result<(f64, f64), String> {
     let half = well.perimeter_um / 2.0;
@@ -24,7 +19,7 @@ pub fn rectangle(well: &Well) -> Result<(f64, f64), String> {
 /// The test deck of the core's schematic at one corner: the core, an ideal vb and Iref, the
 /// bench's input capacitance, the wiring allowance and the wells' junctions.
 pub fn deck(sizes: &Sizes, surround: &Surround, corner: &Corner, iref: f64, core: &str) -> Result<String, String> {
-    let [mos, res, cap, dio] = sections(corner)?;
+    let [mos, res, cap, dio] = corner.sections()?;
     let [w_in, w_x, w_out, w_t] = surround.wiring_ff;
     let (pair_w, pair_l) = rectangle(&surround.pair_well)?;
     let (replica_w, replica_l) = rectangle(&surround.replica_well)?;

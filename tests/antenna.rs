@@ -10,7 +10,8 @@ fn judge(folder: &Path) -> Result<Vec<String>, String> {
     antenna::violations(&std::fs::read_to_string(&path).unwrap(), &path.display().to_string())
 }
 
-// A report that the kit's run_drc.py --antenna_only wrote on a clean tia_core.
+// A report that the kit's run_drc.py --antenna_only wrote on a clean tia_core, with the kit's
+// folder in its generator line written as $PDK_ROOT.
 #[test]
 fn a_clean_report_holds_no_violation() {
     assert!(judge(&root().join("tests/fixtures/antenna/clean")).unwrap().is_empty());

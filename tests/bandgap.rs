@@ -56,7 +56,7 @@ fn prediction_against_the_schematic_at_every_corner() {
     let mut misses = Vec::new();
     for (corner, figures) in library.corners.iter().zip(&design.corner) {
         let predicted = &bandgap.corner.iter().find(|c| c.prediction.corner == corner.name).unwrap().prediction;
-        let [mos, res, cap, _] = morgm::schematic::sections(corner).unwrap();
+        let [mos, res, cap, _] = corner.sections().unwrap();
         let deck = format!(
             "bandgap at corner {}\n.lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n.lib cornerHBT.lib {}\n.temp {}\n{cell}\nVdd vdd 0 {}\nVnb nb 0 {}\nVsense nb iref 0\nX1 vdd 0 vb iref bandgap\n.control\nop\nprint v(vb) i(vsense)\n.endc\n.end\n",
             corner.name,
