@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 tables test repeat views caps antenna clean
+.PHONY: all pass1 tables test repeat views caps antenna wiring clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 
@@ -43,8 +43,9 @@ $(NETLISTS) build/benches/design.inc &: build/pass1/design.toml layout/arrays.to
 build/gds/%.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
 	$(MORGM) tile $*
 
-# THE CORE, its arrays placed in the floorplan and the nets between them routed
-build/gds/tia_core.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
+# THE CORE, its arrays placed in the floorplan and the nets between them routed, with the
+# tiler's parasitic estimate of every net from the kit's Magic values
+build/gds/tia_core.gds build/pass1/layout/tia_core.parasitics.json &: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
 	$(MORGM) core
 
 # WELLS
@@ -83,6 +84,7 @@ test:
 	$(MAKE) all tables
 	$(MAKE) build/layout/wells.stamp
 	$(MAKE) antenna
+	$(MAKE) wiring
 	$(MAKE) repeat
 	signoff run signoff/tia.toml
 	$(MORGM) verify
@@ -91,13 +93,14 @@ test:
 repeat: all
 	rm -rf build/repeat
 	mkdir -p build/repeat
-	cp build/netlist/*.spice build/pass1/design.toml build/gds/*.gds build/lef/*.lef build/repeat/
+	cp build/netlist/*.spice build/pass1/design.toml build/gds/*.gds build/lef/*.lef build/pass1/layout/*.parasitics.json build/repeat/
 	rm -rf build/pass1 build/runs build/netlist build/gds build/lef build/layout
 	$(MAKE) all
 	for file in build/repeat/*.spice; do cmp $$file build/netlist/$$(basename $$file) || exit 1; done
 	for file in build/repeat/*.gds; do cmp $$file build/gds/$$(basename $$file) || exit 1; done
 	for file in build/repeat/*.lef; do cmp $$file build/lef/$$(basename $$file) || exit 1; done
 	cmp build/repeat/design.toml build/pass1/design.toml
+	cmp build/repeat/tia_core.parasitics.json build/pass1/layout/tia_core.parasitics.json
 
 # ANTENNA RULES on the core, which signoff does not run. With --antenna_only the kit's script
 # writes a dated folder where it is started, so it starts in an emptied folder of build/.
@@ -106,6 +109,13 @@ antenna: build/gds/tia_core.gds
 	mkdir -p build/antenna
 	cd build/antenna && python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=../gds/tia_core.gds --topcell=tia_core --antenna_only
 	$(MORGM) antenna build/antenna
+
+# WIRING: the tiler's estimate of in, x, out and t against Magic's extraction of the same GDS,
+# each within 0.67 to 1.5. The table goes to build/wiring.md, which doc/tia_core.md quotes.
+wiring: build/gds/tia_core.gds build/pass1/layout/tia_core.parasitics.json
+	signoff extract signoff/tia.toml tia_core
+	$(MORGM) wiring > build/wiring.md || { cat build/wiring.md; exit 1; }
+	cat build/wiring.md
 
 # CAPACITANCE of in, x and out inside each array, schematic against Magic's extraction, at the
 # slow corner's operating point of the design. Not part of the build; doc/tia_core.md quotes it.

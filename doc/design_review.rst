@@ -47,7 +47,7 @@ Findings on the first plan
    * - The wiring band sets one net against the whole cell. The estimate of ``in`` to substrate (73 aF/µm) meets all extracted wiring with sidewall coupling (157 to 535 aF/µm a strap), a ratio of 0.14 to 0.46.
      - Blocks morgm verify
      - Every net is estimated from area, fringe and sidewall coupling, the coupling enters the loop model, and ``in`` stays as a second calculation.
-     - The locked band on tia_core.wiring_fF and a unit test against the kit's extraction values. Not built yet (morgm:predictions, morgm:layout:tia_core).
+     - ``the_estimate_of_small_layouts_agrees_with_magic`` in tests/parasitics.rs holds the estimate of 59 capacitors in 19 small layouts to Magic's extraction of them within 2% or 3 aF. ``make wiring`` in ``make test`` holds each of ``in``, ``x``, ``out`` and ``t`` within 0.67 to 1.5 of Magic's extraction of tia_core (0.988 to 1.006), and ``morgm verify`` holds the sum over all nets to tia_core.wiring_fF (1.031, doc/predictions.md). The coupling does not enter the loop model yet; that is pass 2.
    * - The rebuilt check compares the gm/ID tables with themselves. morgm gmid writes into the committed folder, and a stale table can never fail.
      - Check cannot fail
      - Tables are built in the build folder and compared with the committed copy.
@@ -55,7 +55,7 @@ Findings on the first plan
    * - A stale estimate feeds the sizing. With an old parasitics file in the tree, pass 1 sizes from it, the committed netlist becomes a third iteration, and the rebuilt check can fail.
      - Blocks sign-off
      - Pass 1 reads no estimate, pass 2 reads only the output of pass 1, and both are Makefile targets.
-     - ``make repeat`` within ``make test`` sizes, netlists and tiles a second time from nothing and requires byte-equal netlists, design file, GDS and LEF. Pass 1 is the Makefile target ``pass1`` and reads no estimate. Pass 2 is not built yet (morgm:layout:tia_core).
+     - ``make repeat`` within ``make test`` sizes, netlists and tiles a second time from nothing and requires byte-equal netlists, design file, GDS, LEF and parasitic estimate. Pass 1 is the Makefile target ``pass1`` and reads no estimate. Pass 2 is not built yet.
    * - RD1 exceeds the rppd current limit at fast. About 0.95 mA flows in 3 µm of width (0.315 mA/µm) with bcs resistors at 1.26 V.
      - Degrades reliability, no sign-off check
      - Every rppd width is sized at its largest corner current, which makes RD1 at least 4.5 µm wide.
@@ -137,11 +137,11 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - A floorplan in signal order puts RF and CF far from M1's gate, and ``in`` runs 50 to 80 µm beside other nets.
      - Misses the slow bandwidth row
      - The floorplan closes the loop around M1, and each net's wiring is reported against 10 fF.
-     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap, and the extraction of tia_core holds 15.2 fF of wiring on ``in`` (doc/tia_core.md). The estimate against the extraction waits on the tiler's estimate (morgm:layout:tia_core), and the core misses the bandwidth row (tia:spec:core_bandwidth).
+     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 15.04 against 15.15 fF on ``in``, 31.67 against 31.92 on ``x``, 36.03 against 36.46 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
    * - Pass 2's inputs are not tied to the layout and tables they describe.
      - CI could pass a stale or faultless build
      - A tree for each pass, a digest in the estimate, the faults acting after pass 2.
-     - (24) Not built yet. ``make repeat`` holds the netlists, the design file, GDS and LEF byte-equal from nothing.
+     - (24) The estimate records the digest of its netlist, and ``morgm wiring`` refuses one of another digest. The pass trees and the faults after pass 2 are not built yet. ``make repeat`` holds the netlists, the design file, GDS, LEF and estimate byte-equal from nothing.
    * - The transimpedance margin could be spent to zero.
      - CI flaky once the row is met
      - A guard band of 0.5 dB on Zt at every corner.

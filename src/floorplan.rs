@@ -80,7 +80,7 @@ pub fn merge(name: &str, placed: &[Placed], arrays: &BTreeMap<String, Tiled>) ->
             drawing.shapes.push(Shape { layer: shape.layer, rect: shape.rect.shifted(place.x, place.y), net: shape.net.clone() });
         }
         for leaf in &array.placements {
-            drawing.placements.push(Placement { leaf: leaf.leaf.clone(), x: leaf.x + place.x, y: leaf.y + place.y });
+            drawing.placements.push(Placement { x: leaf.x + place.x, y: leaf.y + place.y, ..leaf.clone() });
         }
     }
     drawing

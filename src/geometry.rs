@@ -109,12 +109,15 @@ pub struct Label {
     pub y: i64,
 }
 
-/// A leaf placed at (x, y), unrotated.
+/// A leaf placed at (x, y), unrotated, with the model of its unit and the nets on its terminals
+/// in the netlist's order (d g s b of a MOS device, PLUS and MINUS of a resistor or capacitor).
 #[derive(Clone, Debug, PartialEq)]
 pub struct Placement {
     pub leaf: String,
     pub x: i64,
     pub y: i64,
+    pub model: String,
+    pub nets: Vec<String>,
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]

@@ -14,6 +14,7 @@ pub mod limits;
 pub mod netlist;
 pub mod ngspice;
 pub mod node_cap;
+pub mod parasitics;
 pub mod pattern;
 pub mod raw;
 pub mod relations;

@@ -1,8 +1,11 @@
 use clap::{Parser, Subcommand};
-use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, route, schematic, sizing, tia, tia_bench, tile, verify, wells};
+use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, route, schematic, sizing, tia, tia_bench, tile, verify, wells};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+
+/// The net of the substrate, which the vss rings tie.
+const SUBSTRATE: &str = "vss";
 
 #[derive(Parser)]
 #[command(name = "morgm", version, about = "Tables, netlists and tiles for the TIA and its bandgap on IHP SG13G2")]
@@ -60,6 +63,18 @@ enum Command {
     },
     /// Fails unless the one antenna report under a folder, from the kit's run_drc.py, holds no violation
     Antenna { folder: PathBuf },
+    /// Holds the tiler's parasitic estimate of in, x, out and t to Magic's extraction of the same layout
+    Wiring {
+        #[arg(long, default_value = "build/pass1/layout/tia_core.parasitics.json")]
+        estimate: PathBuf,
+        #[arg(long, default_value = "build/extracted/tia_core.spice")]
+        extracted: PathBuf,
+        /// the netlist that the estimate must be drawn from
+        #[arg(long, default_value = "build/netlist/tia_core.spice")]
+        netlist: PathBuf,
+        #[arg(long, value_delimiter = ',', default_value = "in,x,out,t")]
+        nets: Vec<String>,
+    },
     /// Tiles the arrays whose ring ties a well to a signal node at every pair unit of the grid, and writes their
     /// wells; with --design, holds the wells drawn for the design to the ones its sizing used
     Wells {
@@ -138,6 +153,9 @@ enum Command {
         config: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// the folder of the tiler's parasitic estimates
+        #[arg(long, default_value = "build/pass1/layout")]
+        estimates: PathBuf,
     },
     /// Prints one column of a gm/ID table at a gm/ID, L and VDS
     Lookup {
@@ -330,6 +348,36 @@ fn run(cli: Cli) -> Result<(), String> {
             gds::write(&drawing, &folder.join("leaves.gds"), &gds_path)?;
             let text = lef::write_on(&drawing, outline, &ports, geometry::METAL3)?;
             write(&out.join("lef").join(format!("{}.lef", plan.name)), &format!("# {} written by morgm core from {} and {}\n{text}", plan.name, plan_path.display(), core_path.display()))?;
+
+            // PARASITIC ESTIMATE of every net, tied to the netlist by its digest
+            let tech = ngspice::kit()?.join("libs.tech/magic/ihp-sg13g2-extract.tech");
+            let values = parasitics::Values::read(&tech)?;
+            let estimate = parasitics::estimate(parasitics::conductors(&drawing, &pins)?, &values, SUBSTRATE)?;
+            let bytes = std::fs::read(&core_path).map_err(|error| format!("{}: {error}", core_path.display()))?;
+            let tech_name = format!("$PDK_ROOT/ihp-sg13g2/libs.tech/magic/{}", tech.file_name().and_then(|name| name.to_str()).unwrap_or(""));
+            let file = parasitics::File::new(&estimate, &plan.name, &core_path.display().to_string(), &parasitics::digest(&bytes), &tech_name, SUBSTRATE);
+            let text = serde_json::to_string_pretty(&file).map_err(|error| error.to_string())?;
+            write(&out.join("pass1").join("layout").join(format!("{}.parasitics.json", plan.name)), &(text + "\n"))?;
+        }
+        Command::Wiring { estimate, extracted, netlist: netlist_path, nets } => {
+            let file = parasitics::File::read(&estimate)?;
+            let bytes = std::fs::read(&netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
+            let digest = parasitics::digest(&bytes);
+            if file.digest != digest {
+                return Err(format!("{}: drawn from a netlist of digest {}, not {} ({digest})", estimate.display(), file.digest, netlist_path.display()));
+            }
+            let text = std::fs::read_to_string(&extracted).map_err(|error| format!("{}: {error}", extracted.display()))?;
+            let totals = parasitics::extracted_totals(&text, &file.cell, &extracted.display().to_string())?;
+            let names: Vec<&str> = nets.iter().map(String::as_str).collect();
+            let rows = parasitics::compare(&file, &totals, &names)?;
+            println!("{}: the estimate ({}) against the extraction ({})\n", file.cell, estimate.display(), extracted.display());
+            print!("{}", parasitics::table(&rows));
+            let worst = parasitics::worst(&rows).ok_or("no net to compare")?;
+            let outside: Vec<&str> = rows.iter().filter(|row| !row.inside).map(|row| row.net.as_str()).collect();
+            if !outside.is_empty() {
+                return Err(format!("the estimate of {} lies outside {} to {} of the extraction on {}", file.cell, parasitics::BAND.0, parasitics::BAND.1, outside.join(", ")));
+            }
+            println!("\nmorgm wiring: every net inside, the furthest {} at {:.3}", worst.net, worst.ratio);
         }
         Command::Antenna { folder } => {
             let path = antenna::report(&folder)?;
@@ -428,11 +476,11 @@ fn run(cli: Cli) -> Result<(), String> {
             };
             print!("{}", bench::format_figures(&figures));
         }
-        Command::Verify { report, design, bands, limits, config, pending } => {
+        Command::Verify { report, design, bands, limits, config, pending, estimates } => {
             let design = sizing::read_design(&design)?;
             let bands = verify::read_bands(&bands)?;
             let pending = std::fs::read_to_string(&pending).map_err(|error| format!("{}: {error}", pending.display()))?;
-            let lines = verify::verify(&report, &design, &bands, &[&limits, &config], &pending)?;
+            let lines = verify::verify(&report, &design, &bands, &[&limits, &config], &pending, &estimates)?;
             print!("{}", verify::table(&lines));
             let misses = lines.iter().filter(|line| line.fails()).count();
             if misses > 0 {

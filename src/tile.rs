@@ -247,7 +247,7 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
     let mut bottom = i64::MAX;
     for slot in slots {
         let leaf = &leaves[&slot.leaf];
-        drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y });
+        drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y, model: slot.model.clone(), nets: slot.nets.clone() });
         let at = |r: &Rect| r.shifted(slot.x, y);
         if CAPACITOR_MODELS.contains(&slot.model.as_str()) {
             cmim_plates(drawing, at(&leaf.body), &slot.nets[0], &slot.nets[1]);

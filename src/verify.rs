@@ -212,21 +212,35 @@ fn bench_rows(files: &[&Path]) -> Result<BTreeMap<String, Vec<String>>, String> 
     Ok(map)
 }
 
-/// Every band at every corner of the limits file, against the signoff run of `report`.
-pub fn verify(report: &Path, design: &Design, bands: &[Band], limits_files: &[&Path], pending: &str) -> Result<Vec<Line>, String> {
-    let rows_on_schematic = schematic_rows(&read_text(report)?, &report.display().to_string())?;
+/// A figure of the whole run that signoff recorded in its report, such as CELL.wiring_fF.
+pub fn reported(report: &str, figure: &str, origin: &str) -> Result<f64, String> {
+    let json: serde_json::Value = serde_json::from_str(report).map_err(|error| format!("{origin}: {error}"))?;
+    json.get("figures").and_then(|figures| figures.get(figure)).and_then(|value| value.as_f64()).ok_or_else(|| format!("{origin}: no figure {figure}, so signoff extracted no layout of it"))
+}
+
+/// The sum of the tiler's estimate of a cell over all its nets, from CELL.parasitics.json in `estimates`.
+pub fn estimated_wiring(estimates: &Path, cell: &str) -> Result<f64, String> {
+    Ok(crate::parasitics::File::read(&estimates.join(format!("{cell}.parasitics.json")))?.sum_ff)
+}
+
+/// Every band at every corner of the limits file, against the signoff run of `report`. A wiring
+/// band is judged once, on the layout, with the tiler's estimate in `estimates`.
+pub fn verify(report: &Path, design: &Design, bands: &[Band], limits_files: &[&Path], pending: &str, estimates: &Path) -> Result<Vec<Line>, String> {
+    let text = read_text(report)?;
+    let rows_on_schematic = schematic_rows(&text, &report.display().to_string())?;
     let spec_folder = report.parent().ok_or("the report has no folder")?.join("spec");
     let corners = limits::read_corners(limits_files[0])?;
     let benches = bench_rows(limits_files)?;
     let mut lines = Vec::new();
+    for band in bands.iter().filter(|band| band.figure.ends_with(".wiring_fF")) {
+        let cell = band.figure.trim_end_matches(".wiring_fF");
+        let predicted = estimated_wiring(estimates, cell);
+        let measured = reported(&text, &band.figure, &report.display().to_string());
+        lines.push(compare(band, "layout", "estimate", predicted, measured, pending));
+    }
     for corner in &corners {
-        for band in bands {
-            let (bench, name) = band.figure.split_once('.').unwrap_or(("", ""));
-            if name == "wiring_fF" {
-                let missing = || Err(format!("the tiler writes no wiring estimate of {bench} yet, and signoff extracts no layout of it"));
-                lines.push(compare(band, &corner.name, "layout", missing(), missing(), pending));
-                continue;
-            }
+        for band in bands.iter().filter(|band| !band.figure.ends_with(".wiring_fF")) {
+            let (bench, _) = band.figure.split_once('.').unwrap_or(("", ""));
             let rows = benches.get(bench).cloned().unwrap_or_default();
             let schematic = rows.iter().any(|row| rows_on_schematic.contains(row));
             let form = if schematic { "schematic" } else { "extracted" };

@@ -133,7 +133,7 @@ fn run_verify(folder: &Path, pending: &str) -> Vec<Line> {
     let bands = read_bands(&root().join("signoff/tia.agreement.toml")).unwrap();
     let limits = root().join("signoff/tia.limits.toml");
     let config = root().join("signoff/tia.toml");
-    verify(&folder.join("report.json"), &design, &bands, &[&limits, &config], pending).unwrap()
+    verify(&folder.join("report.json"), &design, &bands, &[&limits, &config], pending, folder).unwrap()
 }
 
 const NO_WIRING: &str = "morgm:verify:tia_core.wiring_fF   no layout yet\n";
@@ -142,7 +142,8 @@ const NO_WIRING: &str = "morgm:verify:tia_core.wiring_fF   no layout yet\n";
 fn every_figure_at_every_corner_against_the_design() {
     let lines = run_verify(&signoff_folder("whole", None), NO_WIRING);
     println!("{}", table(&lines));
-    assert_eq!(lines.len(), 27);
+    // eight figures at three corners, and the wiring once
+    assert_eq!(lines.len(), 25);
     let tt_zt = lines.iter().find(|line| line.corner == "tt" && line.figure == "ac.zt_dbohm").unwrap();
     assert_eq!(tt_zt.form, "schematic");
     assert_eq!(tt_zt.measured, Some(design().corner[0].schematic.zt_dbohm));
@@ -162,5 +163,37 @@ fn a_figure_missing_from_the_run_fails() {
 #[test]
 fn an_unlisted_wiring_figure_fails() {
     let lines = run_verify(&signoff_folder("wiring", None), "");
-    assert_eq!(lines.iter().filter(|line| line.fails() && line.figure == "tia_core.wiring_fF").count(), 3);
+    assert_eq!(lines.iter().filter(|line| line.fails() && line.figure == "tia_core.wiring_fF").count(), 1);
+}
+
+/// A report with signoff's wiring figure, and an estimate of `estimated` fF beside it.
+fn wiring_folder(name: &str, measured: f64, estimated: Option<f64>) -> PathBuf {
+    let folder = signoff_folder(name, None);
+    let report = REPORT.replacen('{', &format!("{{\"figures\": {{\"tia_core.wiring_fF\": {measured}}}, "), 1);
+    std::fs::write(folder.join("report.json"), report).unwrap();
+    if let Some(sum) = estimated {
+        let mut estimate = morgm::parasitics::Estimate::default();
+        estimate.pairs.insert(("a".into(), "vss".into()), sum * 1000.0);
+        let file = morgm::parasitics::File::new(&estimate, "tia_core", "netlist", "fnv1a64:0", "values", "vss");
+        std::fs::write(folder.join("tia_core.parasitics.json"), serde_json::to_string(&file).unwrap()).unwrap();
+    }
+    folder
+}
+
+#[test]
+fn the_wiring_estimate_is_held_to_signoffs_figure_once() {
+    for (estimated, inside) in [(670.0, true), (669.0, false), (1500.0, true), (1501.0, false)] {
+        let lines = run_verify(&wiring_folder("wiring_band", 1000.0, Some(estimated)), "");
+        let wiring: Vec<&Line> = lines.iter().filter(|line| line.figure == "tia_core.wiring_fF").collect();
+        assert_eq!(wiring.len(), 1);
+        assert_eq!((wiring[0].corner.as_str(), wiring[0].status == Status::Inside), ("layout", inside), "{estimated} fF against 1000 fF");
+    }
+}
+
+#[test]
+fn a_missing_estimate_or_report_figure_fails() {
+    let lines = run_verify(&wiring_folder("wiring_no_estimate", 1000.0, None), "");
+    assert!(lines.iter().any(|line| line.figure == "tia_core.wiring_fF" && matches!(line.status, Status::Missing(_))));
+    assert!(reported("{\"figures\": {}}", "tia_core.wiring_fF", "report.json").is_err());
+    assert!(reported("{\"figures\": {\"tia_core.wiring_fF\": \"many\"}}", "tia_core.wiring_fF", "report.json").is_err());
 }

@@ -5,9 +5,9 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
 ## Set-up
 
     make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the core and its eleven arrays
-    make test    # cargo test, the build, fresh tables, the wells check, the antenna rules, the repeat check, signoff run signoff/tia.toml and morgm verify
+    make test    # cargo test, the build, fresh tables, the wells check, the antenna rules, the wiring check, the repeat check, signoff run signoff/tia.toml and morgm verify
 
-`make views` copies the built netlists, LEF, gm/ID tables, well table and pass-1 design file over the committed ones in netlist/, lef/, tables/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, and `make pass1` the sizing alone. `make repeat` sizes, netlists and tiles a second time from nothing and fails unless the netlists, design file, GDS and LEF come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
+`make views` copies the built netlists, LEF, gm/ID tables, well table and pass-1 design file over the committed ones in netlist/, lef/, tables/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, and `make pass1` the sizing alone. `make repeat` sizes, netlists and tiles a second time from nothing and fails unless the netlists, design file, GDS and LEF come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core with `signoff extract` and fails unless the tiler's parasitic estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, section Parasitic estimate). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
 
 ## Cells
 
@@ -58,7 +58,7 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 `morgm netlist` also writes build/netlist/tia.spice, the block `tia` with one `tia_core` and one `bandgap` joined by vb and iref, and ports in, out, vdd and vss. The testbenches benches/ac.sp, benches/noise.sp and benches/op.sp drive `in` from an ideal current source with 50 fF, add the kit's ddnwpsub on the wells tied to `t` and `nd`, and print zt_dbohm, bw_ghz and peaking_db, in_pa_rthz, and idd_ma, vout_v, vout_offset_mv and headroom_mv. Their post steps are `morgm bench ac`, `morgm bench noise` and `morgm bench op`. The design values and the wells' sizes reach every testbench through build/benches/design.inc, which signoff/tia.toml includes. doc/tia.md gives the testbenches, the figures on the schematic at each corner and the faults.
 
-`morgm verify` (in `make test`, after `signoff run`) prints morgm's prediction beside the measured figure at each corner for Zt, bandwidth, peaking, noise, supply current, the output level, Vb and Iref, each against its band in signoff/tia.agreement.toml, and exits 1 on a miss that signoff/pending does not list (doc/predictions.md).
+`morgm verify` (in `make test`, after `signoff run`) prints morgm's prediction beside the measured figure at each corner for Zt, bandwidth, peaking, noise, supply current, the output level, Vb and Iref, each against its band in signoff/tia.agreement.toml, and the sum of the tiler's parasitic estimate of tia_core against signoff's tia_core.wiring_fF. It exits 1 on a miss that signoff/pending does not list (doc/predictions.md).
 
 ## Bandgap sizing and testbenches
 
@@ -75,7 +75,7 @@ On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs i
 3. `morgm leaves` lists the leaves that the arrays and their dummies need in build/layout/leaves.json, with those of the pair and replica arrays at every pair unit of the sizing grid.
 4. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
 5. `morgm tile CELL` places the units of build/netlist/tia_core.spice in the array's pattern, draws the gate contacts, the Metal2 straps, the Metal3 risers, the plate connections of a cmim and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
-6. `morgm core` places the arrays in the rows of layout/floorplan.toml, routes each net between them on Metal3 drops and a Metal4 trunk, labels the ports on Metal3 and writes build/gds/tia_core.gds and build/lef/tia_core.lef.
+6. `morgm core` places the arrays in the rows of layout/floorplan.toml, routes each net between them on Metal3 drops and a Metal4 trunk, labels the ports on Metal3 and writes build/gds/tia_core.gds and build/lef/tia_core.lef. It also writes build/pass1/layout/tia_core.parasitics.json, the capacitance of every net to the substrate and to every other net, estimated from every shape it draws and places with the nominal values of the kit's Magic rules, and the digest of the netlist it was drawn from.
 7. `morgm wells` tiles the pair and replica arrays at every pair unit of the grid and writes build/tables/wells.csv, and `morgm wells --design` holds the wells drawn for the design to the ones its sizing used.
 
 ## Tools

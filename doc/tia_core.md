@@ -223,6 +223,29 @@ The core testbench (benches/core_ac.sp) drives the extraction as the specificati
 | input noise (pA/√Hz) | 10.61 | 11.06 | 9.75 | 9.37 | 9.24 | ≤ 15 |
 | supply current (mA) | 2.103 | 1.799 | 2.488 | 1.824 | 1.824 | ≤ 4 |
 
-The extracted core misses the bandwidth at every corner and the peaking at every corner, and both rows stand in signoff/pending. Two things move the slow corner from 5.13 to 3.69 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.17 GHz. Magic's extraction puts 15.2 fF of wiring on `in`, 31.9 fF on `x`, 36.5 fF on `out` and 138 fF on `t` (summed as in section Arrays from `signoff extract signoff/tia.toml tia_core`), against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.69 GHz and raises the peaking from 1.1 to 2.0 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
+The extracted core misses the bandwidth at every corner and the peaking at every corner, and both rows stand in signoff/pending. Two things move the slow corner from 5.13 to 3.69 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.17 GHz. Magic's extraction puts 15.2 fF of wiring on `in`, 31.9 fF on `x`, 36.5 fF on `out` and 138 fF on `t` (`make wiring`, section Parasitic estimate), against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.69 GHz and raises the peaking from 1.1 to 2.0 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
 
-The next steps are the tiler's estimate of every net, so that pass 2 sizes against the drawn wiring and chooses CF again, and the wiring of `t`, which carries 138 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
+The next steps are pass 2, which sizes against the tiler's estimate of the drawn wiring and chooses CF again, and the wiring of `t`, which carries 138 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
+
+### Parasitic estimate
+
+`morgm core` also writes build/pass1/layout/tia_core.parasitics.json: every net's capacitance to the substrate (vss, which the rings tie) and to every other net, the sum over all of them, and a digest (64-bit FNV-1a) of the netlist that the core was drawn from. It is made in src/parasitics.rs from every shape that the tiler and router draw and every leaf that they place. A transistor leaf gives its Metal1 strips, its gates (over the Activ and beyond it) and its diffusions between the gates, each on the net of its terminal. An rppd leaf gives its Metal1 heads and its body, a floating node of its own as in Magic. A cmim leaf gives its TopMetal1 and Metal5 plates and the MIM between them. The values are the nominal ones of the kit's Magic rules (ihp-sg13g2-extract.tech, section `variants ()`), read from the kit at each run, and they are applied as Magic applies them:
+
+- area over the nearest conductor below, or over the substrate or an n-well where there is none. A gate over the Activ counts with poly's area value, and its sides, which face diffusion, take no fringe;
+- fringe from each edge that faces space, spread over the 8 µm side halo with the density of 0.6366·atan(m·d), where d is the distance from the edge and m is 0.02 times the area value of the pair. The nearest conductor below or above at each place takes its share, and the substrate keeps the rest. A facing shape on the same plane ends the fringe where it starts;
+- sidewall to that facing shape, the value times the length over the gap plus the offset, with the offset cut to 0.01 µm as Magic reads it.
+
+These rules were found by extracting small layouts with Magic 8.3.629 and the kit's magicrc, with the commands of signoff's capacitance extraction. tests/fixtures/parasitics/magic.py writes them from tests/cases/parasitics/shapes.toml into magic.csv (19 layouts, 59 capacitors: lone and paired wires on Metal1 to Metal4 and poly, wires over and beside a plate below, a crossing, a wire over an n-well, a stack of three metals, a short wire between two long ones, and two transistors). `the_estimate_of_small_layouts_agrees_with_magic` in tests/parasitics.rs holds every one of them within 2% or 3 aF.
+
+`make wiring` (in `make test`) runs `signoff extract signoff/tia.toml tia_core` on the same GDS and `morgm wiring`, which refuses an estimate of another netlist's digest, sums every capacitor of build/extracted/tia_core.spice on each net, and fails unless the estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of it. On the layout of this commit (`make wiring`, build/wiring.md):
+
+| net | estimated fF | extracted fF | ratio |
+|---|---|---|---|
+| in | 15.04 | 15.15 | 0.993 |
+| x | 31.67 | 31.92 | 0.992 |
+| out | 36.03 | 36.46 | 0.988 |
+| t | 138.97 | 138.15 | 1.006 |
+
+Over all nets the estimate sums to 763.5 fF against signoff's tia_core.wiring_fF of 740.2 fF, a ratio of 1.031, which `morgm verify` holds to the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 32.4 fF between vdd and vss where Magic finds 11.8 fF, and vss carries 475 fF against 450 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
+
+Of the estimate, `in` has 12.5 fF to vss, 1.27 fF to `x` and 1.10 fF to `out`; `x` has 13.7 fF to vss, 9.0 fF to `t` and 4.4 fF to vb; `out` has 16.1 fF to vss, 12.3 fF to `t` and 4.1 fF to vb; `t` has 44.0 fF to vdd, 32.9 fF to vss, 22.6 fF to `nd` and 12.3 fF to `out`.
