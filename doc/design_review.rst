@@ -133,11 +133,11 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - CF sized for peaking alone can leave a mid-band dip. In the extracted form the pass-1 CF dipped to −3 dB at 1.7 GHz at slow_cold.
      - Blocks bandwidth at a crossing
      - The ac post step prints the lowest point before the peak (dip_db), the bandwidth is the first −3 dB crossing, and a project row holds dip_db at −2 dB or above on the extracted core.
-     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.89 dB at slow, doc/tia_core.md, section Core layout). The core's schematic dips to −2.20 dB at slow. Choosing CF with the cmim at its corner and the fast-hot tables wait on pass 2.
+     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−1.16 dB at slow, doc/tia_core.md, section Core layout). The core's schematic dips to −2.20 dB at slow. Choosing CF with the cmim at its corner and the fast-hot tables wait on pass 2.
    * - A floorplan in signal order puts RF and CF far from M1's gate, and ``in`` runs 50 to 80 µm beside other nets.
      - Misses the slow bandwidth row
      - The floorplan closes the loop around M1, and each net's wiring is reported against 10 fF.
-     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 15.04 against 15.15 fF on ``in``, 31.67 against 31.92 on ``x``, 36.03 against 36.46 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
+     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 15.50 against 15.61 fF on ``in``, 31.98 against 32.23 on ``x``, 36.98 against 37.41 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
    * - Pass 2's inputs are not tied to the layout and tables they describe.
      - CI could pass a stale or faultless build
      - A tree for each pass, a digest in the estimate, the faults acting after pass 2.
@@ -145,7 +145,7 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - The transimpedance margin could be spent to zero.
      - CI flaky once the row is met
      - A guard band of 0.5 dB on Zt at every corner.
-     - (25) Pass-1 sizing keeps 1 dB over 54 dBΩ, and the extracted core holds 55.47 dBΩ at fast (doc/tia_core.md). The guard-band test of pass 2 is not built yet.
+     - (25) Pass-1 sizing keeps 1 dB over 54 dBΩ, and the extracted core holds 55.48 dBΩ at fast (doc/tia_core.md). The guard-band test of pass 2 is not built yet.
    * - CVB biased below threshold gives a fifth of its inversion capacitance.
      - Misses the slow bandwidth row if drawn so
      - CVB is sized at its bias, and the floorplan keeps it off the fast paths.

@@ -22,7 +22,7 @@ MACRO tia_core
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 34.470 55.860 34.760 81.680 ;
+                RECT 33.560 55.405 34.760 82.135 ;
         END
     END iref
     PIN out
@@ -38,7 +38,7 @@ MACRO tia_core
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 106.450 1.890 106.740 52.920 ;
+                RECT 105.540 1.435 106.740 53.375 ;
         END
     END vb
     PIN vdd
@@ -46,7 +46,7 @@ MACRO tia_core
         USE POWER ;
         PORT
             LAYER Metal3 ;
-                RECT 40.640 40.065 41.840 88.365 ;
+                RECT 39.340 40.065 40.540 88.365 ;
         END
     END vdd
     PIN vss
@@ -54,7 +54,7 @@ MACRO tia_core
         USE GROUND ;
         PORT
             LAYER Metal3 ;
-                RECT 104.960 4.665 106.160 46.185 ;
+                RECT 104.060 4.665 105.260 46.185 ;
         END
     END vss
     OBS
@@ -87,41 +87,55 @@ MACRO tia_core
             RECT 45.830 84.165 47.030 85.365 ;
             RECT 23.160 84.165 24.360 85.365 ;
             RECT 1.400 84.165 2.600 85.365 ;
-            RECT 34.470 52.525 34.760 53.025 ;
-            RECT 43.230 52.630 43.520 62.640 ;
-            RECT 89.380 81.285 89.670 81.785 ;
-            RECT 97.120 81.390 97.410 92.400 ;
-            RECT 32.985 56.405 34.185 86.865 ;
+            RECT 84.670 1.435 85.870 53.375 ;
+            RECT 63.800 1.435 65.000 53.375 ;
+            RECT 42.330 1.435 43.530 53.375 ;
+            RECT 22.160 1.435 23.360 53.375 ;
+            RECT 1.190 1.435 2.390 53.375 ;
+            RECT 33.560 52.175 34.760 53.375 ;
+            RECT 40.820 52.175 42.020 63.095 ;
+            RECT 17.770 52.175 18.970 63.095 ;
+            RECT 88.470 80.935 89.670 82.135 ;
+            RECT 66.700 80.935 67.900 82.135 ;
+            RECT 45.830 80.935 47.030 82.135 ;
+            RECT 23.160 80.935 24.360 82.135 ;
+            RECT 1.400 80.935 2.600 82.135 ;
+            RECT 96.210 80.935 97.410 92.855 ;
+            RECT 72.500 80.935 73.700 92.855 ;
+            RECT 48.800 80.935 50.000 92.855 ;
+            RECT 25.100 80.935 26.300 92.855 ;
+            RECT 2.900 80.935 4.100 92.855 ;
+            RECT 32.085 56.405 33.285 86.865 ;
             RECT 86.970 85.165 88.170 86.865 ;
             RECT 68.200 85.165 69.400 86.865 ;
             RECT 42.830 85.165 44.030 86.865 ;
-            RECT 24.660 85.165 25.860 86.865 ;
-            RECT 2.900 85.165 4.100 86.865 ;
+            RECT 21.660 85.165 22.860 86.865 ;
+            RECT 4.400 85.165 5.600 86.865 ;
             RECT 11.380 61.185 12.580 88.365 ;
             RECT 89.290 86.165 90.490 88.365 ;
             RECT 66.710 86.165 67.910 88.365 ;
             RECT 44.930 86.165 46.130 88.365 ;
-            RECT 22.750 86.165 23.950 88.365 ;
+            RECT 23.150 86.165 24.350 88.365 ;
             RECT 0.575 86.165 1.775 88.365 ;
-            RECT 95.630 87.165 96.830 96.085 ;
-            RECT 72.920 87.165 74.120 96.085 ;
-            RECT 48.800 87.165 50.000 96.085 ;
-            RECT 24.690 87.165 25.890 96.085 ;
-            RECT 2.075 87.165 3.275 96.085 ;
-            RECT 85.160 4.665 86.360 46.185 ;
-            RECT 63.960 4.665 65.160 46.185 ;
-            RECT 42.360 4.665 43.560 46.185 ;
-            RECT 21.560 4.665 22.760 46.185 ;
-            RECT 1.765 4.665 2.965 46.185 ;
+            RECT 94.730 87.165 95.930 96.085 ;
+            RECT 74.020 87.165 75.220 96.085 ;
+            RECT 50.300 87.165 51.500 96.085 ;
+            RECT 26.590 87.165 27.790 96.085 ;
+            RECT 4.375 87.165 5.575 96.085 ;
+            RECT 86.160 4.665 87.360 46.185 ;
+            RECT 65.260 4.665 66.460 46.185 ;
+            RECT 44.460 4.665 45.660 46.185 ;
+            RECT 20.660 4.665 21.860 46.185 ;
+            RECT 2.665 4.665 3.865 46.185 ;
             RECT 4.305 41.535 5.505 46.185 ;
             RECT 8.880 41.115 10.080 46.185 ;
             RECT 33.655 44.985 34.855 47.185 ;
-            RECT 39.165 40.565 40.365 46.185 ;
-            RECT 20.040 44.985 21.240 57.395 ;
+            RECT 40.865 40.565 42.065 46.185 ;
+            RECT 16.240 44.985 17.440 57.395 ;
             RECT 6.365 44.985 7.565 57.395 ;
             RECT 13.715 45.440 14.005 71.420 ;
-            RECT 37.620 44.985 38.820 68.325 ;
-            RECT 23.070 44.985 24.270 68.325 ;
+            RECT 37.820 44.985 39.020 68.325 ;
+            RECT 23.670 44.985 24.870 68.325 ;
         LAYER Metal4 ;
             RECT 0.000 0.000 107.930 102.050 ;
         LAYER Metal5 ;

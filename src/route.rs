@@ -91,9 +91,10 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
 /// other such net by name. Each strap gets a Metal3 drop at the rightmost free place along it,
 /// and the drops of a net meet on one Metal4 trunk at the free height nearest their median.
 ///
-/// Nets in `wide` carry DC current between arrays. Their drops and trunk are wide, with three
-/// vias across each junction, and a long strap of theirs takes a drop every 20 um, because a
-/// single via and the thin straps would drop tens of mV.
+/// Nets in `wide` carry DC current between arrays, or join gates to their decoupling array.
+/// Their drops and trunk are wide, with three vias across each junction, and a long strap of
+/// theirs takes a drop every 20 um, because a single via and the thin straps would drop tens of
+/// mV, or leave tens of ohms in series with the decoupling.
 pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str]) -> Result<Vec<Routed>, String> {
     let mut nets: Vec<String> = order.iter().map(|net| net.to_string()).collect();
     let mut rest: Vec<String> = accesses.iter().map(|access| access.net.clone()).filter(|net| !nets.contains(net)).collect();

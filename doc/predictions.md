@@ -4,7 +4,7 @@
 
 The design file carries two predictions at each corner. `prediction` includes the wiring allowance (10 fF on each of `in`, `x` and `out`, 15 fF on `t`) and is the one that sizing judges and the extracted netlist will be held to. `schematic` is the same model with no wiring, as the schematic testbenches have it. The report says which netlist each row was measured on (an item ROW/schematic), and verify takes the matching prediction. The supply current is the core's prediction plus the bandgap's own current, and Vb and Iref are the bandgap's predictions, measured by the bandgap testbench.
 
-The figures of the block are measured on the schematic, because the block has no layout yet. The wiring figure of tia_core is judged once, on the layout: the sum of the tiler's estimate over every net (build/pass1/layout/tia_core.parasitics.json) against signoff's tia_core.wiring_fF, 763.48 against 740.23 fF, a ratio of 1.031, in the run of `make test` on the commit that the CI section of the README names (doc/tia_core.md, section Parasitic estimate).
+The figures of the block are measured on the schematic, because the block has no layout yet. The wiring figure of tia_core is judged once, on the layout: the sum of the tiler's estimate over every net (build/pass1/layout/tia_core.parasitics.json) against signoff's tia_core.wiring_fF, 833.36 against 809.93 fF, a ratio of 1.029, in the run of `make test` on the commit that the CI section of the README names (doc/tia_core.md, section Parasitic estimate).
 
 ## Schematic, pass 1
 
@@ -12,7 +12,7 @@ Printed by `morgm verify` after the signoff run of the CI section of the README.
 
 | corner | figure | form | predicted | measured | ratio or difference | band | status |
 |---|---|---|---|---|---|---|---|
-| layout | tia_core.wiring_fF | estimate | 763.4789 | 740.2294 | 1.0314 | ratio 0.67 to 1.5 | inside |
+| layout | tia_core.wiring_fF | estimate | 833.3559 | 809.9336 | 1.0289 | ratio 0.67 to 1.5 | inside |
 | tt | ac.zt_dbohm | schematic | 55.7610 | 55.7688 | -0.0078 | difference -2 to 2 | inside |
 | tt | ac.bw_ghz | schematic | 5.6501 | 5.8157 | 0.9715 | ratio 0.75 to 1.33 | inside |
 | tt | ac.peaking_db | schematic | 0.1982 | 0.0000 | 0.1982 | difference -1 to 1 | inside |

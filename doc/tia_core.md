@@ -206,7 +206,7 @@ The wiring column sums the capacitors that Magic writes from the net's pieces to
 
 `morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are CVB, then RF, CF, RD2 and ML, then M1 and MR, then RD1 and the pair, then the tail, then CNB, each row filled from the left with 2 µm between cells and rows. This puts RF and CF under M1's gate strap, RD1 above M1's drain and beside the pair, and RD2 and ML under the pair's output. The decoupling arrays lie at the top and bottom, off the paths of `in`, `x` and `out`. The core measures 107.93 × 102.05 µm.
 
-Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below), so they are narrow. A wide net also falls back to one narrow drop on a strap with no room for wide ones. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
+Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) and the two bias nets vb and iref have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets stay narrow. A wide net also falls back to one narrow drop on a strap with no room for wide ones. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
 
 tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `make test` runs the kit's antenna deck on it (`make antenna`) and fails on any violation or a missing report. The array cells are checked inside the core and no longer on their own.
 
@@ -216,16 +216,18 @@ The core testbench (benches/core_ac.sp) drives the extraction as the specificati
 
 | figure | tt | slow | fast | slow, schematic | slow, capacitance only | limit |
 |---|---|---|---|---|---|---|
-| Zt (dBΩ) | 56.06 | 56.66 | 55.47 | 56.39 | 56.39 | ≥ 54 |
-| bandwidth (GHz) | 4.13 | 3.69 | 4.72 | 5.13 | 4.17 | ≥ 5 |
-| peaking (dB) | 2.11 | 1.99 | 2.34 | 0.09 | 1.12 | ≤ 1.5 |
-| dip before the peak (dB) | −0.77 | −0.89 | −0.67 | −2.20 | −1.19 | ≥ −2 |
-| input noise (pA/√Hz) | 10.61 | 11.06 | 9.75 | 9.37 | 9.24 | ≤ 15 |
-| supply current (mA) | 2.103 | 1.799 | 2.488 | 1.824 | 1.824 | ≤ 4 |
+| Zt (dBΩ) | 56.06 | 56.66 | 55.48 | 56.39 | 56.39 | ≥ 54 |
+| bandwidth (GHz) | 4.35 | 3.84 | 5.04 | 5.13 | 4.14 | ≥ 5 |
+| peaking (dB) | 1.55 | 1.49 | 1.76 | 0.09 | 1.14 | ≤ 1.5 |
+| dip before the peak (dB) | −1.10 | −1.16 | −1.06 | −2.20 | −1.16 | ≥ −2 |
+| input noise (pA/√Hz) | 9.95 | 10.41 | 9.09 | 9.37 | 9.24 | ≤ 15 |
+| supply current (mA) | 2.103 | 1.799 | 2.487 | 1.824 | 1.824 | ≤ 4 |
 
-The extracted core misses the bandwidth at every corner and the peaking at every corner, and both rows stand in signoff/pending. Two things move the slow corner from 5.13 to 3.69 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.17 GHz. Magic's extraction puts 15.2 fF of wiring on `in`, 31.9 fF on `x`, 36.5 fF on `out` and 138 fF on `t` (`make wiring`, section Parasitic estimate), against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.69 GHz and raises the peaking from 1.1 to 2.0 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
+The extracted core misses the bandwidth at tt and slow, and the peaking at tt and fast. Both rows stand in signoff/pending. The slow corner meets the peaking by 0.01 dB, and the fast corner meets the bandwidth by 0.04 GHz. Two things move the slow corner from 5.13 to 3.84 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.14 GHz. Magic's extraction puts 15.6 fF of wiring on `in`, 32.2 fF on `x`, 37.4 fF on `out` and 141 fF on `t` (`make wiring`, section Parasitic estimate), against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.84 GHz and raises the peaking from 1.1 to 1.5 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
 
-The next steps are pass 2, which sizes against the tiler's estimate of the drawn wiring and chooses CF again, and the wiring of `t`, which carries 138 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
+Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow, the drains of the pair lie 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. These figures were read from the layout before vb and iref were made wide. Shrinking chosen resistances of the extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz on that layout; the script was a one-off and is not kept.
+
+The next steps are pass 2, which sizes against the tiler's estimate of the drawn wiring and chooses CF again, and the wiring of `t`, which carries 141 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
 
 ### Parasitic estimate
 
@@ -241,11 +243,11 @@ These rules were found by extracting small layouts with Magic 8.3.629 and the ki
 
 | net | estimated fF | extracted fF | ratio |
 |---|---|---|---|
-| in | 15.04 | 15.15 | 0.993 |
-| x | 31.67 | 31.92 | 0.992 |
-| out | 36.03 | 36.46 | 0.988 |
-| t | 138.97 | 138.15 | 1.006 |
+| in | 15.50 | 15.61 | 0.993 |
+| x | 31.98 | 32.23 | 0.992 |
+| out | 36.98 | 37.41 | 0.989 |
+| t | 142.01 | 141.19 | 1.006 |
 
-Over all nets the estimate sums to 763.5 fF against signoff's tia_core.wiring_fF of 740.2 fF, a ratio of 1.031, which `morgm verify` holds to the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 32.4 fF between vdd and vss where Magic finds 11.8 fF, and vss carries 475 fF against 450 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
+Over all nets the estimate sums to 833.4 fF against signoff's tia_core.wiring_fF of 809.9 fF, a ratio of 1.029, which `morgm verify` holds to the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 33.8 fF between vdd and vss where Magic finds 13.2 fF, and vss carries 524 fF against 498 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
 
-Of the estimate, `in` has 12.5 fF to vss, 1.27 fF to `x` and 1.10 fF to `out`; `x` has 13.7 fF to vss, 9.0 fF to `t` and 4.4 fF to vb; `out` has 16.1 fF to vss, 12.3 fF to `t` and 4.1 fF to vb; `t` has 44.0 fF to vdd, 32.9 fF to vss, 22.6 fF to `nd` and 12.3 fF to `out`.
+Of the estimate, `in` has 11.3 fF to vss, 1.68 fF to vb, 1.26 fF to `x` and 1.10 fF to `out`; `x` has 13.3 fF to vss, 9.0 fF to `t` and 5.0 fF to vb; `out` has 15.2 fF to vss, 12.4 fF to `t` and 5.9 fF to vb; `t` has 43.6 fF to vdd, 32.2 fF to vss, 22.3 fF to `nd` and 13.7 fF to iref.
