@@ -5,48 +5,72 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 tables test repeat views caps antenna wiring clean
+.PHONY: all pass1 pass2 tables test repeat views caps antenna wiring clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
+PASS1_NETLISTS := $(NETLISTS:build/%=build/pass1/%)
 
+# The build runs pass 1, the layout of pass 1, pass 2, and then the netlist and layout of pass 2,
+# each its own target. Pass 1's tree is build/pass1 (design.toml, netlist, layout, gds, lef), and
+# pass 2's is build/ (design/tia.toml, netlist, layout, gds, lef), so no estimate of one pass is
+# ever read as the other's.
 all: build/gds/tia_core.gds $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(MORGM): $(SOURCES)
 	cargo build --locked
 	touch $@
 
-# LEAVES of every unit and dummy that the arrays place
-build/layout/leaves.json: build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
-	$(MORGM) leaves --out $@
-
-# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
-# folder, so two KLayout runs that start together (the faults check builds copies at once) can
-# delete each other's files. Each tree gets a temporary folder of its own.
-build/layout/leaves.gds: build/layout/leaves.json layout/leaves.py
-	mkdir -p build/layout/tmp
-	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/leaves.py \
-		-rd leaves=build/layout/leaves.json -rd gds=$@ -rd pins=build/layout/leaves.pins.json
-
 # SIZING, PASS 1
-# Pass 1 reads no layout estimate. It also rewrites the schematic test decks in tests/cases/tia_core
-# and the bandgap's VBE decks in tests/cases/bandgap, which it runs under build/runs.
+# Pass 1 reads no layout estimate: the schematic form's tables and a wiring allowance. It also
+# rewrites the schematic test decks in tests/cases/tia_core and the bandgap's VBE decks in
+# tests/cases/bandgap, which it runs under build/runs.
 pass1: build/pass1/design.toml
 
 build/pass1/design.toml: signoff/tia.limits.toml $(wildcard tables/gmid/*.csv) tables/wells.csv $(MORGM)
 	$(MORGM) size --out $@
 
-# NETLISTS of the core, the bandgap, the block and each array's part of the core
-$(NETLISTS) build/benches/design.inc &: build/pass1/design.toml layout/arrays.toml $(MORGM)
-	$(MORGM) netlist --design $< --out build/netlist --benches build/benches
+# NETLISTS of the core, the bandgap, the block and each array's part of the core, in a pass's tree
+$(PASS1_NETLISTS) &: build/pass1/design.toml layout/arrays.toml $(MORGM)
+	$(MORGM) netlist --design $< --pass build/pass1
 
-# ARRAYS, placed from the units of the core's netlist
+# LEAVES of every unit and dummy that the arrays place, and the gm/ID tables' reference leaves
+build/pass1/layout/leaves.json: build/pass1/netlist/tia_core.spice layout/arrays.toml $(MORGM)
+	$(MORGM) leaves --pass build/pass1
+
+build/layout/leaves.json: build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
+	$(MORGM) leaves --pass build
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two KLayout runs that start together (the faults check builds copies at once) can
+# delete each other's files. Each tree gets a temporary folder of its own.
+%/layout/leaves.gds: %/layout/leaves.json layout/leaves.py
+	mkdir -p $*/layout/tmp
+	TMPDIR=$(CURDIR)/$*/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/leaves.py \
+		-rd leaves=$< -rd gds=$@ -rd pins=$*/layout/leaves.pins.json
+
+# THE CORE OF PASS 1, its arrays placed in the floorplan and the nets between them routed, with
+# the tiler's parasitic estimate of every net from the kit's Magic values
+build/pass1/gds/tia_core.gds build/pass1/layout/tia_core.parasitics.json &: build/pass1/layout/leaves.gds build/pass1/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
+	$(MORGM) core --pass build/pass1
+
+# SIZING, PASS 2
+# Pass 2 reads only the estimate of pass 1's layout, tied to pass 1's netlist by its digest, and
+# the extracted form's tables; it chooses every size, RF and CF again.
+pass2: build/design/tia.toml
+
+build/design/tia.toml: build/pass1/layout/tia_core.parasitics.json build/pass1/netlist/tia_core.spice $(wildcard tables/gmid/*.csv tables/gmid/extracted/*.csv) tables/wells.csv $(MORGM)
+	$(MORGM) size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out $@
+
+$(NETLISTS) build/benches/design.inc &: build/design/tia.toml layout/arrays.toml $(MORGM)
+	$(MORGM) netlist --design $< --pass build
+
+# ARRAYS of pass 2, placed from the units of the core's netlist
 build/gds/%.gds: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
-	$(MORGM) tile $*
+	$(MORGM) tile $* --pass build
 
-# THE CORE, its arrays placed in the floorplan and the nets between them routed, with the
-# tiler's parasitic estimate of every net from the kit's Magic values
-build/gds/tia_core.gds build/pass1/layout/tia_core.parasitics.json &: build/layout/leaves.gds build/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
-	$(MORGM) core
+# THE CORE OF PASS 2, whose estimate of in, x, out and t must lie within 10% of what pass 2 read
+build/gds/tia_core.gds build/layout/tia_core.parasitics.json &: build/layout/leaves.gds build/netlist/tia_core.spice build/design/tia.toml layout/arrays.toml layout/floorplan.toml $(MORGM)
+	$(MORGM) core --pass build --design build/design/tia.toml
 
 # WELLS
 # Sizing reads the committed tables/wells.csv, the wells that the tiler draws on t and nd at every
@@ -56,8 +80,8 @@ build/tables/wells.csv: build/layout/leaves.gds layout/arrays.toml $(MORGM)
 
 # The wells drawn for the design must be the ones its sizing used. This is a test and not part of
 # the build, so that a fault which draws no well still reaches signoff's LVS.
-build/layout/wells.stamp: $(CELLS:%=build/gds/%.gds) build/pass1/design.toml
-	$(MORGM) wells --design build/pass1/design.toml
+build/layout/wells.stamp: $(CELLS:%=build/gds/%.gds) build/design/tia.toml
+	$(MORGM) wells --design build/design/tia.toml
 	touch $@
 
 # GM/ID TABLES
@@ -65,17 +89,19 @@ build/layout/wells.stamp: $(CELLS:%=build/gds/%.gds) build/pass1/design.toml
 # ones that signoff holds the committed copy to.
 tables: build/tables/gmid/.stamp build/tables/wells.csv
 
-build/tables/gmid/.stamp: signoff/tia.limits.toml $(MORGM)
-	$(MORGM) gmid --limits signoff/tia.limits.toml
+build/tables/gmid/.stamp: signoff/tia.limits.toml build/layout/leaves.gds $(MORGM)
+	$(MORGM) gmid --limits signoff/tia.limits.toml --pins build/layout/leaves.pins.json
 	touch $@
 
 # Copies the built netlists, LEF and tables over the committed ones, which signoff holds equal.
 views: all tables
-	mkdir -p netlist lef tables/gmid
+	mkdir -p netlist lef tables/gmid/extracted
 	mkdir -p design/pass1
+	cp build/design/tia.toml design/design.toml
 	cp $(NETLISTS) netlist/
 	cp $(CELLS:%=build/lef/%.lef) build/lef/tia_core.lef lef/
 	cp build/tables/gmid/*.csv tables/gmid/
+	cp build/tables/gmid/extracted/*.csv tables/gmid/extracted/
 	cp build/tables/wells.csv tables/
 	cp build/pass1/design.toml design/pass1/
 
@@ -89,18 +115,17 @@ test:
 	signoff run signoff/tia.toml
 	$(MORGM) verify
 
-# Sizes, netlists and tiles a second time from nothing, and requires byte-equal files.
+# Sizes, netlists and tiles both passes a second time from nothing, and requires byte-equal
+# design files, netlists, GDS, LEF and estimates.
+REPEATED := pass1/design.toml design/tia.toml $(NETLISTS:build/%=%) $(PASS1_NETLISTS:build/%=%) \
+	gds/tia_core.gds $(CELLS:%=gds/%.gds) pass1/gds/tia_core.gds lef/tia_core.lef $(CELLS:%=lef/%.lef) pass1/lef/tia_core.lef \
+	layout/tia_core.parasitics.json pass1/layout/tia_core.parasitics.json
 repeat: all
 	rm -rf build/repeat
-	mkdir -p build/repeat
-	cp build/netlist/*.spice build/pass1/design.toml build/gds/*.gds build/lef/*.lef build/pass1/layout/*.parasitics.json build/repeat/
-	rm -rf build/pass1 build/runs build/netlist build/gds build/lef build/layout
+	for file in $(REPEATED); do mkdir -p build/repeat/$$(dirname $$file) && cp build/$$file build/repeat/$$file || exit 1; done
+	rm -rf build/pass1 build/design build/runs build/netlist build/gds build/lef build/layout
 	$(MAKE) all
-	for file in build/repeat/*.spice; do cmp $$file build/netlist/$$(basename $$file) || exit 1; done
-	for file in build/repeat/*.gds; do cmp $$file build/gds/$$(basename $$file) || exit 1; done
-	for file in build/repeat/*.lef; do cmp $$file build/lef/$$(basename $$file) || exit 1; done
-	cmp build/repeat/design.toml build/pass1/design.toml
-	cmp build/repeat/tia_core.parasitics.json build/pass1/layout/tia_core.parasitics.json
+	for file in $(REPEATED); do cmp build/repeat/$$file build/$$file || exit 1; done
 
 # ANTENNA RULES on the core, which signoff does not run. With --antenna_only the kit's script
 # writes a dated folder where it is started, so it starts in an emptied folder of build/.
@@ -112,7 +137,7 @@ antenna: build/gds/tia_core.gds
 
 # WIRING: the tiler's estimate of in, x, out and t against Magic's extraction of the same GDS,
 # each within 0.67 to 1.5. The table goes to build/wiring.md, which doc/tia_core.md quotes.
-wiring: build/gds/tia_core.gds build/pass1/layout/tia_core.parasitics.json
+wiring: build/gds/tia_core.gds build/layout/tia_core.parasitics.json
 	signoff extract signoff/tia.toml tia_core
 	$(MORGM) wiring > build/wiring.md || { cat build/wiring.md; exit 1; }
 	cat build/wiring.md

@@ -39,7 +39,7 @@ Findings on the first plan
    * - The rd2_from_iss fault cannot fail output_dc. RF carries no DC, and RD2 = VGS1/ISS moves ``out`` by only −35 to −49 mV, inside ±100 mV.
      - Blocks sign-off (faults check)
      - The fault entry expects spec:bandwidth to fail instead, which drops to 2.4 to 2.8 GHz.
-     - The fault ``rd2_from_iss`` patches the relation that sizing uses. Sizing then refuses every grid point, because M3 takes the whole tail and M4 loses its headroom at slow, so no netlist carries the fault and the faults check takes the refusal of ``make pass1`` as the catch. The fault ``rd2_halved`` plants the same error in the built netlist, and spec:bandwidth fails on it (0.32 GHz at slow, signoff run).
+     - The fault ``rd2_from_iss`` patches the relation that sizing uses. Sizing then refuses every grid point, because M3 takes the whole tail and M4 loses its headroom at slow, so no netlist carries the fault and the faults check takes the refusal of ``make``, at pass 1, as the catch; the patch acts on pass 2 as well. The fault ``rd2_halved`` plants the same error in the built netlist, and spec:bandwidth fails on it (0.32 GHz at slow, signoff run).
    * - A locked agreement band has no measured figure. The band holds op.vout_v, but the op testbench prints only idd_ma and vout_offset_mv.
      - Blocks morgm verify
      - The op testbench prints vout_v.
@@ -55,7 +55,7 @@ Findings on the first plan
    * - A stale estimate feeds the sizing. With an old parasitics file in the tree, pass 1 sizes from it, the committed netlist becomes a third iteration, and the rebuilt check can fail.
      - Blocks sign-off
      - Pass 1 reads no estimate, pass 2 reads only the output of pass 1, and both are Makefile targets.
-     - ``make repeat`` within ``make test`` sizes, netlists and tiles a second time from nothing and requires byte-equal netlists, design file, GDS, LEF and parasitic estimate. Pass 1 is the Makefile target ``pass1`` and reads no estimate. Pass 2 is not built yet.
+     - ``make repeat`` within ``make test`` runs both passes a second time from nothing and requires byte-equal design files, netlists, GDS, LEF and parasitic estimates of both. Pass 1 is the Makefile target ``pass1`` and reads no estimate; pass 2 (``pass2``) reads only pass 1's estimate and the extracted form's tables.
    * - RD1 exceeds the rppd current limit at fast. About 0.95 mA flows in 3 µm of width (0.315 mA/µm) with bcs resistors at 1.26 V.
      - Degrades reliability, no sign-off check
      - Every rppd width is sized at its largest corner current, which makes RD1 at least 4.5 µm wide.
@@ -133,20 +133,20 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - CF sized for peaking alone can leave a mid-band dip. In the extracted form the pass-1 CF dipped to −3 dB at 1.7 GHz at slow_cold.
      - Blocks bandwidth at a crossing
      - The ac post step prints the lowest point before the peak (dip_db), the bandwidth is the first −3 dB crossing, and a project row holds dip_db at −2 dB or above on the extracted core.
-     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−1.16 dB at slow, doc/tia_core.md, section Core layout). The core's schematic dips to −2.20 dB at slow. Choosing CF with the cmim at its corner and the fast-hot tables wait on pass 2.
+     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.75 dB at slow, doc/tia_core.md, section Core layout). Both passes choose CF with the cmim at its corner value and refuse a point whose CF leaves a dip below −2 dB at any corner or at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs), and ``the_models_bandwidth_is_the_first_crossing_of_a_dip`` in tests/tia_bench.rs holds the model's bandwidth to a dip's crossing. The fast-hot crossing is not sized: with it, pass 2 kept one point and the bandgap sized for it failed to start in one mismatch sample (morgm:sizing:fast_hot).
    * - A floorplan in signal order puts RF and CF far from M1's gate, and ``in`` runs 50 to 80 µm beside other nets.
      - Misses the slow bandwidth row
      - The floorplan closes the loop around M1, and each net's wiring is reported against 10 fF.
-     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 15.50 against 15.61 fF on ``in``, 31.98 against 32.23 on ``x``, 36.98 against 37.41 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
+     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 14.54 against 14.62 fF on ``in``, 33.82 against 34.09 on ``x``, 34.87 against 35.30 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
    * - Pass 2's inputs are not tied to the layout and tables they describe.
      - CI could pass a stale or faultless build
      - A tree for each pass, a digest in the estimate, the faults acting after pass 2.
-     - (24) The estimate records the digest of its netlist, and ``morgm wiring`` refuses one of another digest. The pass trees and the faults after pass 2 are not built yet. ``make repeat`` holds the netlists, the design file, GDS, LEF and estimate byte-equal from nothing.
+     - (24) Pass 1's tree is build/pass1 and pass 2's is build/; pass 2 reads only pass 1's estimate, tied to build/pass1/netlist/tia_core.spice by its digest, and stops on a missing, garbled, partial or foreign one (tests/pass2.rs). The faults act on the final netlist and layout of build/. ``make repeat`` holds both design files and the netlists, GDS, LEF and estimates of both passes byte-equal from nothing.
    * - The transimpedance margin could be spent to zero.
      - CI flaky once the row is met
      - A guard band of 0.5 dB on Zt at every corner.
-     - (25) Pass-1 sizing keeps 1 dB over 54 dBΩ, and the extracted core holds 55.48 dBΩ at fast (doc/tia_core.md). The guard-band test of pass 2 is not built yet.
+     - (25) Pass 1 keeps 1 dB over 54 dBΩ and pass 2 the guard band of 0.5 dB at every corner and at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs, just inside and just past 54.5 dBΩ). The extracted core holds 55.12 dBΩ at fast (doc/tia_core.md, section Core layout).
    * - CVB biased below threshold gives a fifth of its inversion capacitance.
      - Misses the slow bandwidth row if drawn so
      - CVB is sized at its bias, and the floorplan keeps it off the fast paths.
-     - (26) Sizing sizes CVB from the tables at its own bias (42 units, 2.05 pF at slow_cold, design/pass1/design.toml), tia_cvb draws those units, and the floorplan puts it in the bottom row, away from ``in``, ``x`` and ``out``.
+     - (26) Sizing sizes CVB from the tables at its own bias (43 units, 2.02 pF at slow_cold, design/design.toml), tia_cvb draws those units, and the floorplan puts it in the bottom row, away from ``in``, ``x`` and ``out``.

@@ -7,14 +7,14 @@ MACRO tia_rd1
     CLASS BLOCK  ;
     FOREIGN tia_rd1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 14.370 BY 12.060 ;
+    SIZE 15.970 BY 12.250 ;
     SYMMETRY X Y ;
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.390 13.480 1.680 ;
+                RECT 0.890 1.390 15.080 1.680 ;
         END
     END vdd
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_rd1
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 10.880 14.305 11.170 ;
+                RECT 0.065 11.070 15.905 11.360 ;
         END
     END vss
     PIN x
@@ -30,14 +30,14 @@ MACRO tia_rd1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.390 13.480 2.680 ;
+                RECT 0.890 2.390 15.080 2.680 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 14.370 12.060 ;
+            RECT 0.000 0.000 15.970 12.250 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 14.305 1.180 ;
+            RECT 0.065 0.890 15.905 1.180 ;
     END
 END tia_rd1
 END LIBRARY

@@ -1,4 +1,4 @@
-* bandgap written by morgm netlist from build/pass1/design.toml
+* bandgap written by morgm netlist from build/design/tia.toml
 .subckt bandgap vdd vss vb iref
 * MIRROR
 XMP1_1 a g vdd vdd sg13_lv_pmos w=12u l=2u ng=1

@@ -1,4 +1,4 @@
-* tia written by morgm netlist from build/pass1/design.toml
+* tia written by morgm netlist from build/design/tia.toml
 .subckt tia in out vdd vss
 Xcore in out vdd vss vb iref tia_core
 Xbandgap vdd vss vb iref bandgap

@@ -18,6 +18,76 @@ pub const FINGERS: u32 = 2; // drain shared between the fingers, as in every eve
 pub const WIDTH_UM: f64 = FINGER_UM * FINGERS as f64;
 pub const FREQUENCY: f64 = 1e8; // AC admittance frequency
 
+/// The drain and source of one finger as Magic extracts a leaf: each diffusion's area and
+/// perimeter (gate edges included) shared equally among the gates that it touches.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Diffusion {
+    pub ad_um2: f64,
+    pub pd_um: f64,
+    pub as_um2: f64,
+    pub ps_um: f64,
+}
+
+/// The device that a table sweeps: the kit's schematic form (two fingers on a shared drain,
+/// pre_layout=1), or one finger in the extracted form with the diffusions of a drawn leaf.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Form {
+    Schematic,
+    Extracted(Diffusion),
+}
+
+impl Form {
+    pub fn width_um(self) -> f64 {
+        match self {
+            Form::Schematic => WIDTH_UM,
+            Form::Extracted(_) => FINGER_UM,
+        }
+    }
+
+    /// The instance parameters of the reference device at channel length `l`.
+    pub fn size(self, l: f64) -> String {
+        match self {
+            Form::Schematic => format!("w={WIDTH_UM}u l={l}u ng={FINGERS}"),
+            Form::Extracted(d) => format!("w={FINGER_UM}u l={l}u ng=1 ad={}p pd={}u as={}p ps={}u pre_layout=0", d.ad_um2, d.pd_um, d.as_um2, d.ps_um),
+        }
+    }
+}
+
+/// The leaf whose first finger is the extracted form's reference: the unit of two 2 um fingers
+/// on a shared drain, at the shortest length.
+pub fn reference_leaf(kind: Kind) -> String {
+    format!("morgm_{}_w4_l0p13_ng2", kind.name())
+}
+
+/// The first finger's drain and source in a transistor leaf, from its Activ, its gate fingers
+/// and the drain strips: the diffusions are the Activ's gaps between the gates, and the one
+/// that holds a drain strip is the drain.
+pub fn diffusion(leaf: &crate::leaves::Leaf) -> Result<Diffusion, String> {
+    let mut gates: Vec<crate::geometry::Rect> = leaf.terminals.get("g").ok_or_else(|| format!("leaf {} has no gate", leaf.name))?.clone();
+    gates.sort_by_key(|gate| gate.x0);
+    let drains = leaf.terminals.get("d").ok_or_else(|| format!("leaf {} has no drain", leaf.name))?;
+    let body = leaf.body;
+    if gates.len() < 2 || gates.iter().any(|gate| gate.x0 <= body.x0 || gate.x1 >= body.x1) || gates.windows(2).any(|pair| pair[1].x0 <= pair[0].x1) {
+        return Err(format!("leaf {} needs two gates or more across its Activ, apart from each other", leaf.name));
+    }
+    let um = |nm: i64| nm as f64 / 1000.0;
+    // (x0, x1, gates touched) of the finger's left and right diffusion
+    let left = (body.x0, gates[0].x0, 1.0);
+    let right = (gates[0].x1, gates[1].x0, 2.0);
+    let measure = |(x0, x1, share): (i64, i64, f64)| {
+        let (w, h) = (um(x1 - x0), um(body.height()));
+        let round = |value: f64| (value * 1e4).round() / 1e4;
+        (round(w * h / share), round(2.0 * (w + h) / share))
+    };
+    let holds_drain = |(x0, x1, _): (i64, i64, f64)| drains.iter().any(|strip| strip.center_x() > x0 && strip.center_x() < x1);
+    let (drain, source) = match (holds_drain(left), holds_drain(right)) {
+        (false, true) => (measure(right), measure(left)),
+        (true, false) => (measure(left), measure(right)),
+        _ => return Err(format!("leaf {}: no single drain beside its first gate", leaf.name)),
+    };
+    Ok(Diffusion { ad_um2: drain.0, pd_um: drain.1, as_um2: source.0, ps_um: source.1 })
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
     Nmos,
@@ -150,10 +220,14 @@ impl Row {
 }
 
 // DECKS
+/// The specification's corners and the slow-cold crossing, which sizing and prediction treat
+/// as a corner. The fast-hot crossing is not among them (signoff/pending, morgm:sizing:fast_hot).
 pub fn corners(limits_file: &Path) -> Result<Vec<Corner>, String> {
     let mut corners = limits::read_corners(limits_file)?;
-    if !corners.iter().any(|corner| corner.name == "slow_cold") {
-        corners.push(limits::slow_cold());
+    for crossing in [limits::slow_cold()] {
+        if !corners.iter().any(|corner| corner.name == crossing.name) {
+            corners.push(crossing);
+        }
     }
     Ok(corners)
 }
@@ -171,13 +245,16 @@ fn device_path(kind: Kind, copy: char, index: usize) -> String {
 }
 
 /// The sweep deck of one device kind, corner and channel length.
-pub fn deck(kind: Kind, corner: &Corner, l: f64) -> Result<String, String> {
+pub fn deck(kind: Kind, corner: &Corner, l: f64, form: Form) -> Result<String, String> {
     let section = corner.mos_section()?;
     let sign = kind.sign();
     let model = kind.model();
-    let size = format!("w={WIDTH_UM}u l={l}u ng={FINGERS}");
+    let size = form.size(l);
     let mut text = String::new();
     let _ = writeln!(text, "gm/ID sweep of {model} at corner {} ({}, {} C), L {l} um", corner.name, corner.process, corner.temp);
+    if let Form::Extracted(_) = form {
+        let _ = writeln!(text, "* The extracted form: one finger of {} with its diffusions as Magic extracts them.", reference_leaf(kind));
+    }
     let _ = writeln!(text, "* Written by morgm gmid. Each VDS has three copies of the reference device, with the");
     let _ = writeln!(text, "* AC drive on the gate (A), the drain (B) or the source (C), and a source of its own");
     let _ = writeln!(text, "* in every terminal whose current is read.");
@@ -240,7 +317,7 @@ fn imaginary(plot: &raw::Plot, source: &str) -> Result<f64, String> {
 }
 
 /// The rows of one deck's run, from the AC plots that its loop appended.
-pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64, origin: &str) -> Result<Vec<Row>, String> {
+pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64, width_um: f64, origin: &str) -> Result<Vec<Row>, String> {
     if plots.len() != VGS_POINTS {
         return Err(format!("{origin}: {} AC runs, {VGS_POINTS} expected", plots.len()));
     }
@@ -288,7 +365,7 @@ pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64
             let four_kt = 4.0 * BOLTZMANN * (temperature + 273.15);
             let sid = read("sid")? + four_kt * read("rg")? * gm * gm;
 
-            let per_um = |value: f64| value / WIDTH_UM;
+            let per_um = |value: f64| value / width_um;
             let mut values = [0.0; 14];
             values[Column::L.index()] = l;
             values[Column::Vds.index()] = *vds;
@@ -535,6 +612,7 @@ struct Job {
     kind: Kind,
     corner: Corner,
     l: f64,
+    form: Form,
     deck: PathBuf,
     folder: PathBuf,
 }
@@ -544,32 +622,56 @@ fn sweeps(corners: &[Corner]) -> Vec<(Kind, &Corner, f64)> {
     Kind::ALL.into_iter().flat_map(|kind| corners.iter().flat_map(move |corner| LENGTHS.map(|l| (kind, corner, l)))).collect()
 }
 
+/// The form of each kind for one set of tables: the schematic form, or the extracted form with
+/// the diffusions of each kind's reference leaf.
+pub type Forms = [(Kind, Form); 2];
+
+pub const SCHEMATIC: Forms = [(Kind::Nmos, Form::Schematic), (Kind::Pmos, Form::Schematic)];
+
+fn form_of(forms: &Forms, kind: Kind) -> Form {
+    forms.iter().find(|(k, _)| *k == kind).map(|(_, form)| *form).expect("every kind has a form")
+}
+
+/// The extracted forms, from the reference leaves in a leaves.pins.json.
+pub fn extracted_forms(pins: &Path) -> Result<Forms, String> {
+    let leaves = crate::leaves::read_pins(pins)?;
+    let form = |kind: Kind| -> Result<(Kind, Form), String> {
+        let name = reference_leaf(kind);
+        let leaf = leaves.get(&name).ok_or_else(|| format!("{}: no reference leaf {name}", pins.display()))?;
+        Ok((kind, Form::Extracted(diffusion(leaf)?)))
+    };
+    Ok([form(Kind::Nmos)?, form(Kind::Pmos)?])
+}
+
 /// Writes every sweep deck into `decks`.
-pub fn write_decks(corners: &[Corner], decks: &Path) -> Result<Vec<PathBuf>, String> {
+pub fn write_decks(corners: &[Corner], decks: &Path, forms: &Forms) -> Result<Vec<PathBuf>, String> {
     std::fs::create_dir_all(decks).map_err(|error| format!("{}: {error}", decks.display()))?;
     let mut paths = Vec::new();
     for (kind, corner, l) in sweeps(corners) {
         let path = decks.join(deck_name(kind, corner, l));
-        std::fs::write(&path, deck(kind, corner, l)?).map_err(|error| format!("{}: {error}", path.display()))?;
+        std::fs::write(&path, deck(kind, corner, l, form_of(forms, kind))?).map_err(|error| format!("{}: {error}", path.display()))?;
         paths.push(path);
     }
     Ok(paths)
 }
 
 /// Writes the decks, runs them over `workers` threads, one ngspice run a folder, and writes
-/// one table a device kind and corner into `out`.
-pub fn build(limits_file: &Path, decks: &Path, runs: &Path, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
+/// one table a device kind and corner: the schematic form into `out` and the extracted form,
+/// from the reference leaves of `pins`, into `out`/extracted. The decks go to `decks` and
+/// `decks`/extracted alike.
+pub fn build(limits_file: &Path, pins: &Path, decks: &Path, runs: &Path, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
     let kit = ngspice::kit()?;
     let corners = corners(limits_file)?;
-    let paths = write_decks(&corners, decks)?;
-    let jobs: Vec<Job> = sweeps(&corners)
-        .into_iter()
-        .zip(paths)
-        .map(|((kind, corner, l), deck)| {
+    let extracted = extracted_forms(pins)?;
+    let sets = [(SCHEMATIC, decks.to_path_buf(), runs.to_path_buf(), out.to_path_buf()), (extracted, decks.join("extracted"), runs.join("extracted"), out.join("extracted"))];
+    let mut jobs: Vec<Job> = Vec::new();
+    for (forms, decks, runs, _) in &sets {
+        let paths = write_decks(&corners, decks, forms)?;
+        for ((kind, corner, l), deck) in sweeps(&corners).into_iter().zip(paths) {
             let folder = runs.join(deck.file_stem().expect("a deck path has a file name"));
-            Job { kind, corner: corner.clone(), l, deck, folder }
-        })
-        .collect();
+            jobs.push(Job { kind, corner: corner.clone(), l, form: form_of(forms, kind), deck, folder });
+        }
+    }
 
     // RUNS
     let next = AtomicUsize::new(0);
@@ -582,7 +684,7 @@ pub fn build(limits_file: &Path, decks: &Path, runs: &Path, out: &Path, workers:
                 let result = ngspice::run(&job.deck, &job.folder, &kit).and_then(|_| {
                     let raw_path = job.folder.join("gmid.raw");
                     let plots = raw::read(&raw_path)?;
-                    rows_from_plots(&plots, job.kind, job.l, job.corner.temp, &raw_path.display().to_string())
+                    rows_from_plots(&plots, job.kind, job.l, job.corner.temp, job.form.width_um(), &raw_path.display().to_string())
                 });
                 results.lock().expect("no worker panics while holding the lock")[index] = Some(result);
             });
@@ -603,22 +705,28 @@ pub fn build(limits_file: &Path, decks: &Path, runs: &Path, out: &Path, workers:
     if !errors.is_empty() {
         return Err(errors.join("\n"));
     }
-    std::fs::create_dir_all(out).map_err(|error| format!("{}: {error}", out.display()))?;
     let mut written = Vec::new();
-    for kind in Kind::ALL {
-        for corner in &corners {
-            let name = table_name(kind, corner);
-            let rows: Vec<Row> = rows_of.iter().filter(|(job, _)| job.kind == kind && job.corner.name == corner.name).flat_map(|(_, rows)| rows.iter().copied()).collect();
-            let note = format!(
-                "{name}: written by morgm gmid from {}/{name}_l*.sp. Reference device {} w={WIDTH_UM}u ng={FINGERS} at {} ({} C). Magnitudes per um of width. Capacitances from the AC admittance at {FREQUENCY:e} Hz. sid is the white drain noise with the gate at AC ground, gate resistance included.",
-                decks.display(),
-                kind.model(),
-                corner.process,
-                corner.temp
-            );
-            let path = out.join(format!("{name}.csv"));
-            std::fs::write(&path, write_table(&rows, &note)).map_err(|error| format!("{}: {error}", path.display()))?;
-            written.push(path);
+    for (forms, decks, _, out) in &sets {
+        std::fs::create_dir_all(out).map_err(|error| format!("{}: {error}", out.display()))?;
+        for kind in Kind::ALL {
+            let form = form_of(forms, kind);
+            for corner in &corners {
+                let name = table_name(kind, corner);
+                let rows: Vec<Row> = rows_of.iter().filter(|(job, _)| job.kind == kind && job.corner.name == corner.name && job.form == form).flat_map(|(_, rows)| rows.iter().copied()).collect();
+                let device = match form {
+                    Form::Schematic => format!("Reference device {} w={WIDTH_UM}u ng={FINGERS}", kind.model()),
+                    Form::Extracted(_) => format!("Reference device one finger of {}, {} {}", reference_leaf(kind), kind.model(), form.size(0.13).replace("l=0.13u ", "")),
+                };
+                let note = format!(
+                    "{name}: written by morgm gmid from {}/{name}_l*.sp. {device} at {} ({} C). Magnitudes per um of width. Capacitances from the AC admittance at {FREQUENCY:e} Hz. sid is the white drain noise with the gate at AC ground, gate resistance included.",
+                    decks.display(),
+                    corner.process,
+                    corner.temp
+                );
+                let path = out.join(format!("{name}.csv"));
+                std::fs::write(&path, write_table(&rows, &note)).map_err(|error| format!("{}: {error}", path.display()))?;
+                written.push(path);
+            }
         }
     }
     Ok(written)

@@ -67,9 +67,25 @@ pub fn leaf_for(instance: &Instance, fingers: Option<u32>) -> LeafRequest {
     }
 }
 
-/// Every leaf that the tiler will place for these cells: each unit's and each row's dummy.
+/// The reference leaf of each MOS kind, whose first finger the extracted-form gm/ID tables
+/// sweep: two 2 um fingers on a shared drain at L 0.13 um.
+pub fn references() -> Vec<LeafRequest> {
+    ["nmos", "pmos"]
+        .iter()
+        .map(|pcell| {
+            let params = [("w", "4u"), ("l", "0.13u"), ("ng", "2")].iter().map(|(k, v)| (k.to_string(), v.to_string())).collect();
+            LeafRequest { name: format!("morgm_{pcell}_w4_l0p13_ng2"), pcell: pcell.to_string(), params }
+        })
+        .collect()
+}
+
+/// Every leaf that the tiler will place for these cells, each unit's and each row's dummy, and
+/// the reference leaves of the gm/ID tables.
 pub fn requests(cells: &[Subcircuit]) -> Vec<LeafRequest> {
     let mut found: BTreeMap<String, LeafRequest> = BTreeMap::new();
+    for leaf in references() {
+        found.insert(leaf.name.clone(), leaf);
+    }
     for cell in cells {
         for instance in &cell.instances {
             for fingers in [None, Some(1)] {

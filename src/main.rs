@@ -20,33 +20,28 @@ enum Command {
     Netlist {
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
-        #[arg(long, default_value = "build/pass1/design.toml")]
+        #[arg(long, default_value = "build/design/tia.toml")]
         design: PathBuf,
-        #[arg(long, default_value = "build/netlist")]
-        out: PathBuf,
-        #[arg(long, default_value = "build/benches")]
-        benches: PathBuf,
+        /// the pass's tree: netlists go to PASS/netlist and the benches' design values to PASS/benches
+        #[arg(long, default_value = "build")]
+        pass: PathBuf,
     },
     /// Lists the leaves that the cells' netlists need, for leaves.py
     Leaves {
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
-        #[arg(long, default_value = "build/netlist")]
-        netlists: PathBuf,
-        #[arg(long, default_value = "build/layout/leaves.json")]
-        out: PathBuf,
+        /// the pass's tree: reads PASS/netlist and writes PASS/layout/leaves.json
+        #[arg(long, default_value = "build")]
+        pass: PathBuf,
     },
     /// Places an array's units of the core's netlist, its ring and straps, and writes its GDS, LEF and wells
     Tile {
         cell: String,
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
-        #[arg(long, default_value = "build/netlist")]
-        netlists: PathBuf,
-        #[arg(long, default_value = "build/layout")]
-        leaves: PathBuf,
+        /// the pass's tree: reads PASS/netlist and PASS/layout, writes PASS/gds, PASS/lef and PASS/layout
         #[arg(long, default_value = "build")]
-        out: PathBuf,
+        pass: PathBuf,
     },
     /// Places the arrays of the core in the floorplan, routes the nets between them and writes the core's GDS and LEF
     Core {
@@ -54,18 +49,19 @@ enum Command {
         floorplan: PathBuf,
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
-        #[arg(long, default_value = "build/netlist")]
-        netlists: PathBuf,
-        #[arg(long, default_value = "build/layout")]
-        leaves: PathBuf,
+        /// the pass's tree: reads PASS/netlist and PASS/layout, writes PASS/gds, PASS/lef and
+        /// PASS/layout/tia_core.parasitics.json
         #[arg(long, default_value = "build")]
-        out: PathBuf,
+        pass: PathBuf,
+        /// pass 2's design file, whose drawn wiring the new estimate must keep within 10%
+        #[arg(long)]
+        design: Option<PathBuf>,
     },
     /// Fails unless the one antenna report under a folder, from the kit's run_drc.py, holds no violation
     Antenna { folder: PathBuf },
     /// Holds the tiler's parasitic estimate of in, x, out and t to Magic's extraction of the same layout
     Wiring {
-        #[arg(long, default_value = "build/pass1/layout/tia_core.parasitics.json")]
+        #[arg(long, default_value = "build/layout/tia_core.parasitics.json")]
         estimate: PathBuf,
         #[arg(long, default_value = "build/extracted/tia_core.spice")]
         extracted: PathBuf,
@@ -91,6 +87,9 @@ enum Command {
     Gmid {
         #[arg(long, default_value = "signoff/tia.limits.toml")]
         limits: PathBuf,
+        /// the leaves' pins, whose reference leaves give the extracted form's diffusions
+        #[arg(long, default_value = "build/layout/leaves.pins.json")]
+        pins: PathBuf,
         #[arg(long, default_value = "tests/cases/gmid")]
         decks: PathBuf,
         #[arg(long, default_value = "build/gmid")]
@@ -112,9 +111,21 @@ enum Command {
         wells: PathBuf,
         #[arg(long, default_value = "build/pass1/design.toml")]
         out: PathBuf,
-        /// where the schematic test decks of the design are written
+        /// where pass 1 writes the schematic test decks of the design
         #[arg(long, default_value = "tests/cases/tia_core")]
         decks: PathBuf,
+        /// pass 2: the tiler's estimate of the pass-1 layout, in place of the wiring allowance
+        #[arg(long)]
+        estimate: Option<PathBuf>,
+        /// pass 2: the netlist that the estimate must be drawn from
+        #[arg(long, default_value = "build/pass1/netlist/tia_core.spice")]
+        netlist: PathBuf,
+        /// pass 2: the schematic form's tables, for the prediction of the schematic benches
+        #[arg(long, default_value = "tables/gmid")]
+        schematic_tables: PathBuf,
+        /// pass 2: the arrays, whose units scale each array's part of the estimate
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
         /// where the bandgap's VBE decks are written
         #[arg(long, default_value = "tests/cases/bandgap")]
         bandgap_decks: PathBuf,
@@ -142,7 +153,7 @@ enum Command {
     Verify {
         #[arg(long, default_value = "build/signoff/tia/report.json")]
         report: PathBuf,
-        #[arg(long, default_value = "build/pass1/design.toml")]
+        #[arg(long, default_value = "build/design/tia.toml")]
         design: PathBuf,
         #[arg(long, default_value = "signoff/tia.agreement.toml")]
         bands: PathBuf,
@@ -154,7 +165,7 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
         /// the folder of the tiler's parasitic estimates
-        #[arg(long, default_value = "build/pass1/layout")]
+        #[arg(long, default_value = "build/layout")]
         estimates: PathBuf,
     },
     /// Prints one column of a gm/ID table at a gm/ID, L and VDS
@@ -175,7 +186,7 @@ enum Command {
     Caps {
         #[arg(long, default_value = "layout/arrays.toml")]
         arrays: PathBuf,
-        #[arg(long, default_value = "build/pass1/design.toml")]
+        #[arg(long, default_value = "build/design/tia.toml")]
         design: PathBuf,
         #[arg(long, default_value = "build/netlist")]
         netlists: PathBuf,
@@ -268,7 +279,8 @@ fn workers(jobs: Option<usize>) -> usize {
 
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
-        Command::Netlist { arrays, design: path, out, benches } => {
+        Command::Netlist { arrays, design: path, pass } => {
+            let (out, benches) = (pass.join("netlist"), pass.join("benches"));
             let design = sizing::read_design(&path)?;
             let source = path.display().to_string();
             let core = netlist::write(&tia::core(&design.sizes), &source)?;
@@ -286,14 +298,16 @@ fn run(cli: Cli) -> Result<(), String> {
                 write(&out.join(format!("{}.spice", cell.name)), &netlist::write_parsed(&part, &core_path.display().to_string()))?;
             }
         }
-        Command::Leaves { arrays, netlists, out } => {
+        Command::Leaves { arrays, pass } => {
+            let (netlists, out) = (pass.join("netlist"), pass.join("layout").join("leaves.json"));
             let core = core_netlist(&netlists.join("tia_core.spice"))?;
             let mut cells = arrays::read(&arrays)?.cell.iter().map(|cell| cell.netlist(&core)).collect::<Result<Vec<_>, _>>()?;
             cells.extend(well_cells(&arrays)?.into_iter().map(|(_, cell, _)| cell));
             let list = leaves::LeafList { leaves: leaves::requests(&cells) };
             write(&out, &(serde_json::to_string_pretty(&list).map_err(|e| e.to_string())? + "\n"))?;
         }
-        Command::Tile { cell, arrays, netlists, leaves: folder, out } => {
+        Command::Tile { cell, arrays, pass } => {
+            let (netlists, folder, out) = (pass.join("netlist"), pass.join("layout"), pass.clone());
             let file = arrays::read(&arrays)?;
             let spec = file.cell.iter().find(|c| c.name == cell).ok_or_else(|| format!("{}: no cell {cell}", arrays.display()))?;
             let core_path = netlists.join("tia_core.spice");
@@ -309,7 +323,8 @@ fn run(cli: Cli) -> Result<(), String> {
             let wells = serde_json::to_string_pretty(&tile::wells(&tiled.drawing)).map_err(|error| error.to_string())?;
             write(&out.join("layout").join(format!("{cell}.wells.json")), &(wells + "\n"))?;
         }
-        Command::Core { floorplan: plan_path, arrays, netlists, leaves: folder, out } => {
+        Command::Core { floorplan: plan_path, arrays, pass, design } => {
+            let (netlists, folder, out) = (pass.join("netlist"), pass.join("layout"), pass.clone());
             let plan = floorplan::Floorplan::read(&plan_path)?;
             let file = arrays::read(&arrays)?;
             let core_path = netlists.join("tia_core.spice");
@@ -331,7 +346,7 @@ fn run(cli: Cli) -> Result<(), String> {
                     accesses.push(route::Access { net: net.clone(), cell: place.name.clone(), rect: rect.shifted(place.x, place.y) });
                 }
             }
-            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["t", "vb", "iref", "nd", "vdd", "vss"])?;
+            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["t", "vb", "iref", "nd", "vdd", "vss"], &["in", "x", "out", "t"])?;
 
             // PORTS on the first drop of each port's net
             let mut ports = std::collections::BTreeMap::new();
@@ -355,9 +370,22 @@ fn run(cli: Cli) -> Result<(), String> {
             let estimate = parasitics::estimate(parasitics::conductors(&drawing, &pins)?, &values, SUBSTRATE)?;
             let bytes = std::fs::read(&core_path).map_err(|error| format!("{}: {error}", core_path.display()))?;
             let tech_name = format!("$PDK_ROOT/ihp-sg13g2/libs.tech/magic/{}", tech.file_name().and_then(|name| name.to_str()).unwrap_or(""));
-            let file = parasitics::File::new(&estimate, &plan.name, &core_path.display().to_string(), &parasitics::digest(&bytes), &tech_name, SUBSTRATE);
+            let mut file = parasitics::File::new(&estimate, &plan.name, &core_path.display().to_string(), &parasitics::digest(&bytes), &tech_name, SUBSTRATE);
+            for (name, array) in &tiled {
+                let alone = parasitics::estimate(parasitics::conductors(&array.drawing, &pins)?, &values, SUBSTRATE)?;
+                file.arrays.insert(name.clone(), parasitics::File::entries(&alone));
+            }
             let text = serde_json::to_string_pretty(&file).map_err(|error| error.to_string())?;
-            write(&out.join("pass1").join("layout").join(format!("{}.parasitics.json", plan.name)), &(text + "\n"))?;
+            write(&out.join("layout").join(format!("{}.parasitics.json", plan.name)), &(text + "\n"))?;
+
+            // PASS 2's READING of the wiring, which the drawn layout must keep
+            if let Some(path) = design {
+                let design = sizing::read_design(&path)?;
+                let read = sizing::coupling_totals(&design.surround.coupling);
+                for (net, before, after) in sizing::check_drawn(&read, &file, &["in", "x", "out", "t"]).map_err(|error| format!("{}: {error}", path.display()))? {
+                    println!("morgm core: {net} {after:.2} fF drawn, {before:.2} fF read by pass 2 ({:+.1}%)", (after / before - 1.0) * 100.0);
+                }
+            }
         }
         Command::Wiring { estimate, extracted, netlist: netlist_path, nets } => {
             let file = parasitics::File::read(&estimate)?;
@@ -413,17 +441,32 @@ fn run(cli: Cli) -> Result<(), String> {
             }
             write(&out, &table.write(&arrays.display().to_string()))?;
         }
-        Command::Gmid { limits, decks, runs, out, jobs } => {
+        Command::Gmid { limits, pins, decks, runs, out, jobs } => {
             let workers = workers(jobs);
-            for path in gmid::build(&limits, &decks, &runs, &out, workers)? {
+            for path in gmid::build(&limits, &pins, &decks, &runs, &out, workers)? {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
-        Command::Size { limits, tables, wells, out, decks, bandgap_decks, runs, jobs } => {
+        Command::Size { limits, tables, wells, out, decks, estimate, netlist: netlist_path, schematic_tables, arrays, bandgap_decks, runs, jobs } => {
             let workers = workers(jobs);
-            let mut library = sizing::Library::read(&limits, &tables, &wells)?;
-            let targets = sizing::Targets::from_limits(&limits)?;
+            // PASS 1 sizes with the wiring allowance, pass 2 with the estimate of pass 1's layout
+            let (mut library, targets) = match &estimate {
+                None => (sizing::Library::read(&limits, &tables, &wells)?, sizing::Targets::from_limits(&limits)?),
+                Some(path) => {
+                    let drawn = sizing::Drawn::read(path, &netlist_path, &arrays)?;
+                    (sizing::Library::read_drawn(&limits, &tables, &schematic_tables, &wells, drawn)?, sizing::Targets::drawn(&limits)?)
+                }
+            };
             let mut design = sizing::size(&library, &targets, workers)?;
+            if let sizing::Wiring::Drawn(drawn) = &library.wiring {
+                design.note = format!(
+                    "Pass 2: the extracted form's tables ({}), and the tiler's estimate {} of {} (digest {}), scaled to the units drawn at these sizes.",
+                    tables.display(),
+                    drawn.estimate,
+                    netlist_path.display(),
+                    drawn.digest
+                );
+            }
 
             // BANDGAP, for the TIA's vb and Iref
             let vbe = bandgap::vbe_runs(&library.corners, &bandgap_decks, &runs)?;
@@ -440,10 +483,14 @@ fn run(cli: Cli) -> Result<(), String> {
             if sizing::widen_for_bandgap(&mut design.sizes, &library)? {
                 println!("morgm size: RD1 or RD2 widened for the bandgap's Iref");
             }
+            design.surround = library.surround(&design.sizes)?;
             design.corner = sizing::figures(&design.sizes, &design.surround, &library)?;
             design.bandgap = Some(sized);
             write(&out, &sizing::write_design(&design)?)?;
             println!("morgm size: wrote {}", out.display());
+            if estimate.is_some() {
+                return Ok(());
+            }
             let core = netlist::write(&tia::core(&design.sizes), &out.display().to_string())?;
             for (index, corner) in library.corners.iter().enumerate() {
                 let path = decks.join(format!("{}.sp", corner.name));

@@ -730,6 +730,9 @@ pub struct File {
     pub substrate: String,
     pub sum_ff: f64,
     pub nets: BTreeMap<String, NetEntry>,
+    /// each array's own estimate, drawn alone, which pass 2 scales with the array's units
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub arrays: BTreeMap<String, BTreeMap<String, NetEntry>>,
 }
 
 fn rounded(value: f64) -> f64 {
@@ -737,15 +740,20 @@ fn rounded(value: f64) -> f64 {
 }
 
 impl File {
-    pub fn new(estimate: &Estimate, cell: &str, netlist: &str, digest: &str, values: &str, substrate: &str) -> File {
-        let nets = estimate
+    /// Each net's entry of an estimate.
+    pub fn entries(estimate: &Estimate) -> BTreeMap<String, NetEntry> {
+        estimate
             .nets()
             .into_iter()
             .map(|net| {
                 let to = estimate.of(&net).into_iter().map(|(other, ff)| (other, rounded(ff))).collect();
                 (net.clone(), NetEntry { total_ff: rounded(estimate.total_ff(&net)), to })
             })
-            .collect();
+            .collect()
+    }
+
+    pub fn new(estimate: &Estimate, cell: &str, netlist: &str, digest: &str, values: &str, substrate: &str) -> File {
+        let nets = File::entries(estimate);
         File {
             generator: format!("morgm core, the tiler's parasitic estimate of {cell}"),
             cell: cell.to_string(),
@@ -755,6 +763,7 @@ impl File {
             substrate: substrate.to_string(),
             sum_ff: rounded(estimate.sum_ff()),
             nets,
+            arrays: BTreeMap::new(),
         }
     }
 

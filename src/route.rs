@@ -11,6 +11,7 @@ const LEAST: i64 = 500; // a wire at least this long, for the 0.144 um2 of Mn.d
 const STEP: i64 = 100; // drop positions along a strap
 const EDGE: i64 = 300; // a drop this far inside its strap's ends
 const TRACK: i64 = 500; // trunk positions
+const SIGNAL_SPACE: i64 = 1000; // another net's wire beside a signal wire, a quarter of the sidewall at 0.25
 
 /// A port strap of an array that its net must reach.
 #[derive(Debug, Clone, PartialEq)]
@@ -65,9 +66,18 @@ pub fn track_order(preferred: i64, low: i64, high: i64) -> Vec<i64> {
     list
 }
 
+/// The space that a wire of `net` keeps from one of `other`: wider beside a signal net.
+fn space(net: &str, other: &str, signals: &[&str]) -> i64 {
+    if net != other && (signals.contains(&other) || signals.contains(&net)) {
+        SIGNAL_SPACE
+    } else {
+        SPACE
+    }
+}
+
 /// The free drop nearest `target` along [west, east], from a strap at height `from` to a trunk at `y`.
 #[allow(clippy::too_many_arguments)]
-fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, net: &str, metal3: &[(Rect, String)], taken: &[Rect]) -> Option<Rect> {
+fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, net: &str, metal3: &[(Rect, String)], taken: &[Rect], signals: &[&str]) -> Option<Rect> {
     let mut step = 0;
     loop {
         if target - (step / 2) * STEP < west && target + (step / 2 + 1) * STEP > east {
@@ -80,7 +90,7 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
             continue;
         }
         let candidate = stretched(Rect::new(x - width / 2, from.min(y) - width / 2, x + width / 2, from.max(y) + width / 2), true);
-        let free = metal3.iter().all(|(rect, other)| clear(rect, &candidate, SPACE) || (other == net && rect.touches(&candidate)));
+        let free = metal3.iter().all(|(rect, other)| clear(rect, &candidate, space(net, other, signals)) || (other == net && rect.touches(&candidate)));
         if free && taken.iter().all(|other| clear(other, &candidate, SPACE)) {
             return Some(candidate);
         }
@@ -91,11 +101,14 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
 /// other such net by name. Each strap gets a Metal3 drop at the rightmost free place along it,
 /// and the drops of a net meet on one Metal4 trunk at the free height nearest their median.
 ///
+/// Another net's drop or trunk keeps 1 um from a wire of a net in `signals`, where the router's
+/// wires run between arrays; inside an array the tiler's straps keep their own pitch.
+///
 /// Nets in `wide` carry DC current between arrays, or join gates to their decoupling array.
 /// Their drops and trunk are wide, with three vias across each junction, and a long strap of
 /// theirs takes a drop every 20 um, because a single via and the thin straps would drop tens of
 /// mV, or leave tens of ohms in series with the decoupling.
-pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str]) -> Result<Vec<Routed>, String> {
+pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str], signals: &[&str]) -> Result<Vec<Routed>, String> {
     let mut nets: Vec<String> = order.iter().map(|net| net.to_string()).collect();
     let mut rest: Vec<String> = accesses.iter().map(|access| access.net.clone()).filter(|net| !nets.contains(net)).collect();
     rest.sort();
@@ -137,7 +150,7 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
                         // on the drawing grid with the via's half width, and inside the strap
                         let target = if count == 1 { target } else { (target.div_euclid(10) * 10).clamp(west, east) };
                         let taken: Vec<Rect> = drops.iter().map(|(drop, _)| *drop).chain(list.iter().copied()).collect();
-                        match free_drop(target, west, east, from, y, width, &net, &metal3, &taken) {
+                        match free_drop(target, west, east, from, y, width, &net, &metal3, &taken, signals) {
                             Some(drop) => list.push(drop),
                             None => break,
                         }
@@ -157,7 +170,7 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
             let east = drops.iter().map(|(drop, _)| drop.x1).max().unwrap();
             let trunk = stretched(Rect::new(west, y - width / 2, east, y + width / 2), false);
             // Metal of the same net may join a wire but must not pass it closer than the space.
-            if metal4.iter().all(|(rect, other)| clear(rect, &trunk, SPACE) || (*other == net && rect.touches(&trunk))) {
+            if metal4.iter().all(|(rect, other)| clear(rect, &trunk, space(&net, other, signals)) || (*other == net && rect.touches(&trunk))) {
                 found = Some((drops, trunk, y));
                 break;
             }

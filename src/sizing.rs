@@ -17,7 +17,9 @@ pub const RF_OHM: [f64; 15] = [650.0, 675.0, 700.0, 725.0, 750.0, 775.0, 800.0, 
 pub const CF_UM: [f64; 17] = [3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 12.0, 13.0];
 
 // DESIGN MARGINS UNDER THE SPECIFICATION'S LIMITS
-pub const ZT_MARGIN_DB: f64 = 1.0;
+pub const ZT_MARGIN_DB: f64 = 1.0; // pass 1, with the wiring allowance
+pub const ZT_GUARD_DB: f64 = 0.5; // pass 2, on the drawn wiring
+pub const DIP_DB: f64 = -2.0; // the lowest point before the peak, the project row core_dip
 pub const PEAKING_MARGIN_DB: f64 = 0.5;
 pub const NOISE_MARGIN_PA: f64 = 2.0;
 pub const BANDGAP_ALLOWANCE_MA: f64 = 0.5; // the bandgap's own current, and margin
@@ -40,44 +42,91 @@ pub struct Targets {
     pub peaking_db: f64,
     pub in_pa_rthz: f64,
     pub idd_ma: f64,
+    pub dip_db: f64,
 }
 
 impl Targets {
+    /// Pass 1's targets, with the transimpedance margin that covers its wiring allowance.
     pub fn from_limits(path: &Path) -> Result<Targets, String> {
+        Targets::with_zt_margin(path, ZT_MARGIN_DB)
+    }
+
+    /// Pass 2's targets, which keep the transimpedance's guard band of 0.5 dB and spend the rest.
+    pub fn drawn(path: &Path) -> Result<Targets, String> {
+        Targets::with_zt_margin(path, ZT_GUARD_DB)
+    }
+
+    fn with_zt_margin(path: &Path, margin: f64) -> Result<Targets, String> {
         let spec = limits::Spec::read(path)?;
         Ok(Targets {
-            zt_dbohm: spec.binding("transimpedance", "min")? + ZT_MARGIN_DB,
+            zt_dbohm: spec.binding("transimpedance", "min")? + margin,
             bw_ghz: spec.binding("bandwidth", "min")?,
             peaking_db: spec.binding("peaking", "max")? - PEAKING_MARGIN_DB,
             in_pa_rthz: spec.binding("noise", "max")? - NOISE_MARGIN_PA,
             idd_ma: spec.binding("supply_current", "max")? - BANDGAP_ALLOWANCE_MA,
+            dip_db: DIP_DB,
         })
     }
 }
 
-/// Both tables of every corner that sizing visits.
+/// Both tables of every corner that sizing visits, and the wiring around the core.
 #[derive(Debug)]
 pub struct Library {
     pub corners: Vec<Corner>,
     pub wells: crate::wells::Table,
     tables: Vec<(Table, Table)>,
     iref: Vec<Option<f64>>,
+    pub wiring: Wiring,
+    /// the schematic form's tables, for the prediction of the schematic benches, where the
+    /// sizing tables are of the extracted form
+    schematic: Option<Vec<(Table, Table)>>,
+}
+
+fn read_tables(corners: &[Corner], tables: &Path) -> Result<Vec<(Table, Table)>, String> {
+    let mut pairs = Vec::new();
+    for corner in corners {
+        let read = |kind: Kind| gmid::read_table(&tables.join(format!("{}.csv", gmid::table_name(kind, corner))));
+        pairs.push((read(Kind::Nmos)?, read(Kind::Pmos)?));
+    }
+    Ok(pairs)
 }
 
 impl Library {
+    /// Pass 1: the schematic form's tables and the wiring allowance.
     pub fn read(limits_file: &Path, tables: &Path, wells: &Path) -> Result<Library, String> {
         let corners = gmid::corners(limits_file)?;
-        let mut pairs = Vec::new();
-        for corner in &corners {
-            let read = |kind: Kind| gmid::read_table(&tables.join(format!("{}.csv", gmid::table_name(kind, corner))));
-            pairs.push((read(Kind::Nmos)?, read(Kind::Pmos)?));
-        }
+        let pairs = read_tables(&corners, tables)?;
         let iref = vec![None; corners.len()];
-        Ok(Library { corners, wells: crate::wells::Table::read(wells)?, tables: pairs, iref })
+        Ok(Library { corners, wells: crate::wells::Table::read(wells)?, tables: pairs, iref, wiring: Wiring::Allowance, schematic: None })
+    }
+
+    /// Pass 2: the extracted form's tables and the drawn wiring; the schematic form's tables
+    /// give only the prediction of the schematic benches.
+    pub fn read_drawn(limits_file: &Path, extracted: &Path, schematic: &Path, wells: &Path, drawn: Drawn) -> Result<Library, String> {
+        let mut library = Library::read(limits_file, extracted, wells)?;
+        library.schematic = Some(read_tables(&library.corners, schematic)?);
+        library.wiring = Wiring::Drawn(drawn);
+        Ok(library)
     }
 
     pub fn models(&self, index: usize) -> Models<'_> {
         Models { corner: &self.corners[index], nmos: &self.tables[index].0, pmos: &self.tables[index].1, iref: self.iref[index] }
+    }
+
+    /// The models of the schematic benches: the schematic form's tables.
+    pub fn schematic_models(&self, index: usize) -> Models<'_> {
+        let tables = self.schematic.as_ref().unwrap_or(&self.tables);
+        Models { corner: &self.corners[index], nmos: &tables[index].0, pmos: &tables[index].1, iref: self.iref[index] }
+    }
+
+    /// What surrounds the core at these sizes: the bench, the wells, and the wiring.
+    pub fn surround(&self, sizes: &Sizes) -> Result<Surround, String> {
+        let mut around = surround(sizes, &self.wells)?;
+        if let Wiring::Drawn(drawn) = &self.wiring {
+            around.wiring_ff = [0.0; 4];
+            around.coupling = drawn.scaled(sizes);
+        }
+        Ok(around)
     }
 
     /// Takes Iref at each corner from the sized bandgap, in place of 1/R of a typical rppd.
@@ -92,6 +141,177 @@ impl Library {
     pub fn index(&self, name: &str) -> Result<usize, String> {
         self.corners.iter().position(|corner| corner.name == name).ok_or_else(|| format!("no corner {name}"))
     }
+}
+
+// DRAWN WIRING, PASS 2
+
+/// The wiring of sizing: pass 1's allowance, or pass 2's estimate of the pass-1 layout.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Wiring {
+    Allowance,
+    Drawn(Drawn),
+}
+
+/// The tiler's estimate of the pass-1 layout, in parts: each array's own wiring with the drawn
+/// length of its units, and the rest (the routing between arrays, and what arrays add to each
+/// other), which no unit count moves.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Drawn {
+    pub estimate: String,
+    pub digest: String,
+    pub parts: Vec<Part>,
+    /// the devices of each array, from the arrays file
+    pub devices: BTreeMap<String, Vec<String>>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Part {
+    pub array: Option<String>,
+    pub length: f64,
+    pub couplings: BTreeMap<(String, String), f64>,
+}
+
+/// A resistor body is a floating node named by its place, which moves with the array; all
+/// bodies count as one AC-ground net.
+fn net_name(net: &str) -> String {
+    if net.starts_with("rppd body") {
+        "rppd body".to_string()
+    } else {
+        net.to_string()
+    }
+}
+
+fn pairs_of(nets: &BTreeMap<String, crate::parasitics::NetEntry>) -> BTreeMap<(String, String), f64> {
+    let mut pairs = BTreeMap::new();
+    for (net, entry) in nets {
+        for (other, ff) in &entry.to {
+            let (a, b) = (net_name(net), net_name(other));
+            if net < other && a != b {
+                let key = if a < b { (a, b) } else { (b, a) };
+                *pairs.entry(key).or_default() += ff;
+            }
+        }
+    }
+    pairs
+}
+
+/// The drawn length of a unit along its row: a MOS unit's width over all fingers (its leaf
+/// grows by a finger pitch for each 2 um finger), a resistor's or a cmim's width.
+fn unit_length(size: &crate::netlist::Size) -> f64 {
+    match *size {
+        crate::netlist::Size::Mos { finger, fingers, .. } => finger * fingers as f64,
+        crate::netlist::Size::Rppd { w, .. } | crate::netlist::Size::Cmim { w, .. } => w,
+        crate::netlist::Size::Npn { we, .. } => we,
+    }
+}
+
+/// Each array's drawn length: the sum over the units of its devices, a unit named DEVICE_N.
+pub fn array_lengths<'a>(units: impl Iterator<Item = (&'a str, f64)>, devices: &BTreeMap<String, Vec<String>>) -> BTreeMap<String, f64> {
+    let mut lengths: BTreeMap<String, f64> = BTreeMap::new();
+    for (name, length) in units {
+        let device = name.split('_').next().unwrap_or(name);
+        if let Some((array, _)) = devices.iter().find(|(_, list)| list.iter().any(|d| d == device)) {
+            *lengths.entry(array.clone()).or_default() += length;
+        }
+    }
+    lengths
+}
+
+/// Each array's drawn length in the core at these sizes.
+pub fn lengths_of(sizes: &Sizes, devices: &BTreeMap<String, Vec<String>>) -> BTreeMap<String, f64> {
+    let circuit = tia::core(sizes);
+    let units: Vec<(String, f64)> = circuit.groups.iter().flat_map(|group| group.units.iter()).map(|unit| (unit.name.clone(), unit_length(&unit.size))).collect();
+    array_lengths(units.iter().map(|(name, length)| (name.as_str(), *length)), devices)
+}
+
+impl Drawn {
+    /// Reads the estimate for pass 2 and ties it to its netlist. A missing or garbled file, an
+    /// estimate of another netlist (its digest), one that lacks a net of the netlist and one
+    /// without a part for each array of the arrays file fail.
+    pub fn read(estimate: &Path, netlist: &Path, arrays: &Path) -> Result<Drawn, String> {
+        let file = crate::parasitics::File::read(estimate)?;
+        let bytes = std::fs::read(netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
+        let digest = crate::parasitics::digest(&bytes);
+        if file.digest != digest {
+            return Err(format!("{}: drawn from a netlist of digest {}, not {} ({digest})", estimate.display(), file.digest, netlist.display()));
+        }
+        let text = String::from_utf8_lossy(&bytes);
+        let cells = crate::netlist::parse_text(&text, &netlist.display().to_string())?;
+        let cell = cells.iter().find(|cell| cell.name == file.cell).ok_or_else(|| format!("{}: no subcircuit {}", netlist.display(), file.cell))?;
+        let mut nets: Vec<&String> = cell.ports.iter().chain(cell.instances.iter().flat_map(|instance| instance.nets.iter())).collect();
+        nets.sort();
+        nets.dedup();
+        if let Some(missing) = nets.iter().find(|net| !file.nets.contains_key(net.as_str())) {
+            return Err(format!("{}: the estimate lacks the net {missing} of {}", estimate.display(), netlist.display()));
+        }
+        let devices: BTreeMap<String, Vec<String>> = crate::arrays::read(arrays)?.cell.into_iter().map(|cell| (cell.name, cell.devices)).collect();
+        if let Some(missing) = devices.keys().find(|name| !file.arrays.contains_key(*name)) {
+            return Err(format!("{}: the estimate has no part for the array {missing}", estimate.display()));
+        }
+
+        // PARTS: each array alone, at its drawn length in this netlist, and the rest
+        let units: Vec<(String, f64)> = cell.instances.iter().map(|instance| (instance.name.trim_start_matches(['X', 'x']).to_string(), instance.microns("w").unwrap_or(0.0))).collect();
+        let lengths = array_lengths(units.iter().map(|(name, length)| (name.as_str(), *length)), &devices);
+        let mut rest = pairs_of(&file.nets);
+        let mut parts = Vec::new();
+        for (array, nets) in &file.arrays {
+            let couplings = pairs_of(nets);
+            for (key, ff) in &couplings {
+                *rest.entry(key.clone()).or_default() -= ff;
+            }
+            let length = *lengths.get(array).ok_or_else(|| format!("{}: no unit of the array {array}", netlist.display()))?;
+            parts.push(Part { array: Some(array.clone()), length, couplings });
+        }
+        parts.push(Part { array: None, length: 1.0, couplings: rest });
+        Ok(Drawn { estimate: estimate.display().to_string(), digest, parts, devices })
+    }
+
+    /// The couplings at other sizes: each array's own part scaled by its drawn length against
+    /// the estimate's, the rest as drawn. Couplings between two AC grounds are left out.
+    pub fn scaled(&self, sizes: &Sizes) -> Vec<tia::Coupling> {
+        let lengths = lengths_of(sizes, &self.devices);
+        let mut sum: BTreeMap<(String, String), f64> = BTreeMap::new();
+        for part in &self.parts {
+            let ratio = match &part.array {
+                Some(array) => lengths.get(array).map_or(1.0, |length| length / part.length),
+                None => 1.0,
+            };
+            for (key, ff) in &part.couplings {
+                *sum.entry(key.clone()).or_default() += ff * ratio;
+            }
+        }
+        sum.into_iter()
+            .filter(|((a, b), ff)| *ff > 0.0 && (tia::node_of_net(a).is_some() || tia::node_of_net(b).is_some()))
+            .map(|((a, b), ff)| tia::Coupling { a, b, ff: rounded(ff) })
+            .collect()
+    }
+}
+
+/// Each net's total wiring in a list of couplings, in fF.
+pub fn coupling_totals(couplings: &[tia::Coupling]) -> BTreeMap<String, f64> {
+    let mut totals: BTreeMap<String, f64> = BTreeMap::new();
+    for coupling in couplings {
+        *totals.entry(coupling.a.clone()).or_default() += coupling.ff;
+        *totals.entry(coupling.b.clone()).or_default() += coupling.ff;
+    }
+    totals
+}
+
+/// How far the final layout's estimate may lie from what pass 2 read, on in, x, out and t.
+pub const DRAWN_AGREEMENT: f64 = 0.10;
+
+/// Holds the final estimate's totals to the ones that pass 2 read: each of `nets` within 10%.
+pub fn check_drawn(read: &BTreeMap<String, f64>, fresh: &crate::parasitics::File, nets: &[&str]) -> Result<Vec<(String, f64, f64)>, String> {
+    let mut rows = Vec::new();
+    for net in nets {
+        let before = *read.get(*net).ok_or_else(|| format!("pass 2 read no wiring on {net}"))?;
+        let after = fresh.nets.get(*net).map(|entry| entry.total_ff).ok_or_else(|| format!("the final estimate has no net {net}"))?;
+        if !(before > 0.0) || ((after / before) - 1.0).abs() > DRAWN_AGREEMENT {
+            return Err(format!("the final layout puts {after:.2} fF on {net} where pass 2 read {before:.2} fF, more than {:.0}% apart", DRAWN_AGREEMENT * 100.0));
+        }
+        rows.push((net.to_string(), before, after));
+    }
+    Ok(rows)
 }
 
 pub fn greatest(values: impl Iterator<Item = f64>) -> f64 {
@@ -109,7 +329,7 @@ pub fn surround(sizes: &Sizes, wells: &crate::wells::Table) -> Result<Surround, 
         let row = wells.find(sizes.pair_unit_um, sizes.mr_units, net)?;
         Ok(tia::Well { area_um2: rounded(row.area_um2), perimeter_um: rounded(row.perimeter_um) })
     };
-    Ok(Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: well("t")?, replica_well: well("nd")? })
+    Ok(Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: well("t")?, replica_well: well("nd")?, coupling: Vec::new() })
 }
 
 /// A design at each pair unit of the grid, whose pair and replica arrays give the well table.
@@ -299,24 +519,28 @@ fn coarse_frequencies() -> Vec<f64> {
 fn lowest_zt(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<f64, String> {
     let mut values = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        let net = tia::network(sizes, &surround(sizes, &library.wells)?, &library.models(index), point)?;
+        let net = tia::network(sizes, &library.surround(sizes)?, &library.models(index), point)?;
         values.push(20.0 * tia::transimpedance(&net, &[tia::AC_START])?[0].log10());
     }
     Ok(least(values.into_iter()))
 }
 
-/// The least bandwidth and the greatest peaking over the corners, on the coarse grid.
-pub fn coarse(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<(f64, f64), String> {
+/// The least bandwidth, the greatest peaking and the lowest dip before the peak over the
+/// corners, on the coarse grid.
+pub fn coarse(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Result<(f64, f64, f64), String> {
     let frequency = coarse_frequencies();
-    let (mut bandwidth, mut peaking) = (f64::INFINITY, 0.0_f64);
+    let around = library.surround(sizes)?;
+    let (mut bandwidth, mut peaking, mut dip) = (f64::INFINITY, 0.0_f64, 0.0_f64);
     for (index, point) in points.iter().enumerate() {
         let models = library.models(index);
-        let net = tia::network(sizes, &surround(sizes, &library.wells)?, &models, point)?;
-        let (_, crossing, peak) = tia::response_figures(&frequency, &tia::transimpedance(&net, &frequency)?)?;
+        let net = tia::network(sizes, &around, &models, point)?;
+        let response = tia::transimpedance(&net, &frequency)?;
+        let (_, crossing, peak) = tia::response_figures(&frequency, &response)?;
         bandwidth = least([bandwidth, crossing.unwrap_or(frequency[frequency.len() - 1])].into_iter());
         peaking = greatest([peaking, peak].into_iter());
+        dip = least([dip, crate::response::dip_db(&frequency, &response)?].into_iter());
     }
-    Ok((bandwidth, peaking))
+    Ok((bandwidth, peaking, dip))
 }
 
 /// The least RF that meets the transimpedance target, then the least CF that meets the
@@ -334,17 +558,18 @@ pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Libr
         return Ok(None);
     }
 
-    // peaking falls as CF grows, so the least CF that holds it is found by bisection
-    let peaking_at = |sizes: &mut Sizes, cf_um: f64| -> Result<(f64, f64), String> {
+    // peaking falls as CF grows, so the least CF that holds it is found by bisection; a larger
+    // CF only deepens the dip before the peak, so that CF must also hold the dip
+    let peaking_at = |sizes: &mut Sizes, cf_um: f64| -> Result<(f64, f64, f64), String> {
         sizes.cf_um = cf_um;
         coarse(sizes, points, library)
     };
     let (mut low, mut high) = (0, CF_UM.len() - 1);
-    let (_, worst) = peaking_at(&mut sizes, CF_UM[high])?;
+    let (_, worst, _) = peaking_at(&mut sizes, CF_UM[high])?;
     if worst > targets.peaking_db {
         return Ok(None);
     }
-    let (_, least) = peaking_at(&mut sizes, CF_UM[low])?;
+    let (_, least, _) = peaking_at(&mut sizes, CF_UM[low])?;
     if least <= targets.peaking_db {
         high = low;
     }
@@ -356,7 +581,10 @@ pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Libr
             low = middle;
         }
     }
-    let (bandwidth, _) = peaking_at(&mut sizes, CF_UM[high])?;
+    let (bandwidth, _, dip) = peaking_at(&mut sizes, CF_UM[high])?;
+    if dip < targets.dip_db {
+        return Ok(None);
+    }
     Ok(Some((sizes, bandwidth)))
 }
 
@@ -418,8 +646,8 @@ pub fn figures(sizes: &Sizes, surround: &Surround, library: &Library) -> Result<
         for value in [&mut shown.vx, &mut shown.vout, &mut shown.vt, &mut shown.vnb, &mut shown.vnd, &mut shown.iref, &mut shown.id1, &mut shown.iss, &mut shown.i3, &mut shown.iml, &mut shown.idd, &mut shown.rd1_ohm, &mut shown.rd2_ohm, &mut shown.rf_ohm] {
             *value = rounded(*value);
         }
-        let bare = Surround { wiring_ff: [0.0; 4], ..surround.clone() };
-        let (_, schematic) = tia::predict(sizes, &bare, &library.models(index))?;
+        let bare = Surround { wiring_ff: [0.0; 4], coupling: Vec::new(), ..surround.clone() };
+        let (_, schematic) = tia::predict(sizes, &bare, &library.schematic_models(index))?;
         list.push(CornerFigures {
             prediction: rounded_prediction(prediction),
             schematic: rounded_prediction(schematic),
@@ -433,7 +661,7 @@ pub fn figures(sizes: &Sizes, surround: &Surround, library: &Library) -> Result<
 }
 
 fn rounded_prediction(mut prediction: Prediction) -> Prediction {
-    for value in [&mut prediction.zt_dbohm, &mut prediction.bw_ghz, &mut prediction.peaking_db, &mut prediction.in_pa_rthz, &mut prediction.idd_ma, &mut prediction.vout_v, &mut prediction.iss_ma, &mut prediction.iref_ua] {
+    for value in [&mut prediction.zt_dbohm, &mut prediction.bw_ghz, &mut prediction.peaking_db, &mut prediction.dip_db, &mut prediction.in_pa_rthz, &mut prediction.idd_ma, &mut prediction.vout_v, &mut prediction.iss_ma, &mut prediction.iref_ua] {
         *value = rounded(*value);
     }
     prediction
@@ -443,7 +671,7 @@ fn rounded_prediction(mut prediction: Prediction) -> Prediction {
 pub fn judge(figures: &[CornerFigures], targets: &Targets) -> (bool, f64) {
     let meets = figures.iter().all(|corner| {
         let p = &corner.prediction;
-        p.zt_dbohm >= targets.zt_dbohm && p.peaking_db <= targets.peaking_db && p.in_pa_rthz <= targets.in_pa_rthz && p.idd_ma <= targets.idd_ma
+        p.zt_dbohm >= targets.zt_dbohm && p.peaking_db <= targets.peaking_db && p.in_pa_rthz <= targets.in_pa_rthz && p.idd_ma <= targets.idd_ma && p.dip_db >= targets.dip_db
     });
     (meets, least(figures.iter().map(|corner| corner.prediction.bw_ghz)))
 }
@@ -491,7 +719,7 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
     candidates.sort_by(|a, b| b.2.total_cmp(&a.2).then(a.0.cmp(&b.0)));
     let mut best: Option<(f64, Sizes, Vec<CornerFigures>)> = None;
     for (_, sizes, _) in candidates.into_iter().take(FINALISTS) {
-        let around = surround(&sizes, &library.wells)?;
+        let around = library.surround(&sizes)?;
         let list = figures(&sizes, &around, library)?;
         let (meets, bandwidth) = judge(&list, targets);
         if meets && best.as_ref().is_none_or(|(top, _, _)| bandwidth > *top) {
@@ -501,7 +729,7 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
     let (_, sizes, corner) = best.ok_or_else(|| format!("none of the {FINALISTS} finalists meets every target at full resolution"))?;
     Ok(Design {
         note: "Pass 1: no layout estimate read; wiring allowance, and the wells as the tiler draws them.".into(),
-        surround: surround(&sizes, &library.wells)?,
+        surround: library.surround(&sizes)?,
         sizes,
         targets: targets.clone(),
         search,

@@ -137,7 +137,8 @@ pub struct Well {
 }
 
 /// What surrounds the core: the bench's input capacitance, the wiring of in, x, out and t,
-/// the source resistance of vb (zero for an ideal source) and the wells.
+/// the source resistance of vb (zero for an ideal source) and the wells. Pass 2 replaces the
+/// allowance by the drawn wiring, each capacitor between two of the core's nets.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Surround {
     pub cin_ff: f64,
@@ -145,6 +146,25 @@ pub struct Surround {
     pub vb_source_ohm: f64,
     pub pair_well: Well,
     pub replica_well: Well,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub coupling: Vec<Coupling>,
+}
+
+/// A wiring capacitor between two nets of the core's netlist. A net that is no node of the
+/// model (vdd, vss, the midpoint of RD1, a resistor body) counts as AC ground.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Coupling {
+    pub a: String,
+    pub b: String,
+    pub ff: f64,
+}
+
+/// The model's node of a net of the core's netlist, None for AC ground.
+pub fn node_of_net(net: &str) -> Node {
+    match net {
+        "iref" => Some(NB),
+        other => NODES.iter().position(|node| *node == other && other != "nb"),
+    }
 }
 
 /// One corner's tables, and the bandgap's Iref there once the bandgap is sized.
@@ -443,6 +463,9 @@ pub fn network(sizes: &Sizes, surround: &Surround, models: &Models, point: &Oper
     for (node, farad) in [input, x, out, t].into_iter().zip(surround.wiring_ff) {
         net.capacitor(node, None, farad * 1e-15);
     }
+    for coupling in &surround.coupling {
+        net.capacitor(node_of_net(&coupling.a), node_of_net(&coupling.b), coupling.ff * 1e-15);
+    }
     if surround.vb_source_ohm > 0.0 {
         net.elements.push(Element::Conductance(vb, None, 1.0 / surround.vb_source_ohm));
         net.noise.push((vb, None, 4.0 * BOLTZMANN * kelvin / surround.vb_source_ohm));
@@ -483,6 +506,8 @@ pub struct Prediction {
     pub zt_dbohm: f64,
     pub bw_ghz: f64,
     pub peaking_db: f64,
+    #[serde(default)]
+    pub dip_db: f64,
     pub in_pa_rthz: f64,
     pub idd_ma: f64,
     pub vout_v: f64,
@@ -516,7 +541,10 @@ pub fn ac_figures(net: &Network) -> Result<(f64, Option<f64>, f64), String> {
 pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(OperatingPoint, Prediction), String> {
     let point = operating_point(sizes, models)?;
     let net = network(sizes, surround, models, &point)?;
-    let (zt, bandwidth, peaking) = ac_figures(&net)?;
+    let frequency = frequencies(AC_START, AC_STOP, POINTS_PER_DECADE);
+    let response = transimpedance(&net, &frequency)?;
+    let (zt, bandwidth, peaking) = response_figures(&frequency, &response)?;
+    let dip = crate::response::dip_db(&frequency, &response)?;
     let bandwidth = bandwidth.ok_or_else(|| format!("corner {}: no -3 dB crossing below {AC_STOP} Hz", models.corner.name))?;
     let frequency = frequencies(NOISE_START, AC_STOP, POINTS_PER_DECADE);
     let total = integrate(&frequency, &output_noise(&net, &frequency)?)?;
@@ -526,6 +554,7 @@ pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(O
         zt_dbohm: 20.0 * zt.log10(),
         bw_ghz: bandwidth / 1e9,
         peaking_db: peaking,
+        dip_db: dip,
         in_pa_rthz: density * 1e12,
         idd_ma: point.idd * 1e3,
         vout_v: point.vout,

@@ -138,6 +138,26 @@ pub fn predicted(design: &Design, figure: &str, corner: &str, schematic: bool) -
     })
 }
 
+/// morgm's prediction of a figure of the core bench on the extracted core, at a corner: the
+/// prediction with the drawn wiring. The core bench measures the core alone, with no bandgap.
+pub fn predicted_core(design: &Design, figure: &str, corner: &str) -> Result<f64, String> {
+    let core = design.corner.iter().find(|figures| figures.prediction.corner == corner).ok_or_else(|| format!("the design has no corner {corner}"))?;
+    let form = &core.prediction;
+    Ok(match figure {
+        "core.zt_dbohm" => form.zt_dbohm,
+        "core.bw_ghz" => form.bw_ghz,
+        "core.peaking_db" => form.peaking_db,
+        "core.in_pa_rthz" => form.in_pa_rthz,
+        "core.idd_ma" => form.idd_ma,
+        other => return Err(format!("morgm predicts no core figure {other}")),
+    })
+}
+
+/// The bands that hold the core bench's figures: each of the block's bands for the same
+/// quantity, under the core bench's name.
+pub const CORE_FIGURES: [(&str, &str); 5] =
+    [("ac.zt_dbohm", "core.zt_dbohm"), ("ac.bw_ghz", "core.bw_ghz"), ("ac.peaking_db", "core.peaking_db"), ("noise.in_pa_rthz", "core.in_pa_rthz"), ("op.idd_ma", "core.idd_ma")];
+
 // COMPARISON
 
 #[derive(Debug, Clone, PartialEq)]
@@ -247,6 +267,16 @@ pub fn verify(report: &Path, design: &Design, bands: &[Band], limits_files: &[&P
             let predicted = if rows.is_empty() { Err(format!("no row of the specification is measured by a bench {bench}")) } else { predicted(design, &band.figure, &corner.name, schematic) };
             let measured = measured(&spec_folder, &band.figure, &corner.name);
             lines.push(compare(band, &corner.name, form, predicted, measured, pending));
+        }
+        // THE EXTRACTED CORE, where the configuration holds its bench
+        if benches.contains_key("core") {
+            for (block, core) in CORE_FIGURES {
+                let Some(band) = bands.iter().find(|band| band.figure == block) else { continue };
+                let band = Band { figure: core.to_string(), ..band.clone() };
+                let predicted = predicted_core(design, core, &corner.name);
+                let measured = measured(&spec_folder, core, &corner.name);
+                lines.push(compare(&band, &corner.name, "extracted", predicted, measured, pending));
+            }
         }
     }
     Ok(lines)

@@ -23,15 +23,15 @@ fn lef_size(path: &Path) -> String {
 /// Netlists, leaves and tiles of tia_input and tia_pair from a design file, into `folder`.
 fn build(design: &Path, folder: &Path) {
     let text = |path: &Path| path.display().to_string();
-    let (netlists, layout) = (folder.join("netlist"), folder.join("layout"));
-    let (ok, said) = morgm(&["netlist", "--design", &text(design), "--out", &text(&netlists), "--benches", &text(&folder.join("benches"))]);
+    let layout = folder.join("layout");
+    let (ok, said) = morgm(&["netlist", "--design", &text(design), "--pass", &text(folder)]);
     assert!(ok, "{said}");
-    let (ok, said) = morgm(&["leaves", "--netlists", &text(&netlists), "--out", &text(&layout.join("leaves.json"))]);
+    let (ok, said) = morgm(&["leaves", "--pass", &text(folder)]);
     assert!(ok, "{said}");
     let (ok, said) = klayout("layout/leaves.py", &[("leaves", text(&layout.join("leaves.json"))), ("gds", text(&layout.join("leaves.gds"))), ("pins", text(&layout.join("leaves.pins.json")))]);
     assert!(ok, "{said}");
     for cell in ["tia_input", "tia_pair"] {
-        let (ok, said) = morgm(&["tile", cell, "--netlists", &text(&netlists), "--leaves", &text(&layout), "--out", &text(folder)]);
+        let (ok, said) = morgm(&["tile", cell, "--pass", &text(folder)]);
         assert!(ok, "{said}");
     }
 }
@@ -67,18 +67,18 @@ fn a_size_changed_in_the_design_reaches_the_gds_and_lef() {
 
 #[test]
 fn a_missing_or_garbled_netlist_given_to_the_tiler_fails_with_its_name() {
-    let (ok, said) = morgm(&["tile", "tia_input", "--netlists", "tests/cases/no_such_folder", "--out", &scratch("tile_missing").display().to_string()]);
-    assert!(!ok && said.contains("no_such_folder/tia_core.spice"), "{said}");
-    let (ok, said) = morgm(&["tile", "tia_input", "--netlists", &cases().join("tiler/garbled").display().to_string(), "--out", &scratch("tile_garbled").display().to_string()]);
-    assert!(!ok && said.contains("garbled/tia_core.spice:4:"), "{said}");
-    let (ok, said) = morgm(&["tile", "tia_nothing", "--out", &scratch("tile_nothing").display().to_string()]);
+    let (ok, said) = morgm(&["tile", "tia_input", "--pass", "tests/cases/no_such_folder"]);
+    assert!(!ok && said.contains("no_such_folder/netlist/tia_core.spice"), "{said}");
+    let (ok, said) = morgm(&["tile", "tia_input", "--pass", &cases().join("tiler/garbled").display().to_string()]);
+    assert!(!ok && said.contains("garbled/netlist/tia_core.spice:4:"), "{said}");
+    let (ok, said) = morgm(&["tile", "tia_nothing", "--pass", &scratch("tile_nothing").display().to_string()]);
     assert!(!ok && said.contains("no cell tia_nothing"), "{said}");
 }
 
 #[test]
 fn the_capacitance_table_fails_on_a_missing_extraction_with_its_name() {
-    let (ok, said) = morgm(&["caps", "--design", "design/pass1/design.toml", "--netlists", "netlist", "--extracted", "tests/cases/no_such_extraction", "--runs", &scratch("caps_missing").display().to_string()]);
+    let (ok, said) = morgm(&["caps", "--design", "design/design.toml", "--netlists", "netlist", "--extracted", "tests/cases/no_such_extraction", "--runs", &scratch("caps_missing").display().to_string()]);
     assert!(!ok && said.contains("no_such_extraction/tia_input.spice"), "{said}");
-    let (ok, said) = morgm(&["caps", "--design", "design/pass1/design.toml", "--netlists", "netlist", "--corner", "nocorner"]);
+    let (ok, said) = morgm(&["caps", "--design", "design/design.toml", "--netlists", "netlist", "--corner", "nocorner"]);
     assert!(!ok && said.contains("no corner nocorner"), "{said}");
 }

@@ -7,7 +7,7 @@ mod common;
 use common::{cases, root, scratch};
 
 fn design() -> Design {
-    sizing::read_design(&root().join("design/pass1/design.toml")).unwrap()
+    sizing::read_design(&root().join("design/design.toml")).unwrap()
 }
 
 fn library() -> Library {

@@ -40,7 +40,7 @@ fn committed_decks_equal_the_generator() {
     let corners = gmid::corners(&root().join("signoff/tia.limits.toml")).unwrap();
     let folder = cases().join("gmid");
     let fresh = scratch("gmid_decks");
-    let written = gmid::write_decks(&corners, &fresh).unwrap();
+    let written = gmid::write_decks(&corners, &fresh, &gmid::SCHEMATIC).unwrap();
     assert_eq!(written.len(), 2 * corners.len() * gmid::LENGTHS.len());
     for path in &written {
         let name = path.file_name().unwrap();
@@ -97,7 +97,7 @@ fn truncated_garbled_or_missing_raw_files_fail() {
 #[test]
 fn a_run_with_too_few_ac_plots_is_refused() {
     let plots = raw::read(&rc_raw("too_few")).unwrap();
-    let error = gmid::rows_from_plots(&plots, gmid::Kind::Nmos, 0.13, 27.0, "two_plots.raw").unwrap_err();
+    let error = gmid::rows_from_plots(&plots, gmid::Kind::Nmos, 0.13, 27.0, gmid::WIDTH_UM, "two_plots.raw").unwrap_err();
     assert!(error.contains("2 AC runs, 121 expected"), "{error}");
 }
 

@@ -54,6 +54,21 @@ fn ac_figures_of_a_response_that_dips_before_its_peak() {
     assert!(bandwidth > 1.0 && bandwidth < 2.51, "{bandwidth}");
 }
 
+// The model's own figures: a response that dips to -3.2 dB at mid band and peaks later has its
+// bandwidth at the dip's crossing, not after the peak.
+#[test]
+fn the_models_bandwidth_is_the_first_crossing_of_a_dip() {
+    let frequency: Vec<f64> = (0..=40).map(|k| 1e8 * 10f64.powf(k as f64 / 20.0)).collect();
+    // -3.2 dB from 0.5 to 1 GHz, then a peak of 1 dB at 5 GHz, then the roll-off
+    let shape = |f: f64| if f < 3e8 { 0.0 } else if f < 1.5e9 { -3.2 } else if f < 4e9 { -1.0 } else if f < 7e9 { 1.0 } else { -20.0 };
+    let magnitude: Vec<f64> = frequency.iter().map(|&f| 10f64.powf(shape(f) / 20.0)).collect();
+    let (_, bandwidth, peaking) = morgm::tia::response_figures(&frequency, &magnitude).unwrap();
+    let bandwidth = bandwidth.unwrap();
+    assert!(bandwidth > 2e8 && bandwidth < 3.2e8, "the first crossing lies below 0.32 GHz, not past the peak: {bandwidth}");
+    assert!((peaking - 1.0).abs() < 1e-9);
+    assert!((morgm::response::dip_db(&frequency, &magnitude).unwrap() + 3.2).abs() < 1e-9);
+}
+
 #[test]
 fn dip_takes_the_highest_peak_in_either_order() {
     let frequency: Vec<f64> = (0..9).map(|k| 1e6 * 10f64.powi(k)).collect();

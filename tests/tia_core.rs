@@ -130,13 +130,29 @@ fn rd2_balance_rule_just_past_and_just_inside() {
     assert!(at(600.0).is_some());
 }
 
+/// Rules that pass 1's design breaks once the bandgap's Iref replaces the 1/R estimate that its
+/// search used, as (rule, corner, part). The final design, pass 2's, is held to every rule.
+const PASS1_MISSES: [(&str, &str, &str); 1] = [("headroom", "fast", "M3")];
+
 #[test]
 fn the_sized_design_keeps_every_rule_that_is_not_listed() {
+    // PASS 2, on the extracted form's tables, the design that is built
+    let fin = sizing::read_design(&root().join("design/design.toml")).unwrap();
+    let mut extracted = Library::read(&root().join("signoff/tia.limits.toml"), &root().join("tables/gmid/extracted"), &root().join("tables/wells.csv")).unwrap();
+    extracted.use_bandgap(fin.bandgap.as_ref().unwrap()).unwrap();
+    let points: Vec<OperatingPoint> = (0..extracted.corners.len()).map(|index| tia::operating_point(&fin.sizes, &extracted.models(index)).unwrap()).collect();
+    let broken = sizing::check(&fin.sizes, &points, &extracted);
+    assert!(broken.is_none(), "pass 2: {broken:?}");
+
+    // PASS 1: a listed miss is printed and does not fail
     let library = library();
     let design = design();
     let points: Vec<OperatingPoint> = (0..library.corners.len()).map(|index| tia::operating_point(&design.sizes, &library.models(index)).unwrap()).collect();
-    let broken = sizing::check(&design.sizes, &points, &library);
-    assert!(broken.is_none(), "{broken:?}");
+    if let Some(broken) = sizing::check(&design.sizes, &points, &library) {
+        let listed = PASS1_MISSES.iter().any(|&(rule, corner, part)| broken.rule == rule && broken.corner == corner && broken.part == part);
+        assert!(listed, "pass 1: {broken:?}");
+        println!("listed miss of pass 1: {broken:?}");
+    }
     // the listed rule is still broken, and its pending row says so
     let pending = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
     for (rule, part) in sizing::UNMET {
@@ -148,11 +164,15 @@ fn the_sized_design_keeps_every_rule_that_is_not_listed() {
 
 // WORST CORNER PICKS, UNEQUAL VALUES IN BOTH ORDERS
 fn figures(bandwidths: &[f64], peaks: &[f64]) -> Vec<CornerFigures> {
+    figures_at(bandwidths, peaks, 56.0, -1.0)
+}
+
+fn figures_at(bandwidths: &[f64], peaks: &[f64], zt_dbohm: f64, dip_db: f64) -> Vec<CornerFigures> {
     bandwidths
         .iter()
         .zip(peaks)
         .map(|(&bw_ghz, &peaking_db)| {
-            let prediction = Prediction { corner: "c".into(), zt_dbohm: 56.0, bw_ghz, peaking_db, in_pa_rthz: 9.0, idd_ma: 2.0, vout_v: 0.6, iss_ma: 1.0, iref_ua: 150.0 };
+            let prediction = Prediction { corner: "c".into(), zt_dbohm, bw_ghz, peaking_db, dip_db, in_pa_rthz: 9.0, idd_ma: 2.0, vout_v: 0.6, iss_ma: 1.0, iref_ua: 150.0 };
             CornerFigures {
                 schematic: prediction.clone(),
                 prediction,
@@ -181,6 +201,19 @@ fn least_bandwidth_and_greatest_peaking_in_both_orders() {
     assert_eq!(sizing::greatest([0.7, 0.2].into_iter()), 0.7);
     assert_eq!(sizing::least([0.2, 0.7].into_iter()), 0.2);
     assert_eq!(sizing::least([0.7, 0.2].into_iter()), 0.2);
+}
+
+// PASS 2's GUARD BAND on Zt, 0.5 dB over 54 dBOhm, and the dip at -2 dB
+#[test]
+fn pass_2_keeps_the_zt_guard_band_and_the_dip() {
+    let drawn = Targets::drawn(&root().join("signoff/tia.limits.toml")).unwrap();
+    assert_eq!(drawn.zt_dbohm, 54.5);
+    assert!(sizing::judge(&figures_at(&[5.0, 5.0], &[0.5, 0.5], 54.51, -1.0), &drawn).0, "just inside the guard band");
+    assert!(!sizing::judge(&figures_at(&[5.0, 5.0], &[0.5, 0.5], 54.49, -1.0), &drawn).0, "just past the guard band");
+    assert!(sizing::judge(&figures_at(&[5.0, 5.0], &[0.5, 0.5], 56.0, -1.99), &drawn).0, "a dip just above -2 dB");
+    assert!(!sizing::judge(&figures_at(&[5.0, 5.0], &[0.5, 0.5], 56.0, -2.01), &drawn).0, "a dip just below -2 dB");
+    // pass 1 keeps its wider margin
+    assert!(!sizing::judge(&figures_at(&[5.0, 5.0], &[0.5, 0.5], 54.9, -1.0), &targets()).0);
 }
 
 #[test]

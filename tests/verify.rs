@@ -100,16 +100,23 @@ fn garbled_report_fails() {
 }
 
 fn design() -> sizing::Design {
-    sizing::read_design(&root().join("design/pass1/design.toml")).unwrap()
+    sizing::read_design(&root().join("design/design.toml")).unwrap()
 }
 
 /// A signoff folder whose benches printed every figure of the tia at tt, slow and fast, each
-/// equal to the design's prediction of the schematic, but for one figure left out at one corner.
+/// equal to the design's prediction of the schematic, and every figure of the core bench equal
+/// to the prediction with the drawn wiring, but for one figure BENCH.NAME left out at one corner.
 fn signoff_folder(name: &str, skip: Option<(&str, &str)>) -> PathBuf {
     let folder = scratch(&format!("verify/{name}"));
     let _ = std::fs::remove_dir_all(&folder);
     let design = design();
-    let benches = [("ac", "post.log", vec!["zt_dbohm", "bw_ghz", "peaking_db"]), ("noise", "post.log", vec!["in_pa_rthz"]), ("op", "run.log", vec!["idd_ma", "vout_v"]), ("bandgap", "run.log", vec!["vb_v", "iref_ua"])];
+    let benches = [
+        ("ac", "post.log", vec!["zt_dbohm", "bw_ghz", "peaking_db"]),
+        ("noise", "post.log", vec!["in_pa_rthz"]),
+        ("op", "run.log", vec!["idd_ma", "vout_v"]),
+        ("bandgap", "run.log", vec!["vb_v", "iref_ua"]),
+        ("core", "post.log", vec!["zt_dbohm", "bw_ghz", "peaking_db", "in_pa_rthz", "idd_ma"]),
+    ];
     for corner in ["tt", "slow", "fast"] {
         for (bench, log, names) in &benches {
             let run = folder.join("spec").join(bench).join(corner);
@@ -117,8 +124,9 @@ fn signoff_folder(name: &str, skip: Option<(&str, &str)>) -> PathBuf {
             let mut text = String::new();
             for name in names {
                 let figure = format!("{bench}.{name}");
-                if skip != Some((name, corner)) {
-                    text += &format!("{name} = {}\n", predicted(&design, &figure, corner, true).unwrap());
+                if skip != Some((figure.as_str(), corner)) {
+                    let value = if *bench == "core" { predicted_core(&design, &figure, corner) } else { predicted(&design, &figure, corner, true) };
+                    text += &format!("{name} = {}\n", value.unwrap());
                 }
             }
             std::fs::write(run.join(log), text).unwrap();
@@ -142,8 +150,10 @@ const NO_WIRING: &str = "morgm:verify:tia_core.wiring_fF   no layout yet\n";
 fn every_figure_at_every_corner_against_the_design() {
     let lines = run_verify(&signoff_folder("whole", None), NO_WIRING);
     println!("{}", table(&lines));
-    // eight figures at three corners, and the wiring once
-    assert_eq!(lines.len(), 25);
+    // eight figures of the block and five of the core at three corners, and the wiring once
+    assert_eq!(lines.len(), 40);
+    let slow_core = lines.iter().find(|line| line.corner == "slow" && line.figure == "core.bw_ghz").unwrap();
+    assert_eq!((slow_core.form, slow_core.measured), ("extracted", Some(design().corner[1].prediction.bw_ghz)));
     let tt_zt = lines.iter().find(|line| line.corner == "tt" && line.figure == "ac.zt_dbohm").unwrap();
     assert_eq!(tt_zt.form, "schematic");
     assert_eq!(tt_zt.measured, Some(design().corner[0].schematic.zt_dbohm));
@@ -153,11 +163,20 @@ fn every_figure_at_every_corner_against_the_design() {
 
 #[test]
 fn a_figure_missing_from_the_run_fails() {
-    let lines = run_verify(&signoff_folder("missing", Some(("vout_v", "slow"))), NO_WIRING);
+    let lines = run_verify(&signoff_folder("missing", Some(("op.vout_v", "slow"))), NO_WIRING);
     let missing: Vec<&Line> = lines.iter().filter(|line| line.fails()).collect();
     assert_eq!(missing.len(), 1, "{}", table(&lines));
     assert_eq!((missing[0].corner.as_str(), missing[0].figure.as_str()), ("slow", "op.vout_v"));
     assert!(matches!(missing[0].status, Status::Missing(_)));
+}
+
+#[test]
+fn a_core_figure_missing_from_the_run_fails() {
+    let lines = run_verify(&signoff_folder("missing_core", Some(("core.bw_ghz", "fast"))), NO_WIRING);
+    let missing: Vec<&Line> = lines.iter().filter(|line| line.fails()).collect();
+    assert_eq!(missing.len(), 1, "{}", table(&lines));
+    assert_eq!((missing[0].corner.as_str(), missing[0].figure.as_str()), ("fast", "core.bw_ghz"));
+    assert!(predicted_core(&design(), "core.vout_v", "tt").is_err());
 }
 
 #[test]

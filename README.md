@@ -1,38 +1,38 @@
 # morgm
 
-morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the layout of the TIA core: eleven device arrays placed from the sized netlist, a floorplan and the routing between them, carried through sign-off and measured on its extraction (doc/tia_core.md, sections Arrays and Core layout). The layouts of the bandgap and the top are not built yet, so the rows of the block are held to the schematic, and signoff/pending lists every item that is still open.
+morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their netlists, and tiles their device arrays from the kit's PCells into GDS and LEF. So far it builds the gm/ID tables of both MOS kinds from its own ngspice sweeps, the relations of The Design of a Transimpedance Amplifier as tested functions, the sizing, prediction and netlist of the TIA core (doc/tia_core.md), of the bandgap (doc/bandgap.md) and of the block `tia` that joins them (doc/tia.md), the testbenches of the block and of the bandgap with a check of morgm's predictions against them (doc/predictions.md), and the layout of the TIA core: eleven device arrays placed from the sized netlist, a floorplan and the routing between them, carried through sign-off and measured on its extraction (doc/tia_core.md, sections Arrays and Core layout). The core is sized twice: pass 1 with a wiring allowance, and pass 2 on the tiler's estimate of pass 1's layout and the extracted form's gm/ID tables; pass 2's core is the one laid out and signed off. The layouts of the bandgap and the top are not built yet, so the rows of the block are held to the schematic, and signoff/pending lists every item that is still open.
 
 ## Set-up
 
-    make         # the sizing and netlists of the TIA core and the bandgap, and the GDS and LEF of the core and its eleven arrays
+    make         # pass 1, its netlists and layout, pass 2, and the netlists, GDS and LEF of the final core, its eleven arrays and the bandgap
     make test    # cargo test, the build, fresh tables, the wells check, the antenna rules, the wiring check, the repeat check, signoff run signoff/tia.toml and morgm verify
 
-`make views` copies the built netlists, LEF, gm/ID tables, well table and pass-1 design file over the committed ones in netlist/, lef/, tables/ and design/pass1/, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, and `make pass1` the sizing alone. `make repeat` sizes, netlists and tiles a second time from nothing and fails unless the netlists, design file, GDS and LEF come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core with `signoff extract` and fails unless the tiler's parasitic estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, section Parasitic estimate). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
+`make views` copies the built netlists, LEF, gm/ID tables of both forms, well table and both design files over the committed ones in netlist/, lef/, tables/, design/pass1/design.toml and design/design.toml, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, `make pass1` pass 1's sizing alone and `make pass2` everything up to pass 2's design file. `make repeat` runs both passes a second time from nothing and fails unless both design files, the netlists, GDS, LEF and estimates of both passes come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core with `signoff extract` and fails unless the tiler's parasitic estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, section Parasitic estimate). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
 
 ## Cells
 
 | cell | devices | pattern | ring | area (µm²) |
 |---|---|---|---|---|
-| tia_input | M1 | one row | ptap to vss | 167.97 |
+| tia_input | M1 | one row | ptap to vss | 180.53 |
 | tia_pair | M2 and M3 | ABBA over BAAB | ntap to t, own n-well | 506.94 |
 | tia_tail | M4 and MREF | MREF in the middle of one row | ntap to vdd | 794.13 |
 | tia_replica | MR | one row | ntap to nd, own n-well | 86.08 |
-| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 173.30 |
-| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 145.90 |
-| tia_feedback | RF | one row of rppd segments | ptap to vss | 60.12 |
-| tia_cf | CF | one cap_cmim | ptap to vss | 170.10 |
-| tia_cvb | CVB | six rows | ptap to vss | 3550.90 |
-| tia_cnb | CNB | two rows | ntap to vdd | 1189.70 |
+| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 195.63 |
+| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 127.17 |
+| tia_feedback | RF | one row of rppd segments | ptap to vss | 59.40 |
+| tia_cf | CF | one cap_cmim | ptap to vss | 157.30 |
+| tia_cvb | CVB | six rows | ptap to vss | 4027.95 |
+| tia_cnb | CNB | two rows | ntap to vdd | 1189.67 |
 | tia_load | ML | one row | ptap to vss | 42.41 |
-| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 11014 |
+| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 12433 |
 
-Each array holds every unit of its devices as netlist/tia_core.spice lists them, one PCell a unit, and every MOS or rppd row has a one-finger dummy at each end with all its terminals on the ring's net. The areas are those of the signoff run named under CI.
+Each array holds every unit of its devices as netlist/tia_core.spice lists them, one PCell a unit, and every MOS or rppd row has a one-finger dummy at each end with all its terminals on the ring's net. The areas are those of pass 2's layout in the signoff run named under CI; tia_core's is signoff's figure tia_core.area_um2, the others the LEF sizes of the same build.
 
 ## gm/ID tables
 
-`morgm gmid` writes one sweep deck for each MOS kind, corner and channel length into tests/cases/gmid/, runs each in its own folder under build/gmid/ with one ngspice thread, and spreads the runs over the cores (`--jobs` sets how many run at once). It writes build/tables/gmid/{nmos,pmos}_{tt,slow,fast,slow_cold}.csv. The corners are those of signoff/tia.limits.toml, plus the slow-cold crossing (ss, −40 °C). The committed copy in tables/gmid/ is what sizing reads.
+`morgm gmid` writes one sweep deck for each MOS kind, corner and channel length into tests/cases/gmid/, runs each in its own folder under build/gmid/ with one ngspice thread, and spreads the runs over the cores (`--jobs` sets how many run at once). It writes build/tables/gmid/{nmos,pmos}_{tt,slow,fast,slow_cold,fast_hot}.csv in the kit's schematic form, and the same tables of the extracted form into build/tables/gmid/extracted/, from decks in tests/cases/gmid/extracted/. The corners are those of signoff/tia.limits.toml, plus the slow-cold crossing (ss, −40 °C, 1.14 V) and the fast-hot one (ff, 75 °C, 1.14 V, fast passives). The committed copies in tables/gmid/ and tables/gmid/extracted/ are what sizing reads.
 
-The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (w=4u ng=2, drain shared). VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.1 V to 0.6 V, for L of 0.13, 0.18, 0.25, 0.35, 0.5, 1.0 and 2.0 µm. The bandgap's mirror, amplifier and sink use the 2 µm length. Every value is a magnitude and is given per µm of width.
+The reference device of the schematic form is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (w=4u ng=2, drain shared). That of the extracted form is one 2 µm finger with pre_layout=0 and the drain and source diffusions of the first finger of the leaf morgm_nmos_w4_l0p13_ng2 or morgm_pmos_w4_l0p13_ng2 as Magic extracts it, read from build/layout/leaves.pins.json (`--pins`; doc/tia_core.md, section Model). VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.1 V to 0.6 V, for L of 0.13, 0.18, 0.25, 0.35, 0.5, 1.0 and 2.0 µm. The bandgap's mirror, amplifier and sink use the 2 µm length. Every value is a magnitude and is given per µm of width.
 
 | column | meaning |
 |---|---|
@@ -48,17 +48,17 @@ The reference device is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (
 
 One row (nmos, tt, L 0.13 µm, VDS 0.4 V, VGS 0.6 V) is held within 2% to decks in tests/cases/gmid_check/ that simulate the device alone: a direct .op with gm and gds taken as current differences, a transient charge measurement of all five capacitances, and a .noise analysis. In a `cargo test --test gmid` run on this machine the five capacitances and the noise agreed with the table within 0.3%. At that bias the table's Cgg is 5.72 fF for the 4 µm device, where the model's operating-point cgg reports 1.52 fF, because that value leaves out the overlaps.
 
-With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`. With seven it took 2.8 s on 8 cores.
+With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`. With seven it took 2.8 s on 8 cores. With both forms and five corners it took 9.7 s with `--jobs 6` under `taskset -c 2-7`.
 
 ## TIA core sizing
 
-`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and the slow-cold crossing. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm netlist --design build/pass1/design.toml` writes build/netlist/tia_core.spice and build/netlist/bandgap.spice, one instance a unit, each array's part of the core as build/netlist/CELL.spice, and build/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner). The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
+`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking and the dip before the peak, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and both crossings. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out build/design/tia.toml` is pass 2, which reads the estimate of pass 1's layout in place of the allowance and stops on an estimate that is missing, garbled, partial or of another netlist. `morgm netlist --design DESIGN --pass TREE` writes TREE/netlist/tia_core.spice and TREE/netlist/bandgap.spice, one instance a unit, each array's part of the core as TREE/netlist/CELL.spice, and TREE/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner); the trees are build/pass1 and build. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
 ## TIA block and its testbenches
 
 `morgm netlist` also writes build/netlist/tia.spice, the block `tia` with one `tia_core` and one `bandgap` joined by vb and iref, and ports in, out, vdd and vss. The testbenches benches/ac.sp, benches/noise.sp and benches/op.sp drive `in` from an ideal current source with 50 fF, add the kit's ddnwpsub on the wells tied to `t` and `nd`, and print zt_dbohm, bw_ghz and peaking_db, in_pa_rthz, and idd_ma, vout_v, vout_offset_mv and headroom_mv. Their post steps are `morgm bench ac`, `morgm bench noise` and `morgm bench op`. The design values and the wells' sizes reach every testbench through build/benches/design.inc, which signoff/tia.toml includes. doc/tia.md gives the testbenches, the figures on the schematic at each corner and the faults.
 
-`morgm verify` (in `make test`, after `signoff run`) prints morgm's prediction beside the measured figure at each corner for Zt, bandwidth, peaking, noise, supply current, the output level, Vb and Iref, each against its band in signoff/tia.agreement.toml, and the sum of the tiler's parasitic estimate of tia_core against signoff's tia_core.wiring_fF. It exits 1 on a miss that signoff/pending does not list (doc/predictions.md).
+`morgm verify` (in `make test`, after `signoff run`) prints morgm's prediction beside the measured figure at each corner for Zt, bandwidth, peaking, noise, supply current, the output level, Vb and Iref, each against its band in signoff/tia.agreement.toml, pass 2's prediction of the core's Zt, bandwidth, peaking, noise and supply current against the core bench on the extracted tia_core in the same bands, and the sum of the tiler's parasitic estimate of tia_core against signoff's tia_core.wiring_fF. It exits 1 on a miss that signoff/pending does not list (doc/predictions.md).
 
 ## Bandgap sizing and testbenches
 
@@ -66,16 +66,18 @@ In the same run `morgm size` sizes the bandgap from the TIA's vb, Iref and node 
 
 The testbenches benches/bandgap.sp and benches/startup.sp are plain ngspice decks that signoff runs at each corner. Each writes its sweeps or transients into its run folder, and its post step `morgm bench bandgap` or `morgm bench startup` (run folder from $SIGNOFF_DIR, corner from $SIGNOFF_CORNER) prints the figures from them and from build/benches/design.inc.
 
-On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs included.
+On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs included, before the fast-hot crossing was added; with it, pass 1 took 21 s with `--jobs 6` under `taskset -c 2-7`.
 
 ## Flow
 
-1. `morgm size` writes build/pass1/design.toml, and `morgm netlist` the netlists of the core, the bandgap and the block. The TIA and bandgap modules make each design as one list of instances, and the netlister writes any such list.
+The steps run twice, in pass 1's tree build/pass1 and in pass 2's tree build, and every path below is of a tree; `--pass` names it.
+
+1. `morgm size` writes build/pass1/design.toml (pass 1) or build/design/tia.toml (pass 2), and `morgm netlist` the netlists of the core, the bandgap and the block. The TIA and bandgap modules make each design as one list of instances, and the netlister writes any such list.
 2. `morgm netlist` also writes each array's part of the core, from layout/arrays.toml, which names only the devices, pattern and ring of each array.
-3. `morgm leaves` lists the leaves that the arrays and their dummies need in build/layout/leaves.json, with those of the pair and replica arrays at every pair unit of the sizing grid.
+3. `morgm leaves` lists the leaves that the arrays and their dummies need in build/layout/leaves.json, with those of the pair and replica arrays at every pair unit of the sizing grid and the two reference leaves of the extracted-form tables.
 4. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
 5. `morgm tile CELL` places the units of build/netlist/tia_core.spice in the array's pattern, draws the gate contacts, the Metal2 straps, the Metal3 risers, the plate connections of a cmim and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
-6. `morgm core` places the arrays in the rows of layout/floorplan.toml, routes each net between them on Metal3 drops and a Metal4 trunk, labels the ports on Metal3 and writes build/gds/tia_core.gds and build/lef/tia_core.lef. It also writes build/pass1/layout/tia_core.parasitics.json, the capacitance of every net to the substrate and to every other net, estimated from every shape it draws and places with the nominal values of the kit's Magic rules, and the digest of the netlist it was drawn from.
+6. `morgm core` places the arrays in the rows of layout/floorplan.toml, routes each net between them on Metal3 drops and a Metal4 trunk, labels the ports on Metal3 and writes build/gds/tia_core.gds and build/lef/tia_core.lef. It also writes build/layout/tia_core.parasitics.json, the capacitance of every net to the substrate and to every other net, estimated from every shape it draws and places with the nominal values of the kit's Magic rules, each array's own estimate drawn alone, and the digest of the netlist it was drawn from. With `--design build/design/tia.toml` it fails unless its estimate of `in`, `x`, `out` and `t` lies within 10% of what pass 2 read.
 7. `morgm wells` tiles the pair and replica arrays at every pair unit of the grid and writes build/tables/wells.csv, and `morgm wells --design` holds the wells drawn for the design to the ones its sizing used.
 
 ## Tools

@@ -2,7 +2,7 @@
 
 The reference is the current-mode bandgap of Banba et al. (A CMOS Bandgap Reference Circuit with Sub-1-V Operation, IEEE Journal of Solid-State Circuits, 1999). A PMOS mirror feeds equal currents into node `a`, node `b` and the output branch. Node `a` holds Q1 as a diode, node `b` holds R1 in series with Q2 (eight npn13G2 units), and R2A and R2B tie `a` and `b` to vss. The amplifier holds `a` and `b` equal, so each branch carries ΔVBE/R1 + VBE/R2. The output branch drives R3 to give Vb. A fourth leg feeds the NMOS diode MN1, and MN2 sinks Iref from the TIA's node nb. Iref is set by the same branch current, so it follows 1/R of rppd.
 
-`morgm size` sizes the bandgap after the TIA core in the same run, from the TIA's vb, Iref and node nb, and writes it into the `[bandgap]` section of design/pass1/design.toml. `morgm netlist` writes netlist/bandgap.spice from it. Every figure below comes from that file in this commit unless a run is named.
+`morgm size` sizes the bandgap after the TIA core in the same run, from the TIA's vb, Iref and node nb, and writes it into the `[bandgap]` section of the design file of each pass. `morgm netlist` writes netlist/bandgap.spice from pass 2's, design/design.toml. Pass 2 chose the same vb (0.25 V), Iref (160 µA at tt) and node nb at every corner as the pass-1 design of commit eaf6da1, so the bandgap and its netlist are those of that commit. Every figure below comes from design/design.toml in this commit unless a run is named.
 
 ## Ports
 

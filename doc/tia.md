@@ -29,9 +29,9 @@ Note that op.sp reads each device by its schematic name (@n.xdut.xcore.xm1_1.nsg
 
 ## Well junctions
 
-The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them (506.94 µm² and 93.58 µm for the pair, 86.078 µm² and 37.74 µm for MR). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 506.94 µm² and 93.58 µm.
+The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them (506.94 µm² and 93.58 µm for the pair, 86.078 µm² and 37.74 µm for MR, at pass 2's pair unit of 16 µm). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 506.94 µm² and 93.58 µm.
 
-The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 60.59 fF at slow with `t` at 0.887 V, and MR's well 22.03 fF.
+The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 60.58 fF at slow with `t` at 0.887 V, and MR's well 22.03 fF.
 
 ## Figures on the schematic
 
@@ -39,27 +39,27 @@ From the signoff run of the CI section of the README. Every binding row is met o
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| Zt (dBΩ) | 55.77 | 56.39 | 55.17 | ≥ 54 |
-| bandwidth (GHz) | 5.816 | 5.107 | 6.796 | ≥ 5 |
-| peaking (dB) | 0 | 0 | 0.058 | ≤ 1.5 |
-| input noise (pA/√Hz) | 8.97 | 9.34 | 8.27 | ≤ 15 |
-| supply current (mA) | 2.252 | 1.928 | 2.664 | ≤ 4 |
-| output level (V) | 0.5766 | 0.5922 | 0.5698 | |
-| least headroom (mV) | −25.1 (MR) | 72.7 (M4) | −104.4 (MR) | ≥ 50 |
+| Zt (dBΩ) | 55.42 | 56.02 | 54.83 | ≥ 54 |
+| bandwidth (GHz) | 5.787 | 5.083 | 6.762 | ≥ 5 |
+| peaking (dB) | 0 | 0 | 0 | ≤ 1.5 |
+| input noise (pA/√Hz) | 9.07 | 9.47 | 8.34 | ≤ 15 |
+| supply current (mA) | 2.337 | 1.997 | 2.768 | ≤ 4 |
+| output level (V) | 0.5804 | 0.5958 | 0.5738 | |
+| least headroom (mV) | −25.1 (MR) | 71.9 (M4) | −104.4 (MR) | ≥ 50 |
 
-Over the 40 mismatch samples at tt the output level lies between −4.3 mV and +3.4 mV of its design value of 0.5764 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (55.17 dBΩ at fast against 60).
+Over the 40 mismatch samples at tt the output level lies between −4.2 mV and +2.9 mV of its design value of 0.5802 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (54.83 dBΩ at fast against 60). The block's schematic holds pass 2's core, so its bandwidth at slow is the schematic's 5.08 GHz, where the extracted core reaches 3.90 GHz (doc/tia_core.md, section Core layout).
 
-The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 61.7 mV at every corner.
+The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 57.8 mV at every corner.
 
-| device | tt | slow | fast | 2·ID/gm margin at slow, from sizing |
+| device | tt | slow | fast | 2·ID/gm margin at slow, from pass 2's sizing |
 |---|---|---|---|---|
-| M1 | 111.6 | 129.8 | 103.0 | 138.1 |
-| M2 | 650.0 | 688.1 | 634.3 | 704.0 |
-| M3 | 64.2 | 79.9 | 61.7 | 76.0 |
-| M4 | 181.7 | 72.7 | 283.2 | 89.3 |
-| MREF | 170.5 | 80.6 | 242.0 | 97.6 |
-| MR | −25.1 | 95.6 | −104.4 | 94.4 |
-| ML | 1022.3 | 964.4 | 1086.3 | 959.5 |
+| M1 | 110.4 | 129.8 | 100.3 | 137 |
+| M2 | 650.5 | 689.2 | 634.0 | 705 |
+| M3 | 60.7 | 76.8 | 57.8 | 72 |
+| M4 | 181.3 | 71.9 | 283.3 | 88 |
+| MREF | 170.5 | 80.6 | 242.0 | 98 |
+| MR | −25.1 | 95.6 | −104.4 | 94 |
+| ML | 1020.5 | 962.9 | 1084.1 | 957 |
 
 The last column is the margin that sizing computes from the gm/ID tables, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 17 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2.
 
@@ -67,8 +67,8 @@ The last column is the margin that sizing computes from the gm/ID tables, VDS �
 
 | fault | how it is planted | caught by |
 |---|---|---|
-| rd2_from_iss | tests/faults/rd2_from_iss.patch takes the pair load as VGS1/ISS in the relation that sizing uses | `make pass1` fails with "no grid point meets the rules" |
+| rd2_from_iss | tests/faults/rd2_from_iss.patch takes the pair load as VGS1/ISS in the relation that sizing uses | `make` fails at pass 1 with "no grid point meets the rules"; the patch acts on pass 2 as well |
 | rd2_halved | tests/faults/halve_resistor.py RD2 doubles the width of every RD2 segment in the built netlist | spec:bandwidth (0.32 GHz at slow) |
-| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.58 dBΩ at fast) |
+| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.20 dBΩ at fast) |
 
-With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (2.74, 0.32 and 2.06 GHz at tt, slow and fast).
+With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (0.32 GHz at slow, and no corner above 2.69 GHz).

@@ -1,8 +1,8 @@
 # TIA core
 
-The core is the feedback TIA of The Design of a Transimpedance Amplifier (section The Complete Design): the common-source input M1 with its load RD1, the PMOS pair M2 and M3 on the tail node `t`, the load RD2, the feedback RF with CF, and the tail mirror M4, MREF and the replica MR. CVB holds vb and CNB holds the tail gate. ML stands in for the next stage. `morgm size` chooses every size from the binding rows of signoff/tia.limits.toml and the gm/ID tables in tables/gmid, sizes the bandgap in the same run, and `morgm netlist` writes netlist/tia_core.spice from the result.
+The core is the feedback TIA of The Design of a Transimpedance Amplifier (section The Complete Design): the common-source input M1 with its load RD1, the PMOS pair M2 and M3 on the tail node `t`, the load RD2, the feedback RF with CF, and the tail mirror M4, MREF and the replica MR. CVB holds vb and CNB holds the tail gate. ML stands in for the next stage. `morgm size` chooses every size from the binding rows of signoff/tia.limits.toml and the gm/ID tables, sizes the bandgap in the same run, and `morgm netlist` writes netlist/tia_core.spice from the result.
 
-Everything below is pass 1, which reads no layout estimate. The figures come from design/pass1/design.toml, written by `morgm size` (`make pass1`) in this commit, and the comparison with the schematic comes from `cargo test --test tia_core -- --nocapture` on the same design.
+The core is sized twice. Pass 1 reads no layout: the schematic form's tables in tables/gmid and a wiring allowance. It writes design/pass1/design.toml, which is netlisted and laid out in build/pass1/. Pass 2 reads only the tiler's estimate of that layout (build/pass1/layout/tia_core.parasitics.json) and the extracted form's tables in tables/gmid/extracted, searches the same grid again, chooses RF and CF again, and writes design/design.toml, which is the core that is netlisted, laid out in build/ and signed off (section Sizing). The figures below come from those two files, written by `make` on the commit that the CI section of the README names, and the comparison with the schematic from `cargo test --test tia_core -- --nocapture` on the same commit.
 
 ## Ports
 
@@ -16,76 +16,84 @@ Everything below is pass 1, which reads no layout estimate. The figures come fro
 
 ## Sizes
 
-| device | units | unit size | value |
+Pass 2's core, with pass 1's choice where it differs:
+
+| device | units | unit size | pass 1 |
 |---|---|---|---|
-| M1 | 11 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm | W 44 µm |
-| RD1 | 2 segments | rppd w 2.3 µm, l 6.84 µm | 1599 Ω |
-| M2, M3 | 4 each | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm | W 64 µm each |
-| RD2 | 1 segment | rppd w 2.4 µm, l 8 µm | 892 Ω |
-| RF | 1 segment | rppd w 1 µm, l 2.55 µm | 725 Ω |
-| CF | 1 | cap_cmim 9.5 × 9.5 µm | 137 fF at tt from the kit's cmim terms |
-| M4 | 8 | sg13_lv_pmos w 32 µm, 16 fingers, L 0.13 µm | W 256 µm |
+| M1 | 12 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 48 µm | 11 units |
+| RD1 | 2 segments | rppd w 2.7 µm, l 7.03 µm, 1.6 kΩ on the grid | w 2.2 µm, l 6.96 µm |
+| M2, M3 | 4 each | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm, W 64 µm each | the same |
+| RD2 | 2 segments | rppd w 2.4 µm, l 3.89 µm | w 2.9 µm, l 3.9 µm |
+| RF | 1 segment | rppd w 1 µm, l 2.45 µm | l 2.55 µm |
+| CF | 1 | cap_cmim 9 × 9 µm | the same |
+| M4 | 8 | sg13_lv_pmos w 32 µm, 16 fingers, L 0.13 µm, W 256 µm | w 40 µm, 20 fingers |
 | MREF | 1 | as one unit of M4 | |
 | MR | 1 | as one unit of M3 | |
-| CVB | 42 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb | 2.05 pF at slow_cold, 3.72 pF at tt |
-| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb | 2.18 pF at slow, 2.22 pF at tt |
+| CVB | 43 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.02 pF at slow_cold, 3.69 pF at tt | 42 |
+| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.08 pF at slow, 2.11 pF at tt | the same |
 | ML | 1 | sg13_lv_nmos w 5 µm, 2 fingers, L 0.13 µm | |
 
-Vb is 0.25 V and Iref is 160 µA at tt. Resistor values are at tt. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm (RD1 0.686 mA at fast in 2.3 µm, RD2 0.712 mA in 2.4 µm).
+Vb is 0.25 V and Iref 160 µA at tt in pass 2, against 0.24 V and 190 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
 
 ## Operating point
 
-The operating point is solved from the tables at each corner, with Iref at the bandgap's predicted value (160.0 µA at tt, 140.6 µA at slow, 185.0 µA at fast and 140.8 µA at slow_cold). The slow_cold column is the crossing (ss, −40 °C, 1.14 V).
+Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (160.0 µA at tt, 140.6 µA at slow, 185.0 µA at fast and 140.8 µA at slow_cold). slow_cold is the crossing (ss, −40 °C, 1.14 V), which sizing treats as a corner.
 
 | node or current | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| x (V) | 0.288 | 0.303 | 0.276 | 0.328 |
-| in, out (V) | 0.576 | 0.592 | 0.570 | 0.645 |
-| t (V) | 0.847 | 0.886 | 0.822 | 0.945 |
+| x (V) | 0.289 | 0.305 | 0.275 | 0.328 |
+| in, out (V) | 0.580 | 0.596 | 0.574 | 0.648 |
+| t (V) | 0.848 | 0.887 | 0.821 | 0.945 |
 | nb (V) | 0.673 | 0.573 | 0.756 | 0.507 |
 | nd (V) | 0.859 | 0.878 | 0.864 | 0.921 |
-| ID1 (mA) | 0.570 | 0.474 | 0.686 | 0.467 |
-| M3 (mA) | 0.646 | 0.601 | 0.712 | 0.665 |
-| ML (mA) | 0.113 | 0.093 | 0.132 | 0.085 |
+| ID1 (mA) | 0.651 | 0.540 | 0.784 | 0.533 |
+| M3 (mA) | 0.647 | 0.604 | 0.709 | 0.664 |
+| ML (mA) | 0.117 | 0.096 | 0.138 | 0.088 |
 
 Headroom is VDS − 2·ID/gm in mV, and the rule asks for 50 mV at every corner.
 
 | device | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| M1 | 120 | 138 | 107 | 183 |
-| M2 | 660 | 704 | 637 | 810 |
-| M3 | 60 | 76 | 54 | 109 |
-| M4 | 196 | 89 | 291 | 58 |
+| M1 | 118 | 137 | 104 | 181 |
+| M2 | 661 | 705 | 636 | 810 |
+| M3 | 56 | 72 | 50 | 105 |
+| M4 | 195 | 88 | 292 | 57 |
 | MREF | 184 | 98 | 250 | 82 |
 | MR | −42 | 94 | −159 | 241 |
-| ML | 1017 | 960 | 1079 | 985 |
+| ML | 1014 | 957 | 1077 | 983 |
 
-MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold. The replica still does its work in triode: at fast the predicted and simulated tail currents agree within 0.1%. The sizing checks every other device against the rule, and MR stays open as morgm:sizing:headroom_mr in signoff/pending with the attempts made.
+MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold. The replica still does its work in triode. The sizing checks every other device against the rule, and MR stays open as morgm:sizing:headroom_mr in signoff/pending with the attempts made.
 
 ## Predicted figures
 
-The prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (506.9 µm², 93.6 µm) and on `nd` (86.1 µm², 37.7 µm). The well sizes are those that the tiler draws in tia_pair and tia_replica at the chosen pair unit, which sizing reads from tables/wells.csv (section Arrays, subsection Wells). The supply current is that of the core. The bandgap draws 100 to 125 µA more (Bandgap, section Predicted and measured figures).
+Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (506.9 µm², 93.6 µm) and `nd` (86.1 µm², 37.7 µm) with the wells that the tiler draws at the chosen pair unit (tables/wells.csv). Pass 2's has the same bench, source and wells, and in place of the allowance every capacitor of the tiler's estimate between two nets of the core, each array's part scaled to the units that pass 2 draws. The supply current is that of the core; the bandgap draws 100 to 125 µA more.
 
-| figure | tt | slow | fast | slow_cold | limit |
-|---|---|---|---|---|---|
-| Zt (dBΩ) | 55.76 | 56.40 | 55.15 | 56.76 | ≥ 54 |
-| bandwidth (GHz) | 5.11 | 4.50 | 5.96 | 4.92 | ≥ 5 |
-| peaking (dB) | 0.66 | 0.68 | 0.85 | 0.47 | ≤ 1.5 |
-| input noise (pA/√Hz) | 8.90 | 9.27 | 8.25 | 7.55 | ≤ 15 |
-| supply current, core (mA) | 2.136 | 1.822 | 2.538 | 1.779 | ≤ 4 with the bandgap |
-| output DC level (V) | 0.5764 | 0.5921 | 0.5697 | 0.6450 | |
-| tail current (mA) | 1.293 | 1.115 | 1.535 | 1.086 | |
+| figure | pass | tt | slow | fast | slow_cold | limit |
+|---|---|---|---|---|---|---|
+| Zt (dBΩ) | 1 | 55.78 | 56.42 | 55.16 | 56.76 | ≥ 54 |
+| Zt (dBΩ) | 2 | 55.41 | 56.03 | 54.80 | 56.41 | ≥ 54 |
+| bandwidth (GHz) | 1 | 5.12 | 4.49 | 5.96 | 4.85 | ≥ 5 |
+| bandwidth (GHz) | 2 | 4.85 | 4.23 | 5.73 | 4.69 | ≥ 5 |
+| peaking (dB) | 1 | 0.64 | 0.61 | 0.80 | 0.29 | ≤ 1.5 |
+| peaking (dB) | 2 | 0.81 | 0.84 | 0.91 | 0.69 | ≤ 1.5 |
+| dip before the peak (dB) | 1 | −1.17 | −1.23 | −1.10 | −1.75 | ≥ −2 |
+| dip before the peak (dB) | 2 | −0.83 | −0.85 | −0.83 | −1.41 | ≥ −2 |
+| input noise (pA/√Hz) | 1 | 9.23 | 9.61 | 8.52 | 7.82 | ≤ 15 |
+| input noise (pA/√Hz) | 2 | 8.69 | 9.10 | 7.98 | 7.39 | ≤ 15 |
+| supply current, core (mA) | 1 | 2.378 | 2.029 | 2.831 | 1.971 | ≤ 4 with the bandgap |
+| supply current, core (mA) | 2 | 2.221 | 1.891 | 2.642 | 1.847 | |
+| output DC level (V) | 1 | 0.5729 | 0.5883 | 0.5665 | 0.6413 | |
+| output DC level (V) | 2 | 0.5802 | 0.5956 | 0.5737 | 0.6483 | |
 
-The design value of the output DC level is the tt figure, 0.5764 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification the margins are:
-- Zt 1.1 dB at fast, the least, which is the 1 dB that sizing keeps.
-- Bandwidth −0.50 GHz at slow (4.50 GHz). The row is not met with this wiring allowance, and the margin must come from the layout of `in`, `x` and `out`. Note that slow_cold misses it too, by 0.08 GHz (4.92 GHz).
-- Peaking 0.65 dB at fast. Sizing holds the predicted peaking to 1.0 dB because the model reads 0.21 to 0.56 dB high.
-- Noise 5.7 pA/√Hz at slow.
-- Supply current 1.46 mA at fast for the core, and 1.34 mA once the bandgap's 125 µA at fast is added.
+The design value of the output DC level is pass 2's tt figure, 0.5802 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
+- Zt 0.30 dB over the 0.5 dB guard band at fast (54.80 dBΩ), the least.
+- Bandwidth −0.77 GHz at slow (4.23 GHz). No grid point reaches 5 GHz at slow with the drawn wiring.
+- Peaking 0.59 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.59 dB above −2 dB at slow_cold.
+- Noise 5.9 pA/√Hz at slow.
 
 ## The pair's n-well junction
 
-The n-well of M2 and M3 is tied to `t` and carries a junction to the substrate that sg13_lv_pmos leaves out. Sizing and prediction add it at the well's bias, and every testbench of the block adds the kit's ddnwpsub with the same area and perimeter (doc/tia.md, section Well junctions). The figures below come from the ac testbench on the schematic of `tia`. The column with the junction is the signoff run of the CI section of the README. The column without it is `signoff sim signoff/tia.toml ac --schematic` at each corner on the same commit, with a copy of benches/ac.sp that lacks the two ddnwpsub lines and the four lines that print their capacitance.
+The n-well of M2 and M3 is tied to `t` and carries a junction to the substrate that sg13_lv_pmos leaves out. Sizing and prediction add it at the well's bias, and every testbench of the block adds the kit's ddnwpsub with the same area and perimeter (doc/tia.md, section Well junctions). The figures below come from the ac testbench on the schematic of `tia`, on the pass-1 design of commit 80c5c2a, before the crossings were sized and before pass 2. The column with the junction is the signoff run of that commit. The column without it is `signoff sim signoff/tia.toml ac --schematic` at each corner on the same commit, with a copy of benches/ac.sp that lacks the two ddnwpsub lines and the four lines that print their capacitance.
 
 | corner | V(t) | junction on t | bandwidth with | bandwidth without | peaking with | peaking without |
 |---|---|---|---|---|---|---|
@@ -93,56 +101,71 @@ The n-well of M2 and M3 is tied to `t` and carries a junction to the substrate t
 | slow | 0.887 V | 60.59 fF | 5.107 GHz | 5.174 GHz | 0 | 0 |
 | fast | 0.820 V | 56.09 fF | 6.796 GHz | 6.867 GHz | 0.058 dB | 0 |
 
-The junction costs 1.3% of the bandwidth at slow and adds 0.06 dB of peaking at fast and none at tt and slow. The slow corner still meets 5 GHz on the schematic, by 0.11 GHz, so the design is left as sized.
+The junction costs 1.3% of the bandwidth at slow and adds 0.06 dB of peaking at fast and none at tt and slow. On that design the slow corner still met 5 GHz on the schematic, by 0.11 GHz. The junction has entered sizing and prediction since.
 
 ## Sizing
 
-The search is a fixed grid, so every run gives the same answer. Each point fixes Vb (0.22 to 0.30 V), the M1 units (7 to 12), RD1 (1.0 to 2.0 kΩ), the pair unit (8 to 16 µm), the tail unit (24 to 48 µm) and Iref (120 to 200 µA). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%. RF is then the least value on its grid that meets 55 dBΩ at every corner, and CF the least that holds the peaking to 1.0 dB at every corner and at slow_cold. The 24 points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target is chosen.
+The search is a fixed grid, so every run gives the same answer. Each point fixes Vb (0.22 to 0.30 V), the M1 units (7 to 12), RD1 (1.0 to 2.0 kΩ), the pair unit (8 to 16 µm), the tail unit (24 to 48 µm) and Iref (120 to 200 µA). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%, at any corner or at slow_cold. RF is then the least value on its grid that meets the transimpedance target at every corner and at slow_cold (55 dBΩ in pass 1, 54.5 dBΩ in pass 2, the guard band of finding 25), and CF the least that holds the peaking to 1.0 dB at all of them; a point whose CF then leaves a dip below −2 dB before the peak is refused, because a larger CF only deepens the dip. CF's capacitance is the kit's cmim value at each corner. The 24 points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target, the dip included, is chosen. The bandwidth is the first −3 dB crossing in the model as in the benches, so a mid-band dip is the band edge.
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Of 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range, 220 the rppd current, and 43 found no RF and CF. 457 were sized.
+Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. Of the 500 that remained, pass 1 found no RF and CF for 265 and sized 235, and pass 2, on the drawn wiring, found none for 408 and sized 92. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
+
+The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, 455 of those 500 points broke the headroom rule, pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. Which device broke the headroom first at fast_hot was not recorded. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
+
+### Pass 2's reading of the layout
+
+Pass 2 reads build/pass1/layout/tia_core.parasitics.json, which holds each net's capacitance to every other net in the whole core and, beside it, each array's own estimate drawn alone. It stops with an error, and writes no design, when the file is missing or garbled, when its digest is not that of build/pass1/netlist/tia_core.spice, when it lacks a net of that netlist, or when it lacks an array of layout/arrays.toml; it never falls back to the allowance (tests/pass2.rs). Each array's part of every coupling is scaled by the array's drawn length at the point's sizes against pass 1's (the width of every MOS unit over all fingers, a resistor's or a cmim's width), and the rest, the routing between arrays and what the arrays add to each other, is kept as drawn. Couplings between two AC grounds (vdd, vss, the midpoint of RD1, the resistor bodies) are left out.
+
+`morgm core --design build/design/tia.toml` then holds the final layout's estimate of `in`, `x`, `out` and `t` to what pass 2 read, within 10%, and the build fails past it (`the_final_estimate_just_inside_and_just_past_ten_percent` in tests/pass2.rs). On the commit of the CI section of the README:
+
+| net | read by pass 2 | drawn | difference |
+|---|---|---|---|
+| in | 14.12 fF | 14.54 fF | +3.0% |
+| x | 32.68 fF | 33.82 fF | +3.5% |
+| out | 34.42 fF | 34.87 fF | +1.3% |
+| t | 135.88 fF | 134.01 fF | −1.4% |
+
+Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agree within 3.5%.
 
 ## Model
 
-The small-signal model has the nodes `in`, `x`, `out`, `t`, `nb`, `nd` and `vb`. Each MOS device enters with gm, gds, its drain noise and a charge-conserving capacitance matrix built from the tables' Cgg, Cgd, Cdg and Cdd, with the bulk on the source as in every device of the core. The Cdg column was added to the tables for this, because with reciprocal capacitances alone the model read the peaking low against ngspice. VDS past the tables' 0.6 V (M2 and ML) is reached by extending the current with the table's own gds. Resistors carry the kit's sheet, head and temperature terms and their end capacitance, and CF the kit's cmim terms.
+The small-signal model has the nodes `in`, `x`, `out`, `t`, `nb`, `nd` and `vb`. Each MOS device enters with gm, gds, its drain noise and a charge-conserving capacitance matrix built from the tables' Cgg, Cgd, Cdg and Cdd, with the bulk on the source as in every device of the core. The Cdg column was added to the tables for this, because with reciprocal capacitances alone the model read the peaking low against ngspice. VDS past the tables' 0.6 V (M2 and ML) is reached by extending the current with the table's own gds. Resistors carry the kit's sheet, head and temperature terms and their end capacitance, and CF the kit's cmim terms. In pass 2 each capacitor of the estimate joins its two nets, a net outside the model's nodes counting as AC ground. The model has no wiring resistance.
+
+### Extracted-form tables
+
+`morgm gmid` sweeps each MOS kind twice: in the kit's schematic form (w 4 µm, 2 fingers, pre_layout=1) into tables/gmid, and in the extracted form into tables/gmid/extracted, one 2 µm finger with pre_layout=0 and the drain and source of the first finger of the reference leaf morgm_nmos_w4_l0p13_ng2 (and its pmos twin), which layout/leaves.py draws in every build: the drain is half of the shared diffusion (0.38 µm², 2.38 µm) and the source the end one (0.68 µm², 4.68 µm), perimeters with the gate edge, as Magic extracts them. `reference_diffusions_match_klayout` in tests/extracted_form.rs holds those areas to KLayout's measure of the drawn leaf, and `extracted_table_row_against_a_finger_of_magics_extraction` extracts the leaf with Magic, simulates its first finger at tt, L 0.13 µm, VDS 0.4 V and VGS 0.6 V, and holds ID, gm/ID, Cgg, Cgd, Cdd and Csb of the table's row to it within 2%. At slow, L 0.13 µm, VDS 0.3 V and VGS 0.6 V, Cgg per µm is 1.358 fF in the schematic form and 1.188 fF in the extracted one for the nmos, and 1.248 and 0.875 fF for the pmos.
+
+On the layout of commit eaf6da1, the model with the extracted form and the estimate gave 4.15 GHz and 1.03 dB of peaking at slow, where signoff's extraction with Magic's capacitance alone gave 4.14 GHz and 1.14 dB; with the schematic form it gave 3.79 GHz and 1.81 dB (a one-off probe that is not kept). The wiring resistance, which the model leaves out, took the extracted core of that layout to 3.84 GHz.
 
 ## Prediction against the schematic
 
-tests/cases/tia_core/ holds one deck a corner, written by `morgm size`. Each runs the netlist with an ideal vb, an ideal Iref at the bandgap's predicted value for the corner, 50 fF at `in`, the wiring allowance and both junctions. The model is run on the same circuit, and the test holds each figure to its band in the plan's table of predictions.
+tests/cases/tia_core/ holds one deck a corner for pass 1's design, written by `morgm size`. Each runs the netlist with an ideal vb, an ideal Iref at the bandgap's predicted value for the corner, 50 fF at `in`, the wiring allowance and both junctions. The model is run on the same circuit, and the test holds each figure to its band in the plan's table of predictions.
 
 | corner | figure | predicted | simulated |
 |---|---|---|---|
-| tt | Zt (dBΩ) | 55.78 | 55.77 |
-| tt | bandwidth (GHz) | 5.15 | 5.27 |
-| tt | noise (pA/√Hz) | 8.97 | 9.13 |
-| tt | supply (mA) | 2.136 | 2.137 |
-| tt | out (V) | 0.5764 | 0.5764 |
-| tt | tail current (mA) | 1.293 | 1.292 |
-| tt | peaking (dB) | 0.84 | 0.63 |
-| slow | Zt (dBΩ) | 56.41 | 56.39 |
-| slow | bandwidth (GHz) | 4.53 | 4.62 |
-| slow | noise (pA/√Hz) | 9.34 | 9.49 |
-| slow | supply (mA) | 1.822 | 1.824 |
-| slow | out (V) | 0.5921 | 0.5922 |
-| slow | tail current (mA) | 1.115 | 1.115 |
-| slow | peaking (dB) | 0.86 | 0.56 |
-| fast | Zt (dBΩ) | 55.16 | 55.17 |
-| fast | bandwidth (GHz) | 6.00 | 6.17 |
-| fast | noise (pA/√Hz) | 8.32 | 8.43 |
-| fast | supply (mA) | 2.538 | 2.537 |
-| fast | out (V) | 0.5697 | 0.5696 |
-| fast | tail current (mA) | 1.535 | 1.534 |
-| fast | peaking (dB) | 1.03 | 0.79 |
-| slow_cold | Zt (dBΩ) | 56.77 | 56.73 |
-| slow_cold | bandwidth (GHz) | 4.98 | 5.02 |
-| slow_cold | noise (pA/√Hz) | 7.68 | 7.78 |
-| slow_cold | supply (mA) | 1.779 | 1.781 |
-| slow_cold | out (V) | 0.6450 | 0.6450 |
-| slow_cold | tail current (mA) | 1.086 | 1.087 |
-| slow_cold | peaking (dB) | 0.80 | 0.24 |
+| tt | Zt (dBΩ) | 55.79 | 55.80 |
+| tt | bandwidth (GHz) | 5.16 | 5.30 |
+| tt | noise (pA/√Hz) | 9.30 | 9.50 |
+| tt | supply (mA) | 2.378 | 2.379 |
+| tt | peaking (dB) | 0.81 | 0.64 |
+| slow | Zt (dBΩ) | 56.44 | 56.42 |
+| slow | bandwidth (GHz) | 4.53 | 4.63 |
+| slow | noise (pA/√Hz) | 9.68 | 9.88 |
+| slow | supply (mA) | 2.029 | 2.031 |
+| slow | peaking (dB) | 0.78 | 0.51 |
+| fast | Zt (dBΩ) | 55.17 | 55.19 |
+| fast | bandwidth (GHz) | 6.01 | 6.21 |
+| fast | noise (pA/√Hz) | 8.61 | 8.79 |
+| fast | supply (mA) | 2.831 | 2.829 |
+| fast | peaking (dB) | 1.02 | 0.85 |
+| slow_cold | Zt (dBΩ) | 56.77 | 56.74 |
+| slow_cold | bandwidth (GHz) | 4.93 | 5.01 |
+| slow_cold | noise (pA/√Hz) | 7.95 | 8.12 |
+| slow_cold | supply (mA) | 1.971 | 1.980 |
+| slow_cold | peaking (dB) | 0.64 | 0.20 |
 
-Every figure is inside its band, and the test lists no miss. The bandwidth is predicted 1 to 3% low and the peaking 0.21 to 0.56 dB high, so the model errs on the safe side of both rows.
+Every figure is inside its band, and the test lists no miss. The output level and tail current agree within 1 mV and 0.5%. The bandwidth is predicted 2 to 3% low and the peaking 0.17 to 0.44 dB high.
 
 ## Arrays
 
@@ -150,17 +173,19 @@ The core's units are drawn in eleven array cells, each placed by `morgm tile` fr
 
 | cell | devices | pattern | ring | area (µm²) | n-well |
 |---|---|---|---|---|---|
-| tia_input | M1, 11 units of 4 µm in 2 fingers | one row | ptap to vss | 167.97 | |
+| tia_input | M1, 12 units of 4 µm in 2 fingers | one row | ptap to vss | 180.53 | |
 | tia_pair | M2 and M3, 4 units of 16 µm each in 8 fingers | ABBA over BAAB | ntap to t | 506.94 | 506.94 µm², 93.58 µm, on t |
 | tia_tail | M4, 8 units of 32 µm in 16 fingers, and MREF, 1 unit | MREF in the middle of one row | ntap to vdd | 794.13 | on vdd |
 | tia_replica | MR, 1 unit as M3's | one row | ntap to nd | 86.08 | 86.08 µm², 37.74 µm, on nd |
-| tia_rd1 | RD1, 2 rppd segments of w 2.3 µm and l 6.84 µm in series | one row | ptap to vss | 173.30 | |
-| tia_rd2 | RD2, one rppd segment of w 2.4 µm and l 8 µm | one row | ptap to vss | 145.90 | |
-| tia_feedback | RF, one rppd segment of w 1 µm and l 2.55 µm | one row | ptap to vss | 60.12 | |
-| tia_cf | CF, one cap_cmim of 9.5 × 9.5 µm | one unit | ptap to vss | 170.10 | |
-| tia_cvb | CVB, 42 units of 20 µm in 10 fingers, L 1 µm | six rows | ptap to vss | 3550.90 | |
-| tia_cnb | CNB, 11 units of 20 µm in 10 fingers, L 1 µm | two rows | ntap to vdd | 1189.70 | on vdd |
+| tia_rd1 | RD1, 2 rppd segments of w 2.7 µm and l 7.03 µm in series | one row | ptap to vss | 195.63 | |
+| tia_rd2 | RD2, 2 rppd segments of w 2.4 µm and l 3.89 µm in series | one row | ptap to vss | 127.17 | |
+| tia_feedback | RF, one rppd segment of w 1 µm and l 2.45 µm | one row | ptap to vss | 59.40 | |
+| tia_cf | CF, one cap_cmim of 9 × 9 µm | one unit | ptap to vss | 157.30 | |
+| tia_cvb | CVB, 43 units of 20 µm in 10 fingers, L 1 µm | six rows | ptap to vss | 4027.95 | |
+| tia_cnb | CNB, 11 units of 20 µm in 10 fingers, L 1 µm | two rows | ntap to vdd | 1189.67 | on vdd |
 | tia_load | ML, 1 unit of 5 µm in 2 fingers | one row | ptap to vss | 42.41 | |
+
+The units are pass 2's, and the areas are the LEF sizes of the build on the commit that the CI section of the README names.
 
 Inside an array, each drain and source strip continues on Metal1 to a Metal2 strap above the row, and the gate contact bar below the row reaches its strap below. Nets strapped in more than one row are joined by Metal3 risers at the left. The top plate of CF leaves the MIM on a 1.64 µm TopMetal1 arm to a TopVia1 on a Metal5 island outside the bottom plate, and both plates drop to a Metal2 pad through Via4, Via3 and Via2, so every port of every array is labelled on Metal2. The areas are those of the signoff run named in the CI section of the README.
 
@@ -204,34 +229,44 @@ The wiring column sums the capacitors that Magic writes from the net's pieces to
 
 ## Core layout
 
-`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are CVB, then RF, CF, RD2 and ML, then M1 and MR, then RD1 and the pair, then the tail, then CNB, each row filled from the left with 2 µm between cells and rows. This puts RF and CF under M1's gate strap, RD1 above M1's drain and beside the pair, and RD2 and ML under the pair's output. The decoupling arrays lie at the top and bottom, off the paths of `in`, `x` and `out`. The core measures 107.93 × 102.05 µm.
+`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are CVB, then RF, CF, RD2 and ML, then M1 and MR, then RD1 and the pair, then the tail, then CNB, each row filled from the left with 2 µm between cells and rows. This puts RF and CF under M1's gate strap, RD1 above M1's drain and beside the pair, and RD2 and ML under the pair's output. The decoupling arrays lie at the top and bottom, off the paths of `in`, `x` and `out`. The core of pass 2 measures 122.43 × 101.55 µm.
 
-Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) and the two bias nets vb and iref have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets stay narrow. A wide net also falls back to one narrow drop on a strap with no room for wide ones. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
+Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) and the two bias nets vb and iref have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets stay narrow. A wide net also falls back to one narrow drop on a strap with no room for wide ones. Every other net's drop or trunk keeps 1 µm from a wire of `in`, `x`, `out` or `t` (0.25 µm between other nets), so that a decoupling drop never lands beside a signal wire: without it a wide vb drop ran 6 µm along the `in` drop at 0.29 µm in pass 1's layout, and the wiring of `in` and `t` moved by more than 10% between the two passes' layouts (section Sizing, subsection Pass 2's reading of the layout). With it, `in` carries 14.5 fF, from 15.5 fF on the layout of commit eaf6da1. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
 
 tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `make test` runs the kit's antenna deck on it (`make antenna`) and fails on any violation or a missing report. The array cells are checked inside the core and no longer on their own.
 
 ### The extracted core
 
-The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. The figures are from `signoff sim signoff/tia.toml core` at each corner on the layout of this commit, and the schematic and capacitance-only columns from the same command with `--schematic` and with tia_core's parasitics set to "c".
+The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout; the schematic rows are `signoff sim signoff/tia.toml core --corner CORNER --schematic` on the same commit, the schematic netlist of the same core in the same testbench, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
 
-| figure | tt | slow | fast | slow, schematic | slow, capacitance only | limit |
-|---|---|---|---|---|---|---|
-| Zt (dBΩ) | 56.06 | 56.66 | 55.48 | 56.39 | 56.39 | ≥ 54 |
-| bandwidth (GHz) | 4.35 | 3.84 | 5.04 | 5.13 | 4.14 | ≥ 5 |
-| peaking (dB) | 1.55 | 1.49 | 1.76 | 0.09 | 1.14 | ≤ 1.5 |
-| dip before the peak (dB) | −1.10 | −1.16 | −1.06 | −2.20 | −1.16 | ≥ −2 |
-| input noise (pA/√Hz) | 9.95 | 10.41 | 9.09 | 9.37 | 9.24 | ≤ 15 |
-| supply current (mA) | 2.103 | 1.799 | 2.487 | 1.824 | 1.824 | ≤ 4 |
+| figure | form | tt | slow | fast | limit |
+|---|---|---|---|---|---|
+| Zt (dBΩ) | extracted | 55.69 | 56.29 | 55.12 | ≥ 54 |
+| Zt (dBΩ) | schematic | 55.42 | 56.02 | 54.83 | |
+| Zt (dBΩ) | pass 2's prediction | 55.41 | 56.03 | 54.80 | |
+| bandwidth (GHz) | extracted | 4.41 | 3.90 | 5.10 | ≥ 5 |
+| bandwidth (GHz) | schematic | 5.82 | 5.11 | 6.80 | |
+| bandwidth (GHz) | pass 2's prediction | 4.85 | 4.23 | 5.73 | |
+| peaking (dB) | extracted | 1.48 | 1.42 | 1.61 | ≤ 1.5 |
+| peaking (dB) | schematic | 0 | 0 | 0 | |
+| peaking (dB) | pass 2's prediction | 0.81 | 0.84 | 0.91 | |
+| dip before the peak (dB) | extracted | −0.67 | −0.73 | −0.63 | ≥ −2 |
+| dip before the peak (dB) | schematic | −1.70 | −1.75 | −1.67 | |
+| dip before the peak (dB) | pass 2's prediction | −0.83 | −0.85 | −0.83 | |
+| input noise (pA/√Hz) | extracted | 10.19 | 10.67 | 9.29 | ≤ 15 |
+| input noise (pA/√Hz) | schematic | 9.10 | 9.49 | 8.37 | |
+| input noise (pA/√Hz) | pass 2's prediction | 8.69 | 9.10 | 7.98 | |
+| supply current (mA) | extracted | 2.190 | 1.870 | 2.595 | ≤ 4 |
+| supply current (mA) | schematic | 2.221 | 1.893 | 2.641 | |
+| supply current (mA) | pass 2's prediction | 2.221 | 1.891 | 2.642 | |
 
-The extracted core misses the bandwidth at tt and slow, and the peaking at tt and fast. Both rows stand in signoff/pending. The slow corner meets the peaking by 0.01 dB, and the fast corner meets the bandwidth by 0.04 GHz. Two things move the slow corner from 5.13 to 3.84 GHz. Magic's capacitance, with each finger in its extracted form, takes it to 4.14 GHz. Magic's extraction puts 15.6 fF of wiring on `in`, 32.2 fF on `x`, 37.4 fF on `out` and 141 fF on `t` (`make wiring`, section Parasitic estimate), against the 10, 10, 10 and 15 fF that pass 1 allows, and most of it lies inside the arrays (section Arrays). The wiring resistance then takes it to 3.84 GHz and raises the peaking from 1.1 to 1.5 dB. Note that the schematic of the core alone dips to −2.2 dB before its small peak at slow, below the core_dip limit, while the extraction stays above it.
+The extracted core misses the bandwidth at tt and slow and the peaking at fast, and both rows stand in signoff/pending with the attempts made. Against the layout of commit eaf6da1 (pass 1 alone: 3.84, 4.35 and 5.04 GHz, 1.49, 1.55 and 1.76 dB), pass 2 gains bandwidth at every corner and lowers the peaking at every corner. Pass 2's prediction reads the slow bandwidth 8% high and the peaking 0.58 dB low against the extraction: the model holds every capacitor of the estimate, and with Magic's capacitance alone the extraction of eaf6da1 agreed with it within 0.3% (section Model), but it has no wiring resistance, which on that layout took 7% of the bandwidth at slow and raised the peaking from 1.14 to 1.49 dB.
 
-Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow, the drains of the pair lie 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. These figures were read from the layout before vb and iref were made wide. Shrinking chosen resistances of the extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz on that layout; the script was a one-off and is not kept.
-
-The next steps are pass 2, which sizes against the tiler's estimate of the drawn wiring and chooses CF again, and the wiring of `t`, which carries 141 fF, most of it coupling to vdd, vss and `nd` in the tail and pair arrays.
+Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The next steps are the wiring resistance in the model, so that pass 2 chooses CF against the peaking that the extraction shows, and fewer series vias and straps on `in`, `x` and `out`.
 
 ### Parasitic estimate
 
-`morgm core` also writes build/pass1/layout/tia_core.parasitics.json: every net's capacitance to the substrate (vss, which the rings tie) and to every other net, the sum over all of them, and a digest (64-bit FNV-1a) of the netlist that the core was drawn from. It is made in src/parasitics.rs from every shape that the tiler and router draw and every leaf that they place. A transistor leaf gives its Metal1 strips, its gates (over the Activ and beyond it) and its diffusions between the gates, each on the net of its terminal. An rppd leaf gives its Metal1 heads and its body, a floating node of its own as in Magic. A cmim leaf gives its TopMetal1 and Metal5 plates and the MIM between them. The values are the nominal ones of the kit's Magic rules (ihp-sg13g2-extract.tech, section `variants ()`), read from the kit at each run, and they are applied as Magic applies them:
+`morgm core` also writes TREE/layout/tia_core.parasitics.json (build/pass1 for pass 1, build for pass 2): every net's capacitance to the substrate (vss, which the rings tie) and to every other net, the sum over all of them, a digest (64-bit FNV-1a) of the netlist that the core was drawn from, and each array's own estimate drawn alone, which pass 2 scales. It is made in src/parasitics.rs from every shape that the tiler and router draw and every leaf that they place. A transistor leaf gives its Metal1 strips, its gates (over the Activ and beyond it) and its diffusions between the gates, each on the net of its terminal. An rppd leaf gives its Metal1 heads and its body, a floating node of its own as in Magic. A cmim leaf gives its TopMetal1 and Metal5 plates and the MIM between them. The values are the nominal ones of the kit's Magic rules (ihp-sg13g2-extract.tech, section `variants ()`), read from the kit at each run, and they are applied as Magic applies them:
 
 - area over the nearest conductor below, or over the substrate or an n-well where there is none. A gate over the Activ counts with poly's area value, and its sides, which face diffusion, take no fringe;
 - fringe from each edge that faces space, spread over the 8 µm side halo with the density of 0.6366·atan(m·d), where d is the distance from the edge and m is 0.02 times the area value of the pair. The nearest conductor below or above at each place takes its share, and the substrate keeps the rest. A facing shape on the same plane ends the fringe where it starts;
@@ -243,11 +278,11 @@ These rules were found by extracting small layouts with Magic 8.3.629 and the ki
 
 | net | estimated fF | extracted fF | ratio |
 |---|---|---|---|
-| in | 15.50 | 15.61 | 0.993 |
-| x | 31.98 | 32.23 | 0.992 |
-| out | 36.98 | 37.41 | 0.989 |
-| t | 142.01 | 141.19 | 1.006 |
+| in | 14.54 | 14.62 | 0.995 |
+| x | 33.82 | 34.09 | 0.992 |
+| out | 34.87 | 35.30 | 0.988 |
+| t | 134.01 | 133.16 | 1.006 |
 
-Over all nets the estimate sums to 833.4 fF against signoff's tia_core.wiring_fF of 809.9 fF, a ratio of 1.029, which `morgm verify` holds to the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 33.8 fF between vdd and vss where Magic finds 13.2 fF, and vss carries 524 fF against 498 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
+Over all nets the estimate sums to 854.8 fF against 831.8 fF in Magic's extraction, a ratio of 1.028; `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 52.3 fF between vdd and vss where Magic finds 32.1 fF, and vss carries 539 fF against 514 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
 
-Of the estimate, `in` has 11.3 fF to vss, 1.68 fF to vb, 1.26 fF to `x` and 1.10 fF to `out`; `x` has 13.3 fF to vss, 9.0 fF to `t` and 5.0 fF to vb; `out` has 15.2 fF to vss, 12.4 fF to `t` and 5.9 fF to vb; `t` has 43.6 fF to vdd, 32.2 fF to vss, 22.3 fF to `nd` and 13.7 fF to iref.
+Of the estimate, `in` has 10.0 fF to vss, 1.37 fF to `x`, 1.35 fF to `out` and 0.92 fF to vb; `x` has 13.7 fF to vss, 8.9 fF to `t` and 5.0 fF to vb; `out` has 14.9 fF to vss, 11.6 fF to `t` and 3.7 fF to vb; `t` has 47.9 fF to vdd, 31.8 fF to vss, 13.3 fF to iref and 11.6 fF to `nd`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` is 4.5 fF over and `x` and `out` about 24 fF over, most of it inside tia_input and tia_pair (section Arrays).
