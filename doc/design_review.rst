@@ -133,11 +133,11 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - CF sized for peaking alone can leave a mid-band dip. In the extracted form the pass-1 CF dipped to −3 dB at 1.7 GHz at slow_cold.
      - Blocks bandwidth at a crossing
      - The ac post step prints the lowest point before the peak (dip_db), the bandwidth is the first −3 dB crossing, and a project row holds dip_db at −2 dB or above on the extracted core.
-     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.75 dB at slow, doc/tia_core.md, section Core layout). Both passes choose CF with the cmim at its corner value and refuse a point whose CF leaves a dip below −2 dB at any corner or at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs), and ``the_models_bandwidth_is_the_first_crossing_of_a_dip`` in tests/tia_bench.rs holds the model's bandwidth to a dip's crossing. The fast-hot crossing is not sized: with it, pass 2 kept one point and the bandgap sized for it failed to start in one mismatch sample (morgm:sizing:fast_hot).
+     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.76 dB at slow, doc/tia_core.md, section Core layout). Both passes choose CF with the cmim at its corner value and refuse a point whose CF leaves a dip below −2 dB at any corner or at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs), and ``the_models_bandwidth_is_the_first_crossing_of_a_dip`` in tests/tia_bench.rs holds the model's bandwidth to a dip's crossing. The fast-hot crossing is not sized: with it, pass 2 kept one point and the bandgap sized for it failed to start in one mismatch sample (morgm:sizing:fast_hot).
    * - A floorplan in signal order puts RF and CF far from M1's gate, and ``in`` runs 50 to 80 µm beside other nets.
      - Misses the slow bandwidth row
      - The floorplan closes the loop around M1, and each net's wiring is reported against 10 fF.
-     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 14.54 against 14.62 fF on ``in``, 33.82 against 34.09 on ``x``, 34.87 against 35.30 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
+     - (23) layout/floorplan.toml puts RF and CF under M1's gate strap. ``make wiring`` reports each of ``in``, ``x``, ``out`` and ``t``, estimated and extracted, and fails outside 0.67 to 1.5: 16.06 against 16.14 fF on ``in``, 34.61 against 34.89 on ``x``, 34.79 against 35.21 on ``out`` (doc/tia_core.md, section Parasitic estimate). ``x`` and ``out`` are over the 10 fF target, and the core misses the bandwidth row (tia:spec:core_bandwidth).
    * - Pass 2's inputs are not tied to the layout and tables they describe.
      - CI could pass a stale or faultless build
      - A tree for each pass, a digest in the estimate, the faults acting after pass 2.
@@ -145,7 +145,7 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - The transimpedance margin could be spent to zero.
      - CI flaky once the row is met
      - A guard band of 0.5 dB on Zt at every corner.
-     - (25) Pass 1 keeps 1 dB over 54 dBΩ and pass 2 the guard band of 0.5 dB at every corner and at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs, just inside and just past 54.5 dBΩ). The extracted core holds 55.12 dBΩ at fast (doc/tia_core.md, section Core layout).
+     - (25) Pass 1 keeps 1 dB over 54 dBΩ and pass 2 the guard band of 0.5 dB at every corner and at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs, just inside and just past 54.5 dBΩ). The extracted core holds 55.04 dBΩ at fast (doc/tia_core.md, section Core layout).
    * - CVB biased below threshold gives a fifth of its inversion capacitance.
      - Misses the slow bandwidth row if drawn so
      - CVB is sized at its bias, and the floorplan keeps it off the fast paths.

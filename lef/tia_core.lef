@@ -14,7 +14,7 @@ MACRO tia_core
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 5.790 40.890 6.080 46.655 ;
+                RECT 5.380 40.685 6.080 46.860 ;
         END
     END in
     PIN iref
@@ -30,7 +30,7 @@ MACRO tia_core
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 5.790 36.685 6.080 37.185 ;
+                RECT 5.380 36.585 6.080 37.285 ;
         END
     END out
     PIN vb
@@ -46,7 +46,7 @@ MACRO tia_core
         USE POWER ;
         PORT
             LAYER Metal3 ;
-                RECT 41.440 40.065 42.640 51.365 ;
+                RECT 41.550 40.520 41.840 50.910 ;
         END
     END vdd
     PIN vss
@@ -54,7 +54,7 @@ MACRO tia_core
         USE GROUND ;
         PORT
             LAYER Metal3 ;
-                RECT 118.560 4.665 119.760 43.075 ;
+                RECT 118.560 4.665 119.760 49.075 ;
         END
     END vss
     OBS
@@ -71,15 +71,15 @@ MACRO tia_core
             RECT 19.960 67.080 20.250 75.190 ;
             RECT 19.360 62.850 19.650 69.960 ;
             RECT 1.390 91.610 1.680 97.220 ;
-            RECT 15.115 46.260 15.405 46.760 ;
-            RECT 23.250 46.365 23.540 52.210 ;
-            RECT 23.250 55.150 23.540 62.430 ;
-            RECT 14.490 62.035 14.780 62.535 ;
-            RECT 46.030 62.140 46.320 63.140 ;
-            RECT 15.115 35.945 15.405 37.080 ;
-            RECT 36.540 36.685 36.830 37.185 ;
-            RECT 44.350 36.685 44.640 37.185 ;
-            RECT 43.730 36.790 44.020 66.370 ;
+            RECT 14.910 46.160 15.610 46.860 ;
+            RECT 22.840 46.160 23.540 52.415 ;
+            RECT 22.840 54.945 23.540 62.635 ;
+            RECT 14.080 61.935 14.780 62.635 ;
+            RECT 45.620 61.935 46.320 63.345 ;
+            RECT 14.910 35.740 15.610 37.285 ;
+            RECT 36.130 36.585 36.830 37.285 ;
+            RECT 43.940 36.585 44.640 37.285 ;
+            RECT 42.920 36.585 43.620 66.575 ;
             RECT 45.940 67.125 47.140 84.865 ;
             RECT 22.545 67.125 23.745 84.865 ;
             RECT 88.470 83.665 89.670 84.865 ;
@@ -93,8 +93,8 @@ MACRO tia_core
             RECT 24.960 1.435 26.160 52.875 ;
             RECT 1.190 1.435 2.390 52.875 ;
             RECT 35.280 51.675 36.480 52.875 ;
-            RECT 41.520 51.675 42.720 62.595 ;
-            RECT 20.670 51.675 21.870 62.595 ;
+            RECT 40.720 51.675 41.920 62.595 ;
+            RECT 26.470 51.675 27.670 62.595 ;
             RECT 88.470 80.435 89.670 81.635 ;
             RECT 66.700 80.435 67.900 81.635 ;
             RECT 43.730 80.435 44.930 81.635 ;
@@ -111,32 +111,32 @@ MACRO tia_core
             RECT 42.230 84.665 43.430 87.365 ;
             RECT 20.260 84.665 21.460 87.365 ;
             RECT 5.100 84.665 6.300 87.365 ;
-            RECT 12.280 50.165 13.480 61.885 ;
+            RECT 11.880 50.165 13.080 61.885 ;
             RECT 84.790 50.165 85.990 86.865 ;
             RECT 64.410 50.165 65.610 86.865 ;
-            RECT 39.930 50.165 41.130 86.865 ;
-            RECT 27.750 50.165 28.950 86.865 ;
+            RECT 50.330 50.165 51.530 86.865 ;
+            RECT 27.950 50.165 29.150 86.865 ;
             RECT 6.575 50.165 7.775 86.865 ;
             RECT 94.730 50.165 95.930 95.585 ;
             RECT 74.020 50.165 75.220 95.585 ;
-            RECT 50.300 50.165 51.500 95.585 ;
-            RECT 29.290 50.165 30.490 95.585 ;
+            RECT 51.800 50.165 53.000 95.585 ;
+            RECT 29.490 50.165 30.690 95.585 ;
             RECT 8.075 50.165 9.275 95.585 ;
-            RECT 100.780 4.665 101.980 43.075 ;
-            RECT 80.690 4.665 81.890 43.075 ;
-            RECT 60.610 4.665 61.810 43.075 ;
-            RECT 39.930 4.665 41.130 43.075 ;
-            RECT 20.440 4.665 21.640 43.075 ;
-            RECT 2.665 4.665 3.865 43.075 ;
-            RECT 4.415 41.890 4.705 42.620 ;
-            RECT 8.880 40.865 10.080 43.075 ;
-            RECT 36.455 41.875 37.655 43.075 ;
-            RECT 45.175 41.020 45.465 42.620 ;
-            RECT 18.960 41.875 20.160 56.895 ;
-            RECT 10.365 41.875 11.565 56.895 ;
-            RECT 0.615 42.330 0.905 71.110 ;
-            RECT 38.420 41.875 39.620 67.825 ;
-            RECT 30.770 41.875 31.970 67.825 ;
+            RECT 100.780 4.665 101.980 49.075 ;
+            RECT 80.690 4.665 81.890 49.075 ;
+            RECT 60.610 4.665 61.810 49.075 ;
+            RECT 40.030 4.665 41.230 49.075 ;
+            RECT 20.440 4.665 21.640 49.075 ;
+            RECT 2.665 4.665 3.865 49.075 ;
+            RECT 0.615 41.890 0.905 48.620 ;
+            RECT 8.880 40.865 10.080 49.075 ;
+            RECT 36.455 41.875 37.655 49.075 ;
+            RECT 45.175 41.020 45.465 48.620 ;
+            RECT 18.960 47.875 20.160 56.895 ;
+            RECT 4.165 47.875 5.365 56.895 ;
+            RECT 10.405 47.875 11.605 71.565 ;
+            RECT 38.520 47.875 39.720 67.825 ;
+            RECT 30.970 47.875 32.170 67.825 ;
         LAYER Metal4 ;
             RECT 0.000 0.000 122.430 101.550 ;
         LAYER Metal5 ;

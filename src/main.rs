@@ -346,7 +346,7 @@ fn run(cli: Cli) -> Result<(), String> {
                     accesses.push(route::Access { net: net.clone(), cell: place.name.clone(), rect: rect.shifted(place.x, place.y) });
                 }
             }
-            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["t", "vb", "iref", "nd", "vdd", "vss"], &["in", "x", "out", "t"])?;
+            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["t", "vb", "iref", "nd", "vdd", "vss"], &["in", "x", "out"], &["in", "x", "out", "t"])?;
 
             // PORTS on the first drop of each port's net
             let mut ports = std::collections::BTreeMap::new();

@@ -5,6 +5,8 @@ const WIRE: i64 = 290; // Metal3 drops and Metal4 trunks, 0.05 around a via
 const VIA: i64 = 190;
 const SPACE: i64 = 250; // Metal3 and Metal4, 0.24 um beside a wide wire and a grid step
 const WIDE: i64 = 1200; // a net that carries DC current, three vias across
+const DOUBLED: i64 = 700; // a signal net with two vias across each junction, 0.22 um apart
+const DOUBLED_PITCH: i64 = 410;
 const VIA_PITCH: i64 = 410;
 const DROP_EVERY: i64 = 20_000; // along a strap of a net that carries DC current
 const LEAST: i64 = 500; // a wire at least this long, for the 0.144 um2 of Mn.d
@@ -102,13 +104,18 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
 /// and the drops of a net meet on one Metal4 trunk at the free height nearest their median.
 ///
 /// Another net's drop or trunk keeps 1 um from a wire of a net in `signals`, where the router's
-/// wires run between arrays; inside an array the tiler's straps keep their own pitch.
+/// wires run between arrays; a net that finds no track so keeps the metals' own 0.25 um instead.
+/// Inside an array the tiler's straps keep their own pitch.
+///
+/// Nets in `doubled` are signal nets whose series resistance matters more than the little
+/// capacitance that a wider wire adds: 0.7 um drops and trunk, with two vias across each
+/// junction (two by two Via3, and two Via2 where the strap holds them).
 ///
 /// Nets in `wide` carry DC current between arrays, or join gates to their decoupling array.
 /// Their drops and trunk are wide, with three vias across each junction, and a long strap of
 /// theirs takes a drop every 20 um, because a single via and the thin straps would drop tens of
 /// mV, or leave tens of ohms in series with the decoupling.
-pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str], signals: &[&str]) -> Result<Vec<Routed>, String> {
+pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str], doubled: &[&str], signals: &[&str]) -> Result<Vec<Routed>, String> {
     let mut nets: Vec<String> = order.iter().map(|net| net.to_string()).collect();
     let mut rest: Vec<String> = accesses.iter().map(|access| access.net.clone()).filter(|net| !nets.contains(net)).collect();
     rest.sort();
@@ -128,51 +135,65 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
         let mut heights: Vec<i64> = straps.iter().map(|access| access.rect.center_y()).collect();
         heights.sort();
         let preferred = heights[heights.len() / 2];
-        let width = if wide.contains(&net.as_str()) { WIDE } else { WIRE };
+        let width = if wide.contains(&net.as_str()) {
+            WIDE
+        } else if doubled.contains(&net.as_str()) {
+            DOUBLED
+        } else {
+            WIRE
+        };
         let mut found = None;
         let mut blocked = String::from("the trunk");
-        'tracks: for y in track_order(preferred, outline.y0 + width, outline.y1 - width) {
-            let mut drops: Vec<(Rect, i64)> = Vec::new();
-            for access in &straps {
-                let strap = access.rect;
-                let from = strap.center_y();
-                // A wide net falls back to one narrow drop on a strap with no room for wide ones.
-                let mut placed = None;
-                for width in [width, WIRE].into_iter().take(if width == WIRE { 1 } else { 2 }) {
-                    let edge = EDGE + width / 2;
-                    // A strap too short for two places takes its drop in the middle.
-                    let (west, east) = if strap.width() < 2 * edge { (strap.center_x(), strap.center_x()) } else { (strap.x0 + edge, strap.x1 - edge) };
-                    let count = if width == WIDE { ((east - west) / DROP_EVERY + 1) as usize } else { 1 };
-                    let mut list = Vec::new();
-                    for index in 0..count {
-                        // the free place nearest each target, the first target at the east end
-                        let target = if count == 1 { east } else { east - (east - west) * index as i64 / (count as i64 - 1) };
-                        // on the drawing grid with the via's half width, and inside the strap
-                        let target = if count == 1 { target } else { (target.div_euclid(10) * 10).clamp(west, east) };
-                        let taken: Vec<Rect> = drops.iter().map(|(drop, _)| *drop).chain(list.iter().copied()).collect();
-                        match free_drop(target, west, east, from, y, width, &net, &metal3, &taken, signals) {
-                            Some(drop) => list.push(drop),
-                            None => break,
+        // The drops and trunk keep 1 um beside a signal net on the first try over every track,
+        // and the metals' own space on the second.
+        let no_signals: &[&str] = &[];
+        for spacing in [signals, no_signals] {
+            if found.is_some() {
+                break;
+            }
+            'tracks: for y in track_order(preferred, outline.y0 + width, outline.y1 - width) {
+                let mut drops: Vec<(Rect, i64)> = Vec::new();
+                for access in &straps {
+                    let strap = access.rect;
+                    let from = strap.center_y();
+                    // A wide net falls back to one narrow drop on a strap with no room for wide ones.
+                    let mut placed = None;
+                    for width in [width, WIRE].into_iter().take(if width == WIRE { 1 } else { 2 }) {
+                        let edge = EDGE + width / 2;
+                        // A strap too short for two places takes its drop in the middle.
+                        let (west, east) = if strap.width() < 2 * edge { (strap.center_x(), strap.center_x()) } else { (strap.x0 + edge, strap.x1 - edge) };
+                        let count = if width == WIDE { ((east - west) / DROP_EVERY + 1) as usize } else { 1 };
+                        let mut list = Vec::new();
+                        for index in 0..count {
+                            // the free place nearest each target, the first target at the east end
+                            let target = if count == 1 { east } else { east - (east - west) * index as i64 / (count as i64 - 1) };
+                            // on the drawing grid with the via's half width, and inside the strap
+                            let target = if count == 1 { target } else { (target.div_euclid(10) * 10).clamp(west, east) };
+                            let taken: Vec<Rect> = drops.iter().map(|(drop, _)| *drop).chain(list.iter().copied()).collect();
+                            match free_drop(target, west, east, from, y, width, &net, &metal3, &taken, spacing) {
+                                Some(drop) => list.push(drop),
+                                None => break,
+                            }
+                        }
+                        if list.len() == count {
+                            placed = Some(list);
+                            break;
                         }
                     }
-                    if list.len() == count {
-                        placed = Some(list);
-                        break;
-                    }
+                    let Some(list) = placed else {
+                        blocked = format!("the strap of {} in {}", net, access.cell);
+                        continue 'tracks;
+                    };
+                    drops.extend(list.into_iter().map(|drop| (drop, from)));
                 }
-                let Some(list) = placed else {
-                    blocked = format!("the strap of {} in {}", net, access.cell);
-                    continue 'tracks;
-                };
-                drops.extend(list.into_iter().map(|drop| (drop, from)));
-            }
-            let west = drops.iter().map(|(drop, _)| drop.x0).min().unwrap();
-            let east = drops.iter().map(|(drop, _)| drop.x1).max().unwrap();
-            let trunk = stretched(Rect::new(west, y - width / 2, east, y + width / 2), false);
-            // Metal of the same net may join a wire but must not pass it closer than the space.
-            if metal4.iter().all(|(rect, other)| clear(rect, &trunk, space(&net, other, signals)) || (*other == net && rect.touches(&trunk))) {
-                found = Some((drops, trunk, y));
-                break;
+                let west = drops.iter().map(|(drop, _)| drop.x0).min().unwrap();
+                let east = drops.iter().map(|(drop, _)| drop.x1).max().unwrap();
+                let trunk = stretched(Rect::new(west, y - width / 2, east, y + width / 2), false);
+                // Metal of the same net may join a wire but must not pass it closer than the space.
+                if metal4.iter().all(|(rect, other)| clear(rect, &trunk, space(&net, other, spacing)) || (*other == net && rect.touches(&trunk))) {
+                    found = Some((drops, trunk, y));
+                    break;
+                }
             }
         }
         let (drops, trunk, y) = found.ok_or_else(|| format!("{}: no free Metal4 track and Metal3 drops for {net}, last held up by {blocked}", drawing.name))?;
@@ -185,14 +206,23 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
             }
         };
         for (drop, from) in &drops {
-            let across: Vec<i64> = if drop.width() == WIDE { vec![-VIA_PITCH, 0, VIA_PITCH] } else { vec![0] };
+            let across: Vec<i64> = match drop.width() {
+                WIDE => vec![-VIA_PITCH, 0, VIA_PITCH],
+                DOUBLED => vec![-DOUBLED_PITCH / 2, DOUBLED_PITCH / 2],
+                _ => vec![0],
+            };
             let x = drop.center_x();
             drawing.add(METAL3, *drop, Some(&net));
+            // Via2 where the strap holds it, and one in the middle where it holds none
+            let strap = straps.iter().map(|access| access.rect).find(|strap| strap.center_y() == *from && strap.x0 <= x && x <= strap.x1);
+            let mut on_strap: Vec<i64> = across.iter().copied().filter(|dx| *dx == 0 || strap.is_some_and(|strap| x + dx - VIA / 2 - 50 >= strap.x0 && x + dx + VIA / 2 + 50 <= strap.x1)).collect();
+            if on_strap.is_empty() {
+                on_strap.push(0);
+            }
+            for dx in &on_strap {
+                via(drawing, VIA2, Rect::centered(x + dx, *from, VIA, VIA));
+            }
             for dx in &across {
-                let strap = straps.iter().map(|access| access.rect).find(|strap| strap.center_y() == *from && strap.x0 <= x && x <= strap.x1);
-                if strap.is_some_and(|strap| x + dx - VIA / 2 - 50 >= strap.x0 && x + dx + VIA / 2 + 50 <= strap.x1) || *dx == 0 {
-                    via(drawing, VIA2, Rect::centered(x + dx, *from, VIA, VIA));
-                }
                 for dy in &across {
                     via(drawing, VIA3, Rect::centered(x + dx, y + dy, VIA, VIA));
                 }

@@ -691,7 +691,7 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
                 let outcome: Result<Found, String> = match size_dc(choice, library) {
                     Outcome::Sized(sizes, points) => size_feedback(*sizes, &points, library, targets)
                         .map(|sized| sized.map_or(Found::Refused("feedback".into()), |(sizes, bandwidth)| Found::Candidate(sizes, bandwidth))),
-                    Outcome::Refused(rule) => Ok(Found::Refused(rule.rule.to_string())),
+                    Outcome::Refused(rule) => Ok(Found::Refused(format!("{}_{}_{}", rule.rule, rule.part, rule.corner))),
                     Outcome::NoPoint(_) => Ok(Found::Refused("no_operating_point".into())),
                 };
                 results.lock().expect("no worker panics while holding the lock").push((index, outcome));

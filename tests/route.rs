@@ -30,7 +30,7 @@ fn a_net_meets_on_one_trunk_at_its_median_strap() {
         let list = [strap("a", "one", 1000, 5000, 9000), strap("a", "two", 2000, 20_000, 12_000), strap("a", "three", 1000, 30_000, 8000)];
         let accesses: Vec<Access> = order.iter().map(|&k| list[k].clone()).collect();
         let mut drawing = base();
-        let routed = route::route(&mut drawing, &accesses, &["a"], &[], &[]).unwrap();
+        let routed = route::route(&mut drawing, &accesses, &["a"], &[], &[], &[]).unwrap();
         assert_eq!(routed.len(), 1);
         assert_eq!(routed[0].trunk.center_y(), 20_145, "{order:?}");
         assert_eq!(routed[0].drops.len(), 3);
@@ -46,7 +46,7 @@ fn a_net_meets_on_one_trunk_at_its_median_strap() {
 fn a_wide_net_takes_three_vias_and_a_drop_every_20_um() {
     let accesses = [strap("vdd", "one", 0, 5000, 38_000), strap("vdd", "two", 0, 20_000, 10_000)];
     let mut drawing = base();
-    let routed = route::route(&mut drawing, &accesses, &[], &["vdd"], &[]).unwrap();
+    let routed = route::route(&mut drawing, &accesses, &[], &["vdd"], &[], &[]).unwrap();
     assert_eq!(routed[0].drops.len(), 3, "two drops on the 38 um strap, one on the 10 um strap");
     assert!(routed[0].drops.iter().all(|drop| drop.width() == 1200));
     assert_eq!(drawing.on(VIA3).count(), 27);
@@ -57,7 +57,7 @@ fn a_strap_with_no_free_place_fails_with_its_net_and_cell() {
     let mut drawing = base();
     drawing.add(METAL3, Rect::new(0, 0, 40_000, 40_000), Some("other"));
     let accesses = [strap("a", "one", 1000, 5000, 9000), strap("a", "two", 1000, 9000, 9000)];
-    let error = route::route(&mut drawing, &accesses, &["a"], &[], &[]).unwrap_err();
+    let error = route::route(&mut drawing, &accesses, &["a"], &[], &[], &[]).unwrap_err();
     assert!(error.contains("for a") && error.contains("the strap of a in"), "{error}");
 }
 
@@ -88,7 +88,7 @@ fn a_pad_takes_its_drop_at_its_centre() {
         strap("in", "row", 2000, 15_000, 20_000),
     ];
     let mut drawing = base();
-    let routed = route::route(&mut drawing, &accesses, &["in"], &["in"], &[]).unwrap();
+    let routed = route::route(&mut drawing, &accesses, &["in"], &["in"], &[], &[]).unwrap();
     assert_eq!(routed[0].drops[0].center_x(), 10_195);
 }
 
@@ -97,7 +97,7 @@ fn a_wide_net_falls_back_to_a_narrow_drop_where_a_wide_one_has_no_room() {
     let mut drawing = base();
     drawing.add(METAL3, Rect::new(1200, 0, 1500, 40_000), Some("other"));
     let accesses = [strap("vdd", "short", 0, 5000, 3000), strap("vdd", "long", 0, 20_000, 30_000)];
-    let routed = route::route(&mut drawing, &accesses, &[], &["vdd"], &[]).unwrap();
+    let routed = route::route(&mut drawing, &accesses, &[], &["vdd"], &[], &[]).unwrap();
     let widths: Vec<i64> = routed[0].drops.iter().map(Rect::width).collect();
     assert_eq!(widths, [290, 1200, 1200]);
 }
@@ -111,9 +111,37 @@ fn a_drop_keeps_a_micron_from_a_signal_wire() {
         // a Metal3 wire of `in` at x 5 to 5.29 um, and two straps of b whose east end lies beside it
         drawing.add(METAL3, Rect::new(5000, 0, 5290, 40_000), Some("in"));
         let accesses = [strap("b", "one", 1000, 5000, 4850), strap("b", "two", 0, 20_000, 2000)];
-        let routed = route::route(&mut drawing, &accesses, &["b"], &[], &signals).unwrap();
+        let routed = route::route(&mut drawing, &accesses, &["b"], &[], &[], &signals).unwrap();
         let drop = routed[0].drops[0];
         assert!(5000 - drop.x1 >= least, "{signals:?}: a drop at {drop:?}");
         assert!(5000 - drop.x1 < least + 100, "{signals:?}: the drop is not the nearest free place, {drop:?}");
     }
+}
+
+// A doubled net: 0.7 um drops and trunk, two Via2 on a strap that holds them, one on a pad that
+// holds only one, and two by two Via3 at each junction.
+#[test]
+fn a_doubled_net_takes_two_vias_across_each_junction() {
+    let accesses = [
+        Access { net: "x".into(), cell: "pad".into(), rect: Rect::new(10_005, 5000, 10_385, 5290) },
+        strap("x", "row", 2000, 15_000, 20_000),
+    ];
+    let mut drawing = base();
+    let routed = route::route(&mut drawing, &accesses, &["x"], &[], &["x"], &[]).unwrap();
+    assert!(routed[0].drops.iter().all(|drop| drop.width() == 700), "{:?}", routed[0].drops);
+    assert_eq!(routed[0].trunk.height(), 700);
+    let via2_at = |y: i64| drawing.on(VIA2).filter(|via| via.rect.center_y() == y + 145).count();
+    assert_eq!((via2_at(5000), via2_at(15_000)), (1, 2));
+    assert_eq!(drawing.on(VIA3).count(), 8);
+}
+
+// A strap with no place 1 um from a signal wire still takes its drop, at the metals' own space.
+#[test]
+fn a_drop_with_no_room_beside_a_signal_wire_keeps_the_metal_space() {
+    let mut drawing = base();
+    drawing.add(METAL3, Rect::new(5000, 0, 5290, 40_000), Some("in"));
+    // a strap too short for two places takes its drop in its middle, at x 4.425 um
+    let accesses = [strap("b", "one", 4000, 5000, 4850), strap("b", "two", 0, 20_000, 2000)];
+    let routed = route::route(&mut drawing, &accesses, &["b"], &[], &[], &["in"]).unwrap();
+    assert_eq!(5000 - routed[0].drops[0].x1, 430);
 }

@@ -73,13 +73,13 @@ Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each 
 | Zt (dBΩ) | 1 | 55.78 | 56.42 | 55.16 | 56.76 | ≥ 54 |
 | Zt (dBΩ) | 2 | 55.41 | 56.03 | 54.80 | 56.41 | ≥ 54 |
 | bandwidth (GHz) | 1 | 5.12 | 4.49 | 5.96 | 4.85 | ≥ 5 |
-| bandwidth (GHz) | 2 | 4.85 | 4.23 | 5.73 | 4.69 | ≥ 5 |
+| bandwidth (GHz) | 2 | 4.82 | 4.21 | 5.70 | 4.66 | ≥ 5 |
 | peaking (dB) | 1 | 0.64 | 0.61 | 0.80 | 0.29 | ≤ 1.5 |
-| peaking (dB) | 2 | 0.81 | 0.84 | 0.91 | 0.69 | ≤ 1.5 |
+| peaking (dB) | 2 | 0.82 | 0.86 | 0.92 | 0.70 | ≤ 1.5 |
 | dip before the peak (dB) | 1 | −1.17 | −1.23 | −1.10 | −1.75 | ≥ −2 |
-| dip before the peak (dB) | 2 | −0.83 | −0.85 | −0.83 | −1.41 | ≥ −2 |
+| dip before the peak (dB) | 2 | −0.82 | −0.83 | −0.81 | −1.39 | ≥ −2 |
 | input noise (pA/√Hz) | 1 | 9.23 | 9.61 | 8.52 | 7.82 | ≤ 15 |
-| input noise (pA/√Hz) | 2 | 8.69 | 9.10 | 7.98 | 7.39 | ≤ 15 |
+| input noise (pA/√Hz) | 2 | 8.72 | 9.13 | 8.01 | 7.41 | ≤ 15 |
 | supply current, core (mA) | 1 | 2.378 | 2.029 | 2.831 | 1.971 | ≤ 4 with the bandgap |
 | supply current, core (mA) | 2 | 2.221 | 1.891 | 2.642 | 1.847 | |
 | output DC level (V) | 1 | 0.5729 | 0.5883 | 0.5665 | 0.6413 | |
@@ -87,8 +87,8 @@ Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each 
 
 The design value of the output DC level is pass 2's tt figure, 0.5802 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
 - Zt 0.30 dB over the 0.5 dB guard band at fast (54.80 dBΩ), the least.
-- Bandwidth −0.77 GHz at slow (4.23 GHz). No grid point reaches 5 GHz at slow with the drawn wiring.
-- Peaking 0.59 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.59 dB above −2 dB at slow_cold.
+- Bandwidth −0.79 GHz at slow (4.21 GHz). No grid point reaches 5 GHz at slow with the drawn wiring.
+- Peaking 0.58 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.61 dB above −2 dB at slow_cold.
 - Noise 5.9 pA/√Hz at slow.
 
 ## The pair's n-well junction
@@ -109,9 +109,9 @@ The search is a fixed grid, so every run gives the same answer. Each point fixes
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. Of the 500 that remained, pass 1 found no RF and CF for 265 and sized 235, and pass 2, on the drawn wiring, found none for 408 and sized 92. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
+Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. The design file counts each refusal by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold: the headroom of M3 at tt refused 40,099 points, of M4 at slow 29,720 and at slow_cold 7,286, of M4 at tt 1,690, of M3 at fast 1,672, of MREF at tt 657 and of M1 at tt 621; MR's table range at fast refused 3,071. Of the 500 that remained, pass 1 found no RF and CF for 265 and sized 235, and pass 2, on the drawn wiring, found none for 405 and sized 95. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
 
-The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, 455 of those 500 points broke the headroom rule, pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. Which device broke the headroom first at fast_hot was not recorded. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
+The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, 455 of those 500 points broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
 
 ### Pass 2's reading of the layout
 
@@ -121,12 +121,12 @@ Pass 2 reads build/pass1/layout/tia_core.parasitics.json, which holds each net's
 
 | net | read by pass 2 | drawn | difference |
 |---|---|---|---|
-| in | 14.12 fF | 14.54 fF | +3.0% |
-| x | 32.68 fF | 33.82 fF | +3.5% |
-| out | 34.42 fF | 34.87 fF | +1.3% |
-| t | 135.88 fF | 134.01 fF | −1.4% |
+| in | 15.58 fF | 16.06 fF | +3.1% |
+| x | 33.89 fF | 34.61 fF | +2.1% |
+| out | 34.48 fF | 34.79 fF | +0.9% |
+| t | 136.12 fF | 133.49 fF | −1.9% |
 
-Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agree within 3.5%.
+Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agree within 3.5%, and with the doubled wires of `in`, `x` and `out` within 3.1%.
 
 ## Model
 
@@ -231,7 +231,7 @@ The wiring column sums the capacitors that Magic writes from the net's pieces to
 
 `morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are CVB, then RF, CF, RD2 and ML, then M1 and MR, then RD1 and the pair, then the tail, then CNB, each row filled from the left with 2 µm between cells and rows. This puts RF and CF under M1's gate strap, RD1 above M1's drain and beside the pair, and RD2 and ML under the pair's output. The decoupling arrays lie at the top and bottom, off the paths of `in`, `x` and `out`. The core of pass 2 measures 122.43 × 101.55 µm.
 
-Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) and the two bias nets vb and iref have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets stay narrow. A wide net also falls back to one narrow drop on a strap with no room for wide ones. Every other net's drop or trunk keeps 1 µm from a wire of `in`, `x`, `out` or `t` (0.25 µm between other nets), so that a decoupling drop never lands beside a signal wire: without it a wide vb drop ran 6 µm along the `in` drop at 0.29 µm in pass 1's layout, and the wiring of `in` and `t` moved by more than 10% between the two passes' layouts (section Sizing, subsection Pass 2's reading of the layout). With it, `in` carries 14.5 fF, from 15.5 fF on the layout of commit eaf6da1. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
+Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) and the two bias nets vb and iref have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets are not wide. They are doubled instead: 0.7 µm drops and trunks with two vias across each junction (two by two Via3, and two Via2 where the strap holds them), which halves the vias' resistance and more than halves the wires', for about 1 fF on each net. A wide net also falls back to one narrow drop on a strap with no room for wide ones. Every other net's drop or trunk keeps 1 µm from a wire of `in`, `x`, `out` or `t` (0.25 µm between other nets), so that a decoupling drop never lands beside a signal wire: without it a wide vb drop ran 6 µm along the `in` drop at 0.29 µm in pass 1's layout, and the wiring of `in` and `t` moved by more than 10% between the two passes' layouts (section Sizing, subsection Pass 2's reading of the layout). With it, `in` carried 14.5 fF on pass 2's layout with 0.29 µm wires, from 15.5 fF on the layout of commit eaf6da1. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
 
 tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `make test` runs the kit's antenna deck on it (`make antenna`) and fails on any violation or a missing report. The array cells are checked inside the core and no longer on their own.
 
@@ -241,28 +241,30 @@ The core testbench (benches/core_ac.sp) drives the extraction as the specificati
 
 | figure | form | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| Zt (dBΩ) | extracted | 55.69 | 56.29 | 55.12 | ≥ 54 |
+| Zt (dBΩ) | extracted | 55.62 | 56.20 | 55.04 | ≥ 54 |
 | Zt (dBΩ) | schematic | 55.42 | 56.02 | 54.83 | |
 | Zt (dBΩ) | pass 2's prediction | 55.41 | 56.03 | 54.80 | |
-| bandwidth (GHz) | extracted | 4.41 | 3.90 | 5.10 | ≥ 5 |
+| bandwidth (GHz) | extracted | 4.43 | 3.90 | 5.15 | ≥ 5 |
 | bandwidth (GHz) | schematic | 5.82 | 5.11 | 6.80 | |
-| bandwidth (GHz) | pass 2's prediction | 4.85 | 4.23 | 5.73 | |
-| peaking (dB) | extracted | 1.48 | 1.42 | 1.61 | ≤ 1.5 |
+| bandwidth (GHz) | pass 2's prediction | 4.82 | 4.21 | 5.70 | |
+| peaking (dB) | extracted | 0.95 | 0.89 | 1.05 | ≤ 1.5 |
 | peaking (dB) | schematic | 0 | 0 | 0 | |
-| peaking (dB) | pass 2's prediction | 0.81 | 0.84 | 0.91 | |
-| dip before the peak (dB) | extracted | −0.67 | −0.73 | −0.63 | ≥ −2 |
+| peaking (dB) | pass 2's prediction | 0.82 | 0.86 | 0.92 | |
+| dip before the peak (dB) | extracted | −0.71 | −0.76 | −0.67 | ≥ −2 |
 | dip before the peak (dB) | schematic | −1.70 | −1.75 | −1.67 | |
-| dip before the peak (dB) | pass 2's prediction | −0.83 | −0.85 | −0.83 | |
-| input noise (pA/√Hz) | extracted | 10.19 | 10.67 | 9.29 | ≤ 15 |
+| dip before the peak (dB) | pass 2's prediction | −0.82 | −0.83 | −0.81 | |
+| input noise (pA/√Hz) | extracted | 9.61 | 10.07 | 8.76 | ≤ 15 |
 | input noise (pA/√Hz) | schematic | 9.10 | 9.49 | 8.37 | |
-| input noise (pA/√Hz) | pass 2's prediction | 8.69 | 9.10 | 7.98 | |
-| supply current (mA) | extracted | 2.190 | 1.870 | 2.595 | ≤ 4 |
+| input noise (pA/√Hz) | pass 2's prediction | 8.72 | 9.13 | 8.01 | |
+| supply current (mA) | extracted | 2.178 | 1.860 | 2.573 | ≤ 4 |
 | supply current (mA) | schematic | 2.221 | 1.893 | 2.641 | |
 | supply current (mA) | pass 2's prediction | 2.221 | 1.891 | 2.642 | |
 
-The extracted core misses the bandwidth at tt and slow and the peaking at fast, and both rows stand in signoff/pending with the attempts made. Against the layout of commit eaf6da1 (pass 1 alone: 3.84, 4.35 and 5.04 GHz, 1.49, 1.55 and 1.76 dB), pass 2 gains bandwidth at every corner and lowers the peaking at every corner. Pass 2's prediction reads the slow bandwidth 8% high and the peaking 0.58 dB low against the extraction: the model holds every capacitor of the estimate, and with Magic's capacitance alone the extraction of eaf6da1 agreed with it within 0.3% (section Model), but it has no wiring resistance, which on that layout took 7% of the bandwidth at slow and raised the peaking from 1.14 to 1.49 dB.
+The extracted core misses the bandwidth at tt and slow, and the row stands in signoff/pending with the attempts made; every other core row is met at every corner. Against the layout of commit eaf6da1 (pass 1 alone: 3.84, 4.35 and 5.04 GHz, 1.49, 1.55 and 1.76 dB), pass 2 with the doubled signal wires gains bandwidth at every corner and lowers the peaking by 0.6 to 0.7 dB. The schematic rows are the same core with no wiring in the schematic form, and the bandwidth falls from 5.11 to 3.90 GHz at slow between them.
 
-Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The next steps are the wiring resistance in the model, so that pass 2 chooses CF against the peaking that the extraction shows, and fewer series vias and straps on `in`, `x` and `out`.
+Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking 0.03 dB low: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction; shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.89 dB with the bandwidth unchanged.
+
+Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The rest of the gap to 5 GHz is capacitance: the model with the drawn capacitance and no resistance gives 4.21 GHz at slow, and most of the wiring on `x` and `out` lies inside tia_input and tia_pair (section Arrays).
 
 ### Parasitic estimate
 
@@ -278,11 +280,11 @@ These rules were found by extracting small layouts with Magic 8.3.629 and the ki
 
 | net | estimated fF | extracted fF | ratio |
 |---|---|---|---|
-| in | 14.54 | 14.62 | 0.995 |
-| x | 33.82 | 34.09 | 0.992 |
-| out | 34.87 | 35.30 | 0.988 |
-| t | 134.01 | 133.16 | 1.006 |
+| in | 16.06 | 16.14 | 0.995 |
+| x | 34.61 | 34.89 | 0.992 |
+| out | 34.79 | 35.21 | 0.988 |
+| t | 133.49 | 132.63 | 1.007 |
 
-Over all nets the estimate sums to 854.8 fF against 831.8 fF in Magic's extraction, a ratio of 1.028; `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 52.3 fF between vdd and vss where Magic finds 32.1 fF, and vss carries 539 fF against 514 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
+Over all nets the estimate sums to 858.1 fF against 835.1 fF in Magic's extraction, a ratio of 1.028; `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 54.7 fF between vdd and vss where Magic finds 34.7 fF, and vss carries 545 fF against 520 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
 
-Of the estimate, `in` has 10.0 fF to vss, 1.37 fF to `x`, 1.35 fF to `out` and 0.92 fF to vb; `x` has 13.7 fF to vss, 8.9 fF to `t` and 5.0 fF to vb; `out` has 14.9 fF to vss, 11.6 fF to `t` and 3.7 fF to vb; `t` has 47.9 fF to vdd, 31.8 fF to vss, 13.3 fF to iref and 11.6 fF to `nd`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` is 4.5 fF over and `x` and `out` about 24 fF over, most of it inside tia_input and tia_pair (section Arrays).
+Of the estimate, `in` has 11.5 fF to vss, 1.61 fF to `out`, 1.38 fF to `x` and 0.80 fF to vb; `x` has 14.4 fF to vss, 9.1 fF to `t` and 5.1 fF to vb; `out` has 14.4 fF to vss, 11.7 fF to `t` and 3.8 fF to vb; `t` has 46.8 fF to vdd, 32.0 fF to vss, 13.4 fF to iref and 11.7 fF to `out`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` is 6 fF over and `x` and `out` about 25 fF over, most of it inside tia_input and tia_pair (section Arrays).
