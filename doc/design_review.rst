@@ -133,7 +133,7 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
    * - CF sized for peaking alone can leave a mid-band dip. In the extracted form the pass-1 CF dipped to −3 dB at 1.7 GHz at slow_cold.
      - Blocks bandwidth at a crossing
      - The ac post step prints the lowest point before the peak (dip_db), the bandwidth is the first −3 dB crossing, and a project row holds dip_db at −2 dB or above on the extracted core.
-     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.76 dB at slow, doc/tia_core.md, section Core layout). Both passes choose CF with the cmim at its corner value and refuse a point whose CF leaves a dip below −2 dB at any corner or at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs), and ``the_models_bandwidth_is_the_first_crossing_of_a_dip`` in tests/tia_bench.rs holds the model's bandwidth to a dip's crossing. The fast-hot crossing is not sized: with it, pass 2 kept one point and the bandgap sized for it failed to start in one mismatch sample (morgm:sizing:fast_hot).
+     - (22) ``ac_figures_of_a_response_that_dips_before_its_peak`` and ``dip_takes_the_highest_peak_in_either_order`` in tests/tia_bench.rs. The row core_dip holds on the extracted core at every corner (−0.77 dB at slow, doc/tia_core.md, section Core layout). Both passes choose CF with the cmim at its corner value and refuse a point whose CF leaves a dip below −2 dB at any corner or at slow_cold (``pass_2_keeps_the_zt_guard_band_and_the_dip`` in tests/tia_core.rs), and ``the_models_bandwidth_is_the_first_crossing_of_a_dip`` in tests/tia_bench.rs holds the model's bandwidth to a dip's crossing. The fast-hot crossing is not sized: with it, pass 2 kept one point and the bandgap sized for it failed to start in one mismatch sample (morgm:sizing:fast_hot).
    * - A floorplan in signal order puts RF and CF far from M1's gate, and ``in`` runs 50 to 80 µm beside other nets.
      - Misses the slow bandwidth row
      - The floorplan closes the loop around M1, and each net's wiring is reported against 10 fF.

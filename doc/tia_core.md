@@ -244,13 +244,13 @@ The core testbench (benches/core_ac.sp) drives the extraction as the specificati
 | Zt (dBΩ) | extracted | 55.62 | 56.20 | 55.04 | ≥ 54 |
 | Zt (dBΩ) | schematic | 55.42 | 56.02 | 54.83 | |
 | Zt (dBΩ) | pass 2's prediction | 55.41 | 56.03 | 54.80 | |
-| bandwidth (GHz) | extracted | 4.43 | 3.90 | 5.15 | ≥ 5 |
+| bandwidth (GHz) | extracted | 4.42 | 3.90 | 5.14 | ≥ 5 |
 | bandwidth (GHz) | schematic | 5.82 | 5.11 | 6.80 | |
 | bandwidth (GHz) | pass 2's prediction | 4.82 | 4.21 | 5.70 | |
-| peaking (dB) | extracted | 0.95 | 0.89 | 1.05 | ≤ 1.5 |
+| peaking (dB) | extracted | 0.91 | 0.86 | 1.01 | ≤ 1.5 |
 | peaking (dB) | schematic | 0 | 0 | 0 | |
 | peaking (dB) | pass 2's prediction | 0.82 | 0.86 | 0.92 | |
-| dip before the peak (dB) | extracted | −0.71 | −0.76 | −0.67 | ≥ −2 |
+| dip before the peak (dB) | extracted | −0.72 | −0.77 | −0.68 | ≥ −2 |
 | dip before the peak (dB) | schematic | −1.70 | −1.75 | −1.67 | |
 | dip before the peak (dB) | pass 2's prediction | −0.82 | −0.83 | −0.81 | |
 | input noise (pA/√Hz) | extracted | 9.61 | 10.07 | 8.76 | ≤ 15 |
@@ -262,7 +262,9 @@ The core testbench (benches/core_ac.sp) drives the extraction as the specificati
 
 The extracted core misses the bandwidth at tt and slow, and the row stands in signoff/pending with the attempts made; every other core row is met at every corner. Against the layout of commit eaf6da1 (pass 1 alone: 3.84, 4.35 and 5.04 GHz, 1.49, 1.55 and 1.76 dB), pass 2 with the doubled signal wires gains bandwidth at every corner and lowers the peaking by 0.6 to 0.7 dB. The schematic rows are the same core with no wiring in the schematic form, and the bandwidth falls from 5.11 to 3.90 GHz at slow between them.
 
-Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking 0.03 dB low: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction; shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.89 dB with the bandwidth unchanged.
+Magic's extraction of the same GDS is not the same from run to run: two `signoff extract` runs of this layout split the nets into differently named pieces and resistors, and the signoff run of `make test` on this machine before the clean-clone run gave 4.43, 3.90 and 5.15 GHz and 0.95, 0.89 and 1.05 dB at tt, slow and fast, against 4.42, 3.90 and 5.14 GHz and 0.91, 0.86 and 1.01 dB above. The figures here are the clean-clone run's; a row near its limit can move by that much between runs.
+
+Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking within 0.01 dB: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction; shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
 
 Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The rest of the gap to 5 GHz is capacitance: the model with the drawn capacitance and no resistance gives 4.21 GHz at slow, and most of the wiring on `x` and `out` lies inside tia_input and tia_pair (section Arrays).
 
