@@ -56,7 +56,7 @@ impl Form {
 /// The leaf whose first finger is the extracted form's reference: the unit of two 2 um fingers
 /// on a shared drain, at the shortest length.
 pub fn reference_leaf(kind: Kind) -> String {
-    format!("morgm_{}_w4_l0p13_ng2", kind.name())
+    crate::leaves::reference(kind.name()).name
 }
 
 /// The first finger's drain and source in a transistor leaf, from its Activ, its gate fingers
@@ -224,10 +224,8 @@ impl Row {
 /// as a corner. The fast-hot crossing is not among them (signoff/pending, morgm:sizing:fast_hot).
 pub fn corners(limits_file: &Path) -> Result<Vec<Corner>, String> {
     let mut corners = limits::read_corners(limits_file)?;
-    for crossing in [limits::slow_cold()] {
-        if !corners.iter().any(|corner| corner.name == crossing.name) {
-            corners.push(crossing);
-        }
+    if !corners.iter().any(|corner| corner.name == "slow_cold") {
+        corners.push(limits::slow_cold());
     }
     Ok(corners)
 }

@@ -67,16 +67,16 @@ pub fn leaf_for(instance: &Instance, fingers: Option<u32>) -> LeafRequest {
     }
 }
 
-/// The reference leaf of each MOS kind, whose first finger the extracted-form gm/ID tables
+/// The reference leaf of a MOS PCell, whose first finger the extracted-form gm/ID tables
 /// sweep: two 2 um fingers on a shared drain at L 0.13 um.
+pub fn reference(pcell: &str) -> LeafRequest {
+    let params = [("w", "4u"), ("l", "0.13u"), ("ng", "2")].iter().map(|(key, value)| (key.to_string(), value.to_string())).collect();
+    LeafRequest { name: format!("morgm_{pcell}_w4_l0p13_ng2"), pcell: pcell.to_string(), params }
+}
+
+/// The reference leaves of both MOS kinds.
 pub fn references() -> Vec<LeafRequest> {
-    ["nmos", "pmos"]
-        .iter()
-        .map(|pcell| {
-            let params = [("w", "4u"), ("l", "0.13u"), ("ng", "2")].iter().map(|(k, v)| (k.to_string(), v.to_string())).collect();
-            LeafRequest { name: format!("morgm_{pcell}_w4_l0p13_ng2"), pcell: pcell.to_string(), params }
-        })
-        .collect()
+    ["nmos", "pmos"].into_iter().map(reference).collect()
 }
 
 /// Every leaf that the tiler will place for these cells, each unit's and each row's dummy, and

@@ -388,12 +388,7 @@ fn run(cli: Cli) -> Result<(), String> {
             }
         }
         Command::Wiring { estimate, extracted, netlist: netlist_path, nets } => {
-            let file = parasitics::File::read(&estimate)?;
-            let bytes = std::fs::read(&netlist_path).map_err(|error| format!("{}: {error}", netlist_path.display()))?;
-            let digest = parasitics::digest(&bytes);
-            if file.digest != digest {
-                return Err(format!("{}: drawn from a netlist of digest {}, not {} ({digest})", estimate.display(), file.digest, netlist_path.display()));
-            }
+            let (file, _) = parasitics::File::read_of(&estimate, &netlist_path)?;
             let text = std::fs::read_to_string(&extracted).map_err(|error| format!("{}: {error}", extracted.display()))?;
             let totals = parasitics::extracted_totals(&text, &file.cell, &extracted.display().to_string())?;
             let names: Vec<&str> = nets.iter().map(String::as_str).collect();

@@ -771,6 +771,18 @@ impl File {
         let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
         serde_json::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))
     }
+
+    /// Reads an estimate and the netlist that it must be drawn from, and refuses an estimate
+    /// of another digest. Returns both, the netlist as its bytes.
+    pub fn read_of(path: &Path, netlist: &Path) -> Result<(File, Vec<u8>), String> {
+        let file = File::read(path)?;
+        let bytes = std::fs::read(netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
+        let digest = digest(&bytes);
+        if file.digest != digest {
+            return Err(format!("{}: drawn from a netlist of digest {}, not {} ({digest})", path.display(), file.digest, netlist.display()));
+        }
+        Ok((file, bytes))
+    }
 }
 
 // AGAINST THE EXTRACTION

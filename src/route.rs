@@ -6,7 +6,6 @@ const VIA: i64 = 190;
 const SPACE: i64 = 250; // Metal3 and Metal4, 0.24 um beside a wide wire and a grid step
 const WIDE: i64 = 1200; // a net that carries DC current, three vias across
 const DOUBLED: i64 = 700; // a signal net with two vias across each junction, 0.22 um apart
-const DOUBLED_PITCH: i64 = 410;
 const VIA_PITCH: i64 = 410;
 const DROP_EVERY: i64 = 20_000; // along a strap of a net that carries DC current
 const LEAST: i64 = 500; // a wire at least this long, for the 0.144 um2 of Mn.d
@@ -208,7 +207,7 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
         for (drop, from) in &drops {
             let across: Vec<i64> = match drop.width() {
                 WIDE => vec![-VIA_PITCH, 0, VIA_PITCH],
-                DOUBLED => vec![-DOUBLED_PITCH / 2, DOUBLED_PITCH / 2],
+                DOUBLED => vec![-VIA_PITCH / 2, VIA_PITCH / 2],
                 _ => vec![0],
             };
             let x = drop.center_x();

@@ -205,11 +205,11 @@ fn unit_length(size: &crate::netlist::Size) -> f64 {
     }
 }
 
-/// Each array's drawn length: the sum over the units of its devices, a unit named DEVICE_N.
+/// Each array's drawn length: the sum over the units of its devices, each unit given by its
+/// device and its length.
 pub fn array_lengths<'a>(units: impl Iterator<Item = (&'a str, f64)>, devices: &BTreeMap<String, Vec<String>>) -> BTreeMap<String, f64> {
     let mut lengths: BTreeMap<String, f64> = BTreeMap::new();
-    for (name, length) in units {
-        let device = name.split('_').next().unwrap_or(name);
+    for (device, length) in units {
         if let Some((array, _)) = devices.iter().find(|(_, list)| list.iter().any(|d| d == device)) {
             *lengths.entry(array.clone()).or_default() += length;
         }
@@ -220,8 +220,9 @@ pub fn array_lengths<'a>(units: impl Iterator<Item = (&'a str, f64)>, devices: &
 /// Each array's drawn length in the core at these sizes.
 pub fn lengths_of(sizes: &Sizes, devices: &BTreeMap<String, Vec<String>>) -> BTreeMap<String, f64> {
     let circuit = tia::core(sizes);
-    let units: Vec<(String, f64)> = circuit.groups.iter().flat_map(|group| group.units.iter()).map(|unit| (unit.name.clone(), unit_length(&unit.size))).collect();
-    array_lengths(units.iter().map(|(name, length)| (name.as_str(), *length)), devices)
+    // a unit is named DEVICE_N, as Instance::device reads it back from the netlist
+    let units = circuit.groups.iter().flat_map(|group| group.units.iter()).map(|unit| (unit.name.rsplit_once('_').map_or(unit.name.as_str(), |(device, _)| device), unit_length(&unit.size)));
+    array_lengths(units, devices)
 }
 
 impl Drawn {
@@ -229,12 +230,7 @@ impl Drawn {
     /// estimate of another netlist (its digest), one that lacks a net of the netlist and one
     /// without a part for each array of the arrays file fail.
     pub fn read(estimate: &Path, netlist: &Path, arrays: &Path) -> Result<Drawn, String> {
-        let file = crate::parasitics::File::read(estimate)?;
-        let bytes = std::fs::read(netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
-        let digest = crate::parasitics::digest(&bytes);
-        if file.digest != digest {
-            return Err(format!("{}: drawn from a netlist of digest {}, not {} ({digest})", estimate.display(), file.digest, netlist.display()));
-        }
+        let (file, bytes) = crate::parasitics::File::read_of(estimate, netlist)?;
         let text = String::from_utf8_lossy(&bytes);
         let cells = crate::netlist::parse_text(&text, &netlist.display().to_string())?;
         let cell = cells.iter().find(|cell| cell.name == file.cell).ok_or_else(|| format!("{}: no subcircuit {}", netlist.display(), file.cell))?;
@@ -250,8 +246,7 @@ impl Drawn {
         }
 
         // PARTS: each array alone, at its drawn length in this netlist, and the rest
-        let units: Vec<(String, f64)> = cell.instances.iter().map(|instance| (instance.name.trim_start_matches(['X', 'x']).to_string(), instance.microns("w").unwrap_or(0.0))).collect();
-        let lengths = array_lengths(units.iter().map(|(name, length)| (name.as_str(), *length)), &devices);
+        let lengths = array_lengths(cell.instances.iter().map(|instance| (instance.device(), instance.microns("w").unwrap_or(0.0))), &devices);
         let mut rest = pairs_of(&file.nets);
         let mut parts = Vec::new();
         for (array, nets) in &file.arrays {
@@ -263,7 +258,7 @@ impl Drawn {
             parts.push(Part { array: Some(array.clone()), length, couplings });
         }
         parts.push(Part { array: None, length: 1.0, couplings: rest });
-        Ok(Drawn { estimate: estimate.display().to_string(), digest, parts, devices })
+        Ok(Drawn { estimate: estimate.display().to_string(), digest: file.digest.clone(), parts, devices })
     }
 
     /// The couplings at other sizes: each array's own part scaled by its drawn length against

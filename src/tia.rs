@@ -531,12 +531,6 @@ pub fn output_noise(net: &Network, frequency: &[f64]) -> Result<Vec<f64>, String
     Ok(density)
 }
 
-/// Zt, bandwidth and peaking on the bench's grid.
-pub fn ac_figures(net: &Network) -> Result<(f64, Option<f64>, f64), String> {
-    let frequency = frequencies(AC_START, AC_STOP, POINTS_PER_DECADE);
-    response_figures(&frequency, &transimpedance(net, &frequency)?)
-}
-
 /// Every figure at one corner.
 pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(OperatingPoint, Prediction), String> {
     let point = operating_point(sizes, models)?;

@@ -8,7 +8,7 @@ use std::path::PathBuf;
 use std::process::Command;
 mod common;
 
-use common::{cases, klayout, root, scratch};
+use common::{cases, draw_leaves, klayout, root, same_decks, scratch};
 
 fn close(actual: f64, expected: f64, tolerance: f64, what: &str) {
     let error = (actual / expected - 1.0).abs();
@@ -18,17 +18,7 @@ fn close(actual: f64, expected: f64, tolerance: f64, what: &str) {
 /// Draws the two reference leaves with layout/leaves.py into a folder of the test's own.
 fn draw_references(test: &str) -> PathBuf {
     let folder = scratch(test);
-    let list = serde_json::json!({ "leaves": leaves::references() });
-    std::fs::write(folder.join("leaves.json"), list.to_string()).unwrap();
-    let (ok, log) = klayout(
-        "layout/leaves.py",
-        &[
-            ("leaves", folder.join("leaves.json").display().to_string()),
-            ("gds", folder.join("leaves.gds").display().to_string()),
-            ("pins", folder.join("leaves.pins.json").display().to_string()),
-        ],
-    );
-    assert!(ok, "{log}");
+    draw_leaves(&folder, &serde_json::json!({ "leaves": leaves::references() }).to_string());
     folder
 }
 
@@ -73,14 +63,7 @@ fn committed_extracted_decks_equal_the_generator() {
     let fresh = scratch("extracted_decks/fresh");
     let written = gmid::write_decks(&corners, &fresh, &forms).unwrap();
     assert_eq!(written.len(), 2 * corners.len() * gmid::LENGTHS.len());
-    let committed = cases().join("gmid/extracted");
-    for path in &written {
-        let name = path.file_name().unwrap();
-        let text = std::fs::read_to_string(committed.join(name)).unwrap_or_default();
-        assert_eq!(text, std::fs::read_to_string(path).unwrap(), "tests/cases/gmid/extracted/{} is stale, run morgm gmid", name.to_string_lossy());
-    }
-    let count = std::fs::read_dir(&committed).unwrap().filter(|entry| entry.as_ref().unwrap().path().extension().is_some_and(|ext| ext == "sp")).count();
-    assert_eq!(count, written.len(), "tests/cases/gmid/extracted holds decks that morgm gmid no longer writes");
+    same_decks(&written, &cases().join("gmid/extracted"));
 }
 
 const ONE_LEAF: &str = r#"{"morgm_nmos_w4_l0p13_ng2": {"bbox": [0, -0.5, 1.32, 2.5], "body": [0, 0, 1.32, 2],

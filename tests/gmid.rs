@@ -3,7 +3,7 @@ use morgm::{limits, ngspice, raw};
 use std::collections::BTreeMap;
 mod common;
 
-use common::{cases, root, scratch};
+use common::{cases, root, same_decks, scratch};
 use std::path::PathBuf;
 
 
@@ -42,13 +42,7 @@ fn committed_decks_equal_the_generator() {
     let fresh = scratch("gmid_decks");
     let written = gmid::write_decks(&corners, &fresh, &gmid::SCHEMATIC).unwrap();
     assert_eq!(written.len(), 2 * corners.len() * gmid::LENGTHS.len());
-    for path in &written {
-        let name = path.file_name().unwrap();
-        let committed = std::fs::read_to_string(folder.join(name)).unwrap_or_default();
-        assert_eq!(committed, std::fs::read_to_string(path).unwrap(), "tests/cases/gmid/{} is stale, run morgm gmid", name.to_string_lossy());
-    }
-    let count = std::fs::read_dir(&folder).unwrap().filter(|entry| entry.as_ref().unwrap().path().extension().is_some_and(|ext| ext == "sp")).count();
-    assert_eq!(count, written.len(), "tests/cases/gmid holds decks that morgm gmid no longer writes");
+    same_decks(&written, &folder);
 }
 
 // RAW FILES

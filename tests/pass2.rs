@@ -140,7 +140,7 @@ fn array_lengths_count_the_units_of_each_arrays_devices() {
     let mut devices = BTreeMap::new();
     devices.insert("tia_input".to_string(), vec!["M1".to_string()]);
     devices.insert("tia_pair".to_string(), vec!["M2".to_string(), "M3".to_string()]);
-    let lengths = sizing::array_lengths([("M1_1", 4.0), ("M1_2", 4.0), ("M2_1", 16.0), ("M3_1", 16.0), ("RF_1", 1.0)].into_iter(), &devices);
+    let lengths = sizing::array_lengths([("M1", 4.0), ("M1", 4.0), ("M2", 16.0), ("M3", 16.0), ("RF", 1.0)].into_iter(), &devices);
     assert_eq!(lengths["tia_input"], 8.0);
     assert_eq!(lengths["tia_pair"], 32.0);
     assert_eq!(lengths.len(), 2, "a unit of no array counts nowhere");

@@ -6,7 +6,7 @@ use morgm::{gds, tile};
 use std::process::Command;
 mod common;
 
-use common::{klayout, root, scratch};
+use common::{draw_leaves, root, scratch};
 
 /// The merged NWell pieces of a cell, (area, perimeter) in um, as tests/well_measure.py prints them.
 fn measured(gds: &std::path::Path, cell: &str) -> Result<Vec<(f64, f64)>, String> {
@@ -37,16 +37,7 @@ fn well_report_matches_klayout_on_the_same_gds() {
     let cells: Vec<_> = specs.iter().map(|spec| spec.netlist(&core).unwrap()).collect();
 
     let list = LeafList { leaves: leaves::requests(&cells) };
-    std::fs::write(folder.join("leaves.json"), serde_json::to_string(&list).unwrap()).unwrap();
-    let (ok, log) = klayout(
-        "layout/leaves.py",
-        &[
-            ("leaves", folder.join("leaves.json").display().to_string()),
-            ("gds", folder.join("leaves.gds").display().to_string()),
-            ("pins", folder.join("leaves.pins.json").display().to_string()),
-        ],
-    );
-    assert!(ok, "{log}");
+    draw_leaves(&folder, &serde_json::to_string(&list).unwrap());
     let pins = leaves::read_pins(&folder.join("leaves.pins.json")).unwrap();
 
     for (spec, cell) in specs.iter().zip(&cells) {
@@ -74,10 +65,7 @@ fn well_measurement_of_a_missing_garbled_or_wellless_gds_fails() {
     let spec = file.cell.iter().find(|cell| cell.name == "tia_feedback").unwrap();
     let cell = spec.netlist(&core()).unwrap();
     let list = LeafList { leaves: leaves::requests(std::slice::from_ref(&cell)) };
-    std::fs::write(folder.join("leaves.json"), serde_json::to_string(&list).unwrap()).unwrap();
-    let vars = [("leaves", folder.join("leaves.json")), ("gds", folder.join("leaves.gds")), ("pins", folder.join("leaves.pins.json"))];
-    let (ok, log) = klayout("layout/leaves.py", &vars.map(|(key, path)| (key, path.display().to_string())));
-    assert!(ok, "{log}");
+    draw_leaves(&folder, &serde_json::to_string(&list).unwrap());
     let tiled = tile::tile(spec, &cell, &leaves::read_pins(&folder.join("leaves.pins.json")).unwrap()).unwrap();
     assert!(tile::wells(&tiled.drawing).is_empty());
     let path = folder.join("tia_feedback.gds");

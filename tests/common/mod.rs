@@ -34,3 +34,24 @@ pub fn klayout(script: &str, vars: &[(&str, String)]) -> (bool, String) {
     let output = command.output().expect("klayout must be on PATH");
     (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr))
 }
+
+/// Draws the leaves of a leaves.json text with layout/leaves.py into `folder`, as leaves.gds
+/// and leaves.pins.json.
+pub fn draw_leaves(folder: &Path, list: &str) {
+    std::fs::write(folder.join("leaves.json"), list).unwrap();
+    let path = |name: &str| folder.join(name).display().to_string();
+    let (ok, log) = klayout("layout/leaves.py", &[("leaves", path("leaves.json")), ("gds", path("leaves.gds")), ("pins", path("leaves.pins.json"))]);
+    assert!(ok, "{log}");
+}
+
+/// Holds freshly written decks to the committed ones in `committed`, file for file, and
+/// refuses a committed deck that is no longer written.
+pub fn same_decks(written: &[PathBuf], committed: &Path) {
+    for path in written {
+        let name = path.file_name().unwrap();
+        let text = std::fs::read_to_string(committed.join(name)).unwrap_or_default();
+        assert_eq!(text, std::fs::read_to_string(path).unwrap(), "{} is stale, run morgm gmid", committed.join(name).display());
+    }
+    let count = std::fs::read_dir(committed).unwrap().filter(|entry| entry.as_ref().unwrap().path().extension().is_some_and(|ext| ext == "sp")).count();
+    assert_eq!(count, written.len(), "{} holds decks that morgm gmid no longer writes", committed.display());
+}
