@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 pass2 tables test repeat views caps antenna wiring clean
+.PHONY: all pass1 pass2 tables test repeat views caps antenna wiring shorted clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 PASS1_NETLISTS := $(NETLISTS:build/%=build/pass1/%)
@@ -147,6 +147,16 @@ wiring: build/gds/tia_core.gds build/layout/tia_core.parasitics.json
 caps: all
 	signoff extract signoff/tia.toml $(CELLS)
 	$(MORGM) caps | tee build/caps.md
+
+# SHORTED WIRING: the core bench at slow, run again with every wiring resistor of the extracted
+# tia_core at 1 mOhm (and once unchanged, which must give the run's own figures). Not part of
+# `make test`; doc/tia_core.md quotes build/shorted.md. signoff sim exits 1 while a row misses at
+# slow (core_bandwidth), and it empties its folder first, so a run that failed leaves no run folder
+# for the command, which then fails.
+shorted: all
+	signoff sim signoff/tia.toml core --corner slow || true
+	$(MORGM) shorted --run build/signoff/tia.sim.core/spec/core/slow --out build/shorted > build/shorted.md || { cat build/shorted.md; exit 1; }
+	cat build/shorted.md
 
 clean:
 	rm -rf build

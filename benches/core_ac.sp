@@ -2,7 +2,8 @@ tia_core testbench: the extracted core driven as the specification's bench drive
 * Iin and Cin as in the ac testbench of tia. vb and Iref come from ideal sources at the
 * bandgap's predicted values, Iref at the corner's own. The three corners of the specification
 * have distinct supplies, so the supply picks the corner's Iref. The wells' junctions on t and
-* nd are added as in every testbench, because the extraction holds none.
+* nd are added as in every testbench, because the extraction holds none. The op's node voltages go
+* to op.raw, from which the post step takes the drop on the pieces of vdd and vss (rail_drop_mv).
 .param iref_core = {vdd < 1.17 ? iref_design_slow : vdd > 1.23 ? iref_design_fast : iref_design_tt}
 Vdd vdd 0 {vdd}
 Vvb vb 0 {vb_design}
@@ -16,6 +17,7 @@ Xreplicawell xdut.nd 0 ddnwpsub w={replica_well_w} l={replica_well_l}
 .control
 set filetype=ascii
 op
+write op.raw
 let idd_ma = -i(vdd)*1e3
 let t_v = v(xdut.t)
 echo "idd_ma = $&idd_ma"

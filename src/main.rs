@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, route, schematic, sizing, tia, tia_bench, tile, verify, wells};
+use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, route, schematic, shorted, sizing, tia, tia_bench, tile, verify, wells};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -148,6 +148,19 @@ enum Command {
         corner: Option<String>,
         #[arg(long, default_value = "build/benches/design.inc")]
         include: PathBuf,
+    },
+    /// Runs a finished run folder of the core bench again with every wiring resistor of the extracted tia_core at
+    /// 1 mOhm, and prints the figures as extracted, as rerun unchanged and as shorted
+    Shorted {
+        /// the run folder, e.g. build/signoff/tia.sim.core/spec/core/slow after `signoff sim signoff/tia.toml core --corner slow`
+        #[arg(long)]
+        run: PathBuf,
+        /// emptied, then given the copies OUT/extracted and OUT/shorted
+        #[arg(long, default_value = "build/shorted")]
+        out: PathBuf,
+        /// the run's ngspice settings (default: spice/.spiceinit beside a folder above the run, where signoff writes it)
+        #[arg(long)]
+        spiceinit: Option<PathBuf>,
     },
     /// Holds morgm's predictions to the figures of a signoff run, each within its band
     Verify {
@@ -508,15 +521,19 @@ fn run(cli: Cli) -> Result<(), String> {
                 "startup" => bench::startup_figures(&folder, &corner, &include)?,
                 "ac" => tia_bench::ac_figures(&folder)?,
                 "noise" => tia_bench::noise_figures(&folder)?,
-                "core" => {
-                    let mut list = tia_bench::ac_figures(&folder)?;
-                    list.extend(tia_bench::noise_figures(&folder)?);
-                    list
-                }
+                "core" => tia_bench::core_figures(&folder)?,
                 "op" => tia_bench::op_figures(&folder, &include)?,
                 other => return Err(format!("no bench '{other}': bandgap, startup, ac, noise, op or core")),
             };
             print!("{}", bench::format_figures(&figures));
+        }
+        Command::Shorted { run, out, spiceinit } => {
+            let spiceinit = match spiceinit {
+                Some(path) => path,
+                None => shorted::find_spiceinit(&run)?,
+            };
+            let outcome = shorted::shorted(&run, &out, &spiceinit)?;
+            print!("{}", shorted::report(&run, &outcome)?);
         }
         Command::Verify { report, design, bands, limits, config, pending, estimates } => {
             let design = sizing::read_design(&design)?;

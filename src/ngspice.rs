@@ -41,8 +41,30 @@ pub fn run(deck: &Path, folder: &Path, kit: &Path) -> Result<String, String> {
         .arg(&deck)
         .output()
         .map_err(|error| format!("ngspice could not be started: {error}"))?;
+    checked(&output, &deck, &log_path)
+}
+
+/// Runs the deck `deck` of a run folder again in place, in batch mode with its log in `log`, and
+/// with the folder's own .spiceinit, which must be there (signoff's settings, one thread).
+pub fn rerun(folder: &Path, deck: &str, log: &str) -> Result<String, String> {
+    let folder = &std::fs::canonicalize(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    if !folder.join(".spiceinit").is_file() {
+        return Err(format!("{}: no .spiceinit", folder.display()));
+    }
+    let output = Command::new("ngspice")
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env("SPICE_USERINIT_DIR", folder)
+        .args(["-b", "-o", log, deck])
+        .output()
+        .map_err(|error| format!("ngspice could not be started: {error}"))?;
+    checked(&output, &folder.join(deck), &folder.join(log))
+}
+
+/// The log of a finished ngspice run, or the first error that it or ngspice's own output names.
+fn checked(output: &std::process::Output, deck: &Path, log_path: &Path) -> Result<String, String> {
     let said = String::from_utf8_lossy(&output.stderr).trim().to_string();
-    let log = std::fs::read_to_string(&log_path).unwrap_or_default();
+    let log = std::fs::read_to_string(log_path).unwrap_or_default();
 
     // ngspice goes on after many errors in batch mode, so the log is read for them.
     let error = log.lines().chain(said.lines()).find(|line| line.to_lowercase().contains("error"));

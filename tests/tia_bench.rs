@@ -159,3 +159,130 @@ fn output_offset_against_the_design_value() {
     std::fs::write(folder.join("run.log"), "vout_v = 0.5\nheadroom_m1_mv = 51\n").unwrap();
     assert!(op_figures(&folder, &cases().join("bench/missing.inc")).unwrap_err().contains("missing.inc"));
 }
+
+// RAIL DROP OF THE EXTRACTED CORE
+
+/// A run folder of the rails deck as signoff leaves it: the deck as run.sp, the netlist `cells`
+/// of tests/cases/tia_bench/rails as cells.spice, run in place.
+fn rails_run(cells: &str, test: &str) -> PathBuf {
+    let folder = scratch(&format!("tia_bench/{test}"));
+    std::fs::remove_dir_all(&folder).unwrap();
+    std::fs::create_dir_all(&folder).unwrap();
+    let cases = cases().join("tia_bench/rails");
+    std::fs::copy(cases.join("deck.sp"), folder.join("run.sp")).unwrap();
+    std::fs::copy(cases.join(format!("{cells}.spice")), folder.join("cells.spice")).unwrap();
+    std::fs::write(folder.join(".spiceinit"), ngspice::spiceinit(&ngspice::kit().unwrap())).unwrap();
+    ngspice::rerun(&folder, "run.sp", "run.log").unwrap();
+    folder
+}
+
+fn near(actual: f64, expected: f64) -> bool {
+    (actual - expected).abs() < 1e-3
+}
+
+// vdd__label2xn1 lies 2 mA x (10 + 5) Ohm = 30 mV under vdd, vss__label3xt0 3 mA x 6 Ohm = 18 mV over 0.
+#[test]
+fn rail_drop_of_a_worst_piece_on_vdd() {
+    let figures = rail_figures(&rails_run("vdd_worst", "rail_drop_of_a_worst_piece_on_vdd")).unwrap();
+    println!("{figures:?}");
+    assert!(near(figure(&figures, "rail_drop_mv"), 30.0));
+    assert!(near(figure(&figures, "rail_drop_vdd_mv"), 30.0));
+    assert!(near(figure(&figures, "rail_drop_vss_mv"), 18.0));
+}
+
+// vss__label3xt0 lies 2 mA x 20 Ohm + 3 mA x 4 Ohm = 52 mV over 0, vdd__label2xt0 1 mA x 10 Ohm = 10 mV under vdd.
+#[test]
+fn rail_drop_of_a_worst_piece_on_vss() {
+    let figures = rail_figures(&rails_run("vss_worst", "rail_drop_of_a_worst_piece_on_vss")).unwrap();
+    println!("{figures:?}");
+    assert!(near(figure(&figures, "rail_drop_mv"), 52.0));
+    assert!(near(figure(&figures, "rail_drop_vdd_mv"), 10.0));
+    assert!(near(figure(&figures, "rail_drop_vss_mv"), 52.0));
+}
+
+#[test]
+fn the_schematic_form_has_no_drop() {
+    let folder = rails_run("schematic", "the_schematic_form_has_no_drop");
+    let figures = rail_figures(&folder).unwrap();
+    assert!(figures.iter().all(|(_, value)| *value == 0.0), "{figures:?}");
+    assert_eq!(figures.len(), 3);
+}
+
+// A run is extracted by its netlist, so a run with the pieces of the extraction renamed, or one
+// marked extracted with none, fails rather than read 0 as a schematic would.
+#[test]
+fn an_extracted_run_without_pieces_fails() {
+    let folder = scratch("tia_bench/an_extracted_run_without_pieces_fails");
+    std::fs::remove_dir_all(&folder).unwrap();
+    std::fs::create_dir_all(&folder).unwrap();
+    let cases = cases().join("tia_bench/rails");
+    std::fs::copy(cases.join("deck.sp"), folder.join("run.sp")).unwrap();
+    let renamed = std::fs::read_to_string(cases.join("vdd_worst.spice")).unwrap().replace("__", "_x_");
+    std::fs::write(folder.join("cells.spice"), &renamed).unwrap();
+    std::fs::write(folder.join(".spiceinit"), ngspice::spiceinit(&ngspice::kit().unwrap())).unwrap();
+    ngspice::rerun(&folder, "run.sp", "run.log").unwrap();
+    let error = rail_figures(&folder).unwrap_err();
+    assert!(error.contains("no piece vdd__"), "{error}");
+
+    // the same without its R and C elements: the comment above .subckt still marks it extracted
+    let bare: Vec<&str> = renamed.lines().filter(|line| !line.starts_with(['R', 'C'])).collect();
+    std::fs::write(folder.join("cells.spice"), bare.join("\n")).unwrap();
+    assert!(rail_figures(&folder).unwrap_err().contains("no piece vdd__"));
+
+    // and the schematic netlist, marked so
+    let marked = std::fs::read_to_string(cases.join("schematic.spice")).unwrap().replace("* tia_core\n", "* tia_core, extracted by Magic\n");
+    std::fs::write(folder.join("cells.spice"), marked).unwrap();
+    assert!(rail_figures(&folder).unwrap_err().contains("no piece vdd__"));
+}
+
+// The netlist and the op must be of the same run: pieces that the op lacks, and an op with
+// pieces beside a schematic netlist, fail.
+#[test]
+fn a_netlist_of_another_run_fails() {
+    let cases = cases().join("tia_bench/rails");
+    let folder = rails_run("schematic", "a_netlist_of_another_run_fails/schematic");
+    std::fs::copy(cases.join("vdd_worst.spice"), folder.join("cells.spice")).unwrap();
+    let error = rail_figures(&folder).unwrap_err();
+    assert!(error.contains("no vector v(xdut.vdd__"), "{error}");
+
+    let folder = rails_run("vdd_worst", "a_netlist_of_another_run_fails/vdd_worst");
+    // vss_worst has two of the op's three pieces of vdd
+    let other = std::fs::read_to_string(cases.join("vss_worst.spice")).unwrap();
+    std::fs::write(folder.join("cells.spice"), &other).unwrap();
+    let error = rail_figures(&folder).unwrap_err();
+    assert!(error.contains("3 vectors v(xdut.vdd__*) against 2 pieces"), "{error}");
+    // a piece of vss that the op lacks
+    let more = std::fs::read_to_string(cases.join("vdd_worst.spice")).unwrap().replace(".ends tia_core", "Rw9 vss__label3xt0 vss__label3xn9 1\n.ends tia_core");
+    std::fs::write(folder.join("cells.spice"), more).unwrap();
+    let error = rail_figures(&folder).unwrap_err();
+    assert!(error.contains("no vector v(xdut.vss__label3xn9)"), "{error}");
+    std::fs::copy(cases.join("schematic.spice"), folder.join("cells.spice")).unwrap();
+    let error = rail_figures(&folder).unwrap_err();
+    assert!(error.contains("another netlist"), "{error}");
+}
+
+#[test]
+fn a_run_without_an_operating_point_fails() {
+    let folder = rails_run("vdd_worst", "a_run_without_an_operating_point_fails");
+    let op = std::fs::read_to_string(folder.join("op.raw")).unwrap();
+
+    std::fs::remove_file(folder.join("op.raw")).unwrap();
+    assert!(rail_figures(&folder).unwrap_err().contains("op.raw"));
+
+    std::fs::write(folder.join("op.raw"), &op[..op.len() * 2 / 3]).unwrap();
+    assert!(rail_figures(&folder).unwrap_err().contains("op.raw"));
+
+    std::fs::write(folder.join("op.raw"), op.replace("v(vdd)", "v(vdd2)")).unwrap();
+    let error = rail_figures(&folder).unwrap_err();
+    assert!(error.contains("no vector v(vdd)"), "{error}");
+
+    // an ac plot where the operating point should be
+    let ac = std::fs::read_to_string(run("rc", "a_run_without_an_operating_point_fails_ac").join("ac.raw")).unwrap();
+    std::fs::write(folder.join("op.raw"), ac).unwrap();
+    assert!(rail_figures(&folder).unwrap_err().contains("not one real operating point"));
+
+    std::fs::write(folder.join("op.raw"), op).unwrap();
+    std::fs::remove_file(folder.join("cells.spice")).unwrap();
+    assert!(rail_figures(&folder).unwrap_err().contains("cells.spice"));
+    assert!(core_figures(&folder).is_err(), "a run with no ac.raw or noise.raw fails as a core run");
+}

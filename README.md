@@ -58,6 +58,8 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 `morgm netlist` also writes build/netlist/tia.spice, the block `tia` with one `tia_core` and one `bandgap` joined by vb and iref, and ports in, out, vdd and vss. The testbenches benches/ac.sp, benches/noise.sp and benches/op.sp drive `in` from an ideal current source with 50 fF, add the kit's ddnwpsub on the wells tied to `t` and `nd`, and print zt_dbohm, bw_ghz and peaking_db, in_pa_rthz, and idd_ma, vout_v, vout_offset_mv and headroom_mv. Their post steps are `morgm bench ac`, `morgm bench noise` and `morgm bench op`. The design values and the wells' sizes reach every testbench through build/benches/design.inc, which signoff/tia.toml includes. doc/tia.md gives the testbenches, the figures on the schematic at each corner and the faults.
 
+The core testbench benches/core_ac.sp (post step `morgm bench core`) drives tia_core alone, on Magic's extraction, and also writes the operating point into op.raw, from which it prints rail_drop_mv, the largest difference between any piece vdd__* or vss__* of the extraction and its port (with rail_drop_vdd_mv and rail_drop_vss_mv); the run folder's own netlist, cells.spice, tells the schematic form (no pieces, 0) from an extraction whose pieces are missing, which fails. `make shorted` runs that bench at slow and then `morgm shorted --run FOLDER --out build/shorted`, which reruns a copy of the run folder with every wiring resistor of the extraction at 1 mΩ beside an unchanged copy and writes the figures as extracted and as shorted to build/shorted.md (doc/tia_core.md, section Core layout).
+
 `morgm verify` (in `make test`, after `signoff run`) prints morgm's prediction beside the measured figure at each corner for Zt, bandwidth, peaking, noise, supply current, the output level, Vb and Iref, each against its band in signoff/tia.agreement.toml, pass 2's prediction of the core's Zt, bandwidth, peaking, noise and supply current against the core bench on the extracted tia_core in the same bands, and the sum of the tiler's parasitic estimate of tia_core against signoff's tia_core.wiring_fF. It exits 1 on a miss that signoff/pending does not list (doc/predictions.md).
 
 ## Bandgap sizing and testbenches

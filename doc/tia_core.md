@@ -237,7 +237,7 @@ tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `mak
 
 ### The extracted core
 
-The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout; the schematic rows are `signoff sim signoff/tia.toml core --corner CORNER --schematic` on the same commit, the schematic netlist of the same core in the same testbench, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
+The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. core_rail_drop holds rail_drop_mv, the largest difference at the operating point between any piece of vdd or vss of the extraction and its port, to 5 mV. The layout of d90c303 misses it at every corner, with 34.9, 29.6 and 41.5 mV on vdd and 21.6, 19.5 and 26.4 mV on vss at tt, slow and fast (`signoff run signoff/tia.toml --only spec`), and the row stands in signoff/pending. The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout; the schematic rows are `signoff sim signoff/tia.toml core --corner CORNER --schematic` on the same commit, the schematic netlist of the same core in the same testbench, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
 
 | figure | form | tt | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -264,7 +264,9 @@ The extracted core misses the bandwidth at tt and slow, and the row stands in si
 
 Magic's extraction of the same GDS is not the same from run to run: two `signoff extract` runs of this layout split the nets into differently named pieces and resistors, and the signoff run of `make test` on this machine before the clean-clone run gave 4.43, 3.90 and 5.15 GHz and 0.95, 0.89 and 1.05 dB at tt, slow and fast, against 4.42, 3.90 and 5.14 GHz and 0.91, 0.86 and 1.01 dB above. The figures here are the clean-clone run's; a row near its limit can move by that much between runs.
 
-Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking within 0.01 dB: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction; shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
+Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking within 0.01 dB: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction (`make shorted` now measures this; see below). Shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
+
+`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's 11 Rfloat paths from floating metal to ground. It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the issue's probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`.
 
 Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The rest of the gap to 5 GHz is capacitance: the model with the drawn capacitance and no resistance gives 4.21 GHz at slow, and most of the wiring on `x` and `out` lies inside tia_input and tia_pair (section Arrays).
 
