@@ -12,12 +12,17 @@ pub struct Floorplan {
     pub name: String,
     pub gap_um: f64, // between cells in a row and between rows
     pub row: Vec<Row>,
+    /// the array whose drop carries a port's label, where the first drop would not do
+    #[serde(default)]
+    pub ports: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Row {
     pub cells: Vec<String>,
+    #[serde(default)]
+    pub x_um: f64, // the left edge of the row's first cell
 }
 
 impl Floorplan {
@@ -30,8 +35,11 @@ impl Floorplan {
                 return Err(format!("{}: {cell} is placed twice", path.display()));
             }
         }
-        if plan.row.iter().any(|row| row.cells.is_empty()) || plan.gap_um < 0.0 {
-            return Err(format!("{}: an empty row or a negative gap", path.display()));
+        if plan.row.iter().any(|row| row.cells.is_empty() || row.x_um < 0.0) || plan.gap_um < 0.0 {
+            return Err(format!("{}: an empty row, or a negative gap or offset", path.display()));
+        }
+        if let Some((port, cell)) = plan.ports.iter().find(|(_, cell)| !seen.contains(cell)) {
+            return Err(format!("{}: the port {port} is to be labelled in {cell}, which is not placed", path.display()));
         }
         Ok(plan)
     }
@@ -57,7 +65,7 @@ pub fn place(plan: &Floorplan, sizes: &BTreeMap<String, Rect>) -> Result<Vec<Pla
     let mut placed = Vec::new();
     let mut y = 0;
     for row in &plan.row {
-        let mut x = 0;
+        let mut x = nm(row.x_um);
         let mut height = 0;
         for name in &row.cells {
             let outline = sizes.get(name).ok_or_else(|| format!("the floorplan places {name}, which is not drawn"))?;
@@ -76,7 +84,7 @@ pub fn merge(name: &str, placed: &[Placed], arrays: &BTreeMap<String, Tiled>) ->
     let mut drawing = Drawing { name: name.to_string(), ..Default::default() };
     for place in placed {
         let array = &arrays[&place.name].drawing;
-        for shape in array.shapes.iter().filter(|shape| shape.layer != METAL2_PIN) {
+        for shape in array.shapes.iter().filter(|shape| shape.layer != METAL2_PIN && shape.layer != METAL3_PIN) {
             drawing.shapes.push(Shape { layer: shape.layer, rect: shape.rect.shifted(place.x, place.y), net: shape.net.clone() });
         }
         for leaf in &array.placements {

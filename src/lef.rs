@@ -21,13 +21,31 @@ pub fn write(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>) -
     write_on(drawing, outline, ports, METAL2)
 }
 
+/// The same with the pins of `upper` on Metal3 and the rest on Metal2.
+pub fn write_mixed(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, upper: &[String]) -> Result<String, String> {
+    let layers: BTreeMap<String, Layer> = ports.keys().map(|net| (net.clone(), if upper.contains(net) { METAL3 } else { METAL2 })).collect();
+    write_layers(drawing, outline, ports, &layers)
+}
+
 const METALS: [(Layer, &str); 6] = [(METAL1, "Metal1"), (METAL2, "Metal2"), (METAL3, "Metal3"), (METAL4, "Metal4"), (METAL5, "Metal5"), (TOPMETAL1, "TopMetal1")];
 
 /// The same with the pins on another metal. The metal of the pins keeps its other pieces as
 /// obstructions, the metals below it are blocked whole, and those above it wherever drawn.
 pub fn write_on(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, pin_layer: Layer) -> Result<String, String> {
-    let pin_index = METALS.iter().position(|(layer, _)| *layer == pin_layer).ok_or("pins on a layer that is no metal")?;
-    let pin_name = METALS[pin_index].1;
+    let layers: BTreeMap<String, Layer> = ports.keys().map(|net| (net.clone(), pin_layer)).collect();
+    write_layers(drawing, outline, ports, &layers)
+}
+
+/// Each pin on its own metal. The metals of the pins keep their other pieces as obstructions,
+/// the metals below the lowest are blocked whole, and those above the highest wherever drawn.
+fn write_layers(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>, layers: &BTreeMap<String, Layer>) -> Result<String, String> {
+    let index_of = |layer: Layer| METALS.iter().position(|(metal, _)| *metal == layer).ok_or("pins on a layer that is no metal");
+    let mut pin_indices = Vec::new();
+    for net in ports.keys() {
+        pin_indices.push(index_of(*layers.get(net).ok_or_else(|| format!("no metal for the pin {net}"))?)?);
+    }
+    let lowest = pin_indices.iter().copied().min().unwrap_or(1);
+    let highest = pin_indices.iter().copied().max().unwrap_or(1);
     let mut cell = LefMacro::new(drawing.name.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });
     cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
@@ -47,7 +65,7 @@ pub fn write_on(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>
             direction: Some(LefPinDirection::Inout),
             use_: Some(use_),
             shape: None,
-            ports: vec![LefPort { class: None, layers: vec![layer(pin_name, &[*shape])] }],
+            ports: vec![LefPort { class: None, layers: vec![layer(METALS[index_of(layers[name])?].1, &[*shape])] }],
             ..Default::default()
         });
     }
@@ -55,9 +73,9 @@ pub fn write_on(drawing: &Drawing, outline: Rect, ports: &BTreeMap<String, Rect>
     // OBSTRUCTIONS
     let pinned: Vec<&Rect> = ports.values().collect();
     for (index, (metal, name)) in METALS.iter().enumerate() {
-        if index < pin_index {
+        if index < lowest {
             cell.obs.push(layer(name, &[outline]));
-        } else if index == pin_index {
+        } else if index <= highest {
             let others: Vec<Rect> = drawing.on(*metal).map(|s| s.rect).filter(|r| !pinned.contains(&r)).collect();
             if !others.is_empty() {
                 cell.obs.push(layer(name, &others));

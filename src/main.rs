@@ -331,7 +331,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let gds_path = out.join("gds").join(format!("{cell}.gds"));
             make_parent(&gds_path)?;
             gds::write(&tiled.drawing, &folder.join("leaves.gds"), &gds_path)?;
-            let text = lef::write(&tiled.drawing, outline, &tiled.ports)?;
+            let text = lef::write_mixed(&tiled.drawing, outline, &tiled.ports, &tiled.metal3)?;
             write(&out.join("lef").join(format!("{cell}.lef")), &format!("# {cell} written by morgm tile from {}\n{text}", core_path.display()))?;
             let wells = serde_json::to_string_pretty(&tile::wells(&tiled.drawing)).map_err(|error| error.to_string())?;
             write(&out.join("layout").join(format!("{cell}.wells.json")), &(wells + "\n"))?;
@@ -355,17 +355,20 @@ fn run(cli: Cli) -> Result<(), String> {
             let mut drawing = floorplan::merge(&plan.name, &placed, &tiled);
             let mut accesses = Vec::new();
             for place in &placed {
-                for (net, rect) in &tiled[&place.name].ports {
-                    accesses.push(route::Access { net: net.clone(), cell: place.name.clone(), rect: rect.shifted(place.x, place.y) });
+                for (net, rect, layer) in &tiled[&place.name].accesses {
+                    accesses.push(route::Access { net: net.clone(), cell: place.name.clone(), rect: rect.shifted(place.x, place.y), layer: *layer });
                 }
             }
-            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["t", "vb", "iref", "nd", "vdd", "vss"], &["in", "x", "out"], &["in", "x", "out", "t"])?;
+            let routed = route::route(&mut drawing, &accesses, &["in", "x", "out", "t", "vb", "iref", "nd", "vdd", "vss"], &["vdd", "vss"], &["t", "vb", "iref", "nd"], &["in", "x", "out"], &["in", "x", "out", "t"])?;
 
             // PORTS on the first drop of each port's net
             let mut ports = std::collections::BTreeMap::new();
             for port in &core.ports {
                 let net = routed.iter().find(|net| &net.net == port).ok_or_else(|| format!("{}: the port {port} is not routed", plan.name))?;
-                let rect = net.drops[0];
+                let rect = match plan.ports.get(port) {
+                    Some(cell) => net.cells.iter().position(|other| other == cell).map(|index| net.drops[index]).ok_or_else(|| format!("{}: no drop of {port} in {cell}", plan.name))?,
+                    None => net.drops[0],
+                };
                 drawing.add(geometry::METAL3_PIN, rect, Some(port));
                 drawing.labels.push(geometry::Label { layer: geometry::METAL3_TEXT, text: port.clone(), x: rect.center_x(), y: rect.center_y() });
                 ports.insert(port.clone(), rect);

@@ -49,6 +49,11 @@ impl Pattern {
         centroids.windows(2).all(|pair| (pair[0].0 - pair[1].0).abs() < 1e-9 && (pair[0].1 - pair[1].1).abs() < 1e-9)
     }
 
+    /// The rows as one text, bottom row first, as `parse` reads it.
+    pub fn text(&self) -> String {
+        self.rows.iter().map(|row| row.iter().collect::<String>()).collect::<Vec<_>>().join("/")
+    }
+
     /// The letters of one row as written, read back for interdigitation.
     pub fn sequence(&self, row: usize) -> String {
         self.rows[row].iter().collect()

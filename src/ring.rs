@@ -8,6 +8,8 @@ const CONT_SIZE: i64 = 160;
 const CONT_PITCH: i64 = 400;
 const PSD_OVER: i64 = 30;
 const NWELL_OVER: i64 = 240;
+/// The ring's outer edge, its n-well included, from the inner edge of its Activ
+pub const OUTER: i64 = ACTIV_WIDTH + NWELL_OVER;
 
 pub struct DrawnRing {
     pub center: Rect, // centre line of the ring

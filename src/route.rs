@@ -5,6 +5,7 @@ const WIRE: i64 = 290; // Metal3 drops and Metal4 trunks, 0.05 around a via
 const VIA: i64 = 190;
 const SPACE: i64 = 250; // Metal3 and Metal4, 0.24 um beside a wide wire and a grid step
 const WIDE: i64 = 1200; // a net that carries DC current, three vias across
+const RAIL: i64 = 2400; // vdd and vss, six vias across
 const DOUBLED: i64 = 700; // a signal net with two vias across each junction, 0.22 um apart
 const VIA_PITCH: i64 = 410;
 const DROP_EVERY: i64 = 20_000; // along a strap of a net that carries DC current
@@ -19,7 +20,8 @@ const SIGNAL_SPACE: i64 = 1000; // another net's wire beside a signal wire, a qu
 pub struct Access {
     pub net: String,
     pub cell: String,
-    pub rect: Rect, // Metal2
+    pub rect: Rect,
+    pub layer: Layer, // Metal2, or Metal3 where the drop lands on the access itself
 }
 
 /// One routed net: a Metal3 drop from each of its straps to its Metal4 trunk.
@@ -27,6 +29,7 @@ pub struct Access {
 pub struct Routed {
     pub net: String,
     pub drops: Vec<Rect>,
+    pub cells: Vec<String>, // the array of each drop
     pub trunk: Rect,
 }
 
@@ -98,6 +101,19 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
     }
 }
 
+/// The centres of a row of vias across a wire of this width, on the via pitch.
+pub fn vias_across(width: i64) -> Vec<i64> {
+    let count = ((width - VIA - 100).max(0) / VIA_PITCH + 1).max(1);
+    (0..count).map(|index| (2 * index - (count - 1)) * VIA_PITCH / 2).collect()
+}
+
+/// The middle of the other straps of a net, the lower median of an even count, along x.
+pub fn toward(access: &Access, straps: &[&Access]) -> i64 {
+    let mut others: Vec<i64> = straps.iter().filter(|other| !std::ptr::eq(**other, access)).map(|other| other.rect.center_x()).collect();
+    others.sort();
+    others.get(others.len().saturating_sub(1) / 2).copied().unwrap_or(access.rect.x1)
+}
+
 /// Routes each net of `order` that reaches two straps or more, in that order, and then any
 /// other such net by name. Each strap gets a Metal3 drop at the rightmost free place along it,
 /// and the drops of a net meet on one Metal4 trunk at the free height nearest their median.
@@ -114,7 +130,7 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
 /// Their drops and trunk are wide, with three vias across each junction, and a long strap of
 /// theirs takes a drop every 20 um, because a single via and the thin straps would drop tens of
 /// mV, or leave tens of ohms in series with the decoupling.
-pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &[&str], doubled: &[&str], signals: &[&str]) -> Result<Vec<Routed>, String> {
+pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], rails: &[&str], wide: &[&str], doubled: &[&str], signals: &[&str]) -> Result<Vec<Routed>, String> {
     let mut nets: Vec<String> = order.iter().map(|net| net.to_string()).collect();
     let mut rest: Vec<String> = accesses.iter().map(|access| access.net.clone()).filter(|net| !nets.contains(net)).collect();
     rest.sort();
@@ -134,7 +150,9 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
         let mut heights: Vec<i64> = straps.iter().map(|access| access.rect.center_y()).collect();
         heights.sort();
         let preferred = heights[heights.len() / 2];
-        let width = if wide.contains(&net.as_str()) {
+        let width = if rails.contains(&net.as_str()) {
+            RAIL
+        } else if wide.contains(&net.as_str()) {
             WIDE
         } else if doubled.contains(&net.as_str()) {
             DOUBLED
@@ -151,24 +169,27 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
                 break;
             }
             'tracks: for y in track_order(preferred, outline.y0 + width, outline.y1 - width) {
-                let mut drops: Vec<(Rect, i64)> = Vec::new();
+                let mut drops: Vec<(Rect, i64, String)> = Vec::new();
                 for access in &straps {
                     let strap = access.rect;
                     let from = strap.center_y();
                     // A wide net falls back to one narrow drop on a strap with no room for wide ones.
                     let mut placed = None;
-                    for width in [width, WIRE].into_iter().take(if width == WIRE { 1 } else { 2 }) {
+                    let widths: Vec<i64> = [RAIL, WIDE, DOUBLED, WIRE].into_iter().filter(|w| *w <= width && (*w == width || *w == WIRE || (width == RAIL && *w == WIDE))).collect();
+                    for width in widths {
                         let edge = EDGE + width / 2;
                         // A strap too short for two places takes its drop in the middle.
                         let (west, east) = if strap.width() < 2 * edge { (strap.center_x(), strap.center_x()) } else { (strap.x0 + edge, strap.x1 - edge) };
-                        let count = if width == WIDE { ((east - west) / DROP_EVERY + 1) as usize } else { 1 };
+                        let count = if width >= WIDE { ((east - west) / DROP_EVERY + 1) as usize } else { 1 };
                         let mut list = Vec::new();
                         for index in 0..count {
-                            // the free place nearest each target, the first target at the east end
-                            let target = if count == 1 { east } else { east - (east - west) * index as i64 / (count as i64 - 1) };
+                            // the free place nearest each target: a lone drop faces the net's other
+                            // straps, and the drops of a wide net spread from the east end
+                            let target = if count == 1 { toward(access, &straps) } else { east - (east - west) * index as i64 / (count as i64 - 1) };
                             // on the drawing grid with the via's half width, and inside the strap
-                            let target = if count == 1 { target } else { (target.div_euclid(10) * 10).clamp(west, east) };
-                            let taken: Vec<Rect> = drops.iter().map(|(drop, _)| *drop).chain(list.iter().copied()).collect();
+                            let target = (target.div_euclid(10) * 10).clamp(west, east);
+                            // drops of other straps of the net may overlap this one, as metal of one net
+                            let taken: Vec<Rect> = list.clone();
                             match free_drop(target, west, east, from, y, width, &net, &metal3, &taken, spacing) {
                                 Some(drop) => list.push(drop),
                                 None => break,
@@ -183,10 +204,10 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
                         blocked = format!("the strap of {} in {}", net, access.cell);
                         continue 'tracks;
                     };
-                    drops.extend(list.into_iter().map(|drop| (drop, from)));
+                    drops.extend(list.into_iter().map(|drop| (drop, from, access.cell.clone())));
                 }
-                let west = drops.iter().map(|(drop, _)| drop.x0).min().unwrap();
-                let east = drops.iter().map(|(drop, _)| drop.x1).max().unwrap();
+                let west = drops.iter().map(|(drop, _, _)| drop.x0).min().unwrap();
+                let east = drops.iter().map(|(drop, _, _)| drop.x1).max().unwrap();
                 let trunk = stretched(Rect::new(west, y - width / 2, east, y + width / 2), false);
                 // Metal of the same net may join a wire but must not pass it closer than the space.
                 if metal4.iter().all(|(rect, other)| clear(rect, &trunk, space(&net, other, spacing)) || (*other == net && rect.touches(&trunk))) {
@@ -204,22 +225,29 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
                 drawing.add(layer, rect, Some(&net));
             }
         };
-        for (drop, from) in &drops {
-            let across: Vec<i64> = match drop.width() {
-                WIDE => vec![-VIA_PITCH, 0, VIA_PITCH],
-                DOUBLED => vec![-VIA_PITCH / 2, VIA_PITCH / 2],
-                _ => vec![0],
-            };
+        for (drop, from, _) in &drops {
+            let across = vias_across(drop.width());
             let x = drop.center_x();
             drawing.add(METAL3, *drop, Some(&net));
-            // Via2 where the strap holds it, and one in the middle where it holds none
-            let strap = straps.iter().map(|access| access.rect).find(|strap| strap.center_y() == *from && strap.x0 <= x && x <= strap.x1);
-            let mut on_strap: Vec<i64> = across.iter().copied().filter(|dx| *dx == 0 || strap.is_some_and(|strap| x + dx - VIA / 2 - 50 >= strap.x0 && x + dx + VIA / 2 + 50 <= strap.x1)).collect();
-            if on_strap.is_empty() {
-                on_strap.push(0);
-            }
-            for dx in &on_strap {
-                via(drawing, VIA2, Rect::centered(x + dx, *from, VIA, VIA));
+            // Via2 where the strap holds it, and one in the middle where it holds none; none on
+            // a Metal3 access, which the drop overlaps
+            let access = straps.iter().find(|access| access.rect.center_y() == *from && access.rect.x0 <= x && x <= access.rect.x1);
+            if !access.is_some_and(|access| access.layer == METAL3) {
+                let strap = access.map(|access| access.rect);
+                let mut on_strap: Vec<i64> = across.iter().copied().filter(|dx| *dx == 0 || strap.is_some_and(|strap| x + dx - VIA / 2 - 50 >= strap.x0 && x + dx + VIA / 2 + 50 <= strap.x1)).collect();
+                if on_strap.is_empty() {
+                    on_strap.push(0);
+                }
+                // two rows of vias on a strap tall enough for them
+                let rows: Vec<i64> = match strap {
+                    Some(strap) if strap.height() >= VIA_PITCH + VIA + 2 * 50 => vec![-VIA_PITCH / 2, VIA_PITCH / 2],
+                    _ => vec![0],
+                };
+                for dx in &on_strap {
+                    for dy in &rows {
+                        via(drawing, VIA2, Rect::centered(x + dx, *from + dy, VIA, VIA));
+                    }
+                }
             }
             for dx in &across {
                 for dy in &across {
@@ -228,10 +256,11 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], wide: &
             }
         }
         drawing.add(METAL4, trunk, Some(&net));
-        let drops: Vec<Rect> = drops.into_iter().map(|(drop, _)| drop).collect();
+        let cells: Vec<String> = drops.iter().map(|(_, _, cell)| cell.clone()).collect();
+        let drops: Vec<Rect> = drops.into_iter().map(|(drop, _, _)| drop).collect();
         metal3.extend(drops.iter().map(|drop| (*drop, net.clone())));
         metal4.push((trunk, net.clone()));
-        routed.push(Routed { net, drops, trunk });
+        routed.push(Routed { net, drops, cells, trunk });
     }
     Ok(routed)
 }

@@ -37,7 +37,9 @@ fn spec(text: &str) -> morgm::arrays::ArrayCell {
 fn array_patterns_follow_the_counts_of_the_netlist() {
     let centre = spec("[[cell]]\nname = \"c\"\ndevices = [\"M4\", \"MREF\"]\npattern = \"centre\"\nring = { kind = \"ntap\", net = \"vdd\" }\n");
     assert_eq!(centre.pattern(&[8, 1]).unwrap(), Pattern::parse("AAAABAAAA").unwrap());
-    assert_eq!(centre.pattern(&[9, 2]).unwrap(), Pattern::parse("AAAABBAAAAA").unwrap());
+    assert_eq!(centre.pattern(&[8, 2]).unwrap(), Pattern::parse("AAAABBAAAA").unwrap());
+    // nine and two cannot share one centroid in one row
+    assert!(centre.pattern(&[9, 2]).unwrap_err().contains("no common centroid"));
     assert!(centre.pattern(&[8]).is_err());
 
     let centroid = spec("[[cell]]\nname = \"p\"\ndevices = [\"M2\", \"M3\"]\npattern = \"centroid\"\nring = { kind = \"ntap\", net = \"t\" }\n");
@@ -323,4 +325,106 @@ fn rppd_segment_matches_the_hand_calculation() {
     assert!((written - hand).abs() < 0.01, "{written}");
     assert!((4.0 * written - 896.6).abs() < 896.6 * 0.01);
     assert_eq!(cell.instances.len(), 4);
+}
+
+// MATCHING
+/// The centroid of each device's units as drawn, from the Activ of each placed unit, in nm.
+fn drawn_centroids(tiled: &tile::Tiled, pins: &BTreeMap<String, Leaf>) -> BTreeMap<String, (f64, f64)> {
+    let mut sums: BTreeMap<String, (f64, f64, f64)> = BTreeMap::new();
+    for placement in &tiled.drawing.placements {
+        // a dummy has every terminal on one net
+        if placement.nets.iter().all(|net| *net == placement.nets[0]) {
+            continue;
+        }
+        let body = pins[&placement.leaf].body.shifted(placement.x, placement.y);
+        let entry = sums.entry(placement.nets[0].clone()).or_default();
+        *entry = (entry.0 + body.center_x() as f64, entry.1 + body.center_y() as f64, entry.2 + 1.0);
+    }
+    sums.into_iter().map(|(net, (x, y, n))| (net, (x / n, y / n))).collect()
+}
+
+#[test]
+fn the_four_row_pattern_puts_the_first_device_in_the_outer_rows_in_either_order() {
+    for (name, outer, inner) in [("case_quad", "a", "b"), ("case_quad_swapped", "b", "a")] {
+        let (spec, cell, pins) = case(name);
+        assert_eq!(spec.pattern(&[4, 4]).unwrap(), Pattern::parse("AA/BB/BB/AA").unwrap());
+        let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+        let mut rows: BTreeMap<i64, Vec<String>> = BTreeMap::new();
+        for placement in tiled.drawing.placements.iter().filter(|p| p.nets.iter().any(|net| net != "t")) {
+            rows.entry(placement.y).or_default().push(placement.nets[0].clone());
+        }
+        let order: Vec<String> = rows.values().map(|units| units.join(",")).collect();
+        let (o, i) = (format!("{outer},{outer}"), format!("{inner},{inner}"));
+        assert_eq!(order, [o.clone(), i.clone(), i, o], "{name}");
+    }
+    let quad = spec("[[cell]]\nname = \"q\"\ndevices = [\"M2\", \"M3\"]\npattern = \"quad\"\nring = { kind = \"ntap\", net = \"t\" }\n");
+    for counts in [[4, 2], [2, 4], [3, 3]] {
+        assert!(quad.pattern(&counts).unwrap_err().contains("four-row pattern"), "{counts:?}");
+    }
+}
+
+#[test]
+fn every_centred_array_keeps_its_devices_on_one_centroid() {
+    for name in ["case_pair", "case_quad", "case_quad_swapped", "case_centre"] {
+        let (spec, cell, pins) = case(name);
+        let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+        let centroids = drawn_centroids(&tiled, &pins);
+        assert_eq!(centroids.len(), 2, "{name}: {centroids:?}");
+        let points: Vec<&(f64, f64)> = centroids.values().collect();
+        let (dx, dy) = ((points[0].0 - points[1].0).abs(), (points[0].1 - points[1].1).abs());
+        println!("{name}: {centroids:?}");
+        assert!(dx <= 10.0 && dy <= 10.0, "{name}: centroids {dx} nm and {dy} nm apart");
+    }
+    let (spec, _, _) = case("case_centre");
+    assert_eq!(spec.pattern(&[8, 1]).unwrap(), Pattern::parse("AAA/ABA/AAA").unwrap());
+}
+
+// The tiler's own refusal, on centroids a grid step apart and just past it, in both orders.
+#[test]
+fn centroids_just_past_a_grid_step_apart_are_refused() {
+    let (a, b) = ("A".to_string(), "B".to_string());
+    assert!(tile::centroids_agree("c", &[(&a, 1000.0, 2000.0), (&b, 1010.0, 2000.0)]).is_ok());
+    assert!(tile::centroids_agree("c", &[(&b, 1010.0, 2000.0), (&a, 1000.0, 2000.0)]).is_ok());
+    for points in [[(&a, 1000.0, 2000.0), (&b, 1011.0, 2000.0)], [(&b, 1000.0, 2011.0), (&a, 1000.0, 2000.0)]] {
+        let error = tile::centroids_agree("c", &points).unwrap_err();
+        assert!(error.starts_with("c: the centroid of"), "{error}");
+    }
+}
+
+// A Metal2 strap of a net that must stay off the well is refused 5 nm inside the well's edge and
+// passes on the edge; a via pad and another net's strap pass inside.
+#[test]
+fn a_metal2_strap_over_the_well_is_refused_just_inside_its_edge() {
+    let nets = vec!["x".to_string(), "out".to_string()];
+    let drawn = |strap: Rect, net: &str| {
+        let mut drawing = Drawing { name: "case".into(), ..Default::default() };
+        drawing.add(NWELL, Rect::new(0, 0, 10_000, 10_000), Some("t"));
+        drawing.add(METAL2, strap, Some(net));
+        drawing
+    };
+    let inside = drawn(Rect::new(2000, 9995, 8000, 10_285), "x");
+    let error = tile::well_straps(&inside, &nets).unwrap_err();
+    assert!(error.contains("a Metal2 strap of x") && error.contains("n-well of t"), "{error}");
+    assert!(tile::well_straps(&drawn(Rect::new(2000, 10_000, 8000, 10_290), "x"), &nets).is_ok());
+    assert!(tile::well_straps(&drawn(Rect::new(-8000, 5000, 5, 5290), "out"), &nets).is_err());
+    assert!(tile::well_straps(&drawn(Rect::new(-8000, 5000, 0, 5290), "out"), &nets).is_ok());
+    assert!(tile::well_straps(&drawn(Rect::new(2000, 5000, 2500, 5290), "x"), &nets).is_ok(), "a via pad");
+    assert!(tile::well_straps(&drawn(Rect::new(2000, 5000, 8000, 5290), "t"), &nets).is_ok());
+}
+
+// In an array whose signal nets are on Metal3, those nets and the others leave the ring on
+// opposite sides, and no Metal2 strap of a Metal3 net lies over the well.
+#[test]
+fn metal3_nets_leave_the_ring_on_their_side_and_the_others_on_the_other() {
+    let (spec, cell, pins) = case("case_quad");
+    let tiled = tile::tile(&spec, &cell, &pins).unwrap();
+    let well = tiled.drawing.on(NWELL).next().unwrap().rect;
+    for net in ["a", "b", "g"] {
+        let port = tiled.ports[net];
+        assert!(port.x1 < well.x0, "{net} leaves west of the well: {port:?}");
+        assert_eq!(tiled.port_layer(net), METAL3);
+    }
+    let riser = tiled.ports["t"];
+    assert!(riser.x0 > well.x1, "t leaves east of the well: {riser:?}");
+    assert!(tile::well_straps(&tiled.drawing, &spec.metal3).is_ok());
 }

@@ -26,3 +26,27 @@ devices = ["MW", "MC"]
 pattern = "row"
 rows = 2
 ring = { kind = "ntap", net = "t" }
+
+[[cell]]
+name = "case_quad"
+devices = ["MA", "MB"]
+pattern = "quad"
+ring = { kind = "ntap", net = "t" }
+metal3 = ["a", "b", "g"]
+side = "west"
+
+[[cell]]
+name = "case_quad_swapped"
+devices = ["MB", "MA"]
+pattern = "quad"
+ring = { kind = "ntap", net = "t" }
+metal3 = ["a", "b", "g"]
+side = "west"
+
+[[cell]]
+name = "case_centre"
+devices = ["MD", "ME"]
+pattern = "centre"
+rows = 3
+ring = { kind = "ntap", net = "t" }
+wide = ["t"]
