@@ -135,17 +135,21 @@ antenna: build/gds/tia_core.gds
 	cd build/antenna && python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=../gds/tia_core.gds --topcell=tia_core --antenna_only
 	$(MORGM) antenna build/antenna
 
-# WIRING: the tiler's estimate of in, x, out and t against Magic's extraction of the same GDS,
-# each within 0.67 to 1.5. The table goes to build/wiring.md, which doc/tia_core.md quotes.
-wiring: build/gds/tia_core.gds build/layout/tia_core.parasitics.json
+# WIRING: each net of layout/wiring.toml in Magic's extraction of the core against its budget,
+# split into the arrays that carry it (each extracted alone, signoff/arrays.toml) and the route;
+# a net past its budget needs its row in signoff/pending. The tiler's estimate of the same nets
+# must lie within 0.67 to 1.5 of the extraction. The tables go to build/wiring.md, which
+# doc/tia_core.md quotes.
+wiring: build/gds/tia_core.gds build/layout/tia_core.parasitics.json $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 	signoff extract signoff/tia.toml tia_core
+	signoff extract signoff/arrays.toml $(CELLS)
 	$(MORGM) wiring > build/wiring.md || { cat build/wiring.md; exit 1; }
 	cat build/wiring.md
 
 # CAPACITANCE of in, x and out inside each array, schematic against Magic's extraction, at the
 # slow corner's operating point of the design. Not part of the build; doc/tia_core.md quotes it.
 caps: all
-	signoff extract signoff/tia.toml $(CELLS)
+	signoff extract signoff/arrays.toml $(CELLS)
 	$(MORGM) caps | tee build/caps.md
 
 clean:

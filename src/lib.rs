@@ -28,3 +28,4 @@ pub mod tia_bench;
 pub mod tile;
 pub mod verify;
 pub mod wells;
+pub mod wiring;

@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, route, schematic, sizing, tia, tia_bench, tile, verify, wells};
+use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, route, schematic, sizing, tia, tia_bench, tile, verify, wells, wiring};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -59,17 +59,25 @@ enum Command {
     },
     /// Fails unless the one antenna report under a folder, from the kit's run_drc.py, holds no violation
     Antenna { folder: PathBuf },
-    /// Holds the tiler's parasitic estimate of in, x, out and t to Magic's extraction of the same layout
+    /// Holds each budgeted net's wiring in Magic's extraction of the core to its budget, split into the arrays that
+    /// carry it and the route, and the tiler's parasitic estimate of the same nets to that extraction
     Wiring {
         #[arg(long, default_value = "build/layout/tia_core.parasitics.json")]
         estimate: PathBuf,
-        #[arg(long, default_value = "build/extracted/tia_core.spice")]
+        /// where `signoff extract` writes CELL.spice, for the core and each array
+        #[arg(long, default_value = "build/extracted")]
         extracted: PathBuf,
-        /// the netlist that the estimate must be drawn from
-        #[arg(long, default_value = "build/netlist/tia_core.spice")]
-        netlist: PathBuf,
-        #[arg(long, value_delimiter = ',', default_value = "in,x,out,t")]
-        nets: Vec<String>,
+        /// the netlists: the core's, which the estimate must be drawn from, and each array's, whose ports are
+        /// the nets it carries
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
+        #[arg(long, default_value = "layout/arrays.toml")]
+        arrays: PathBuf,
+        /// the budget of each net in fF, which also names the nets held
+        #[arg(long, default_value = "layout/wiring.toml")]
+        budgets: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// Tiles the arrays whose ring ties a well to a signal node at every pair unit of the grid, and writes their
     /// wells; with --design, holds the wells drawn for the design to the ones its sizing used
@@ -387,20 +395,22 @@ fn run(cli: Cli) -> Result<(), String> {
                 }
             }
         }
-        Command::Wiring { estimate, extracted, netlist: netlist_path, nets } => {
-            let (file, _) = parasitics::File::read_of(&estimate, &netlist_path)?;
-            let text = std::fs::read_to_string(&extracted).map_err(|error| format!("{}: {error}", extracted.display()))?;
-            let totals = parasitics::extracted_totals(&text, &file.cell, &extracted.display().to_string())?;
-            let names: Vec<&str> = nets.iter().map(String::as_str).collect();
-            let rows = parasitics::compare(&file, &totals, &names)?;
-            println!("{}: the estimate ({}) against the extraction ({})\n", file.cell, estimate.display(), extracted.display());
-            print!("{}", parasitics::table(&rows));
-            let worst = parasitics::worst(&rows).ok_or("no net to compare")?;
-            let outside: Vec<&str> = rows.iter().filter(|row| !row.inside).map(|row| row.net.as_str()).collect();
-            if !outside.is_empty() {
-                return Err(format!("the estimate of {} lies outside {} to {} of the extraction on {}", file.cell, parasitics::BAND.0, parasitics::BAND.1, outside.join(", ")));
+        Command::Wiring { estimate, extracted, netlists, arrays, budgets, pending } => {
+            let report = wiring::check(&wiring::Paths { estimate, extracted, netlists, arrays, budgets, pending })?;
+            print!("{}", report.text);
+            if !report.faults.is_empty() {
+                return Err(report.faults.join("; "));
             }
-            println!("\nmorgm wiring: every net inside, the furthest {} at {:.3}", worst.net, worst.ratio);
+            let worst = parasitics::worst(&report.compared).ok_or("no net to compare")?;
+            let over: Vec<&str> = report.splits.iter().filter(|split| !split.within()).map(|split| split.net.as_str()).collect();
+            println!(
+                "\nmorgm wiring: {} of {} nets within budget{}; the estimate of every net inside, the furthest {} at {:.3}",
+                report.splits.len() - over.len(),
+                report.splits.len(),
+                if over.is_empty() { String::new() } else { format!(", {} past it and listed in signoff/pending", over.join(", ")) },
+                worst.net,
+                worst.ratio
+            );
         }
         Command::Antenna { folder } => {
             let path = antenna::report(&folder)?;

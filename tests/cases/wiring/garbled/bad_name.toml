@@ -1,0 +1,3 @@
+[[budget]]
+net = "in x"
+budget_ff = 5.0

@@ -1,0 +1,2 @@
+[[budget]]
+net = "in"

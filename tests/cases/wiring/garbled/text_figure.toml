@@ -1,0 +1,3 @@
+[[budget]]
+net = "in"
+budget_ff = "5 fF"

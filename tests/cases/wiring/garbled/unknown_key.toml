@@ -1,0 +1,4 @@
+[[budget]]
+net = "in"
+budget_ff = 5.0
+unit = "fF"

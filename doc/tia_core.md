@@ -209,7 +209,7 @@ The straps decide most of the wiring that an array adds to `in`, `x` and `out`. 
 
 In tia_pair at the first pitch, 13.4 fF of `x` was coupling to the vb strap beside it.
 
-`make caps` extracts each array with `signoff extract` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (in and out at 0.592 V, x at 0.303 V, t at 0.886 V, vdd at 1.14 V) and every port but the measured one at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. This is the run of `make caps` on the commit that the CI section of the README names.
+`make caps` extracts each array with `signoff extract signoff/arrays.toml` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (in and out at 0.592 V, x at 0.303 V, t at 0.886 V, vdd at 1.14 V) and every port but the measured one at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. This is the run of `make caps` on the commit that the CI section of the README names.
 
 | cell | node | schematic | extracted | wiring in the extraction |
 |---|---|---|---|---|
@@ -278,7 +278,7 @@ Of the resistance, the largest parts lie between the pins and the devices: in th
 
 These rules were found by extracting small layouts with Magic 8.3.629 and the kit's magicrc, with the commands of signoff's capacitance extraction. tests/fixtures/parasitics/magic.py writes them from tests/cases/parasitics/shapes.toml into magic.csv (19 layouts, 59 capacitors: lone and paired wires on Metal1 to Metal4 and poly, wires over and beside a plate below, a crossing, a wire over an n-well, a stack of three metals, a short wire between two long ones, and two transistors). `the_estimate_of_small_layouts_agrees_with_magic` in tests/parasitics.rs holds every one of them within 2% or 3 aF.
 
-`make wiring` (in `make test`) runs `signoff extract signoff/tia.toml tia_core` on the same GDS and `morgm wiring`, which refuses an estimate of another netlist's digest, sums every capacitor of build/extracted/tia_core.spice on each net, and fails unless the estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of it. On the layout of this commit (`make wiring`, build/wiring.md):
+`make wiring` (in `make test`) runs `signoff extract signoff/tia.toml tia_core` on the same GDS and `morgm wiring`, which refuses an estimate of another netlist's digest, sums every capacitor of build/extracted/tia_core.spice on each net, and fails unless the estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of it; it also holds each of these nets to its wiring budget (section Wiring budgets). On the layout of this commit (`make wiring`, build/wiring.md):
 
 | net | estimated fF | extracted fF | ratio |
 |---|---|---|---|
@@ -290,3 +290,20 @@ These rules were found by extracting small layouts with Magic 8.3.629 and the ki
 Over all nets the estimate sums to 858.1 fF against 835.1 fF in Magic's extraction, a ratio of 1.028; `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 54.7 fF between vdd and vss where Magic finds 34.7 fF, and vss carries 545 fF against 520 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
 
 Of the estimate, `in` has 11.5 fF to vss, 1.61 fF to `out`, 1.38 fF to `x` and 0.80 fF to vb; `x` has 14.4 fF to vss, 9.1 fF to `t` and 5.1 fF to vb; `out` has 14.4 fF to vss, 11.7 fF to `t` and 3.8 fF to vb; `t` has 46.8 fF to vdd, 32.0 fF to vss, 13.4 fF to iref and 11.7 fF to `out`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` is 6 fF over and `x` and `out` about 25 fF over, most of it inside tia_input and tia_pair (section Arrays).
+
+### Wiring budgets
+
+layout/wiring.toml gives each fast net a budget of wiring in Magic's extraction of tia_core: 5 fF on `in`, 10 fF on `x`, 10 fF on `out` and 45 fF on `t`. The wiring of a net is the sum of every capacitor of the extracted netlist on it, its pieces NET__* counted as NET, as in the section above. `make wiring` extracts tia_core with signoff/tia.toml and each of the eleven arrays alone with signoff/arrays.toml, a configuration for `signoff extract` only (`signoff run` reads signoff/tia.toml alone). `morgm wiring` (src/wiring.rs) then splits each budgeted net into the share of each array that carries it, the net's wiring in that array's own extraction, and the share of the route, the core's figure less the arrays' sum. An array carries a net when the net is a port of the array's netlist, build/netlist/CELL.spice. The route's share is thus all that placing and routing change: the wires between the arrays, and whatever a neighbour or a wire over an array adds to the array's own wiring.
+
+A net past its budget fails unless signoff/pending lists a row `morgm:wiring:NET` that gives its figure in fF, and such a row under a net that meets its budget (the budget itself included) fails as well, so that it is removed once the net is met. A net missing from the core's extraction or from that of an array that carries it, and a missing or garbled budget, pending, netlist or extracted file, fail too. tests/wiring.rs holds each of these, and the split on a hand-made core of three arrays (tests/cases/wiring).
+
+The run of `make wiring` on the layout of d90c303 (build/wiring.md):
+
+| net | budget fF | extracted fF | arrays fF | each array fF | route fF |
+|---|---|---|---|---|---|
+| in | 5 | 16.14 | 10.53 | tia_input 7.04, tia_feedback 0.95, tia_cf 2.55 | 5.61 |
+| x | 10 | 34.89 | 27.68 | tia_input 10.34, tia_pair 15.04, tia_rd1 2.30 | 7.21 |
+| out | 10 | 35.21 | 25.51 | tia_pair 18.36, tia_rd2 2.08, tia_feedback 0.95, tia_load 0.95, tia_cf 3.17 | 9.70 |
+| t | 45 | 132.63 | 109.07 | tia_pair 57.65, tia_tail 51.42 | 23.55 |
+
+Every net is past its budget, and signoff/pending lists all four with these figures. The arrays carry 65% of `in`, 79% of `x`, 72% of `out` and 82% of `t`, and their sum alone is past the budget on every net: tia_input alone is past the budget of `in`, tia_pair alone past those of `x`, `out` and `t`, and tia_tail alone past that of `t`.
