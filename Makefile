@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 pass2 tables test repeat views caps antenna wiring clean
+.PHONY: all pass1 pass2 budget tables test repeat views caps antenna wiring clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 PASS1_NETLISTS := $(NETLISTS:build/%=build/pass1/%)
@@ -60,6 +60,18 @@ pass2: build/design/tia.toml
 
 build/design/tia.toml: build/pass1/layout/tia_core.parasitics.json build/pass1/netlist/tia_core.spice $(wildcard tables/gmid/*.csv tables/gmid/extracted/*.csv) tables/wells.csv $(MORGM)
 	$(MORGM) size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out $@
+
+# WIRING BUDGETS: pass 2 on the same estimate with the wiring of each named net scaled to at most
+# its budget (doc/tia_core.md, section Sizing, subsection Wiring budgets). A trial, not part of the
+# build or of `make test`: it writes only build/budget (its design file, its bandgap decks and runs,
+# and report.md), runs every time it is asked, and prints the wiring and the predicted figures.
+BUDGET ?= in=5,x=10,out=10,t=45
+budget: build/pass1/layout/tia_core.parasitics.json build/pass1/netlist/tia_core.spice $(MORGM)
+	mkdir -p build/budget
+	$(MORGM) size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted \
+		--budget $(BUDGET) --out build/budget/tia.toml --bandgap-decks build/budget/decks --runs build/budget/runs > build/budget/report.md \
+		|| { cat build/budget/report.md; exit 1; }
+	cat build/budget/report.md
 
 $(NETLISTS) build/benches/design.inc &: build/design/tia.toml layout/arrays.toml $(MORGM)
 	$(MORGM) netlist --design $< --pass build

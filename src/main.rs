@@ -135,6 +135,11 @@ enum Command {
         /// grid points sized at once (default: one a core)
         #[arg(long)]
         jobs: Option<usize>,
+        /// pass 2 as a trial: each named net's wiring scaled to at most its budget, as net=fF,...;
+        /// a coupling takes the smaller factor min(1, budget/total) of its two nets. Writes only to
+        /// its own --out, never to either pass's design file
+        #[arg(long, value_delimiter = ',', requires = "estimate")]
+        budget: Vec<String>,
     },
     /// Reduces a bench's run folder to its figures, as the bench's post step
     Bench {
@@ -271,6 +276,25 @@ fn bias_levels(list: &[String]) -> Result<BTreeMap<String, f64>, String> {
     }
     Ok(levels)
 }
+
+/// A path made absolute and its . and .. resolved, so that two spellings of one file compare equal.
+fn plain_path(path: &Path) -> Result<PathBuf, String> {
+    let absolute = std::path::absolute(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let mut plain = PathBuf::new();
+    for part in absolute.components() {
+        match part {
+            std::path::Component::CurDir => {}
+            std::path::Component::ParentDir => {
+                plain.pop();
+            }
+            other => plain.push(other),
+        }
+    }
+    Ok(plain)
+}
+
+/// The design files of the two passes, which a budget run must never write.
+const PASS_DESIGNS: [&str; 2] = ["build/pass1/design.toml", "build/design/tia.toml"];
 
 /// Threads for a parallel step: as asked, or one a core.
 fn workers(jobs: Option<usize>) -> usize {
@@ -442,14 +466,28 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
-        Command::Size { limits, tables, wells, out, decks, estimate, netlist: netlist_path, schematic_tables, arrays, bandgap_decks, runs, jobs } => {
+        Command::Size { limits, tables, wells, out, decks, estimate, netlist: netlist_path, schematic_tables, arrays, bandgap_decks, runs, jobs, budget } => {
             let workers = workers(jobs);
+            // A BUDGET RUN is pass 2 on scaled wiring, a trial that writes only its own file
+            let budget = if budget.is_empty() { None } else { Some(sizing::Budget::parse(&budget)?) };
+            if budget.is_some() {
+                for design in PASS_DESIGNS {
+                    if plain_path(&out)? == plain_path(Path::new(design))? {
+                        return Err(format!("--budget writes a trial, not {design}: give it an --out of its own"));
+                    }
+                }
+            }
             // PASS 1 sizes with the wiring allowance, pass 2 with the estimate of pass 1's layout
             let (mut library, targets) = match &estimate {
                 None => (sizing::Library::read(&limits, &tables, &wells)?, sizing::Targets::from_limits(&limits)?),
                 Some(path) => {
                     let drawn = sizing::Drawn::read(path, &netlist_path, &arrays)?;
-                    (sizing::Library::read_drawn(&limits, &tables, &schematic_tables, &wells, drawn)?, sizing::Targets::drawn(&limits)?)
+                    if let Some(budget) = &budget {
+                        budget.check_nets(&drawn.nets)?;
+                    }
+                    let mut library = sizing::Library::read_drawn(&limits, &tables, &schematic_tables, &wells, drawn)?;
+                    library.budget = budget.clone();
+                    (library, sizing::Targets::drawn(&limits)?)
                 }
             };
             let mut design = sizing::size(&library, &targets, workers)?;
@@ -461,6 +499,13 @@ fn run(cli: Cli) -> Result<(), String> {
                     netlist_path.display(),
                     drawn.digest
                 );
+                if let Some(budget) = &budget {
+                    design.note = format!(
+                        "Budget run of pass 2, a trial and no design of the build: {} The wiring of {} is scaled to at most its budget, each coupling by the smaller factor min(1, budget/total) of its two nets.",
+                        design.note,
+                        budget.0.keys().cloned().collect::<Vec<_>>().join(", ")
+                    );
+                }
             }
 
             // BANDGAP, for the TIA's vb and Iref
@@ -483,6 +528,9 @@ fn run(cli: Cli) -> Result<(), String> {
             design.bandgap = Some(sized);
             write(&out, &sizing::write_design(&design)?)?;
             println!("morgm size: wrote {}", out.display());
+            if let (Some(budget), sizing::Wiring::Drawn(drawn)) = (&budget, &library.wiring) {
+                println!("\n{}", sizing::budget_report(&design, budget, &drawn.scaled(&design.sizes)));
+            }
             if estimate.is_some() {
                 return Ok(());
             }

@@ -77,6 +77,8 @@ pub struct Library {
     tables: Vec<(Table, Table)>,
     iref: Vec<Option<f64>>,
     pub wiring: Wiring,
+    /// pass 2 only: the wiring budgets that the drawn couplings are scaled to (morgm size --budget)
+    pub budget: Option<Budget>,
     /// the schematic form's tables, for the prediction of the schematic benches, where the
     /// sizing tables are of the extracted form
     schematic: Option<Vec<(Table, Table)>>,
@@ -97,7 +99,7 @@ impl Library {
         let corners = gmid::corners(limits_file)?;
         let pairs = read_tables(&corners, tables)?;
         let iref = vec![None; corners.len()];
-        Ok(Library { corners, wells: crate::wells::Table::read(wells)?, tables: pairs, iref, wiring: Wiring::Allowance, schematic: None })
+        Ok(Library { corners, wells: crate::wells::Table::read(wells)?, tables: pairs, iref, wiring: Wiring::Allowance, budget: None, schematic: None })
     }
 
     /// Pass 2: the extracted form's tables and the drawn wiring; the schematic form's tables
@@ -125,6 +127,9 @@ impl Library {
         if let Wiring::Drawn(drawn) = &self.wiring {
             around.wiring_ff = [0.0; 4];
             around.coupling = drawn.scaled(sizes);
+            if let Some(budget) = &self.budget {
+                around.coupling = budget.apply(&around.coupling).into_iter().map(|coupling| tia::Coupling { ff: rounded(coupling.ff), ..coupling }).collect();
+            }
         }
         Ok(around)
     }
@@ -162,6 +167,8 @@ pub struct Drawn {
     pub parts: Vec<Part>,
     /// the devices of each array, from the arrays file
     pub devices: BTreeMap<String, Vec<String>>,
+    /// every net of the netlist that the estimate was drawn from
+    pub nets: Vec<String>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -258,7 +265,8 @@ impl Drawn {
             parts.push(Part { array: Some(array.clone()), length, couplings });
         }
         parts.push(Part { array: None, length: 1.0, couplings: rest });
-        Ok(Drawn { estimate: estimate.display().to_string(), digest: file.digest.clone(), parts, devices })
+        let nets = nets.into_iter().cloned().collect();
+        Ok(Drawn { estimate: estimate.display().to_string(), digest: file.digest.clone(), parts, devices, nets })
     }
 
     /// The couplings at other sizes: each array's own part scaled by its drawn length against
@@ -290,6 +298,107 @@ pub fn coupling_totals(couplings: &[tia::Coupling]) -> BTreeMap<String, f64> {
         *totals.entry(coupling.b.clone()).or_default() += coupling.ff;
     }
     totals
+}
+
+// WIRING BUDGETS, a trial of pass 2
+
+/// Budgets on the total wiring of named nets, in fF, as `morgm size --budget in=5,x=10` gives
+/// them. Pass 2 with a budget scales the couplings that it reads so that each named net's total
+/// is at most its budget: each named net has the factor min(1, budget/total), every other net 1,
+/// and a coupling takes the smaller factor of its two nets.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(transparent)]
+pub struct Budget(pub BTreeMap<String, f64>);
+
+impl Budget {
+    /// Reads a list of net=fF items. An empty list, an item without '=', a net named twice and
+    /// a value that is not a number of fF greater than 0 fail.
+    pub fn parse(items: &[String]) -> Result<Budget, String> {
+        let mut nets = BTreeMap::new();
+        for item in items {
+            let (net, value) = item.split_once('=').ok_or_else(|| format!("--budget {item}: net=fF expected"))?;
+            let net = net.trim();
+            if net.is_empty() {
+                return Err(format!("--budget {item}: no net named"));
+            }
+            let ff = value.trim().parse::<f64>().ok().filter(|ff| ff.is_finite() && *ff > 0.0).ok_or_else(|| format!("--budget {item}: '{}' is not a number of fF greater than 0", value.trim()))?;
+            if nets.insert(net.to_string(), ff).is_some() {
+                return Err(format!("--budget names {net} twice"));
+            }
+        }
+        if nets.is_empty() {
+            return Err("--budget names no net".into());
+        }
+        Ok(Budget(nets))
+    }
+
+    /// Fails on a net that is not among `known`, the nets of the estimate's netlist.
+    pub fn check_nets(&self, known: &[String]) -> Result<(), String> {
+        match self.0.keys().find(|net| !known.contains(net)) {
+            Some(net) => Err(format!("--budget names {net}, which is no net of the netlist ({})", known.join(", "))),
+            None => Ok(()),
+        }
+    }
+
+    /// Each named net's factor on these couplings: min(1, budget/total).
+    pub fn factors(&self, couplings: &[tia::Coupling]) -> BTreeMap<String, f64> {
+        let totals = coupling_totals(couplings);
+        self.0
+            .iter()
+            .map(|(net, budget)| {
+                let total = totals.get(net).copied().unwrap_or(0.0);
+                (net.clone(), if total > *budget { budget / total } else { 1.0 })
+            })
+            .collect()
+    }
+
+    /// The couplings scaled to the budgets: each by the smaller factor of its two nets, a net
+    /// outside the budget counting as 1, so every named net ends at or under its budget.
+    pub fn apply(&self, couplings: &[tia::Coupling]) -> Vec<tia::Coupling> {
+        let factors = self.factors(couplings);
+        let factor = |net: &str| factors.get(net).copied().unwrap_or(1.0);
+        couplings.iter().map(|coupling| tia::Coupling { ff: coupling.ff * factor(&coupling.a).min(factor(&coupling.b)), ..coupling.clone() }).collect()
+    }
+
+    /// As the option writes it: in=5,x=10.
+    pub fn text(&self) -> String {
+        self.0.iter().map(|(net, ff)| format!("{net}={ff}")).collect::<Vec<_>>().join(",")
+    }
+}
+
+/// The report of a budget run: each named net's wiring as read at the chosen sizes and as
+/// scaled, the predicted figures at every corner and the chosen sizes.
+pub fn budget_report(design: &Design, budget: &Budget, read: &[tia::Coupling]) -> String {
+    let (before, after) = (coupling_totals(read), coupling_totals(&design.surround.coupling));
+    let mut text = format!("Pass 2 with the wiring budgets {}\n\n| net | read (fF) | budget (fF) | scaled (fF) |\n|---|---|---|---|\n", budget.text());
+    for (net, ff) in &budget.0 {
+        let value = |totals: &BTreeMap<String, f64>| totals.get(net).copied().unwrap_or(0.0);
+        text += &format!("| {net} | {:.2} | {ff} | {:.2} |\n", value(&before), value(&after));
+    }
+    text += "\n| corner | Zt (dBΩ) | bandwidth (GHz) | peaking (dB) | dip (dB) | noise (pA/√Hz) | supply (mA) |\n|---|---|---|---|---|---|---|\n";
+    for figures in &design.corner {
+        let p = &figures.prediction;
+        text += &format!("| {} | {:.2} | {:.3} | {:.2} | {:.2} | {:.2} | {:.3} |\n", p.corner, p.zt_dbohm, p.bw_ghz, p.peaking_db, p.dip_db, p.in_pa_rthz, p.idd_ma);
+    }
+    let sizes = &design.sizes;
+    let typical = design.corner.iter().find(|figures| figures.prediction.corner == "tt").map(|figures| &figures.operating_point);
+    let ohm = |value: Option<f64>| value.map_or("?".to_string(), |ohm| format!("{ohm:.0} Ω"));
+    text += &format!(
+        "\nSizes: Vb {} V, M1 {} units, RD1 {} at tt, pair unit {} µm, tail unit {} µm, Iref {} µA, RF {} at tt, CF {} × {} µm\n",
+        sizes.vb,
+        sizes.m1_units,
+        ohm(typical.map(|point| point.rd1_ohm)),
+        sizes.pair_unit_um,
+        sizes.tail_unit_um,
+        sizes.iref_ua,
+        ohm(typical.map(|point| point.rf_ohm)),
+        sizes.cf_um,
+        sizes.cf_um
+    );
+    if let Some(slow) = design.corner.iter().find(|figures| figures.prediction.corner == "slow") {
+        text += &format!("\nAt slow: {} GHz, {:.2} dB of peaking, Zt {:.2} dBΩ\n", slow.prediction.bw_ghz, slow.prediction.peaking_db, slow.prediction.zt_dbohm);
+    }
+    text
 }
 
 /// How far the final layout's estimate may lie from what pass 2 read, on in, x, out and t.
@@ -612,6 +721,9 @@ pub struct Design {
     pub search: BTreeMap<String, usize>,
     pub corner: Vec<CornerFigures>,
     pub bandgap: Option<crate::bandgap::Design>,
+    /// a budget run's wiring budgets (morgm size --budget), which no design of the build has
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub budget: Option<Budget>,
 }
 
 impl Design {
@@ -730,6 +842,7 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
         search,
         corner,
         bandgap: None,
+        budget: library.budget.clone(),
     })
 }
 

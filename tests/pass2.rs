@@ -146,3 +146,106 @@ fn array_lengths_count_the_units_of_each_arrays_devices() {
     assert_eq!(lengths.len(), 2, "a unit of no array counts nowhere");
     let _ = root();
 }
+
+// WIRING BUDGETS (morgm size --budget)
+
+fn coupling(a: &str, b: &str, ff: f64) -> morgm::tia::Coupling {
+    morgm::tia::Coupling { a: a.into(), b: b.into(), ff }
+}
+
+fn budget(items: &[&str]) -> Result<sizing::Budget, String> {
+    sizing::Budget::parse(&items.iter().map(|item| item.to_string()).collect::<Vec<_>>())
+}
+
+/// in 10 fF (budget 5, factor 1/2), x 18 fF (budget 6, factor 1/3), t 26 fF and out 2 fF, both
+/// under their budgets (factor 1); vss and vdd are outside the list.
+fn hand_made(in_x_order: bool) -> Vec<morgm::tia::Coupling> {
+    let in_x = if in_x_order { coupling("in", "x", 2.0) } else { coupling("x", "in", 2.0) };
+    let x_t = if in_x_order { coupling("x", "t", 4.0) } else { coupling("t", "x", 4.0) };
+    vec![coupling("in", "vss", 8.0), in_x, coupling("vss", "x", 12.0), x_t, coupling("t", "vdd", 20.0), coupling("out", "t", 2.0)]
+}
+
+#[test]
+fn budgets_scale_each_coupling_by_the_smaller_factor_of_its_nets() {
+    let limits = budget(&["in=5", "x=6", "t=30", "out=10"]).unwrap();
+    for order in [true, false] {
+        let list = hand_made(order);
+        let factors = limits.factors(&list);
+        assert_eq!(factors["in"], 0.5);
+        assert!((factors["x"] - 1.0 / 3.0).abs() < 1e-12);
+        assert_eq!(factors["t"], 1.0, "a budget above the total leaves the net's factor at 1");
+        assert_eq!(factors["out"], 1.0);
+
+        let scaled = limits.apply(&list);
+        let ff = |a: &str, b: &str| scaled.iter().find(|c| (c.a == a && c.b == b) || (c.a == b && c.b == a)).unwrap().ff;
+        assert!((ff("in", "x") - 2.0 / 3.0).abs() < 1e-12, "in and x take x's smaller factor, whichever net comes first");
+        assert!((ff("x", "t") - 4.0 / 3.0).abs() < 1e-12, "x and t take x's factor, whichever net comes first");
+        assert_eq!(ff("in", "vss"), 4.0, "a net outside the list counts as 1");
+        assert_eq!(ff("t", "vdd"), 20.0, "two nets of factor 1 keep their coupling");
+        assert_eq!(ff("out", "t"), 2.0, "a net under its budget keeps its coupling to another such net");
+
+        let totals = sizing::coupling_totals(&scaled);
+        for (net, limit) in &limits.0 {
+            assert!(totals[net] <= limit * (1.0 + 1e-12), "{net}: {} fF over its budget of {limit} fF", totals[net]);
+        }
+        assert!((totals["x"] - 6.0).abs() < 1e-12, "the net with the smallest factor ends at its budget");
+        assert!((totals["in"] - (4.0 + 2.0 / 3.0)).abs() < 1e-12, "in ends under its budget, its coupling to x cut to x's factor");
+        assert_eq!(totals["out"], 2.0, "a budget above the total leaves the net as it is");
+    }
+}
+
+#[test]
+fn a_budget_naming_a_net_twice_unknown_negative_or_garbled_fails() {
+    let parsed = budget(&["in=5", " x = 10 ", "out=10.5", "t=4.5e1"]).unwrap();
+    assert_eq!(parsed.0.len(), 4);
+    assert_eq!(parsed.0["x"], 10.0);
+    assert_eq!(parsed.0["t"], 45.0);
+
+    let error = budget(&["in=5", "x=10", "in=6"]).unwrap_err();
+    assert!(error.contains("in twice"), "{error}");
+    for item in ["in=-5", "in=0", "in=abc", "in=5fF", "in=", "in", "=5", "in=NaN", "in=inf", "in=5=6"] {
+        let error = budget(&[item]).unwrap_err();
+        assert!(error.contains("--budget"), "{item}: {error}");
+    }
+    assert!(budget(&[]).is_err(), "an empty budget names no net");
+
+    // a net that the estimate's netlist does not hold
+    let digest = parasitics::digest(NETLIST.as_bytes());
+    let (json, netlist, arrays) = inputs("pass2_budget_nets", &estimate(&digest));
+    let drawn = Drawn::read(&json, &netlist, &arrays).unwrap();
+    budget(&["in=5", "x=10", "out=10"]).unwrap().check_nets(&drawn.nets).unwrap();
+    let error = budget(&["in=5", "tt=45"]).unwrap().check_nets(&drawn.nets).unwrap_err();
+    assert!(error.contains("tt") && error.contains("no net"), "{error}");
+}
+
+/// Runs `morgm size` from the project's root and returns whether it passed and its stderr.
+fn size(args: &[&str]) -> (bool, String) {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_morgm")).current_dir(root()).arg("size").args(args).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+#[test]
+fn a_budget_run_refuses_its_faults_before_writing_anything() {
+    let digest = parasitics::digest(NETLIST.as_bytes());
+    let (json, netlist, arrays) = inputs("pass2_budget_command", &estimate(&digest));
+    let out = json.with_file_name("budget.toml");
+    let _ = std::fs::remove_file(&out);
+    let (json, netlist, arrays, out) = (json.display().to_string(), netlist.display().to_string(), arrays.display().to_string(), out.display().to_string());
+    let pass2 = |budget: &str, out: &str| size(&["--estimate", &json, "--netlist", &netlist, "--arrays", &arrays, "--tables", "tables/gmid/extracted", "--budget", budget, "--out", out]);
+
+    for (budget, message) in [("in=5,x=10,in=6", "in twice"), ("in=5,q=10", "q, which is no net"), ("in=-5", "greater than 0"), ("in=five", "'five'")] {
+        let (passed, stderr) = pass2(budget, &out);
+        assert!(!passed && stderr.contains(message), "{budget}: {stderr}");
+    }
+    assert!(!std::path::Path::new(&out).exists(), "a refused budget run wrote a design");
+
+    // never over either pass's design file, however the path is spelt
+    for design in ["build/design/tia.toml", "./build/design/../design/tia.toml", "build/pass1/design.toml"] {
+        let (passed, stderr) = pass2("in=5", design);
+        assert!(!passed && stderr.contains("--budget writes a trial"), "{design}: {stderr}");
+    }
+
+    // a budget belongs to pass 2
+    let (passed, stderr) = size(&["--budget", "in=5", "--out", &out]);
+    assert!(!passed && stderr.contains("--estimate"), "{stderr}");
+}

@@ -52,7 +52,7 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 ## TIA core sizing
 
-`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking and the dip before the peak, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and both crossings. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out build/design/tia.toml` is pass 2, which reads the estimate of pass 1's layout in place of the allowance and stops on an estimate that is missing, garbled, partial or of another netlist. `morgm netlist --design DESIGN --pass TREE` writes TREE/netlist/tia_core.spice and TREE/netlist/bandgap.spice, one instance a unit, each array's part of the core as TREE/netlist/CELL.spice, and TREE/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner); the trees are build/pass1 and build. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
+`morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking and the dip before the peak, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and both crossings. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out build/design/tia.toml` is pass 2, which reads the estimate of pass 1's layout in place of the allowance and stops on an estimate that is missing, garbled, partial or of another netlist. With `--budget in=5,x=10,out=10,t=45` pass 2 is a trial that scales the wiring of each named net to at most its budget, each coupling by the smaller factor min(1, budget/total) of its two nets, and writes only its own `--out`; `make budget` runs it into build/budget/tia.toml and prints the predicted figures (doc/tia_core.md, section Sizing, subsection Wiring budgets). `morgm netlist --design DESIGN --pass TREE` writes TREE/netlist/tia_core.spice and TREE/netlist/bandgap.spice, one instance a unit, each array's part of the core as TREE/netlist/CELL.spice, and TREE/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner); the trees are build/pass1 and build. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
 ## TIA block and its testbenches
 

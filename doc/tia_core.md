@@ -128,6 +128,28 @@ Pass 2 reads build/pass1/layout/tia_core.parasitics.json, which holds each net's
 
 Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agree within 3.5%, and with the doubled wires of `in`, `x` and `out` within 3.1%.
 
+### Wiring budgets
+
+Before the core is redrawn, pass 2 checks the budgets that the redrawn wiring must meet on Magic's extraction: 5 fF on `in`, 10 fF on `x`, 10 fF on `out` and 45 fF on `t`, against about 16, 35, 35 and 133 fF on d90c303's layout. `make budget` runs pass 2 on the estimate of pass 1's layout as `make pass2` does, with `--budget in=5,x=10,out=10,t=45` (`make budget BUDGET=...` for others):
+
+    morgm size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted \
+        --budget in=5,x=10,out=10,t=45 --out build/budget/tia.toml --bandgap-decks build/budget/decks --runs build/budget/runs
+
+At every point that the search sizes, the couplings are first read and scaled to the point's units as in the subsection above, and then each named net gets the factor min(1, budget/total) of its total over those couplings, every other net the factor 1, and each coupling is multiplied by the smaller factor of its two nets. A coupling of a named net so keeps at most that net's factor of itself, and every named net ends at or under its budget (within the design file's rounding to five significant digits); a net coupled to a net with a smaller factor ends under it. A net under its budget keeps its couplings to every net that is not cut harder. Everything else of pass 2 runs as usual: the search, RF and CF chosen again, the bandgap and the final figures. The run writes only build/budget (its design file, which records the budgets under `[budget]` and says in its note that it is a trial, the bandgap's VBE decks and runs, and report.md, which `make budget` prints), and `morgm size` refuses a budget whose `--out` is either pass's design file, a net named twice, a net that the estimate's netlist lacks, and a value that is not a number of fF above 0 (tests/pass2.rs). `make budget` is not part of the build or of `make test`: it holds no limit, and it runs every time it is asked, in 12.5 s on 8 cores once pass 1's layout exists.
+
+On the estimate of d90c303's pass-1 layout (digest fnv1a64:2e08f1c70a9f9c4c), the run of `make budget` chose Vb 0.24 V, 11 units of M1, RD1 1.7 kΩ, a pair unit of 16 µm, a tail unit of 40 µm, Iref 190 µA, RF 699 Ω at tt and CF 8.5 × 8.5 µm, which is pass 1's DC point (RD1 and RD2 drawn as in pass 1) with RF (2.45 µm against 2.55 µm) and CF (against 9 µm) chosen again, against pass 2's 0.25 V, 12 units, 1.6 kΩ, 16 µm, 32 µm and 160 µA on the drawn wiring. At that point the estimate scaled to its units holds 14.85, 32.61, 34.68 and 148.70 fF on `in`, `x`, `out` and `t`, and the budgets take them to 4.89, 9.95, 10.00 and 44.83 fF. Its predicted figures, without wiring resistance:
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| Zt (dBΩ) | 55.44 | 56.08 | 54.83 | 56.42 |
+| bandwidth (GHz) | 5.97 | 5.20 | 7.03 | 5.69 |
+| peaking (dB) | 0.51 | 0.55 | 0.57 | 0.29 |
+| dip before the peak (dB) | −1.24 | −1.26 | −1.24 | −1.82 |
+| input noise (pA/√Hz) | 9.29 | 9.70 | 8.54 | 7.90 |
+| supply current, core (mA) | 2.378 | 2.029 | 2.831 | 1.971 |
+
+The slow bandwidth is 5.2015 GHz, so the budgets meet the 5.2 GHz that the redraw asks of them and are not tightened, but by 1.5 MHz: the same run with all four budgets scaled by one common factor gives 5.304, 5.255, 5.197, 5.192, 5.177, 5.153 and 5.106 GHz at slow for 0.8, 0.9, 1.01, 1.02, 1.05, 1.1 and 1.2, each at the same DC point, so an overshoot of 1% on all four already falls under 5.2 GHz. With sizing's peaking target at 1.2 dB in place of 1.0 dB (a one-off change of PEAKING_MARGIN_DB from 0.5 to 0.3 dB, reverted and not kept), the same budget run chose Vb 0.23 V, 11 units, RD1 2.0 kΩ, 16 µm, 32 µm, 180 µA, RF 674 Ω and CF 9 µm, and predicted 5.25 GHz at slow (5.2491) with 1.14 dB of peaking, 55.73 dBΩ and 10.07 pA/√Hz, its least Zt 54.51 dBΩ at fast against the 54.5 dBΩ of the guard band.
+
 ## Model
 
 The small-signal model has the nodes `in`, `x`, `out`, `t`, `nb`, `nd` and `vb`. Each MOS device enters with gm, gds, its drain noise and a charge-conserving capacitance matrix built from the tables' Cgg, Cgd, Cdg and Cdd, with the bulk on the source as in every device of the core. The Cdg column was added to the tables for this, because with reciprocal capacitances alone the model read the peaking low against ngspice. VDS past the tables' 0.6 V (M2 and ML) is reached by extending the current with the table's own gds. Resistors carry the kit's sheet, head and temperature terms and their end capacitance, and CF the kit's cmim terms. In pass 2 each capacitor of the estimate joins its two nets, a net outside the model's nodes counting as AC ground. The model has no wiring resistance.
