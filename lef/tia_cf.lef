@@ -7,14 +7,14 @@ MACRO tia_cf
     CLASS BLOCK  ;
     FOREIGN tia_cf 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 11.980 BY 13.130 ;
+    SIZE 12.480 BY 13.630 ;
     SYMMETRY X Y ;
     PIN in
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.800 11.420 6.180 11.800 ;
+                RECT 6.050 11.920 6.430 12.300 ;
         END
     END in
     PIN out
@@ -22,7 +22,7 @@ MACRO tia_cf
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.800 1.000 6.180 1.380 ;
+                RECT 6.050 1.000 6.430 1.380 ;
         END
     END out
     PIN vss
@@ -30,20 +30,20 @@ MACRO tia_cf
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 6.315 0.355 6.815 ;
+                RECT 0.065 6.565 0.355 7.065 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 11.980 13.130 ;
+            RECT 0.000 0.000 12.480 13.630 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 11.980 13.130 ;
+            RECT 0.000 0.000 12.480 13.630 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 11.980 13.130 ;
+            RECT 0.000 0.000 12.480 13.630 ;
         LAYER Metal5 ;
-            RECT 0.000 0.000 11.980 13.130 ;
+            RECT 0.000 0.000 12.480 13.630 ;
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 11.980 13.130 ;
+            RECT 0.000 0.000 12.480 13.630 ;
     END
 END tia_cf
 END LIBRARY

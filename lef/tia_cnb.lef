@@ -7,14 +7,14 @@ MACRO tia_cnb
     CLASS BLOCK  ;
     FOREIGN tia_cnb 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 98.810 BY 12.040 ;
+    SIZE 98.810 BY 11.060 ;
     SYMMETRY X Y ;
     PIN iref
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 2.100 97.710 2.390 ;
+                RECT 1.100 1.100 97.710 1.900 ;
         END
     END iref
     PIN vdd
@@ -22,19 +22,17 @@ MACRO tia_cnb
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 5.330 98.535 5.620 ;
+                RECT 0.275 4.840 98.535 5.130 ;
         END
     END vdd
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 98.810 12.040 ;
+            RECT 0.000 0.000 98.810 11.060 ;
         LAYER Metal2 ;
-            RECT 0.275 1.100 98.535 1.390 ;
-            RECT 0.275 10.650 98.535 10.940 ;
-            RECT 1.100 7.420 97.710 7.710 ;
-            RECT 0.275 6.420 98.535 6.710 ;
+            RECT 0.275 9.670 98.535 9.960 ;
+            RECT 1.100 5.930 97.710 6.730 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 98.810 12.040 ;
+            RECT 0.000 0.000 98.810 11.060 ;
     END
 END tia_cnb
 END LIBRARY

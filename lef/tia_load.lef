@@ -7,14 +7,14 @@ MACRO tia_load
     CLASS BLOCK  ;
     FOREIGN tia_load 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.810 BY 7.300 ;
+    SIZE 5.810 BY 7.320 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.890 4.920 2.180 ;
+                RECT 0.890 0.890 4.920 1.180 ;
         END
     END out
     PIN vdd
@@ -22,7 +22,7 @@ MACRO tia_load
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 5.620 4.920 5.910 ;
+                RECT 0.890 4.620 4.920 5.420 ;
         END
     END vdd
     PIN vss
@@ -30,14 +30,12 @@ MACRO tia_load
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 6.120 5.745 6.410 ;
+                RECT 0.065 5.630 5.745 6.430 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 5.810 7.300 ;
-        LAYER Metal2 ;
-            RECT 0.065 0.890 5.745 1.180 ;
+            RECT 0.000 0.000 5.810 7.320 ;
     END
 END tia_load
 END LIBRARY

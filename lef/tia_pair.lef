@@ -7,61 +7,62 @@ MACRO tia_pair
     CLASS BLOCK  ;
     FOREIGN tia_pair 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 29.750 BY 17.040 ;
+    SIZE 25.360 BY 27.750 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 1.100 6.330 28.650 6.620 ;
+            LAYER Metal3 ;
+                RECT 1.800 0.000 2.700 0.900 ;
         END
     END out
     PIN t
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 0.275 7.830 29.475 8.120 ;
+            LAYER Metal3 ;
+                RECT 21.960 7.085 23.160 24.895 ;
         END
     END t
     PIN vb
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 1.100 2.100 28.650 2.390 ;
+            LAYER Metal3 ;
+                RECT 0.000 26.850 0.900 27.750 ;
         END
     END vb
     PIN vss
         DIRECTION INOUT ;
         USE GROUND ;
         PORT
-            LAYER Metal2 ;
-                RECT 1.100 7.330 28.650 7.620 ;
+            LAYER Metal3 ;
+                RECT 24.160 11.925 25.360 18.055 ;
         END
     END vss
     PIN x
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
-            LAYER Metal2 ;
-                RECT 1.100 3.100 28.650 3.390 ;
+            LAYER Metal3 ;
+                RECT 3.600 0.000 4.500 0.900 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 29.750 17.040 ;
+            RECT 0.000 0.000 25.360 27.750 ;
         LAYER Metal2 ;
-            RECT 0.275 1.100 29.475 1.390 ;
-            RECT 1.100 14.150 28.650 14.440 ;
-            RECT 1.100 15.150 28.650 15.440 ;
-            RECT 0.275 15.650 29.475 15.940 ;
-            RECT 1.100 10.920 28.650 11.210 ;
-            RECT 1.100 9.920 28.650 10.210 ;
-            RECT 0.275 8.920 29.475 9.210 ;
+            RECT 0.000 0.000 25.360 27.750 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 29.750 17.040 ;
+            RECT 1.900 5.830 20.260 6.120 ;
+            RECT 0.100 2.600 20.260 2.890 ;
+            RECT 3.700 8.440 20.260 8.730 ;
+            RECT 3.700 14.280 20.260 14.570 ;
+            RECT 1.900 23.350 20.260 23.640 ;
+            RECT 0.100 20.120 20.260 20.410 ;
+        LAYER Metal4 ;
+            RECT 0.000 0.000 25.360 27.750 ;
     END
 END tia_pair
 END LIBRARY

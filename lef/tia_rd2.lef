@@ -7,14 +7,14 @@ MACRO tia_rd2
     CLASS BLOCK  ;
     FOREIGN tia_rd2 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 14.770 BY 8.610 ;
+    SIZE 13.270 BY 13.520 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.890 13.880 2.180 ;
+                RECT 0.890 2.400 12.380 2.690 ;
         END
     END out
     PIN vss
@@ -22,14 +22,14 @@ MACRO tia_rd2
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 7.430 14.705 7.720 ;
+                RECT 0.065 11.830 13.205 12.630 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 14.770 8.610 ;
+            RECT 0.000 0.000 13.270 13.520 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 14.705 1.180 ;
+            RECT 0.065 0.890 13.205 1.690 ;
     END
 END tia_rd2
 END LIBRARY

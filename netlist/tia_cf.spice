@@ -1,4 +1,4 @@
 * tia_cf written by morgm netlist from build/netlist/tia_core.spice
 .subckt tia_cf in out vss
-XCF in out cap_cmim w=9u l=9u
+XCF in out cap_cmim w=9.5u l=9.5u
 .ends tia_cf

@@ -43,4 +43,5 @@ XCVB_40 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_41 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_42 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_43 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
+XCVB_44 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 .ends tia_cvb
