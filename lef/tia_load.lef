@@ -7,7 +7,7 @@ MACRO tia_load
     CLASS BLOCK  ;
     FOREIGN tia_load 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 5.810 BY 7.320 ;
+    SIZE 5.810 BY 7.350 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
@@ -30,12 +30,12 @@ MACRO tia_load
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 5.630 5.745 6.430 ;
+                RECT 0.065 5.660 5.745 6.460 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 5.810 7.320 ;
+            RECT 0.000 0.000 5.810 7.350 ;
     END
 END tia_load
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO tia_pair
     CLASS BLOCK  ;
     FOREIGN tia_pair 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 25.360 BY 27.750 ;
+    SIZE 25.360 BY 27.840 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
@@ -22,7 +22,7 @@ MACRO tia_pair
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 21.960 7.085 23.160 24.895 ;
+                RECT 21.960 6.730 23.160 25.340 ;
         END
     END t
     PIN vb
@@ -30,7 +30,7 @@ MACRO tia_pair
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 0.000 26.850 0.900 27.750 ;
+                RECT 0.000 26.940 0.900 27.840 ;
         END
     END vb
     PIN vss
@@ -38,7 +38,7 @@ MACRO tia_pair
         USE GROUND ;
         PORT
             LAYER Metal3 ;
-                RECT 24.160 11.925 25.360 18.055 ;
+                RECT 24.160 11.600 25.360 18.470 ;
         END
     END vss
     PIN x
@@ -51,18 +51,18 @@ MACRO tia_pair
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 25.360 27.750 ;
+            RECT 0.000 0.000 25.360 27.840 ;
         LAYER Metal2 ;
-            RECT 0.000 0.000 25.360 27.750 ;
+            RECT 0.000 0.000 25.360 27.840 ;
         LAYER Metal3 ;
             RECT 1.900 5.830 20.260 6.120 ;
             RECT 0.100 2.600 20.260 2.890 ;
-            RECT 3.700 8.440 20.260 8.730 ;
-            RECT 3.700 14.280 20.260 14.570 ;
-            RECT 1.900 23.350 20.260 23.640 ;
-            RECT 0.100 20.120 20.260 20.410 ;
+            RECT 3.700 8.470 20.260 8.760 ;
+            RECT 3.700 14.340 20.260 14.630 ;
+            RECT 1.900 23.440 20.260 23.730 ;
+            RECT 0.100 20.210 20.260 20.500 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 25.360 27.750 ;
+            RECT 0.000 0.000 25.360 27.840 ;
     END
 END tia_pair
 END LIBRARY

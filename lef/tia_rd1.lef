@@ -7,14 +7,14 @@ MACRO tia_rd1
     CLASS BLOCK  ;
     FOREIGN tia_rd1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 13.570 BY 12.770 ;
+    SIZE 13.570 BY 12.800 ;
     SYMMETRY X Y ;
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.390 12.680 2.190 ;
+                RECT 0.890 1.420 12.680 2.220 ;
         END
     END vdd
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_rd1
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 11.590 13.505 11.880 ;
+                RECT 0.065 11.620 13.505 11.910 ;
         END
     END vss
     PIN x
@@ -30,12 +30,12 @@ MACRO tia_rd1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.900 12.680 3.190 ;
+                RECT 0.890 2.930 12.680 3.220 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 13.570 12.770 ;
+            RECT 0.000 0.000 13.570 12.800 ;
         LAYER Metal2 ;
             RECT 0.065 0.890 13.505 1.180 ;
     END

@@ -17,6 +17,7 @@ XMP4_7 ng g vdd vdd sg13_lv_pmos w=12u l=2u ng=1
 XMP4_8 ng g vdd vdd sg13_lv_pmos w=12u l=2u ng=1
 * CORE
 XQ1_1 a a vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ1_2 a a vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_1 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_2 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_3 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
@@ -25,24 +26,32 @@ XQ2_5 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_6 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_7 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_8 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XR1_1 b r1_1 vss rppd w=0.5u l=11.06u
-XR1_2 c r1_1 vss rppd w=0.5u l=11.06u
-XR2A_1 a r2a_1 vss rppd w=0.5u l=17.93u
-XR2A_2 r2a_2 r2a_1 vss rppd w=0.5u l=17.93u
-XR2A_3 r2a_2 r2a_3 vss rppd w=0.5u l=17.93u
-XR2A_4 r2a_4 r2a_3 vss rppd w=0.5u l=17.93u
-XR2A_5 r2a_4 r2a_5 vss rppd w=0.5u l=17.93u
-XR2A_6 r2a_6 r2a_5 vss rppd w=0.5u l=17.93u
-XR2A_7 r2a_6 r2a_7 vss rppd w=0.5u l=17.93u
-XR2A_8 vss r2a_7 vss rppd w=0.5u l=17.93u
-XR2B_1 b r2b_1 vss rppd w=0.5u l=17.93u
-XR2B_2 r2b_2 r2b_1 vss rppd w=0.5u l=17.93u
-XR2B_3 r2b_2 r2b_3 vss rppd w=0.5u l=17.93u
-XR2B_4 r2b_4 r2b_3 vss rppd w=0.5u l=17.93u
-XR2B_5 r2b_4 r2b_5 vss rppd w=0.5u l=17.93u
-XR2B_6 r2b_6 r2b_5 vss rppd w=0.5u l=17.93u
-XR2B_7 r2b_6 r2b_7 vss rppd w=0.5u l=17.93u
-XR2B_8 vss r2b_7 vss rppd w=0.5u l=17.93u
+XQ2_9 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_10 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_11 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_12 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_13 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_14 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_15 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2_16 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XR1_1 b r1_1 vss rppd w=0.5u l=10.5u
+XR1_2 c r1_1 vss rppd w=0.5u l=10.5u
+XR2A_1 a r2a_1 vss rppd w=0.5u l=17.92u
+XR2A_2 r2a_2 r2a_1 vss rppd w=0.5u l=17.92u
+XR2A_3 r2a_2 r2a_3 vss rppd w=0.5u l=17.92u
+XR2A_4 r2a_4 r2a_3 vss rppd w=0.5u l=17.92u
+XR2A_5 r2a_4 r2a_5 vss rppd w=0.5u l=17.92u
+XR2A_6 r2a_6 r2a_5 vss rppd w=0.5u l=17.92u
+XR2A_7 r2a_6 r2a_7 vss rppd w=0.5u l=17.92u
+XR2A_8 vss r2a_7 vss rppd w=0.5u l=17.92u
+XR2B_1 b r2b_1 vss rppd w=0.5u l=17.92u
+XR2B_2 r2b_2 r2b_1 vss rppd w=0.5u l=17.92u
+XR2B_3 r2b_2 r2b_3 vss rppd w=0.5u l=17.92u
+XR2B_4 r2b_4 r2b_3 vss rppd w=0.5u l=17.92u
+XR2B_5 r2b_4 r2b_5 vss rppd w=0.5u l=17.92u
+XR2B_6 r2b_6 r2b_5 vss rppd w=0.5u l=17.92u
+XR2B_7 r2b_6 r2b_7 vss rppd w=0.5u l=17.92u
+XR2B_8 vss r2b_7 vss rppd w=0.5u l=17.92u
 XR3_1 vb r3_1 vss rppd w=0.5u l=15.16u
 XR3_2 vss r3_1 vss rppd w=0.5u l=15.16u
 * AMPLIFIER

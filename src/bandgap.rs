@@ -23,7 +23,11 @@ pub const OTA_TAIL_UNITS: usize = 1; // MT, of the sink unit
 pub const OTA_PAIR_W: f64 = 16.0; // MA and MB, four fingers
 pub const OTA_PAIR_L: f64 = 2.0;
 pub const OTA_PAIR_FINGERS: u32 = 4;
-pub const Q2_UNITS: usize = 8;
+// Q1 and Q2 are groups of units because the kit gives each npn13G2 instance 10% of area
+// mismatch; with one unit of Q1 and eight of Q2, Iref spread by 2.6% (one sigma over ten
+// samples at slow), and with two and sixteen by 1.6%.
+pub const Q1_UNITS: usize = 2;
+pub const Q2_UNITS: usize = 16;
 pub const EMITTER_LE: f64 = 0.9;
 pub const EMITTER_WE: f64 = 0.07;
 pub const RESISTOR_W: f64 = 0.5;
@@ -74,7 +78,7 @@ pub fn circuit(sizes: &Sizes) -> Result<Circuit, String> {
             group(
                 "CORE",
                 vec![
-                    npn_units("Q1", 1, "a"),
+                    npn_units("Q1", Q1_UNITS, "a"),
                     npn_units("Q2", Q2_UNITS, "c"),
                     series("R1", "b", "c", &sizes.r1),
                     series("R2A", "a", "vss", &sizes.r2),
@@ -126,7 +130,7 @@ pub const RUN_UA: f64 = 5.0; // the VBE run's PTAT current at 27 C
 pub const HEADROOM_V: f64 = 0.05;
 pub const RPPD_MA_PER_UM: f64 = 0.3;
 pub const SIGMAS: f64 = 3.0; // offsets taken at three sigma
-const Q_RATIO: f64 = Q2_UNITS as f64;
+const Q_RATIO: f64 = (Q2_UNITS / Q1_UNITS) as f64;
 const KELVIN: f64 = 273.15;
 const NOMINAL_C: f64 = 27.0;
 const BOLTZMANN_OVER_Q: f64 = 8.617333262e-5; // V/K
@@ -142,7 +146,7 @@ pub struct VbeRun {
     pub corner: String,
     pub temperature: Vec<f64>, // C
     pub q1: Vec<f64>,
-    pub q2: Vec<f64>, // the eight units of Q2 at Q1's current
+    pub q2: Vec<f64>, // the units of Q2 at Q1's current
     pub replica: Vec<f64>,
     pub bias: Vec<f64>, // A, the replica's current from vdd
 }
@@ -207,13 +211,15 @@ pub fn vbe_deck(corner: &Corner) -> Result<String, String> {
     let bias = &START_UP[REPLICA_BIAS];
     let mut text = String::new();
     let _ = writeln!(text, "npn13G2 VBE over temperature at corner {} ({}, {} C, {} V)", corner.name, corner.process, corner.temp, corner.vdd);
-    let _ = writeln!(text, "* Written by morgm size. Q1, and Q2 as eight units, each carry a PTAT current of {RUN_UA} uA");
+    let _ = writeln!(text, "* Written by morgm size. Q1 as {Q1_UNITS} units and Q2 as {Q2_UNITS} each carry a PTAT current of {RUN_UA} uA");
     let _ = writeln!(text, "* at 27 C. The start-up replica QS carries the current of its own bias device at this");
     let _ = writeln!(text, "* corner's supply.");
     let _ = writeln!(text, ".lib cornerHBT.lib {}", hbt_section(corner)?);
     let _ = writeln!(text, ".lib cornerMOSlv.lib {}", corner.mos_section()?);
     let _ = writeln!(text, "BQ 0 a I = {:e}*(temper+{KELVIN})/{}", RUN_UA * 1e-6, NOMINAL_C + KELVIN);
-    let _ = writeln!(text, "{}", npn("XQ1", "a", "0"));
+    for unit in 1..=Q1_UNITS {
+        let _ = writeln!(text, "{}", npn(&format!("XQ1_{unit}"), "a", "0"));
+    }
     let _ = writeln!(text, "BQ2 0 c I = {:e}*(temper+{KELVIN})/{}", RUN_UA * 1e-6, NOMINAL_C + KELVIN);
     for unit in 1..=Q2_UNITS {
         let _ = writeln!(text, "{}", npn(&format!("XQ2_{unit}"), "c", "0"));
@@ -283,7 +289,7 @@ pub struct Sizes {
 /// The numbers that the resistors follow from, at the typical corner and 27 C.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Fit {
-    pub q_current_ua: f64, // through Q1, and through each unit of Q2 times eight
+    pub q_current_ua: f64, // through Q1 and through Q2, each group
     pub vbe_v: f64,
     pub slope_mv_per_k: f64, // chord of VBE from -40 C to 75 C at the PTAT current
     pub delta_mv: f64, // VBE of Q1 less Q2 at equal currents
@@ -483,7 +489,7 @@ pub fn window(sizes: &Sizes, run: &VbeRun, models: &Models, mismatch: &Mismatch)
         let (_, running, _) = branch(sizes, run, &here)?;
         let replica = run.replica(celsius)?;
 
-        // A stuck core rests where Q2's extra current, seven times Q1's, meets the offset.
+        // A stuck core rests where Q2's extra current, Q_RATIO - 1 times Q1's, meets the offset.
         let offset = SIGMAS * (amplifier.powi(2) + (running * mirror).powi(2)).sqrt();
         let stuck = run.vbe(celsius, offset / ((Q_RATIO - 1.0) * sizes.r2.ohm_at(&here)?))?;
         let pull = (replica - stuck - SIGMAS * comparator) * 1e3;

@@ -8,6 +8,7 @@ const WIDE: i64 = 1200; // a net that carries DC current, three vias across
 const RAIL: i64 = 2400; // vdd and vss, six vias across
 const DOUBLED: i64 = 700; // a signal net with two vias across each junction, 0.22 um apart
 const VIA_PITCH: i64 = 410;
+const ARRAY_PITCH: i64 = 480; // 0.29 um between the vias of an array over three by three
 const DROP_EVERY: i64 = 20_000; // along a strap of a net that carries DC current
 const LEAST: i64 = 500; // a wire at least this long, for the 0.144 um2 of Mn.d
 const STEP: i64 = 100; // drop positions along a strap
@@ -81,7 +82,7 @@ fn space(net: &str, other: &str, signals: &[&str]) -> i64 {
 
 /// The free drop nearest `target` along [west, east], from a strap at height `from` to a trunk at `y`.
 #[allow(clippy::too_many_arguments)]
-fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, net: &str, metal3: &[(Rect, String)], taken: &[Rect], signals: &[&str]) -> Option<Rect> {
+fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, net: &str, metal3: &[(Rect, String)], own: &[Rect], taken: &[Rect], signals: &[&str]) -> Option<Rect> {
     let mut step = 0;
     loop {
         if target - (step / 2) * STEP < west && target + (step / 2 + 1) * STEP > east {
@@ -95,7 +96,10 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
         }
         let candidate = stretched(Rect::new(x - width / 2, from.min(y) - width / 2, x + width / 2, from.max(y) + width / 2), true);
         let free = metal3.iter().all(|(rect, other)| clear(rect, &candidate, space(net, other, signals)) || (other == net && rect.touches(&candidate)));
-        if free && taken.iter().all(|other| clear(other, &candidate, SPACE)) {
+        // a drop of another strap of the net may overlap this one and merge with it, but not pass
+        // it closer than the space, which would leave a notch
+        let merges = |other: &Rect| other.x0 < candidate.x1 && candidate.x0 < other.x1 && other.y0 < candidate.y1 && candidate.y0 < other.y1;
+        if free && own.iter().all(|other| clear(other, &candidate, SPACE)) && taken.iter().all(|other| clear(other, &candidate, SPACE) || merges(other)) {
             return Some(candidate);
         }
     }
@@ -105,6 +109,16 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
 pub fn vias_across(width: i64) -> Vec<i64> {
     let count = ((width - VIA - 100).max(0) / VIA_PITCH + 1).max(1);
     (0..count).map(|index| (2 * index - (count - 1)) * VIA_PITCH / 2).collect()
+}
+
+/// The rows of a square junction's vias along the trunk: on the via pitch up to three by three,
+/// and on the wider pitch of an array of more than three both ways (V3.b1) beyond.
+pub fn vias_along(width: i64) -> Vec<i64> {
+    if vias_across(width).len() <= 3 {
+        return vias_across(width);
+    }
+    let count = (width - VIA - 100).max(0) / ARRAY_PITCH + 1;
+    (0..count).map(|index| (2 * index - (count - 1)) * ARRAY_PITCH / 2).collect()
 }
 
 /// The middle of the other straps of a net, the lower median of an even count, along x.
@@ -188,9 +202,8 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], rails: 
                             let target = if count == 1 { toward(access, &straps) } else { east - (east - west) * index as i64 / (count as i64 - 1) };
                             // on the drawing grid with the via's half width, and inside the strap
                             let target = (target.div_euclid(10) * 10).clamp(west, east);
-                            // drops of other straps of the net may overlap this one, as metal of one net
-                            let taken: Vec<Rect> = list.clone();
-                            match free_drop(target, west, east, from, y, width, &net, &metal3, &taken, spacing) {
+                            let taken: Vec<Rect> = drops.iter().map(|(drop, _, _)| *drop).collect();
+                            match free_drop(target, west, east, from, y, width, &net, &metal3, &list, &taken, spacing) {
                                 Some(drop) => list.push(drop),
                                 None => break,
                             }
@@ -219,10 +232,14 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], rails: 
         let (drops, trunk, y) = found.ok_or_else(|| format!("{}: no free Metal4 track and Metal3 drops for {net}, last held up by {blocked}", drawing.name))?;
         // A via closer than 0.22 um to one of the same layer and net (the stack of a cmim) is left
         // out, because that via already joins the same two metals.
-        let existing: Vec<(Layer, Rect)> = drawing.shapes.iter().filter(|shape| (shape.layer == VIA2 || shape.layer == VIA3) && shape.net.as_deref() == Some(net.as_str())).map(|shape| (shape.layer, shape.rect)).collect();
-        let via = |drawing: &mut Drawing, layer: Layer, rect: Rect| {
+        // A via closer than 0.22 um to one of the same layer and net (the stack of a cmim, or the
+        // vias of a drop that overlaps another of its net) is left out, because that via already
+        // joins the same two metals.
+        let mut existing: Vec<(Layer, Rect)> = drawing.shapes.iter().filter(|shape| (shape.layer == VIA2 || shape.layer == VIA3) && shape.net.as_deref() == Some(net.as_str())).map(|shape| (shape.layer, shape.rect)).collect();
+        let mut via = |drawing: &mut Drawing, layer: Layer, rect: Rect| {
             if !existing.iter().any(|(other, at)| *other == layer && !clear(at, &rect, 220)) {
                 drawing.add(layer, rect, Some(&net));
+                existing.push((layer, rect));
             }
         };
         for (drop, from, _) in &drops {
@@ -250,7 +267,7 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], rails: 
                 }
             }
             for dx in &across {
-                for dy in &across {
+                for dy in &vias_along(drop.width()) {
                     via(drawing, VIA3, Rect::centered(x + dx, y + dy, VIA, VIA));
                 }
             }

@@ -12,6 +12,8 @@ const BAND_GAP: i64 = 250; // terminal end to the first strap
 const STRAP: i64 = 290; // Metal2 strap height, 0.05 around Via1
 const STRAP_PITCH: i64 = 500;
 const WIDE_STRAP: i64 = 800; // two rows of vias from a drop
+const WIDE_SPACE: i64 = 240;
+const ENDCAP: i64 = 100; // Metal3 past the last via of a riser
 const SIGNAL_PITCH: i64 = 1000; // beside a signal strap, a third of the sidewall coupling at 500
 const VIA: i64 = 190;
 const PAD: i64 = 290; // Metal1 or Metal3 around a via
@@ -262,9 +264,9 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
         let lowers: Vec<String> = count.keys().filter(|net| !upper(net)).cloned().collect();
         for (index, net) in lowers.iter().enumerate() {
             let x = column(if east { outer.x0 } else { outer.x1 }, index, RAIL_PITCH, RAIL_RISER);
-            let ys: Vec<i64> = straps.iter().filter(|(n, _)| n == net).map(|(_, r)| r.center_y()).collect();
-            let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-            let riser = Rect::new(x - RAIL_RISER / 2, low - PAD / 2, x + RAIL_RISER / 2, high + PAD / 2);
+            let low = straps.iter().filter(|(n, _)| n == net).map(|(_, r)| r.y0).min().unwrap();
+            let high = straps.iter().filter(|(n, _)| n == net).map(|(_, r)| r.y1).max().unwrap();
+            let riser = Rect::new(x - RAIL_RISER / 2, low - ENDCAP, x + RAIL_RISER / 2, high + ENDCAP);
             drawing.add(METAL3, riser, Some(net));
             for rect in straps.iter_mut().filter(|(n, _)| n == net).map(|(_, r)| r) {
                 *rect = rect.union(&Rect::new(riser.x0, rect.y0, riser.x1, rect.y1));
@@ -487,7 +489,9 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
             .map(|(index, net)| {
                 if index > 0 {
                     let pitch = if quiet(&nets[index - 1]) == 0 || quiet(net) == 0 { SIGNAL_PITCH } else { STRAP_PITCH };
-                    offset += height(&nets[index - 1]) + pitch - STRAP;
+                    // a wide strap keeps the wide lines' 0.24 um (M2.e)
+                    let wider = height(&nets[index - 1]) > STRAP || height(net) > STRAP;
+                    offset += height(&nets[index - 1]) + (pitch - STRAP).max(if wider { WIDE_SPACE } else { 0 });
                 }
                 offset
             })

@@ -218,8 +218,9 @@ fn the_bandgap_netlist_holds_every_unit_and_its_start_up() {
     let cell = cells.iter().find(|cell| cell.name == "bandgap").unwrap();
     assert_eq!(cell.ports, ["vdd", "vss", "vb", "iref"]);
     let count = |device: &str| cell.instances.iter().filter(|instance| instance.device() == device).count();
-    assert_eq!(count("Q1"), 1);
-    assert_eq!(count("Q2"), 8);
+    assert_eq!(count("Q1"), bandgap::Q1_UNITS);
+    assert_eq!(count("Q2"), bandgap::Q2_UNITS);
+    assert_eq!(bandgap::Q2_UNITS, 8 * bandgap::Q1_UNITS, "the emitter ratio of eight");
     assert_eq!(count("QS"), 1);
     assert_eq!(count("MN2"), design().bandgap.unwrap().sizes.sink_units);
     for name in ["MS0", "MS1", "MS2", "MSP", "MA", "MB", "MT"] {

@@ -35,7 +35,11 @@ fn a_net_meets_on_one_trunk_at_its_median_strap() {
         assert_eq!(routed[0].trunk.center_y(), 20_145, "{order:?}");
         assert_eq!(routed[0].drops.len(), 3);
         assert_eq!(drawing.on(VIA2).count(), 3);
-        assert_eq!(drawing.on(VIA3).count(), 3);
+        // drops that face each other share a place, and then their Via3 at the trunk
+        let trunk = routed[0].trunk;
+        for drop in &routed[0].drops {
+            assert_eq!(drawing.on(VIA3).filter(|via| drop.contains(&via.rect) && trunk.contains(&via.rect)).count(), 1, "{drop:?}");
+        }
         for (drop, access) in routed[0].drops.iter().zip(&accesses) {
             assert!(drop.x0 >= access.rect.x0 && drop.x1 <= access.rect.x1, "a drop off its strap");
         }
@@ -134,7 +138,10 @@ fn a_doubled_net_takes_two_vias_across_each_junction() {
     assert_eq!(routed[0].trunk.height(), 700);
     let via2_at = |y: i64| drawing.on(VIA2).filter(|via| via.rect.center_y() == y + 145).count();
     assert_eq!((via2_at(5000), via2_at(15_000)), (1, 2));
-    assert_eq!(drawing.on(VIA3).count(), 8);
+    let trunk = routed[0].trunk;
+    for drop in &routed[0].drops {
+        assert_eq!(drawing.on(VIA3).filter(|via| drop.contains(&via.rect) && trunk.contains(&via.rect)).count(), 4, "{drop:?}");
+    }
 }
 
 // A strap with no place 1 um from a signal wire still takes its drop, at the metals' own space.

@@ -106,7 +106,7 @@ XML_1 vdd out vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 Xdut in out vdd 0 vb iref tia_core
 Vdd vdd 0 dc 1.26
 Vvb vb 0 dc 0.26
-Iref iref 0 dc 173.3800u
+Iref iref 0 dc 173.3400u
 Iin 0 in dc 0 ac 1
 Cin in 0 50f
 * WIRING ALLOWANCE AND WELLS
@@ -114,7 +114,7 @@ Cwin in 0 10f
 Cwx xdut.x 0 10f
 Cwout out 0 10f
 Cwt xdut.t 0 15f
-Xpairwell xdut.t 0 ddnwpsub w=16.261u l=24.749u
+Xpairwell xdut.t 0 ddnwpsub w=16.260u l=24.840u
 Xreplicawell xdut.nd 0 ddnwpsub w=6.720u l=11.150u
 
 .control

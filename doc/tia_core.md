@@ -195,21 +195,23 @@ The core's units are drawn in eleven array cells, each placed by `morgm tile` fr
 
 | cell | devices | pattern | ring | area (µm²) | n-well |
 |---|---|---|---|---|---|
-| tia_input | M1, 12 units of 4 µm in 2 fingers | one row | ptap to vss | 180.53 | |
-| tia_pair | M2 and M3, 4 units of 16 µm each in 8 fingers | ABBA over BAAB | ntap to t | 506.94 | 506.94 µm², 93.58 µm, on t |
-| tia_tail | M4, 8 units of 32 µm in 16 fingers, and MREF, 1 unit | MREF in the middle of one row | ntap to vdd | 794.13 | on vdd |
-| tia_replica | MR, 1 unit as M3's | one row | ntap to nd | 86.08 | 86.08 µm², 37.74 µm, on nd |
-| tia_rd1 | RD1, 2 rppd segments of w 2.7 µm and l 7.03 µm in series | one row | ptap to vss | 195.63 | |
-| tia_rd2 | RD2, 2 rppd segments of w 2.4 µm and l 3.89 µm in series | one row | ptap to vss | 127.17 | |
-| tia_feedback | RF, one rppd segment of w 1 µm and l 2.45 µm | one row | ptap to vss | 59.40 | |
-| tia_cf | CF, one cap_cmim of 9 × 9 µm | one unit | ptap to vss | 157.30 | |
-| tia_cvb | CVB, 43 units of 20 µm in 10 fingers, L 1 µm | six rows | ptap to vss | 4027.95 | |
-| tia_cnb | CNB, 11 units of 20 µm in 10 fingers, L 1 µm | two rows | ntap to vdd | 1189.67 | on vdd |
-| tia_load | ML, 1 unit of 5 µm in 2 fingers | one row | ptap to vss | 42.41 | |
+| tia_input | M1, 12 units of 4 µm in 2 fingers | one row | ptap to vss | 168.41 | |
+| tia_pair | M3 and M2, 4 units of 16 µm each in 8 fingers | four rows, M3 M2 M2 M3 from the bottom | ntap to t | 706.02 | 403.90 µm², 82.20 µm, on t |
+| tia_tail | M4, 8 units of 40 µm in 20 fingers, and MREF, 1 unit | three rows of three, MREF in the middle | ntap to vdd | 867.14 | on vdd |
+| tia_replica | MR, 1 unit as M3's | one row | ntap to nd | 74.93 | 74.93 µm², 35.74 µm, on nd |
+| tia_rd1 | RD1, 2 rppd segments of w 2.1 µm and l 7.04 µm in series | one row | ptap to vss | 173.70 | |
+| tia_rd2 | RD2, one rppd segment of w 3 µm and l 7.78 µm | one row | ptap to vss | 179.41 | |
+| tia_feedback | RF, one rppd segment of w 1 µm and l 2.35 µm | one row | ptap to vss | 58.67 | |
+| tia_cf | CF, one cap_cmim of 9.5 × 9.5 µm | one unit | ptap to vss | 170.10 | |
+| tia_cvb | CVB, 44 units of 20 µm in 10 fingers, L 1 µm | six rows | ptap to vss | 3668.00 | |
+| tia_cnb | CNB, 11 units of 20 µm in 10 fingers, L 1 µm | two rows | ntap to vdd | 1092.84 | on vdd |
+| tia_load | ML, 1 unit of 5 µm in 2 fingers | one row | ptap to vss | 42.70 | |
 
-The units are pass 2's, and the areas are the LEF sizes of the build on the commit that the CI section of the README names.
+The units are pass 2's, and the areas are the LEF sizes of the build on the commit that the CI section of the README names. The pair's area includes its exits and risers outside the ring; its well is the ring's.
 
-Inside an array, each drain and source strip continues on Metal1 to a Metal2 strap above the row, and the gate contact bar below the row reaches its strap below. Nets strapped in more than one row are joined by Metal3 risers at the left. The top plate of CF leaves the MIM on a 1.64 µm TopMetal1 arm to a TopVia1 on a Metal5 island outside the bottom plate, and both plates drop to a Metal2 pad through Via4, Via3 and Via2, so every port of every array is labelled on Metal2. The areas are those of the signoff run named in the CI section of the README.
+Inside an array, each drain and source strip continues on Metal1 to a strap above the row, and the gate contact bar below the row reaches its strap below. A dummy's gate joins its own source strip under the Activ, so a row has no strap for the dummies' gates. A bar or resistor head of 2 µm or more takes two stubs and two vias, and a resistor head on a rail reaches its strap over its whole width with a row of Via1. The nets that carry an array's DC current (layout/arrays.toml, `wide`: vss of M1, t and vss of the pair, vdd of the tail, of RD1 and of ML, vss of RD2 and ML, vb of CVB and iref of CNB) have 0.8 µm straps with two Via1 on each stub, at least 0.24 µm from the next strap (M2.e), and the router reaches every strap of such a net, not only the first. Nets strapped in more than one row are joined by Metal3 risers at the left. The top plate of CF leaves the MIM on a 1.64 µm TopMetal1 arm to a TopVia1 on a Metal5 island outside the bottom plate, and both plates drop to a Metal2 pad through Via4, Via3 and Via2.
+
+In tia_pair, `x`, `out` and vb are strapped on Metal3 (`metal3` in layout/arrays.toml): each stub climbs from Metal1 through Via1, a Metal2 pad of 0.5 × 0.29 µm and Via2 to its Metal3 strap, so no Metal2 strap of these nets lies over the pair's well, which is `t`. The tiler refuses a drawing where one does (`tile::well_straps`, a Metal2 shape of such a net longer than 0.5 µm over an n-well). Each Metal3 strap runs west across the ring to its net's own 0.7 µm Metal4 riser outside the well, two Via3 at each strap, and the riser ends on a 0.9 µm Metal3 pad with two by two Via3 below the array (`x`, `out`) or above it (vb, `turned`), 1.8 µm from the next. That pad is the net's port. The Metal2 nets of the pair (`t` and vss) run east across the ring to 1.2 µm Metal3 risers outside it, with three by two Via2 on each strap, and the riser is the port. A port of tia_pair is thus labelled on Metal3 and the others on Metal2, and the LEF gives each pin its own metal. The devices of a centred pattern (the pair, the tail) share one centroid as drawn within 10 nm, or the tiler refuses the array; every row of such an array is drawn on the pitch of its tallest row for that reason.
 
 ### Wells
 
@@ -251,44 +253,73 @@ The wiring column sums the capacitors that Magic writes from the net's pieces to
 
 ## Core layout
 
-`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are CVB, then RF, CF, RD2 and ML, then M1 and MR, then RD1 and the pair, then the tail, then CNB, each row filled from the left with 2 µm between cells and rows. This puts RF and CF under M1's gate strap, RD1 above M1's drain and beside the pair, and RD2 and ML under the pair's output. The decoupling arrays lie at the top and bottom, off the paths of `in`, `x` and `out`. The core of pass 2 measures 122.43 × 101.55 µm.
+`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are RF, CF, RD2 and ML, then M1, RD1 and MR, then the pair and the tail, then CVB, then CNB, each row filled from the left with 2 µm between cells and rows. The first two rows start 4 µm in, which leaves a channel at the core's west edge for the pair's `out` exit. This puts M1's drain strap right under the pair's `x` exit and RD1 beside it, so `x` is one short trunk, RF and CF under M1's gate strap, so `in` is a trunk a few micrometres long between them, the tail beside the pair's `t` risers, and RD2 and ML beside RF and CF on the `out` trunk. The decoupling arrays lie at the top, off the paths of `in`, `x` and `out`, and vb leaves the pair upward to CVB. The core of pass 2 measures 122.43 × 103.29 µm.
 
-Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A drop takes the free place nearest the east end of its strap. The nets that carry DC current between arrays (`t`, `nd`, vdd and vss) and the two bias nets vb and iref have 1.2 µm drops and trunks with three vias across each junction, and a long strap of theirs takes a drop every 20 µm. With 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets are not wide. They are doubled instead: 0.7 µm drops and trunks with two vias across each junction (two by two Via3, and two Via2 where the strap holds them), which halves the vias' resistance and more than halves the wires', for about 1 fF on each net. A wide net also falls back to one narrow drop on a strap with no room for wide ones. Every other net's drop or trunk keeps 1 µm from a wire of `in`, `x`, `out` or `t` (0.25 µm between other nets), so that a decoupling drop never lands beside a signal wire: without it a wide vb drop ran 6 µm along the `in` drop at 0.29 µm in pass 1's layout, and the wiring of `in` and `t` moved by more than 10% between the two passes' layouts (section Sizing, subsection Pass 2's reading of the layout). With it, `in` carried 14.5 fF on pass 2's layout with 0.29 µm wires, from 15.5 fF on the layout of commit eaf6da1. The ports are labelled on Metal3, on the first drop of each net. The routing lives in src/route.rs, beside the tiler.
+Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A lone drop takes the free place along its strap nearest the middle of the net's other straps, so the trunk is no longer than the straps' spread. A drop may overlap another drop of its net, with which it merges, but not pass it closer than the space. vdd and vss have 2.4 µm drops and trunks with six vias across each junction (Via3 at 0.29 µm in the other direction, V3.b1), `t`, `nd`, vb and iref have 1.2 µm ones with three, and a long strap of theirs takes a drop every 20 µm. On a strap of 0.8 µm a drop takes two rows of Via2. The vdd port is labelled on the drop of tia_rd1 and the vss port on that of tia_input (`[ports]` in layout/floorplan.toml), the arrays whose rail currents lie furthest from the others; the other ports are labelled on their net's first drop. Before these rails, with 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets are not wide. They are doubled instead: 0.7 µm drops and trunks with two vias across each junction (two by two Via3, and two Via2 where the strap holds them), which halves the vias' resistance and more than halves the wires', for about 1 fF on each net. A wide net also falls back to one narrow drop on a strap with no room for wide ones. Every other net's drop or trunk keeps 1 µm from a wire of `in`, `x`, `out` or `t` (0.25 µm between other nets), so that a decoupling drop never lands beside a signal wire: without it a wide vb drop ran 6 µm along the `in` drop at 0.29 µm in pass 1's layout, and the wiring of `in` and `t` moved by more than 10% between the two passes' layouts (section Sizing, subsection Pass 2's reading of the layout). With it, `in` carried 14.5 fF on pass 2's layout with 0.29 µm wires, from 15.5 fF on the layout of commit eaf6da1. The ports are labelled on Metal3. The routing lives in src/route.rs, beside the tiler.
 
 tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `make test` runs the kit's antenna deck on it (`make antenna`) and fails on any violation or a missing report. The array cells are checked inside the core and no longer on their own.
 
+### Redrawn for the fast nodes
+
+The first drawn core (d90c303) lost 1.2 GHz at slow between its schematic (5.11 GHz) and its RC extraction (3.90 GHz), in the wiring of `in`, `x`, `out` and `t` and in the rails' resistance. The core was redrawn for these nets one change at a time, and each change was measured on the slow corner's extraction (`signoff sim signoff/tia.toml core --corner slow`) and with the tiler's estimate of the four nets, which `make wiring` holds within 3% of Magic on these layouts. "Shorted" is the same run with every wiring resistor at 1 mΩ, as `make shorted` does. These runs were made on the working tree between d90c303 and the commit that the CI section of the README names; steps 1 to 3 keep d90c303's design, and from step 4 on pass 2 sized again on each layout.
+
+| step | change | in (fF) | x (fF) | out (fF) | t (fF) | slow (GHz) | peaking (dB) | shorted (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | d90c303 | 16.06 | 34.61 | 34.79 | 133.49 | 3.90 | 0.86 | 4.22 |
+| 1 | the pair in four rows with `x`, `out` and vb on Metal3, the tail folded three by three around MREF, dummies' gates on their source, a first floorplan around the pair | 14.71 | 27.63 | 30.74 | 111.16 | 4.01 | 0.60 | 4.36 |
+| 2 | wide straps on the nets of each array's DC current, reached at every strap | 14.87 | 28.04 | 30.89 | 124.72 | 3.97 | 1.11 | 4.33 |
+| 3 | the vss port at M1, the vdd port at the tail | 14.87 | 28.04 | 30.89 | 124.72 | 4.06 | 1.52 | 4.33 |
+| 4 | the floorplan of today, the pair's exits to the west, vb upward to CVB at the top; pass 2 again | 13.35 | 27.20 | 28.21 | 142.99 | 4.17 | 1.61 | 4.47 |
+| 5 | doubled exits (0.7 µm risers, two Via3 a strap, two by two at the pad), two stubs on each wide bar and head | 13.39 | 28.20 | 28.94 | 142.89 | 4.17 | 1.39 | 4.44 |
+| 6 | M2 in the middle rows of the pair, M3 outside | 13.39 | 27.25 | 29.46 | 143.17 | 4.17 | 1.37 | 4.45 |
+| 7 | `t` narrow in the tail, its vdd wide | 13.39 | 27.25 | 29.46 | 131.77 | 4.12 | 0.77 | 4.47 |
+| 8 | rails routed 2.4 µm, two Via1 on each stub of a wide strap, a row of Via1 across a rail's resistor head, the vdd port at RD1 | 14.03 | 27.59 | 29.89 | 134.40 | 4.12 | 0.77 | |
+
+Steps 2 and 3 cost peaking with little bandwidth, and step 7 took most of it back: a wide `t` strap in the tail put 20 fF more on `t` (mostly to vdd) and, with less resistance along `t`, more peaking. Step 8 is what the rails needed for the core_rail_drop row: at fast, with the ports at M1 and the tail and 1.2 µm rails, a piece of vdd sat 9.3 mV and one of vss 7.5 mV from its port; with the vdd port at RD1 7.0 mV, and with 2.4 µm rails and the via rows 3.8 and 5.8 mV. The vss port at the pair instead of M1 gave 7.5 mV, and 1.2 µm wide straps in place of 0.8 µm no change.
+
+The four-row pattern was kept against ABBA over BAAB. On the layout of step 6, with the same Metal3 straps and exits, ABBA over BAAB gave 13.20, 30.26, 30.31 and 152.21 fF on `in`, `x`, `out` and `t` and 4.11 GHz with 1.52 dB at slow; the pair alone held 14.01 fF of `x`, 17.08 fF of `out` and 58.32 fF of `t`, against 10.57, 16.25 and 49.34 fF in four rows.
+
+Two more means were tried and not kept:
+- CF's bottom plate, which faces the substrate, on `in` instead of `out` (the model costs `in` 0.109 GHz and `out` 0.114 GHz for 10 fF at slow). With pass 2 run again it put 18.51 fF on `in` and 34.99 fF on `out`, against 14.03 and 29.89 fF, and gave 4.05, 4.62 and 5.40 GHz at slow, tt and fast, so the bottom plate stays on `out`.
+- The peaking margin, the next lever when the budgets cannot be drawn. With sizing's peaking target at 1.2 dB, pass 2 chose Iref 140 µA, M1 of 11 units, a pair unit of 12 µm and a tail unit of 24 µm, and the extracted core gave 4.19 GHz at slow but 1.54 dB of peaking at fast, past the core_peaking row. At 1.1 dB it chose Vb 0.24 V and Iref 190 µA and gave 4.12 GHz at slow with 1.20 dB at fast, no gain. The target stays at 1.0 dB.
+
+The wiring resistance is still worth about 8% of the slow bandwidth. Shorting one net's resistors at a time on the layout of step 5 gave 4.23 GHz for `t`, 4.22 for iref, 4.21 for `in` and for `out`, 4.20 for vdd and for vb, 4.18 for vss and for `x`, from 4.17 GHz. Shorting `x` also took the peaking from 1.39 to 1.18 dB and vb to 1.22 dB. These were one-off copies of the slow run (a script that is not kept); `make shorted` gives the total.
+
+M1, the pair and the tail keep their 2 µm fingers. Fewer, longer fingers shorten the straps but leave the strips of the PCell as they are: their Metal1 strips run side by side over every finger's length, so the drain strips of M3 alone hold about 6 fF of `out` to `t` by the kit's Metal1 sidewall value, whatever the finger width. A 4 µm finger would also need its own reference leaf and extracted-form table, and it was not tried.
+
 ### The extracted core
 
-The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. core_rail_drop holds rail_drop_mv, the largest difference at the operating point between any piece of vdd or vss of the extraction and its port, to 5 mV. The layout of d90c303 misses it at every corner, with 34.9, 29.6 and 41.5 mV on vdd and 21.6, 19.5 and 26.4 mV on vss at tt, slow and fast (`signoff run signoff/tia.toml --only spec`), and the row stands in signoff/pending. The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout; the schematic rows are `signoff sim signoff/tia.toml core --corner CORNER --schematic` on the same commit, the schematic netlist of the same core in the same testbench, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
+The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. core_rail_drop holds rail_drop_mv, the largest difference at the operating point between any piece of vdd or vss of the extraction and its port, to 5 mV. The layout of d90c303 missed it at every corner, with 34.9, 29.6 and 41.5 mV on vdd and 21.6, 19.5 and 26.4 mV on vss at tt, slow and fast (`signoff run signoff/tia.toml --only spec`). The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout; the schematic rows are `signoff sim signoff/tia.toml core --corner CORNER --schematic` on the same commit, the schematic netlist of the same core in the same testbench, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
 
 | figure | form | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| Zt (dBΩ) | extracted | 55.62 | 56.20 | 55.04 | ≥ 54 |
-| Zt (dBΩ) | schematic | 55.42 | 56.02 | 54.83 | |
-| Zt (dBΩ) | pass 2's prediction | 55.41 | 56.03 | 54.80 | |
-| bandwidth (GHz) | extracted | 4.42 | 3.90 | 5.14 | ≥ 5 |
-| bandwidth (GHz) | schematic | 5.82 | 5.11 | 6.80 | |
-| bandwidth (GHz) | pass 2's prediction | 4.82 | 4.21 | 5.70 | |
-| peaking (dB) | extracted | 0.91 | 0.86 | 1.01 | ≤ 1.5 |
-| peaking (dB) | schematic | 0 | 0 | 0 | |
-| peaking (dB) | pass 2's prediction | 0.82 | 0.86 | 0.92 | |
-| dip before the peak (dB) | extracted | −0.72 | −0.77 | −0.68 | ≥ −2 |
-| dip before the peak (dB) | schematic | −1.70 | −1.75 | −1.67 | |
-| dip before the peak (dB) | pass 2's prediction | −0.82 | −0.83 | −0.81 | |
-| input noise (pA/√Hz) | extracted | 9.61 | 10.07 | 8.76 | ≤ 15 |
-| input noise (pA/√Hz) | schematic | 9.10 | 9.49 | 8.37 | |
-| input noise (pA/√Hz) | pass 2's prediction | 8.72 | 9.13 | 8.01 | |
-| supply current (mA) | extracted | 2.178 | 1.860 | 2.573 | ≤ 4 |
-| supply current (mA) | schematic | 2.221 | 1.893 | 2.641 | |
-| supply current (mA) | pass 2's prediction | 2.221 | 1.891 | 2.642 | |
+| Zt (dBΩ) | extracted | 55.48 | 56.07 | 54.92 | ≥ 54 |
+| Zt (dBΩ) | schematic | 55.13 | 55.74 | 54.55 | |
+| Zt (dBΩ) | pass 2's prediction | 55.11 | 55.74 | 54.51 | |
+| bandwidth (GHz) | extracted | 4.69 | 4.12 | 5.47 | ≥ 5 |
+| bandwidth (GHz) | schematic | 5.91 | 5.19 | 6.90 | |
+| bandwidth (GHz) | pass 2's prediction | 5.07 | 4.42 | 5.98 | |
+| peaking (dB) | extracted | 0.78 | 0.69 | 0.98 | ≤ 1.5 |
+| peaking (dB) | schematic | 0.00 | 0 | 0.09 | |
+| peaking (dB) | pass 2's prediction | 0.67 | 0.70 | 0.71 | |
+| dip before the peak (dB) | extracted | −1.32 | −1.36 | −1.29 | ≥ −2 |
+| dip before the peak (dB) | schematic | −1.95 | −1.99 | −1.93 | |
+| dip before the peak (dB) | pass 2's prediction | −1.26 | −1.27 | −1.29 | |
+| input noise (pA/√Hz) | extracted | 9.94 | 10.41 | 9.08 | ≤ 15 |
+| input noise (pA/√Hz) | schematic | 9.78 | 10.19 | 9.02 | |
+| input noise (pA/√Hz) | pass 2's prediction | 9.25 | 9.67 | 8.47 | |
+| supply current (mA) | extracted | 2.405 | 2.055 | 2.850 | ≤ 4 |
+| supply current (mA) | schematic | 2.437 | 2.084 | 2.895 | |
+| supply current (mA) | pass 2's prediction | 2.437 | 2.082 | 2.897 | |
+| rail drop (mV) | extracted | 4.59 | 3.65 | 5.82 | ≤ 5 |
 
-The extracted core misses the bandwidth at tt and slow, and the row stands in signoff/pending with the attempts made; every other core row is met at every corner. Against the layout of commit eaf6da1 (pass 1 alone: 3.84, 4.35 and 5.04 GHz, 1.49, 1.55 and 1.76 dB), pass 2 with the doubled signal wires gains bandwidth at every corner and lowers the peaking by 0.6 to 0.7 dB. The schematic rows are the same core with no wiring in the schematic form, and the bandwidth falls from 5.11 to 3.90 GHz at slow between them.
+The extracted core misses the bandwidth at every corner but fast and the rail drop at fast, and both rows stand in signoff/pending with their attempts; every other core row is met at every corner. Against d90c303 (3.90, 4.42 and 5.14 GHz at slow, tt and fast, 0.86 to 1.01 dB of peaking, and rail drops of 19.5 to 41.5 mV), the redrawn core gains 5.5% at slow and 6.1% at tt with less peaking, on a design that pass 2 sized again on the new layout (Vb 0.23 V, Iref 200 µA, a tail unit of 40 µm; section Redrawn for the fast nodes). The schematic rows are the same core with no wiring in the schematic form, and the bandwidth falls from 5.19 to 4.12 GHz at slow between them. The supply current of the extraction is 1.4% under the schematic's at slow, against 1.7% on d90c303.
 
 Magic's extraction of the same GDS is not the same from run to run: two `signoff extract` runs of this layout split the nets into differently named pieces and resistors, and the signoff run of `make test` on this machine before the clean-clone run gave 4.43, 3.90 and 5.15 GHz and 0.95, 0.89 and 1.05 dB at tt, slow and fast, against 4.42, 3.90 and 5.14 GHz and 0.91, 0.86 and 1.01 dB above. The figures here are the clean-clone run's; a row near its limit can move by that much between runs.
 
 Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking within 0.01 dB: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction (`make shorted` now measures this; see below). Shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
 
-`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's 11 Rfloat paths from floating metal to ground. It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the issue's probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`.
+`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's 11 Rfloat paths from floating metal to ground. It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the earlier probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`. On the redrawn core, the run of `make shorted` on the commit that the CI section of the README names gives 4.116 GHz as extracted and 4.449 GHz shorted, +8.09%, with 0.69 and 0.95 dB of peaking, against the budget of 2%; the row morgm:resistance:wiring in signoff/pending keeps it.
 
 Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The rest of the gap to 5 GHz is capacitance: the model with the drawn capacitance and no resistance gives 4.21 GHz at slow, and most of the wiring on `x` and `out` lies inside tia_input and tia_pair (section Arrays).
 
@@ -330,4 +361,13 @@ The run of `make wiring` on the layout of d90c303 (build/wiring.md):
 | out | 10 | 35.21 | 25.51 | tia_pair 18.36, tia_rd2 2.08, tia_feedback 0.95, tia_load 0.95, tia_cf 3.17 | 9.70 |
 | t | 45 | 132.63 | 109.07 | tia_pair 57.65, tia_tail 51.42 | 23.55 |
 
-Every net is past its budget, and signoff/pending lists all four with these figures. The arrays carry 65% of `in`, 79% of `x`, 72% of `out` and 82% of `t`, and their sum alone is past the budget on every net: tia_input alone is past the budget of `in`, tia_pair alone past those of `x`, `out` and `t`, and tia_tail alone past that of `t`.
+Every net was past its budget. The run of `make wiring` on the redrawn core (the commit that the CI section of the README names):
+
+| net | budget fF | extracted fF | arrays fF | each array fF | route fF |
+|---|---|---|---|---|---|
+| in | 5 | 14.14 | 10.00 | tia_input 6.58, tia_feedback 0.95, tia_cf 2.48 | 4.14 |
+| x | 10 | 27.81 | 22.95 | tia_input 10.34, tia_pair 10.59, tia_rd1 2.02 | 4.86 |
+| out | 10 | 30.33 | 23.60 | tia_pair 16.39, tia_rd2 2.20, tia_feedback 0.95, tia_load 0.84, tia_cf 3.23 | 6.73 |
+| t | 45 | 132.18 | 114.83 | tia_pair 47.36, tia_tail 67.47 | 17.35 |
+
+The redraw took 12% from `in`, 20% from `x` and 14% from `out`, most of it from the pair (15.04 to 10.59 fF of `x`, 18.36 to 16.39 fF of `out`) and from the routes, whose share fell by 26 to 33%. `t` is where it was: the pair lost 10 fF of it and the route 6 fF, but pass 2 chose a tail of 40 µm units in place of 32 µm, and the tail carries 16 fF more. Every net is still past its budget, and signoff/pending lists all four with these figures and the attempts of section Redrawn for the fast nodes. The arrays carry 65% of `in`, 79% of `x`, 72% of `out` and 82% of `t`, and their sum alone is past the budget on every net: tia_input alone is past the budget of `in`, tia_pair alone past those of `x`, `out` and `t`, and tia_tail alone past that of `t`.
