@@ -150,3 +150,22 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
      - Misses the slow bandwidth row if drawn so
      - CVB is sized at its bias, and the floorplan keeps it off the fast paths.
      - (26) Sizing sizes CVB from the tables at its own bias (43 units, 2.02 pF at slow_cold, design/design.toml), tia_cvb draws those units, and the floorplan puts it in the bottom row, away from ``in``, ``x`` and ``out``.
+
+These cases came from a review of the fast-node budgets, the wiring's resistance and the headroom rule, after the core was drawn. Findings 29 to 34 belong to the model and the sizing and wait on that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 28 24
+
+   * - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - The first wiring budgets (``in`` 8, ``x`` 14, ``out`` 14, ``t`` 50 fF) keep about 41% of the drawn wiring and give about 4.8 GHz at slow.
+     - The layout could meet every budget and miss its row
+     - Budgets from the target: ``in`` 5, ``x`` 10, ``out`` 10, ``t`` 45 fF and 2% for the resistance; pass 2 on the estimate scaled to them must predict 5.2 GHz before the layout is drawn.
+     - (27) ``make budget`` (``morgm size --budget``, tests/pass2.rs) predicted 5.2015 GHz at slow on d90c303's estimate (doc/tia_core.md, section Sizing). ``make wiring`` holds each net to its budget, and ``make shorted`` gives the resistance's share (8.09% on the redrawn core). None is met: morgm:wiring:in, x, out and t, morgm:resistance:wiring and tia:spec:core_bandwidth stand in signoff/pending with their attempts (doc/tia_core.md, section Redrawn for the fast nodes).
+   * - The budget of ``in`` lay below the arrays' own share (10 fF inside tia_input, tia_cf and tia_feedback).
+     - Budget cannot be met by the means named
+     - Each budget split into the share of each array and of the route.
+     - (28) ``make wiring`` splits each net by the arrays that carry it, each extracted alone with signoff/arrays.toml, and the route (tests/wiring.rs). On the redrawn core the arrays hold 10.00 fF of ``in``, 22.95 of ``x``, 23.60 of ``out`` and 114.83 of ``t``, every sum already past its net's budget.
