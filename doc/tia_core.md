@@ -279,8 +279,9 @@ Steps 2 and 3 cost peaking with little bandwidth, and step 7 took most of it bac
 
 The four-row pattern was kept against ABBA over BAAB. On the layout of step 6, with the same Metal3 straps and exits, ABBA over BAAB gave 13.20, 30.26, 30.31 and 152.21 fF on `in`, `x`, `out` and `t` and 4.11 GHz with 1.52 dB at slow; the pair alone held 14.01 fF of `x`, 17.08 fF of `out` and 58.32 fF of `t`, against 10.57, 16.25 and 49.34 fF in four rows.
 
-Two more means were tried and not kept:
+Three more means were tried and not kept:
 - CF's bottom plate, which faces the substrate, on `in` instead of `out` (the model costs `in` 0.109 GHz and `out` 0.114 GHz for 10 fF at slow). With pass 2 run again it put 18.51 fF on `in` and 34.99 fF on `out`, against 14.03 and 29.89 fF, and gave 4.05, 4.62 and 5.40 GHz at slow, tt and fast, so the bottom plate stays on `out`.
+- RF's segment 1.5 µm from its ring instead of 0.5 µm. The segment's own coupling to the ring is small: tia_feedback's share of `in` went from 0.85 to 0.84 fF, while the larger cell lengthened the routes (14.03 to 14.13 fF on `in` and 29.90 to 30.05 fF on `out` by the estimate, on the design of step 8).
 - The peaking margin, the next lever when the budgets cannot be drawn. With sizing's peaking target at 1.2 dB, pass 2 chose Iref 140 µA, M1 of 11 units, a pair unit of 12 µm and a tail unit of 24 µm, and the extracted core gave 4.19 GHz at slow but 1.54 dB of peaking at fast, past the core_peaking row. At 1.1 dB it chose Vb 0.24 V and Iref 190 µA and gave 4.12 GHz at slow with 1.20 dB at fast, no gain. The target stays at 1.0 dB.
 
 The wiring resistance is still worth about 8% of the slow bandwidth. Shorting one net's resistors at a time on the layout of step 5 gave 4.23 GHz for `t`, 4.22 for iref, 4.21 for `in` and for `out`, 4.20 for vdd and for vb, 4.18 for vss and for `x`, from 4.17 GHz. Shorting `x` also took the peaking from 1.39 to 1.18 dB and vb to 1.22 dB. These were one-off copies of the slow run (a script that is not kept); `make shorted` gives the total.
