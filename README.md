@@ -13,18 +13,18 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
 
 | cell | devices | pattern | ring | area (µm²) |
 |---|---|---|---|---|
-| tia_input | M1 | one row | ptap to vss | 180.53 |
-| tia_pair | M2 and M3 | ABBA over BAAB | ntap to t, own n-well | 506.94 |
-| tia_tail | M4 and MREF | MREF in the middle of one row | ntap to vdd | 794.13 |
-| tia_replica | MR | one row | ntap to nd, own n-well | 86.08 |
-| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 195.63 |
-| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 127.17 |
-| tia_feedback | RF | one row of rppd segments | ptap to vss | 59.40 |
-| tia_cf | CF | one cap_cmim | ptap to vss | 157.30 |
-| tia_cvb | CVB | six rows | ptap to vss | 4027.95 |
-| tia_cnb | CNB | two rows | ntap to vdd | 1189.67 |
-| tia_load | ML | one row | ptap to vss | 42.41 |
-| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 12433 |
+| tia_input | M1 | one row | ptap to vss | 168.41 |
+| tia_pair | M2 and M3 | four rows, M3 M2 M2 M3 | ntap to t, own n-well | 706.02 |
+| tia_tail | M4 and MREF | three rows of three, MREF in the middle | ntap to vdd | 867.14 |
+| tia_replica | MR | one row | ntap to nd, own n-well | 74.93 |
+| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 173.70 |
+| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 179.41 |
+| tia_feedback | RF | one row of rppd segments | ptap to vss | 58.67 |
+| tia_cf | CF | one cap_cmim | ptap to vss | 170.10 |
+| tia_cvb | CVB | six rows | ptap to vss | 3668.00 |
+| tia_cnb | CNB | two rows | ntap to vdd | 1092.84 |
+| tia_load | ML | one row | ptap to vss | 42.70 |
+| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 12646 |
 
 Each array holds every unit of its devices as netlist/tia_core.spice lists them, one PCell a unit, and every MOS or rppd row has a one-finger dummy at each end with all its terminals on the ring's net. The areas are those of pass 2's layout in the signoff run named under CI; tia_core's is signoff's figure tia_core.area_um2, the others the LEF sizes of the same build.
 
@@ -78,7 +78,7 @@ The steps run twice, in pass 1's tree build/pass1 and in pass 2's tree build, an
 2. `morgm netlist` also writes each array's part of the core, from layout/arrays.toml, which names only the devices, pattern and ring of each array.
 3. `morgm leaves` lists the leaves that the arrays and their dummies need in build/layout/leaves.json, with those of the pair and replica arrays at every pair unit of the sizing grid and the two reference leaves of the extracted-form tables.
 4. layout/leaves.py draws each leaf from the kit's SG13_dev PCells in KLayout and writes build/layout/leaves.gds and build/layout/leaves.pins.json.
-5. `morgm tile CELL` places the units of build/netlist/tia_core.spice in the array's pattern, draws the gate contacts, the Metal2 straps, the Metal3 risers, the plate connections of a cmim and the guard ring, labels the ports on Metal2 and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
+5. `morgm tile CELL` places the units of build/netlist/tia_core.spice in the array's pattern, draws the gate contacts, the Metal2 straps (Metal3 for `x`, `out` and vb in tia_pair), the Metal3 risers, the plate connections of a cmim and the guard ring, labels the ports on Metal2 (tia_pair's on Metal3) and writes build/gds/CELL.gds, build/lef/CELL.lef and build/layout/CELL.wells.json, the area and perimeter of each n-well it draws and the net that ties it.
 6. `morgm core` places the arrays in the rows of layout/floorplan.toml, routes each net between them on Metal3 drops and a Metal4 trunk, labels the ports on Metal3 and writes build/gds/tia_core.gds and build/lef/tia_core.lef. It also writes build/layout/tia_core.parasitics.json, the capacitance of every net to the substrate and to every other net, estimated from every shape it draws and places with the nominal values of the kit's Magic rules, each array's own estimate drawn alone, and the digest of the netlist it was drawn from. With `--design build/design/tia.toml` it fails unless its estimate of `in`, `x`, `out` and `t` lies within 10% of what pass 2 read.
 7. `morgm wells` tiles the pair and replica arrays at every pair unit of the grid and writes build/tables/wells.csv, and `morgm wells --design` holds the wells drawn for the design to the ones its sizing used.
 

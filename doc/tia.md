@@ -7,7 +7,7 @@ The block `tia` holds one `tia_core` and one `bandgap`. The bandgap drives the g
 | port | direction | description |
 |---|---|---|
 | in | input | photodiode current |
-| out | output | to the next stage, DC level VGS1 (0.576 V at tt) |
+| out | output | to the next stage, DC level VGS1 (0.563 V at tt) |
 | vdd | supply | 1.14 V to 1.26 V |
 | vss | ground | substrate and ground |
 
@@ -29,9 +29,9 @@ Note that op.sp reads each device by its schematic name (@n.xdut.xcore.xm1_1.nsg
 
 ## Well junctions
 
-The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them (506.94 µm² and 93.58 µm for the pair, 86.078 µm² and 37.74 µm for MR, at pass 2's pair unit of 16 µm). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 506.94 µm² and 93.58 µm.
+The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them (403.9 µm² and 82.2 µm for the pair, 74.928 µm² and 35.74 µm for MR, at pass 2's pair unit of 16 µm). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 403.90 µm² and 82.20 µm.
 
-The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 60.58 fF at slow with `t` at 0.887 V, and MR's well 22.03 fF.
+The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 51.95 fF at slow with `t` at 0.891 V, and MR's well 20.79 fF.
 
 ## Figures on the schematic
 
@@ -39,27 +39,27 @@ From the signoff run of the CI section of the README. Every binding row is met o
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| Zt (dBΩ) | 55.42 | 56.02 | 54.83 | ≥ 54 |
-| bandwidth (GHz) | 5.787 | 5.083 | 6.762 | ≥ 5 |
+| Zt (dBΩ) | 55.13 | 55.74 | 54.54 | ≥ 54 |
+| bandwidth (GHz) | 5.873 | 5.159 | 6.848 | ≥ 5 |
 | peaking (dB) | 0 | 0 | 0 | ≤ 1.5 |
-| input noise (pA/√Hz) | 9.07 | 9.47 | 8.34 | ≤ 15 |
-| supply current (mA) | 2.337 | 1.997 | 2.768 | ≤ 4 |
-| output level (V) | 0.5804 | 0.5958 | 0.5738 | |
-| least headroom (mV) | −25.1 (MR) | 71.9 (M4) | −104.4 (MR) | ≥ 50 |
+| input noise (pA/√Hz) | 9.75 | 10.16 | 8.97 | ≤ 15 |
+| supply current (mA) | 2.559 | 2.195 | 3.029 | ≤ 4 |
+| output level (V) | 0.5633 | 0.5790 | 0.5565 | |
+| least headroom (mV) | −33.8 (MR) | 68.6 (M4) | −113.8 (MR) | ≥ 50 |
 
-Over the 40 mismatch samples at tt the output level lies between −4.2 mV and +2.9 mV of its design value of 0.5802 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (54.83 dBΩ at fast against 60). The block's schematic holds pass 2's core, so its bandwidth at slow is the schematic's 5.08 GHz, where the extracted core reaches 3.90 GHz (doc/tia_core.md, section Core layout).
+Over the 40 mismatch samples at tt the output level lies between −4.9 mV and +3.8 mV of its design value of 0.5631 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (54.54 dBΩ at fast against 60). The block's schematic holds pass 2's core, so its bandwidth at slow is the schematic's 5.16 GHz, where the extracted core reaches 4.12 GHz (doc/tia_core.md, section Core layout).
 
-The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 57.8 mV at every corner.
+The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 63.9 mV at every corner.
 
 | device | tt | slow | fast | 2·ID/gm margin at slow, from pass 2's sizing |
 |---|---|---|---|---|
-| M1 | 110.4 | 129.8 | 100.3 | 137 |
-| M2 | 650.5 | 689.2 | 634.0 | 705 |
-| M3 | 60.7 | 76.8 | 57.8 | 72 |
-| M4 | 181.3 | 71.9 | 283.3 | 88 |
-| MREF | 170.5 | 80.6 | 242.0 | 98 |
-| MR | −25.1 | 95.6 | −104.4 | 94 |
-| ML | 1020.5 | 962.9 | 1084.1 | 957 |
+| M1 | 97.9 | 117.3 | 88.7 | 130 |
+| M2 | 640.8 | 681.0 | 622.7 | 691 |
+| M3 | 67.5 | 83.8 | 63.9 | 72 |
+| M4 | 178.5 | 68.6 | 281.6 | 85 |
+| MREF | 165.1 | 76.3 | 235.6 | 93 |
+| MR | −33.8 | 87.2 | −113.8 | 78 |
+| ML | 1028.4 | 970.0 | 1093.6 | 968 |
 
 The last column is the margin that sizing computes from the gm/ID tables, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 17 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2.
 
@@ -68,7 +68,7 @@ The last column is the margin that sizing computes from the gm/ID tables, VDS �
 | fault | how it is planted | caught by |
 |---|---|---|
 | rd2_from_iss | tests/faults/rd2_from_iss.patch takes the pair load as VGS1/ISS in the relation that sizing uses | `make` fails at pass 1 with "no grid point meets the rules"; the patch acts on pass 2 as well |
-| rd2_halved | tests/faults/halve_resistor.py RD2 doubles the width of every RD2 segment in the built netlist | spec:bandwidth (0.32 GHz at slow) |
-| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.20 dBΩ at fast) |
+| rd2_halved | tests/faults/halve_resistor.py RD2 doubles the width of every RD2 segment in the built netlist | spec:bandwidth (0.33 GHz at slow) |
+| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.00 dBΩ at fast) |
 
-With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (0.32 GHz at slow, and no corner above 2.69 GHz).
+With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (0.33 GHz at slow, and no corner above 2.03 GHz).

@@ -2,7 +2,7 @@
 
 The core is the feedback TIA of The Design of a Transimpedance Amplifier (section The Complete Design): the common-source input M1 with its load RD1, the PMOS pair M2 and M3 on the tail node `t`, the load RD2, the feedback RF with CF, and the tail mirror M4, MREF and the replica MR. CVB holds vb and CNB holds the tail gate. ML stands in for the next stage. `morgm size` chooses every size from the binding rows of signoff/tia.limits.toml and the gm/ID tables, sizes the bandgap in the same run, and `morgm netlist` writes netlist/tia_core.spice from the result.
 
-The core is sized twice. Pass 1 reads no layout: the schematic form's tables in tables/gmid and a wiring allowance. It writes design/pass1/design.toml, which is netlisted and laid out in build/pass1/. Pass 2 reads only the tiler's estimate of that layout (build/pass1/layout/tia_core.parasitics.json) and the extracted form's tables in tables/gmid/extracted, searches the same grid again, chooses RF and CF again, and writes design/design.toml, which is the core that is netlisted, laid out in build/ and signed off (section Sizing). The figures below come from those two files, written by `make` on the commit that the CI section of the README names, and the comparison with the schematic from `cargo test --test tia_core -- --nocapture` on the same commit.
+The core is sized twice. Pass 1 reads no layout: the schematic form's tables in tables/gmid and a wiring allowance. It writes design/pass1/design.toml, which is netlisted and laid out in build/pass1/. Pass 2 reads only the tiler's estimate of that layout (build/pass1/layout/tia_core.parasitics.json) and the extracted form's tables in tables/gmid/extracted, searches the same grid again, chooses RF and CF again, and writes design/design.toml, which is the core that is netlisted, laid out in build/ and signed off (section Sizing). The figures below come from those two files, written by `make` on the commit that the CI section of the README names, and the comparison with the schematic from `cargo test --locked --test tia_core -- --nocapture` on the same commit.
 
 ## Ports
 
@@ -21,75 +21,75 @@ Pass 2's core, with pass 1's choice where it differs:
 | device | units | unit size | pass 1 |
 |---|---|---|---|
 | M1 | 12 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 48 µm | 11 units |
-| RD1 | 2 segments | rppd w 2.7 µm, l 7.03 µm, 1.6 kΩ on the grid | w 2.2 µm, l 6.96 µm |
+| RD1 | 2 segments | rppd w 2.1 µm, l 7.04 µm, 1.8 kΩ on the grid | 1.4 kΩ, w 2.6 µm, l 6.76 µm |
 | M2, M3 | 4 each | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm, W 64 µm each | the same |
-| RD2 | 2 segments | rppd w 2.4 µm, l 3.89 µm | w 2.9 µm, l 3.9 µm |
-| RF | 1 segment | rppd w 1 µm, l 2.45 µm | l 2.55 µm |
-| CF | 1 | cap_cmim 9 × 9 µm | the same |
-| M4 | 8 | sg13_lv_pmos w 32 µm, 16 fingers, L 0.13 µm, W 256 µm | w 40 µm, 20 fingers |
+| RD2 | 1 segment | rppd w 3 µm, l 7.78 µm | 2 segments of w 2.3 µm, l 4.03 µm |
+| RF | 1 segment | rppd w 1 µm, l 2.35 µm | l 2.55 µm |
+| CF | 1 | cap_cmim 9.5 × 9.5 µm | 9 × 9 µm |
+| M4 | 8 | sg13_lv_pmos w 40 µm, 20 fingers, L 0.13 µm, W 320 µm | w 32 µm, 16 fingers |
 | MREF | 1 | as one unit of M4 | |
 | MR | 1 | as one unit of M3 | |
-| CVB | 43 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.02 pF at slow_cold, 3.69 pF at tt | 42 |
-| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.08 pF at slow, 2.11 pF at tt | the same |
+| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.02 pF at slow_cold, 3.26 pF at tt | 41 |
+| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.08 pF at slow, 2.12 pF at tt | the same |
 | ML | 1 | sg13_lv_nmos w 5 µm, 2 fingers, L 0.13 µm | |
 
-Vb is 0.25 V and Iref 160 µA at tt in pass 2, against 0.24 V and 190 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
+Vb is 0.23 V and Iref 200 µA at tt in pass 2, against 0.26 V and 150 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
 
 ## Operating point
 
-Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (160.0 µA at tt, 140.6 µA at slow, 185.0 µA at fast and 140.8 µA at slow_cold). slow_cold is the crossing (ss, −40 °C, 1.14 V), which sizing treats as a corner.
+Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (200.0 µA at tt, 175.9 µA at slow, 231.1 µA at fast and 176.1 µA at slow_cold). slow_cold is the crossing (ss, −40 °C, 1.14 V), which sizing treats as a corner.
 
 | node or current | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| x (V) | 0.289 | 0.305 | 0.275 | 0.328 |
-| in, out (V) | 0.580 | 0.596 | 0.574 | 0.648 |
-| t (V) | 0.848 | 0.887 | 0.821 | 0.945 |
-| nb (V) | 0.673 | 0.573 | 0.756 | 0.507 |
-| nd (V) | 0.859 | 0.878 | 0.864 | 0.921 |
-| ID1 (mA) | 0.651 | 0.540 | 0.784 | 0.533 |
-| M3 (mA) | 0.647 | 0.604 | 0.709 | 0.664 |
-| ML (mA) | 0.117 | 0.096 | 0.138 | 0.088 |
+| x (V) | 0.269 | 0.286 | 0.254 | 0.314 |
+| in, out (V) | 0.563 | 0.579 | 0.556 | 0.633 |
+| t (V) | 0.850 | 0.890 | 0.823 | 0.947 |
+| nb (V) | 0.672 | 0.572 | 0.756 | 0.507 |
+| nd (V) | 0.864 | 0.882 | 0.871 | 0.921 |
+| ID1 (mA) | 0.517 | 0.430 | 0.623 | 0.422 |
+| M3 (mA) | 0.810 | 0.754 | 0.892 | 0.836 |
+| ML (mA) | 0.099 | 0.081 | 0.115 | 0.073 |
 
 Headroom is VDS − 2·ID/gm in mV, and the rule asks for 50 mV at every corner.
 
 | device | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| M1 | 118 | 137 | 104 | 181 |
-| M2 | 661 | 705 | 636 | 810 |
-| M3 | 56 | 72 | 50 | 105 |
-| M4 | 195 | 88 | 292 | 57 |
-| MREF | 184 | 98 | 250 | 82 |
-| MR | −42 | 94 | −159 | 241 |
-| ML | 1014 | 957 | 1077 | 983 |
+| M1 | 110 | 130 | 95 | 178 |
+| M2 | 645 | 691 | 619 | 799 |
+| M3 | 56 | 72 | 50 | 102 |
+| M4 | 193 | 85 | 290 | 56 |
+| MREF | 179 | 93 | 243 | 82 |
+| MR | −61 | 78 | −184 | 223 |
+| ML | 1025 | 968 | 1088 | 993 |
 
 MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold. The replica still does its work in triode. The sizing checks every other device against the rule, and MR stays open as morgm:sizing:headroom_mr in signoff/pending with the attempts made.
 
 ## Predicted figures
 
-Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (506.9 µm², 93.6 µm) and `nd` (86.1 µm², 37.7 µm) with the wells that the tiler draws at the chosen pair unit (tables/wells.csv). Pass 2's has the same bench, source and wells, and in place of the allowance every capacitor of the tiler's estimate between two nets of the core, each array's part scaled to the units that pass 2 draws. The supply current is that of the core; the bandgap draws 100 to 125 µA more.
+Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (403.9 µm², 82.2 µm) and `nd` (74.9 µm², 35.7 µm) with the wells that the tiler draws at the chosen pair unit (tables/wells.csv). Pass 2's has the same bench, source and wells, and in place of the allowance every capacitor of the tiler's estimate between two nets of the core, each array's part scaled to the units that pass 2 draws. The supply current is that of the core; the bandgap draws 106 to 132 µA more.
 
 | figure | pass | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| Zt (dBΩ) | 1 | 55.78 | 56.42 | 55.16 | 56.76 | ≥ 54 |
-| Zt (dBΩ) | 2 | 55.41 | 56.03 | 54.80 | 56.41 | ≥ 54 |
-| bandwidth (GHz) | 1 | 5.12 | 4.49 | 5.96 | 4.85 | ≥ 5 |
-| bandwidth (GHz) | 2 | 4.82 | 4.21 | 5.70 | 4.66 | ≥ 5 |
-| peaking (dB) | 1 | 0.64 | 0.61 | 0.80 | 0.29 | ≤ 1.5 |
-| peaking (dB) | 2 | 0.82 | 0.86 | 0.92 | 0.70 | ≤ 1.5 |
-| dip before the peak (dB) | 1 | −1.17 | −1.23 | −1.10 | −1.75 | ≥ −2 |
-| dip before the peak (dB) | 2 | −0.82 | −0.83 | −0.81 | −1.39 | ≥ −2 |
-| input noise (pA/√Hz) | 1 | 9.23 | 9.61 | 8.52 | 7.82 | ≤ 15 |
-| input noise (pA/√Hz) | 2 | 8.72 | 9.13 | 8.01 | 7.41 | ≤ 15 |
-| supply current, core (mA) | 1 | 2.378 | 2.029 | 2.831 | 1.971 | ≤ 4 with the bandgap |
-| supply current, core (mA) | 2 | 2.221 | 1.891 | 2.642 | 1.847 | |
-| output DC level (V) | 1 | 0.5729 | 0.5883 | 0.5665 | 0.6413 | |
-| output DC level (V) | 2 | 0.5802 | 0.5956 | 0.5737 | 0.6483 | |
+| Zt (dBΩ) | 1 | 55.74 | 56.35 | 55.12 | 56.72 | ≥ 54 |
+| Zt (dBΩ) | 2 | 55.11 | 55.74 | 54.51 | 56.12 | ≥ 54 |
+| bandwidth (GHz) | 1 | 5.14 | 4.51 | 6.00 | 4.93 | ≥ 5 |
+| bandwidth (GHz) | 2 | 5.07 | 4.42 | 5.98 | 4.85 | ≥ 5 |
+| peaking (dB) | 1 | 0.69 | 0.64 | 0.88 | 0.37 | ≤ 1.5 |
+| peaking (dB) | 2 | 0.67 | 0.70 | 0.71 | 0.53 | ≤ 1.5 |
+| dip before the peak (dB) | 1 | −1.09 | −1.15 | −1.02 | −1.74 | ≥ −2 |
+| dip before the peak (dB) | 2 | −1.26 | −1.27 | −1.29 | −1.86 | ≥ −2 |
+| input noise (pA/√Hz) | 1 | 8.81 | 9.18 | 8.16 | 7.44 | ≤ 15 |
+| input noise (pA/√Hz) | 2 | 9.25 | 9.67 | 8.47 | 7.88 | ≤ 15 |
+| supply current, core (mA) | 1 | 2.130 | 1.813 | 2.532 | 1.769 | ≤ 4 with the bandgap |
+| supply current, core (mA) | 2 | 2.437 | 2.082 | 2.897 | 2.025 | |
+| output DC level (V) | 1 | 0.5859 | 0.6014 | 0.5795 | 0.6535 | |
+| output DC level (V) | 2 | 0.5631 | 0.5789 | 0.5564 | 0.6326 | |
 
-The design value of the output DC level is pass 2's tt figure, 0.5802 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
-- Zt 0.30 dB over the 0.5 dB guard band at fast (54.80 dBΩ), the least.
-- Bandwidth −0.79 GHz at slow (4.21 GHz). No grid point reaches 5 GHz at slow with the drawn wiring.
-- Peaking 0.58 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.61 dB above −2 dB at slow_cold.
-- Noise 5.9 pA/√Hz at slow.
+The design value of the output DC level is pass 2's tt figure, 0.5631 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
+- Zt 0.01 dB over the 0.5 dB guard band at fast (54.51 dBΩ), the least.
+- Bandwidth −0.58 GHz at slow (4.42 GHz). The chosen point is the widest of the 24 finalists that meet every other target.
+- Peaking 0.79 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.14 dB above −2 dB at slow_cold.
+- Noise 5.3 pA/√Hz at slow.
 
 ## The pair's n-well junction
 
@@ -109,7 +109,7 @@ The search is a fixed grid, so every run gives the same answer. Each point fixes
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. The design file counts each refusal by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold: the headroom of M3 at tt refused 40,099 points, of M4 at slow 29,720 and at slow_cold 7,286, of M4 at tt 1,690, of M3 at fast 1,672, of MREF at tt 657 and of M1 at tt 621; MR's table range at fast refused 3,071. Of the 500 that remained, pass 1 found no RF and CF for 265 and sized 235, and pass 2, on the drawn wiring, found none for 405 and sized 95. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
+Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. The design file counts each refusal by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold: the headroom of M3 at tt refused 40,099 points, of M4 at slow 29,720 and at slow_cold 7,286, of M4 at tt 1,690, of M3 at fast 1,672, of MREF at tt 657 and of M1 at tt 621; MR's table range at fast refused 3,071. Of the 500 that remained, pass 1 found no RF and CF for 250 and sized 250, and pass 2, on the drawn wiring, found none for 378 and sized 122. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
 
 The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, 455 of those 500 points broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
 
@@ -121,12 +121,12 @@ Pass 2 reads build/pass1/layout/tia_core.parasitics.json, which holds each net's
 
 | net | read by pass 2 | drawn | difference |
 |---|---|---|---|
-| in | 15.58 fF | 16.06 fF | +3.1% |
-| x | 33.89 fF | 34.61 fF | +2.1% |
-| out | 34.48 fF | 34.79 fF | +0.9% |
-| t | 136.12 fF | 133.49 fF | −1.9% |
+| in | 13.06 fF | 14.03 fF | +7.4% |
+| x | 26.73 fF | 27.58 fF | +3.2% |
+| out | 31.23 fF | 29.90 fF | −4.3% |
+| t | 131.99 fF | 133.36 fF | +1.0% |
 
-Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agree within 3.5%, and with the doubled wires of `in`, `x` and `out` within 3.1%.
+Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agreed within 3.5%, and with the doubled wires of `in`, `x` and `out` within 3.1% on the layout of d90c303. On the redrawn core they agree within 7.4%, `in` the furthest.
 
 ### Wiring budgets
 
@@ -166,28 +166,28 @@ tests/cases/tia_core/ holds one deck a corner for pass 1's design, written by `m
 
 | corner | figure | predicted | simulated |
 |---|---|---|---|
-| tt | Zt (dBΩ) | 55.79 | 55.80 |
-| tt | bandwidth (GHz) | 5.16 | 5.30 |
-| tt | noise (pA/√Hz) | 9.30 | 9.50 |
-| tt | supply (mA) | 2.378 | 2.379 |
-| tt | peaking (dB) | 0.81 | 0.64 |
-| slow | Zt (dBΩ) | 56.44 | 56.42 |
-| slow | bandwidth (GHz) | 4.53 | 4.63 |
-| slow | noise (pA/√Hz) | 9.68 | 9.88 |
-| slow | supply (mA) | 2.029 | 2.031 |
-| slow | peaking (dB) | 0.78 | 0.51 |
-| fast | Zt (dBΩ) | 55.17 | 55.19 |
-| fast | bandwidth (GHz) | 6.01 | 6.21 |
-| fast | noise (pA/√Hz) | 8.61 | 8.79 |
-| fast | supply (mA) | 2.831 | 2.829 |
-| fast | peaking (dB) | 1.02 | 0.85 |
-| slow_cold | Zt (dBΩ) | 56.77 | 56.74 |
-| slow_cold | bandwidth (GHz) | 4.93 | 5.01 |
-| slow_cold | noise (pA/√Hz) | 7.95 | 8.12 |
-| slow_cold | supply (mA) | 1.971 | 1.980 |
-| slow_cold | peaking (dB) | 0.64 | 0.20 |
+| tt | Zt (dBΩ) | 55.75 | 55.74 |
+| tt | bandwidth (GHz) | 5.17 | 5.29 |
+| tt | noise (pA/√Hz) | 8.87 | 9.02 |
+| tt | supply (mA) | 2.130 | 2.130 |
+| tt | peaking (dB) | 0.84 | 0.57 |
+| slow | Zt (dBΩ) | 56.36 | 56.34 |
+| slow | bandwidth (GHz) | 4.54 | 4.64 |
+| slow | noise (pA/√Hz) | 9.24 | 9.40 |
+| slow | supply (mA) | 1.813 | 1.815 |
+| slow | peaking (dB) | 0.78 | 0.49 |
+| fast | Zt (dBΩ) | 55.14 | 55.14 |
+| fast | bandwidth (GHz) | 6.03 | 6.20 |
+| fast | noise (pA/√Hz) | 8.22 | 8.33 |
+| fast | supply (mA) | 2.532 | 2.532 |
+| fast | peaking (dB) | 1.05 | 0.74 |
+| slow_cold | Zt (dBΩ) | 56.73 | 56.70 |
+| slow_cold | bandwidth (GHz) | 5.00 | 5.05 |
+| slow_cold | noise (pA/√Hz) | 7.55 | 7.68 |
+| slow_cold | supply (mA) | 1.769 | 1.775 |
+| slow_cold | peaking (dB) | 0.68 | 0.16 |
 
-Every figure is inside its band, and the test lists no miss. The output level and tail current agree within 1 mV and 0.5%. The bandwidth is predicted 2 to 3% low and the peaking 0.17 to 0.44 dB high.
+Every figure is inside its band, and the test lists no miss. The output level and tail current agree within 1 mV and 0.5%. The bandwidth is predicted 1 to 3% low and the peaking 0.27 to 0.52 dB high.
 
 ## Arrays
 
@@ -333,7 +333,7 @@ Of the resistance, the largest parts lie between the pins and the devices: in th
 
 These rules were found by extracting small layouts with Magic 8.3.629 and the kit's magicrc, with the commands of signoff's capacitance extraction. tests/fixtures/parasitics/magic.py writes them from tests/cases/parasitics/shapes.toml into magic.csv (19 layouts, 59 capacitors: lone and paired wires on Metal1 to Metal4 and poly, wires over and beside a plate below, a crossing, a wire over an n-well, a stack of three metals, a short wire between two long ones, and two transistors). `the_estimate_of_small_layouts_agrees_with_magic` in tests/parasitics.rs holds every one of them within 2% or 3 aF.
 
-`make wiring` (in `make test`) runs `signoff extract signoff/tia.toml tia_core` on the same GDS and `morgm wiring`, which refuses an estimate of another netlist's digest, sums every capacitor of build/extracted/tia_core.spice on each net, and fails unless the estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of it; it also holds each of these nets to its wiring budget (section Wiring budgets). On the layout of this commit (`make wiring`, build/wiring.md):
+`make wiring` (in `make test`) runs `signoff extract signoff/tia.toml tia_core` on the same GDS and `morgm wiring`, which refuses an estimate of another netlist's digest, sums every capacitor of build/extracted/tia_core.spice on each net, and fails unless the estimate of `in`, `x`, `out` and `t` lies within 0.67 to 1.5 of it; it also holds each of these nets to its wiring budget (section Wiring budgets). On the layout of d90c303 (`make wiring`, build/wiring.md):
 
 | net | estimated fF | extracted fF | ratio |
 |---|---|---|---|
@@ -342,9 +342,9 @@ These rules were found by extracting small layouts with Magic 8.3.629 and the ki
 | out | 34.79 | 35.21 | 0.988 |
 | t | 133.49 | 132.63 | 1.007 |
 
-Over all nets the estimate sums to 858.1 fF against 835.1 fF in Magic's extraction, a ratio of 1.028; `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). The supplies agree less well: the estimate puts 54.7 fF between vdd and vss where Magic finds 34.7 fF, and vss carries 545 fF against 520 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
+Over all nets the estimate summed to 858.1 fF on that layout against 835.1 fF in Magic's extraction, a ratio of 1.028, and it sums to 879.6 fF on the redrawn core against 855.0 fF, a ratio of 1.029 (`morgm verify` after the signoff run of the CI section of the README); `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). On d90c303 the supplies agreed less well: the estimate put 54.7 fF between vdd and vss where Magic found 34.7 fF, and vss carried 545 fF against 520 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
 
-Of the estimate, `in` has 11.5 fF to vss, 1.61 fF to `out`, 1.38 fF to `x` and 0.80 fF to vb; `x` has 14.4 fF to vss, 9.1 fF to `t` and 5.1 fF to vb; `out` has 14.4 fF to vss, 11.7 fF to `t` and 3.8 fF to vb; `t` has 46.8 fF to vdd, 32.0 fF to vss, 13.4 fF to iref and 11.7 fF to `out`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` is 6 fF over and `x` and `out` about 25 fF over, most of it inside tia_input and tia_pair (section Arrays).
+Of d90c303's estimate, `in` had 11.5 fF to vss, 1.61 fF to `out`, 1.38 fF to `x` and 0.80 fF to vb; `x` had 14.4 fF to vss, 9.1 fF to `t` and 5.1 fF to vb; `out` had 14.4 fF to vss, 11.7 fF to `t` and 3.8 fF to vb; `t` had 46.8 fF to vdd, 32.0 fF to vss, 13.4 fF to iref and 11.7 fF to `out`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` was 6 fF over and `x` and `out` about 25 fF over, most of it inside tia_input and tia_pair (section Arrays).
 
 ### Wiring budgets
 
