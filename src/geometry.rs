@@ -81,10 +81,18 @@ impl Rect {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
 
+    /// True when the two rectangles share area, not only an edge.
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
     pub fn contains(&self, other: &Rect) -> bool {
         self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
     }
 }
+
+/// The pitch of vias in a row, 0.22 um apart on every via layer.
+pub const VIA_PITCH: i64 = 410;
 
 pub fn nm(microns: f64) -> i64 {
     (microns * 1000.0).round() as i64

@@ -338,10 +338,6 @@ struct Index {
     buckets: Vec<HashMap<(i64, i64), Vec<usize>>>,
 }
 
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
-}
-
 impl Index {
     fn new(conductors: Vec<Conductor>) -> Index {
         let mut planes: Vec<Vec<Conductor>> = vec![Vec::new(); PLANES];
@@ -368,7 +364,7 @@ impl Index {
         for bx in region.x0.div_euclid(BUCKET)..=(region.x1 - 1).div_euclid(BUCKET) {
             for by in region.y0.div_euclid(BUCKET)..=(region.y1 - 1).div_euclid(BUCKET) {
                 if let Some(list) = self.buckets[plane].get(&(bx, by)) {
-                    found.extend(list.iter().copied().filter(|&index| overlaps(&self.planes[plane][index].rect, region)));
+                    found.extend(list.iter().copied().filter(|&index| self.planes[plane][index].rect.overlaps(region)));
                 }
             }
         }

@@ -7,7 +7,6 @@ const SPACE: i64 = 250; // Metal3 and Metal4, 0.24 um beside a wide wire and a g
 const WIDE: i64 = 1200; // a net that carries DC current, three vias across
 const RAIL: i64 = 2400; // vdd and vss, six vias across
 const DOUBLED: i64 = 700; // a signal net with two vias across each junction, 0.22 um apart
-const VIA_PITCH: i64 = 410;
 const ARRAY_PITCH: i64 = 480; // 0.29 um between the vias of an array over three by three
 const DROP_EVERY: i64 = 20_000; // along a strap of a net that carries DC current
 const LEAST: i64 = 500; // a wire at least this long, for the 0.144 um2 of Mn.d
@@ -98,8 +97,7 @@ fn free_drop(target: i64, west: i64, east: i64, from: i64, y: i64, width: i64, n
         let free = metal3.iter().all(|(rect, other)| clear(rect, &candidate, space(net, other, signals)) || (other == net && rect.touches(&candidate)));
         // a drop of another strap of the net may overlap this one and merge with it, but not pass
         // it closer than the space, which would leave a notch
-        let merges = |other: &Rect| other.x0 < candidate.x1 && candidate.x0 < other.x1 && other.y0 < candidate.y1 && candidate.y0 < other.y1;
-        if free && own.iter().all(|other| clear(other, &candidate, SPACE)) && taken.iter().all(|other| clear(other, &candidate, SPACE) || merges(other)) {
+        if free && own.iter().all(|other| clear(other, &candidate, SPACE)) && taken.iter().all(|other| clear(other, &candidate, SPACE) || other.overlaps(&candidate)) {
             return Some(candidate);
         }
     }

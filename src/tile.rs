@@ -30,7 +30,6 @@ const EXIT_RISER: i64 = 700; // two Via3 across each strap
 const GRID: i64 = 10;
 const RAIL_RISER: i64 = 1200; // a Metal2 net's riser outside the ring, three vias across
 const RAIL_PITCH: i64 = 2200; // room for the next riser 1 um away
-const VIA_ACROSS: i64 = 410;
 const LEAST: i64 = 500; // a Metal2 pad this long, for the 0.144 um2 of M2.d
 
 // GATE CONTACT BELOW THE ACTIV
@@ -244,14 +243,14 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
         drawing.add(METAL4, Rect::new(x - EXIT_RISER / 2, low - EXIT_RISER / 2, x + EXIT_RISER / 2, high + EXIT_RISER / 2), Some(net));
         for rect in straps.iter_mut().filter(|(n, _)| n == net).map(|(_, r)| r) {
             *rect = rect.union(&Rect::new(x - EXIT_RISER / 2, rect.y0, x + EXIT_RISER / 2, rect.y1));
-            for dx in [-VIA_ACROSS / 2, VIA_ACROSS / 2] {
+            for dx in [-VIA_PITCH / 2, VIA_PITCH / 2] {
                 drawing.add(VIA3, Rect::centered(x + dx, rect.center_y(), VIA, VIA), Some(net));
             }
         }
         let pad = Rect::centered(x, pad_y, EXIT_PAD, EXIT_PAD);
         drawing.add(METAL3, pad, Some(net));
-        for dx in [-VIA_ACROSS / 2, VIA_ACROSS / 2] {
-            for dy in [-VIA_ACROSS / 2, VIA_ACROSS / 2] {
+        for dx in [-VIA_PITCH / 2, VIA_PITCH / 2] {
+            for dy in [-VIA_PITCH / 2, VIA_PITCH / 2] {
                 drawing.add(VIA3, Rect::centered(x + dx, pad_y + dy, VIA, VIA), Some(net));
             }
         }
@@ -270,8 +269,8 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
             drawing.add(METAL3, riser, Some(net));
             for rect in straps.iter_mut().filter(|(n, _)| n == net).map(|(_, r)| r) {
                 *rect = rect.union(&Rect::new(riser.x0, rect.y0, riser.x1, rect.y1));
-                let rows: &[i64] = if rect.height() >= WIDE_STRAP { &[-VIA_ACROSS / 2, VIA_ACROSS / 2] } else { &[0] };
-                for dx in [-VIA_ACROSS, 0, VIA_ACROSS] {
+                let rows: &[i64] = if rect.height() >= WIDE_STRAP { &[-VIA_PITCH / 2, VIA_PITCH / 2] } else { &[0] };
+                for dx in [-VIA_PITCH, 0, VIA_PITCH] {
                     for dy in rows {
                         drawing.add(VIA2, Rect::centered(x + dx, rect.center_y() + dy, VIA, VIA), Some(net));
                     }
@@ -363,9 +362,8 @@ pub fn centroids_agree(cell: &str, points: &[(&String, f64, f64)]) -> Result<(),
 pub fn well_straps(drawing: &Drawing, nets: &[String]) -> Result<(), String> {
     for well in drawing.on(NWELL) {
         for shape in drawing.on(METAL2).filter(|shape| shape.net.as_ref().is_some_and(|net| nets.contains(net))) {
-            let (r, w) = (&shape.rect, &well.rect);
-            let overlap = r.x0 < w.x1 && w.x0 < r.x1 && r.y0 < w.y1 && w.y0 < r.y1;
-            if overlap && r.width().max(r.height()) > LEAST {
+            let r = &shape.rect;
+            if r.overlaps(&well.rect) && r.width().max(r.height()) > LEAST {
                 return Err(format!(
                     "{}: a Metal2 strap of {} at ({:.3}, {:.3}) um runs over the n-well of {}",
                     drawing.name,
@@ -515,7 +513,7 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
         let center = strap + strap_height(&terminal.net, wide) / 2;
         // a wide bar or head takes two stubs, to halve the vias' resistance
         let start = terminal.start;
-        if !terminal.narrow && wide.contains(&terminal.net) && start.width() >= VIA_ACROSS + PAD {
+        if !terminal.narrow && wide.contains(&terminal.net) && start.width() >= VIA_PITCH + PAD {
             // the head of a resistor on a rail reaches its strap over its whole width, with a
             // row of vias, because a single via would drop millivolts at the rail's current
             let stub = match terminal.side {
@@ -523,10 +521,10 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
                 _ => Rect::new(start.x0, center - PAD / 2, start.x1, start.y0 + 10),
             };
             drawing.add(METAL1, stub, Some(&terminal.net));
-            let count = (start.width() - PAD) / VIA_ACROSS + 1;
-            let first = start.center_x() - (count - 1) * VIA_ACROSS / 2;
+            let count = (start.width() - PAD) / VIA_PITCH + 1;
+            let first = start.center_x() - (count - 1) * VIA_PITCH / 2;
             for index in 0..count {
-                drawing.add(VIA1, Rect::centered((first + index * VIA_ACROSS).div_euclid(10) * 10 + 5, center, VIA, VIA), Some(&terminal.net));
+                drawing.add(VIA1, Rect::centered((first + index * VIA_PITCH).div_euclid(10) * 10 + 5, center, VIA, VIA), Some(&terminal.net));
             }
             continue;
         }
@@ -541,8 +539,8 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
             let x = if terminal.narrow { start.center_x() } else { x };
             drawing.add(METAL1, stub, Some(&terminal.net));
             // two vias on a wide strap, one above the other
-            let rows: &[i64] = if wide.contains(&terminal.net) { &[-VIA_ACROSS / 2, VIA_ACROSS / 2] } else { &[0] };
-            let reach = if rows.len() > 1 { VIA_ACROSS } else { 0 };
+            let rows: &[i64] = if wide.contains(&terminal.net) { &[-VIA_PITCH / 2, VIA_PITCH / 2] } else { &[0] };
+            let reach = if rows.len() > 1 { VIA_PITCH } else { 0 };
             drawing.add(METAL1, Rect::centered(x, center, PAD, PAD + reach), Some(&terminal.net));
             for dy in rows {
                 drawing.add(VIA1, Rect::centered(x, center + dy, VIA, VIA), Some(&terminal.net));

@@ -7,6 +7,7 @@ use morgm::pattern::Pattern;
 use morgm::{gds, lef, ring, tile};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+mod common;
 
 fn cases() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases")
@@ -328,21 +329,6 @@ fn rppd_segment_matches_the_hand_calculation() {
 }
 
 // MATCHING
-/// The centroid of each device's units as drawn, from the Activ of each placed unit, in nm.
-fn drawn_centroids(tiled: &tile::Tiled, pins: &BTreeMap<String, Leaf>) -> BTreeMap<String, (f64, f64)> {
-    let mut sums: BTreeMap<String, (f64, f64, f64)> = BTreeMap::new();
-    for placement in &tiled.drawing.placements {
-        // a dummy has every terminal on one net
-        if placement.nets.iter().all(|net| *net == placement.nets[0]) {
-            continue;
-        }
-        let body = pins[&placement.leaf].body.shifted(placement.x, placement.y);
-        let entry = sums.entry(placement.nets[0].clone()).or_default();
-        *entry = (entry.0 + body.center_x() as f64, entry.1 + body.center_y() as f64, entry.2 + 1.0);
-    }
-    sums.into_iter().map(|(net, (x, y, n))| (net, (x / n, y / n))).collect()
-}
-
 #[test]
 fn the_four_row_pattern_puts_the_first_device_in_the_outer_rows_in_either_order() {
     for (name, outer, inner) in [("case_quad", "a", "b"), ("case_quad_swapped", "b", "a")] {
@@ -368,7 +354,7 @@ fn every_centred_array_keeps_its_devices_on_one_centroid() {
     for name in ["case_pair", "case_quad", "case_quad_swapped", "case_centre"] {
         let (spec, cell, pins) = case(name);
         let tiled = tile::tile(&spec, &cell, &pins).unwrap();
-        let centroids = drawn_centroids(&tiled, &pins);
+        let centroids = common::drawn_centroids(&tiled.drawing, &pins);
         assert_eq!(centroids.len(), 2, "{name}: {centroids:?}");
         let points: Vec<&(f64, f64)> = centroids.values().collect();
         let (dx, dy) = ((points[0].0 - points[1].0).abs(), (points[0].1 - points[1].1).abs());

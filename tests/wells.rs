@@ -44,14 +44,9 @@ fn well_report_matches_klayout_on_the_same_gds() {
         let tiled = tile::tile(spec, cell, &pins).unwrap();
         if spec.pattern.centred() {
             // the centroid of each device of the pair, and of M4 against MREF, as drawn
-            let mut sums: std::collections::BTreeMap<String, (f64, f64, f64)> = Default::default();
-            for placement in tiled.drawing.placements.iter().filter(|p| p.nets.iter().any(|net| *net != p.nets[0])) {
-                let body = pins[&placement.leaf].body.shifted(placement.x, placement.y);
-                let entry = sums.entry(placement.nets[0].clone()).or_default();
-                *entry = (entry.0 + body.center_x() as f64, entry.1 + body.center_y() as f64, entry.2 + 1.0);
-            }
-            let points: Vec<(f64, f64)> = sums.values().map(|(x, y, n)| (x / n, y / n)).collect();
-            println!("{}: centroids {sums:?}", spec.name);
+            let centroids = common::drawn_centroids(&tiled.drawing, &pins);
+            let points: Vec<(f64, f64)> = centroids.values().copied().collect();
+            println!("{}: centroids {centroids:?}", spec.name);
             assert_eq!(points.len(), 2, "{}", spec.name);
             assert!((points[0].0 - points[1].0).abs() <= 10.0 && (points[0].1 - points[1].1).abs() <= 10.0, "{}: {points:?}", spec.name);
         }

@@ -55,3 +55,15 @@ pub fn same_decks(written: &[PathBuf], committed: &Path) {
     let count = std::fs::read_dir(committed).unwrap().filter(|entry| entry.as_ref().unwrap().path().extension().is_some_and(|ext| ext == "sp")).count();
     assert_eq!(count, written.len(), "{} holds decks that morgm gmid no longer writes", committed.display());
 }
+
+/// The centroid of each device's units as drawn, from the Activ of each placed unit, in nm, keyed
+/// by the unit's first net. A dummy, with every terminal on one net, counts for none.
+pub fn drawn_centroids(drawing: &morgm::geometry::Drawing, pins: &std::collections::BTreeMap<String, morgm::leaves::Leaf>) -> std::collections::BTreeMap<String, (f64, f64)> {
+    let mut sums: std::collections::BTreeMap<String, (f64, f64, f64)> = Default::default();
+    for placement in drawing.placements.iter().filter(|p| p.nets.iter().any(|net| *net != p.nets[0])) {
+        let body = pins[&placement.leaf].body.shifted(placement.x, placement.y);
+        let entry = sums.entry(placement.nets[0].clone()).or_default();
+        *entry = (entry.0 + body.center_x() as f64, entry.1 + body.center_y() as f64, entry.2 + 1.0);
+    }
+    sums.into_iter().map(|(net, (x, y, n))| (net, (x / n, y / n))).collect()
+}
