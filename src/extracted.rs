@@ -1,7 +1,3 @@
-//! A cell's subcircuit in the netlist that signoff writes into a run folder (cells.spice): the
-//! schematic form, or Magic's extraction with `parasitics = "rc"`, where a net's other pieces
-//! are NET__PIECE, wired by R elements, and the devices are X instances of the kit's subcircuits.
-
 /// The net of a node: Magic's pieces of a net are named NET__PIECE.
 pub fn net_of(node: &str) -> &str {
     node.split_once("__").map_or(node, |(net, _)| net)

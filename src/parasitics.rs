@@ -799,10 +799,6 @@ fn farads(word: &str) -> Option<f64> {
     number.parse::<f64>().ok().filter(|value| value.is_finite()).map(|value| value * scale)
 }
 
-/// The net of an extracted node: Magic's pieces of a net are named NET__PIECE.
-fn net_of(node: &str) -> &str {
-    node.split_once("__").map_or(node, |(net, _)| net)
-}
 
 /// Each net's capacitance in fF in an extracted netlist of `cell`: every capacitor between two
 /// nets, counted on both.
@@ -821,7 +817,7 @@ pub fn extracted_totals(text: &str, cell: &str, origin: &str) -> Result<BTreeMap
             inside = false;
         } else if inside && lower.starts_with('c') {
             let value = words.get(3).and_then(|word| farads(word)).ok_or_else(|| format!("{origin}:{}: a capacitor without a value: {}", index + 1, line.trim()))?;
-            let (a, b) = (net_of(words[1]), net_of(words[2]));
+            let (a, b) = (crate::extracted::net_of(words[1]), crate::extracted::net_of(words[2]));
             if a != b {
                 *totals.entry(a.to_string()).or_default() += value * 1e15;
                 *totals.entry(b.to_string()).or_default() += value * 1e15;
