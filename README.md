@@ -101,6 +101,8 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 | run | cores | time |
 |---|---|---|
+| .ci/run on a clean clone of c5dfdc1, empty HOME | 8 | 510 s |
+| the same under `taskset -c 0,1` | 2 | 1076 s |
 | .ci/run on a clean clone of 1772d6b, empty HOME | 8 | 555 s |
 | the same under `taskset -c 0,1` | 2 | 1210 s |
 | .ci/run on a clean clone of 9fb0e0e, empty HOME | 8 | 520 s |
@@ -118,7 +120,7 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 | .ci/run on a clean clone of 9937506, empty HOME | 8 | 561 s |
 | the same under `taskset -c 0,1` | 2 | 1608 s |
 
-1772d6b draws the core again for its fast nodes (doc/tia_core.md, section Redrawn for the fast nodes), adds `make wiring`'s budgets, the core_rail_drop row and two units of Q1 in the bandgap. Both runs ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth and core_rail_drop, which signoff/pending lists, and `morgm verify` found every figure inside its band. The faults took 332 s of the 8-core run and 596 s of the 2-core run. During the 2-core run nothing else ran on this machine but document edits.
+1772d6b draws the core again for its fast nodes (doc/tia_core.md, section Redrawn for the fast nodes), adds `make wiring`'s budgets, the core_rail_drop row and two units of Q1 in the bandgap. Both runs ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth and core_rail_drop, which signoff/pending lists, and `morgm verify` found every figure inside its band. The faults took 332 s of the 8-core run and 596 s of the 2-core run. During the 2-core run nothing else ran on this machine but document edits. c5dfdc1 only merges duplicated helpers of the tiler, router and estimate; its GDS, LEF and estimates are byte-equal to those of 1772d6b, and its runs ended alike (faults 313 s on 8 cores and 512 s on 2).
 
 9fb0e0e builds both passes: pass 1 with the wiring allowance, its netlist and layout in build/pass1, then pass 2 on that layout's estimate and the extracted form's gm/ID tables, whose netlist and layout in build/ are the ones signed off. Its runs ended with SIGNOFF OPEN, and `morgm verify` found every prediction inside its band, pass 2's against the extracted core included. lef, rebuilt (45 files, the extracted-form tables and design/design.toml among them), lvs, pex, drc and faults passed, and the spec check found the core rows met but core_bandwidth, which signoff/pending lists. During its 2-core run, other work on this machine held cores 2 to 7 for document edits only. 1a1c4c9, the same passes before in, x and out were doubled, ran on 8 cores; its 2-core run was stopped in its faults check by a kill meant for another run of `make test`, and was not repeated. eaf6da1 routes vb and iref wide; during its 2-core run other work held cores 2 to 7 with builds and simulations, and one cargo build used all eight cores for about a minute.
 
