@@ -551,7 +551,7 @@ pub struct Design {
 
 fn sized(branch: f64, sinks: usize, r1: f64, r2: f64, r3: f64) -> Result<Sizes, String> {
     Ok(Sizes {
-        branch_ua: crate::sizing::rounded(branch * 1e6),
+        branch_ua: tia::rounded(branch * 1e6),
         sink_units: sinks,
         r1: Resistor::design(r1, RESISTOR_W, LONGEST_SEGMENT_UM)?,
         r2: Resistor::design(r2, RESISTOR_W, LONGEST_SEGMENT_UM)?,
@@ -561,10 +561,10 @@ fn sized(branch: f64, sinks: usize, r1: f64, r2: f64, r3: f64) -> Result<Sizes, 
 
 /// Sizes the bandgap for the TIA's vb and Iref at tt. `vnb` holds the TIA's node nb at each
 /// corner, where the sink's output sits.
-pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], library: &crate::sizing::Library, mismatch: &Mismatch) -> Result<Design, String> {
+pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], models: &[Models], mismatch: &Mismatch) -> Result<Design, String> {
     let find_run = |name: &str| runs.iter().find(|run| run.corner == name).ok_or_else(|| format!("no VBE run at corner {name}"));
     let find_vnb = |name: &str| vnb.iter().find(|(corner, _)| corner == name).map(|(_, value)| *value).ok_or_else(|| format!("no TIA node nb at corner {name}"));
-    let typical = library.index("tt")?;
+    let typical = models.iter().position(|models| models.corner.name == "tt").ok_or("no corner tt")?;
     let run = find_run("tt")?;
     let sinks = ((iref_ua / BRANCH_UA).round() as usize).max(1);
     let iref = iref_ua * 1e-6;
@@ -574,16 +574,16 @@ pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], libra
     let mut r3 = vb / current;
     let mut result = None;
     for _ in 0..8 {
-        let models = library.models(typical);
-        let corner = models.corner;
+        let corner = models[typical].corner;
+        let pmos = models[typical].pmos;
         let mirror = |vbe: f64| -> Result<f64, String> {
-            let mp1 = biased(models.pmos, LEG_W, MIRROR_L, current, corner.vdd - vbe, "MP1 gate")?;
-            drain_ratio(models.pmos, &mp1, LEG_W, MIRROR_L, corner.vdd - vb)
+            let mp1 = biased(pmos, LEG_W, MIRROR_L, current, corner.vdd - vbe, "MP1 gate")?;
+            drain_ratio(pmos, &mp1, LEG_W, MIRROR_L, corner.vdd - vb)
         };
         let (q, vbe, slope, ratio, r1) = core_resistors(run, corner, current, &mirror)?;
         let (cold, hot) = (run.temperature[0], run.temperature[run.temperature.len() - 1]);
         let sizes = sized(current, sinks, r1, ratio * r1, r3)?;
-        let prediction = predict(&sizes, run, &library.models(typical), find_vnb("tt")?)?;
+        let prediction = predict(&sizes, run, &models[typical], find_vnb("tt")?)?;
         let fit = Fit {
             q_current_ua: q * 1e6,
             vbe_v: vbe,
@@ -594,7 +594,7 @@ pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], libra
             r1_ohm: r1,
             r2_ohm: ratio * r1,
             r3_ohm: r3,
-            mirror_ratio: prediction.vb_v / (prediction.branch_ua * 1e-6 * sizes.r3.ohm_at(&library.corners[typical])?),
+            mirror_ratio: prediction.vb_v / (prediction.branch_ua * 1e-6 * sizes.r3.ohm_at(corner)?),
             sink_ratio: prediction.iref_ua / (sinks as f64 * prediction.branch_ua),
         };
         let (iref_error, vb_error) = (iref / (prediction.iref_ua * 1e-6), vb / prediction.vb_v);
@@ -607,21 +607,20 @@ pub fn size(vb: f64, iref_ua: f64, vnb: &[(String, f64)], runs: &[VbeRun], libra
     }
     let (sizes, mut fit) = result.ok_or("no bandgap sizes")?;
     for value in [&mut fit.q_current_ua, &mut fit.vbe_v, &mut fit.slope_mv_per_k, &mut fit.delta_mv, &mut fit.delta_slope_uv_per_k, &mut fit.r2_over_r1, &mut fit.r1_ohm, &mut fit.r2_ohm, &mut fit.r3_ohm, &mut fit.mirror_ratio, &mut fit.sink_ratio] {
-        *value = crate::sizing::rounded(*value);
+        *value = tia::rounded(*value);
     }
 
     let mut corner = Vec::new();
-    for index in 0..library.corners.len() {
-        let models = library.models(index);
+    for models in models {
         let name = &models.corner.name;
         let run = find_run(name)?;
-        let mut prediction = predict(&sizes, run, &models, find_vnb(name)?)?;
-        let mut window = window(&sizes, run, &models, mismatch)?;
+        let mut prediction = predict(&sizes, run, models, find_vnb(name)?)?;
+        let mut window = window(&sizes, run, models, mismatch)?;
         for value in [&mut prediction.vb_v, &mut prediction.iref_ua, &mut prediction.branch_ua, &mut prediction.output_ua, &mut prediction.idd_ua, &mut prediction.vbe_v, &mut prediction.replica_v] {
-            *value = crate::sizing::rounded(*value);
+            *value = tia::rounded(*value);
         }
         for value in [&mut window.pull_mv, &mut window.off_mv, &mut window.stuck_v, &mut window.running_v, &mut window.comparator_mv, &mut window.amplifier_mv, &mut window.mirror_pct, &mut window.stuck_offset_mv] {
-            *value = crate::sizing::rounded(*value);
+            *value = tia::rounded(*value);
         }
         corner.push(CornerFigures { prediction, window });
     }

@@ -54,38 +54,9 @@ impl Form {
 }
 
 /// The leaf whose first finger is the extracted form's reference: the unit of two 2 um fingers
-/// on a shared drain, at the shortest length.
+/// on a shared drain, at the shortest length, which the leaves' list always holds.
 pub fn reference_leaf(kind: Kind) -> String {
-    crate::leaves::reference(kind.name()).name
-}
-
-/// The first finger's drain and source in a transistor leaf, from its Activ, its gate fingers
-/// and the drain strips: the diffusions are the Activ's gaps between the gates, and the one
-/// that holds a drain strip is the drain.
-pub fn diffusion(leaf: &crate::leaves::Leaf) -> Result<Diffusion, String> {
-    let mut gates: Vec<crate::geometry::Rect> = leaf.terminals.get("g").ok_or_else(|| format!("leaf {} has no gate", leaf.name))?.clone();
-    gates.sort_by_key(|gate| gate.x0);
-    let drains = leaf.terminals.get("d").ok_or_else(|| format!("leaf {} has no drain", leaf.name))?;
-    let body = leaf.body;
-    if gates.len() < 2 || gates.iter().any(|gate| gate.x0 <= body.x0 || gate.x1 >= body.x1) || gates.windows(2).any(|pair| pair[1].x0 <= pair[0].x1) {
-        return Err(format!("leaf {} needs two gates or more across its Activ, apart from each other", leaf.name));
-    }
-    let um = |nm: i64| nm as f64 / 1000.0;
-    // (x0, x1, gates touched) of the finger's left and right diffusion
-    let left = (body.x0, gates[0].x0, 1.0);
-    let right = (gates[0].x1, gates[1].x0, 2.0);
-    let measure = |(x0, x1, share): (i64, i64, f64)| {
-        let (w, h) = (um(x1 - x0), um(body.height()));
-        let round = |value: f64| (value * 1e4).round() / 1e4;
-        (round(w * h / share), round(2.0 * (w + h) / share))
-    };
-    let holds_drain = |(x0, x1, _): (i64, i64, f64)| drains.iter().any(|strip| strip.center_x() > x0 && strip.center_x() < x1);
-    let (drain, source) = match (holds_drain(left), holds_drain(right)) {
-        (false, true) => (measure(right), measure(left)),
-        (true, false) => (measure(left), measure(right)),
-        _ => return Err(format!("leaf {}: no single drain beside its first gate", leaf.name)),
-    };
-    Ok(Diffusion { ad_um2: drain.0, pd_um: drain.1, as_um2: source.0, ps_um: source.1 })
+    format!("morgm_{}_w4_l0p13_ng2", kind.name())
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -630,17 +601,6 @@ fn form_of(forms: &Forms, kind: Kind) -> Form {
     forms.iter().find(|(k, _)| *k == kind).map(|(_, form)| *form).expect("every kind has a form")
 }
 
-/// The extracted forms, from the reference leaves in a leaves.pins.json.
-pub fn extracted_forms(pins: &Path) -> Result<Forms, String> {
-    let leaves = crate::leaves::read_pins(pins)?;
-    let form = |kind: Kind| -> Result<(Kind, Form), String> {
-        let name = reference_leaf(kind);
-        let leaf = leaves.get(&name).ok_or_else(|| format!("{}: no reference leaf {name}", pins.display()))?;
-        Ok((kind, Form::Extracted(diffusion(leaf)?)))
-    };
-    Ok([form(Kind::Nmos)?, form(Kind::Pmos)?])
-}
-
 /// Writes every sweep deck into `decks`.
 pub fn write_decks(corners: &[Corner], decks: &Path, forms: &Forms) -> Result<Vec<PathBuf>, String> {
     std::fs::create_dir_all(decks).map_err(|error| format!("{}: {error}", decks.display()))?;
@@ -655,12 +615,11 @@ pub fn write_decks(corners: &[Corner], decks: &Path, forms: &Forms) -> Result<Ve
 
 /// Writes the decks, runs them over `workers` threads, one ngspice run a folder, and writes
 /// one table a device kind and corner: the schematic form into `out` and the extracted form,
-/// from the reference leaves of `pins`, into `out`/extracted. The decks go to `decks` and
+/// with the diffusions of `extracted`, into `out`/extracted. The decks go to `decks` and
 /// `decks`/extracted alike.
-pub fn build(limits_file: &Path, pins: &Path, decks: &Path, runs: &Path, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
+pub fn build(limits_file: &Path, extracted: Forms, decks: &Path, runs: &Path, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
     let kit = ngspice::kit()?;
     let corners = corners(limits_file)?;
-    let extracted = extracted_forms(pins)?;
     let sets = [(SCHEMATIC, decks.to_path_buf(), runs.to_path_buf(), out.to_path_buf()), (extracted, decks.join("extracted"), runs.join("extracted"), out.join("extracted"))];
     let mut jobs: Vec<Job> = Vec::new();
     for (forms, decks, runs, _) in &sets {

@@ -488,7 +488,8 @@ fn run(cli: Cli) -> Result<(), String> {
         }
         Command::Gmid { limits, pins, decks, runs, out, jobs } => {
             let workers = workers(jobs);
-            for path in gmid::build(&limits, &pins, &decks, &runs, &out, workers)? {
+            let extracted = leaves::extracted_forms(&pins)?;
+            for path in gmid::build(&limits, extracted, &decks, &runs, &out, workers)? {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
@@ -538,7 +539,8 @@ fn run(cli: Cli) -> Result<(), String> {
             let vbe = bandgap::vbe_runs(&library.corners, &bandgap_decks, &runs)?;
             let vnb: Vec<(String, f64)> = design.corner.iter().map(|figures| (figures.prediction.corner.clone(), figures.operating_point.vnb)).collect();
             let mismatch = bandgap::Mismatch::read(&ngspice::kit()?)?;
-            let sized = bandgap::size(design.sizes.vb, design.sizes.iref_ua, &vnb, &vbe, &library, &mismatch)?;
+            let models: Vec<tia::Models> = (0..library.corners.len()).map(|index| library.models(index)).collect();
+            let sized = bandgap::size(design.sizes.vb, design.sizes.iref_ua, &vnb, &vbe, &models, &mismatch)?;
             for figures in &sized.corner {
                 for broken in bandgap::rules(&figures.prediction, &figures.window) {
                     println!("morgm size: bandgap rule {} at {}: {}", broken.rule, broken.corner, broken.detail);

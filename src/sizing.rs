@@ -1,6 +1,6 @@
 use crate::gmid::{self, Kind, Table};
 use crate::limits::{self, Corner};
-use crate::tia::{self, Break, Models, OperatingPoint, Prediction, Resistor, Sizes, Surround};
+use crate::tia::{self, rounded, Break, Models, OperatingPoint, Prediction, Resistor, Sizes, Surround};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -701,15 +701,6 @@ pub struct CornerFigures {
     pub headroom_mv: BTreeMap<String, f64>,
     pub cvb_pf: f64,
     pub cnb_pf: f64,
-}
-
-/// Five significant digits, which keeps the design file short and steady.
-pub fn rounded(value: f64) -> f64 {
-    if value == 0.0 || !value.is_finite() {
-        return value;
-    }
-    let scale = 10f64.powi(4 - value.abs().log10().floor() as i32);
-    (value * scale).round() / scale
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

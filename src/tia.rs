@@ -175,6 +175,15 @@ pub struct Models<'a> {
     pub iref: Option<f64>, // A
 }
 
+/// Five significant digits, which keeps the design file short and steady.
+pub fn rounded(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    let scale = 10f64.powi(4 - value.abs().log10().floor() as i32);
+    (value * scale).round() / scale
+}
+
 /// Iref follows 1/R of the bandgap's rppd, taken here on a long segment where the sheet dominates.
 pub fn iref_at(iref_ua: f64, corner: &Corner) -> Result<f64, String> {
     let typical = Corner { name: "tt".into(), process: "tt".into(), vdd: corner.vdd, temp: 27.0, res: None, cap: None, hbt: None };

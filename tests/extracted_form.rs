@@ -32,7 +32,7 @@ fn diffusion_of(forms: &gmid::Forms, kind: Kind) -> gmid::Diffusion {
 #[test]
 fn reference_diffusions_match_klayout() {
     let folder = draw_references("extracted_klayout");
-    let forms = gmid::extracted_forms(&folder.join("leaves.pins.json")).unwrap();
+    let forms = leaves::extracted_forms(&folder.join("leaves.pins.json")).unwrap();
     for kind in Kind::ALL {
         let name = gmid::reference_leaf(kind);
         let (ok, log) = klayout("tests/diffusion.py", &[("gds", folder.join("leaves.gds").display().to_string()), ("cell", name.clone())]);
@@ -58,7 +58,7 @@ fn reference_diffusions_match_klayout() {
 #[test]
 fn committed_extracted_decks_equal_the_generator() {
     let folder = draw_references("extracted_decks");
-    let forms = gmid::extracted_forms(&folder.join("leaves.pins.json")).unwrap();
+    let forms = leaves::extracted_forms(&folder.join("leaves.pins.json")).unwrap();
     let corners = gmid::corners(&root().join("signoff/tia.limits.toml")).unwrap();
     let fresh = scratch("extracted_decks/fresh");
     let written = gmid::write_decks(&corners, &fresh, &forms).unwrap();
@@ -73,7 +73,7 @@ const ONE_LEAF: &str = r#"{"morgm_nmos_w4_l0p13_ng2": {"bbox": [0, -0.5, 1.32, 2
 fn the_diffusion_of_a_leaf_by_hand() {
     // Activ 1.32 x 2 um, gates at 0.34 and 0.85: a 0.34 um end and a 0.38 um middle
     let leaf = &leaves::parse_pins(ONE_LEAF, "one_leaf.json").unwrap()["morgm_nmos_w4_l0p13_ng2"];
-    let d = gmid::diffusion(leaf).unwrap();
+    let d = leaves::diffusion(leaf).unwrap();
     close(d.as_um2, 0.34 * 2.0, 1e-9, "source area");
     close(d.ps_um, 2.0 * (0.34 + 2.0), 1e-9, "source perimeter");
     close(d.ad_um2, 0.38 * 2.0 / 2.0, 1e-9, "drain area");
@@ -85,22 +85,22 @@ fn the_diffusion_of_a_leaf_by_hand() {
 fn a_leaf_or_reference_that_cannot_be_read_fails_with_its_name() {
     let one_gate = ONE_LEAF.replace("[[0.34, -0.18, 0.47, 2.18], [0.85, -0.18, 0.98, 2.18]]", "[[0.34, -0.18, 0.47, 2.18]]");
     let leaf = &leaves::parse_pins(&one_gate, "one_gate.json").unwrap()["morgm_nmos_w4_l0p13_ng2"];
-    let error = gmid::diffusion(leaf).unwrap_err();
+    let error = leaves::diffusion(leaf).unwrap_err();
     assert!(error.contains("morgm_nmos_w4_l0p13_ng2") && error.contains("two gates"), "{error}");
 
     // a drain strip on both sides of the first gate
     let two_drains = ONE_LEAF.replace(r#""d": [[0.58, 0, 0.74, 2]]"#, r#""d": [[0.07, 0, 0.23, 2], [0.58, 0, 0.74, 2]]"#);
     let leaf = &leaves::parse_pins(&two_drains, "two_drains.json").unwrap()["morgm_nmos_w4_l0p13_ng2"];
-    let error = gmid::diffusion(leaf).unwrap_err();
+    let error = leaves::diffusion(leaf).unwrap_err();
     assert!(error.contains("no single drain"), "{error}");
 
     // a pins file without the pmos reference, and none at all
     let folder = scratch("extracted_missing");
     let pins = folder.join("nmos_only.pins.json");
     std::fs::write(&pins, ONE_LEAF).unwrap();
-    let error = gmid::extracted_forms(&pins).unwrap_err();
+    let error = leaves::extracted_forms(&pins).unwrap_err();
     assert!(error.contains("morgm_pmos_w4_l0p13_ng2") && error.contains("nmos_only.pins.json"), "{error}");
-    let error = gmid::extracted_forms(&folder.join("no_such.pins.json")).unwrap_err();
+    let error = leaves::extracted_forms(&folder.join("no_such.pins.json")).unwrap_err();
     assert!(error.contains("no_such.pins.json"), "{error}");
 }
 
@@ -146,7 +146,7 @@ fn extracted_table_row_against_a_finger_of_magics_extraction() {
     let (finger, shared, end) = magic_finger(&netlist);
 
     // Magic's diffusions are the ones the table swept
-    let forms = gmid::extracted_forms(&folder.join("leaves.pins.json")).unwrap();
+    let forms = leaves::extracted_forms(&folder.join("leaves.pins.json")).unwrap();
     let d = diffusion_of(&forms, Kind::Nmos);
     assert_eq!((shared, end), ((d.ad_um2, d.pd_um), (d.as_um2, d.ps_um)), "Magic's finger: {finger}");
 

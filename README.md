@@ -30,7 +30,7 @@ Each array holds every unit of its devices as netlist/tia_core.spice lists them,
 
 ## gm/ID tables
 
-`morgm gmid` writes one sweep deck for each MOS kind, corner and channel length into tests/cases/gmid/, runs each in its own folder under build/gmid/ with one ngspice thread, and spreads the runs over the cores (`--jobs` sets how many run at once). It writes build/tables/gmid/{nmos,pmos}_{tt,slow,fast,slow_cold,fast_hot}.csv in the kit's schematic form, and the same tables of the extracted form into build/tables/gmid/extracted/, from decks in tests/cases/gmid/extracted/. The corners are those of signoff/tia.limits.toml, plus the slow-cold crossing (ss, −40 °C, 1.14 V) and the fast-hot one (ff, 75 °C, 1.14 V, fast passives). The committed copies in tables/gmid/ and tables/gmid/extracted/ are what sizing reads.
+`morgm gmid` writes one sweep deck for each MOS kind, corner and channel length into tests/cases/gmid/, runs each in its own folder under build/gmid/ with one ngspice thread, and spreads the runs over the cores (`--jobs` sets how many run at once). It writes build/tables/gmid/{nmos,pmos}_{tt,slow,fast,slow_cold}.csv in the kit's schematic form, and the same tables of the extracted form into build/tables/gmid/extracted/, from decks in tests/cases/gmid/extracted/. The corners are the three of signoff/tia.limits.toml (tt, slow and fast) and the slow-cold crossing (ss, −40 °C, 1.14 V), which are the corners that sizing visits. No table is written for the fast-hot crossing (ff, 75 °C, 1.14 V), which is measured on the benches and not sized. The committed copies in tables/gmid/ and tables/gmid/extracted/ are what sizing reads.
 
 The reference device of the schematic form is sg13_lv_nmos or sg13_lv_pmos with two fingers of 2 µm (w=4u ng=2, drain shared). That of the extracted form is one 2 µm finger with pre_layout=0 and the drain and source diffusions of the first finger of the leaf morgm_nmos_w4_l0p13_ng2 or morgm_pmos_w4_l0p13_ng2 as Magic extracts it, read from build/layout/leaves.pins.json (`--pins`; doc/tia_core.md, section Model). VGS runs from 0 to 1.2 V in 10 mV steps at VDS of 0.1 V to 0.6 V, for L of 0.13, 0.18, 0.25, 0.35, 0.5, 1.0 and 2.0 µm. The bandgap's mirror, amplifier and sink use the 2 µm length. Every value is a magnitude and is given per µm of width.
 
@@ -68,7 +68,7 @@ In the same run `morgm size` sizes the bandgap from the TIA's vb, Iref and node 
 
 The testbenches benches/bandgap.sp and benches/startup.sp are plain ngspice decks that signoff runs at each corner. Each writes its sweeps or transients into its run folder, and its post step `morgm bench bandgap` or `morgm bench startup` (run folder from $SIGNOFF_DIR, corner from $SIGNOFF_CORNER) prints the figures from them and from build/benches/design.inc.
 
-On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs included, before the fast-hot crossing was added; with it, pass 1 took 21 s with `--jobs 6` under `taskset -c 2-7`.
+On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs included, before the grid was widened.
 
 ## Flow
 
@@ -105,23 +105,9 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 | the same under `taskset -c 0,1` | 2 | 1076 s |
 | .ci/run on a clean clone of 1772d6b, empty HOME | 8 | 555 s |
 | the same under `taskset -c 0,1` | 2 | 1210 s |
-| .ci/run on a clean clone of 9fb0e0e, empty HOME | 8 | 520 s |
-| the same under `taskset -c 0,1` | 2 | 986 s |
-| .ci/run on a clean clone of 1a1c4c9, empty HOME | 8 | 554 s |
-| .ci/run on a clean clone of eaf6da1, empty HOME | 8 | 471 s |
-| the same under `taskset -c 0,1` | 2 | 916 s |
-| .ci/run on a clean clone of 7f6b25d, empty HOME | 8 | 710 s |
-| the same under `taskset -c 0,1` | 2 | 1290 s |
-| .ci/run on a clean clone of 80c5c2a, empty HOME | 8 | 585 s |
-| the same under `taskset -c 0,1` | 2 | 1290 s |
-| .ci/run on a clean clone of d41236e, empty HOME | 8 | 560 s |
-| .ci/run on a clean clone of 3da2fcb, empty HOME | 8 | 683 s |
-| the same under `taskset -c 0,1` | 2 | 1199 s |
-| .ci/run on a clean clone of 9937506, empty HOME | 8 | 561 s |
-| the same under `taskset -c 0,1` | 2 | 1608 s |
+
+The times of earlier commits are in doc/ci.md.
 
 1772d6b draws the core again for its fast nodes (doc/tia_core.md, section Redrawn for the fast nodes), adds `make wiring`'s budgets, the core_rail_drop row and two units of Q1 in the bandgap. Both runs ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth and core_rail_drop, which signoff/pending lists, and `morgm verify` found every figure inside its band. The faults took 332 s of the 8-core run and 596 s of the 2-core run. During the 2-core run nothing else ran on this machine but document edits. c5dfdc1 only merges duplicated helpers of the tiler, router and estimate; its GDS, LEF and estimates are byte-equal to those of 1772d6b, and its runs ended alike (faults 313 s on 8 cores and 512 s on 2).
 
-9fb0e0e builds both passes: pass 1 with the wiring allowance, its netlist and layout in build/pass1, then pass 2 on that layout's estimate and the extracted form's gm/ID tables, whose netlist and layout in build/ are the ones signed off. Its runs ended with SIGNOFF OPEN, and `morgm verify` found every prediction inside its band, pass 2's against the extracted core included. lef, rebuilt (45 files, the extracted-form tables and design/design.toml among them), lvs, pex, drc and faults passed, and the spec check found the core rows met but core_bandwidth, which signoff/pending lists. During its 2-core run, other work on this machine held cores 2 to 7 for document edits only. 1a1c4c9, the same passes before in, x and out were doubled, ran on 8 cores; its 2-core run was stopped in its faults check by a kill meant for another run of `make test`, and was not repeated. eaf6da1 routes vb and iref wide; during its 2-core run other work held cores 2 to 7 with builds and simulations, and one cargo build used all eight cores for about a minute.
-
-7f6b25d lays out tia_core whole. In its runs lvs, pex, drc and lef judged tia_core alone, which holds the eleven arrays, and the spec check added the core testbench on the extraction (88 s of spec on 8 cores, 309 s on 2). The core rows core_bandwidth and core_peaking are open there, and `make antenna` found no violation. The faults took 559 s of the 2-core run, and nothing else ran on this machine during it. 80c5c2a places the eleven arrays of the core from its sized netlist. During its 2-core run other work held the remaining six cores, and one short signoff run used all eight for about 16 s. 3da2fcb gives each KLayout run a temporary folder of its own and changes nothing else that the runs measure, so the two earlier pairs show how much the times vary on this machine. d41236e moves the integrate-and-divide step into one function and gives the same figures. It was run on 8 cores only. Every run ended with SIGNOFF OPEN, and `morgm verify` found every prediction inside its band. lef, rebuilt, lvs, pex, drc and faults passed. In the runs of 80c5c2a, rebuilt held 35 files (the netlists of the eleven arrays, tia, tia_core and bandgap, their LEF, the eight gm/ID tables, the well table and the pass-1 design file), and lvs, pex and drc judged the eleven arrays. The faults are guard_ring_dropped, rf_segment_open, startup_removed, stale_gmid_table, rd2_from_iss, rd2_halved and rf_halved. spec is open on every row, because no block has a layout. The schematic meets the six binding rows and the bandgap's five project rows, and misses the headroom row through MR alone (doc/tia.md). The spec check took 271 s and the faults check 678 s of the 2-core run of 80c5c2a. Most of the faults check is the startup testbench over 10 mismatch samples at three corners under startup_removed, and the sizing that the faults startup_removed, guard_ring_dropped and rd2_from_iss each run again after their patch. The sizing also runs twice in each CI run, once for the build and once in `make repeat`. The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells, and the figures of doc/tia.md, doc/tia_core.md, doc/predictions.md and doc/design_review.rst named "signoff run" or "the signoff run of the CI section", come from the 8-core run of 1772d6b; a figure named with another commit comes from that commit's run.
+The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells, and the figures of doc/tia.md, doc/tia_core.md, doc/predictions.md and doc/design_review.rst named "signoff run" or "the signoff run of the CI section", come from the 8-core run of 1772d6b; a figure named with another commit comes from that commit's run.
