@@ -158,6 +158,29 @@ pub fn predicted_core(design: &Design, figure: &str, corner: &str) -> Result<f64
 pub const CORE_FIGURES: [(&str, &str); 5] =
     [("ac.zt_dbohm", "core.zt_dbohm"), ("ac.bw_ghz", "core.bw_ghz"), ("ac.peaking_db", "core.peaking_db"), ("noise.in_pa_rthz", "core.in_pa_rthz"), ("op.idd_ma", "core.idd_ma")];
 
+// AIMS
+/// Our own aim for pass 2's prediction of the extracted core, inside the locked bands. A figure
+/// outside it is reported, and doc/predictions.md gives its cause; it fails nothing.
+pub fn aim(figure: &str) -> Option<Band> {
+    let band = |ratio: Option<[f64; 2]>, difference: Option<[f64; 2]>| Some(Band { figure: figure.to_string(), ratio, difference });
+    match figure {
+        "core.bw_ghz" | "core.in_pa_rthz" => band(Some([0.95, 1.05]), None),
+        "core.zt_dbohm" | "core.peaking_db" => band(None, Some([-0.5, 0.5])),
+        _ => None,
+    }
+}
+
+/// The line's place against its aim: "inside", "outside", or empty where the figure has no aim
+/// or no value.
+pub fn against_aim(line: &Line) -> String {
+    let (Some(aim), Some(predicted), Some(measured)) = (aim(&line.figure), line.predicted, line.measured) else { return String::new() };
+    match aim.judge(predicted, measured) {
+        Ok((_, true)) => "inside".into(),
+        Ok((_, false)) => "outside".into(),
+        Err(error) => error,
+    }
+}
+
 // COMPARISON
 
 #[derive(Debug, Clone, PartialEq)]
@@ -288,7 +311,7 @@ fn number(value: Option<f64>) -> String {
 
 /// The comparison as a Markdown table.
 pub fn table(lines: &[Line]) -> String {
-    let mut text = String::from("| corner | figure | form | predicted | measured | ratio or difference | band | status |\n|---|---|---|---|---|---|---|---|\n");
+    let mut text = String::from("| corner | figure | form | predicted | measured | ratio or difference | band | status | aim |\n|---|---|---|---|---|---|---|---|---|\n");
     for line in lines {
         let status = match &line.status {
             Status::Inside => "inside".to_string(),
@@ -297,14 +320,15 @@ pub fn table(lines: &[Line]) -> String {
             Status::Missing(error) => format!("MISSING: {error}"),
         };
         text += &format!(
-            "| {} | {} | {} | {} | {} | {} | {} | {status} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {status} | {} |\n",
             line.corner,
             line.figure,
             line.form,
             number(line.predicted),
             number(line.measured),
             number(line.value),
-            line.band
+            line.band,
+            against_aim(line)
         );
     }
     text

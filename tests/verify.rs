@@ -216,3 +216,39 @@ fn a_missing_estimate_or_report_figure_fails() {
     assert!(reported("{\"figures\": {}}", "tia_core.wiring_fF", "report.json").is_err());
     assert!(reported("{\"figures\": {\"tia_core.wiring_fF\": \"many\"}}", "tia_core.wiring_fF", "report.json").is_err());
 }
+
+// AIMS OF THE EXTRACTED CORE, just inside and just past each end
+
+fn core_line(figure: &str, predicted: f64, measured: f64) -> Line {
+    let band = Band { figure: figure.into(), ratio: None, difference: Some([-100.0, 100.0]) };
+    compare(&band, "slow", "extracted", Ok(predicted), Ok(measured), "")
+}
+
+#[test]
+fn bandwidth_and_noise_aim_at_five_percent() {
+    for figure in ["core.bw_ghz", "core.in_pa_rthz"] {
+        assert_eq!(against_aim(&core_line(figure, 1.0499, 1.0)), "inside");
+        assert_eq!(against_aim(&core_line(figure, 1.0501, 1.0)), "outside");
+        assert_eq!(against_aim(&core_line(figure, 0.9501, 1.0)), "inside");
+        assert_eq!(against_aim(&core_line(figure, 0.9499, 1.0)), "outside");
+        assert_eq!(against_aim(&core_line(figure, 1.0, 1.0527)), "outside");
+        assert_eq!(against_aim(&core_line(figure, 1.0, 1.0525)), "inside");
+    }
+}
+
+#[test]
+fn zt_and_peaking_aim_at_half_a_decibel() {
+    for figure in ["core.zt_dbohm", "core.peaking_db"] {
+        assert_eq!(against_aim(&core_line(figure, 55.499, 55.0)), "inside");
+        assert_eq!(against_aim(&core_line(figure, 55.501, 55.0)), "outside");
+        assert_eq!(against_aim(&core_line(figure, 55.0, 55.501)), "outside");
+    }
+}
+
+#[test]
+fn a_figure_without_an_aim_or_a_value_has_none() {
+    assert_eq!(against_aim(&core_line("core.idd_ma", 3.0, 1.0)), "");
+    let band = Band { figure: "core.bw_ghz".into(), ratio: Some([0.75, 1.33]), difference: None };
+    let line = compare(&band, "slow", "extracted", Err("not predicted".into()), Ok(4.0), "");
+    assert_eq!(against_aim(&line), "");
+}
