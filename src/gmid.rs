@@ -106,11 +106,14 @@ pub enum Column {
     Cdd,
     Csb,
     Vth,
+    Vdss,
     Sid,
 }
 
+pub const COLUMNS: usize = 15;
+
 impl Column {
-    pub const ALL: [Column; 14] = [
+    pub const ALL: [Column; COLUMNS] = [
         Column::L,
         Column::Vds,
         Column::Vgs,
@@ -124,6 +127,7 @@ impl Column {
         Column::Cdd,
         Column::Csb,
         Column::Vth,
+        Column::Vdss,
         Column::Sid,
     ];
 
@@ -142,6 +146,7 @@ impl Column {
             Column::Cdd => "cdd",
             Column::Csb => "csb",
             Column::Vth => "vth",
+            Column::Vdss => "vdss",
             Column::Sid => "sid",
         }
     }
@@ -162,6 +167,7 @@ impl Column {
             Column::Cdd => "cdd_ff_per_um",
             Column::Csb => "csb_ff_per_um",
             Column::Vth => "vth_v",
+            Column::Vdss => "vdss_v",
             Column::Sid => "sid_pa2_per_hz_um",
         }
     }
@@ -181,7 +187,7 @@ impl Column {
 /// One bias point of the reference device, every value a magnitude and per um of width.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Row {
-    pub values: [f64; 14],
+    pub values: [f64; COLUMNS],
 }
 
 impl Row {
@@ -252,7 +258,7 @@ pub fn deck(kind: Kind, corner: &Corner, l: f64, form: Form) -> Result<String, S
     let _ = writeln!(text, "set appendwrite");
     for n in 1..=VDS.len() {
         let device = device_path(kind, 'a', n);
-        let params: Vec<String> = ["vgs", "vds", "ids", "gm", "gds", "vth", "sid", "rg"].iter().map(|param| format!("@{device}[{param}]")).collect();
+        let params: Vec<String> = ["vgs", "vds", "ids", "gm", "gds", "vth", "vdss", "sid", "rg"].iter().map(|param| format!("@{device}[{param}]")).collect();
         let _ = writeln!(text, "save {}", params.join(" "));
         let _ = writeln!(text, "save i(vga{n}) i(vda{n}) i(vgb{n}) i(vdb{n}) i(vgc{n}) i(vbc{n})");
     }
@@ -335,7 +341,7 @@ pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64
             let sid = read("sid")? + four_kt * read("rg")? * gm * gm;
 
             let per_um = |value: f64| value / width_um;
-            let mut values = [0.0; 14];
+            let mut values = [0.0; COLUMNS];
             values[Column::L.index()] = l;
             values[Column::Vds.index()] = *vds;
             values[Column::Vgs.index()] = vgs;
@@ -349,6 +355,7 @@ pub fn rows_from_plots(plots: &[raw::Plot], kind: Kind, l: f64, temperature: f64
             values[Column::Cdd.index()] = per_um(cdd * 1e15);
             values[Column::Csb.index()] = per_um(csb * 1e15);
             values[Column::Vth.index()] = read("vth")?.abs();
+            values[Column::Vdss.index()] = read("vdss")?.abs();
             values[Column::Sid.index()] = per_um(sid * 1e24);
             if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
                 return Err(fail(format!("a value of {bad}")));
@@ -421,7 +428,10 @@ pub fn parse_table(text: &str, origin: &str) -> Result<Table, String> {
         }
         if !seen_header {
             if line.trim() != header() {
-                return Err(format!("{origin}:{number}: the header must read {}", header()));
+                let given: Vec<&str> = line.trim().split(',').collect();
+                let missing: Vec<&str> = Column::ALL.iter().map(|column| column.header()).filter(|name| !given.contains(name)).collect();
+                let lacking = if missing.is_empty() { String::new() } else { format!(" (no {})", missing.join(", ")) };
+                return Err(format!("{origin}:{number}: the header must read {}{lacking}", header()));
             }
             seen_header = true;
             continue;
@@ -430,7 +440,7 @@ pub fn parse_table(text: &str, origin: &str) -> Result<Table, String> {
         if fields.len() != Column::ALL.len() {
             return Err(format!("{origin}:{number}: {} fields, {} expected", fields.len(), Column::ALL.len()));
         }
-        let mut values = [0.0; 14];
+        let mut values = [0.0; COLUMNS];
         for (slot, field) in values.iter_mut().zip(&fields) {
             *slot = match field.trim().parse::<f64>() {
                 Ok(value) if value.is_finite() => value,
@@ -507,7 +517,7 @@ impl Table {
         let outside = |what: &str, value: f64, list: &[f64]| format!("{}: {what} {value} V or um lies outside the table's {} to {}", self.origin, list[0], list[list.len() - 1]);
         let (l_index, l_fraction) = bracket(&self.lengths, l).ok_or_else(|| outside("L", l, &self.lengths))?;
         let (v_index, v_fraction) = bracket(&self.drains, vds).ok_or_else(|| outside("VDS", vds, &self.drains))?;
-        let mut values = [0.0; 14];
+        let mut values = [0.0; COLUMNS];
         for (l_step, l_weight) in [(0, 1.0 - l_fraction), (1, l_fraction)] {
             for (v_step, v_weight) in [(0, 1.0 - v_fraction), (1, v_fraction)] {
                 let weight = l_weight * v_weight;

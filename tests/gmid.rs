@@ -102,11 +102,16 @@ fn garbled_or_missing_tables_name_the_file_and_line() {
     for (file, needle) in [
         ("missing_column.csv", "missing_column.csv:2: the header must read"),
         ("not_a_number.csv", "not_a_number.csv:5: 'one' is not a number"),
-        ("short_row.csv", "short_row.csv:4: 13 fields, 14 expected"),
+        ("short_row.csv", "short_row.csv:4: 14 fields, 15 expected"),
+        ("no_vdss.csv", "no_vdss.csv:2: the header must read"),
     ] {
         let error = gmid::read_table(&folder.join(file)).unwrap_err();
         assert!(error.contains(needle), "{file}: {error}");
     }
+    let error = gmid::read_table(&folder.join("no_vdss.csv")).unwrap_err();
+    assert!(error.ends_with("(no vdss_v)"), "{error}");
+    let error = gmid::read_table(&folder.join("missing_column.csv")).unwrap_err();
+    assert!(error.ends_with("(no csb_ff_per_um)"), "{error}");
     let error = gmid::read_table(&folder.join("no_such.csv")).unwrap_err();
     assert!(error.contains("no_such.csv"), "{error}");
 }
@@ -198,12 +203,16 @@ fn lookup_on_the_committed_table_returns_its_own_row() {
 // The committed nmos tt row at L 0.13 um, VDS 0.4 V and VGS 0.6 V against decks that
 // simulate the reference device on its own, each by another analysis.
 fn committed_row() -> Row {
-    let table = gmid::read_table(&root().join("tables/gmid/nmos_tt.csv")).unwrap();
+    committed_row_of("nmos_tt")
+}
+
+fn committed_row_of(name: &str) -> Row {
+    let table = gmid::read_table(&root().join(format!("tables/gmid/{name}.csv"))).unwrap();
     *table
         .rows
         .iter()
         .find(|row| row.get(Column::L) == 0.13 && row.get(Column::Vds) == 0.4 && (row.get(Column::Vgs) - 0.6).abs() < 1e-9)
-        .expect("the committed nmos tt table holds L 0.13, VDS 0.4, VGS 0.6")
+        .unwrap_or_else(|| panic!("the committed {name} table holds L 0.13, VDS 0.4, VGS 0.6"))
 }
 
 fn simulate(deck: &str) -> BTreeMap<String, f64> {
@@ -240,6 +249,16 @@ fn table_row_against_a_direct_operating_point() {
     // the model's own operating-point value misses most of the gate capacitance
     let model = figure(&figures, "cgg_model_f") * 1e15 / width;
     assert!(row.get(Column::Cgg) > 3.0 * model, "table Cgg {} fF/um against the model's {model} fF/um", row.get(Column::Cgg));
+}
+
+#[test]
+fn table_vdss_against_a_direct_operating_point() {
+    let figures = simulate("vdss.sp");
+    for kind in ["nmos", "pmos"] {
+        let row = committed_row_of(&format!("{kind}_tt"));
+        let direct = figure(&figures, &format!("{kind}_vdss_v"));
+        close(row.get(Column::Vdss), direct, 0.01, &format!("{kind} vdss"));
+    }
 }
 
 #[test]

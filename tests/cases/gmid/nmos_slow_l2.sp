@@ -87,17 +87,17 @@ XC6 d6 gC6 sC6 bC6 sg13_lv_nmos w=4u l=2u ng=2
 .control
 set filetype=ascii
 set appendwrite
-save @n.xa1.nsg13_lv_nmos[vgs] @n.xa1.nsg13_lv_nmos[vds] @n.xa1.nsg13_lv_nmos[ids] @n.xa1.nsg13_lv_nmos[gm] @n.xa1.nsg13_lv_nmos[gds] @n.xa1.nsg13_lv_nmos[vth] @n.xa1.nsg13_lv_nmos[sid] @n.xa1.nsg13_lv_nmos[rg]
+save @n.xa1.nsg13_lv_nmos[vgs] @n.xa1.nsg13_lv_nmos[vds] @n.xa1.nsg13_lv_nmos[ids] @n.xa1.nsg13_lv_nmos[gm] @n.xa1.nsg13_lv_nmos[gds] @n.xa1.nsg13_lv_nmos[vth] @n.xa1.nsg13_lv_nmos[vdss] @n.xa1.nsg13_lv_nmos[sid] @n.xa1.nsg13_lv_nmos[rg]
 save i(vga1) i(vda1) i(vgb1) i(vdb1) i(vgc1) i(vbc1)
-save @n.xa2.nsg13_lv_nmos[vgs] @n.xa2.nsg13_lv_nmos[vds] @n.xa2.nsg13_lv_nmos[ids] @n.xa2.nsg13_lv_nmos[gm] @n.xa2.nsg13_lv_nmos[gds] @n.xa2.nsg13_lv_nmos[vth] @n.xa2.nsg13_lv_nmos[sid] @n.xa2.nsg13_lv_nmos[rg]
+save @n.xa2.nsg13_lv_nmos[vgs] @n.xa2.nsg13_lv_nmos[vds] @n.xa2.nsg13_lv_nmos[ids] @n.xa2.nsg13_lv_nmos[gm] @n.xa2.nsg13_lv_nmos[gds] @n.xa2.nsg13_lv_nmos[vth] @n.xa2.nsg13_lv_nmos[vdss] @n.xa2.nsg13_lv_nmos[sid] @n.xa2.nsg13_lv_nmos[rg]
 save i(vga2) i(vda2) i(vgb2) i(vdb2) i(vgc2) i(vbc2)
-save @n.xa3.nsg13_lv_nmos[vgs] @n.xa3.nsg13_lv_nmos[vds] @n.xa3.nsg13_lv_nmos[ids] @n.xa3.nsg13_lv_nmos[gm] @n.xa3.nsg13_lv_nmos[gds] @n.xa3.nsg13_lv_nmos[vth] @n.xa3.nsg13_lv_nmos[sid] @n.xa3.nsg13_lv_nmos[rg]
+save @n.xa3.nsg13_lv_nmos[vgs] @n.xa3.nsg13_lv_nmos[vds] @n.xa3.nsg13_lv_nmos[ids] @n.xa3.nsg13_lv_nmos[gm] @n.xa3.nsg13_lv_nmos[gds] @n.xa3.nsg13_lv_nmos[vth] @n.xa3.nsg13_lv_nmos[vdss] @n.xa3.nsg13_lv_nmos[sid] @n.xa3.nsg13_lv_nmos[rg]
 save i(vga3) i(vda3) i(vgb3) i(vdb3) i(vgc3) i(vbc3)
-save @n.xa4.nsg13_lv_nmos[vgs] @n.xa4.nsg13_lv_nmos[vds] @n.xa4.nsg13_lv_nmos[ids] @n.xa4.nsg13_lv_nmos[gm] @n.xa4.nsg13_lv_nmos[gds] @n.xa4.nsg13_lv_nmos[vth] @n.xa4.nsg13_lv_nmos[sid] @n.xa4.nsg13_lv_nmos[rg]
+save @n.xa4.nsg13_lv_nmos[vgs] @n.xa4.nsg13_lv_nmos[vds] @n.xa4.nsg13_lv_nmos[ids] @n.xa4.nsg13_lv_nmos[gm] @n.xa4.nsg13_lv_nmos[gds] @n.xa4.nsg13_lv_nmos[vth] @n.xa4.nsg13_lv_nmos[vdss] @n.xa4.nsg13_lv_nmos[sid] @n.xa4.nsg13_lv_nmos[rg]
 save i(vga4) i(vda4) i(vgb4) i(vdb4) i(vgc4) i(vbc4)
-save @n.xa5.nsg13_lv_nmos[vgs] @n.xa5.nsg13_lv_nmos[vds] @n.xa5.nsg13_lv_nmos[ids] @n.xa5.nsg13_lv_nmos[gm] @n.xa5.nsg13_lv_nmos[gds] @n.xa5.nsg13_lv_nmos[vth] @n.xa5.nsg13_lv_nmos[sid] @n.xa5.nsg13_lv_nmos[rg]
+save @n.xa5.nsg13_lv_nmos[vgs] @n.xa5.nsg13_lv_nmos[vds] @n.xa5.nsg13_lv_nmos[ids] @n.xa5.nsg13_lv_nmos[gm] @n.xa5.nsg13_lv_nmos[gds] @n.xa5.nsg13_lv_nmos[vth] @n.xa5.nsg13_lv_nmos[vdss] @n.xa5.nsg13_lv_nmos[sid] @n.xa5.nsg13_lv_nmos[rg]
 save i(vga5) i(vda5) i(vgb5) i(vdb5) i(vgc5) i(vbc5)
-save @n.xa6.nsg13_lv_nmos[vgs] @n.xa6.nsg13_lv_nmos[vds] @n.xa6.nsg13_lv_nmos[ids] @n.xa6.nsg13_lv_nmos[gm] @n.xa6.nsg13_lv_nmos[gds] @n.xa6.nsg13_lv_nmos[vth] @n.xa6.nsg13_lv_nmos[sid] @n.xa6.nsg13_lv_nmos[rg]
+save @n.xa6.nsg13_lv_nmos[vgs] @n.xa6.nsg13_lv_nmos[vds] @n.xa6.nsg13_lv_nmos[ids] @n.xa6.nsg13_lv_nmos[gm] @n.xa6.nsg13_lv_nmos[gds] @n.xa6.nsg13_lv_nmos[vth] @n.xa6.nsg13_lv_nmos[vdss] @n.xa6.nsg13_lv_nmos[sid] @n.xa6.nsg13_lv_nmos[rg]
 save i(vga6) i(vda6) i(vgb6) i(vdb6) i(vgc6) i(vbc6)
 let k = 0
 while k < 121

@@ -88,17 +88,17 @@ XC6 d6 gC6 sC6 bC6 sg13_lv_pmos w=2u l=0.35u ng=1 ad=0.38p pd=2.38u as=0.68p ps=
 .control
 set filetype=ascii
 set appendwrite
-save @n.xa1.nsg13_lv_pmos[vgs] @n.xa1.nsg13_lv_pmos[vds] @n.xa1.nsg13_lv_pmos[ids] @n.xa1.nsg13_lv_pmos[gm] @n.xa1.nsg13_lv_pmos[gds] @n.xa1.nsg13_lv_pmos[vth] @n.xa1.nsg13_lv_pmos[sid] @n.xa1.nsg13_lv_pmos[rg]
+save @n.xa1.nsg13_lv_pmos[vgs] @n.xa1.nsg13_lv_pmos[vds] @n.xa1.nsg13_lv_pmos[ids] @n.xa1.nsg13_lv_pmos[gm] @n.xa1.nsg13_lv_pmos[gds] @n.xa1.nsg13_lv_pmos[vth] @n.xa1.nsg13_lv_pmos[vdss] @n.xa1.nsg13_lv_pmos[sid] @n.xa1.nsg13_lv_pmos[rg]
 save i(vga1) i(vda1) i(vgb1) i(vdb1) i(vgc1) i(vbc1)
-save @n.xa2.nsg13_lv_pmos[vgs] @n.xa2.nsg13_lv_pmos[vds] @n.xa2.nsg13_lv_pmos[ids] @n.xa2.nsg13_lv_pmos[gm] @n.xa2.nsg13_lv_pmos[gds] @n.xa2.nsg13_lv_pmos[vth] @n.xa2.nsg13_lv_pmos[sid] @n.xa2.nsg13_lv_pmos[rg]
+save @n.xa2.nsg13_lv_pmos[vgs] @n.xa2.nsg13_lv_pmos[vds] @n.xa2.nsg13_lv_pmos[ids] @n.xa2.nsg13_lv_pmos[gm] @n.xa2.nsg13_lv_pmos[gds] @n.xa2.nsg13_lv_pmos[vth] @n.xa2.nsg13_lv_pmos[vdss] @n.xa2.nsg13_lv_pmos[sid] @n.xa2.nsg13_lv_pmos[rg]
 save i(vga2) i(vda2) i(vgb2) i(vdb2) i(vgc2) i(vbc2)
-save @n.xa3.nsg13_lv_pmos[vgs] @n.xa3.nsg13_lv_pmos[vds] @n.xa3.nsg13_lv_pmos[ids] @n.xa3.nsg13_lv_pmos[gm] @n.xa3.nsg13_lv_pmos[gds] @n.xa3.nsg13_lv_pmos[vth] @n.xa3.nsg13_lv_pmos[sid] @n.xa3.nsg13_lv_pmos[rg]
+save @n.xa3.nsg13_lv_pmos[vgs] @n.xa3.nsg13_lv_pmos[vds] @n.xa3.nsg13_lv_pmos[ids] @n.xa3.nsg13_lv_pmos[gm] @n.xa3.nsg13_lv_pmos[gds] @n.xa3.nsg13_lv_pmos[vth] @n.xa3.nsg13_lv_pmos[vdss] @n.xa3.nsg13_lv_pmos[sid] @n.xa3.nsg13_lv_pmos[rg]
 save i(vga3) i(vda3) i(vgb3) i(vdb3) i(vgc3) i(vbc3)
-save @n.xa4.nsg13_lv_pmos[vgs] @n.xa4.nsg13_lv_pmos[vds] @n.xa4.nsg13_lv_pmos[ids] @n.xa4.nsg13_lv_pmos[gm] @n.xa4.nsg13_lv_pmos[gds] @n.xa4.nsg13_lv_pmos[vth] @n.xa4.nsg13_lv_pmos[sid] @n.xa4.nsg13_lv_pmos[rg]
+save @n.xa4.nsg13_lv_pmos[vgs] @n.xa4.nsg13_lv_pmos[vds] @n.xa4.nsg13_lv_pmos[ids] @n.xa4.nsg13_lv_pmos[gm] @n.xa4.nsg13_lv_pmos[gds] @n.xa4.nsg13_lv_pmos[vth] @n.xa4.nsg13_lv_pmos[vdss] @n.xa4.nsg13_lv_pmos[sid] @n.xa4.nsg13_lv_pmos[rg]
 save i(vga4) i(vda4) i(vgb4) i(vdb4) i(vgc4) i(vbc4)
-save @n.xa5.nsg13_lv_pmos[vgs] @n.xa5.nsg13_lv_pmos[vds] @n.xa5.nsg13_lv_pmos[ids] @n.xa5.nsg13_lv_pmos[gm] @n.xa5.nsg13_lv_pmos[gds] @n.xa5.nsg13_lv_pmos[vth] @n.xa5.nsg13_lv_pmos[sid] @n.xa5.nsg13_lv_pmos[rg]
+save @n.xa5.nsg13_lv_pmos[vgs] @n.xa5.nsg13_lv_pmos[vds] @n.xa5.nsg13_lv_pmos[ids] @n.xa5.nsg13_lv_pmos[gm] @n.xa5.nsg13_lv_pmos[gds] @n.xa5.nsg13_lv_pmos[vth] @n.xa5.nsg13_lv_pmos[vdss] @n.xa5.nsg13_lv_pmos[sid] @n.xa5.nsg13_lv_pmos[rg]
 save i(vga5) i(vda5) i(vgb5) i(vdb5) i(vgc5) i(vbc5)
-save @n.xa6.nsg13_lv_pmos[vgs] @n.xa6.nsg13_lv_pmos[vds] @n.xa6.nsg13_lv_pmos[ids] @n.xa6.nsg13_lv_pmos[gm] @n.xa6.nsg13_lv_pmos[gds] @n.xa6.nsg13_lv_pmos[vth] @n.xa6.nsg13_lv_pmos[sid] @n.xa6.nsg13_lv_pmos[rg]
+save @n.xa6.nsg13_lv_pmos[vgs] @n.xa6.nsg13_lv_pmos[vds] @n.xa6.nsg13_lv_pmos[ids] @n.xa6.nsg13_lv_pmos[gm] @n.xa6.nsg13_lv_pmos[gds] @n.xa6.nsg13_lv_pmos[vth] @n.xa6.nsg13_lv_pmos[vdss] @n.xa6.nsg13_lv_pmos[sid] @n.xa6.nsg13_lv_pmos[rg]
 save i(vga6) i(vda6) i(vgb6) i(vdb6) i(vgc6) i(vbc6)
 let k = 0
 while k < 121

@@ -42,11 +42,12 @@ The reference device of the schematic form is sg13_lv_nmos or sg13_lv_pmos with 
 | cgg, cgs, cgd, cdd, csb (ff_per_um) | from the imaginary part of the AC admittance at 100 MHz, junctions and overlaps included |
 | cdg (ff_per_um) | drain current for a gate step, which differs from cgd in saturation |
 | vth_v | the model's threshold voltage |
+| vdss_v | the model's own drain saturation voltage (PSP's vdss), which the headroom row and the sizing's headroom rule subtract from VDS |
 | sid_pa2_per_hz_um | white drain noise current with the gate at AC ground, the gate resistance's noise included |
 
 `morgm lookup TABLE --gm-id G --l L --vds V --column C` interpolates any column at a gm/ID on the strong-inversion side of the gm/ID peak, and linearly between lengths and drain voltages. It refuses a point outside the table.
 
-One row (nmos, tt, L 0.13 µm, VDS 0.4 V, VGS 0.6 V) is held within 2% to decks in tests/cases/gmid_check/ that simulate the device alone: a direct .op with gm and gds taken as current differences, a transient charge measurement of all five capacitances, and a .noise analysis. In a `cargo test --test gmid` run on this machine the five capacitances and the noise agreed with the table within 0.3%. At that bias the table's Cgg is 5.72 fF for the 4 µm device, where the model's operating-point cgg reports 1.52 fF, because that value leaves out the overlaps.
+One row (nmos, tt, L 0.13 µm, VDS 0.4 V, VGS 0.6 V) is held within 2% to decks in tests/cases/gmid_check/ that simulate the device alone: a direct .op with gm and gds taken as current differences, a transient charge measurement of all five capacitances, and a .noise analysis. The vdss of that row and of the pmos tt row at the same bias is held within 1% to a direct .op of each device. In a `cargo test --test gmid` run on this machine the five capacitances and the noise agreed with the table within 0.3%. At that bias the table's Cgg is 5.72 fF for the 4 µm device, where the model's operating-point cgg reports 1.52 fF, because that value leaves out the overlaps.
 
 With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under `taskset -c 0,1` and 14.9 s with `--jobs 1`. With seven it took 2.8 s on 8 cores. With both forms and five corners it took 9.7 s with `--jobs 6` under `taskset -c 2-7`.
 
