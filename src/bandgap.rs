@@ -411,7 +411,7 @@ pub fn predict(sizes: &Sizes, run: &VbeRun, models: &Models, vnb: f64) -> Result
 
     let mut headroom_mv = BTreeMap::new();
     for (name, mos) in [("MP1", &mp1), ("MP3", &mp3), ("MP4", &mp4), ("MN2", &mn2), ("MA", &pair), ("MT", &tail)] {
-        headroom_mv.insert(name.to_string(), (mos.headroom() * 1e4).round() / 10.0);
+        headroom_mv.insert(name.to_string(), (mos.square_law_headroom() * 1e4).round() / 10.0);
     }
     let start_up = 3.0 * run.bias(corner.temp)?;
     Ok(Prediction {

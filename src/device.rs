@@ -14,16 +14,18 @@ pub struct Mos {
     pub sid: f64, // A^2/Hz
     pub vgs: f64,
     pub vds: f64,
+    pub vdss: f64, // the model's own drain saturation voltage
 }
 
 impl Mos {
-    /// The saturation voltage that the headroom rule uses, 2·ID/gm.
-    pub fn vdsat(&self) -> f64 {
-        2.0 * self.id / self.gm
+    /// VDS over the model's vdss, as the headroom row measures it.
+    pub fn headroom(&self) -> f64 {
+        self.vds - self.vdss
     }
 
-    pub fn headroom(&self) -> f64 {
-        self.vds - self.vdsat()
+    /// VDS over 2·ID/gm, the square-law saturation voltage that the bandgap's rule still uses.
+    pub fn square_law_headroom(&self) -> f64 {
+        self.vds - 2.0 * self.id / self.gm
     }
 }
 
@@ -72,6 +74,7 @@ pub fn mos(table: &Table, w_um: f64, l: f64, vgs: f64, vds: f64) -> Result<Mos, 
         sid: per_um(Column::Sid) * 1e-24,
         vgs,
         vds,
+        vdss: row.get(Column::Vdss),
     })
 }
 

@@ -568,7 +568,11 @@ pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(O
 }
 
 // RULES
-pub const HEADROOM_V: f64 = 0.05;
+// The headroom row asks for 50 mV over vdss on the extracted block. Sizing keeps 10 mV more,
+// because the chosen point sits on the rule's boundary and the drawn wiring and rails take some.
+pub const HEADROOM_ROW_V: f64 = 0.05;
+pub const HEADROOM_GUARD_V: f64 = 0.01;
+pub const HEADROOM_V: f64 = HEADROOM_ROW_V + HEADROOM_GUARD_V;
 pub const RPPD_MA_PER_UM: f64 = 0.3;
 pub const RD2_TOLERANCE: f64 = 0.01;
 pub const TABLE_VDS_V: f64 = 0.1; // below this the tables are extrapolated
@@ -585,7 +589,7 @@ pub struct Break {
 impl std::fmt::Display for Break {
     fn fmt(&self, out: &mut std::fmt::Formatter) -> std::fmt::Result {
         match self.rule {
-            "headroom" => write!(out, "headroom: {} at {} has VDS - 2 ID/gm = {:.1} mV, under {} mV", self.part, self.corner, self.value * 1e3, HEADROOM_V * 1e3),
+            "headroom" => write!(out, "headroom: {} at {} has VDS - vdss = {:.1} mV, under {:.0} mV", self.part, self.corner, self.value * 1e3, HEADROOM_V * 1e3),
             "table_range" => write!(out, "table_range: {} at {} has VDS {:.3} V, under the tables' {TABLE_VDS_V} V", self.part, self.corner, self.value),
             "rppd_current" => write!(out, "rppd_current: {} at {} carries {:.3} mA per um of width, over {RPPD_MA_PER_UM}", self.part, self.corner, self.value),
             _ => write!(out, "{}: {} at {} is {:.4} off the rule value", self.rule, self.part, self.corner, self.value),

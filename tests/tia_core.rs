@@ -69,8 +69,9 @@ fn prediction_against_the_schematic_at_every_corner() {
 }
 
 // RULES, EACH JUST PAST AND JUST INSIDE ITS LIMIT
-fn device(vds: f64, vdsat: f64) -> Mos {
-    Mos { id: 1e-4, gm: 2e-4 / vdsat, gds: 1e-6, vds, vgs: 0.6, ..Mos::default() }
+// 2·ID/gm is 0.2 V in every device here, so only vdss can decide the headroom rule
+fn device(vds: f64, vdss: f64) -> Mos {
+    Mos { id: 1e-4, gm: 1e-3, gds: 1e-6, vds, vgs: 0.6, vdss, ..Mos::default() }
 }
 
 fn point(devices: Vec<(&str, Mos)>, id1: f64, i3: f64) -> OperatingPoint {
@@ -91,11 +92,44 @@ fn rules(point: &OperatingPoint, sizes: &tia::Sizes) -> Vec<String> {
 
 #[test]
 fn headroom_rule_just_past_and_just_inside() {
+    // 60 mV over vdss: the headroom row's 50 mV and 10 mV of guard
+    assert_eq!(tia::HEADROOM_ROW_V + tia::HEADROOM_GUARD_V, tia::HEADROOM_V);
+    assert!((tia::HEADROOM_V - 0.06).abs() < 1e-12);
     let sizes = sizes_with(4.0, 4.0);
-    let past = rules(&point(vec![("M4", device(0.2 + 0.0499, 0.2))], 0.0, 0.0), &sizes);
-    assert_eq!(past.len(), 1, "{past:?}");
-    assert!(past[0].starts_with("headroom: M4 at slow_cold"), "{past:?}");
-    assert!(rules(&point(vec![("M4", device(0.2 + 0.0501, 0.2))], 0.0, 0.0), &sizes).is_empty());
+    let past = rules(&point(vec![("M4", device(0.15 + 0.0595, 0.15))], 0.0, 0.0), &sizes);
+    assert_eq!(past, ["headroom: M4 at slow_cold has VDS - vdss = 59.5 mV, under 60 mV"]);
+    assert!(rules(&point(vec![("M4", device(0.15 + 0.0605, 0.15))], 0.0, 0.0), &sizes).is_empty());
+
+    // a device just inside and one just past, in both orders
+    let inside = ("M3", device(0.25 + 0.0605, 0.25));
+    let outside = ("M4", device(0.25 + 0.0595, 0.25));
+    for devices in [vec![inside, outside], vec![outside, inside]] {
+        let past = rules(&point(devices, 0.0, 0.0), &sizes);
+        assert!(past.len() == 1 && past[0].starts_with("headroom: M4"), "{past:?}");
+    }
+}
+
+#[test]
+fn headroom_is_vds_over_vdss_not_over_2_id_per_gm() {
+    // 2·ID/gm of 0.2 V would leave 5 mV here, and a vdss of 0.1 V leaves 105 mV
+    let sizes = sizes_with(4.0, 4.0);
+    let wide = device(0.205, 0.1);
+    assert!((wide.headroom() - 0.105).abs() < 1e-12);
+    assert!((wide.square_law_headroom() - 0.005).abs() < 1e-12);
+    assert!(rules(&point(vec![("M1", wide)], 0.0, 0.0), &sizes).is_empty());
+    // and the other way round, a vdss of 0.2 V breaks a device whose 2·ID/gm is 0.1 V
+    let narrow = Mos { gm: 2e-3, ..device(0.255, 0.2) };
+    assert!((narrow.square_law_headroom() - 0.155).abs() < 1e-12);
+    assert_eq!(rules(&point(vec![("M1", narrow)], 0.0, 0.0), &sizes).len(), 1);
+}
+
+#[test]
+fn a_device_takes_vdss_from_the_table_at_its_bias() {
+    // the small table's vdss is half of VGS at every length and drain voltage
+    let table = morgm::gmid::read_table(&cases().join("gmid_tables/small.csv")).unwrap();
+    let mos = morgm::device::mos(&table, 4.0, 0.155, 0.55, 0.35).unwrap();
+    assert!((mos.vdss - 0.275).abs() < 1e-12, "vdss {}", mos.vdss);
+    assert!((mos.headroom() - 0.075).abs() < 1e-12, "headroom {}", mos.headroom());
 }
 
 #[test]
