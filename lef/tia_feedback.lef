@@ -7,14 +7,14 @@ MACRO tia_feedback
     CLASS BLOCK  ;
     FOREIGN tia_feedback 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 7.270 BY 8.070 ;
+    SIZE 7.270 BY 8.170 ;
     SYMMETRY X Y ;
     PIN in
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 5.890 6.380 6.180 ;
+                RECT 0.890 5.990 6.380 6.280 ;
         END
     END in
     PIN out
@@ -30,12 +30,12 @@ MACRO tia_feedback
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 6.890 7.205 7.180 ;
+                RECT 0.065 6.990 7.205 7.280 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 7.270 8.070 ;
+            RECT 0.000 0.000 7.270 8.170 ;
         LAYER Metal2 ;
             RECT 0.065 0.890 7.205 1.180 ;
     END

@@ -7,14 +7,14 @@ MACRO tia_rd1
     CLASS BLOCK  ;
     FOREIGN tia_rd1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 13.570 BY 12.800 ;
+    SIZE 13.170 BY 12.840 ;
     SYMMETRY X Y ;
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.420 12.680 2.220 ;
+                RECT 0.890 1.420 12.280 2.220 ;
         END
     END vdd
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_rd1
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 11.620 13.505 11.910 ;
+                RECT 0.065 11.660 13.105 11.950 ;
         END
     END vss
     PIN x
@@ -30,14 +30,14 @@ MACRO tia_rd1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.930 12.680 3.220 ;
+                RECT 0.890 2.930 12.280 3.220 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 13.570 12.800 ;
+            RECT 0.000 0.000 13.170 12.840 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 13.505 1.180 ;
+            RECT 0.065 0.890 13.105 1.180 ;
     END
 END tia_rd1
 END LIBRARY

@@ -7,14 +7,14 @@ MACRO tia_rd2
     CLASS BLOCK  ;
     FOREIGN tia_rd2 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 13.270 BY 13.520 ;
+    SIZE 11.470 BY 13.500 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.400 12.380 2.690 ;
+                RECT 0.890 2.400 10.580 2.690 ;
         END
     END out
     PIN vss
@@ -22,14 +22,14 @@ MACRO tia_rd2
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 11.830 13.205 12.630 ;
+                RECT 0.065 11.810 11.405 12.610 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 13.270 13.520 ;
+            RECT 0.000 0.000 11.470 13.500 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 13.205 1.690 ;
+            RECT 0.065 0.890 11.405 1.690 ;
     END
 END tia_rd2
 END LIBRARY

@@ -7,14 +7,14 @@ MACRO tia_tail
     CLASS BLOCK  ;
     FOREIGN tia_tail 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 41.510 BY 20.890 ;
+    SIZE 29.270 BY 20.890 ;
     SYMMETRY X Y ;
     PIN iref
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.100 40.410 1.390 ;
+                RECT 1.100 1.100 28.170 1.390 ;
         END
     END iref
     PIN nd
@@ -22,7 +22,7 @@ MACRO tia_tail
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 12.160 40.410 12.450 ;
+                RECT 1.100 12.160 28.170 12.450 ;
         END
     END nd
     PIN t
@@ -30,7 +30,7 @@ MACRO tia_tail
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 4.330 40.410 4.620 ;
+                RECT 1.100 4.330 28.170 4.620 ;
         END
     END t
     PIN vdd
@@ -38,21 +38,21 @@ MACRO tia_tail
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 5.330 41.235 6.130 ;
+                RECT 0.275 5.330 28.995 6.130 ;
         END
     END vdd
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 41.510 20.890 ;
+            RECT 0.000 0.000 29.270 20.890 ;
         LAYER Metal2 ;
-            RECT 1.100 11.160 40.410 11.450 ;
-            RECT 0.275 13.160 41.235 13.960 ;
-            RECT 1.100 7.930 40.410 8.220 ;
-            RECT 1.100 17.990 40.410 18.280 ;
-            RECT 0.275 18.990 41.235 19.790 ;
-            RECT 1.100 14.760 40.410 15.050 ;
+            RECT 1.100 11.160 28.170 11.450 ;
+            RECT 0.275 13.160 28.995 13.960 ;
+            RECT 1.100 7.930 28.170 8.220 ;
+            RECT 1.100 17.990 28.170 18.280 ;
+            RECT 0.275 18.990 28.995 19.790 ;
+            RECT 1.100 14.760 28.170 15.050 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 41.510 20.890 ;
+            RECT 0.000 0.000 29.270 20.890 ;
     END
 END tia_tail
 END LIBRARY

@@ -34,26 +34,26 @@ XQ2_13 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_14 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_15 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_16 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XR1_1 b r1_1 vss rppd w=0.5u l=10.5u
-XR1_2 c r1_1 vss rppd w=0.5u l=10.5u
-XR2A_1 a r2a_1 vss rppd w=0.5u l=17.92u
-XR2A_2 r2a_2 r2a_1 vss rppd w=0.5u l=17.92u
-XR2A_3 r2a_2 r2a_3 vss rppd w=0.5u l=17.92u
-XR2A_4 r2a_4 r2a_3 vss rppd w=0.5u l=17.92u
-XR2A_5 r2a_4 r2a_5 vss rppd w=0.5u l=17.92u
-XR2A_6 r2a_6 r2a_5 vss rppd w=0.5u l=17.92u
-XR2A_7 r2a_6 r2a_7 vss rppd w=0.5u l=17.92u
-XR2A_8 vss r2a_7 vss rppd w=0.5u l=17.92u
-XR2B_1 b r2b_1 vss rppd w=0.5u l=17.92u
-XR2B_2 r2b_2 r2b_1 vss rppd w=0.5u l=17.92u
-XR2B_3 r2b_2 r2b_3 vss rppd w=0.5u l=17.92u
-XR2B_4 r2b_4 r2b_3 vss rppd w=0.5u l=17.92u
-XR2B_5 r2b_4 r2b_5 vss rppd w=0.5u l=17.92u
-XR2B_6 r2b_6 r2b_5 vss rppd w=0.5u l=17.92u
-XR2B_7 r2b_6 r2b_7 vss rppd w=0.5u l=17.92u
-XR2B_8 vss r2b_7 vss rppd w=0.5u l=17.92u
-XR3_1 vb r3_1 vss rppd w=0.5u l=15.16u
-XR3_2 vss r3_1 vss rppd w=0.5u l=15.16u
+XR1_1 b r1_1 vss rppd w=0.5u l=11.06u
+XR1_2 c r1_1 vss rppd w=0.5u l=11.06u
+XR2A_1 a r2a_1 vss rppd w=0.5u l=18.94u
+XR2A_2 r2a_2 r2a_1 vss rppd w=0.5u l=18.94u
+XR2A_3 r2a_2 r2a_3 vss rppd w=0.5u l=18.94u
+XR2A_4 r2a_4 r2a_3 vss rppd w=0.5u l=18.94u
+XR2A_5 r2a_4 r2a_5 vss rppd w=0.5u l=18.94u
+XR2A_6 r2a_6 r2a_5 vss rppd w=0.5u l=18.94u
+XR2A_7 r2a_6 r2a_7 vss rppd w=0.5u l=18.94u
+XR2A_8 vss r2a_7 vss rppd w=0.5u l=18.94u
+XR2B_1 b r2b_1 vss rppd w=0.5u l=18.94u
+XR2B_2 r2b_2 r2b_1 vss rppd w=0.5u l=18.94u
+XR2B_3 r2b_2 r2b_3 vss rppd w=0.5u l=18.94u
+XR2B_4 r2b_4 r2b_3 vss rppd w=0.5u l=18.94u
+XR2B_5 r2b_4 r2b_5 vss rppd w=0.5u l=18.94u
+XR2B_6 r2b_6 r2b_5 vss rppd w=0.5u l=18.94u
+XR2B_7 r2b_6 r2b_7 vss rppd w=0.5u l=18.94u
+XR2B_8 vss r2b_7 vss rppd w=0.5u l=18.94u
+XR3_1 vb r3_1 vss rppd w=0.5u l=16.02u
+XR3_2 vss r3_1 vss rppd w=0.5u l=16.02u
 * AMPLIFIER
 XMA_1 g a cs vss sg13_lv_nmos w=16u l=2u ng=4
 XMB_1 d b cs vss sg13_lv_nmos w=16u l=2u ng=4
@@ -77,8 +77,6 @@ XMN2_8 iref ng vss vss sg13_lv_nmos w=4u l=2u ng=1
 XMN2_9 iref ng vss vss sg13_lv_nmos w=4u l=2u ng=1
 XMN2_10 iref ng vss vss sg13_lv_nmos w=4u l=2u ng=1
 XMN2_11 iref ng vss vss sg13_lv_nmos w=4u l=2u ng=1
-XMN2_12 iref ng vss vss sg13_lv_nmos w=4u l=2u ng=1
-XMN2_13 iref ng vss vss sg13_lv_nmos w=4u l=2u ng=1
 * START-UP
 XMS0_1 s vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1
 XMS5_1 ns vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1

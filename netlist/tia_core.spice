@@ -13,8 +13,8 @@ XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_11 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_12 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRD1_1 vdd rd1_1 vss rppd w=2.1u l=7.04u
-XRD1_2 x rd1_1 vss rppd w=2.1u l=7.04u
+XRD1_1 vdd rd1_1 vss rppd w=2u l=7.08u
+XRD1_2 x rd1_1 vss rppd w=2u l=7.08u
 * PAIR AND LOAD
 XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
@@ -24,20 +24,20 @@ XM3_1 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_2 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_3 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_4 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
-XRD2_1 out vss vss rppd w=3u l=7.78u
+XRD2_1 out vss vss rppd w=2.4u l=7.76u
 * FEEDBACK
-XRF_1 out in vss rppd w=1u l=2.35u
+XRF_1 out in vss rppd w=1u l=2.45u
 XCF in out cap_cmim w=9.5u l=9.5u
 * TAIL MIRROR AND DECOUPLING
-XM4_1 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_2 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_3 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_4 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_5 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_6 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_7 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XM4_8 t iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
-XMREF_1 nd iref vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
+XM4_1 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_2 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_3 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_4 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_5 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_6 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_7 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XM4_8 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XMREF_1 nd iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 XMR_1 iref vb nd nd sg13_lv_pmos w=16u l=0.13u ng=8
 XCVB_1 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_2 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10

@@ -1,4 +1,4 @@
 * tia_rd2 written by morgm netlist from build/netlist/tia_core.spice
 .subckt tia_rd2 out vss
-XRD2_1 out vss vss rppd w=3u l=7.78u
+XRD2_1 out vss vss rppd w=2.4u l=7.76u
 .ends tia_rd2

@@ -61,7 +61,7 @@ The headroom row is missed by MR alone, the replica of M3 that holds the drain o
 | MR | −33.8 | 87.2 | −113.8 | 78 |
 | ML | 1028.4 | 970.0 | 1093.6 | 968 |
 
-The last column is the margin that sizing computes from the gm/ID tables, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 17 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2.
+The last column is the margin that sizing computed from the gm/ID tables on that commit, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 17 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2. Sizing now reads vdss from the tables and holds VDS − vdss to 60 mV, the row's 50 mV and 10 mV of guard (doc/tia_core.md, section Operating point).
 
 ## Faults
 

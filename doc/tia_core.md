@@ -20,76 +20,78 @@ Pass 2's core, with pass 1's choice where it differs:
 
 | device | units | unit size | pass 1 |
 |---|---|---|---|
-| M1 | 12 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 48 µm | 11 units |
-| RD1 | 2 segments | rppd w 2.1 µm, l 7.04 µm, 1.8 kΩ on the grid | 1.4 kΩ, w 2.6 µm, l 6.76 µm |
+| M1 | 12 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 48 µm | the same |
+| RD1 | 2 segments | rppd w 2 µm, l 7.08 µm, 1.9 kΩ on the grid | the same |
 | M2, M3 | 4 each | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm, W 64 µm each | the same |
-| RD2 | 1 segment | rppd w 3 µm, l 7.78 µm | 2 segments of w 2.3 µm, l 4.03 µm |
-| RF | 1 segment | rppd w 1 µm, l 2.35 µm | l 2.55 µm |
+| RD2 | 1 segment | rppd w 2.4 µm, l 7.76 µm | the same |
+| RF | 1 segment | rppd w 1 µm, l 2.45 µm | l 2.55 µm |
 | CF | 1 | cap_cmim 9.5 × 9.5 µm | 9 × 9 µm |
-| M4 | 8 | sg13_lv_pmos w 40 µm, 20 fingers, L 0.13 µm, W 320 µm | w 32 µm, 16 fingers |
+| M4 | 8 | sg13_lv_pmos w 24 µm, 12 fingers, L 0.13 µm, W 192 µm | the same |
 | MREF | 1 | as one unit of M4 | |
 | MR | 1 | as one unit of M3 | |
-| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.02 pF at slow_cold, 3.26 pF at tt | 41 |
-| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.08 pF at slow, 2.12 pF at tt | the same |
+| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.02 pF at slow_cold, 3.26 pF at tt | 43 |
+| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.14 pF at slow, 2.19 pF at tt | 10 |
 | ML | 1 | sg13_lv_nmos w 5 µm, 2 fingers, L 0.13 µm | |
 
-Vb is 0.23 V and Iref 200 µA at tt in pass 2, against 0.26 V and 150 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
+Vb is 0.23 V and Iref 160 µA at tt in both passes. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
 
 ## Operating point
 
-Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (200.0 µA at tt, 175.9 µA at slow, 231.1 µA at fast and 176.1 µA at slow_cold). slow_cold is the crossing (ss, −40 °C, 1.14 V), which sizing treats as a corner.
+Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (160.0 µA at tt, 140.5 µA at slow, 184.9 µA at fast and 140.6 µA at slow_cold). slow_cold is the crossing (ss, −40 °C, 1.14 V), which sizing treats as a corner.
 
 | node or current | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| x (V) | 0.269 | 0.286 | 0.254 | 0.314 |
-| in, out (V) | 0.563 | 0.579 | 0.556 | 0.633 |
-| t (V) | 0.850 | 0.890 | 0.823 | 0.947 |
-| nb (V) | 0.672 | 0.572 | 0.756 | 0.507 |
-| nd (V) | 0.864 | 0.882 | 0.871 | 0.921 |
-| ID1 (mA) | 0.517 | 0.430 | 0.623 | 0.422 |
-| M3 (mA) | 0.810 | 0.754 | 0.892 | 0.836 |
-| ML (mA) | 0.099 | 0.081 | 0.115 | 0.073 |
+| x (V) | 0.268 | 0.283 | 0.255 | 0.308 |
+| in, out (V) | 0.559 | 0.575 | 0.552 | 0.630 |
+| t (V) | 0.827 | 0.867 | 0.802 | 0.926 |
+| nb (V) | 0.650 | 0.550 | 0.735 | 0.488 |
+| nd (V) | 0.839 | 0.858 | 0.844 | 0.901 |
+| ID1 (mA) | 0.491 | 0.409 | 0.589 | 0.402 |
+| M3 (mA) | 0.646 | 0.601 | 0.711 | 0.668 |
+| ML (mA) | 0.095 | 0.078 | 0.110 | 0.071 |
 
-Headroom is VDS − 2·ID/gm in mV, and the rule asks for 50 mV at every corner.
+Headroom is VDS − vdss in mV, where vdss is the model's own saturation voltage, read from the gm/ID tables at the device's bias as the headroom row reads it from the model. The row asks for 50 mV, and sizing holds 60 mV at every corner and at slow_cold, to keep 10 mV of guard for the drawn wiring and the rails. 2·ID/gm, which sizing used before, overstates vdss in strong inversion and understates it in moderate inversion (by about 30 mV at a gm/ID of 19 /V).
 
 | device | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| M1 | 110 | 130 | 95 | 178 |
-| M2 | 645 | 691 | 619 | 799 |
-| M3 | 56 | 72 | 50 | 102 |
-| M4 | 193 | 85 | 290 | 56 |
-| MREF | 179 | 93 | 243 | 82 |
-| MR | −61 | 78 | −184 | 223 |
-| ML | 1025 | 968 | 1088 | 993 |
+| M1 | 100 | 117 | 94 | 171 |
+| M2 | 636 | 673 | 620 | 786 |
+| M3 | 63 | 77 | 61 | 119 |
+| M4 | 190 | 82 | 291 | 63 |
+| MREF | 179 | 91 | 250 | 88 |
+| MR | −22 | 98 | −102 | 248 |
+| ML | 1032 | 973 | 1098 | 1002 |
+
+Pass 1 chose the same DC point. On its schematic test decks (tests/cases/tia_core), VDS − vdss read from ngspice's operating point of the first unit of each device lies within 0.6 mV of this table for M3 and M4 and within 6 mV for every device.
 
 MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold. The replica still does its work in triode. The sizing checks every other device against the rule, and MR stays open as morgm:sizing:headroom_mr in signoff/pending with the attempts made.
 
 ## Predicted figures
 
-Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (403.9 µm², 82.2 µm) and `nd` (74.9 µm², 35.7 µm) with the wells that the tiler draws at the chosen pair unit (tables/wells.csv). Pass 2's has the same bench, source and wells, and in place of the allowance every capacitor of the tiler's estimate between two nets of the core, each array's part scaled to the units that pass 2 draws. The supply current is that of the core; the bandgap draws 106 to 132 µA more.
+Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (403.9 µm², 82.2 µm) and `nd` (74.9 µm², 35.7 µm) with the wells that the tiler draws at the chosen pair unit (tables/wells.csv). Pass 2's has the same bench, source and wells, and in place of the allowance every capacitor of the tiler's estimate between two nets of the core, each array's part scaled to the units that pass 2 draws. The supply current is that of the core; the bandgap draws 101 to 125 µA more.
 
 | figure | pass | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| Zt (dBΩ) | 1 | 55.74 | 56.35 | 55.12 | 56.72 | ≥ 54 |
-| Zt (dBΩ) | 2 | 55.11 | 55.74 | 54.51 | 56.12 | ≥ 54 |
-| bandwidth (GHz) | 1 | 5.14 | 4.51 | 6.00 | 4.93 | ≥ 5 |
-| bandwidth (GHz) | 2 | 5.07 | 4.42 | 5.98 | 4.85 | ≥ 5 |
-| peaking (dB) | 1 | 0.69 | 0.64 | 0.88 | 0.37 | ≤ 1.5 |
-| peaking (dB) | 2 | 0.67 | 0.70 | 0.71 | 0.53 | ≤ 1.5 |
-| dip before the peak (dB) | 1 | −1.09 | −1.15 | −1.02 | −1.74 | ≥ −2 |
-| dip before the peak (dB) | 2 | −1.26 | −1.27 | −1.29 | −1.86 | ≥ −2 |
-| input noise (pA/√Hz) | 1 | 8.81 | 9.18 | 8.16 | 7.44 | ≤ 15 |
-| input noise (pA/√Hz) | 2 | 9.25 | 9.67 | 8.47 | 7.88 | ≤ 15 |
-| supply current, core (mA) | 1 | 2.130 | 1.813 | 2.532 | 1.769 | ≤ 4 with the bandgap |
-| supply current, core (mA) | 2 | 2.437 | 2.082 | 2.897 | 2.025 | |
-| output DC level (V) | 1 | 0.5859 | 0.6014 | 0.5795 | 0.6535 | |
-| output DC level (V) | 2 | 0.5631 | 0.5789 | 0.5564 | 0.6326 | |
+| Zt (dBΩ) | 1 | 55.78 | 56.43 | 55.17 | 56.82 | ≥ 54 |
+| Zt (dBΩ) | 2 | 55.44 | 56.08 | 54.85 | 56.48 | ≥ 54 |
+| bandwidth (GHz) | 1 | 4.98 | 4.39 | 5.80 | 4.80 | ≥ 5 |
+| bandwidth (GHz) | 2 | 4.97 | 4.35 | 5.86 | 4.82 | ≥ 5 |
+| peaking (dB) | 1 | 0.61 | 0.59 | 0.81 | 0.44 | ≤ 1.5 |
+| peaking (dB) | 2 | 0.73 | 0.80 | 0.85 | 0.73 | ≤ 1.5 |
+| dip before the peak (dB) | 1 | −0.96 | −1.03 | −0.89 | −1.56 | ≥ −2 |
+| dip before the peak (dB) | 2 | −1.19 | −1.20 | −1.20 | −1.83 | ≥ −2 |
+| input noise (pA/√Hz) | 1 | 9.09 | 9.43 | 8.42 | 7.69 | ≤ 15 |
+| input noise (pA/√Hz) | 2 | 8.88 | 9.26 | 8.17 | 7.56 | ≤ 15 |
+| supply current, core (mA) | 1 | 2.038 | 1.741 | 2.415 | 1.702 | ≤ 4 with the bandgap |
+| supply current, core (mA) | 2 | 2.038 | 1.741 | 2.415 | 1.702 | |
+| output DC level (V) | 1 | 0.5591 | 0.5751 | 0.5520 | 0.6299 | |
+| output DC level (V) | 2 | 0.5591 | 0.5751 | 0.5520 | 0.6299 | |
 
-The design value of the output DC level is pass 2's tt figure, 0.5631 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
-- Zt 0.01 dB over the 0.5 dB guard band at fast (54.51 dBΩ), the least.
-- Bandwidth −0.58 GHz at slow (4.42 GHz). The chosen point is the widest of the 24 finalists that meet every other target.
-- Peaking 0.79 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.14 dB above −2 dB at slow_cold.
-- Noise 5.3 pA/√Hz at slow.
+The design value of the output DC level is pass 2's tt figure, 0.5591 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
+- Zt 0.35 dB over the 0.5 dB guard band at fast (54.85 dBΩ), the least.
+- Bandwidth −0.65 GHz at slow (4.35 GHz). The chosen point is the widest of the 6 points that meet every other target.
+- Peaking 0.85 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.17 dB above −2 dB at slow_cold.
+- Noise 5.7 pA/√Hz at slow.
 
 ## The pair's n-well junction
 
@@ -109,9 +111,11 @@ The search is a fixed grid, so every run gives the same answer. Each point fixes
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. The design file counts each refusal by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold: the headroom of M3 at tt refused 40,099 points, of M4 at slow 29,720 and at slow_cold 7,286, of M4 at tt 1,690, of M3 at fast 1,672, of MREF at tt 657 and of M1 at tt 621; MR's table range at fast refused 3,071. Of the 500 that remained, pass 1 found no RF and CF for 250 and sized 250, and pass 2, on the drawn wiring, found none for 378 and sized 122. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
+Of the 85,536 grid points, 82,708 broke the headroom rule, 2,777 the table range and 42 the rppd current, in both passes. The design file counts each refusal by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold: the headroom of M4 at slow refused 40,868 points, of M3 at tt 33,562, of M4 at tt 4,376, of MREF at tt 1,661, of M4 at slow_cold 1,343, of M1 at tt 524 and of M3 at fast 374; MR's table range at fast refused 2,777. Of the 9 that remained, pass 1 found no RF and CF for 1 and sized 8, and pass 2, on the drawn wiring, found none for 3 and sized 6. Before the dip entered the CF choice, under the earlier rule, pass 1 found no RF and CF for 43 of the points that remained (commit eaf6da1).
 
-The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, 455 of those 500 points broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
+The nine points sit on the rule's boundary and at the grid's edge. With the 1/R estimate of Iref that the search uses, each keeps 60.2 to 61.5 mV at its least device, M3 at fast or M4 at slow_cold. All have Vb of 0.22 or 0.23 V, 11 or 12 units of M1 and RD1 of 1.8 to 2.0 kΩ, and all but one the 24 µm tail unit. The chosen point has the most M1 units, the widest pair unit and the narrowest tail unit of the grid, so the grid must be widened before the bandwidth can be traded back.
+
+The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, and under the earlier rule of 50 mV over 2·ID/gm, 455 of the 500 points that kept the DC rules broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
 
 ### Pass 2's reading of the layout
 
