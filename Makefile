@@ -150,11 +150,14 @@ antenna: build/gds/tia_core.gds
 # WIRING: each net of layout/wiring.toml in Magic's extraction of the core against its budget,
 # split into the arrays that carry it (each extracted alone, signoff/arrays.toml) and the route;
 # a net past its budget needs its row in signoff/pending. The tiler's estimate of the same nets
-# must lie within 0.67 to 1.5 of the extraction. The tables go to build/wiring.md, which
-# doc/tia_core.md quotes.
+# must lie within 0.67 to 1.5 of the extraction, and so must its resistance from the in port to
+# M1's gates and from M1's sources to the vss port. The tables go to build/wiring.md and
+# build/resistance.md, which doc/tia_core.md quotes.
 wiring: build/gds/tia_core.gds build/layout/tia_core.parasitics.json $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 	signoff extract signoff/tia.toml tia_core
 	signoff extract signoff/arrays.toml $(CELLS)
+	$(MORGM) resistance > build/resistance.md || { cat build/resistance.md; exit 1; }
+	cat build/resistance.md
 	$(MORGM) wiring > build/wiring.md || { cat build/wiring.md; exit 1; }
 	cat build/wiring.md
 

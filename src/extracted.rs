@@ -17,7 +17,7 @@ impl Element {
     }
 
     /// The words that may be nodes: all after the name but parameters (key=value).
-    fn node_words(&self) -> impl Iterator<Item = &str> {
+    pub fn node_words(&self) -> impl Iterator<Item = &str> {
         self.words[1..].iter().map(String::as_str).filter(|word| !word.contains('='))
     }
 
@@ -113,34 +113,55 @@ pub struct Shorted {
     pub kept: Vec<String>,
 }
 
-/// Sets every wiring resistor of the first subcircuit `cell` of an extracted netlist to `ohms`:
-/// every R element between two pieces of one net (NET and NET__*, or NET__* and NET__*). The
-/// devices (X instances of the kit's subcircuits, its rppd resistors among them) and the
-/// capacitors are left alone, as are R elements between two nets (signoff's 1e15 Ohm paths from
-/// floating metal to ground, and its ties of ports and labels). A cell that is not extracted or
-/// has no wiring resistor, or an R element without two nodes and a readable value, fails.
-pub fn short_wiring(text: &str, cell: &str, ohms: f64, origin: &str) -> Result<Shorted, String> {
-    let found = read(text, cell, origin)?;
-    if !found.extracted() {
-        return Err(format!("{origin}: .subckt {cell} is not an extraction (no R or C element, no piece NET__*, no 'extracted' above it)"));
+/// One R element of an extracted cell, read.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Resistor<'a> {
+    pub element: &'a Element,
+    pub a: &'a str,
+    pub b: &'a str,
+    pub ohms: f64,
+    /// between two pieces of one net (NET and NET__*, or NET__* and NET__*)
+    pub wiring: bool,
+}
+
+/// Every R element of an extracted cell. The wiring resistors lie between two pieces of one
+/// net; the devices (X instances of the kit's subcircuits, its rppd resistors among them) are no
+/// R elements, and the R elements between two nets (signoff's 1e15 Ohm paths from floating metal
+/// to ground, and its ties of ports and labels) are no wiring. A cell that is not extracted, or
+/// an R element without two nodes and a readable value, fails.
+pub fn resistors<'a>(cell: &'a Cell, origin: &str) -> Result<Vec<Resistor<'a>>, String> {
+    if !cell.extracted() {
+        return Err(format!("{origin}: .subckt {} is not an extraction (no R or C element, no piece NET__*, no 'extracted' above it)", cell.name));
     }
-    let mut lines: Vec<Option<String>> = text.lines().map(|line| Some(line.to_string())).collect();
-    let (mut shorted, mut kept) = (0, Vec::new());
-    for element in found.elements.iter().filter(|element| element.is_resistor()) {
+    let mut list = Vec::new();
+    for element in cell.elements.iter().filter(|element| element.is_resistor()) {
         let at = element.lines.0 + 1;
         let nodes: Vec<&str> = element.node_words().collect();
         if nodes.len() < 3 {
             return Err(format!("{origin}:{at}: a resistor without two nodes and a value: {}", element.words.join(" ")));
         }
-        if crate::bench::spice_number(nodes[2]).is_none_or(|value| value <= 0.0) {
-            return Err(format!("{origin}:{at}: a resistor without a readable value: {}", element.words.join(" ")));
-        }
+        let ohms = crate::bench::spice_number(nodes[2]).filter(|value| *value > 0.0);
+        let ohms = ohms.ok_or_else(|| format!("{origin}:{at}: a resistor without a readable value: {}", element.words.join(" ")))?;
         let (a, b) = (nodes[0], nodes[1]);
-        if a.eq_ignore_ascii_case(b) || !net_of(a).eq_ignore_ascii_case(net_of(b)) || !(a.contains("__") || b.contains("__")) {
+        let wiring = !a.eq_ignore_ascii_case(b) && net_of(a).eq_ignore_ascii_case(net_of(b)) && (a.contains("__") || b.contains("__"));
+        list.push(Resistor { element, a, b, ohms, wiring });
+    }
+    Ok(list)
+}
+
+/// Sets every wiring resistor of the first subcircuit `cell` of an extracted netlist to `ohms`,
+/// and keeps every other element. A cell without a wiring resistor fails, as `resistors` does.
+pub fn short_wiring(text: &str, cell: &str, ohms: f64, origin: &str) -> Result<Shorted, String> {
+    let found = read(text, cell, origin)?;
+    let mut lines: Vec<Option<String>> = text.lines().map(|line| Some(line.to_string())).collect();
+    let (mut shorted, mut kept) = (0, Vec::new());
+    for resistor in resistors(&found, origin)? {
+        let element = resistor.element;
+        if !resistor.wiring {
             kept.push(element.name().to_string());
             continue;
         }
-        lines[element.lines.0] = Some(format!("{} {a} {b} {ohms:e}", element.name()));
+        lines[element.lines.0] = Some(format!("{} {} {} {ohms:e}", element.name(), resistor.a, resistor.b));
         for line in &mut lines[element.lines.0 + 1..=element.lines.1] {
             *line = None;
         }

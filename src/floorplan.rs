@@ -85,7 +85,7 @@ pub fn merge(name: &str, placed: &[Placed], arrays: &BTreeMap<String, Tiled>) ->
     for place in placed {
         let array = &arrays[&place.name].drawing;
         for shape in array.shapes.iter().filter(|shape| shape.layer != METAL2_PIN && shape.layer != METAL3_PIN) {
-            drawing.shapes.push(Shape { layer: shape.layer, rect: shape.rect.shifted(place.x, place.y), net: shape.net.clone() });
+            drawing.shapes.push(Shape { rect: shape.rect.shifted(place.x, place.y), ..shape.clone() });
         }
         for leaf in &array.placements {
             drawing.placements.push(Placement { x: leaf.x + place.x, y: leaf.y + place.y, ..leaf.clone() });

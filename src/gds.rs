@@ -1,7 +1,7 @@
 use crate::geometry::*;
 use chrono_free::fixed_dates;
 use gds21::*;
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 mod chrono_free {
@@ -60,4 +60,34 @@ pub fn write(drawing: &Drawing, leaves_gds: &Path, out: &Path) -> Result<(), Str
     }
     library.structs.push(top);
     library.save(out).map_err(|error| format!("{}: {error:?}", out.display()))
+}
+
+/// The contact cuts (Cont) of each cell of the leaves' GDS, in the cell's own coordinates. A cut
+/// that is not a rectangle fails.
+pub fn cuts(leaves_gds: &Path) -> Result<BTreeMap<String, Vec<Rect>>, String> {
+    let source = GdsLibrary::load(leaves_gds).map_err(|error| format!("{}: {error:?}", leaves_gds.display()))?;
+    if source.units.db_unit() != 1e-9 {
+        return Err(format!("{}: database unit is not 1 nm", leaves_gds.display()));
+    }
+    let mut found = BTreeMap::new();
+    for cell in &source.structs {
+        let mut list = Vec::new();
+        for element in &cell.elems {
+            let GdsElement::GdsBoundary(boundary) = element else { continue };
+            if (boundary.layer, boundary.datatype) != (CONT.0, CONT.1) {
+                continue;
+            }
+            let xs: Vec<i64> = boundary.xy.iter().map(|point| point.x as i64).collect();
+            let ys: Vec<i64> = boundary.xy.iter().map(|point| point.y as i64).collect();
+            let rect = Rect::new(*xs.iter().min().unwrap_or(&0), *ys.iter().min().unwrap_or(&0), *xs.iter().max().unwrap_or(&0), *ys.iter().max().unwrap_or(&0));
+            let corner = |x: i64, y: i64| (x == rect.x0 || x == rect.x1) && (y == rect.y0 || y == rect.y1);
+            if boundary.xy.len() < 4 || !xs.iter().zip(&ys).all(|(x, y)| corner(*x, *y)) {
+                return Err(format!("{}: a contact of {} is no rectangle", leaves_gds.display(), cell.name));
+            }
+            list.push(rect);
+        }
+        list.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
+        found.insert(cell.name.clone(), list);
+    }
+    Ok(found)
 }

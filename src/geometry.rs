@@ -107,6 +107,7 @@ pub struct Shape {
     pub layer: Layer,
     pub rect: Rect,
     pub net: Option<String>,
+    pub strap: bool, // a strap along the rows of an array, apart from the stubs that reach it
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -126,6 +127,7 @@ pub struct Placement {
     pub y: i64,
     pub model: String,
     pub nets: Vec<String>,
+    pub device: Option<String>, // the netlist's device of the unit, none for a dummy
 }
 
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -138,7 +140,11 @@ pub struct Drawing {
 
 impl Drawing {
     pub fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
-        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
+        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string), strap: false });
+    }
+
+    pub fn add_strap(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.shapes.push(Shape { layer, rect, net: Some(net.to_string()), strap: true });
     }
 
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {

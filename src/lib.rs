@@ -19,6 +19,7 @@ pub mod parasitics;
 pub mod pattern;
 pub mod raw;
 pub mod relations;
+pub mod resistance;
 pub mod response;
 pub mod route;
 pub mod schematic;

@@ -1,5 +1,5 @@
 use clap::{Parser, Subcommand};
-use morgm::{antenna, arrays, bandgap, bench, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, route, schematic, shorted, sizing, tia, tia_bench, tile, verify, wells, wiring};
+use morgm::{antenna, arrays, bandgap, bench, extracted, floorplan, gds, geometry, gmid, leaves, lef, limits, netlist, ngspice, node_cap, parasitics, resistance, route, schematic, shorted, sizing, tia, tia_bench, tile, verify, wells, wiring};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -78,6 +78,18 @@ enum Command {
         budgets: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+    },
+    /// Holds the estimate's resistance of the in port to M1's gates and of M1's sources to the vss port to the
+    /// same paths in Magic's extraction of the core
+    Resistance {
+        #[arg(long, default_value = "build/layout/tia_core.parasitics.json")]
+        estimate: PathBuf,
+        /// where `signoff extract` writes CELL.spice
+        #[arg(long, default_value = "build/extracted")]
+        extracted: PathBuf,
+        /// the core's netlist, which the estimate must be drawn from
+        #[arg(long, default_value = "build/netlist")]
+        netlists: PathBuf,
     },
     /// Tiles the arrays whose ring ties a well to a signal node at every pair unit of the grid, and writes their
     /// wells; with --design, holds the wells drawn for the design to the ones its sizing used
@@ -372,6 +384,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let (netlists, folder, out) = (pass.join("netlist"), pass.join("layout"), pass.clone());
             let plan = floorplan::Floorplan::read(&plan_path)?;
             let file = arrays::read(&arrays)?;
+            let devices: BTreeMap<String, Vec<String>> = file.cell.iter().map(|cell| (cell.name.clone(), cell.devices.clone())).collect();
             let core_path = netlists.join("tia_core.spice");
             let core = core_netlist(&core_path)?;
             let pins = leaves::read_pins(&folder.join("leaves.pins.json"))?;
@@ -423,6 +436,19 @@ fn run(cli: Cli) -> Result<(), String> {
                 let alone = parasitics::estimate(parasitics::conductors(&array.drawing, &pins)?, &values, SUBSTRATE)?;
                 file.arrays.insert(name.clone(), parasitics::File::entries(&alone));
             }
+
+            // WIRING RESISTANCE of each net that a unit's terminal touches, as a tree
+            let lengths = sizing::array_lengths(core.instances.iter().map(|instance| (instance.device(), instance.microns("w").unwrap_or(0.0))), &devices);
+            let mut arrays_placed = Vec::new();
+            for place in &placed {
+                let mut moved = tiled[&place.name].drawing.clone();
+                moved.translate(place.x, place.y);
+                let length_um = *lengths.get(&place.name).ok_or_else(|| format!("{}: no unit of the array {}", core_path.display(), place.name))?;
+                arrays_placed.push(resistance::Placed { name: place.name.clone(), drawing: moved, length_um });
+            }
+            let labels: BTreeMap<String, (i64, i64)> = drawing.labels.iter().map(|label| (label.text.clone(), (label.x, label.y))).collect();
+            let cuts = gds::cuts(&folder.join("leaves.gds"))?;
+            file.resistance = resistance::trees(&arrays_placed, &routed, &labels, &pins, &cuts, &parasitics::Resistances::read(&tech)?)?;
             let text = serde_json::to_string_pretty(&file).map_err(|error| error.to_string())?;
             write(&out.join("layout").join(format!("{}.parasitics.json", plan.name)), &(text + "\n"))?;
 
@@ -451,6 +477,28 @@ fn run(cli: Cli) -> Result<(), String> {
                 worst.net,
                 worst.ratio
             );
+        }
+        Command::Resistance { estimate, extracted: folder, netlists } => {
+            let cell = parasitics::File::read(&estimate)?.cell;
+            let netlist_path = netlists.join(format!("{cell}.spice"));
+            let (file, bytes) = parasitics::File::read_of(&estimate, &netlist_path)?;
+            let schematic = netlist::parse_text(&String::from_utf8_lossy(&bytes), &netlist_path.display().to_string())?;
+            let schematic = schematic.into_iter().find(|subcircuit| subcircuit.name == cell).ok_or_else(|| format!("{}: no subcircuit {cell}", netlist_path.display()))?;
+            let path = folder.join(format!("{cell}.spice"));
+            let origin = path.display().to_string();
+            let text = std::fs::read_to_string(&path).map_err(|error| format!("{origin}: {error}"))?;
+            let found = extracted::read(&text, &cell, &origin)?;
+            let rows = resistance::compare(&file.resistance, &found, &schematic, &origin)?;
+            println!("{cell}: the estimate's path resistances ({}) against Magic's extraction ({origin})\n", estimate.display());
+            print!("{}", resistance::table(&rows));
+            let outside: Vec<String> = rows
+                .iter()
+                .filter(|row| !row.inside)
+                .map(|row| format!("{} is {:.3} Ohm in the estimate and {:.3} Ohm in the extraction ({:.3})", row.path, row.estimated_ohm, row.extracted_ohm, row.ratio))
+                .collect();
+            if !outside.is_empty() {
+                return Err(format!("outside {} to {}: {}", resistance::BAND.0, resistance::BAND.1, outside.join("; ")));
+            }
         }
         Command::Antenna { folder } => {
             let path = antenna::report(&folder)?;

@@ -194,6 +194,104 @@ impl Values {
     }
 }
 
+/// The nominal sheet and contact resistances of the kit's Magic extraction rules, in ohms per
+/// square and ohms per cut. Poly and diffusion have no sheet value there, so Magic takes them,
+/// and the estimate with it, as ideal conductors.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Resistances {
+    sheet: BTreeMap<String, f64>,
+    cut: BTreeMap<String, f64>,
+}
+
+/// The metals and cuts that the estimate needs, by the kit's type group and the layer's name.
+pub const SHEETS: [(&str, &str); 6] = [("allm1", "Metal1"), ("allm2", "Metal2"), ("allm3", "Metal3"), ("allm4", "Metal4"), ("allm5", "Metal5"), ("allm6", "TopMetal1")];
+pub const CUTS: [(&str, &str); 7] = [("via1", "Via1"), ("via2", "Via2"), ("via3", "Via3"), ("via4", "Via4"), ("via5", "TopVia1"), ("pc", "Cont on poly"), ("alldiffcont", "Cont on diffusion")];
+
+impl Resistances {
+    pub fn read(path: &Path) -> Result<Resistances, String> {
+        let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+        Resistances::parse(&text, &path.display().to_string())
+    }
+
+    /// The `resist` and `contact` lines of the extract section's variants that hold the nominal
+    /// one, (). Magic gives both in milliohms.
+    pub fn parse(text: &str, origin: &str) -> Result<Resistances, String> {
+        let mut values = Resistances::default();
+        let mut inside = false;
+        let mut nominal = false;
+        for (index, line) in text.lines().enumerate() {
+            let number = index + 1;
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let Some(first) = words.first() else { continue };
+            if first.starts_with('#') {
+                continue;
+            }
+            match *first {
+                "extract" if words.len() == 1 => inside = true,
+                "end" if inside => break,
+                "variants" if inside => nominal = words[1..].concat().split(',').any(|variant| variant == "()"),
+                "resist" | "contact" if inside && nominal => {
+                    let key = words.get(1).map(|word| word.trim_start_matches('(').split(')').next().unwrap_or("")).unwrap_or("");
+                    let wanted = if *first == "resist" { SHEETS.iter().any(|(group, _)| *group == key) } else { CUTS.iter().any(|(group, _)| *group == key) };
+                    if !wanted {
+                        continue;
+                    }
+                    let value = words.get(2).and_then(|word| word.parse::<f64>().ok()).filter(|value| value.is_finite() && *value > 0.0);
+                    let value = value.ok_or_else(|| format!("{origin}:{number}: no resistance in '{}'", line.trim()))?;
+                    let map = if *first == "resist" { &mut values.sheet } else { &mut values.cut };
+                    if map.insert(key.to_string(), value / 1000.0).is_some() {
+                        return Err(format!("{origin}:{number}: {key} is given twice in the nominal rules"));
+                    }
+                }
+                _ => {}
+            }
+        }
+        if !inside {
+            return Err(format!("{origin}: no extract section"));
+        }
+        for (group, layer) in SHEETS {
+            if !values.sheet.contains_key(group) {
+                return Err(format!("{origin}: the nominal rules give no sheet resistance for {layer} ({group})"));
+            }
+        }
+        for (group, layer) in CUTS {
+            if !values.cut.contains_key(group) {
+                return Err(format!("{origin}: the nominal rules give no contact resistance for {layer} ({group})"));
+            }
+        }
+        Ok(values)
+    }
+
+    /// Ohms per square of a metal.
+    pub fn sheet(&self, layer: Layer) -> Result<f64, String> {
+        let group = match layer {
+            METAL1 => "allm1",
+            METAL2 => "allm2",
+            METAL3 => "allm3",
+            METAL4 => "allm4",
+            METAL5 => "allm5",
+            TOPMETAL1 => "allm6",
+            other => return Err(format!("the layer {}/{} is no metal", other.0, other.1)),
+        };
+        self.sheet.get(group).copied().ok_or_else(|| format!("no sheet resistance for {group}"))
+    }
+
+    /// Ohms of one cut: a via, or a contact onto poly or onto diffusion.
+    pub fn cut(&self, layer: Layer, on_poly: bool) -> Result<f64, String> {
+        let group = match layer {
+            VIA1 => "via1",
+            VIA2 => "via2",
+            VIA3 => "via3",
+            VIA4 => "via4",
+            TOPVIA1 => "via5",
+            CONT if on_poly => "pc",
+            CONT => "alldiffcont",
+            other => return Err(format!("the layer {}/{} is no cut", other.0, other.1)),
+        };
+        self.cut.get(group).copied().ok_or_else(|| format!("no contact resistance for {group}"))
+    }
+}
+
 /// The share of an edge's fringe that lies within `d` um of it, for the multiplier `m`.
 pub fn fringe_share(m: f64, d: f64) -> f64 {
     0.6366 * (m * d).atan()
@@ -729,6 +827,34 @@ pub struct File {
     /// each array's own estimate, drawn alone, which pass 2 scales with the array's units
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub arrays: BTreeMap<String, BTreeMap<String, NetEntry>>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub resistance: BTreeMap<String, NetResistance>,
+}
+
+/// One device terminal's path to its array's node on a net: every unit's stub in parallel up to the
+/// strap, and the strap itself from the stubs to the array's access points.
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Branch {
+    pub device: String,   // the netlist's device name without the unit suffix
+    pub terminal: String, // d, g, s of a MOS device, 1 and 2 of rppd and cap_cmim, as the leaf's pins name them
+    pub array: String,
+    pub units: usize,     // the device's units drawn in that array
+    pub length_um: f64,   // the array's drawn length as sizing::array_lengths gives it
+    pub stub_ohm: f64,    // stubs only, the strap taken as ideal: scales with 1/units in pass 2
+    pub strap_ohm: f64,   // the rest of the path from pins to access points: scales with length in pass 2
+}
+
+/// A net's wiring resistance as a tree: one node per array that carries the net (the array's
+/// name), and "port" where the core has a port of that name; the route between them, reduced
+/// exactly to those nodes with each array's access points shorted; and each device terminal's
+/// branch to its array's node.
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NetResistance {
+    pub nodes: Vec<String>,
+    pub route: Vec<(String, String, f64)>, // each pair once, lesser name first, ohm > 0
+    pub branches: Vec<Branch>,
 }
 
 fn rounded(value: f64) -> f64 {
@@ -760,6 +886,7 @@ impl File {
             sum_ff: rounded(estimate.sum_ff()),
             nets,
             arrays: BTreeMap::new(),
+            resistance: BTreeMap::new(),
         }
     }
 

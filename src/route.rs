@@ -31,6 +31,7 @@ pub struct Routed {
     pub drops: Vec<Rect>,
     pub cells: Vec<String>, // the array of each drop
     pub trunk: Rect,
+    pub vias: Vec<(Layer, Rect)>, // Via2 onto the straps and Via3 onto the trunk
 }
 
 /// True when the two rectangles keep `space` between them.
@@ -234,10 +235,12 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], rails: 
         // vias of a drop that overlaps another of its net) is left out, because that via already
         // joins the same two metals.
         let mut existing: Vec<(Layer, Rect)> = drawing.shapes.iter().filter(|shape| (shape.layer == VIA2 || shape.layer == VIA3) && shape.net.as_deref() == Some(net.as_str())).map(|shape| (shape.layer, shape.rect)).collect();
+        let mut vias = Vec::new();
         let mut via = |drawing: &mut Drawing, layer: Layer, rect: Rect| {
             if !existing.iter().any(|(other, at)| *other == layer && !clear(at, &rect, 220)) {
                 drawing.add(layer, rect, Some(&net));
                 existing.push((layer, rect));
+                vias.push((layer, rect));
             }
         };
         for (drop, from, _) in &drops {
@@ -275,7 +278,7 @@ pub fn route(drawing: &mut Drawing, accesses: &[Access], order: &[&str], rails: 
         let drops: Vec<Rect> = drops.into_iter().map(|(drop, _, _)| drop).collect();
         metal3.extend(drops.iter().map(|drop| (*drop, net.clone())));
         metal4.push((trunk, net.clone()));
-        routed.push(Routed { net, drops, cells, trunk });
+        routed.push(Routed { net, drops, cells, trunk, vias });
     }
     Ok(routed)
 }

@@ -282,7 +282,7 @@ pub fn tile(spec: &ArrayCell, cell: &Subcircuit, leaves: &BTreeMap<String, Leaf>
 
     // STRAPS
     for (net, rect) in &straps {
-        drawing.add(if upper(net) { METAL3 } else { METAL2 }, *rect, Some(net));
+        drawing.add_strap(if upper(net) { METAL3 } else { METAL2 }, *rect, net);
     }
 
     // RING NET, for a cell whose units give it no strap
@@ -419,7 +419,7 @@ fn draw_row(drawing: &mut Drawing, slots: &[Slot], leaves: &BTreeMap<String, Lea
     let mut bottom = i64::MAX;
     for slot in slots {
         let leaf = &leaves[&slot.leaf];
-        drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y, model: slot.model.clone(), nets: slot.nets.clone() });
+        drawing.placements.push(Placement { leaf: slot.leaf.clone(), x: slot.x, y, model: slot.model.clone(), nets: slot.nets.clone(), device: slot.device.clone() });
         let at = |r: &Rect| r.shifted(slot.x, y);
         if CAPACITOR_MODELS.contains(&slot.model.as_str()) {
             cmim_plates(drawing, at(&leaf.body), &slot.nets[0], &slot.nets[1]);

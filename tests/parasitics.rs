@@ -151,7 +151,7 @@ fn pins() -> BTreeMap<String, leaves::Leaf> {
 fn placed(leaf: &str, model: &str, nets: &[&str]) -> Drawing {
     Drawing {
         name: "case".into(),
-        placements: vec![Placement { leaf: leaf.into(), x: 0, y: 0, model: model.into(), nets: nets.iter().map(|net| net.to_string()).collect() }],
+        placements: vec![Placement { leaf: leaf.into(), x: 0, y: 0, model: model.into(), nets: nets.iter().map(|net| net.to_string()).collect(), device: Some("D".into()) }],
         ..Default::default()
     }
 }

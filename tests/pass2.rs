@@ -44,6 +44,7 @@ fn estimate(digest: &str) -> File {
         sum_ff: 14.5,
         nets,
         arrays,
+        resistance: BTreeMap::new(),
     }
 }
 

@@ -7,7 +7,7 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
     make         # pass 1, its netlists and layout, pass 2, and the netlists, GDS and LEF of the final core, its eleven arrays and the bandgap
     make test    # cargo test, the build, fresh tables, the wells check, the antenna rules, the wiring check, the repeat check, signoff run signoff/tia.toml and morgm verify
 
-`make views` copies the built netlists, LEF, gm/ID tables of both forms, well table and both design files over the committed ones in netlist/, lef/, tables/, design/pass1/design.toml and design/design.toml, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, `make pass1` pass 1's sizing alone and `make pass2` everything up to pass 2's design file. `make repeat` runs both passes a second time from nothing and fails unless both design files, the netlists, GDS, LEF and estimates of both passes come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core and each array with `signoff extract` and writes build/wiring.md: the wiring of `in`, `x`, `out` and `t` in the extracted core against its budget in layout/wiring.toml, split into the arrays that carry the net and the route, failing on a net past its budget that signoff/pending does not list as morgm:wiring:NET, and unless the tiler's parasitic estimate of each net lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, sections Parasitic estimate and Wiring budgets). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
+`make views` copies the built netlists, LEF, gm/ID tables of both forms, well table and both design files over the committed ones in netlist/, lef/, tables/, design/pass1/design.toml and design/design.toml, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, `make pass1` pass 1's sizing alone and `make pass2` everything up to pass 2's design file. `make repeat` runs both passes a second time from nothing and fails unless both design files, the netlists, GDS, LEF and estimates of both passes come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core and each array with `signoff extract` and writes build/wiring.md: the wiring of `in`, `x`, `out` and `t` in the extracted core against its budget in layout/wiring.toml, split into the arrays that carry the net and the route, failing on a net past its budget that signoff/pending does not list as morgm:wiring:NET, and unless the tiler's parasitic estimate of each net lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, sections Parasitic estimate and Wiring budgets). Before that, `morgm resistance` writes build/resistance.md and fails unless the estimate's resistance from the `in` port to M1's gates and from M1's sources to the `vss` port lies within 0.67 to 1.5 of the same paths in the extraction (doc/tia_core.md, section Wiring resistance). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
 
 ## Cells
 

@@ -347,6 +347,29 @@ Over all nets the estimate summed to 858.1 fF on that layout against 835.1 fF in
 
 Of d90c303's estimate, `in` had 11.5 fF to vss, 1.61 fF to `out`, 1.38 fF to `x` and 0.80 fF to vb; `x` had 14.4 fF to vss, 9.1 fF to `t` and 5.1 fF to vb; `out` had 14.4 fF to vss, 11.7 fF to `t` and 3.8 fF to vb; `t` had 46.8 fF to vdd, 32.0 fF to vss, 13.4 fF to iref and 11.7 fF to `out`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` was 6 fF over and `x` and `out` about 25 fF over, most of it inside tia_input and tia_pair (section Arrays).
 
+### Wiring resistance
+
+The estimate also holds the wiring resistance of every routed net that a unit's terminal touches (`in`, `x`, `out`, `t`, vb, iref, nd, vdd and vss), as a tree under `resistance` in the same file (src/resistance.rs). Each net has one node per array that carries it and a node `port` where the core has a port of its name, the route's resistance between those nodes, and a branch from each device terminal to its array's node:
+
+| field | meaning |
+|---|---|
+| nodes | the arrays that the route reaches, by name, and `port` |
+| route | (node, node, Ω) for each pair that the route joins, the route reduced exactly to the nodes with the metal of each array that it meets shorted |
+| branches | device, terminal (d, g, s; 1, 2), array, units, length_um (as sizing::array_lengths gives it), stub_ohm and strap_ohm |
+
+The route's figures come from its drops, trunk and vias alone, so the route is counted once between driver and load. A branch runs from the terminal's pins in the array, all units shorted, to the points where the route meets the array, shorted. stub_ohm is that path with the net's straps and those points taken as one node, and strap_ohm is the rest, so pass 2 can scale the stubs with 1/units and the straps with the array's length.
+
+The resistances come from a graph of every shape of the net. On each wire a node sits wherever something joins it (a touching shape of its layer, a via, a pin, the port's label), and neighbouring nodes are joined by the sheet value times their distance along the wire over its width. Vias that Magic reads as one contact (gaps up to 0.22 µm) are one resistor, the via's value over the count of cuts, and a contact larger than one cut counts as the cuts that fit in it (three on RF's 0.86 µm head). The values are the nominal ones of the kit's Magic rules (`resist` and `contact` of `variants (),(lvs)`): 110 mΩ/sq on Metal1, 88 on Metal2 to Metal5 and 18 on TopMetal1, 9 Ω a via, 2.2 Ω a TopVia1, 15 Ω a contact on poly and 17 Ω on diffusion. Poly and diffusion have no sheet value there, so Magic and the estimate take them as ideal. A drain or source reaches its leaf's Metal1 through the leaf's own contacts, which `morgm core` reads from leaves.gds. The network is reduced by eliminating one node at a time, the one of fewest neighbours first, which adds about 0.1 s to the 0.7 s of `morgm core`.
+
+`make wiring` runs `morgm resistance` after the extraction. It takes the resistance from the `in` port to M1's gates and from M1's sources to the `vss` port in the estimate (the route from the port to tia_input and M1's branch) and in build/extracted/tia_core.spice (the wiring resistors of the net from the port's node to the terminals of every extracted finger of M1, shorted), and fails unless each ratio lies within 0.67 to 1.5, which catches a factor of two that the bandwidth alone would not show. On the redrawn core (build/resistance.md):
+
+| path | estimated Ω | extracted Ω | ratio |
+|---|---|---|---|
+| in port to M1's gates | 12.84 | 12.89 | 0.996 |
+| M1's sources to vss port | 1.05 | 1.15 | 0.913 |
+
+tests/resistance.rs holds a strap, a via array, a branch and a route of two and of three arrays to hand calculations, a route counted twice to a failure, the band just inside and past each end, and a missing kit value and a garbled extraction to failures.
+
 ### Wiring budgets
 
 layout/wiring.toml gives each fast net a budget of wiring in Magic's extraction of tia_core: 5 fF on `in`, 10 fF on `x`, 10 fF on `out` and 45 fF on `t`. The wiring of a net is the sum of every capacitor of the extracted netlist on it, its pieces NET__* counted as NET, as in the section above. `make wiring` extracts tia_core with signoff/tia.toml and each of the eleven arrays alone with signoff/arrays.toml, a configuration for `signoff extract` only (`signoff run` reads signoff/tia.toml alone). `morgm wiring` (src/wiring.rs) then splits each budgeted net into the share of each array that carries it, the net's wiring in that array's own extraction, and the share of the route, the core's figure less the arrays' sum. An array carries a net when the net is a port of the array's netlist, build/netlist/CELL.spice. The route's share is thus all that placing and routing change: the wires between the arrays, and whatever a neighbour or a wire over an array adds to the array's own wiring.
