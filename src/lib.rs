@@ -30,4 +30,5 @@ pub mod tia_bench;
 pub mod tile;
 pub mod verify;
 pub mod wells;
+pub mod wires;
 pub mod wiring;

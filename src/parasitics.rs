@@ -729,6 +729,34 @@ pub struct File {
     /// each array's own estimate, drawn alone, which pass 2 scales with the array's units
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub arrays: BTreeMap<String, BTreeMap<String, NetEntry>>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub resistance: BTreeMap<String, NetResistance>,
+}
+
+/// One device terminal's path to its array's node on a net: every unit's stub in parallel up to the
+/// strap, and the strap itself from the stubs to the array's access points.
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Branch {
+    pub device: String,   // the netlist's device name without the unit suffix: M1, M2, M3, M4, MREF, MR, ML, RD1, RD2, RF, CF, CVB, CNB
+    pub terminal: String, // "d", "g", "s" for MOS; "1", "2" for rppd and cap_cmim, as the leaf's pins name them
+    pub array: String,    // the array cell (tia_input, tia_pair, ...)
+    pub units: usize,     // the device's units drawn in that array
+    pub length_um: f64,   // the array's drawn length as sizing::array_lengths gives it
+    pub stub_ohm: f64,    // stubs only (the strap taken as ideal): scales with 1/units in pass 2
+    pub strap_ohm: f64,   // the rest of the path pins -> access points: scales with length in pass 2
+}
+
+/// A net's wiring resistance as a tree: one node per array that carries the net (the array's name),
+/// plus "port" where the core has a port of that name; the route between them, reduced exactly to those
+/// nodes (a resistor between each pair that the route joins, Kron reduction of the route graph with each
+/// array's access points shorted); and each device terminal's branch to its array's node.
+#[derive(Clone, Debug, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct NetResistance {
+    pub nodes: Vec<String>,
+    pub route: Vec<(String, String, f64)>, // (node, node, ohm), each pair once, lesser name first, ohm > 0
+    pub branches: Vec<Branch>,
 }
 
 fn rounded(value: f64) -> f64 {
@@ -760,6 +788,7 @@ impl File {
             sum_ff: rounded(estimate.sum_ff()),
             nets,
             arrays: BTreeMap::new(),
+            resistance: BTreeMap::new(),
         }
     }
 

@@ -1,6 +1,7 @@
 use crate::gmid::{self, Kind, Table};
 use crate::limits::{self, Corner};
 use crate::tia::{self, rounded, Break, Models, OperatingPoint, Prediction, Resistor, Sizes, Surround};
+use crate::wires::{self, Drops, Resistance, Shifts};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -130,8 +131,17 @@ impl Library {
             if let Some(budget) = &self.budget {
                 around.coupling = budget.apply(&around.coupling).into_iter().map(|coupling| tia::Coupling { ff: rounded(coupling.ff), ..coupling }).collect();
             }
+            around.resistance = drawn.resistance_at(sizes)?;
         }
         Ok(around)
+    }
+
+    /// The wiring's DC networks at these sizes; none with pass 1's allowance.
+    pub fn drops(&self, sizes: &Sizes) -> Result<Drops, String> {
+        match &self.wiring {
+            Wiring::Drawn(drawn) => drawn.drops_at(sizes),
+            Wiring::Allowance => Ok(Drops::default()),
+        }
     }
 
     /// Takes Iref at each corner from the sized bandgap, in place of 1/R of a typical rppd.
@@ -169,6 +179,10 @@ pub struct Drawn {
     pub devices: BTreeMap<String, Vec<String>>,
     /// every net of the netlist that the estimate was drawn from
     pub nets: Vec<String>,
+    /// each net's wiring resistance as the estimate gives it
+    pub resistance: BTreeMap<String, crate::parasitics::NetResistance>,
+    /// the same as DC networks, whose branches resistance_at and drops_at scale
+    drops: Drops,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -204,7 +218,7 @@ fn pairs_of(nets: &BTreeMap<String, crate::parasitics::NetEntry>) -> BTreeMap<(S
 
 /// The drawn length of a unit along its row: a MOS unit's width over all fingers (its leaf
 /// grows by a finger pitch for each 2 um finger), a resistor's or a cmim's width.
-fn unit_length(size: &crate::netlist::Size) -> f64 {
+pub fn unit_length(size: &crate::netlist::Size) -> f64 {
     match *size {
         crate::netlist::Size::Mos { finger, fingers, .. } => finger * fingers as f64,
         crate::netlist::Size::Rppd { w, .. } | crate::netlist::Size::Cmim { w, .. } => w,
@@ -265,28 +279,141 @@ impl Drawn {
             parts.push(Part { array: Some(array.clone()), length, couplings });
         }
         parts.push(Part { array: None, length: 1.0, couplings: rest });
+
+        // RESISTANCE of every net that a device of the model touches, with a branch of each of
+        // the model's terminals that the netlist holds
+        let present: Vec<&str> = cell.instances.iter().map(|instance| instance.device()).collect();
+        for net in touched_nets(cell) {
+            if !file.resistance.contains_key(&net) {
+                return Err(format!("{}: the estimate has no wiring resistance of the net {net} of {}", estimate.display(), netlist.display()));
+            }
+        }
+        for (net, tree) in &file.resistance {
+            for branch in &tree.branches {
+                if branch.units == 0 || !(branch.length_um > 0.0) || !(branch.stub_ohm >= 0.0) || !(branch.strap_ohm >= 0.0) {
+                    return Err(format!("{}: the branch of {}.{} on {net} has {} units, a length of {} um, {} Ohm of stubs and {} Ohm of strap", estimate.display(), branch.device, branch.terminal, branch.units, branch.length_um, branch.stub_ohm, branch.strap_ohm));
+                }
+            }
+            as_drawn(tree).check(net, |device| present.contains(&device)).map_err(|error| format!("{}: {error}", estimate.display()))?;
+        }
+        let drawn: Resistance = file.resistance.iter().map(|(net, tree)| (net.clone(), as_drawn(tree))).collect();
+        let drops = Drops::new(&drawn, |device| present.contains(&device)).map_err(|error| format!("{}: {error}", estimate.display()))?;
         let nets = nets.into_iter().cloned().collect();
-        Ok(Drawn { estimate: estimate.display().to_string(), digest: file.digest.clone(), parts, devices, nets })
+        Ok(Drawn { estimate: estimate.display().to_string(), digest: file.digest.clone(), parts, devices, nets, resistance: file.resistance.clone(), drops })
     }
 
-    /// The couplings at other sizes: each array's own part scaled by its drawn length against
-    /// the estimate's, the rest as drawn. Couplings between two AC grounds are left out.
+    /// The wiring's resistance at other sizes: each branch scaled with its device's units and
+    /// its array's length (Drawing::branch_ohm), and the route as drawn.
+    pub fn resistance_at(&self, sizes: &Sizes) -> Result<Resistance, String> {
+        let now = Drawing::new(sizes, &self.devices);
+        let mut resistance = Resistance::new();
+        for (net, tree) in &self.resistance {
+            let mut wires = as_drawn(tree);
+            for (stub, branch) in wires.branches.iter_mut().zip(&tree.branches) {
+                stub.ohm = now.branch_ohm(branch, &self.estimate)?;
+            }
+            resistance.insert(net.clone(), wires);
+        }
+        Ok(resistance)
+    }
+
+    /// The wiring's DC networks at other sizes, scaled as resistance_at scales them.
+    pub fn drops_at(&self, sizes: &Sizes) -> Result<Drops, String> {
+        let now = Drawing::new(sizes, &self.devices);
+        let mut drops = self.drops.clone();
+        for (net, tree) in &self.resistance {
+            for branch in &tree.branches {
+                if let Some(terminal) = wires::terminal_of(net, &branch.device, &branch.terminal) {
+                    drops.set_branch(terminal, now.branch_ohm(branch, &self.estimate)?);
+                }
+            }
+        }
+        Ok(drops)
+    }
+
+    /// The couplings at other sizes, each with its array: each array's own part scaled by its
+    /// drawn length against the estimate's, the rest as drawn. Couplings between two AC grounds
+    /// are left out.
     pub fn scaled(&self, sizes: &Sizes) -> Vec<tia::Coupling> {
         let lengths = lengths_of(sizes, &self.devices);
-        let mut sum: BTreeMap<(String, String), f64> = BTreeMap::new();
+        let mut list = Vec::new();
         for part in &self.parts {
             let ratio = match &part.array {
                 Some(array) => lengths.get(array).map_or(1.0, |length| length / part.length),
                 None => 1.0,
             };
-            for (key, ff) in &part.couplings {
-                *sum.entry(key.clone()).or_default() += ff * ratio;
+            for ((a, b), ff) in &part.couplings {
+                let ff = ff * ratio;
+                if ff > 0.0 && (tia::node_of_net(a).is_some() || tia::node_of_net(b).is_some()) {
+                    list.push(tia::Coupling { a: a.clone(), b: b.clone(), ff: rounded(ff), array: part.array.clone() });
+                }
             }
         }
-        sum.into_iter()
-            .filter(|((a, b), ff)| *ff > 0.0 && (tia::node_of_net(a).is_some() || tia::node_of_net(b).is_some()))
-            .map(|((a, b), ff)| tia::Coupling { a, b, ff: rounded(ff) })
-            .collect()
+        list
+    }
+}
+
+/// A net's tree as the estimate draws it, each branch its stubs and strap in series.
+fn as_drawn(tree: &crate::parasitics::NetResistance) -> wires::NetWires {
+    wires::NetWires {
+        nodes: tree.nodes.clone(),
+        route: tree.route.iter().map(|(a, b, ohm)| wires::Link { a: a.clone(), b: b.clone(), ohm: *ohm }).collect(),
+        branches: tree.branches.iter().map(|branch| wires::Stub { device: branch.device.clone(), terminal: branch.terminal.clone(), array: branch.array.clone(), ohm: branch.stub_ohm + branch.strap_ohm }).collect(),
+    }
+}
+
+/// The nets that the model's devices touch in a netlist: every net of a MOS unit and a
+/// capacitor, and a resistor chain's two ends, which are the nets that one of its units touches.
+fn touched_nets(cell: &crate::netlist::Subcircuit) -> Vec<String> {
+    let model: Vec<&str> = wires::TERMINALS.iter().map(|&(device, _, _)| device).collect();
+    let mut nets = std::collections::BTreeSet::new();
+    let mut ends: BTreeMap<(&str, &str), usize> = BTreeMap::new();
+    for instance in cell.instances.iter().filter(|instance| model.contains(&instance.device())) {
+        if crate::netlist::RESISTOR_MODELS.contains(&instance.model.as_str()) {
+            for net in instance.nets.iter().take(2) {
+                *ends.entry((instance.device(), net.as_str())).or_default() += 1;
+            }
+        } else {
+            let pins = if crate::netlist::MOS_MODELS.contains(&instance.model.as_str()) { 4 } else { 2 };
+            nets.extend(instance.nets.iter().take(pins).cloned());
+        }
+    }
+    nets.extend(ends.into_iter().filter(|(_, count)| *count == 1).map(|((_, net), _)| net.to_string()));
+    nets.into_iter().collect()
+}
+
+/// Each device's units and each array's drawn length at one set of sizes, which scale the
+/// branches of the estimate.
+struct Drawing<'a> {
+    units: [(&'static str, usize, f64); 13],
+    devices: &'a BTreeMap<String, Vec<String>>,
+}
+
+impl<'a> Drawing<'a> {
+    fn new(sizes: &Sizes, devices: &'a BTreeMap<String, Vec<String>>) -> Drawing<'a> {
+        Drawing { units: tia::units(sizes), devices }
+    }
+
+    fn length(&self, array: &str) -> Option<f64> {
+        let devices = self.devices.get(array)?;
+        Some(self.units.iter().filter(|(device, _, _)| devices.iter().any(|d| d == device)).map(|(_, count, length)| *count as f64 * length).sum())
+    }
+
+    /// A branch's stubs, in parallel over a MOS device's units, by the units in the estimate
+    /// over the units now, and its strap by its array's drawn length now over the estimate's.
+    /// A resistor's or capacitor's end is one unit's pin whatever the count, so its stub is kept.
+    fn branch_ohm(&self, branch: &crate::parasitics::Branch, estimate: &str) -> Result<f64, String> {
+        let length = self.length(&branch.array).filter(|length| *length > 0.0).ok_or_else(|| format!("{estimate}: no unit of the array {} at these sizes", branch.array))?;
+        let parallel = if matches!(branch.terminal.as_str(), "d" | "g" | "s") {
+            let now = self.units.iter().find(|(device, _, _)| *device == branch.device).map_or(0, |(_, count, _)| *count);
+            if now == 0 {
+                return Err(format!("{estimate}: {} has no unit at these sizes", branch.device));
+            }
+            branch.units as f64 / now as f64
+        } else {
+            1.0
+        };
+        Ok(rounded(branch.stub_ohm * parallel + branch.strap_ohm * length / branch.length_um))
     }
 }
 
@@ -433,7 +560,7 @@ pub fn surround(sizes: &Sizes, wells: &crate::wells::Table) -> Result<Surround, 
         let row = wells.find(sizes.pair_unit_um, sizes.mr_units, net)?;
         Ok(tia::Well { area_um2: rounded(row.area_um2), perimeter_um: rounded(row.perimeter_um) })
     };
-    Ok(Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: well("t")?, replica_well: well("nd")?, coupling: Vec::new() })
+    Ok(Surround { cin_ff: CIN_FF, wiring_ff: WIRING_FF, vb_source_ohm: VB_SOURCE_OHM, pair_well: well("t")?, replica_well: well("nd")?, coupling: Vec::new(), resistance: Resistance::new() })
 }
 
 /// A design at each pair unit of the grid, whose pair and replica arrays give the well table.
@@ -547,7 +674,13 @@ pub fn check(sizes: &Sizes, points: &[OperatingPoint], library: &Library) -> Opt
 }
 
 fn points(sizes: &Sizes, library: &Library) -> Result<Vec<OperatingPoint>, String> {
-    (0..library.corners.len()).map(|index| tia::operating_point(sizes, &library.models(index))).collect()
+    points_from(sizes, library, &vec![Shifts::default(); library.corners.len()])
+}
+
+/// The operating point at every corner, each corner's wiring drops iterated from its start.
+fn points_from(sizes: &Sizes, library: &Library, starts: &[Shifts]) -> Result<Vec<OperatingPoint>, String> {
+    let drops = library.drops(sizes)?;
+    (0..library.corners.len()).map(|index| tia::operating_point_with(sizes, &drops, &library.models(index), &starts[index])).collect()
 }
 
 /// Widens RD1 and RD2 where the bandgap's Iref, which the search did not know, pushes their
@@ -587,17 +720,20 @@ pub fn dc_sizes(choice: &Choice, library: &Library) -> Result<(Sizes, Vec<Operat
     };
 
     // RD2 = VGS1/(ISS/2) at the typical corner, which moves VGS1 a little, so it is iterated
+    // Each solve starts from the drops of the one before it, which are close.
     let mut rd2_ohm = 1200.0;
     let mut width = 2.0;
+    let mut start = Shifts::default();
     for _ in 0..4 {
         sizes.rd2 = Resistor::design(rd2_ohm, width, LONGEST_SEGMENT_UM)?;
-        let point = tia::operating_point(&sizes, &library.models(typical))?;
+        let point = tia::operating_point_with(&sizes, &library.drops(&sizes)?, &library.models(typical), &start)?;
         rd2_ohm = crate::relations::pair_load(point.vout, point.iss)?;
         width = width_for(point.i3 * 1.25);
+        start = point.shifts;
     }
 
     // WIDTHS FOR THE LARGEST CORNER CURRENT
-    let first = points(&sizes, library)?;
+    let first = points_from(&sizes, library, &vec![start; library.corners.len()])?;
     let most = |current: fn(&OperatingPoint) -> f64| greatest(first.iter().map(current));
     sizes.rd1 = Resistor::design(choice.rd1_ohm, width_for(most(|point| point.id1)), LONGEST_SEGMENT_UM)?;
     sizes.rd2 = Resistor::design(rd2_ohm, width_for(most(|point| point.i3)), LONGEST_SEGMENT_UM)?;
@@ -606,7 +742,8 @@ pub fn dc_sizes(choice: &Choice, library: &Library) -> Result<(Sizes, Vec<Operat
     let least = |capacitance: fn(&OperatingPoint) -> f64| least(first.iter().map(capacitance));
     sizes.cvb_units = (tia::CAP_MIN_F / least(|point| point.cvb)).ceil() as usize;
     sizes.cnb_units = (tia::CAP_MIN_F / least(|point| point.cnb)).ceil() as usize;
-    let points = points(&sizes, library)?;
+    let starts: Vec<Shifts> = first.iter().map(|point| point.shifts).collect();
+    let points = points_from(&sizes, library, &starts)?;
     Ok((sizes, points))
 }
 
@@ -744,7 +881,10 @@ pub fn figures(sizes: &Sizes, surround: &Surround, library: &Library) -> Result<
         for value in [&mut shown.vx, &mut shown.vout, &mut shown.vt, &mut shown.vnb, &mut shown.vnd, &mut shown.iref, &mut shown.id1, &mut shown.iss, &mut shown.i3, &mut shown.iml, &mut shown.idd, &mut shown.rd1_ohm, &mut shown.rd2_ohm, &mut shown.rf_ohm] {
             *value = rounded(*value);
         }
-        let bare = Surround { wiring_ff: [0.0; 4], coupling: Vec::new(), ..surround.clone() };
+        for value in shown.terminals.values_mut() {
+            *value = rounded(*value);
+        }
+        let bare = Surround { wiring_ff: [0.0; 4], coupling: Vec::new(), resistance: Resistance::new(), ..surround.clone() };
         let (_, schematic) = tia::predict(sizes, &bare, &library.schematic_models(index))?;
         list.push(CornerFigures {
             prediction: rounded_prediction(prediction),

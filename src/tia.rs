@@ -1,11 +1,13 @@
-use crate::complex::{self, Complex};
+use crate::complex::{self, Complex, Pattern};
 use crate::device::{self, Mos};
 use crate::gmid::Table;
 use crate::limits::Corner;
 use crate::netlist::{self, Circuit, Group, Unit};
 use crate::relations::BOLTZMANN;
 pub use crate::response::{frequencies, integrate, response_figures};
+use crate::wires::{self, Drops, Places, Resistance, Shifts};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 
 // UNITS THAT THE TILER PLACES
 pub const L: f64 = 0.13;
@@ -97,6 +99,30 @@ pub fn core(sizes: &Sizes) -> Circuit {
     }
 }
 
+/// Each device of the core with its unit count and one unit's drawn length along its row, as
+/// `core` places them, without writing the units out.
+pub fn units(sizes: &Sizes) -> [(&'static str, usize, f64); 13] {
+    let mos = |w: f64, fingers: u32| w / fingers as f64 * fingers as f64;
+    let pair = mos(sizes.pair_unit_um, (sizes.pair_unit_um / FINGER_UM).round() as u32);
+    let tail = mos(sizes.tail_unit_um, (sizes.tail_unit_um / FINGER_UM).round() as u32);
+    let cap = mos(CAP_UNIT_UM, (CAP_UNIT_UM / FINGER_UM).round() as u32);
+    [
+        ("M1", sizes.m1_units, mos(M1_UNIT_UM, 2)),
+        ("RD1", sizes.rd1.segments, sizes.rd1.w),
+        ("M2", PAIR_UNITS, pair),
+        ("M3", PAIR_UNITS, pair),
+        ("RD2", sizes.rd2.segments, sizes.rd2.w),
+        ("RF", sizes.rf.segments, sizes.rf.w),
+        ("CF", 1, sizes.cf_um),
+        ("M4", TAIL_UNITS, tail),
+        ("MREF", 1, tail),
+        ("MR", sizes.mr_units, pair),
+        ("CVB", sizes.cvb_units, cap),
+        ("CNB", sizes.cnb_units, cap),
+        ("ML", 1, mos(ML_UM, ML_FINGERS)),
+    ]
+}
+
 /// The block: the core and its bandgap, joined by vb and iref.
 pub fn top(source: &str) -> String {
     netlist::write_hierarchy("tia", &TIA_PORTS, &[("core", "in out vdd vss vb iref", "tia_core"), ("bandgap", "vdd vss vb iref", "bandgap")], source)
@@ -138,7 +164,8 @@ pub struct Well {
 
 /// What surrounds the core: the bench's input capacitance, the wiring of in, x, out and t,
 /// the source resistance of vb (zero for an ideal source) and the wells. Pass 2 replaces the
-/// allowance by the drawn wiring, each capacitor between two of the core's nets.
+/// allowance by the drawn wiring, each capacitor between two of the core's nets, and the
+/// wiring's resistance of each net.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Surround {
     pub cin_ff: f64,
@@ -148,15 +175,20 @@ pub struct Surround {
     pub replica_well: Well,
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub coupling: Vec<Coupling>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub resistance: Resistance,
 }
 
-/// A wiring capacitor between two nets of the core's netlist. A net that is no node of the
-/// model (vdd, vss, the midpoint of RD1, a resistor body) counts as AC ground.
+/// A wiring capacitor between two nets of the core's netlist, inside one array or, without an
+/// array, in the routing between them. A net that is no node of the model (vdd, vss, the
+/// midpoint of RD1, a resistor body) counts as AC ground.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Coupling {
     pub a: String,
     pub b: String,
     pub ff: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub array: Option<String>,
 }
 
 /// The model's node of a net of the core's netlist, None for AC ground.
@@ -214,11 +246,52 @@ pub struct OperatingPoint {
     pub cvb: f64,
     #[serde(skip)]
     pub cnb: f64,
+    /// with the wiring's resistance, the voltage at each device terminal (DEVICE.TERMINAL)
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub terminals: BTreeMap<String, f64>,
+    /// the terminals' shifts that the point was solved with, a start for a nearby point
+    #[serde(skip)]
+    pub shifts: Shifts,
 }
 
 impl OperatingPoint {
     pub fn device(&self, name: &str) -> &Mos {
         &self.devices.iter().find(|(device, _)| device == name).expect("every device has a point").1
+    }
+
+    /// A device terminal's voltage: its own with the wiring's resistance, else its net's.
+    pub fn voltage(&self, device: &str, terminal: &str, vdd: f64, vb: f64) -> f64 {
+        if let Some(volts) = self.terminals.get(&format!("{device}.{terminal}")) {
+            return *volts;
+        }
+        let (_, _, net) = wires::TERMINALS[wires::index(device, terminal)];
+        match net {
+            "in" | "out" => self.vout,
+            "x" => self.vx,
+            "t" => self.vt,
+            "iref" => self.vnb,
+            "nd" => self.vnd,
+            "vb" => vb,
+            "vdd" => vdd,
+            _ => 0.0,
+        }
+    }
+
+    /// The current that each model terminal feeds into its net, for the wiring's DC drops.
+    fn currents(&self) -> [f64; wires::TERMINALS.len()] {
+        let mut currents = [0.0; wires::TERMINALS.len()];
+        let mut feed = |device: &str, terminal: &str, amps: f64| currents[wires::index(device, terminal)] = amps;
+        let id = |name: &str| self.device(name).id;
+        // NMOS draw from the drain, PMOS from the source
+        for (device, from, to) in [("M1", "d", "s"), ("ML", "d", "s"), ("M2", "s", "d"), ("M3", "s", "d"), ("M4", "s", "d"), ("MREF", "s", "d"), ("MR", "s", "d")] {
+            feed(device, from, -id(device));
+            feed(device, to, id(device));
+        }
+        feed("RD1", "1", -self.id1);
+        feed("RD1", "2", self.id1);
+        feed("RD2", "1", -self.i3);
+        feed("RD2", "2", self.i3);
+        currents
     }
 }
 
@@ -265,8 +338,65 @@ pub fn root(mut f: impl FnMut(f64) -> Result<f64, String>, low: f64, high: f64, 
     Ok((a * fb - b * fa) / (fb - fa))
 }
 
-/// The DC operating point at one corner, from the tables alone.
+/// The DC operating point at one corner, from the tables alone, every net one node.
 pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint, String> {
+    solve(sizes, models, &Shifts::default())
+}
+
+/// How far the wiring's drops may still move when the operating point is taken as settled.
+pub const DROPS_SETTLED_V: f64 = 1e-4;
+const DROP_ROUNDS: usize = 30;
+
+/// The DC operating point with the wiring's resistance: the rails and signal trees solved as
+/// resistor networks with every device's current, and each device biased at its own terminals'
+/// voltages. The drops and the currents are iterated, from the shifts of `start` (a nearby
+/// point's, or zero), until the drops move by under 0.1 mV.
+pub fn operating_point_with(sizes: &Sizes, drops: &Drops, models: &Models, start: &Shifts) -> Result<OperatingPoint, String> {
+    if drops.is_empty() {
+        return operating_point(sizes, models);
+    }
+    let mut shifts = *start;
+    for _ in 0..DROP_ROUNDS {
+        let mut point = solve(sizes, models, &shifts)?;
+        let next = drops.shifts(&point.currents())?;
+        if next.distance(&shifts) < DROPS_SETTLED_V {
+            point.terminals = terminal_voltages(&point, &shifts, models.corner.vdd, sizes.vb);
+            point.shifts = shifts;
+            return Ok(point);
+        }
+        shifts = next;
+    }
+    Err(format!("corner {}: the wiring's drops do not settle in {DROP_ROUNDS} rounds", models.corner.name))
+}
+
+/// Each terminal's voltage: its net's reference and its shift. The port of `in` sits at RF's end
+/// on `out`, as RF carries no DC current.
+fn terminal_voltages(point: &OperatingPoint, shifts: &Shifts, vdd: f64, vb: f64) -> BTreeMap<String, f64> {
+    let input = point.vout + shifts.get("RF", "1") - shifts.get("RF", "2");
+    wires::TERMINALS
+        .iter()
+        .zip(shifts.0)
+        .map(|(&(device, terminal, net), shift)| {
+            let reference = match net {
+                "in" => input,
+                "out" => point.vout,
+                "x" => point.vx,
+                "t" => point.vt,
+                "iref" => point.vnb,
+                "nd" => point.vnd,
+                "vb" => vb,
+                "vdd" => vdd,
+                _ => 0.0,
+            };
+            (format!("{device}.{terminal}"), reference + shift)
+        })
+        .collect()
+}
+
+/// The operating point with each terminal moved by its shift from its net's reference. The
+/// shifts of the references themselves (the ports, M1's drain on x, M4's on t, MREF's on nd)
+/// are zero, so vx, vt and vnd are those terminals' voltages.
+fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts) -> Result<OperatingPoint, String> {
     let corner = models.corner;
     let vdd = corner.vdd;
     let (nmos, pmos) = (models.nmos, models.pmos);
@@ -280,13 +410,30 @@ pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint,
     let vb = sizes.vb;
     let (w1, wp, wt) = (sizes.w1(), sizes.pair_um(), sizes.tail_unit_um * TAIL_UNITS as f64);
     let (wu, wr) = (sizes.pair_unit_um * sizes.mr_units as f64, sizes.tail_unit_um);
+    let s = |device: &str, terminal: &str| shifts.get(device, terminal);
+    let (m1_d, m1_s, gate_1) = (s("M1", "d"), s("M1", "s"), s("RF", "1") - s("RF", "2") + s("M1", "g"));
+    let (m2_d, m2_g, m2_s) = (s("M2", "d"), s("M2", "g"), s("M2", "s"));
+    let (m3_d, m3_g, m3_s) = (s("M3", "d"), s("M3", "g"), s("M3", "s"));
+    let (m4_d, m4_g, m4_s) = (s("M4", "d"), s("M4", "g"), s("M4", "s"));
+    let (mref_d, mref_g, mref_s) = (s("MREF", "d"), s("MREF", "g"), s("MREF", "s"));
+    let (mr_d, mr_g, mr_s) = (s("MR", "d"), s("MR", "g"), s("MR", "s"));
+    let (ml_d, ml_g, ml_s) = (s("ML", "d"), s("ML", "g"), s("ML", "s"));
+    let (rd1_1, rd1_2, rd2_1, rd2_2) = (s("RD1", "1"), s("RD1", "2"), s("RD2", "1"), s("RD2", "2"));
+    let mref = |vnb: f64, vnd: f64| device::mos(pmos, wr, L, (vdd + mref_s) - (vnb + mref_g), (vdd + mref_s) - (vnd + mref_d));
+    let mr = |vnb: f64, vnd: f64| device::mos(pmos, wu, L, (vnd + mr_s) - (vb + mr_g), (vnd + mr_s) - (vnb + mr_d));
+    let m1 = |vout: f64, vx: f64| device::mos(nmos, w1, L, (vout + gate_1) - m1_s, (vx + m1_d) - m1_s);
+    let rd1_current = |vx: f64| ((vdd + rd1_1) - (vx + rd1_2)) / rd1;
+    let m2 = |vx: f64, vt: f64| device::mos(pmos, wp, L, (vt + m2_s) - (vx + m2_g), (vt + m2_s) - m2_d);
+    let m3 = |vout: f64, vt: f64| device::mos(pmos, wp, L, (vt + m3_s) - (vb + m3_g), (vt + m3_s) - (vout + m3_d));
+    let rd2_current = |vout: f64| ((vout + rd2_1) - rd2_2) / rd2;
+    let m4 = |vnb: f64, vt: f64| device::mos(pmos, wt, L, (vdd + m4_s) - (vnb + m4_g), (vdd + m4_s) - (vt + m4_d));
 
     // MIRROR: MREF at Iref with MR holding nd
-    let nd_for = |vnb: f64| root(|vnd| Ok(device::mos(pmos, wr, L, vdd - vnb, vdd - vnd)?.id - iref), vnb, vdd, true, "the MREF current");
+    let nd_for = |vnb: f64| root(|vnd| Ok(mref(vnb, vnd)?.id - iref), vnb, vdd, true, "the MREF current");
     let vnb = root(
         |vnb| {
             let vnd = nd_for(vnb)?;
-            Ok(device::mos(pmos, wu, L, vnd - vb, vnd - vnb)?.id - iref)
+            Ok(mr(vnb, vnd)?.id - iref)
         },
         0.0,
         vdd - 0.1,
@@ -296,26 +443,26 @@ pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint,
     let vnd = nd_for(vnb)?;
 
     // CORE: out sets ID1, then x, then t through M3, and the tail must carry M2 and M3
-    let x_for = |vout: f64| root(|vx| Ok(device::mos(nmos, w1, L, vout, vx)?.id - (vdd - vx) / rd1), 0.0, vdd, true, "the M1 current");
-    let t_for = |vout: f64| root(|vt| Ok(device::mos(pmos, wp, L, vt - vb, vt - vout)?.id - vout / rd2), vout.max(vb), vdd, true, "the M3 current");
+    let x_for = |vout: f64| root(|vx| Ok(m1(vout, vx)?.id - rd1_current(vx)), 0.0, vdd, true, "the M1 current");
+    let t_for = |vout: f64| root(|vt| Ok(m3(vout, vt)?.id - rd2_current(vout)), vout.max(vb), vdd, true, "the M3 current");
     let balance = |vout: f64| -> Result<f64, String> {
         let (vx, vt) = (x_for(vout)?, t_for(vout)?);
-        let pair = device::mos(pmos, wp, L, vt - vx, vt)?.id + device::mos(pmos, wp, L, vt - vb, vt - vout)?.id;
-        Ok(pair - device::mos(pmos, wt, L, vdd - vnb, vdd - vt)?.id)
+        let pair = m2(vx, vt)?.id + m3(vout, vt)?.id;
+        Ok(pair - m4(vnb, vt)?.id)
     };
     let vout = root(balance, 0.2, vdd - 0.05, false, "the tail balance")?;
     let (vx, vt) = (x_for(vout)?, t_for(vout)?);
 
-    let m1 = device::mos(nmos, w1, L, vout, vx)?;
-    let m2 = device::mos(pmos, wp, L, vt - vx, vt)?;
-    let m3 = device::mos(pmos, wp, L, vt - vb, vt - vout)?;
-    let m4 = device::mos(pmos, wt, L, vdd - vnb, vdd - vt)?;
-    let mref = device::mos(pmos, wr, L, vdd - vnb, vdd - vnd)?;
-    let mr = device::mos(pmos, wu, L, vnd - vb, vnd - vnb)?;
-    let ml = device::mos(nmos, ML_UM, L, vout, vdd)?;
-    let id1 = (vdd - vx) / rd1;
-    let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, CAP_UNIT_UM, CAP_L, vb)?;
-    let cnb = sizes.cnb_units as f64 * device::mos_capacitor(pmos, CAP_UNIT_UM, CAP_L, vdd - vnb)?;
+    let m1 = m1(vout, vx)?;
+    let m2 = m2(vx, vt)?;
+    let m3 = m3(vout, vt)?;
+    let m4 = m4(vnb, vt)?;
+    let mref = mref(vnb, vnd)?;
+    let mr = mr(vnb, vnd)?;
+    let ml = device::mos(nmos, ML_UM, L, (vout + ml_g) - ml_s, (vdd + ml_d) - ml_s)?;
+    let id1 = rd1_current(vx);
+    let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, CAP_UNIT_UM, CAP_L, (vb + s("CVB", "g")) - s("CVB", "s"))?;
+    let cnb = sizes.cnb_units as f64 * device::mos_capacitor(pmos, CAP_UNIT_UM, CAP_L, (vdd + s("CNB", "s")) - (vnb + s("CNB", "g")))?;
     let devices = vec![
         ("M1".to_string(), m1),
         ("M2".to_string(), m2),
@@ -343,18 +490,16 @@ pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint,
         devices,
         cvb,
         cnb,
+        terminals: BTreeMap::new(),
+        shifts: *shifts,
     })
 }
 
 // SMALL-SIGNAL MODEL
 pub const NODES: [&str; 7] = ["in", "x", "out", "t", "nb", "nd", "vb"];
 const IN: usize = 0;
-const X: usize = 1;
 const OUT: usize = 2;
-const T: usize = 3;
 const NB: usize = 4;
-const ND: usize = 5;
-const VB: usize = 6;
 type Node = Option<usize>; // None is AC ground
 
 enum Element {
@@ -365,10 +510,14 @@ enum Element {
 }
 
 /// The linear network of the core at its operating point, with its noise sources
-/// as (node, node, A^2/Hz).
+/// as (node, node, A^2/Hz). The bench drives `input` and reads `output`.
 pub struct Network {
+    size: usize,
+    pub input: usize,
+    pub output: usize,
     elements: Vec<Element>,
     pub noise: Vec<(Node, Node, f64)>,
+    pattern: Option<Pattern>, // with the wiring's resistance, whose many nodes are sparsely joined
 }
 
 impl Network {
@@ -400,13 +549,29 @@ impl Network {
         self.elements.push(Element::Capacitance(a, b, farad));
     }
 
+    /// A wiring resistor and its thermal noise.
+    fn wire(&mut self, a: Node, b: Node, ohm: f64, kelvin: f64) {
+        self.elements.push(Element::Conductance(a, b, 1.0 / ohm));
+        self.noise.push((a, b, 4.0 * BOLTZMANN * kelvin / ohm));
+    }
+
+    pub fn size(&self) -> usize {
+        self.size
+    }
+
     /// The admittance matrix at angular frequency omega.
     fn matrix(&self, omega: f64) -> Vec<Complex> {
-        let n = NODES.len();
+        let order: Vec<usize> = (0..self.size).collect();
+        self.matrix_in(omega, &order)
+    }
+
+    /// The admittance matrix with each node's row and column at its place in `order`.
+    fn matrix_in(&self, omega: f64, order: &[usize]) -> Vec<Complex> {
+        let n = self.size;
         let mut y = vec![Complex::ZERO; n * n];
         let mut add = |row: Node, column: Node, value: Complex| {
             if let (Some(r), Some(c)) = (row, column) {
-                y[r * n + c] += value;
+                y[order[r] * n + order[c]] += value;
             }
         };
         for element in &self.elements {
@@ -437,16 +602,44 @@ impl Network {
         y
     }
 
+    /// The pattern of the admittance matrix.
+    fn entries(&self) -> Vec<(usize, usize)> {
+        let mut entries = Vec::new();
+        let mut add = |nodes: &[Node]| {
+            for a in nodes.iter().flatten() {
+                for b in nodes.iter().flatten() {
+                    entries.push((*a, *b));
+                }
+            }
+        };
+        for element in &self.elements {
+            match *element {
+                Element::Conductance(a, b, _) | Element::Capacitance(a, b, _) => add(&[a, b]),
+                Element::Charge { nodes, .. } => add(&nodes),
+                Element::Transconductance { from, to, plus, minus, .. } => add(&[from, to, plus, minus]),
+            }
+        }
+        entries
+    }
+
     /// Voltages at every node for 1 A into `node`.
     pub fn drive(&self, omega: f64, node: usize) -> Result<Vec<Complex>, String> {
-        let mut current = vec![Complex::ZERO; NODES.len()];
+        let mut current = vec![Complex::ZERO; self.size];
         current[node] = Complex::new(1.0, 0.0);
+        if let Some(factored) = self.pattern.as_ref().and_then(|pattern| pattern.factor(self.matrix_in(omega, pattern.position()))) {
+            return Ok(factored.solve(&current));
+        }
         complex::solve(self.matrix(omega), current)
     }
 
     /// The voltage at `node` for 1 A into each node: a row of the impedance matrix.
     pub fn sensitivity(&self, omega: f64, node: usize) -> Result<Vec<Complex>, String> {
-        let n = NODES.len();
+        let n = self.size;
+        if let Some(factored) = self.pattern.as_ref().and_then(|pattern| pattern.factor(self.matrix_in(omega, pattern.position()))) {
+            let mut unit = vec![Complex::ZERO; n];
+            unit[node] = Complex::new(1.0, 0.0);
+            return Ok(factored.solve_transposed(&unit));
+        }
         let y = self.matrix(omega);
         let mut transposed = vec![Complex::ZERO; n * n];
         for r in 0..n {
@@ -460,20 +653,50 @@ impl Network {
     }
 }
 
-/// The core's network at one corner's operating point.
+/// Wiring resistors at or under this are shorted in the AC network.
+pub const MERGE_OHM: f64 = 0.1;
+
+/// The terminals that the network stamps: a MOS capacitor's drain is left out, as its source
+/// carries the channel.
+fn stamped(device: &str, terminal: &str) -> bool {
+    !(matches!(device, "CVB" | "CNB") && terminal == "d")
+}
+
+/// The core's network at one corner's operating point. Without wiring resistance each net is
+/// one node; with it, each device terminal and each array on a net is a node of its own.
 pub fn network(sizes: &Sizes, surround: &Surround, models: &Models, point: &OperatingPoint) -> Result<Network, String> {
     let corner = models.corner;
     let kelvin = corner.temp + 273.15;
-    let mut net = Network { elements: Vec::new(), noise: Vec::new() };
-    let (input, x, out, t, nb, nd, vb) = (Some(IN), Some(X), Some(OUT), Some(T), Some(NB), Some(ND), Some(VB));
+    let places = if surround.resistance.is_empty() {
+        Places::fixed(NODES.len(), node_of_net, IN, OUT)
+    } else {
+        Places::wired(&surround.resistance, stamped, MERGE_OHM)?
+    };
+    let mut net = Network { size: places.size, input: places.input, output: places.output, elements: Vec::new(), noise: Vec::new(), pattern: None };
+    let at = |device: &str, terminal: &str| places.terminal(device, terminal);
+    let (input, vb) = (Some(places.input), places.port("vb"));
 
     // BENCH AND WIRING
     net.capacitor(input, None, surround.cin_ff * 1e-15);
-    for (node, farad) in [input, x, out, t].into_iter().zip(surround.wiring_ff) {
-        net.capacitor(node, None, farad * 1e-15);
+    for (name, farad) in ["in", "x", "out", "t"].into_iter().zip(surround.wiring_ff) {
+        let nodes = places.spread(name);
+        let share = 1.0 / nodes.len() as f64;
+        for node in nodes {
+            net.capacitor(node, None, farad * 1e-15 * share);
+        }
     }
     for coupling in &surround.coupling {
-        net.capacitor(node_of_net(&coupling.a), node_of_net(&coupling.b), coupling.ff * 1e-15);
+        let side = |name: &str| match &coupling.array {
+            Some(array) => places.at_array(name, array),
+            None => places.spread(name),
+        };
+        let (first, second) = (side(&coupling.a), side(&coupling.b));
+        let share = 1.0 / (first.len() * second.len()) as f64;
+        for &a in &first {
+            for &b in &second {
+                net.capacitor(a, b, coupling.ff * 1e-15 * share);
+            }
+        }
     }
     if surround.vb_source_ohm > 0.0 {
         net.elements.push(Element::Conductance(vb, None, 1.0 / surround.vb_source_ohm));
@@ -483,23 +706,31 @@ pub fn network(sizes: &Sizes, surround: &Surround, models: &Models, point: &Oper
     }
 
     // DEVICES
-    net.mos(true, x, input, None, point.device("M1"));
-    net.mos(false, None, x, t, point.device("M2"));
-    net.mos(false, out, vb, t, point.device("M3"));
-    net.mos(false, t, nb, None, point.device("M4"));
-    net.mos(false, nd, nb, None, point.device("MREF"));
-    net.mos(false, nb, vb, nd, point.device("MR"));
-    net.mos(true, None, out, None, point.device("ML"));
-    net.resistor(None, x, point.rd1_ohm, &sizes.rd1, kelvin);
-    net.resistor(out, None, point.rd2_ohm, &sizes.rd2, kelvin);
-    net.resistor(out, input, sizes.rf.ohm_at(corner)?, &sizes.rf, kelvin);
-    net.capacitor(out, input, device::cmim(sizes.cf_um, sizes.cf_um, corner)?);
-    net.capacitor(vb, None, point.cvb);
-    net.capacitor(nb, None, point.cnb);
+    for (device, nmos) in [("M1", true), ("M2", false), ("M3", false), ("M4", false), ("MREF", false), ("MR", false), ("ML", true)] {
+        net.mos(nmos, at(device, "d"), at(device, "g"), at(device, "s"), point.device(device));
+    }
+    net.resistor(at("RD1", "1"), at("RD1", "2"), point.rd1_ohm, &sizes.rd1, kelvin);
+    net.resistor(at("RD2", "1"), at("RD2", "2"), point.rd2_ohm, &sizes.rd2, kelvin);
+    net.resistor(at("RF", "1"), at("RF", "2"), sizes.rf.ohm_at(corner)?, &sizes.rf, kelvin);
+    net.capacitor(at("CF", "2"), at("CF", "1"), device::cmim(sizes.cf_um, sizes.cf_um, corner)?);
+    for (device, farad) in [("CVB", point.cvb), ("CNB", point.cnb)] {
+        net.capacitor(at(device, "g"), at(device, "s"), farad);
+    }
     let pair = surround.pair_well;
     let replica = surround.replica_well;
-    net.capacitor(t, None, device::nwell_junction(pair.area_um2, pair.perimeter_um, point.vt));
-    net.capacitor(nd, None, device::nwell_junction(replica.area_um2, replica.perimeter_um, point.vnd));
+    let (vdd, vb_volts) = (corner.vdd, sizes.vb);
+    let pair_node = places.beside(&surround.resistance, "t", "M2", "s");
+    let replica_node = places.beside(&surround.resistance, "nd", "MR", "s");
+    net.capacitor(pair_node, None, device::nwell_junction(pair.area_um2, pair.perimeter_um, point.voltage("M2", "s", vdd, vb_volts)));
+    net.capacitor(replica_node, None, device::nwell_junction(replica.area_um2, replica.perimeter_um, point.voltage("MR", "s", vdd, vb_volts)));
+
+    // WIRING RESISTANCE
+    for &(a, b, ohm) in &places.resistors {
+        net.wire(a, b, ohm, kelvin);
+    }
+    if !surround.resistance.is_empty() {
+        net.pattern = Some(Pattern::new(net.size, net.entries().into_iter()));
+    }
     Ok(net)
 }
 
@@ -526,14 +757,14 @@ pub struct Prediction {
 
 /// The transimpedance response at every frequency of the list.
 pub fn transimpedance(net: &Network, frequency: &[f64]) -> Result<Vec<f64>, String> {
-    frequency.iter().map(|f| Ok(net.drive(2.0 * std::f64::consts::PI * f, IN)?[OUT].abs())).collect()
+    frequency.iter().map(|f| Ok(net.drive(2.0 * std::f64::consts::PI * f, net.input)?[net.output].abs())).collect()
 }
 
 /// Output noise density (V^2/Hz) at every frequency of the list.
 pub fn output_noise(net: &Network, frequency: &[f64]) -> Result<Vec<f64>, String> {
     let mut density = Vec::with_capacity(frequency.len());
     for f in frequency {
-        let z = net.sensitivity(2.0 * std::f64::consts::PI * f, OUT)?;
+        let z = net.sensitivity(2.0 * std::f64::consts::PI * f, net.output)?;
         let at = |node: Node| node.map(|index| z[index]).unwrap_or(Complex::ZERO);
         density.push(net.noise.iter().map(|&(a, b, psd)| psd * (at(a) - at(b)).norm_sqr()).sum());
     }
@@ -542,7 +773,7 @@ pub fn output_noise(net: &Network, frequency: &[f64]) -> Result<Vec<f64>, String
 
 /// Every figure at one corner.
 pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(OperatingPoint, Prediction), String> {
-    let point = operating_point(sizes, models)?;
+    let point = operating_point_with(sizes, &Drops::new(&surround.resistance, |_| true)?, models, &Shifts::default())?;
     let net = network(sizes, surround, models, &point)?;
     let frequency = frequencies(AC_START, AC_STOP, POINTS_PER_DECADE);
     let response = transimpedance(&net, &frequency)?;

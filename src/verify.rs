@@ -153,6 +153,70 @@ pub fn predicted_core(design: &Design, figure: &str, corner: &str) -> Result<f64
     })
 }
 
+// SOURCES OF THE TAIL MIRROR
+
+/// How far the predicted source voltages of M4 and MREF may lie from the extracted core's
+/// operating point, at the corner where the tail has the least headroom.
+pub const SOURCE_BAND_V: f64 = 0.002;
+pub const SOURCE_CORNER: &str = "slow";
+pub const SOURCE_FIGURES: [(&str, &str); 2] = [("M4", "core.m4_source_v"), ("MREF", "core.mref_source_v")];
+
+/// morgm's prediction of a device's source voltage at a corner, with the wiring's resistance.
+pub fn predicted_source(design: &Design, device: &str, corner: &str) -> Result<f64, String> {
+    let core = design.corner.iter().find(|figures| figures.prediction.corner == corner).ok_or_else(|| format!("the design has no corner {corner}"))?;
+    core.operating_point.terminals.get(&format!("{device}.s")).copied().ok_or_else(|| format!("the design has no voltage at {device}.s at {corner}, so it was sized without the wiring's resistance"))
+}
+
+/// The mean voltage at the vdd side of the extracted fingers of M4 and MREF, in that order: the
+/// PMOS fingers with the gate on iref and the other side on t (M4) or nd (MREF). The netlist is
+/// the run folder's cells.spice and the voltages are op.raw's, for the instance `instance` of
+/// `cell`. A device with no finger, or a node without a voltage, fails.
+pub fn tail_sources(folder: &Path, instance: &str, cell: &str) -> Result<[f64; 2], String> {
+    let path = folder.join("cells.spice");
+    let netlist = crate::extracted::read(&read_text(&path)?, cell, &path.display().to_string())?;
+    let op = crate::tia_bench::operating_point(folder)?;
+    let origin = folder.join("op.raw").display().to_string();
+    let voltage = |node: &str| -> Result<f64, String> {
+        let inside = format!("v({instance}.{node})").to_ascii_lowercase();
+        if let Some(volts) = op.get(&inside) {
+            return Ok(*volts);
+        }
+        if !netlist.ports.iter().any(|port| port.eq_ignore_ascii_case(node)) {
+            return Err(format!("{origin}: no vector {inside}"));
+        }
+        if node.eq_ignore_ascii_case("vss") {
+            return Ok(0.0);
+        }
+        op.get(&format!("v({node})").to_ascii_lowercase()).copied().ok_or_else(|| format!("{origin}: no vector v({node}) of the port {node}"))
+    };
+    let mut means = [0.0; 2];
+    for (slot, (device, other)) in [("M4", "t"), ("MREF", "nd")].into_iter().enumerate() {
+        let mut sources = Vec::new();
+        for element in &netlist.elements {
+            let words = &element.words;
+            if words.len() < 6 || !words[5].eq_ignore_ascii_case("sg13_lv_pmos") {
+                continue;
+            }
+            let net = |node: &str| crate::extracted::net_of(node).to_ascii_lowercase();
+            let (drain, gate, source) = (&words[1], &words[2], &words[3]);
+            if net(gate) != "iref" {
+                continue;
+            }
+            let source = match (net(drain).as_str(), net(source).as_str()) {
+                (a, "vdd") if a == other => source,
+                ("vdd", b) if b == other => drain,
+                _ => continue,
+            };
+            sources.push(voltage(source)?);
+        }
+        if sources.is_empty() {
+            return Err(format!("{}: no finger of {device} (sg13_lv_pmos, gate on iref, between {other} and vdd)", path.display()));
+        }
+        means[slot] = sources.iter().sum::<f64>() / sources.len() as f64;
+    }
+    Ok(means)
+}
+
 /// The bands that hold the core bench's figures: each of the block's bands for the same
 /// quantity, under the core bench's name.
 pub const CORE_FIGURES: [(&str, &str); 5] =
@@ -276,6 +340,15 @@ pub fn verify(report: &Path, design: &Design, bands: &[Band], limits_files: &[&P
                 let predicted = predicted_core(design, core, &corner.name);
                 let measured = measured(&spec_folder, core, &corner.name);
                 lines.push(compare(&band, &corner.name, "extracted", predicted, measured, pending));
+            }
+            // the rails' drop at the tail mirror, where the headroom of M4 is least
+            if corner.name == SOURCE_CORNER {
+                let sources = tail_sources(&spec_folder.join("core").join(&corner.name), "xdut", "tia_core");
+                for (slot, (device, figure)) in SOURCE_FIGURES.into_iter().enumerate() {
+                    let band = Band { figure: figure.to_string(), ratio: None, difference: Some([-SOURCE_BAND_V, SOURCE_BAND_V]) };
+                    let measured = sources.as_ref().map(|volts| volts[slot]).map_err(|error| error.clone());
+                    lines.push(compare(&band, &corner.name, "extracted", predicted_source(design, device, &corner.name), measured, pending));
+                }
             }
         }
     }

@@ -1,6 +1,6 @@
 // Pass 2's reading of the estimate: tied to its netlist, every net present, each array's part
 // scaled by its drawn length, and the final layout held to what was read.
-use morgm::parasitics::{self, File, NetEntry};
+use morgm::parasitics::{self, Branch, File, NetEntry, NetResistance};
 use morgm::sizing::{self, Drawn};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
@@ -12,6 +12,29 @@ const NETLIST: &str = ".subckt tia_core in out vdd vss vb iref\nXM1_1 x in vss v
 
 fn entry(to: &[(&str, f64)]) -> NetEntry {
     NetEntry { total_ff: to.iter().map(|(_, ff)| ff).sum(), to: to.iter().map(|(net, ff)| (net.to_string(), *ff)).collect() }
+}
+
+fn branch(device: &str, terminal: &str, stub_ohm: f64, strap_ohm: f64) -> Branch {
+    Branch { device: device.into(), terminal: terminal.into(), array: "tia_input".into(), units: 1, length_um: 4.0, stub_ohm, strap_ohm }
+}
+
+/// The wiring resistance of every net that M1 and RF touch, all inside tia_input.
+fn resistance() -> BTreeMap<String, NetResistance> {
+    let tree = |port: bool, branches: Vec<Branch>| {
+        let mut nodes = vec!["tia_input".to_string()];
+        let mut route = Vec::new();
+        if port {
+            nodes.insert(0, "port".into());
+            route.push(("port".to_string(), "tia_input".to_string(), 3.0));
+        }
+        NetResistance { nodes, route, branches }
+    };
+    let mut nets = BTreeMap::new();
+    nets.insert("in".to_string(), tree(true, vec![branch("M1", "g", 8.0, 2.0), branch("RF", "2", 3.0, 1.0)]));
+    nets.insert("x".to_string(), tree(false, vec![branch("M1", "d", 10.0, 2.0)]));
+    nets.insert("out".to_string(), tree(true, vec![branch("RF", "1", 3.0, 1.0)]));
+    nets.insert("vss".to_string(), tree(true, vec![branch("M1", "s", 1.0, 0.5)]));
+    nets
 }
 
 /// A small estimate of NETLIST: in and x couple inside tia_input and along the routing.
@@ -44,6 +67,7 @@ fn estimate(digest: &str) -> File {
         sum_ff: 14.5,
         nets,
         arrays,
+        resistance: resistance(),
     }
 }
 
@@ -96,6 +120,26 @@ fn a_missing_garbled_partial_or_foreign_estimate_fails_with_its_name() {
     let error = Drawn::read(&json, &netlist, &arrays).unwrap_err();
     assert!(error.contains("fnv1a64:0123456789abcdef") && error.contains("pass2.spice"), "{error}");
 
+    for net in ["vss", "x"] {
+        let mut partial = estimate(&digest);
+        partial.resistance.remove(net);
+        let (json, netlist, arrays) = inputs(&format!("pass2_no_resistance_{net}"), &partial);
+        let error = Drawn::read(&json, &netlist, &arrays).unwrap_err();
+        assert!(error.contains(&format!("no wiring resistance of the net {net} ")), "{error}");
+    }
+
+    let mut no_branch = estimate(&digest);
+    no_branch.resistance.get_mut("vss").unwrap().branches.clear();
+    let (json, netlist, arrays) = inputs("pass2_no_branch", &no_branch);
+    let error = Drawn::read(&json, &netlist, &arrays).unwrap_err();
+    assert!(error.contains("the wiring of vss has no branch of M1.s"), "{error}");
+
+    let mut garbled = estimate(&digest);
+    garbled.resistance.get_mut("x").unwrap().branches[0].stub_ohm = -1.0;
+    let (json, netlist, arrays) = inputs("pass2_garbled_branch", &garbled);
+    let error = Drawn::read(&json, &netlist, &arrays).unwrap_err();
+    assert!(error.contains("M1.d on x"), "{error}");
+
     let mut no_array = estimate(&digest);
     no_array.arrays.clear();
     let (json, netlist, arrays) = inputs("pass2_no_array", &no_array);
@@ -116,6 +160,23 @@ fn pass_2_without_its_estimate_stops_and_writes_no_design() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("no_such.json"), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(!out.exists(), "pass 2 fell back and wrote a design");
+}
+
+#[test]
+fn branches_scale_with_units_and_length_and_the_route_stays() {
+    let digest = parasitics::digest(NETLIST.as_bytes());
+    let (json, netlist, arrays) = inputs("pass2_scaled_resistance", &estimate(&digest));
+    let drawn = Drawn::read(&json, &netlist, &arrays).unwrap();
+    let design = sizing::read_design(&root().join("design/pass1/design.toml")).unwrap();
+    let sizes = morgm::tia::Sizes { m1_units: 4, ..design.sizes };
+    let resistance = drawn.resistance_at(&sizes).unwrap();
+    let ohm = |net: &str, device: &str| resistance[net].branches.iter().find(|stub| stub.device == device).unwrap().ohm;
+    // four units of 4 um: M1's stubs in parallel at a quarter, its strap four times as long
+    assert_eq!(ohm("x", "M1"), 10.0 / 4.0 + 2.0 * 4.0);
+    assert_eq!(ohm("in", "M1"), 8.0 / 4.0 + 2.0 * 4.0);
+    // RF's end is one segment's pin whatever the count; its strap grows with the array
+    assert_eq!(ohm("in", "RF"), 3.0 + 1.0 * 4.0);
+    assert_eq!(resistance["in"].route[0].ohm, 3.0);
 }
 
 #[test]
@@ -150,7 +211,7 @@ fn array_lengths_count_the_units_of_each_arrays_devices() {
 // WIRING BUDGETS (morgm size --budget)
 
 fn coupling(a: &str, b: &str, ff: f64) -> morgm::tia::Coupling {
-    morgm::tia::Coupling { a: a.into(), b: b.into(), ff }
+    morgm::tia::Coupling { a: a.into(), b: b.into(), ff, array: None }
 }
 
 fn budget(items: &[&str]) -> Result<sizing::Budget, String> {

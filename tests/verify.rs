@@ -99,8 +99,47 @@ fn garbled_report_fails() {
     assert!(schematic_rows("{\"verdict\": \"SIGNOFF FAIL\", \"checks\": {}}", "report.json").unwrap_err().contains("spec"));
 }
 
+/// The committed design, with the source voltages of M4 and MREF at slow that pass 2 predicts
+/// with the wiring's resistance.
 fn design() -> sizing::Design {
-    sizing::read_design(&root().join("design/design.toml")).unwrap()
+    let mut design = sizing::read_design(&root().join("design/design.toml")).unwrap();
+    let slow = design.corner.iter_mut().find(|figures| figures.prediction.corner == "slow").unwrap();
+    slow.operating_point.terminals.insert("M4.s".into(), M4_SOURCE);
+    slow.operating_point.terminals.insert("MREF.s".into(), MREF_SOURCE);
+    design
+}
+
+const M4_SOURCE: f64 = 1.1372;
+const MREF_SOURCE: f64 = 1.1377;
+
+/// An extracted-like core: two fingers of M4 (one turned), one of MREF, and a finger each of
+/// CNB, a dummy and MR, which are none of them.
+const TAIL: &str = "* tia_core, extracted by Magic
+.subckt tia_core in out vdd vss vb iref
+X0 t__1 iref__1 vdd__a vdd__a sg13_lv_pmos w=2u l=0.13u
+X1 vdd__b iref__1 t__2 vdd__a sg13_lv_pmos w=2u l=0.13u
+X2 nd__1 iref__1 vdd__c vdd__c sg13_lv_pmos w=2u l=0.13u
+X3 vdd__a iref__1 vdd__a vdd__a sg13_lv_pmos w=2u l=1u
+X4 vdd__b vdd vdd__b vdd__b sg13_lv_pmos w=2u l=0.13u
+X5 iref__1 vb nd__1 nd__1 sg13_lv_pmos w=2u l=0.13u
+R0 vdd vdd__a 1
+R1 vdd__a vdd__b 1
+R2 vdd vdd__c 1
+.ends
+";
+
+/// The core bench's op.raw with M4's fingers 0.4 mV either side of `m4` and MREF's at `mref`.
+fn tail_op(m4: f64, mref: f64) -> String {
+    let values = [("v(vdd)", 1.14), ("v(iref)", 0.57), ("v(xdut.vdd__a)", m4 + 0.0004), ("v(xdut.vdd__b)", m4 - 0.0004), ("v(xdut.vdd__c)", mref)];
+    let mut text = format!("Title: tail\nDate: today\nPlotname: Operating Point\nFlags: real\nNo. Variables: {}\nNo. Points: 1\nVariables:\n", values.len());
+    for (index, (name, _)) in values.iter().enumerate() {
+        text += &format!("\t{index}\t{name}\tvoltage\n");
+    }
+    text += "Values:\n 0";
+    for (_, value) in values {
+        text += &format!("\t{value:e}\n");
+    }
+    text
 }
 
 /// A signoff folder whose benches printed every figure of the tia at tt, slow and fast, each
@@ -130,6 +169,10 @@ fn signoff_folder(name: &str, skip: Option<(&str, &str)>) -> PathBuf {
                 }
             }
             std::fs::write(run.join(log), text).unwrap();
+            if *bench == "core" && corner == "slow" {
+                std::fs::write(run.join("cells.spice"), TAIL).unwrap();
+                std::fs::write(run.join("op.raw"), tail_op(M4_SOURCE, MREF_SOURCE)).unwrap();
+            }
         }
     }
     std::fs::write(folder.join("report.json"), REPORT).unwrap();
@@ -150,8 +193,9 @@ const NO_WIRING: &str = "morgm:verify:tia_core.wiring_fF   no layout yet\n";
 fn every_figure_at_every_corner_against_the_design() {
     let lines = run_verify(&signoff_folder("whole", None), NO_WIRING);
     println!("{}", table(&lines));
-    // eight figures of the block and five of the core at three corners, and the wiring once
-    assert_eq!(lines.len(), 40);
+    // eight figures of the block and five of the core at three corners, the sources of M4 and
+    // MREF at slow, and the wiring once
+    assert_eq!(lines.len(), 42);
     let slow_core = lines.iter().find(|line| line.corner == "slow" && line.figure == "core.bw_ghz").unwrap();
     assert_eq!((slow_core.form, slow_core.measured), ("extracted", Some(design().corner[1].prediction.bw_ghz)));
     let tt_zt = lines.iter().find(|line| line.corner == "tt" && line.figure == "ac.zt_dbohm").unwrap();
@@ -215,4 +259,51 @@ fn a_missing_estimate_or_report_figure_fails() {
     assert!(lines.iter().any(|line| line.figure == "tia_core.wiring_fF" && matches!(line.status, Status::Missing(_))));
     assert!(reported("{\"figures\": {}}", "tia_core.wiring_fF", "report.json").is_err());
     assert!(reported("{\"figures\": {\"tia_core.wiring_fF\": \"many\"}}", "tia_core.wiring_fF", "report.json").is_err());
+}
+
+// SOURCES OF THE TAIL MIRROR
+
+#[test]
+fn tail_sources_just_inside_and_just_past_two_millivolts() {
+    for (m4, mref, inside) in [(0.00199, -0.00199, [true, true]), (0.00201, 0.0, [false, true]), (-0.00201, 0.00201, [false, false]), (0.0, -0.00201, [true, false])] {
+        let folder = signoff_folder("tail_sources", None);
+        std::fs::write(folder.join("spec/core/slow/op.raw"), tail_op(M4_SOURCE + m4, MREF_SOURCE + mref)).unwrap();
+        let lines = run_verify(&folder, NO_WIRING);
+        for ((_, figure), expected) in SOURCE_FIGURES.iter().zip(inside) {
+            let line = lines.iter().find(|line| line.figure == *figure).unwrap();
+            assert_eq!(line.status == Status::Inside, expected, "{figure} with the extraction {m4} and {mref} V off\n{}", table(&lines));
+            assert_eq!(line.corner, "slow");
+        }
+        let listed = format!("{NO_WIRING}morgm:verify:core.m4_source_v:slow   the rails are redrawn\nmorgm:verify:core.mref_source_v   the rails are redrawn\n");
+        assert!(run_verify(&folder, &listed).iter().all(|line| !line.fails()), "a listed miss is open");
+    }
+}
+
+#[test]
+fn tail_sources_without_an_op_a_finger_or_a_prediction_fail() {
+    let folder = signoff_folder("tail_sources_missing", None);
+    std::fs::remove_file(folder.join("spec/core/slow/op.raw")).unwrap();
+    let lines = run_verify(&folder, NO_WIRING);
+    assert_eq!(lines.iter().filter(|line| line.fails()).count(), 2, "{}", table(&lines));
+    assert!(tail_sources(&folder.join("spec/core/slow"), "xdut", "tia_core").unwrap_err().contains("op.raw"));
+
+    let run = folder.join("spec/core/slow");
+    std::fs::write(run.join("op.raw"), tail_op(M4_SOURCE, MREF_SOURCE)).unwrap();
+    std::fs::write(run.join("cells.spice"), TAIL.replace("X2 nd__1", "X2 x__1")).unwrap();
+    assert!(tail_sources(&run, "xdut", "tia_core").unwrap_err().contains("no finger of MREF"));
+    std::fs::write(run.join("cells.spice"), TAIL.replace("vdd__c", "vdd__d")).unwrap();
+    assert!(tail_sources(&run, "xdut", "tia_core").unwrap_err().contains("v(xdut.vdd__d)"));
+    std::fs::write(run.join("op.raw"), "Title: garbled\n").unwrap();
+    assert!(tail_sources(&run, "xdut", "tia_core").is_err());
+
+    let plain = sizing::read_design(&root().join("design/design.toml")).unwrap();
+    assert!(predicted_source(&plain, "M4", "slow").unwrap_err().contains("without the wiring's resistance"));
+    assert_eq!(predicted_source(&design(), "MREF", "slow").unwrap(), MREF_SOURCE);
+}
+
+#[test]
+fn tail_sources_read_the_mean_of_each_devices_fingers() {
+    let folder = signoff_folder("tail_sources_mean", None);
+    let [m4, mref] = tail_sources(&folder.join("spec/core/slow"), "xdut", "tia_core").unwrap();
+    assert!((m4 - M4_SOURCE).abs() < 1e-12 && (mref - MREF_SOURCE).abs() < 1e-12, "{m4} {mref}");
 }
