@@ -340,7 +340,7 @@ pub fn root(mut f: impl FnMut(f64) -> Result<f64, String>, low: f64, high: f64, 
 
 /// The DC operating point at one corner, from the tables alone, every net one node.
 pub fn operating_point(sizes: &Sizes, models: &Models) -> Result<OperatingPoint, String> {
-    solve(sizes, models, &Shifts::default())
+    solve(sizes, models, &Shifts::default(), None)
 }
 
 /// How far the wiring's drops may still move when the operating point is taken as settled.
@@ -356,8 +356,9 @@ pub fn operating_point_with(sizes: &Sizes, drops: &Drops, models: &Models, start
         return operating_point(sizes, models);
     }
     let mut shifts = *start;
+    let mut near: Option<OperatingPoint> = None;
     for _ in 0..DROP_ROUNDS {
-        let mut point = solve(sizes, models, &shifts)?;
+        let mut point = solve(sizes, models, &shifts, near.as_ref())?;
         let next = drops.shifts(&point.currents())?;
         if next.distance(&shifts) < DROPS_SETTLED_V {
             point.terminals = terminal_voltages(&point, &shifts, models.corner.vdd, sizes.vb);
@@ -365,6 +366,7 @@ pub fn operating_point_with(sizes: &Sizes, drops: &Drops, models: &Models, start
             return Ok(point);
         }
         shifts = next;
+        near = Some(point);
     }
     Err(format!("corner {}: the wiring's drops do not settle in {DROP_ROUNDS} rounds", models.corner.name))
 }
@@ -393,10 +395,23 @@ fn terminal_voltages(point: &OperatingPoint, shifts: &Shifts, vdd: f64, vb: f64)
         .collect()
 }
 
-/// The operating point with each terminal moved by its shift from its net's reference. The
-/// shifts of the references themselves (the ports, M1's drain on x, M4's on t, MREF's on nd)
-/// are zero, so vx, vt and vnd are those terminals' voltages.
-fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts) -> Result<OperatingPoint, String> {
+/// A root near a guess: first on `span` V either side of it, then, without a sign change
+/// there, on the whole range.
+fn root_near(mut f: impl FnMut(f64) -> Result<f64, String>, guess: Option<f64>, span: f64, low: f64, high: f64, clamp: bool, what: &str) -> Result<f64, String> {
+    if let Some(guess) = guess {
+        let (a, b) = ((guess - span).max(low), (guess + span).min(high));
+        if a < b && f(a)?.signum() != f(b)?.signum() {
+            return root(&mut f, a, b, false, what);
+        }
+    }
+    root(f, low, high, clamp, what)
+}
+
+/// The operating point with each terminal moved by its shift from its net's reference, its
+/// roots sought first near the point `near` when one is given. The shifts of the references
+/// themselves (the ports, M1's drain on x, M4's on t, MREF's on nd) are zero, so vx, vt and
+/// vnd are those terminals' voltages.
+fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts, near: Option<&OperatingPoint>) -> Result<OperatingPoint, String> {
     let corner = models.corner;
     let vdd = corner.vdd;
     let (nmos, pmos) = (models.nmos, models.pmos);
@@ -429,12 +444,15 @@ fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts) -> Result<OperatingPoi
     let m4 = |vnb: f64, vt: f64| device::mos(pmos, wt, L, (vdd + m4_s) - (vnb + m4_g), (vdd + m4_s) - (vt + m4_d));
 
     // MIRROR: MREF at Iref with MR holding nd
-    let nd_for = |vnb: f64| root(|vnd| Ok(mref(vnb, vnd)?.id - iref), vnb, vdd, true, "the MREF current");
-    let vnb = root(
+    let guess = |value: fn(&OperatingPoint) -> f64| near.map(value);
+    let nd_for = |vnb: f64| root_near(|vnd| Ok(mref(vnb, vnd)?.id - iref), guess(|point| point.vnd), 0.03, vnb, vdd, true, "the MREF current");
+    let vnb = root_near(
         |vnb| {
             let vnd = nd_for(vnb)?;
             Ok(mr(vnb, vnd)?.id - iref)
         },
+        guess(|point| point.vnb),
+        0.02,
         0.0,
         vdd - 0.1,
         false,
@@ -443,14 +461,14 @@ fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts) -> Result<OperatingPoi
     let vnd = nd_for(vnb)?;
 
     // CORE: out sets ID1, then x, then t through M3, and the tail must carry M2 and M3
-    let x_for = |vout: f64| root(|vx| Ok(m1(vout, vx)?.id - rd1_current(vx)), 0.0, vdd, true, "the M1 current");
-    let t_for = |vout: f64| root(|vt| Ok(m3(vout, vt)?.id - rd2_current(vout)), vout.max(vb), vdd, true, "the M3 current");
+    let x_for = |vout: f64| root_near(|vx| Ok(m1(vout, vx)?.id - rd1_current(vx)), guess(|point| point.vx), 0.15, 0.0, vdd, true, "the M1 current");
+    let t_for = |vout: f64| root_near(|vt| Ok(m3(vout, vt)?.id - rd2_current(vout)), guess(|point| point.vt), 0.05, vout.max(vb), vdd, true, "the M3 current");
     let balance = |vout: f64| -> Result<f64, String> {
         let (vx, vt) = (x_for(vout)?, t_for(vout)?);
         let pair = m2(vx, vt)?.id + m3(vout, vt)?.id;
         Ok(pair - m4(vnb, vt)?.id)
     };
-    let vout = root(balance, 0.2, vdd - 0.05, false, "the tail balance")?;
+    let vout = root_near(balance, guess(|point| point.vout), 0.02, 0.2, vdd - 0.05, false, "the tail balance")?;
     let (vx, vt) = (x_for(vout)?, t_for(vout)?);
 
     let m1 = m1(vout, vx)?;
