@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 MORGM := target/debug/morgm
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all pass1 pass2 budget tables test repeat views caps antenna wiring shorted clean
+.PHONY: all pass1 pass2 from-design budget tables test repeat views caps antenna wiring shorted clean
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 PASS1_NETLISTS := $(NETLISTS:build/%=build/pass1/%)
@@ -60,6 +60,17 @@ pass2: build/design/tia.toml
 
 build/design/tia.toml: build/pass1/layout/tia_core.parasitics.json build/pass1/netlist/tia_core.spice $(wildcard tables/gmid/*.csv tables/gmid/extracted/*.csv) tables/wells.csv $(MORGM)
 	$(MORGM) size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out $@
+
+# FROM THE COMMITTED DESIGN: both passes' design files are installed from design/ in place of
+# sizing, and the rest of the build follows from them. The faults whose patch leaves sizing alone
+# build this way. make -o neither remakes the installed files nor remakes anything on their
+# account, so pass 2's tree is emptied first to keep no netlist or layout of another design.
+from-design: $(MORGM)
+	rm -rf build/netlist build/benches build/layout build/gds build/lef
+	mkdir -p build/pass1 build/design
+	cp design/pass1/design.toml build/pass1/design.toml
+	cp design/design.toml build/design/tia.toml
+	$(MAKE) -o build/pass1/design.toml -o build/design/tia.toml all
 
 # WIRING BUDGETS: pass 2 on the same estimate with the wiring of each named net scaled to at most
 # its budget (doc/tia_core.md, section Sizing, subsection Wiring budgets). A trial, not part of the

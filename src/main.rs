@@ -148,6 +148,10 @@ enum Command {
         /// its own --out, never to either pass's design file
         #[arg(long, value_delimiter = ',', requires = "estimate")]
         budget: Vec<String>,
+        /// sweeps every point of the grid in place of the coarse search, to check it (about a
+        /// quarter of an hour with four workers)
+        #[arg(long)]
+        whole_grid: bool,
     },
     /// Reduces a bench's run folder to its figures, as the bench's post step
     Bench {
@@ -493,7 +497,7 @@ fn run(cli: Cli) -> Result<(), String> {
                 println!("morgm gmid: wrote {}", path.display());
             }
         }
-        Command::Size { limits, tables, wells, out, decks, estimate, netlist: netlist_path, schematic_tables, arrays, bandgap_decks, runs, jobs, budget } => {
+        Command::Size { limits, tables, wells, out, decks, estimate, netlist: netlist_path, schematic_tables, arrays, bandgap_decks, runs, jobs, budget, whole_grid } => {
             let workers = workers(jobs);
             // A BUDGET RUN is pass 2 on scaled wiring, a trial that writes only its own file
             let budget = if budget.is_empty() { None } else { Some(sizing::Budget::parse(&budget)?) };
@@ -517,7 +521,8 @@ fn run(cli: Cli) -> Result<(), String> {
                     (library, sizing::Targets::drawn(&limits)?)
                 }
             };
-            let mut design = sizing::size(&library, &targets, workers)?;
+            let plan = if whole_grid { sizing::WHOLE } else { sizing::COARSE };
+            let mut design = sizing::size(&library, &targets, workers, &plan)?;
             if let sizing::Wiring::Drawn(drawn) = &library.wiring {
                 design.note = format!(
                     "Pass 2: the extracted form's tables ({}), and the tiler's estimate {} of {} (digest {}), scaled to the units drawn at these sizes.",

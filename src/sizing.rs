@@ -5,14 +5,14 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-// GRID
-pub const VB: [f64; 9] = [0.22, 0.23, 0.24, 0.25, 0.26, 0.27, 0.28, 0.29, 0.30];
-pub const M1_UNITS: [usize; 6] = [7, 8, 9, 10, 11, 12];
-pub const RD1_OHM: [f64; 11] = [1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1500.0, 1600.0, 1700.0, 1800.0, 1900.0, 2000.0];
-pub const PAIR_UNIT_UM: [f64; 4] = [8.0, 10.0, 12.0, 16.0];
-pub const TAIL_UNIT_UM: [f64; 4] = [24.0, 32.0, 40.0, 48.0];
+// GRID, at its fine steps
+pub const VB: [f64; 15] = [0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.33, 0.34];
+pub const M1_UNITS: [usize; 14] = [7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20];
+pub const RD1_OHM: [f64; 17] = [800.0, 900.0, 1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1500.0, 1600.0, 1700.0, 1800.0, 1900.0, 2000.0, 2100.0, 2200.0, 2300.0, 2400.0];
+pub const PAIR_UNIT_UM: [f64; 8] = [8.0, 10.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0];
+pub const TAIL_UNIT_UM: [f64; 7] = [16.0, 24.0, 32.0, 40.0, 48.0, 56.0, 64.0];
 pub const MR_UNITS: usize = 1; // one pair unit, at the density of M3
-pub const IREF_UA: [f64; 9] = [120.0, 130.0, 140.0, 150.0, 160.0, 170.0, 180.0, 190.0, 200.0];
+pub const IREF_UA: [f64; 19] = [120.0, 130.0, 140.0, 150.0, 160.0, 170.0, 180.0, 190.0, 200.0, 210.0, 220.0, 230.0, 240.0, 250.0, 260.0, 270.0, 280.0, 290.0, 300.0];
 pub const RF_OHM: [f64; 15] = [650.0, 675.0, 700.0, 725.0, 750.0, 775.0, 800.0, 825.0, 850.0, 875.0, 900.0, 925.0, 950.0, 975.0, 1000.0];
 pub const CF_UM: [f64; 17] = [3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 12.0, 13.0];
 
@@ -482,23 +482,208 @@ pub struct Choice {
     pub iref_ua: f64,
 }
 
-/// Every DC grid point, in a fixed order.
-pub fn choices() -> Vec<Choice> {
-    let mut list = Vec::new();
-    for vb in VB {
-        for m1_units in M1_UNITS {
-            for rd1_ohm in RD1_OHM {
-                for pair_unit_um in PAIR_UNIT_UM {
-                    for tail_unit_um in TAIL_UNIT_UM {
-                        for iref_ua in IREF_UA {
-                            list.push(Choice { vb, m1_units, rd1_ohm, pair_unit_um, tail_unit_um, mr_units: MR_UNITS, iref_ua });
-                        }
-                    }
-                }
+// SEARCH OVER THE DC GRID
+pub const AXES: usize = 6;
+pub const AXIS_NAMES: [&str; AXES] = ["vb", "m1_units", "rd1_ohm", "pair_unit_um", "tail_unit_um", "iref_ua"];
+
+/// The steps of each axis, Vb first and Iref last; a point's grid index counts Iref fastest.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Grid {
+    pub steps: [usize; AXES],
+}
+
+impl Grid {
+    pub fn len(&self) -> usize {
+        self.steps.iter().product()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.len() == 0
+    }
+
+    pub fn index(&self, at: &[usize; AXES]) -> usize {
+        at.iter().zip(&self.steps).fold(0, |index, (&step, &steps)| index * steps + step)
+    }
+
+    pub fn position(&self, mut index: usize) -> [usize; AXES] {
+        let mut at = [0; AXES];
+        for axis in (0..AXES).rev() {
+            at[axis] = index % self.steps[axis];
+            index /= self.steps[axis];
+        }
+        at
+    }
+
+    /// Every stride-th step of each axis and its last step, in grid order.
+    pub fn coarse(&self, stride: &[usize; AXES]) -> Vec<usize> {
+        let axes = std::array::from_fn(|axis| {
+            let mut steps: Vec<usize> = (0..self.steps[axis]).step_by(stride[axis].max(1)).collect();
+            if steps.last() != Some(&(self.steps[axis] - 1)) {
+                steps.push(self.steps[axis] - 1);
             }
+            steps
+        });
+        self.combinations(&axes)
+    }
+
+    /// A point and its neighbours `step` steps away on each axis, held to the axis's ends, in
+    /// grid order.
+    pub fn around(&self, index: usize, step: usize) -> Vec<usize> {
+        let centre = self.position(index);
+        let axes = std::array::from_fn(|axis| {
+            let mut steps = vec![centre[axis].saturating_sub(step), centre[axis], (centre[axis] + step).min(self.steps[axis] - 1)];
+            steps.dedup();
+            steps
+        });
+        self.combinations(&axes)
+    }
+
+    /// Every combination of one step of each axis, in grid order.
+    fn combinations(&self, axes: &[Vec<usize>; AXES]) -> Vec<usize> {
+        let mut list = vec![0];
+        for (steps, &size) in axes.iter().zip(&self.steps) {
+            list = list.iter().flat_map(|&index| steps.iter().map(move |&step| index * size + step)).collect();
+        }
+        list
+    }
+}
+
+/// The sizing grid.
+pub fn grid() -> Grid {
+    Grid { steps: [VB.len(), M1_UNITS.len(), RD1_OHM.len(), PAIR_UNIT_UM.len(), TAIL_UNIT_UM.len(), IREF_UA.len()] }
+}
+
+/// The DC choice at a point of the sizing grid.
+pub fn choice(index: usize) -> Choice {
+    let at = grid().position(index);
+    Choice {
+        vb: VB[at[0]],
+        m1_units: M1_UNITS[at[1]],
+        rd1_ohm: RD1_OHM[at[2]],
+        pair_unit_um: PAIR_UNIT_UM[at[3]],
+        tail_unit_um: TAIL_UNIT_UM[at[4]],
+        mr_units: MR_UNITS,
+        iref_ua: IREF_UA[at[5]],
+    }
+}
+
+/// How the search walks the grid: the coarse part first, then at each level rounds that sweep
+/// the neighbours that far away of the `keep` best points found so far, until a round finds
+/// nothing new to sweep.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Plan {
+    pub stride: [usize; AXES],
+    pub keep: usize,
+    pub levels: &'static [usize],
+}
+
+/// Every sixth step of Vb, M1, RD1 and Iref and every fourth of the pair and tail units, then
+/// the neighbours of the best 20 at four steps, at two and at one.
+pub const COARSE: Plan = Plan { stride: [6, 6, 6, 4, 4, 6], keep: 20, levels: &[4, 2, 1] };
+
+/// Every point of the grid, to check the coarse search against.
+pub const WHOLE: Plan = Plan { stride: [1; AXES], keep: 0, levels: &[] };
+
+/// The points swept, each with its result, and how many of them each stage swept.
+#[derive(Debug)]
+pub struct Searched<T> {
+    pub results: BTreeMap<usize, T>,
+    pub coarse: usize,
+    pub refined: usize,
+    pub rounds: usize,
+}
+
+/// The best `keep` points by score, grid order breaking ties.
+pub fn best<T>(results: &BTreeMap<usize, T>, score: impl Fn(&T) -> Option<f64>, keep: usize) -> Vec<usize> {
+    let mut scored: Vec<(usize, f64)> = results.iter().filter_map(|(&index, result)| score(result).map(|value| (index, value))).collect();
+    scored.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
+    scored.into_iter().take(keep).map(|(index, _)| index).collect()
+}
+
+/// Evaluates a list of grid points on `workers` threads; the results come back by grid index,
+/// so the order in which the threads finish never shows.
+pub fn sweep<T: Send>(points: &[usize], workers: usize, evaluate: &(impl Fn(usize) -> T + Sync)) -> Vec<(usize, T)> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results = std::sync::Mutex::new(Vec::with_capacity(points.len()));
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1) {
+            scope.spawn(|| loop {
+                let position = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(&index) = points.get(position) else { break };
+                let result = evaluate(index);
+                results.lock().expect("no worker panics while holding the lock").push((index, result));
+            });
+        }
+    });
+    let mut results = results.into_inner().expect("no worker panics while holding the lock");
+    results.sort_by_key(|(index, _)| *index);
+    results
+}
+
+/// The coarse part of the grid, then at each level the neighbourhoods of the best points until
+/// they hold nothing unswept. A point that `score` gives None is refused and never among the best.
+pub fn search<T: Send>(grid: &Grid, plan: &Plan, workers: usize, evaluate: impl Fn(usize) -> T + Sync, score: impl Fn(&T) -> Option<f64>) -> Searched<T> {
+    let mut results: BTreeMap<usize, T> = sweep(&grid.coarse(&plan.stride), workers, &evaluate).into_iter().collect();
+    let coarse = results.len();
+    let mut rounds = 0;
+    for &step in plan.levels {
+        loop {
+            let leaders = best(&results, &score, plan.keep);
+            let mut fresh: Vec<usize> = leaders.iter().flat_map(|&index| grid.around(index, step)).filter(|index| !results.contains_key(index)).collect();
+            fresh.sort_unstable();
+            fresh.dedup();
+            if fresh.is_empty() {
+                break;
+            }
+            results.extend(sweep(&fresh, workers, &evaluate));
+            rounds += 1;
         }
     }
-    list
+    let refined = results.len() - coarse;
+    Searched { results, coarse, refined, rounds }
+}
+
+// BOUNDS OF THE GRID
+/// Where a chosen value lies on its axis.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Bound {
+    Lower,
+    Upper,
+    Inside,
+}
+
+impl Bound {
+    pub fn of(step: usize, steps: usize) -> Bound {
+        if step == 0 {
+            Bound::Lower
+        } else if step + 1 >= steps {
+            Bound::Upper
+        } else {
+            Bound::Inside
+        }
+    }
+}
+
+/// One swept quantity of the design: its range on the grid, the chosen value and where that lies.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Axis {
+    pub low: f64,
+    pub high: f64,
+    pub chosen: f64,
+    pub bound: Bound,
+}
+
+/// Each swept quantity at a point of the sizing grid.
+pub fn axes(index: usize) -> BTreeMap<String, Axis> {
+    let at = grid().position(index);
+    let values: [Vec<f64>; AXES] = [VB.to_vec(), M1_UNITS.iter().map(|&units| units as f64).collect(), RD1_OHM.to_vec(), PAIR_UNIT_UM.to_vec(), TAIL_UNIT_UM.to_vec(), IREF_UA.to_vec()];
+    AXIS_NAMES
+        .iter()
+        .zip(values.iter())
+        .zip(at)
+        .map(|((name, values), step)| (name.to_string(), Axis { low: values[0], high: values[values.len() - 1], chosen: values[step], bound: Bound::of(step, values.len()) }))
+        .collect()
 }
 
 /// What became of one grid point in the whole search.
@@ -514,13 +699,28 @@ pub enum Outcome {
     Sized(Box<Sizes>, Vec<OperatingPoint>),
 }
 
-/// One DC choice sized and checked against the rules at every corner.
+/// One DC choice sized and checked against the rules at every corner. The corners are solved in
+/// the order in which `check` reads them, so a point is solved no further than its first break.
 pub fn size_dc(choice: &Choice, library: &Library) -> Outcome {
-    let (sizes, points) = match dc_sizes(choice, library) {
-        Ok(sized) => sized,
+    let sizes = match dc_sizes(choice, library) {
+        Ok(sizes) => sizes,
         Err(error) => return Outcome::NoPoint(error),
     };
-    match check(&sizes, &points, library) {
+    let mut points = Vec::new();
+    for (index, corner) in library.corners.iter().enumerate() {
+        let point = match tia::operating_point(&sizes, &library.models(index)) {
+            Ok(point) => point,
+            Err(error) => return Outcome::NoPoint(error),
+        };
+        if let Some(first) = tia::corner_rules(&sizes, &point, corner).into_iter().find(|rule| !unmet(rule)) {
+            return Outcome::Refused(first);
+        }
+        points.push(point);
+    }
+    let Ok(typical) = library.index("tt") else {
+        return Outcome::NoPoint("no corner tt".into());
+    };
+    match tia::balance_rule(&points[typical], &library.corners[typical]) {
         Some(rule) => Outcome::Refused(rule),
         None => Outcome::Sized(Box::new(sizes), points),
     }
@@ -567,8 +767,8 @@ pub fn widen_for_bandgap(sizes: &mut Sizes, library: &Library) -> Result<bool, S
     Ok(changed)
 }
 
-/// RD1, RD2 and the decoupling for one DC choice, and its operating point at every corner.
-pub fn dc_sizes(choice: &Choice, library: &Library) -> Result<(Sizes, Vec<OperatingPoint>), String> {
+/// RD1, RD2 and the decoupling for one DC choice.
+pub fn dc_sizes(choice: &Choice, library: &Library) -> Result<Sizes, String> {
     let typical = library.index("tt")?;
     let placeholder = Resistor { segments: 1, w: 1.0, l: 1.0 };
     let mut sizes = Sizes {
@@ -606,8 +806,7 @@ pub fn dc_sizes(choice: &Choice, library: &Library) -> Result<(Sizes, Vec<Operat
     let least = |capacitance: fn(&OperatingPoint) -> f64| least(first.iter().map(capacitance));
     sizes.cvb_units = (tia::CAP_MIN_F / least(|point| point.cvb)).ceil() as usize;
     sizes.cnb_units = (tia::CAP_MIN_F / least(|point| point.cnb)).ceil() as usize;
-    let points = points(&sizes, library)?;
-    Ok((sizes, points))
+    Ok(sizes)
 }
 
 // AC CHOICES ON A COARSE GRID
@@ -710,6 +909,8 @@ pub struct Design {
     pub surround: Surround,
     pub targets: Targets,
     pub search: BTreeMap<String, usize>,
+    /// where each swept quantity's chosen value lies on the grid
+    pub grid: BTreeMap<String, Axis>,
     pub corner: Vec<CornerFigures>,
     pub bandgap: Option<crate::bandgap::Design>,
     /// a budget run's wiring budgets (morgm size --budget), which no design of the build has
@@ -776,33 +977,34 @@ pub fn judge(figures: &[CornerFigures], targets: &Targets) -> (bool, f64) {
 
 const FINALISTS: usize = 24;
 
-/// The whole search: DC grid, feedback, then the finalists at full resolution.
-pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Design, String> {
-    let grid = choices();
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let results = std::sync::Mutex::new(Vec::new());
-    std::thread::scope(|scope| {
-        for _ in 0..workers.max(1) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(choice) = grid.get(index) else { break };
-                let outcome: Result<Found, String> = match size_dc(choice, library) {
-                    Outcome::Sized(sizes, points) => size_feedback(*sizes, &points, library, targets)
-                        .map(|sized| sized.map_or(Found::Refused("feedback".into()), |(sizes, bandwidth)| Found::Candidate(sizes, bandwidth))),
-                    Outcome::Refused(rule) => Ok(Found::Refused(format!("{}_{}_{}", rule.rule, rule.part, rule.corner))),
-                    Outcome::NoPoint(_) => Ok(Found::Refused("no_operating_point".into())),
-                };
-                results.lock().expect("no worker panics while holding the lock").push((index, outcome));
-            });
-        }
+/// One grid point sized whole: its DC sizes and rules, then RF and CF.
+fn found(index: usize, library: &Library, targets: &Targets) -> Result<Found, String> {
+    match size_dc(&choice(index), library) {
+        Outcome::Sized(sizes, points) => match size_feedback(*sizes, &points, library, targets)? {
+            Some((sizes, bandwidth)) => Ok(Found::Candidate(sizes, bandwidth)),
+            None => Ok(Found::Refused("feedback".into())),
+        },
+        Outcome::Refused(rule) => Ok(Found::Refused(format!("{}_{}_{}", rule.rule, rule.part, rule.corner))),
+        Outcome::NoPoint(_) => Ok(Found::Refused("no_operating_point".into())),
+    }
+}
+
+/// The whole search: the DC grid and the feedback of each point swept, coarse first, then the
+/// finalists at full resolution.
+pub fn size(library: &Library, targets: &Targets, workers: usize, plan: &Plan) -> Result<Design, String> {
+    let grid = grid();
+    let searched = search(&grid, plan, workers, |index| found(index, library, targets), |result| match result {
+        Ok(Found::Candidate(_, bandwidth)) => Some(*bandwidth),
+        _ => None,
     });
-    let mut results = results.into_inner().expect("no worker panics while holding the lock");
-    results.sort_by_key(|(index, _)| *index);
 
     let mut search = BTreeMap::new();
     search.insert("grid_points".to_string(), grid.len());
+    search.insert("coarse_points".to_string(), searched.coarse);
+    search.insert("refined_points".to_string(), searched.refined);
+    search.insert("rounds".to_string(), searched.rounds);
     let mut candidates = Vec::new();
-    for (index, outcome) in results {
+    for (index, outcome) in searched.results {
         match outcome? {
             Found::Candidate(sizes, bandwidth) => candidates.push((index, sizes, bandwidth)),
             Found::Refused(reason) => *search.entry(format!("refused_{reason}")).or_insert(0) += 1,
@@ -815,22 +1017,23 @@ pub fn size(library: &Library, targets: &Targets, workers: usize) -> Result<Desi
 
     // FINALISTS: best coarse bandwidth first, grid order breaks ties
     candidates.sort_by(|a, b| b.2.total_cmp(&a.2).then(a.0.cmp(&b.0)));
-    let mut best: Option<(f64, Sizes, Vec<CornerFigures>)> = None;
-    for (_, sizes, _) in candidates.into_iter().take(FINALISTS) {
+    let mut best: Option<(f64, usize, Sizes, Vec<CornerFigures>)> = None;
+    for (index, sizes, _) in candidates.into_iter().take(FINALISTS) {
         let around = library.surround(&sizes)?;
         let list = figures(&sizes, &around, library)?;
         let (meets, bandwidth) = judge(&list, targets);
-        if meets && best.as_ref().is_none_or(|(top, _, _)| bandwidth > *top) {
-            best = Some((bandwidth, sizes, list));
+        if meets && best.as_ref().is_none_or(|(top, _, _, _)| bandwidth > *top) {
+            best = Some((bandwidth, index, sizes, list));
         }
     }
-    let (_, sizes, corner) = best.ok_or_else(|| format!("none of the {FINALISTS} finalists meets every target at full resolution"))?;
+    let (_, index, sizes, corner) = best.ok_or_else(|| format!("none of the {FINALISTS} finalists meets every target at full resolution"))?;
     Ok(Design {
         note: "Pass 1: no layout estimate read; wiring allowance, and the wells as the tiler draws them.".into(),
         surround: library.surround(&sizes)?,
         sizes,
         targets: targets.clone(),
         search,
+        grid: axes(index),
         corner,
         bandgap: None,
         budget: library.budget.clone(),

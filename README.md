@@ -7,7 +7,7 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
     make         # pass 1, its netlists and layout, pass 2, and the netlists, GDS and LEF of the final core, its eleven arrays and the bandgap
     make test    # cargo test, the build, fresh tables, the wells check, the antenna rules, the wiring check, the repeat check, signoff run signoff/tia.toml and morgm verify
 
-`make views` copies the built netlists, LEF, gm/ID tables of both forms, well table and both design files over the committed ones in netlist/, lef/, tables/, design/pass1/design.toml and design/design.toml, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, `make pass1` pass 1's sizing alone and `make pass2` everything up to pass 2's design file. `make repeat` runs both passes a second time from nothing and fails unless both design files, the netlists, GDS, LEF and estimates of both passes come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core and each array with `signoff extract` and writes build/wiring.md: the wiring of `in`, `x`, `out` and `t` in the extracted core against its budget in layout/wiring.toml, split into the arrays that carry the net and the route, failing on a net past its budget that signoff/pending does not list as morgm:wiring:NET, and unless the tiler's parasitic estimate of each net lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, sections Parasitic estimate and Wiring budgets). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
+`make views` copies the built netlists, LEF, gm/ID tables of both forms, well table and both design files over the committed ones in netlist/, lef/, tables/, design/pass1/design.toml and design/design.toml, which signoff holds equal to the built ones. `make tables` runs the gm/ID sweeps and the well table alone, `make pass1` pass 1's sizing alone and `make pass2` everything up to pass 2's design file. `make from-design` installs the committed design files of both passes in build/ in place of sizing and builds the rest from them, for the faults whose patch leaves sizing alone. `make repeat` runs both passes a second time from nothing and fails unless both design files, the netlists, GDS, LEF and estimates of both passes come out byte-equal. `make antenna` runs the kit's antenna deck on tia_core and fails on any violation or a missing report. `make wiring` extracts tia_core and each array with `signoff extract` and writes build/wiring.md: the wiring of `in`, `x`, `out` and `t` in the extracted core against its budget in layout/wiring.toml, split into the arrays that carry the net and the route, failing on a net past its budget that signoff/pending does not list as morgm:wiring:NET, and unless the tiler's parasitic estimate of each net lies within 0.67 to 1.5 of the extraction (doc/tia_core.md, sections Parasitic estimate and Wiring budgets). `make caps` extracts each array and measures the capacitance of `in`, `x` and `out` inside it against its schematic (doc/tia_core.md, section Arrays).
 
 ## Cells
 
@@ -54,6 +54,21 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 `morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking and the dip before the peak, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and both crossings. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out build/design/tia.toml` is pass 2, which reads the estimate of pass 1's layout in place of the allowance and stops on an estimate that is missing, garbled, partial or of another netlist. With `--budget in=5,x=10,out=10,t=45` pass 2 is a trial that scales the wiring of each named net to at most its budget, each coupling by the smaller factor min(1, budget/total) of its two nets, and writes only its own `--out`; `make budget` runs it into build/budget/tia.toml and prints the predicted figures (doc/tia_core.md, section Sizing, subsection Wiring budgets). `morgm netlist --design DESIGN --pass TREE` writes TREE/netlist/tia_core.spice and TREE/netlist/bandgap.spice, one instance a unit, each array's part of the core as TREE/netlist/CELL.spice, and TREE/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner); the trees are build/pass1 and build. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
+The grid has six axes, 3,798,480 points in all:
+
+| quantity | range | fine step | coarse values |
+|---|---|---|---|
+| Vb | 0.20 to 0.34 V | 10 mV | 0.20, 0.26, 0.32, 0.34 V |
+| M1 | 7 to 20 units of 4 µm | 1 unit | 7, 13, 19, 20 |
+| RD1 | 0.8 to 2.4 kΩ | 100 Ω | 0.8, 1.4, 2.0, 2.4 kΩ |
+| pair unit | 8 to 32 µm | 8, 10, 12, 16, then 4 µm | 8, 20, 32 µm |
+| tail unit | 16 to 64 µm | 8 µm | 16, 48, 64 µm |
+| Iref | 120 to 300 µA | 10 µA | 120, 180, 240, 300 µA |
+
+That is too many to size one by one, so the search sweeps the coarse values first (every sixth step of Vb, M1, RD1 and Iref, every fourth of the two units, and the last step of each axis, 2,304 points). It then refines around the 20 best points found so far, ranked by the coarse bandwidth with grid order breaking ties. Around each it sweeps every point whose step on each axis is the point's own or 4 steps to either side, held to the axis's ends, and it repeats this until the 20 best have no such point left unswept. The same follows at 2 steps and at 1 step. The 24 best swept points are predicted in full as before. Each round's results are gathered by grid index before the next round is chosen, so the answer does not depend on `--jobs`. `morgm size --whole-grid` sweeps every point instead. Every point of the grid was sized once for each pass to choose this plan, and the search chose the same design as the whole grid in both passes. A plainer plan, every fourth step and then one step around the best 16, chose another design in pass 2 that was about 1% narrower.
+
+The design file's `[grid]` table gives, for each swept quantity, its range on the grid, the chosen value and its bound, which is `lower`, `upper` or `inside`. Both passes choose inside on every axis: pass 1 Vb 0.26 V, M1 11 units, RD1 1.4 kΩ, pair unit 16 µm, tail unit 32 µm and Iref 150 µA, and pass 2 Vb 0.23 V, M1 12 units, RD1 1.8 kΩ, pair unit 16 µm, tail unit 40 µm and Iref 200 µA. These are the designs that the earlier grid (Vb 0.22 to 0.30 V, M1 7 to 12 units, RD1 1.0 to 2.0 kΩ, pair unit 8 to 16 µm, tail unit 24 to 48 µm, Iref 120 to 200 µA) chose, where pass 2 sat on the upper bound of M1 and of the pair unit. No point outside the earlier grid sizes wider in either pass.
+
 ## TIA block and its testbenches
 
 `morgm netlist` also writes build/netlist/tia.spice, the block `tia` with one `tia_core` and one `bandgap` joined by vb and iref, and ports in, out, vdd and vss. The testbenches benches/ac.sp, benches/noise.sp and benches/op.sp drive `in` from an ideal current source with 50 fF, add the kit's ddnwpsub on the wells tied to `t` and `nd`, and print zt_dbohm, bw_ghz and peaking_db, in_pa_rthz, and idd_ma, vout_v, vout_offset_mv and headroom_mv. Their post steps are `morgm bench ac`, `morgm bench noise` and `morgm bench op`. The design values and the wells' sizes reach every testbench through build/benches/design.inc, which signoff/tia.toml includes. doc/tia.md gives the testbenches, the figures on the schematic at each corner and the faults.
@@ -67,8 +82,6 @@ The core testbench benches/core_ac.sp (post step `morgm bench core`) drives tia_
 In the same run `morgm size` sizes the bandgap from the TIA's vb, Iref and node nb. It writes one VBE deck a corner into tests/cases/bandgap/, runs each under build/runs/ with one ngspice thread, and sets R1, R2 and R3, the Iref sink and the start-up from the result. The TIA's final figures then use the bandgap's Iref at each corner. doc/bandgap.md gives the circuit, the sizes, the start-up window and the measured figures.
 
 The testbenches benches/bandgap.sp and benches/startup.sp are plain ngspice decks that signoff runs at each corner. Each writes its sweeps or transients into its run folder, and its post step `morgm bench bandgap` or `morgm bench startup` (run folder from $SIGNOFF_DIR, corner from $SIGNOFF_CORNER) prints the figures from them and from build/benches/design.inc.
-
-On this machine `morgm size` took 14 s on 8 cores, the bandgap's four VBE runs included, before the grid was widened.
 
 ## Flow
 

@@ -105,11 +105,11 @@ The junction costs 1.3% of the bandwidth at slow and adds 0.06 dB of peaking at 
 
 ## Sizing
 
-The search is a fixed grid, so every run gives the same answer. Each point fixes Vb (0.22 to 0.30 V), the M1 units (7 to 12), RD1 (1.0 to 2.0 kΩ), the pair unit (8 to 16 µm), the tail unit (24 to 48 µm) and Iref (120 to 200 µA). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%, at any corner or at slow_cold. RF is then the least value on its grid that meets the transimpedance target at every corner and at slow_cold (55 dBΩ in pass 1, 54.5 dBΩ in pass 2, the guard band of finding 25), and CF the least that holds the peaking to 1.0 dB at all of them; a point whose CF then leaves a dip below −2 dB before the peak is refused, because a larger CF only deepens the dip. CF's capacitance is the kit's cmim value at each corner. The 24 points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target, the dip included, is chosen. The bandwidth is the first −3 dB crossing in the model as in the benches, so a mid-band dip is the band edge.
+The search walks a fixed grid in a fixed order, so every run gives the same answer with any number of workers. Each point fixes Vb (0.20 to 0.34 V), the M1 units (7 to 20), RD1 (0.8 to 2.4 kΩ), the pair unit (8 to 32 µm), the tail unit (16 to 64 µm) and Iref (120 to 300 µA). The grid holds 3,798,480 points, so a coarse part of it is swept first and the fine grid only around the best points found (README, section TIA core sizing). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%, at any corner or at slow_cold. RF is then the least value on its grid that meets the transimpedance target at every corner and at slow_cold (55 dBΩ in pass 1, 54.5 dBΩ in pass 2, the guard band of finding 25), and CF the least that holds the peaking to 1.0 dB at all of them; a point whose CF then leaves a dip below −2 dB before the peak is refused, because a larger CF only deepens the dip. CF's capacitance is the kit's cmim value at each corner. The 24 swept points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target, the dip included, is chosen. The bandwidth is the first −3 dB crossing in the model as in the benches, so a mid-band dip is the band edge.
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Of the 85,536 grid points, 81,745 broke the headroom rule, 3,071 the table range and 220 the rppd current, in both passes. The design file counts each refusal by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold: the headroom of M3 at tt refused 40,099 points, of M4 at slow 29,720 and at slow_cold 7,286, of M4 at tt 1,690, of M3 at fast 1,672, of MREF at tt 657 and of M1 at tt 621; MR's table range at fast refused 3,071. Of the 500 that remained, pass 1 found no RF and CF for 250 and sized 250, and pass 2, on the drawn wiring, found none for 378 and sized 122. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of them (commit eaf6da1).
+Pass 1 swept 36,694 points and pass 2 32,849, 2,304 of them coarse in each. The design file counts each refusal among the swept points by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold. In pass 1 the headroom of M3 at tt refused 10,983 points, of M4 at slow 7,667 and at slow_cold 5,886, of M3 at fast 2,168, of M4 at tt 917, of M1 at tt 182 and of MREF at tt 105, MR's table range 6,039 (5,954 at fast), the rppd current 1,342 and 32 had no operating point. Pass 1 found no RF and CF for 359 of the rest and sized 1,014, and pass 2, on the drawn wiring, found none for 480 and sized 930. The design file's `[grid]` table gives, for each of the six swept quantities, its range on the grid, the chosen value and whether that lies on the lower bound, on the upper bound or inside; both passes choose inside on every axis. On the earlier grid of 85,536 points (Vb 0.22 to 0.30 V, M1 7 to 12, RD1 1.0 to 2.0 kΩ, the pair unit 8 to 16 µm, the tail unit 24 to 48 µm, Iref 120 to 200 µA), swept whole, 500 points kept the DC rules, and pass 2 chose M1 and the pair unit on the grid's upper bound. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of those 500 (commit eaf6da1).
 
 The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, 455 of those 500 points broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
 
