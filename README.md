@@ -65,7 +65,16 @@ The grid has six axes, 3,798,480 points in all:
 | tail unit | 16 to 64 µm | 8 µm | 16, 48, 64 µm |
 | Iref | 120 to 300 µA | 10 µA | 120, 180, 240, 300 µA |
 
-That is too many to size one by one, so the search sweeps the coarse values first (every sixth step of Vb, M1, RD1 and Iref, every fourth of the two units, and the last step of each axis, 2,304 points). It then refines around the 20 best points found so far, ranked by the coarse bandwidth with grid order breaking ties. Around each it sweeps every point whose step on each axis is the point's own or 4 steps to either side, held to the axis's ends, and it repeats this until the 20 best have no such point left unswept. The same follows at 2 steps and at 1 step. The 24 best swept points are predicted in full as before. Each round's results are gathered by grid index before the next round is chosen, so the answer does not depend on `--jobs`. `morgm size --whole-grid` sweeps every point instead. Every point of the grid was sized once for each pass to choose this plan, and the search chose the same design as the whole grid in both passes. A plainer plan, every fourth step and then one step around the best 16, chose another design in pass 2 that was about 1% narrower.
+That is too many to size one by one, so the search sweeps the coarse values first (every sixth step of Vb, M1, RD1 and Iref, every fourth of the two units, and the last step of each axis, 2,304 points). It then refines around the 20 best points found so far, ranked by the coarse bandwidth with grid order breaking ties. Around each it sweeps every point whose step on each axis is the point's own or 4 steps to either side, held to the axis's ends, and it repeats this until the 20 best have no such point left unswept. The same follows at 2 steps and at 1 step. The 24 best swept points are predicted in full as before. Each round's results are gathered by grid index before the next round is chosen, so the answer does not depend on `--jobs`. `morgm size --whole-grid` sweeps every point instead. On 3530310 it took 15 min for pass 1 and 16 min for pass 2 with four workers on cores 4 to 7, and wrote both design files as the search does, but for the search's counts. A plainer plan, every fourth step and then one step around the best 16, chose another design in pass 2 that was about 1% narrower.
+
+The time of `morgm size` on 3530310, as the Makefile runs it and with the bandgap's four VBE runs included, while other work ran on this machine:
+
+| pass | 8 cores | 2 cores (`taskset -c 0,1`, `--jobs 2`) |
+|---|---|---|
+| pass 1, 36,694 points swept | 5.5 s | 19.2 s |
+| pass 2, 32,849 points swept | 5.6 s | 19.2 s |
+
+Most of it goes to the DC operating points. RF and CF are sized only at the points that keep the DC rules (1,410 in pass 2), which take about a fifth of pass 2's time.
 
 The design file's `[grid]` table gives, for each swept quantity, its range on the grid, the chosen value and its bound, which is `lower`, `upper` or `inside`. Both passes choose inside on every axis: pass 1 Vb 0.26 V, M1 11 units, RD1 1.4 kΩ, pair unit 16 µm, tail unit 32 µm and Iref 150 µA, and pass 2 Vb 0.23 V, M1 12 units, RD1 1.8 kΩ, pair unit 16 µm, tail unit 40 µm and Iref 200 µA. These are the designs that the earlier grid (Vb 0.22 to 0.30 V, M1 7 to 12 units, RD1 1.0 to 2.0 kΩ, pair unit 8 to 16 µm, tail unit 24 to 48 µm, Iref 120 to 200 µA) chose, where pass 2 sat on the upper bound of M1 and of the pair unit. No point outside the earlier grid sizes wider in either pass.
 
