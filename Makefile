@@ -9,11 +9,15 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/tia.spice build/netlist/tia_core.spice build/netlist/bandgap.spice
 PASS1_NETLISTS := $(NETLISTS:build/%=build/pass1/%)
+PASS2_NETLISTS := $(NETLISTS:build/%=build/pass2/%)
 
 # The build runs pass 1, the layout of pass 1, pass 2, and then the netlist and layout of pass 2,
-# each its own target. Pass 1's tree is build/pass1 (design.toml, netlist, layout, gds, lef), and
-# pass 2's is build/ (design/tia.toml, netlist, layout, gds, lef), so no estimate of one pass is
-# ever read as the other's.
+# each its own target. Pass 2 runs twice: first on pass 1's layout into build/pass2, then on the
+# layout of that first run into build/, because the scaled estimate of an array drawn at other
+# units reads its fixed part low once pass 2 moves far from pass 1. Pass 1's tree is build/pass1
+# (design.toml, netlist, layout, gds, lef), the first run's build/pass2, and the final one's
+# build/ (design/tia.toml, netlist, layout, gds, lef), so no estimate of one run is ever read as
+# another's.
 all: build/gds/tia_core.gds $(CELLS:%=build/gds/%.gds) $(NETLISTS)
 
 $(MORGM): $(SOURCES)
@@ -54,12 +58,25 @@ build/pass1/gds/tia_core.gds build/pass1/layout/tia_core.parasitics.json &: buil
 	$(MORGM) core --pass build/pass1
 
 # SIZING, PASS 2
-# Pass 2 reads only the estimate of pass 1's layout, tied to pass 1's netlist by its digest, and
-# the extracted form's tables; it chooses every size, RF and CF again.
+# Pass 2 reads only the estimate of the layout before it, tied to that layout's netlist by its
+# digest, and the extracted form's tables; it chooses every size, RF and CF again. Its first run
+# reads pass 1's layout and its final run the first run's.
 pass2: build/design/tia.toml
 
-build/design/tia.toml: build/pass1/layout/tia_core.parasitics.json build/pass1/netlist/tia_core.spice $(wildcard tables/gmid/*.csv tables/gmid/extracted/*.csv) tables/wells.csv $(MORGM)
+build/pass2/design.toml: build/pass1/layout/tia_core.parasitics.json build/pass1/netlist/tia_core.spice $(wildcard tables/gmid/*.csv tables/gmid/extracted/*.csv) tables/wells.csv $(MORGM)
 	$(MORGM) size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out $@
+
+$(PASS2_NETLISTS) &: build/pass2/design.toml layout/arrays.toml $(MORGM)
+	$(MORGM) netlist --design $< --pass build/pass2
+
+build/pass2/layout/leaves.json: build/pass2/netlist/tia_core.spice layout/arrays.toml $(MORGM)
+	$(MORGM) leaves --pass build/pass2
+
+build/pass2/gds/tia_core.gds build/pass2/layout/tia_core.parasitics.json &: build/pass2/layout/leaves.gds build/pass2/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
+	$(MORGM) core --pass build/pass2
+
+build/design/tia.toml: build/pass2/layout/tia_core.parasitics.json build/pass2/netlist/tia_core.spice $(wildcard tables/gmid/*.csv tables/gmid/extracted/*.csv) tables/wells.csv $(MORGM)
+	$(MORGM) size --estimate build/pass2/layout/tia_core.parasitics.json --netlist build/pass2/netlist/tia_core.spice --tables tables/gmid/extracted --out $@
 
 # FROM THE COMMITTED DESIGN: both passes' design files are installed from design/ in place of
 # sizing, and the rest of the build follows from them. The faults whose patch leaves sizing alone
@@ -140,13 +157,13 @@ test:
 
 # Sizes, netlists and tiles both passes a second time from nothing, and requires byte-equal
 # design files, netlists, GDS, LEF and estimates.
-REPEATED := pass1/design.toml design/tia.toml $(NETLISTS:build/%=%) $(PASS1_NETLISTS:build/%=%) \
+REPEATED := pass1/design.toml pass2/design.toml pass2/layout/tia_core.parasitics.json design/tia.toml $(NETLISTS:build/%=%) $(PASS1_NETLISTS:build/%=%) \
 	gds/tia_core.gds $(CELLS:%=gds/%.gds) pass1/gds/tia_core.gds lef/tia_core.lef $(CELLS:%=lef/%.lef) pass1/lef/tia_core.lef \
 	layout/tia_core.parasitics.json pass1/layout/tia_core.parasitics.json
 repeat: all
 	rm -rf build/repeat
 	for file in $(REPEATED); do mkdir -p build/repeat/$$(dirname $$file) && cp build/$$file build/repeat/$$file || exit 1; done
-	rm -rf build/pass1 build/design build/runs build/netlist build/gds build/lef build/layout
+	rm -rf build/pass1 build/pass2 build/design build/runs build/netlist build/gds build/lef build/layout
 	$(MAKE) all
 	for file in $(REPEATED); do cmp build/repeat/$$file build/$$file || exit 1; done
 

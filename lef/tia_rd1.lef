@@ -7,14 +7,14 @@ MACRO tia_rd1
     CLASS BLOCK  ;
     FOREIGN tia_rd1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 13.170 BY 12.840 ;
+    SIZE 11.170 BY 13.340 ;
     SYMMETRY X Y ;
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.420 12.280 2.220 ;
+                RECT 0.890 1.420 10.280 2.220 ;
         END
     END vdd
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_rd1
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 11.660 13.105 11.950 ;
+                RECT 0.065 12.160 11.105 12.450 ;
         END
     END vss
     PIN x
@@ -30,14 +30,14 @@ MACRO tia_rd1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.930 12.280 3.220 ;
+                RECT 0.890 2.930 10.280 3.220 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 13.170 12.840 ;
+            RECT 0.000 0.000 11.170 13.340 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 13.105 1.180 ;
+            RECT 0.065 0.890 11.105 1.180 ;
     END
 END tia_rd1
 END LIBRARY

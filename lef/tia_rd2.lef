@@ -7,14 +7,14 @@ MACRO tia_rd2
     CLASS BLOCK  ;
     FOREIGN tia_rd2 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 11.470 BY 13.500 ;
+    SIZE 9.670 BY 13.080 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.400 10.580 2.690 ;
+                RECT 0.890 2.400 8.780 2.690 ;
         END
     END out
     PIN vss
@@ -22,14 +22,14 @@ MACRO tia_rd2
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 11.810 11.405 12.610 ;
+                RECT 0.065 11.390 9.605 12.190 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 11.470 13.500 ;
+            RECT 0.000 0.000 9.670 13.080 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 11.405 1.690 ;
+            RECT 0.065 0.890 9.605 1.690 ;
     END
 END tia_rd2
 END LIBRARY

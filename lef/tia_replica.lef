@@ -7,14 +7,14 @@ MACRO tia_replica
     CLASS BLOCK  ;
     FOREIGN tia_replica 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 11.150 BY 6.720 ;
+    SIZE 9.620 BY 6.720 ;
     SYMMETRY X Y ;
     PIN iref
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 4.330 10.050 4.620 ;
+                RECT 1.100 4.330 8.520 4.620 ;
         END
     END iref
     PIN nd
@@ -22,7 +22,7 @@ MACRO tia_replica
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.275 5.330 10.875 5.620 ;
+                RECT 0.275 5.330 9.345 5.620 ;
         END
     END nd
     PIN vb
@@ -30,12 +30,12 @@ MACRO tia_replica
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.100 1.100 10.050 1.390 ;
+                RECT 1.100 1.100 8.520 1.390 ;
         END
     END vb
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 11.150 6.720 ;
+            RECT 0.000 0.000 9.620 6.720 ;
     END
 END tia_replica
 END LIBRARY

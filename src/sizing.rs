@@ -7,13 +7,13 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 // GRID, at its fine steps
-pub const VB: [f64; 15] = [0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.33, 0.34];
+pub const VB: [f64; 17] = [0.18, 0.19, 0.20, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27, 0.28, 0.29, 0.30, 0.31, 0.32, 0.33, 0.34];
 pub const M1_UNITS: [usize; 14] = [7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20];
-pub const RD1_OHM: [f64; 17] = [800.0, 900.0, 1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1500.0, 1600.0, 1700.0, 1800.0, 1900.0, 2000.0, 2100.0, 2200.0, 2300.0, 2400.0];
+pub const RD1_OHM: [f64; 21] = [800.0, 900.0, 1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1500.0, 1600.0, 1700.0, 1800.0, 1900.0, 2000.0, 2100.0, 2200.0, 2300.0, 2400.0, 2500.0, 2600.0, 2700.0, 2800.0];
 pub const PAIR_UNIT_UM: [f64; 8] = [8.0, 10.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0];
-pub const TAIL_UNIT_UM: [f64; 7] = [16.0, 24.0, 32.0, 40.0, 48.0, 56.0, 64.0];
+pub const TAIL_UNIT_UM: [f64; 9] = [8.0, 12.0, 16.0, 24.0, 32.0, 40.0, 48.0, 56.0, 64.0];
 pub const MR_UNITS: usize = 1; // one pair unit, at the density of M3
-pub const IREF_UA: [f64; 19] = [120.0, 130.0, 140.0, 150.0, 160.0, 170.0, 180.0, 190.0, 200.0, 210.0, 220.0, 230.0, 240.0, 250.0, 260.0, 270.0, 280.0, 290.0, 300.0];
+pub const IREF_UA: [f64; 23] = [80.0, 90.0, 100.0, 110.0, 120.0, 130.0, 140.0, 150.0, 160.0, 170.0, 180.0, 190.0, 200.0, 210.0, 220.0, 230.0, 240.0, 250.0, 260.0, 270.0, 280.0, 290.0, 300.0];
 pub const RF_OHM: [f64; 15] = [650.0, 675.0, 700.0, 725.0, 750.0, 775.0, 800.0, 825.0, 850.0, 875.0, 900.0, 925.0, 950.0, 975.0, 1000.0];
 pub const CF_UM: [f64; 17] = [3.0, 4.0, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 12.0, 13.0];
 
@@ -749,13 +749,17 @@ pub fn sweep<T: Send>(points: &[usize], workers: usize, evaluate: &(impl Fn(usiz
 
 /// The coarse part of the grid, then at each level the neighbourhoods of the best points until
 /// they hold nothing unswept. A point that `score` gives None is refused and never among the best.
-pub fn search<T: Send>(grid: &Grid, plan: &Plan, workers: usize, evaluate: impl Fn(usize) -> T + Sync, score: impl Fn(&T) -> Option<f64>) -> Searched<T> {
+/// While no point has a score, the leaders are the refused points that `near` ranks highest.
+pub fn search<T: Send>(grid: &Grid, plan: &Plan, workers: usize, evaluate: impl Fn(usize) -> T + Sync, score: impl Fn(&T) -> Option<f64>, near: impl Fn(&T) -> Option<f64>) -> Searched<T> {
     let mut results: BTreeMap<usize, T> = sweep(&grid.coarse(&plan.stride), workers, &evaluate).into_iter().collect();
     let coarse = results.len();
     let mut rounds = 0;
     for &step in plan.levels {
         loop {
-            let leaders = best(&results, &score, plan.keep);
+            let mut leaders = best(&results, &score, plan.keep);
+            if leaders.is_empty() {
+                leaders = best(&results, &near, plan.keep);
+            }
             let mut fresh: Vec<usize> = leaders.iter().flat_map(|&index| grid.around(index, step)).filter(|index| !results.contains_key(index)).collect();
             fresh.sort_unstable();
             fresh.dedup();
@@ -816,7 +820,20 @@ pub fn axes(index: usize) -> BTreeMap<String, Axis> {
 /// What became of one grid point in the whole search.
 enum Found {
     Candidate(Sizes, f64),
-    Refused(String),
+    Refused(String, Option<f64>), // the reason, and how far the first broken rule lies from passing
+}
+
+/// How near a refused point came to its first broken rule, as a negative margin in the rule's
+/// unit (volts, or mA per um of rppd), zero where only RF and CF could not be found. The search
+/// refines around the nearest refused points while it has found no candidate, which it needs
+/// when the rules leave only a narrow region of the grid (the rails' drops in pass 2).
+pub fn shortfall(rule: &Break) -> Option<f64> {
+    match rule.rule {
+        "headroom" => Some(rule.value - tia::HEADROOM_V),
+        "table_range" => Some(rule.value - tia::TABLE_VDS_V),
+        "rppd_current" => Some(tia::RPPD_MA_PER_UM - rule.value),
+        _ => None,
+    }
 }
 
 /// Why a grid point was refused, or its DC sizes and operating points at every corner.
@@ -1108,10 +1125,10 @@ fn found(index: usize, library: &Library, targets: &Targets) -> Result<Found, St
     match size_dc(&choice(index), library) {
         Outcome::Sized(sizes, points) => match size_feedback(*sizes, &points, library, targets)? {
             Some((sizes, bandwidth)) => Ok(Found::Candidate(sizes, bandwidth)),
-            None => Ok(Found::Refused("feedback".into())),
+            None => Ok(Found::Refused("feedback".into(), Some(0.0))),
         },
-        Outcome::Refused(rule) => Ok(Found::Refused(format!("{}_{}_{}", rule.rule, rule.part, rule.corner))),
-        Outcome::NoPoint(_) => Ok(Found::Refused("no_operating_point".into())),
+        Outcome::Refused(rule) => Ok(Found::Refused(format!("{}_{}_{}", rule.rule, rule.part, rule.corner), shortfall(&rule))),
+        Outcome::NoPoint(_) => Ok(Found::Refused("no_operating_point".into(), None)),
     }
 }
 
@@ -1121,6 +1138,9 @@ pub fn size(library: &Library, targets: &Targets, workers: usize, plan: &Plan) -
     let grid = grid();
     let searched = search(&grid, plan, workers, |index| found(index, library, targets), |result| match result {
         Ok(Found::Candidate(_, bandwidth)) => Some(*bandwidth),
+        _ => None,
+    }, |result| match result {
+        Ok(Found::Refused(_, shortfall)) => *shortfall,
         _ => None,
     });
 
@@ -1133,7 +1153,7 @@ pub fn size(library: &Library, targets: &Targets, workers: usize, plan: &Plan) -
     for (index, outcome) in searched.results {
         match outcome? {
             Found::Candidate(sizes, bandwidth) => candidates.push((index, sizes, bandwidth)),
-            Found::Refused(reason) => *search.entry(format!("refused_{reason}")).or_insert(0) += 1,
+            Found::Refused(reason, _) => *search.entry(format!("refused_{reason}")).or_insert(0) += 1,
         }
     }
     search.insert("sized".to_string(), candidates.len());

@@ -32,8 +32,10 @@ fn the_coarse_part_holds_both_ends_of_every_axis() {
     // the sizing grid
     let sizing = sizing::grid();
     let coarse = sizing.coarse(&sizing::COARSE.stride);
-    assert_eq!(sizing.len(), 15 * 14 * 17 * 8 * 7 * 19);
-    assert_eq!(coarse.len(), 4 * 4 * 4 * 3 * 3 * 4);
+    assert_eq!(sizing.len(), 17 * 14 * 21 * 8 * 9 * 23);
+    let coarse_steps = |steps: usize, stride: usize| (0..steps).step_by(stride).count() + usize::from((steps - 1) % stride != 0);
+    let expected: usize = sizing.steps.iter().zip(sizing::COARSE.stride).map(|(&steps, stride)| coarse_steps(steps, stride)).product();
+    assert_eq!(coarse.len(), expected);
     assert_eq!((coarse[0], coarse[coarse.len() - 1]), (0, sizing.len() - 1));
 }
 
@@ -70,7 +72,7 @@ fn hill(grid: &Grid, top: [f64; AXES], weight: [f64; AXES], limit: f64, index: u
 }
 
 fn best_of(grid: &Grid, plan: &Plan, workers: usize, score: &(impl Fn(usize) -> Option<f64> + Sync)) -> (usize, usize) {
-    let searched = sizing::search(grid, plan, workers, score, |value| *value);
+    let searched = sizing::search(grid, plan, workers, score, |value| *value, |_| None);
     (sizing::best(&searched.results, |value| *value, 1)[0], searched.results.len())
 }
 
@@ -110,6 +112,25 @@ fn the_coarse_search_finds_the_higher_of_two_hills() {
 }
 
 #[test]
+fn a_region_that_the_coarse_part_misses_is_found_from_the_nearest_refusals() {
+    // only points within one step of an off-stride point pass, so every coarse point is refused;
+    // the refusal's distance to that point plays the rule's shortfall
+    let grid = Grid { steps: [10, 9, 8, 5, 4, 12] };
+    let centre = [5usize, 3, 2, 1, 1, 6];
+    let distance = |index: usize| grid.position(index).iter().zip(centre).map(|(&at, c)| at.abs_diff(c)).sum::<usize>();
+    let outcome = |index: usize| if distance(index) <= 1 { Ok(-(distance(index) as f64)) } else { Err(-(distance(index) as f64)) };
+    let score = |result: &Result<f64, f64>| result.ok();
+    let near = |result: &Result<f64, f64>| result.err();
+    let searched = sizing::search(&grid, &sizing::COARSE, 2, outcome, score, near);
+    let top = sizing::best(&searched.results, score, 1);
+    assert_eq!(top.len(), 1, "no candidate found");
+    assert_eq!(grid.position(top[0]), centre);
+    // without the refusals' ranking the search stops after the coarse part with nothing
+    let blind = sizing::search(&grid, &sizing::COARSE, 2, outcome, score, |_| None);
+    assert!(sizing::best(&blind.results, score, 1).is_empty());
+}
+
+#[test]
 fn the_best_points_break_ties_by_grid_order() {
     let results: BTreeMap<usize, Option<f64>> = [(9, Some(2.0)), (3, Some(1.0)), (5, Some(2.0)), (4, None), (1, Some(1.0))].into_iter().collect();
     assert_eq!(sizing::best(&results, |value| *value, 3), vec![5, 9, 1]);
@@ -125,7 +146,7 @@ fn the_search_is_the_same_on_any_number_of_workers() {
         hill(&grid, [6.0, 5.0, 2.5, 3.0, 1.0, 8.0], [1.0, 0.7, 0.3, 0.1, 0.1, 0.6], 11.0, index)
     };
     let runs: Vec<_> = [1, 2, 7].iter().map(|&workers| {
-        let searched = sizing::search(&grid, &sizing::COARSE, workers, score, |value| *value);
+        let searched = sizing::search(&grid, &sizing::COARSE, workers, score, |value| *value, |_| None);
         (searched.results, searched.coarse, searched.refined, searched.rounds)
     }).collect();
     assert!(runs[0].2 > 0 && runs[0].3 > 0, "the search refined");
@@ -161,7 +182,7 @@ fn the_grid_bound_of_m1_and_iref() {
     let m1 = &axes["m1_units"];
     assert_eq!((m1.low, m1.high, m1.chosen), (7.0, 20.0, 20.0));
     let iref = &axes["iref_ua"];
-    assert_eq!((iref.low, iref.high, iref.chosen), (120.0, 300.0, 120.0));
+    assert_eq!((iref.low, iref.high, iref.chosen), (80.0, 300.0, 80.0));
     assert_eq!(axes.keys().map(String::as_str).collect::<Vec<_>>(), ["iref_ua", "m1_units", "pair_unit_um", "rd1_ohm", "tail_unit_um", "vb"]);
     assert!(axes.iter().filter(|(name, _)| !["m1_units", "iref_ua"].contains(&name.as_str())).all(|(_, axis)| axis.bound == Bound::Inside));
 }

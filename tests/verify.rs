@@ -332,7 +332,7 @@ fn tail_sources_without_an_op_a_finger_or_a_prediction_fail() {
     std::fs::write(run.join("op.raw"), "Title: garbled\n").unwrap();
     assert!(tail_sources(&run, "xdut", "tia_core").is_err());
 
-    let plain = sizing::read_design(&root().join("design/design.toml")).unwrap();
+    let plain = sizing::read_design(&root().join("design/pass1/design.toml")).unwrap();
     assert!(predicted_source(&plain, "M4", "slow").unwrap_err().contains("without the wiring's resistance"));
     assert_eq!(predicted_source(&design(), "MREF", "slow").unwrap(), MREF_SOURCE);
 }
