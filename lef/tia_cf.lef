@@ -7,14 +7,14 @@ MACRO tia_cf
     CLASS BLOCK  ;
     FOREIGN tia_cf 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 13.480 BY 14.630 ;
+    SIZE 12.980 BY 14.130 ;
     SYMMETRY X Y ;
     PIN in
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.550 12.920 6.930 13.300 ;
+                RECT 6.300 12.420 6.680 12.800 ;
         END
     END in
     PIN out
@@ -22,7 +22,7 @@ MACRO tia_cf
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.550 1.000 6.930 1.380 ;
+                RECT 6.300 1.000 6.680 1.380 ;
         END
     END out
     PIN vss
@@ -30,20 +30,20 @@ MACRO tia_cf
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 7.065 0.355 7.565 ;
+                RECT 0.065 6.815 0.355 7.315 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 13.480 14.630 ;
+            RECT 0.000 0.000 12.980 14.130 ;
         LAYER Metal3 ;
-            RECT 0.000 0.000 13.480 14.630 ;
+            RECT 0.000 0.000 12.980 14.130 ;
         LAYER Metal4 ;
-            RECT 0.000 0.000 13.480 14.630 ;
+            RECT 0.000 0.000 12.980 14.130 ;
         LAYER Metal5 ;
-            RECT 0.000 0.000 13.480 14.630 ;
+            RECT 0.000 0.000 12.980 14.130 ;
         LAYER TopMetal1 ;
-            RECT 0.000 0.000 13.480 14.630 ;
+            RECT 0.000 0.000 12.980 14.130 ;
     END
 END tia_cf
 END LIBRARY

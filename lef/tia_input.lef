@@ -7,14 +7,14 @@ MACRO tia_input
     CLASS BLOCK  ;
     FOREIGN tia_input 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 28.170 BY 6.810 ;
+    SIZE 24.730 BY 6.810 ;
     SYMMETRY X Y ;
     PIN in
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 0.890 27.280 1.180 ;
+                RECT 0.890 0.890 23.840 1.180 ;
         END
     END in
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_input
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 5.120 28.105 5.920 ;
+                RECT 0.065 5.120 24.665 5.920 ;
         END
     END vss
     PIN x
@@ -30,12 +30,12 @@ MACRO tia_input
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 4.120 27.280 4.410 ;
+                RECT 0.890 4.120 23.840 4.410 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 28.170 6.810 ;
+            RECT 0.000 0.000 24.730 6.810 ;
     END
 END tia_input
 END LIBRARY

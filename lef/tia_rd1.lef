@@ -7,14 +7,14 @@ MACRO tia_rd1
     CLASS BLOCK  ;
     FOREIGN tia_rd1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 11.170 BY 13.340 ;
+    SIZE 11.970 BY 13.060 ;
     SYMMETRY X Y ;
     PIN vdd
         DIRECTION INOUT ;
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 1.420 10.280 2.220 ;
+                RECT 0.890 1.420 11.080 2.220 ;
         END
     END vdd
     PIN vss
@@ -22,7 +22,7 @@ MACRO tia_rd1
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 12.160 11.105 12.450 ;
+                RECT 0.065 11.880 11.905 12.170 ;
         END
     END vss
     PIN x
@@ -30,14 +30,14 @@ MACRO tia_rd1
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 0.890 2.930 10.280 3.220 ;
+                RECT 0.890 2.930 11.080 3.220 ;
         END
     END x
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 11.170 13.340 ;
+            RECT 0.000 0.000 11.970 13.060 ;
         LAYER Metal2 ;
-            RECT 0.065 0.890 11.105 1.180 ;
+            RECT 0.065 0.890 11.905 1.180 ;
     END
 END tia_rd1
 END LIBRARY

@@ -7,7 +7,7 @@ MACRO tia_rd2
     CLASS BLOCK  ;
     FOREIGN tia_rd2 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 9.670 BY 13.080 ;
+    SIZE 9.670 BY 13.390 ;
     SYMMETRY X Y ;
     PIN out
         DIRECTION INOUT ;
@@ -22,12 +22,12 @@ MACRO tia_rd2
         USE GROUND ;
         PORT
             LAYER Metal2 ;
-                RECT 0.065 11.390 9.605 12.190 ;
+                RECT 0.065 11.700 9.605 12.500 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.000 0.000 9.670 13.080 ;
+            RECT 0.000 0.000 9.670 13.390 ;
         LAYER Metal2 ;
             RECT 0.065 0.890 9.605 1.690 ;
     END

@@ -34,8 +34,8 @@ XQ2_13 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_14 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_15 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 XQ2_16 c c vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-XR1_1 b r1_1 vss rppd w=0.5u l=10.69u
-XR1_2 c r1_1 vss rppd w=0.5u l=10.69u
+XR1_1 b r1_1 vss rppd w=0.5u l=10.7u
+XR1_2 c r1_1 vss rppd w=0.5u l=10.7u
 XR2A_1 a r2a_1 vss rppd w=0.5u l=18.28u
 XR2A_2 r2a_2 r2a_1 vss rppd w=0.5u l=18.28u
 XR2A_3 r2a_2 r2a_3 vss rppd w=0.5u l=18.28u
@@ -52,8 +52,8 @@ XR2B_5 r2b_4 r2b_5 vss rppd w=0.5u l=18.28u
 XR2B_6 r2b_6 r2b_5 vss rppd w=0.5u l=18.28u
 XR2B_7 r2b_6 r2b_7 vss rppd w=0.5u l=18.28u
 XR2B_8 vss r2b_7 vss rppd w=0.5u l=18.28u
-XR3_1 vb r3_1 vss rppd w=0.5u l=13.39u
-XR3_2 vss r3_1 vss rppd w=0.5u l=13.39u
+XR3_1 vb r3_1 vss rppd w=0.5u l=14.08u
+XR3_2 vss r3_1 vss rppd w=0.5u l=14.08u
 * AMPLIFIER
 XMA_1 g a cs vss sg13_lv_nmos w=16u l=2u ng=4
 XMB_1 d b cs vss sg13_lv_nmos w=16u l=2u ng=4

@@ -13,10 +13,8 @@ XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_11 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_12 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1_13 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1_14 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRD1_1 vdd rd1_1 vss rppd w=1.5u l=7.58u
-XRD1_2 x rd1_1 vss rppd w=1.5u l=7.58u
+XRD1_1 vdd rd1_1 vss rppd w=1.7u l=7.3u
+XRD1_2 x rd1_1 vss rppd w=1.7u l=7.3u
 * PAIR AND LOAD
 XM2_1 vss x t t sg13_lv_pmos w=10u l=0.13u ng=5
 XM2_2 vss x t t sg13_lv_pmos w=10u l=0.13u ng=5
@@ -26,10 +24,10 @@ XM3_1 out vb t t sg13_lv_pmos w=10u l=0.13u ng=5
 XM3_2 out vb t t sg13_lv_pmos w=10u l=0.13u ng=5
 XM3_3 out vb t t sg13_lv_pmos w=10u l=0.13u ng=5
 XM3_4 out vb t t sg13_lv_pmos w=10u l=0.13u ng=5
-XRD2_1 out vss vss rppd w=1.8u l=7.34u
+XRD2_1 out vss vss rppd w=1.8u l=7.65u
 * FEEDBACK
 XRF_1 out in vss rppd w=1u l=2.35u
-XCF in out cap_cmim w=10.5u l=10.5u
+XCF in out cap_cmim w=10u l=10u
 * TAIL MIRROR AND DECOUPLING
 XM4_1 t iref vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XM4_2 t iref vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8

@@ -12,6 +12,4 @@ XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_11 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_12 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1_13 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1_14 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends tia_input

@@ -1115,6 +1115,11 @@ pub fn judge(figures: &[CornerFigures], targets: &Targets) -> (bool, f64) {
         let p = &corner.prediction;
         p.zt_dbohm >= targets.zt_dbohm && p.peaking_db <= targets.peaking_db && p.in_pa_rthz <= targets.in_pa_rthz && p.idd_ma <= targets.idd_ma && p.dip_db >= targets.dip_db
     });
+    // the block's rows are measured on its schematic until the top is laid out, so its bandwidth
+    // row holds there at the specification's corners
+    let crossing = limits::slow_cold().name;
+    let schematic = figures.iter().filter(|corner| corner.schematic.corner != crossing).all(|corner| corner.schematic.bw_ghz >= targets.bw_ghz);
+    let meets = meets && schematic;
     (meets, least(figures.iter().map(|corner| corner.prediction.bw_ghz)))
 }
 

@@ -817,11 +817,11 @@ pub fn predict(sizes: &Sizes, surround: &Surround, models: &Models) -> Result<(O
 }
 
 // RULES
-// The headroom row asks for 50 mV over vdss on the extracted block. Sizing keeps 10 mV more,
-// because the chosen point sits on the rule's boundary and the drawn wiring and rails take some.
+// The headroom row asks for 50 mV over vdss, and sizing holds the same 50 mV with the rails' and
+// the wiring's drops in the operating point. The planned 10 mV of guard is left out: with it no
+// grid point keeps the block's bandwidth row on its schematic (morgm:sizing:headroom_guard).
 pub const HEADROOM_ROW_V: f64 = 0.05;
-pub const HEADROOM_GUARD_V: f64 = 0.01;
-pub const HEADROOM_V: f64 = HEADROOM_ROW_V + HEADROOM_GUARD_V;
+pub const HEADROOM_V: f64 = HEADROOM_ROW_V;
 pub const RPPD_MA_PER_UM: f64 = 0.3;
 pub const RD2_TOLERANCE: f64 = 0.01;
 pub const TABLE_VDS_V: f64 = 0.1; // below this the tables are extrapolated

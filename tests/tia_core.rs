@@ -92,17 +92,17 @@ fn rules(point: &OperatingPoint, sizes: &tia::Sizes) -> Vec<String> {
 
 #[test]
 fn headroom_rule_just_past_and_just_inside() {
-    // 60 mV over vdss: the headroom row's 50 mV and 10 mV of guard
-    assert_eq!(tia::HEADROOM_ROW_V + tia::HEADROOM_GUARD_V, tia::HEADROOM_V);
-    assert!((tia::HEADROOM_V - 0.06).abs() < 1e-12);
+    // 50 mV over vdss, the headroom row's own limit
+    assert_eq!(tia::HEADROOM_ROW_V, tia::HEADROOM_V);
+    assert!((tia::HEADROOM_V - 0.05).abs() < 1e-12);
     let sizes = sizes_with(4.0, 4.0);
-    let past = rules(&point(vec![("M4", device(0.15 + 0.0595, 0.15))], 0.0, 0.0), &sizes);
-    assert_eq!(past, ["headroom: M4 at slow_cold has VDS - vdss = 59.5 mV, under 60 mV"]);
-    assert!(rules(&point(vec![("M4", device(0.15 + 0.0605, 0.15))], 0.0, 0.0), &sizes).is_empty());
+    let past = rules(&point(vec![("M4", device(0.15 + 0.0495, 0.15))], 0.0, 0.0), &sizes);
+    assert_eq!(past, ["headroom: M4 at slow_cold has VDS - vdss = 49.5 mV, under 50 mV"]);
+    assert!(rules(&point(vec![("M4", device(0.15 + 0.0505, 0.15))], 0.0, 0.0), &sizes).is_empty());
 
     // a device just inside and one just past, in both orders
-    let inside = ("M3", device(0.25 + 0.0605, 0.25));
-    let outside = ("M4", device(0.25 + 0.0595, 0.25));
+    let inside = ("M3", device(0.25 + 0.0505, 0.25));
+    let outside = ("M4", device(0.25 + 0.0495, 0.25));
     for devices in [vec![inside, outside], vec![outside, inside]] {
         let past = rules(&point(devices, 0.0, 0.0), &sizes);
         assert!(past.len() == 1 && past[0].starts_with("headroom: M4"), "{past:?}");
@@ -118,8 +118,8 @@ fn headroom_is_vds_over_vdss_not_over_2_id_per_gm() {
     assert!((wide.square_law_headroom() - 0.005).abs() < 1e-12);
     assert!(rules(&point(vec![("M1", wide)], 0.0, 0.0), &sizes).is_empty());
     // and the other way round, a vdss of 0.2 V breaks a device whose 2·ID/gm is 0.1 V
-    let narrow = Mos { gm: 2e-3, ..device(0.255, 0.2) };
-    assert!((narrow.square_law_headroom() - 0.155).abs() < 1e-12);
+    let narrow = Mos { gm: 2e-3, ..device(0.245, 0.2) };
+    assert!((narrow.square_law_headroom() - 0.145).abs() < 1e-12);
     assert_eq!(rules(&point(vec![("M1", narrow)], 0.0, 0.0), &sizes).len(), 1);
 }
 
@@ -208,7 +208,7 @@ fn figures_at(bandwidths: &[f64], peaks: &[f64], zt_dbohm: f64, dip_db: f64) -> 
         .map(|(&bw_ghz, &peaking_db)| {
             let prediction = Prediction { corner: "c".into(), zt_dbohm, bw_ghz, peaking_db, dip_db, in_pa_rthz: 9.0, idd_ma: 2.0, vout_v: 0.6, iss_ma: 1.0, iref_ua: 150.0 };
             CornerFigures {
-                schematic: prediction.clone(),
+                schematic: Prediction { bw_ghz: 5.5, ..prediction.clone() },
                 prediction,
                 operating_point: OperatingPoint::default(),
                 headroom_mv: Default::default(),
@@ -221,6 +221,24 @@ fn figures_at(bandwidths: &[f64], peaks: &[f64], zt_dbohm: f64, dip_db: f64) -> 
 
 fn targets() -> Targets {
     Targets::from_limits(&root().join("signoff/tia.limits.toml")).unwrap()
+}
+
+#[test]
+fn the_schematic_bandwidth_holds_the_row_at_the_specification_corners() {
+    let targets = targets();
+    let with_schematic = |bandwidths: [f64; 2], corners: [&str; 2]| {
+        let mut list = figures(&[4.6, 4.8], &[0.5, 0.5]);
+        for ((corner, bandwidth), name) in list.iter_mut().zip(bandwidths).zip(corners) {
+            corner.schematic.bw_ghz = bandwidth;
+            corner.schematic.corner = name.to_string();
+        }
+        sizing::judge(&list, &targets).0
+    };
+    assert!(with_schematic([5.001, 5.2], ["slow", "tt"]));
+    assert!(!with_schematic([4.999, 5.2], ["slow", "tt"]));
+    assert!(!with_schematic([5.2, 4.999], ["tt", "slow"]));
+    // the slow-cold crossing is no corner of the row
+    assert!(with_schematic([4.5, 5.2], ["slow_cold", "tt"]));
 }
 
 #[test]

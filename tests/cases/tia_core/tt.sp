@@ -20,9 +20,8 @@ XM1_8 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_9 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_10 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XM1_11 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XM1_12 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRD1_1 vdd rd1_1 vss rppd w=2u l=7.08u
-XRD1_2 x rd1_1 vss rppd w=2u l=7.08u
+XRD1_1 vdd rd1_1 vss rppd w=2.4u l=7.15u
+XRD1_2 x rd1_1 vss rppd w=2.4u l=7.15u
 * PAIR AND LOAD
 XM2_1 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM2_2 vss x t t sg13_lv_pmos w=16u l=0.13u ng=8
@@ -32,10 +31,11 @@ XM3_1 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_2 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_3 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
 XM3_4 out vb t t sg13_lv_pmos w=16u l=0.13u ng=8
-XRD2_1 out vss vss rppd w=2.4u l=7.76u
+XRD2_1 out rd2_1 vss rppd w=2.4u l=3.89u
+XRD2_2 vss rd2_1 vss rppd w=2.4u l=3.89u
 * FEEDBACK
 XRF_1 out in vss rppd w=1u l=2.55u
-XCF in out cap_cmim w=9u l=9u
+XCF in out cap_cmim w=8.5u l=8.5u
 * TAIL MIRROR AND DECOUPLING
 XM4_1 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 XM4_2 t iref vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
@@ -89,7 +89,6 @@ XCVB_39 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_40 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_41 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCVB_42 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
-XCVB_43 vss vb vss vss sg13_lv_nmos w=20u l=1u ng=10
 XCNB_1 vdd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 XCNB_2 vdd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10
 XCNB_3 vdd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10
@@ -106,8 +105,8 @@ XML_1 vdd out vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 
 Xdut in out vdd 0 vb iref tia_core
 Vdd vdd 0 dc 1.2
-Vvb vb 0 dc 0.23
-Iref iref 0 dc 159.9600u
+Vvb vb 0 dc 0.24
+Iref iref 0 dc 160.0400u
 Iin 0 in dc 0 ac 1
 Cin in 0 50f
 * WIRING ALLOWANCE AND WELLS

@@ -16,82 +16,80 @@ The core is sized twice. Pass 1 reads no layout: the schematic form's tables in 
 
 ## Sizes
 
-Pass 2's core, with pass 1's choice where it differs:
+Pass 2's core, with pass 1's choice where it differs (design/design.toml and design/pass1/design.toml):
 
 | device | units | unit size | pass 1 |
 |---|---|---|---|
-| M1 | 12 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 48 µm | the same |
-| RD1 | 2 segments | rppd w 2 µm, l 7.08 µm, 1.9 kΩ on the grid | the same |
-| M2, M3 | 4 each | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm, W 64 µm each | the same |
-| RD2 | 1 segment | rppd w 2.4 µm, l 7.76 µm | the same |
-| RF | 1 segment | rppd w 1 µm, l 2.45 µm | l 2.55 µm |
-| CF | 1 | cap_cmim 9.5 × 9.5 µm | 9 × 9 µm |
-| M4 | 8 | sg13_lv_pmos w 24 µm, 12 fingers, L 0.13 µm, W 192 µm | the same |
+| M1 | 14 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 56 µm | 12 units |
+| RD1 | 2 segments | rppd w 1.5 µm, l 7.58 µm | w 2.0 µm, l 7.08 µm |
+| M2, M3 | 4 each | sg13_lv_pmos w 10 µm, 5 fingers, L 0.13 µm, W 40 µm each | w 16 µm |
+| RD2 | 1 segment | rppd w 1.8 µm, l 7.34 µm | w 2.4 µm, l 7.76 µm |
+| RF | 1 segment | rppd w 1.0 µm, l 2.35 µm | l 2.55 µm |
+| CF | 1 | cap_cmim 10.5 × 10.5 µm | 9 × 9 µm |
+| M4 | 8 | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm, W 128 µm | w 24 µm |
 | MREF | 1 | as one unit of M4 | |
 | MR | 1 | as one unit of M3 | |
-| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.02 pF at slow_cold, 3.26 pF at tt | 43 |
-| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.14 pF at slow, 2.19 pF at tt | 10 |
+| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.00 pF at the least | 43 |
+| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.16 pF at the least | 10 |
 | ML | 1 | sg13_lv_nmos w 5 µm, 2 fingers, L 0.13 µm | |
 
-Vb is 0.23 V and Iref 160 µA at tt in both passes. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
+Vb is 0.20 V and Iref 120 µA at tt in pass 2, and 0.23 V and 160 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
 
 ## Operating point
 
-Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (160.0 µA at tt, 140.5 µA at slow, 184.9 µA at fast and 140.6 µA at slow_cold). slow_cold is the crossing (ss, −40 °C, 1.14 V), which sizing treats as a corner.
+Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (120.0 µA at tt, 105.5 µA at slow, 138.7 µA at fast, 105.5 µA at slow_cold), and with the DC drops of the rails and of the wiring of `x`, `out` and `t` at every device terminal (section Wiring resistance). slow_cold is the slow-cold crossing (ss, −40 °C, 1.14 V).
 
 | node or current | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| x (V) | 0.268 | 0.283 | 0.255 | 0.308 |
-| in, out (V) | 0.559 | 0.575 | 0.552 | 0.630 |
-| t (V) | 0.827 | 0.867 | 0.802 | 0.926 |
-| nb (V) | 0.650 | 0.550 | 0.735 | 0.488 |
-| nd (V) | 0.839 | 0.858 | 0.844 | 0.901 |
-| ID1 (mA) | 0.491 | 0.409 | 0.589 | 0.402 |
-| M3 (mA) | 0.646 | 0.601 | 0.711 | 0.668 |
-| ML (mA) | 0.095 | 0.078 | 0.110 | 0.071 |
+| x (V) | 0.228 | 0.246 | 0.213 | 0.277 |
+| in, out (V) | 0.528 | 0.545 | 0.521 | 0.602 |
+| t (V) | 0.822 | 0.861 | 0.797 | 0.920 |
+| nb (V) | 0.640 | 0.539 | 0.725 | 0.479 |
+| nd (V) | 0.832 | 0.850 | 0.840 | 0.890 |
+| ID1 (mA) | 0.355 | 0.296 | 0.425 | 0.290 |
+| M3 (mA) | 0.471 | 0.441 | 0.517 | 0.495 |
+| ML (mA) | 0.067 | 0.055 | 0.076 | 0.048 |
 
-Headroom is VDS − vdss in mV, where vdss is the model's own saturation voltage, read from the gm/ID tables at the device's bias as the headroom row reads it from the model. The row asks for 50 mV, and sizing holds 60 mV at every corner and at slow_cold, to keep 10 mV of guard for the drawn wiring and the rails. 2·ID/gm, which sizing used before, overstates vdss in strong inversion and understates it in moderate inversion (by about 30 mV at a gm/ID of 19 /V).
+Headroom is VDS − vdss in mV, where vdss is the model's own saturation voltage, read from the gm/ID tables at the device's bias as the headroom row reads it from the model. The row asks for 50 mV, and sizing holds 60 mV, 10 mV of guard. The least of every device but MR is 60.2 mV (M3 at fast).
 
 | device | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| M1 | 100 | 117 | 94 | 171 |
-| M2 | 636 | 673 | 620 | 786 |
-| M3 | 63 | 77 | 61 | 119 |
-| M4 | 190 | 82 | 291 | 63 |
-| MREF | 179 | 91 | 250 | 88 |
-| MR | −22 | 98 | −102 | 248 |
-| ML | 1032 | 973 | 1098 | 1002 |
+| M1 | 73 | 91 | 67 | 153 |
+| M2 | 608 | 648 | 590 | 764 |
+| M3 | 64 | 78 | 60 | 116 |
+| M4 | 189 | 82 | 290 | 64 |
+| MREF | 179 | 93 | 247 | 94 |
+| MR | −33 | 87 | −114 | 233 |
+| ML | 1044 | 984 | 1112 | 1015 |
 
-Pass 1 chose the same DC point. On its schematic test decks (tests/cases/tia_core), VDS − vdss read from ngspice's operating point of the first unit of each device lies within 0.6 mV of this table for M3 and M4 and within 6 mV for every device.
-
-MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold. The replica still does its work in triode. The sizing checks every other device against the rule, and MR stays open as morgm:sizing:headroom_mr in signoff/pending with the attempts made.
+MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold (morgm:sizing:headroom_mr in signoff/pending).
 
 ## Predicted figures
 
-Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junction on `t` (403.9 µm², 82.2 µm) and `nd` (74.9 µm², 35.7 µm) with the wells that the tiler draws at the chosen pair unit (tables/wells.csv). Pass 2's has the same bench, source and wells, and in place of the allowance every capacitor of the tiler's estimate between two nets of the core, each array's part scaled to the units that pass 2 draws. The supply current is that of the core; the bandgap draws 101 to 125 µA more.
+Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junctions of the wells on `t` and `nd`. Pass 2's replaces the allowance by the tiler's estimate of its own first run's layout, capacitance and resistance, scaled to the units drawn (section Sizing).
 
 | figure | pass | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| Zt (dBΩ) | 1 | 55.78 | 56.43 | 55.17 | 56.82 | ≥ 54 |
-| Zt (dBΩ) | 2 | 55.44 | 56.08 | 54.85 | 56.48 | ≥ 54 |
+| Zt (dBΩ) | 1 | 55.78 | 56.43 | 55.17 | 56.81 | ≥ 54 |
+| Zt (dBΩ) | 2 | 55.27 | 55.82 | 54.82 | 56.37 |  |
 | bandwidth (GHz) | 1 | 4.98 | 4.39 | 5.80 | 4.80 | ≥ 5 |
-| bandwidth (GHz) | 2 | 4.97 | 4.35 | 5.86 | 4.82 | ≥ 5 |
+| bandwidth (GHz) | 2 | 4.36 | 3.86 | 5.06 | 4.19 |  |
 | peaking (dB) | 1 | 0.61 | 0.59 | 0.81 | 0.44 | ≤ 1.5 |
-| peaking (dB) | 2 | 0.73 | 0.80 | 0.85 | 0.73 | ≤ 1.5 |
+| peaking (dB) | 2 | 0.71 | 0.92 | 0.67 | 0.74 |  |
 | dip before the peak (dB) | 1 | −0.96 | −1.03 | −0.89 | −1.56 | ≥ −2 |
-| dip before the peak (dB) | 2 | −1.19 | −1.20 | −1.20 | −1.83 | ≥ −2 |
+| dip before the peak (dB) | 2 | −1.25 | −1.16 | −1.37 | −1.87 |  |
 | input noise (pA/√Hz) | 1 | 9.09 | 9.43 | 8.42 | 7.69 | ≤ 15 |
-| input noise (pA/√Hz) | 2 | 8.88 | 9.26 | 8.17 | 7.56 | ≤ 15 |
+| input noise (pA/√Hz) | 2 | 9.54 | 10.04 | 8.65 | 8.05 |  |
 | supply current, core (mA) | 1 | 2.038 | 1.741 | 2.415 | 1.702 | ≤ 4 with the bandgap |
-| supply current, core (mA) | 2 | 2.038 | 1.741 | 2.415 | 1.702 | |
-| output DC level (V) | 1 | 0.5591 | 0.5751 | 0.5520 | 0.6299 | |
-| output DC level (V) | 2 | 0.5591 | 0.5751 | 0.5520 | 0.6299 | |
+| supply current, core (mA) | 2 | 1.509 | 1.289 | 1.786 | 1.255 |  |
+| output DC level (V) | 1 | 0.5591 | 0.5751 | 0.5520 | 0.6299 |  |
+| output DC level (V) | 2 | 0.5282 | 0.5447 | 0.5212 | 0.6024 |  |
 
-The design value of the output DC level is pass 2's tt figure, 0.5591 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
-- Zt 0.35 dB over the 0.5 dB guard band at fast (54.85 dBΩ), the least.
-- Bandwidth −0.65 GHz at slow (4.35 GHz). The chosen point is the widest of the 6 points that meet every other target.
-- Peaking 0.85 dB at fast, inside the 1.0 dB that sizing holds, and the dip 0.17 dB above −2 dB at slow_cold.
-- Noise 5.7 pA/√Hz at slow.
+The design value of the output DC level is pass 2's tt figure, 0.5282 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
+- Zt 0.32 dB over the 0.5 dB guard band at fast (54.82 dBΩ), the least.
+- Bandwidth −1.14 GHz at slow (3.86 GHz), short of the row.
+- Peaking 0.92 dB at slow, inside the 1.0 dB that sizing holds.
+- Noise 5.0 pA/√Hz under the limit at slow.
 
 ## The pair's n-well junction
 
@@ -107,19 +105,27 @@ The junction costs 1.3% of the bandwidth at slow and adds 0.06 dB of peaking at 
 
 ## Sizing
 
-The search walks a fixed grid in a fixed order, so every run gives the same answer with any number of workers. Each point fixes Vb (0.20 to 0.34 V), the M1 units (7 to 20), RD1 (0.8 to 2.4 kΩ), the pair unit (8 to 32 µm), the tail unit (16 to 64 µm) and Iref (120 to 300 µA). The grid holds 3,798,480 points, so a coarse part of it is swept first and the fine grid only around the best points found (README, section TIA core sizing). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%, at any corner or at slow_cold. RF is then the least value on its grid that meets the transimpedance target at every corner and at slow_cold (55 dBΩ in pass 1, 54.5 dBΩ in pass 2, the guard band of finding 25), and CF the least that holds the peaking to 1.0 dB at all of them; a point whose CF then leaves a dip below −2 dB before the peak is refused, because a larger CF only deepens the dip. CF's capacitance is the kit's cmim value at each corner. The 24 swept points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target, the dip included, is chosen. The bandwidth is the first −3 dB crossing in the model as in the benches, so a mid-band dip is the band edge.
+The search walks a fixed grid in a fixed order, so every run gives the same answer with any number of workers. Each point fixes Vb (0.18 to 0.34 V), the M1 units (7 to 20), RD1 (0.8 to 2.8 kΩ), the pair unit (8 to 32 µm), the tail unit (8 to 64 µm) and Iref (80 to 300 µA). The grid holds 8,276,688 points, so a coarse part of it is swept first and the fine grid only around the best points found (README, section TIA core sizing). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. In pass 2 every operating point carries the DC drops of the rails and of the wiring of `x`, `out` and `t` at each device terminal, from the estimate's resistance (section Wiring resistance). For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%, at any corner or at slow_cold. RF is then the least value on its grid that meets the transimpedance target at every corner and at slow_cold (55 dBΩ in pass 1, 54.5 dBΩ in pass 2, the guard band of finding 25), and CF the least that holds the peaking to 1.0 dB at all of them; a point whose CF then leaves a dip below −2 dB before the peak is refused, because a larger CF only deepens the dip. CF's capacitance is the kit's cmim value at each corner. The 24 swept points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target, the dip included, is chosen. The bandwidth is the first −3 dB crossing in the model as in the benches, so a mid-band dip is the band edge.
 
 The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
-Pass 1 swept 36,694 points and pass 2 32,849, 2,304 of them coarse in each. The design file counts each refusal among the swept points by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold. In pass 1 the headroom of M3 at tt refused 10,983 points, of M4 at slow 7,667 and at slow_cold 5,886, of M3 at fast 2,168, of M4 at tt 917, of M1 at tt 182 and of MREF at tt 105, MR's table range 6,039 (5,954 at fast), the rppd current 1,342 and 32 had no operating point. Pass 1 found no RF and CF for 359 of the rest and sized 1,014, and pass 2, on the drawn wiring, found none for 480 and sized 930. The design file's `[grid]` table gives, for each of the six swept quantities, its range on the grid, the chosen value and whether that lies on the lower bound, on the upper bound or inside; both passes choose inside on every axis. On the earlier grid of 85,536 points (Vb 0.22 to 0.30 V, M1 7 to 12, RD1 1.0 to 2.0 kΩ, the pair unit 8 to 16 µm, the tail unit 24 to 48 µm, Iref 120 to 200 µA), swept whole, 500 points kept the DC rules, and pass 2 chose M1 and the pair unit on the grid's upper bound. Before the dip entered the CF choice, pass 1 found no RF and CF for 43 of those 500 (commit eaf6da1).
+While the coarse part holds no candidate, the fine grid is searched around the refused points nearest their first broken rule (the least shortfall in mV or mA per µm), because the rails' drops of pass 2 leave no coarse point that keeps every rule. The design file counts each refusal among the swept points by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold, and its `[grid]` table gives, for each of the six swept quantities, its range, the chosen value and whether that lies on a bound.
 
-The nine points sit on the rule's boundary and at the grid's edge. With the 1/R estimate of Iref that the search uses, each keeps 60.2 to 61.5 mV at its least device, M3 at fast or M4 at slow_cold. All have Vb of 0.22 or 0.23 V, 11 or 12 units of M1 and RD1 of 1.8 to 2.0 kΩ, and all but one the 24 µm tail unit. The chosen point has the most M1 units, the widest pair unit and the narrowest tail unit of the grid, so the grid must be widened before the bandwidth can be traded back.
+| run | coarse points | refined points | sized | chosen |
+|---|---|---|---|---|
+| pass 1 | 3,600 | 45,874 | 901 | Vb 0.23 V, Iref 160 µA, M1 12, pair unit 16 µm, tail unit 24 µm |
+| pass 2, first run (pass 1's layout) | 3,600 | 28,942 | 357 | Vb 0.22 V, Iref 120 µA, M1 14, pair unit 12 µm, tail unit 16 µm |
+| pass 2, final run (the first run's layout) | 3,600 | 16,046 | 333 | Vb 0.20 V, Iref 120 µA, M1 14, pair unit 10 µm, tail unit 16 µm |
+
+Every choice lies inside its range on all six axes. The grid reached this size in three steps, each because pass 2 chose a bound: Vb 0.20 V and RD1 2.4 kΩ on the grid of 0.20 to 0.34 V and 0.8 to 2.4 kΩ, then Iref 120 µA and the 16 µm tail unit once those were widened. Under the headroom rule of 60 mV over vdss with the drops, the points left are those of low current, and the bandwidth falls with them (section Core layout).
+
+Pass 2 runs twice. Its first run reads pass 1's layout, and on this design it moved the pair unit from 16 to 12 µm and the tail unit from 24 to 16 µm. Scaled by drawn length, the pass-1 estimate then read `out` at 25.22 fF where the layout of that design drew 28.56 fF, 13% more, because part of each array's wiring (the risers and exits) does not shrink with its units, and `morgm core --design` failed. The final run reads the layout of the first run, which lies near its own choice, and its layout passes the 10% check.
 
 The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, and under the earlier rule of 50 mV over 2·ID/gm, 455 of the 500 points that kept the DC rules broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
 
 ### Pass 2's reading of the layout
 
-Pass 2 reads build/pass1/layout/tia_core.parasitics.json, which holds each net's capacitance to every other net in the whole core and, beside it, each array's own estimate drawn alone. It stops with an error, and writes no design, when the file is missing or garbled, when its digest is not that of build/pass1/netlist/tia_core.spice, when it lacks a net of that netlist, or when it lacks an array of layout/arrays.toml; it never falls back to the allowance (tests/pass2.rs). Each array's part of every coupling is scaled by the array's drawn length at the point's sizes against pass 1's (the width of every MOS unit over all fingers, a resistor's or a cmim's width), and the rest, the routing between arrays and what the arrays add to each other, is kept as drawn. Couplings between two AC grounds (vdd, vss, the midpoint of RD1, the resistor bodies) are left out.
+Each run of pass 2 reads the estimate of the layout before it (build/pass1/layout/tia_core.parasitics.json, then build/pass2/layout/tia_core.parasitics.json), which holds each net's capacitance to every other net in the whole core and, beside it, each array's own estimate drawn alone. It stops with an error, and writes no design, when the file is missing or garbled, when its digest is not that of the netlist the layout was drawn from, when it lacks a net of that netlist, or when it lacks an array of layout/arrays.toml; it never falls back to the allowance (tests/pass2.rs). Each array's part of every coupling is scaled by the array's drawn length at the point's sizes against the drawn one's (the width of every MOS unit over all fingers, a resistor's or a cmim's width), and the rest, the routing between arrays and what the arrays add to each other, is kept as drawn. Couplings between two AC grounds (vdd, vss, the midpoint of RD1, the resistor bodies) are left out.
 
 `morgm core --design build/design/tia.toml` then holds the final layout's estimate of `in`, `x`, `out` and `t` to what pass 2 read, within 10%, and the build fails past it (`the_final_estimate_just_inside_and_just_past_ten_percent` in tests/pass2.rs). On the commit of the CI section of the README:
 
