@@ -151,7 +151,7 @@ These cases came from a review of the extracted form and of pass 2, after pass-1
      - CVB is sized at its bias, and the floorplan keeps it off the fast paths.
      - (26) Sizing sizes CVB from the tables at its own bias (43 units, 2.02 pF at slow_cold, design/design.toml), tia_cvb draws those units, and the floorplan puts it in the bottom row, away from ``in``, ``x`` and ``out``.
 
-These cases came from a review of the fast-node budgets, the wiring's resistance and the headroom rule, after the core was drawn. Findings 29 to 34 belong to the model and the sizing and wait on that work.
+These cases came from a review of the fast-node budgets, the wiring's resistance and the headroom rule, after the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,27 @@ These cases came from a review of the fast-node budgets, the wiring's resistance
      - Budget cannot be met by the means named
      - Each budget split into the share of each array and of the route.
      - (28) ``make wiring`` splits each net by the arrays that carry it, each extracted alone with signoff/arrays.toml, and the route (tests/wiring.rs). On the redrawn core the arrays hold 10.00 fF of ``in``, 22.95 of ``x``, 23.60 of ``out`` and 114.83 of ``t``, every sum already past its net's budget.
+   * - A widened grid does not fit CI: 2.85 million points at today's steps, against 8 min 42 s for 0.9 million on 4 cores.
+     - CI past its 60 minutes on 2 cores
+     - The search runs coarse first and refines around its best points; faults whose patch leaves sizing alone start from the built design.
+     - (29) ``sizing::search`` sweeps a coarse part of the 8.3-million-point grid and refines around the best points, or around the nearest refusals while it has no candidate (tests/search.rs, against the whole sweep on stand-in scores). ``make from-design`` builds guard_ring_dropped and startup_removed from design/. The design file's ``[grid]`` table flags a choice on a bound (none today).
+   * - A resistance from each terminal to the others counts the route twice or misses it.
+     - Bandwidth read 8 to 11% high, or low
+     - Each signal net a tree: one node an array, the route once between them, each device terminal's stubs and strap to its array.
+     - (30) ``resistance::trees`` writes the tree of every net into the estimate (tests/resistance.rs: a strap and a via array against a hand calculation, and a route counted twice, which fails). Pass 2 scales stubs by 1/units and straps by length (tests/pass2.rs). The model with 100 Ω on ``x`` moves Zt as a linear ngspice deck of the same elements does; the test holds the change within 2% and the band edge's shift within 5% (tests/wires.rs).
+   * - The rail drop was applied at M4 and not at MREF, which shares its strap.
+     - verify fails, false headroom at slow_cold
+     - Rails as resistor networks with every DC current, the drops applied at every device that carries current.
+     - (31) The model solves the rails and the trees of ``x``, ``out`` and ``t`` with every device's current at each operating point. ``morgm verify`` holds the predicted sources of M4 and MREF at slow to the extracted core's operating point within 2 mV (tests/verify.rs, a case just past each end).
+   * - Nothing caught a factor of two in the resistance estimate.
+     - A wrong unit passes
+     - The ``in`` port to M1's gates and M1's sources to the ``vss`` port held to Magic's extraction within 0.67 to 1.5.
+     - (32) ``morgm resistance`` in ``make wiring``: 12.84 against 12.89 Ω and 1.05 against 1.15 Ω on the core of the run named in the README (tests/resistance.rs, cases at 0.669 and 1.501).
+   * - The headroom rule on vdss sits on the row's limit.
+     - Headroom row flips on extraction
+     - 60 mV over vdss, solved with the rails' drops and the drop along ``t``.
+     - (33) Partly. The tables carry vdss and the rule is VDS − vdss with the drops, but at 50 mV: with 60 mV no grid point keeps the block's bandwidth row on its schematic (morgm:sizing:headroom_guard in signoff/pending; doc/tia_core.md, section Sizing).
+   * - CF was still chosen at the fast-hot crossing, which has no table.
+     - A silent skip
+     - CF at the three corners and slow_cold; fast-hot measured on the benches.
+     - (34) RF and CF are chosen on the library's corners, tt, slow, fast and slow_cold (tests/search.rs). The fast-hot rows on the core bench wait on the crossings issue.

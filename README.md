@@ -55,29 +55,32 @@ With six lengths `morgm gmid` took 2.3 s on 8 cores, 6.9 s with `--jobs 2` under
 
 `morgm size` reads the binding rows of signoff/tia.limits.toml and the tables in tables/gmid, searches a fixed grid of Vb, M1, RD1, the pair and tail units and Iref, then sets RF for the transimpedance and CF for the peaking and the dip before the peak, and writes build/pass1/design.toml with the sizes, the operating point and the predicted figures at tt, slow, fast and both crossings. The junctions of the wells on `t` and `nd` come from tables/wells.csv, the wells that the tiler draws at every pair unit of the grid. It also writes one schematic test deck a corner into tests/cases/tia_core/. `morgm size --estimate build/pass1/layout/tia_core.parasitics.json --netlist build/pass1/netlist/tia_core.spice --tables tables/gmid/extracted --out build/design/tia.toml` is pass 2, which reads the estimate of pass 1's layout in place of the allowance and stops on an estimate that is missing, garbled, partial or of another netlist. With `--budget in=5,x=10,out=10,t=45` pass 2 is a trial that scales the wiring of each named net to at most its budget, each coupling by the smaller factor min(1, budget/total) of its two nets, and writes only its own `--out`; `make budget` runs it into build/budget/tia.toml and prints the predicted figures (doc/tia_core.md, section Sizing, subsection Wiring budgets). `morgm netlist --design DESIGN --pass TREE` writes TREE/netlist/tia_core.spice and TREE/netlist/bandgap.spice, one instance a unit, each array's part of the core as TREE/netlist/CELL.spice, and TREE/benches/design.inc with the design values that the testbenches hold the blocks to (the output DC level, vb, and Iref at each corner); the trees are build/pass1 and build. The chosen sizes, the figures and their comparison with ngspice are in doc/tia_core.md.
 
-The grid has six axes, 3,798,480 points in all:
+Pass 2 runs twice: first on pass 1's layout into build/pass2, then on the layout of that first run into build/design/tia.toml, because an estimate scaled far from the units it was drawn at reads each array's fixed wiring low (doc/tia_core.md, section Sizing). The search holds the block's bandwidth row on the schematic prediction at tt, slow and fast, and VDS − vdss of every device but MR to 50 mV with the rails' and the wiring's drops.
+
+The grid has six axes, 8,276,688 points in all:
 
 | quantity | range | fine step | coarse values |
 |---|---|---|---|
-| Vb | 0.20 to 0.34 V | 10 mV | 0.20, 0.26, 0.32, 0.34 V |
+| Vb | 0.18 to 0.34 V | 10 mV | 0.18, 0.24, 0.30, 0.34 V |
 | M1 | 7 to 20 units of 4 µm | 1 unit | 7, 13, 19, 20 |
-| RD1 | 0.8 to 2.4 kΩ | 100 Ω | 0.8, 1.4, 2.0, 2.4 kΩ |
+| RD1 | 0.8 to 2.8 kΩ | 100 Ω | 0.8, 1.4, 2.0, 2.6, 2.8 kΩ |
 | pair unit | 8 to 32 µm | 8, 10, 12, 16, then 4 µm | 8, 20, 32 µm |
-| tail unit | 16 to 64 µm | 8 µm | 16, 48, 64 µm |
-| Iref | 120 to 300 µA | 10 µA | 120, 180, 240, 300 µA |
+| tail unit | 8 to 64 µm | 8, 12, 16, then 8 µm | 8, 32, 64 µm |
+| Iref | 80 to 300 µA | 10 µA | 80, 140, 200, 260, 300 µA |
 
-That is too many to size one by one, so the search sweeps the coarse values first (every sixth step of Vb, M1, RD1 and Iref, every fourth of the two units, and the last step of each axis, 2,304 points). It then refines around the 20 best points found so far, ranked by the coarse bandwidth with grid order breaking ties. Around each it sweeps every point whose step on each axis is the point's own or 4 steps to either side, held to the axis's ends, and it repeats this until the 20 best have no such point left unswept. The same follows at 2 steps and at 1 step. The 24 best swept points are predicted in full as before. Each round's results are gathered by grid index before the next round is chosen, so the answer does not depend on `--jobs`. `morgm size --whole-grid` sweeps every point instead. On 3530310 it took 15 min for pass 1 and 16 min for pass 2 with four workers on cores 4 to 7, and wrote both design files as the search does, but for the search's counts. A plainer plan, every fourth step and then one step around the best 16, chose another design in pass 2 that was about 1% narrower.
+That is too many to size one by one, so the search sweeps the coarse values first (every sixth step of Vb, M1, RD1 and Iref, every fourth of the two units, and the last step of each axis, 3,600 points). It then refines around the 20 best points found so far, ranked by the coarse bandwidth with grid order breaking ties. While no point has met every rule, it refines instead around the refused points that came nearest their first broken rule, which pass 2 needs because no coarse point keeps every rule with the drops. Around each it sweeps every point whose step on each axis is the point's own or 4 steps to either side, held to the axis's ends, and it repeats this until the 20 best have no such point left unswept. The same follows at 2 steps and at 1 step. The 24 best swept points are predicted in full as before. Each round's results are gathered by grid index before the next round is chosen, so the answer does not depend on `--jobs`. `morgm size --whole-grid` sweeps every point instead; on 3530310, with the earlier grid and model, it wrote both design files as the search does.
 
-The time of `morgm size` on 3530310, as the Makefile runs it and with the bandgap's four VBE runs included, while other work ran on this machine:
+The time of `morgm size` on this commit, with the bandgap's four VBE runs included, measured one after another on an idle machine:
 
-| pass | 8 cores | 2 cores (`taskset -c 0,1`, `--jobs 2`) |
+| run | 8 cores | 2 cores (`taskset -c 0,1`, `--jobs 2`) |
 |---|---|---|
-| pass 1, 36,694 points swept | 5.5 s | 19.2 s |
-| pass 2, 32,849 points swept | 5.6 s | 19.2 s |
+| pass 1 | 14.9 s | 41.0 s |
+| pass 2, first run | 23.9 s | 73.2 s |
+| pass 2, final run | 19.6 s | 65.4 s |
 
-Most of it goes to the DC operating points. RF and CF are sized only at the points that keep the DC rules (1,410 in pass 2), which take about a fifth of pass 2's time.
+Both runs of pass 2 exceed the 60 s that a pass may take on 2 cores, because the model with the wiring's resistance has about 56 nodes where it had 7 and solves the drops at every operating point (morgm:sizing:time in signoff/pending).
 
-The design file's `[grid]` table gives, for each swept quantity, its range on the grid, the chosen value and its bound, which is `lower`, `upper` or `inside`. Both passes choose inside on every axis: pass 1 Vb 0.26 V, M1 11 units, RD1 1.4 kΩ, pair unit 16 µm, tail unit 32 µm and Iref 150 µA, and pass 2 Vb 0.23 V, M1 12 units, RD1 1.8 kΩ, pair unit 16 µm, tail unit 40 µm and Iref 200 µA. These are the designs that the earlier grid (Vb 0.22 to 0.30 V, M1 7 to 12 units, RD1 1.0 to 2.0 kΩ, pair unit 8 to 16 µm, tail unit 24 to 48 µm, Iref 120 to 200 µA) chose, where pass 2 sat on the upper bound of M1 and of the pair unit. No point outside the earlier grid sizes wider in either pass.
+The design file's `[grid]` table gives, for each swept quantity, its range on the grid, the chosen value and its bound, which is `lower`, `upper` or `inside`. Every run chooses inside on every axis: pass 1 Vb 0.24 V, M1 11 units, RD1 1.6 kΩ, pair unit 16 µm, tail unit 24 µm and Iref 160 µA, and pass 2 Vb 0.21 V, M1 12 units, RD1 2.3 kΩ, pair unit 10 µm, tail unit 16 µm and Iref 120 µA. The grid reached its size in three steps, each because pass 2 chose a bound of the one before.
 
 ## TIA block and its testbenches
 
@@ -95,7 +98,7 @@ The testbenches benches/bandgap.sp and benches/startup.sp are plain ngspice deck
 
 ## Flow
 
-The steps run twice, in pass 1's tree build/pass1 and in pass 2's tree build, and every path below is of a tree; `--pass` names it.
+The steps run three times, in pass 1's tree build/pass1, in the first run of pass 2's tree build/pass2 and in the final tree build, and every path below is of a tree; `--pass` names it.
 
 1. `morgm size` writes build/pass1/design.toml (pass 1) or build/design/tia.toml (pass 2), and `morgm netlist` the netlists of the core, the bandgap and the block. The TIA and bandgap modules make each design as one list of instances, and the netlister writes any such list.
 2. `morgm netlist` also writes each array's part of the core, from layout/arrays.toml, which names only the devices, pattern and ring of each array.

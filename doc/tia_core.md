@@ -20,76 +20,78 @@ Pass 2's core, with pass 1's choice where it differs (design/design.toml and des
 
 | device | units | unit size | pass 1 |
 |---|---|---|---|
-| M1 | 14 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 56 µm | 12 units |
-| RD1 | 2 segments | rppd w 1.5 µm, l 7.58 µm | w 2.0 µm, l 7.08 µm |
+| M1 | 12 | sg13_lv_nmos w 4 µm, 2 fingers, L 0.13 µm, W 48 µm | 11 units |
+| RD1 | 2 segments | rppd w 1.7 µm, l 7.3 µm | w 2.4 µm, l 7.15 µm |
 | M2, M3 | 4 each | sg13_lv_pmos w 10 µm, 5 fingers, L 0.13 µm, W 40 µm each | w 16 µm |
-| RD2 | 1 segment | rppd w 1.8 µm, l 7.34 µm | w 2.4 µm, l 7.76 µm |
+| RD2 | 1 segment | rppd w 1.8 µm, l 7.65 µm | 2 segments, w 2.4 µm, l 3.89 µm |
 | RF | 1 segment | rppd w 1.0 µm, l 2.35 µm | l 2.55 µm |
-| CF | 1 | cap_cmim 10.5 × 10.5 µm | 9 × 9 µm |
+| CF | 1 | cap_cmim 10 × 10 µm | 8.5 × 8.5 µm |
 | M4 | 8 | sg13_lv_pmos w 16 µm, 8 fingers, L 0.13 µm, W 128 µm | w 24 µm |
 | MREF | 1 | as one unit of M4 | |
 | MR | 1 | as one unit of M3 | |
-| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.00 pF at the least | 43 |
-| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.16 pF at the least | 10 |
+| CVB | 44 | sg13_lv_nmos w 20 µm, 10 fingers, L 1 µm, gate on vb; 2.00 pF at the least | 42 |
+| CNB | 11 | sg13_lv_pmos w 20 µm, 10 fingers, L 1 µm, gate on nb; 2.17 pF at the least | 10 |
 | ML | 1 | sg13_lv_nmos w 5 µm, 2 fingers, L 0.13 µm | |
 
-Vb is 0.20 V and Iref 120 µA at tt in pass 2, and 0.23 V and 160 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
+Vb is 0.21 V and Iref 120 µA at tt in pass 2, and 0.24 V and 160 µA in pass 1. Every rppd segment is straight, and the rppd widths carry the largest corner current at no more than 0.3 mA per µm.
 
 ## Operating point
 
-Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (120.0 µA at tt, 105.5 µA at slow, 138.7 µA at fast, 105.5 µA at slow_cold), and with the DC drops of the rails and of the wiring of `x`, `out` and `t` at every device terminal (section Wiring resistance). slow_cold is the slow-cold crossing (ss, −40 °C, 1.14 V).
+Pass 2's operating point, solved from the extracted form's tables at each corner with Iref at the bandgap's predicted value (119.9 µA at tt, 105.4 µA at slow, 138.6 µA at fast, 105.4 µA at slow_cold), and with the DC drops of the rails and of the wiring of `x`, `out` and `t` at every device terminal (section Wiring resistance). slow_cold is the slow-cold crossing (ss, −40 °C, 1.14 V).
 
 | node or current | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| x (V) | 0.228 | 0.246 | 0.213 | 0.277 |
-| in, out (V) | 0.528 | 0.545 | 0.521 | 0.602 |
-| t (V) | 0.822 | 0.861 | 0.797 | 0.920 |
-| nb (V) | 0.640 | 0.539 | 0.725 | 0.479 |
-| nd (V) | 0.832 | 0.850 | 0.840 | 0.890 |
-| ID1 (mA) | 0.355 | 0.296 | 0.425 | 0.290 |
-| M3 (mA) | 0.471 | 0.441 | 0.517 | 0.495 |
-| ML (mA) | 0.067 | 0.055 | 0.076 | 0.048 |
+| x (V) | 0.240 | 0.257 | 0.225 | 0.286 |
+| in, out (V) | 0.549 | 0.565 | 0.542 | 0.620 |
+| t (V) | 0.833 | 0.872 | 0.808 | 0.930 |
+| nb (V) | 0.639 | 0.538 | 0.724 | 0.478 |
+| nd (V) | 0.840 | 0.859 | 0.846 | 0.899 |
+| ID1 (mA) | 0.410 | 0.342 | 0.492 | 0.336 |
+| M3 (mA) | 0.470 | 0.439 | 0.516 | 0.490 |
+| ML (mA) | 0.083 | 0.068 | 0.096 | 0.061 |
 
-Headroom is VDS − vdss in mV, where vdss is the model's own saturation voltage, read from the gm/ID tables at the device's bias as the headroom row reads it from the model. The row asks for 50 mV, and sizing holds 60 mV, 10 mV of guard. The least of every device but MR is 60.2 mV (M3 at fast).
+Headroom is VDS − vdss in mV, where vdss is the model's own saturation voltage, read from the gm/ID tables at the device's bias as the headroom row reads it from the model. Sizing holds the row's 50 mV with the search's 1/R estimate of Iref. The least of every device but MR is 49.9 mV (M3 at fast), with the bandgap's Iref, which sizing does not check again.
 
 | device | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| M1 | 73 | 91 | 67 | 153 |
-| M2 | 608 | 648 | 590 | 764 |
-| M3 | 64 | 78 | 60 | 116 |
-| M4 | 189 | 82 | 290 | 64 |
-| MREF | 179 | 93 | 247 | 94 |
-| MR | −33 | 87 | −114 | 233 |
-| ML | 1044 | 984 | 1112 | 1015 |
+| M1 | 76.5 | 94.7 | 68.8 | 153.5 |
+| M2 | 619.4 | 659.2 | 601.2 | 772.8 |
+| M3 | 53.4 | 68.3 | 49.9 | 107.4 |
+| M4 | 177.9 | 70.7 | 278.7 | 53.2 |
+| MREF | 171.7 | 83.7 | 240.9 | 83.8 |
+| MR | −23.7 | 97.3 | −105.1 | 243.3 |
+| ML | 1035.1 | 975.9 | 1101.8 | 1006.5 |
 
 MR breaks the rule at tt and fast, and no grid point keeps it. Its margin is close to vb + VTH − V(nb), independent of its width, so it shrinks as the supply rises and the PMOS threshold falls, while M4 needs vb low at slow_cold (morgm:sizing:headroom_mr in signoff/pending).
 
 ## Predicted figures
 
-Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junctions of the wells on `t` and `nd`. Pass 2's replaces the allowance by the tiler's estimate of its own first run's layout, capacitance and resistance, scaled to the units drawn (section Sizing).
+Pass 1's prediction includes 50 fF at `in`, a wiring allowance of 10 fF on each of `in`, `x` and `out` and 15 fF on `t`, a 64 kΩ source resistance at vb, and the kit's ddnwpsub junctions of the wells on `t` and `nd`. Pass 2's replaces the allowance by the tiler's estimate of its own first run's layout, capacitance and resistance, scaled to the units drawn (section Sizing). The schematic figure is the same sizes without wiring, as the block's testbenches measure it.
 
 | figure | pass | tt | slow | fast | slow_cold | limit |
 |---|---|---|---|---|---|---|
-| Zt (dBΩ) | 1 | 55.78 | 56.43 | 55.17 | 56.81 | ≥ 54 |
-| Zt (dBΩ) | 2 | 55.27 | 55.82 | 54.82 | 56.37 |  |
-| bandwidth (GHz) | 1 | 4.98 | 4.39 | 5.80 | 4.80 | ≥ 5 |
-| bandwidth (GHz) | 2 | 4.36 | 3.86 | 5.06 | 4.19 |  |
-| peaking (dB) | 1 | 0.61 | 0.59 | 0.81 | 0.44 | ≤ 1.5 |
-| peaking (dB) | 2 | 0.71 | 0.92 | 0.67 | 0.74 |  |
-| dip before the peak (dB) | 1 | −0.96 | −1.03 | −0.89 | −1.56 | ≥ −2 |
-| dip before the peak (dB) | 2 | −1.25 | −1.16 | −1.37 | −1.87 |  |
-| input noise (pA/√Hz) | 1 | 9.09 | 9.43 | 8.42 | 7.69 | ≤ 15 |
-| input noise (pA/√Hz) | 2 | 9.54 | 10.04 | 8.65 | 8.05 |  |
-| supply current, core (mA) | 1 | 2.038 | 1.741 | 2.415 | 1.702 | ≤ 4 with the bandgap |
-| supply current, core (mA) | 2 | 1.509 | 1.289 | 1.786 | 1.255 |  |
-| output DC level (V) | 1 | 0.5591 | 0.5751 | 0.5520 | 0.6299 |  |
-| output DC level (V) | 2 | 0.5282 | 0.5447 | 0.5212 | 0.6024 |  |
+| Zt (dBΩ) | 1 | 55.73 | 56.38 | 55.12 | 56.77 | ≥ 54 |
+| Zt (dBΩ) | 2 | 55.19 | 55.74 | 54.73 | 56.31 |  |
+| bandwidth (GHz) | 1 | 5.19 | 4.56 | 6.05 | 5.02 | ≥ 5 |
+| bandwidth (GHz) | 2 | 4.63 | 4.10 | 5.38 | 4.47 |  |
+| bandwidth on the schematic (GHz) | 1 | 5.75 | 5.06 | 6.69 | 5.56 | ≥ 5 |
+| bandwidth on the schematic (GHz) | 2 | 5.66 | 5.05 | 6.50 | 5.41 |  |
+| peaking (dB) | 1 | 0.71 | 0.64 | 0.94 | 0.52 | ≤ 1.5 |
+| peaking (dB) | 2 | 0.85 | 1.02 | 0.88 | 0.96 |  |
+| dip before the peak (dB) | 1 | −0.75 | −0.82 | −0.67 | −1.32 | ≥ −2 |
+| dip before the peak (dB) | 2 | −1.12 | −1.06 | −1.22 | −1.74 |  |
+| input noise (pA/√Hz) | 1 | 9.02 | 9.36 | 8.36 | 7.62 | ≤ 15 |
+| input noise (pA/√Hz) | 2 | 9.42 | 9.90 | 8.56 | 7.94 |  |
+| supply current, core (mA) | 1 | 2.140 | 1.825 | 2.539 | 1.787 | ≤ 4 with the bandgap |
+| supply current, core (mA) | 2 | 1.578 | 1.347 | 1.868 | 1.312 |  |
+| output DC level (V) | 1 | 0.5780 | 0.5936 | 0.5713 | 0.6465 |  |
+| output DC level (V) | 2 | 0.5486 | 0.5648 | 0.5415 | 0.6201 |  |
 
-The design value of the output DC level is pass 2's tt figure, 0.5282 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
-- Zt 0.32 dB over the 0.5 dB guard band at fast (54.82 dBΩ), the least.
-- Bandwidth −1.14 GHz at slow (3.86 GHz), short of the row.
-- Peaking 0.92 dB at slow, inside the 1.0 dB that sizing holds.
-- Noise 5.0 pA/√Hz under the limit at slow.
+The design value of the output DC level is pass 2's tt figure, 0.5486 V, which `morgm netlist` writes into build/benches/design.inc. Against the specification, pass 2 keeps:
+- Zt 0.23 dB over the 0.5 dB guard band at fast (54.73 dBΩ), the least.
+- Bandwidth −0.90 GHz at slow (4.10 GHz), short of the row, and +0.05 GHz on the schematic at slow, which sizing holds to the row.
+- Peaking 1.02 dB at slow, 0.02 dB past the 1.0 dB that sizing holds, because the final figures take the bandgap's Iref, which the search does not know.
+- Noise 5.1 pA/√Hz under the limit at slow.
 
 ## The pair's n-well junction
 
@@ -113,13 +115,13 @@ While the coarse part holds no candidate, the fine grid is searched around the r
 
 | run | coarse points | refined points | sized | chosen |
 |---|---|---|---|---|
-| pass 1 | 3,600 | 45,874 | 901 | Vb 0.23 V, Iref 160 µA, M1 12, pair unit 16 µm, tail unit 24 µm |
-| pass 2, first run (pass 1's layout) | 3,600 | 28,942 | 357 | Vb 0.22 V, Iref 120 µA, M1 14, pair unit 12 µm, tail unit 16 µm |
-| pass 2, final run (the first run's layout) | 3,600 | 16,046 | 333 | Vb 0.20 V, Iref 120 µA, M1 14, pair unit 10 µm, tail unit 16 µm |
+| pass 1 | 3,600 | 50,714 | 1,544 | Vb 0.24 V, Iref 160 µA, M1 11, pair unit 16 µm, tail unit 24 µm |
+| pass 2, first run (pass 1's layout) | 3,600 | 30,814 | 1,260 | Vb 0.21 V, Iref 120 µA, M1 12, pair unit 10 µm, tail unit 16 µm |
+| pass 2, final run (the first run's layout) | 3,600 | 23,923 | 1,072 | the same |
 
-Every choice lies inside its range on all six axes. The grid reached this size in three steps, each because pass 2 chose a bound: Vb 0.20 V and RD1 2.4 kΩ on the grid of 0.20 to 0.34 V and 0.8 to 2.4 kΩ, then Iref 120 µA and the 16 µm tail unit once those were widened. Under the headroom rule of 60 mV over vdss with the drops, the points left are those of low current, and the bandwidth falls with them (section Core layout).
+Every choice lies inside its range on all six axes. The grid reached this size in three steps, each because pass 2 chose a bound: Vb 0.20 V and RD1 2.4 kΩ on the grid of 0.20 to 0.34 V and 0.8 to 2.4 kΩ, then Iref 120 µA and the 16 µm tail unit once those were widened. Under the headroom rule on vdss with the drops, the points left are those of low current, and the bandwidth falls with them. With the planned 10 mV of guard (60 mV over vdss) no point keeps the block's bandwidth row on its schematic at slow, even among 400 finalists, so sizing holds the row's own 50 mV and requires the schematic prediction to meet 5 GHz at tt, slow and fast (morgm:sizing:headroom_guard in signoff/pending). With the guard, pass 2 had chosen Vb 0.20 V, Iref 120 µA, 14 units of M1, a 10 µm pair unit and a 16 µm tail unit, whose extracted core gave 3.79 GHz at slow and whose schematic gave 4.73 GHz there.
 
-Pass 2 runs twice. Its first run reads pass 1's layout, and on this design it moved the pair unit from 16 to 12 µm and the tail unit from 24 to 16 µm. Scaled by drawn length, the pass-1 estimate then read `out` at 25.22 fF where the layout of that design drew 28.56 fF, 13% more, because part of each array's wiring (the risers and exits) does not shrink with its units, and `morgm core --design` failed. The final run reads the layout of the first run, which lies near its own choice, and its layout passes the 10% check.
+Pass 2 runs twice. Its first run reads pass 1's layout. On the design with the 10 mV guard, a single run moved the pair unit from 16 to 12 µm and the tail unit from 24 to 16 µm, and the pass-1 estimate scaled by drawn length read `out` at 25.22 fF where the layout of that design drew 28.56 fF, 13% more, because part of each array's wiring (the risers and exits) does not shrink with its units, and `morgm core --design` failed. The final run reads the layout of the first run, which lies near its own choice, and its layout passes the 10% check.
 
 The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing corner like slow_cold, and left out. With it, and under the earlier rule of 50 mV over 2·ID/gm, 455 of the 500 points that kept the DC rules broke the headroom rule at fast_hot, 431 of them by M3 and 24 by M1 (a trial run of pass 1 with the refusals counted by device), pass 2 kept one point (Iref 120 µA, pair unit 10 µm, tail unit 40 µm), the extracted core gave 3.40 GHz at slow, the block's schematic fell to 4.45 GHz at slow, and the bandgap sized for it failed to start at fast in one of ten mismatch samples. The crossing stays open as morgm:sizing:fast_hot in signoff/pending, and neither form of the gm/ID tables holds it yet.
 
