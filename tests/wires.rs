@@ -192,7 +192,7 @@ fn shift(shifts: &Shifts, device: &str, terminal: &str) -> f64 {
 }
 
 #[test]
-fn the_drops_of_a_rail_and_of_t_by_hand() {
+fn the_drops_of_a_rail_and_of_t_by_ohms_law() {
     let resistance: Resistance = [("vdd".to_string(), vdd_tree(1.0, 4.0)), ("t".to_string(), t_tree())].into_iter().collect();
     let drops = Drops::new(&resistance, |_| true).unwrap();
     let mut currents = [0.0; wires::TERMINALS.len()];
@@ -203,11 +203,11 @@ fn the_drops_of_a_rail_and_of_t_by_hand() {
     // vdd: 2 mA through the port's 2 Ohm puts the tail's strap 4 mV down, and 0.9 mA through
     // 3 Ohm RD1's 2.7 mV further; each branch adds its own current times its own resistance
     for (device, terminal, volts) in [("M4", "s", -5.0e-3), ("MREF", "s", -4.4e-3), ("CNB", "s", -4.0e-3), ("RD1", "1", -7.0e-3), ("ML", "d", -7.3e-3)] {
-        assert!((shift(&shifts, device, terminal) - volts).abs() < 1e-12, "{device}.{terminal}: {} V, by hand {volts} V", shift(&shifts, device, terminal));
+        assert!((shift(&shifts, device, terminal) - volts).abs() < 1e-12, "{device}.{terminal}: {} V, by Ohm's law {volts} V", shift(&shifts, device, terminal));
     }
     // t, from M4's drain: 1 mA through 0.5 and 2 Ohm, then each source's current through its branch
     for (device, terminal, volts) in [("M4", "d", 0.0), ("M2", "s", -2.9e-3), ("M3", "s", -3.4e-3)] {
-        assert!((shift(&shifts, device, terminal) - volts).abs() < 1e-12, "{device}.{terminal}: {} V, by hand {volts} V", shift(&shifts, device, terminal));
+        assert!((shift(&shifts, device, terminal) - volts).abs() < 1e-12, "{device}.{terminal}: {} V, by Ohm's law {volts} V", shift(&shifts, device, terminal));
     }
 }
 
@@ -225,16 +225,16 @@ fn the_operating_point_biases_each_device_at_its_own_terminals() {
     let point = solve(vdd_tree(1.0, 4.0));
     let volts = |name: &str| point.terminals[name];
 
-    // the drops by hand from the point's own currents, within the 0.1 mV the iteration leaves
+    // the drops by Ohm's law from the point's own currents, within the 0.1 mV the iteration leaves
     let mref = point.device("MREF").id;
     let strap = vdd - 2.0 * (point.iss + mref + point.id1 + point.iml);
-    for (name, by_hand) in [("M4.s", strap - 1.0 * point.iss), ("MREF.s", strap - 4.0 * mref), ("RD1.1", strap - 3.0 * (point.id1 + point.iml) - 0.5 * point.id1)] {
-        assert!((volts(name) - by_hand).abs() < tia::DROPS_SETTLED_V, "{name}: {} V, by hand {by_hand} V", volts(name));
+    for (name, expected) in [("M4.s", strap - 1.0 * point.iss), ("MREF.s", strap - 4.0 * mref), ("RD1.1", strap - 3.0 * (point.id1 + point.iml) - 0.5 * point.id1)] {
+        assert!((volts(name) - expected).abs() < tia::DROPS_SETTLED_V, "{name}: {} V, by Ohm's law {expected} V", volts(name));
     }
     let (i2, i3) = (point.device("M2").id, point.device("M3").id);
     let pair = volts("M4.d") - (0.5 + 2.0) * point.iss;
-    for (name, by_hand) in [("M2.s", pair - 1.0 * i2), ("M3.s", pair - 1.5 * i3)] {
-        assert!((volts(name) - by_hand).abs() < tia::DROPS_SETTLED_V, "{name}: {} V, by hand {by_hand} V", volts(name));
+    for (name, expected) in [("M2.s", pair - 1.0 * i2), ("M3.s", pair - 1.5 * i3)] {
+        assert!((volts(name) - expected).abs() < tia::DROPS_SETTLED_V, "{name}: {} V, by Ohm's law {expected} V", volts(name));
     }
     assert_eq!(volts("M4.d"), point.vt, "vt is M4's drain");
 
