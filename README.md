@@ -127,13 +127,12 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 | run | cores | time |
 |---|---|---|
-| .ci/run on a clean clone of c5dfdc1, empty HOME | 8 | 510 s |
-| the same under `taskset -c 0,1` | 2 | 1076 s |
-| .ci/run on a clean clone of 1772d6b, empty HOME | 8 | 555 s |
-| the same under `taskset -c 0,1` | 2 | 1210 s |
+| .ci/run on a clean clone of cba9e0c, empty HOME, under `taskset -c 2-7` | 6 | 580 s |
+| .ci/run on a clean clone of 4204f3b, empty HOME, under `taskset -c 2-7` | 6 | 602 s |
+| the same under `taskset -c 0,1`, at the same time | 2 | 1091 s |
 
 The times of earlier commits are in doc/ci.md.
 
-1772d6b draws the core again for its fast nodes (doc/tia_core.md, section Redrawn for the fast nodes), adds `make wiring`'s budgets, the core_rail_drop row and two units of Q1 in the bandgap. Both runs ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth and core_rail_drop, which signoff/pending lists, and `morgm verify` found every figure inside its band. The faults took 332 s of the 8-core run and 596 s of the 2-core run. During the 2-core run nothing else ran on this machine but document edits. c5dfdc1 only merges duplicated helpers of the tiler, router and estimate; its GDS, LEF and estimates are byte-equal to those of 1772d6b, and its runs ended alike (faults 313 s on 8 cores and 512 s on 2).
+4204f3b puts the wiring's resistance into the estimate and the model and sizes on the widened grid (doc/tia_core.md, section Sizing). Its two runs ran at the same time, one on cores 2 to 7 and one on cores 0 and 1, so the first is a 6-core figure and the two shared the machine. Both ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 254 s of the 6-core run and 314 s of the 2-core run. cba9e0c changes only documents, a pending row's reason and the message strings of one test; its run on cores 2 to 7 ended alike (faults 264 s). No 8-core run was made of either commit.
 
-The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells, and the figures of doc/tia.md, doc/tia_core.md, doc/predictions.md and doc/design_review.rst named "signoff run" or "the signoff run of the CI section", come from the 8-core run of 1772d6b; a figure named with another commit comes from that commit's run.
+The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells, and the figures of doc/tia.md and of doc/tia_core.md's sections on the arrays and the core layout named "signoff run" or "the signoff run of the CI section", come from the 8-core run of 1772d6b. doc/predictions.md, the design figures of doc/tia_core.md (sections Sizes to Sizing) and signoff/pending come from 4204f3b and its runs; a figure named with another commit comes from that commit's run.
