@@ -1,4 +1,4 @@
-use crate::gmid::{Column, Table};
+use crate::gmid::{Column, Row, Table};
 use crate::limits::Corner;
 
 /// A MOS device at one bias: SI units, magnitudes, the whole device.
@@ -34,19 +34,48 @@ impl Mos {
 /// linearly to zero. Both only steer the operating-point search, and a point that settles
 /// below the first VDS breaks the headroom rule anyway.
 pub fn mos(table: &Table, w_um: f64, l: f64, vgs: f64, vds: f64) -> Result<Mos, String> {
+    let row = bias_row(table, l, vgs, vds, &Column::ALL)?;
+    let (id, gm, gds) = drive(table, &row, w_um, vgs, vds);
+    let per_um = |column: Column| row.get(column) * w_um;
+    Ok(Mos {
+        id,
+        gm,
+        gds,
+        cgg: per_um(Column::Cgg) * 1e-15,
+        cgd: per_um(Column::Cgd) * 1e-15,
+        cdg: per_um(Column::Cdg) * 1e-15,
+        cdd: per_um(Column::Cdd) * 1e-15,
+        sid: per_um(Column::Sid) * 1e-24,
+        vgs,
+        vds,
+        vdss: row.get(Column::Vdss),
+    })
+}
+
+/// The drain current alone, as `mos` gives it. The operating-point search calls it at every
+/// step of its roots, where the other columns are not needed.
+pub fn mos_current(table: &Table, w_um: f64, l: f64, vgs: f64, vds: f64) -> Result<f64, String> {
+    let row = bias_row(table, l, vgs, vds, &[Column::Id, Column::GmId, Column::GdsId])?;
+    Ok(drive(table, &row, w_um, vgs, vds).0)
+}
+
+const TOP_VGS: f64 = 1.2;
+
+/// The table's row at a bias held inside its VGS and VDS.
+fn bias_row(table: &Table, l: f64, vgs: f64, vds: f64, columns: &[Column]) -> Result<Row, String> {
+    let drains = table.drains();
+    table.columns_at_vgs(l, vds.clamp(drains[0], drains[drains.len() - 1]), vgs.clamp(0.0, TOP_VGS), columns)
+}
+
+/// ID, gm and gds of the whole device from its row, carried on past the table's VGS and VDS.
+fn drive(table: &Table, row: &Row, w_um: f64, vgs: f64, vds: f64) -> (f64, f64, f64) {
     let drains = table.drains();
     let (first, last) = (drains[0], drains[drains.len() - 1]);
-    let inside = vds.clamp(first, last);
-    let top = 1.2;
-    let gate = vgs.clamp(0.0, top);
-    let row = table.at_vgs(l, inside, gate)?;
-    let per_um = |column: Column| row.get(column) * w_um;
-
-    let mut id = per_um(Column::Id) * 1e-6;
+    let mut id = row.get(Column::Id) * w_um * 1e-6;
     let mut gm = row.get(Column::GmId) * id;
     let mut gds = row.get(Column::GdsId) * id;
-    if vgs > top {
-        id += gm * (vgs - top);
+    if vgs > TOP_VGS {
+        id += gm * (vgs - TOP_VGS);
     } else if vgs < 0.0 {
         let scale = (row.get(Column::GmId) * vgs).exp();
         id *= scale;
@@ -63,25 +92,13 @@ pub fn mos(table: &Table, w_um: f64, l: f64, vgs: f64, vds: f64) -> Result<Mos, 
         id *= scale;
         gm *= scale;
     }
-    Ok(Mos {
-        id,
-        gm,
-        gds,
-        cgg: per_um(Column::Cgg) * 1e-15,
-        cgd: per_um(Column::Cgd) * 1e-15,
-        cdg: per_um(Column::Cdg) * 1e-15,
-        cdd: per_um(Column::Cdd) * 1e-15,
-        sid: per_um(Column::Sid) * 1e-24,
-        vgs,
-        vds,
-        vdss: row.get(Column::Vdss),
-    })
+    (id, gm, gds)
 }
 
 /// Gate capacitance of a MOS capacitor (drain, source and bulk on one node) at its gate bias.
 /// The table's lowest VDS stands in for zero.
 pub fn mos_capacitor(table: &Table, w_um: f64, l: f64, vgs: f64) -> Result<f64, String> {
-    let row = table.at_vgs(l, table.drains()[0], vgs.clamp(0.0, 1.2))?;
+    let row = table.at_vgs(l, table.drains()[0], vgs.clamp(0.0, TOP_VGS))?;
     Ok(row.get(Column::Cgg) * w_um * 1e-15)
 }
 

@@ -514,6 +514,12 @@ impl Table {
 
     /// Every column at a VGS, L and VDS inside the table, linear in each of the three.
     pub fn at_vgs(&self, l: f64, vds: f64, vgs: f64) -> Result<Row, String> {
+        self.columns_at_vgs(l, vds, vgs, &Column::ALL)
+    }
+
+    /// Only the listed columns at a VGS, L and VDS inside the table, the others left at zero.
+    /// Each column is interpolated exactly as `at_vgs` does it.
+    pub fn columns_at_vgs(&self, l: f64, vds: f64, vgs: f64, columns: &[Column]) -> Result<Row, String> {
         let outside = |what: &str, value: f64, list: &[f64]| format!("{}: {what} {value} V or um lies outside the table's {} to {}", self.origin, list[0], list[list.len() - 1]);
         let (l_index, l_fraction) = bracket(&self.lengths, l).ok_or_else(|| outside("L", l, &self.lengths))?;
         let (v_index, v_fraction) = bracket(&self.drains, vds).ok_or_else(|| outside("VDS", vds, &self.drains))?;
@@ -529,11 +535,13 @@ impl Table {
                 if !(first..=last).contains(&vgs) {
                     return Err(format!("{}: VGS {vgs} V lies outside the table's {first} to {last} V", self.origin));
                 }
-                let above = rows.partition_point(|row| row.get(Column::Vgs) < vgs).clamp(1, rows.len() - 1);
+                let above = first_at_or_above(rows, vgs).clamp(1, rows.len() - 1);
                 let (a, b) = (&rows[above - 1], &rows[above]);
                 let fraction = (vgs - a.get(Column::Vgs)) / (b.get(Column::Vgs) - a.get(Column::Vgs));
-                for (slot, (low, high)) in values.iter_mut().zip(a.values.iter().zip(&b.values)) {
-                    *slot += weight * (low + fraction * (high - low));
+                for column in columns {
+                    let index = column.index();
+                    let (low, high) = (a.values[index], b.values[index]);
+                    values[index] += weight * (low + fraction * (high - low));
                 }
             }
         }
@@ -565,6 +573,23 @@ impl Table {
         let (a, b) = (branch[index].get(column), branch[index + 1].get(column));
         Ok(a + fraction * (b - a))
     }
+}
+
+/// The first row whose VGS is at least `vgs`, as a binary search finds it. The walk starts
+/// where evenly spaced rows would put it, which saves the search's scattered reads.
+fn first_at_or_above(rows: &[Row], vgs: f64) -> usize {
+    let vgs_of = |index: usize| rows[index].get(Column::Vgs);
+    let last = rows.len() - 1;
+    let span = vgs_of(last) - vgs_of(0);
+    let guess = if span > 0.0 { ((vgs - vgs_of(0)) / span * last as f64).ceil() } else { 0.0 };
+    let mut index = if guess.is_nan() { 0 } else { guess.clamp(0.0, last as f64) as usize };
+    while index > 0 && vgs_of(index - 1) >= vgs {
+        index -= 1;
+    }
+    while index <= last && vgs_of(index) < vgs {
+        index += 1;
+    }
+    index
 }
 
 /// The segment of a rising or falling list that holds x: its first index and x's fraction along it.

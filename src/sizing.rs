@@ -1003,28 +1003,35 @@ pub fn size_feedback(mut sizes: Sizes, points: &[OperatingPoint], library: &Libr
 
     // peaking falls as CF grows, so the least CF that holds it is found by bisection; a larger
     // CF only deepens the dip before the peak, so that CF must also hold the dip
-    let peaking_at = |sizes: &mut Sizes, cf_um: f64| -> Result<(f64, f64, f64), String> {
-        sizes.cf_um = cf_um;
-        coarse(sizes, points, library)
+    let mut swept: BTreeMap<usize, (f64, f64, f64)> = BTreeMap::new();
+    let mut peaking_at = |sizes: &mut Sizes, step: usize| -> Result<(f64, f64, f64), String> {
+        if let Some(&figures) = swept.get(&step) {
+            return Ok(figures);
+        }
+        sizes.cf_um = CF_UM[step];
+        let figures = coarse(sizes, points, library)?;
+        swept.insert(step, figures);
+        Ok(figures)
     };
     let (mut low, mut high) = (0, CF_UM.len() - 1);
-    let (_, worst, _) = peaking_at(&mut sizes, CF_UM[high])?;
+    let (_, worst, _) = peaking_at(&mut sizes, high)?;
     if worst > targets.peaking_db {
         return Ok(None);
     }
-    let (_, least, _) = peaking_at(&mut sizes, CF_UM[low])?;
+    let (_, least, _) = peaking_at(&mut sizes, low)?;
     if least <= targets.peaking_db {
         high = low;
     }
     while high - low > 1 {
         let middle = (low + high) / 2;
-        if peaking_at(&mut sizes, CF_UM[middle])?.1 <= targets.peaking_db {
+        if peaking_at(&mut sizes, middle)?.1 <= targets.peaking_db {
             high = middle;
         } else {
             low = middle;
         }
     }
-    let (bandwidth, _, dip) = peaking_at(&mut sizes, CF_UM[high])?;
+    let (bandwidth, _, dip) = peaking_at(&mut sizes, high)?;
+    sizes.cf_um = CF_UM[high];
     if dip < targets.dip_db {
         return Ok(None);
     }

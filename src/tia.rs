@@ -434,22 +434,26 @@ fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts, near: Option<&Operatin
     let (mr_d, mr_g, mr_s) = (s("MR", "d"), s("MR", "g"), s("MR", "s"));
     let (ml_d, ml_g, ml_s) = (s("ML", "d"), s("ML", "g"), s("ML", "s"));
     let (rd1_1, rd1_2, rd2_1, rd2_2) = (s("RD1", "1"), s("RD1", "2"), s("RD2", "1"), s("RD2", "2"));
-    let mref = |vnb: f64, vnd: f64| device::mos(pmos, wr, L, (vdd + mref_s) - (vnb + mref_g), (vdd + mref_s) - (vnd + mref_d));
-    let mr = |vnb: f64, vnd: f64| device::mos(pmos, wu, L, (vnd + mr_s) - (vb + mr_g), (vnd + mr_s) - (vnb + mr_d));
-    let m1 = |vout: f64, vx: f64| device::mos(nmos, w1, L, (vout + gate_1) - m1_s, (vx + m1_d) - m1_s);
+    // Each device's table, width, VGS and VDS; the roots read only its current
+    type Bias<'a> = (&'a Table, f64, f64, f64);
+    let current = |(table, w, vgs, vds): Bias| device::mos_current(table, w, L, vgs, vds);
+    let whole = |(table, w, vgs, vds): Bias| device::mos(table, w, L, vgs, vds);
+    let mref = |vnb: f64, vnd: f64| (pmos, wr, (vdd + mref_s) - (vnb + mref_g), (vdd + mref_s) - (vnd + mref_d));
+    let mr = |vnb: f64, vnd: f64| (pmos, wu, (vnd + mr_s) - (vb + mr_g), (vnd + mr_s) - (vnb + mr_d));
+    let m1 = |vout: f64, vx: f64| (nmos, w1, (vout + gate_1) - m1_s, (vx + m1_d) - m1_s);
     let rd1_current = |vx: f64| ((vdd + rd1_1) - (vx + rd1_2)) / rd1;
-    let m2 = |vx: f64, vt: f64| device::mos(pmos, wp, L, (vt + m2_s) - (vx + m2_g), (vt + m2_s) - m2_d);
-    let m3 = |vout: f64, vt: f64| device::mos(pmos, wp, L, (vt + m3_s) - (vb + m3_g), (vt + m3_s) - (vout + m3_d));
+    let m2 = |vx: f64, vt: f64| (pmos, wp, (vt + m2_s) - (vx + m2_g), (vt + m2_s) - m2_d);
+    let m3 = |vout: f64, vt: f64| (pmos, wp, (vt + m3_s) - (vb + m3_g), (vt + m3_s) - (vout + m3_d));
     let rd2_current = |vout: f64| ((vout + rd2_1) - rd2_2) / rd2;
-    let m4 = |vnb: f64, vt: f64| device::mos(pmos, wt, L, (vdd + m4_s) - (vnb + m4_g), (vdd + m4_s) - (vt + m4_d));
+    let m4 = |vnb: f64, vt: f64| (pmos, wt, (vdd + m4_s) - (vnb + m4_g), (vdd + m4_s) - (vt + m4_d));
 
     // MIRROR: MREF at Iref with MR holding nd
     let guess = |value: fn(&OperatingPoint) -> f64| near.map(value);
-    let nd_for = |vnb: f64| root_near(|vnd| Ok(mref(vnb, vnd)?.id - iref), guess(|point| point.vnd), 0.03, vnb, vdd, true, "the MREF current");
+    let nd_for = |vnb: f64| root_near(|vnd| Ok(current(mref(vnb, vnd))? - iref), guess(|point| point.vnd), 0.03, vnb, vdd, true, "the MREF current");
     let vnb = root_near(
         |vnb| {
             let vnd = nd_for(vnb)?;
-            Ok(mr(vnb, vnd)?.id - iref)
+            Ok(current(mr(vnb, vnd))? - iref)
         },
         guess(|point| point.vnb),
         0.02,
@@ -461,22 +465,22 @@ fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts, near: Option<&Operatin
     let vnd = nd_for(vnb)?;
 
     // CORE: out sets ID1, then x, then t through M3, and the tail must carry M2 and M3
-    let x_for = |vout: f64| root_near(|vx| Ok(m1(vout, vx)?.id - rd1_current(vx)), guess(|point| point.vx), 0.15, 0.0, vdd, true, "the M1 current");
-    let t_for = |vout: f64| root_near(|vt| Ok(m3(vout, vt)?.id - rd2_current(vout)), guess(|point| point.vt), 0.05, vout.max(vb), vdd, true, "the M3 current");
+    let x_for = |vout: f64| root_near(|vx| Ok(current(m1(vout, vx))? - rd1_current(vx)), guess(|point| point.vx), 0.15, 0.0, vdd, true, "the M1 current");
+    let t_for = |vout: f64| root_near(|vt| Ok(current(m3(vout, vt))? - rd2_current(vout)), guess(|point| point.vt), 0.05, vout.max(vb), vdd, true, "the M3 current");
     let balance = |vout: f64| -> Result<f64, String> {
         let (vx, vt) = (x_for(vout)?, t_for(vout)?);
-        let pair = m2(vx, vt)?.id + m3(vout, vt)?.id;
-        Ok(pair - m4(vnb, vt)?.id)
+        let pair = current(m2(vx, vt))? + current(m3(vout, vt))?;
+        Ok(pair - current(m4(vnb, vt))?)
     };
     let vout = root_near(balance, guess(|point| point.vout), 0.02, 0.2, vdd - 0.05, false, "the tail balance")?;
     let (vx, vt) = (x_for(vout)?, t_for(vout)?);
 
-    let m1 = m1(vout, vx)?;
-    let m2 = m2(vx, vt)?;
-    let m3 = m3(vout, vt)?;
-    let m4 = m4(vnb, vt)?;
-    let mref = mref(vnb, vnd)?;
-    let mr = mr(vnb, vnd)?;
+    let m1 = whole(m1(vout, vx))?;
+    let m2 = whole(m2(vx, vt))?;
+    let m3 = whole(m3(vout, vt))?;
+    let m4 = whole(m4(vnb, vt))?;
+    let mref = whole(mref(vnb, vnd))?;
+    let mr = whole(mr(vnb, vnd))?;
     let ml = device::mos(nmos, ML_UM, L, (vout + ml_g) - ml_s, (vdd + ml_d) - ml_s)?;
     let id1 = rd1_current(vx);
     let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, CAP_UNIT_UM, CAP_L, (vb + s("CVB", "g")) - s("CVB", "s"))?;

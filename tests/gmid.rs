@@ -172,6 +172,58 @@ fn lookup_takes_the_strong_inversion_side_of_the_peak() {
 }
 
 #[test]
+fn vgs_lookup_on_uneven_rows_takes_the_segment_of_a_binary_search() {
+    // VGS cubed spreads the small table's rows unevenly, so the walk's first guess is off
+    let mut rows = small().rows.clone();
+    let vgs_at = Column::ALL.iter().position(|&column| column == Column::Vgs).unwrap();
+    for row in &mut rows {
+        let vgs = row.get(Column::Vgs);
+        row.values[vgs_at] = vgs * vgs * vgs * 2.0;
+    }
+    let table = Table::new(rows.clone(), "uneven").unwrap();
+    let mut curve: Vec<Row> = rows.into_iter().filter(|row| row.get(Column::L) == 0.13 && row.get(Column::Vds) == 0.3).collect();
+    curve.sort_by(|a, b| a.get(Column::Vgs).total_cmp(&b.get(Column::Vgs)));
+    let points: Vec<f64> = curve.iter().map(|row| row.get(Column::Vgs)).collect();
+    let mut trials = points.clone();
+    trials.extend(points.windows(2).flat_map(|pair| [pair[0] + 1e-12, 0.3 * pair[0] + 0.7 * pair[1], pair[1] - 1e-12]));
+    for vgs in trials {
+        let above = curve.partition_point(|row| row.get(Column::Vgs) < vgs).clamp(1, curve.len() - 1);
+        let (a, b) = (&curve[above - 1], &curve[above]);
+        let fraction = (vgs - a.get(Column::Vgs)) / (b.get(Column::Vgs) - a.get(Column::Vgs));
+        let (low, high) = (a.get(Column::Id), b.get(Column::Id));
+        assert_eq!(table.at_vgs(0.13, 0.3, vgs).unwrap().get(Column::Id), low + fraction * (high - low), "VGS {vgs}");
+    }
+    let (first, last) = (points[0], points[points.len() - 1]);
+    assert!(table.at_vgs(0.13, 0.3, first - 1e-9).is_err() && table.at_vgs(0.13, 0.3, last + 1e-9).is_err());
+}
+
+#[test]
+fn listed_columns_equal_the_whole_row_and_the_others_stay_zero() {
+    let table = gmid::read_table(&root().join("tables/gmid/pmos_slow.csv")).unwrap();
+    let listed = [Column::Id, Column::GmId, Column::GdsId];
+    for (l, vds, vgs) in [(0.13, 0.35, 0.55), (0.14, 0.52, 0.8137), (0.13, 0.1, 0.05)] {
+        let whole = table.at_vgs(l, vds, vgs).unwrap();
+        let part = table.columns_at_vgs(l, vds, vgs, &listed).unwrap();
+        for column in Column::ALL {
+            let expected = if listed.contains(&column) { whole.get(column) } else { 0.0 };
+            assert_eq!(part.get(column), expected, "{column:?} at L {l}, VDS {vds}, VGS {vgs}");
+        }
+    }
+    assert!(table.columns_at_vgs(0.01, 0.3, 0.5, &listed).unwrap_err().contains("pmos_slow.csv"));
+}
+
+#[test]
+fn the_current_alone_is_the_current_of_the_whole_device() {
+    // inside, past the table's VGS on both sides and past its VDS on both sides
+    let table = gmid::read_table(&root().join("tables/gmid/nmos_tt.csv")).unwrap();
+    for (vgs, vds) in [(0.55, 0.35), (1.3, 0.5), (-0.05, 0.3), (0.6, 1.6), (0.6, 0.02), (0.6, -0.01)] {
+        let whole = morgm::device::mos(&table, 7.5, 0.13, vgs, vds).unwrap();
+        assert_eq!(morgm::device::mos_current(&table, 7.5, 0.13, vgs, vds).unwrap(), whole.id, "VGS {vgs}, VDS {vds}");
+    }
+    assert!(morgm::device::mos_current(&table, 7.5, 0.05, 0.55, 0.35).is_err());
+}
+
+#[test]
 fn lookup_refuses_a_point_just_past_each_edge() {
     let table = small();
     assert!(table.lookup(12.5, 0.18, 0.4, Column::Id).is_ok());
