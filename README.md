@@ -70,15 +70,15 @@ The grid has six axes, 8,276,688 points in all:
 
 That is too many to size one by one, so the search sweeps the coarse values first (every sixth step of Vb, M1, RD1 and Iref, every fourth of the two units, and the last step of each axis, 3,600 points). It then refines around the 20 best points found so far, ranked by the coarse bandwidth with grid order breaking ties. While no point has met every rule, it refines instead around the refused points that came nearest their first broken rule, which pass 2 needs because no coarse point keeps every rule with the drops. Around each it sweeps every point whose step on each axis is the point's own or 4 steps to either side, held to the axis's ends, and it repeats this until the 20 best have no such point left unswept. The same follows at 2 steps and at 1 step. The 24 best swept points are predicted in full as before. Each round's results are gathered by grid index before the next round is chosen, so the answer does not depend on `--jobs`. `morgm size --whole-grid` sweeps every point instead; on 3530310, with the earlier grid and model, it wrote both design files as the search does.
 
-The time of `morgm size` on this commit, with the bandgap's four VBE runs included, measured one after another on an idle machine:
+The time of `morgm size` on 5579ffe's sources, with the bandgap's four VBE runs included, measured one after another on an idle machine:
 
 | run | 8 cores | 2 cores (`taskset -c 0,1`, `--jobs 2`) |
 |---|---|---|
-| pass 1 | 14.9 s | 41.0 s |
-| pass 2, first run | 23.9 s | 73.2 s |
-| pass 2, final run | 19.6 s | 65.4 s |
+| pass 1 | 6.7 s | 19.5 s |
+| pass 2, first run | 13.8 s | 41.1 s |
+| pass 2, final run | 9.8 s | 33.4 s |
 
-Both runs of pass 2 exceed the 60 s that a pass may take on 2 cores, because the model with the wiring's resistance has about 56 nodes where it had 7 and solves the drops at every operating point (morgm:sizing:time in signoff/pending).
+Every run finishes inside the 60 s that a pass may take on 2 cores. Most of the time goes into the operating points, whose roots read the gm/ID tables at every step, and into the coarse AC sweeps of the CF search. Three changes took pass 2's first run from 69.7 s to 41.1 s on 2 cores with byte-equal design files: the build at full optimization, the roots reading only the current's three columns with the row found from an even-spacing guess in place of a binary search, and each CF swept once per point. The times are written here and not checked in CI, where a limit counts steps and not seconds.
 
 The design file's `[grid]` table gives, for each swept quantity, its range on the grid, the chosen value and its bound, which is `lower`, `upper` or `inside`. Every run chooses inside on every axis: pass 1 Vb 0.24 V, M1 11 units, RD1 1.6 kΩ, pair unit 16 µm, tail unit 24 µm and Iref 160 µA, and pass 2 Vb 0.21 V, M1 12 units, RD1 2.3 kΩ, pair unit 10 µm, tail unit 16 µm and Iref 120 µA. The grid reached its size in three steps, each because pass 2 chose a bound of the one before.
 

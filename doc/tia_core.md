@@ -119,7 +119,7 @@ While the coarse part holds no candidate, the fine grid is searched around the r
 | pass 2, first run (pass 1's layout) | 3,600 | 30,814 | 1,260 | Vb 0.21 V, Iref 120 µA, M1 12, pair unit 10 µm, tail unit 16 µm |
 | pass 2, final run (the first run's layout) | 3,600 | 23,923 | 1,072 | the same |
 
-Every choice lies inside its range on all six axes. The grid reached this size in three steps, each because pass 2 chose a bound: Vb 0.20 V and RD1 2.4 kΩ on the grid of 0.20 to 0.34 V and 0.8 to 2.4 kΩ, then Iref 120 µA and the 16 µm tail unit once those were widened. Under the headroom rule on vdss with the drops, the points left are those of low current, and the bandwidth falls with them. With the planned 10 mV of guard (60 mV over vdss) no point keeps the block's bandwidth row on its schematic at slow, even among 400 finalists, so sizing holds the row's own 50 mV and requires the schematic prediction to meet 5 GHz at tt, slow and fast (morgm:sizing:headroom_guard in signoff/pending). With the guard, pass 2 had chosen Vb 0.20 V, Iref 120 µA, 14 units of M1, a 10 µm pair unit and a 16 µm tail unit, whose extracted core gave 3.79 GHz at slow and whose schematic gave 4.73 GHz there.
+Every choice lies inside its range on all six axes. The grid reached this size in three steps, each because pass 2 chose a bound: Vb 0.20 V and RD1 2.4 kΩ on the grid of 0.20 to 0.34 V and 0.8 to 2.4 kΩ, then Iref 120 µA and the 16 µm tail unit once those were widened. Under the headroom rule on vdss with the drops, the points left are those of low current, and the bandwidth falls with them. With the planned 10 mV of guard (60 mV over vdss) no point keeps the block's bandwidth row on its schematic at slow. A trial run of pass 1 with that rule and 200 finalists, on the sources of 5579ffe, came nearest at 4.94 GHz there (Vb 0.21 V, M1 11 units, RD1 2.4 kΩ, pair unit 12 µm, tail unit 32 µm, Iref 160 µA), before pass 2 adds the rails' drops. Sizing therefore holds the row's own 50 mV and requires the schematic prediction to meet 5 GHz at tt, slow and fast (morgm:sizing:headroom_guard in signoff/pending). With the guard, pass 2 had chosen Vb 0.20 V, Iref 120 µA, 14 units of M1, a 10 µm pair unit and a 16 µm tail unit, whose extracted core gave 3.79 GHz at slow and whose schematic gave 4.73 GHz there.
 
 Pass 2 runs twice. Its first run reads pass 1's layout. On the design with the 10 mV guard, a single run moved the pair unit from 16 to 12 µm and the tail unit from 24 to 16 µm, and the pass-1 estimate scaled by drawn length read `out` at 25.22 fF where the layout of that design drew 28.56 fF, 13% more, because part of each array's wiring (the risers and exits) does not shrink with its units, and `morgm core --design` failed. The final run reads the layout of the first run, which lies near its own choice, and its layout passes the 10% check.
 
