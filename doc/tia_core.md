@@ -109,7 +109,7 @@ The junction costs 1.3% of the bandwidth at slow and adds 0.06 dB of peaking at 
 
 The search walks a fixed grid in a fixed order, so every run gives the same answer with any number of workers. Each point fixes Vb (0.18 to 0.34 V), the M1 units (7 to 20), RD1 (0.8 to 2.8 kΩ), the pair unit (8 to 32 µm), the tail unit (8 to 64 µm) and Iref (80 to 300 µA). The grid holds 8,276,688 points, so a coarse part of it is swept first and the fine grid only around the best points found (README, section TIA core sizing). Within the search, Iref at each corner follows 1/R of a typical rppd, because the bandgap is sized after the TIA from its vb, Iref and node nb. In pass 2 every operating point carries the DC drops of the rails and of the wiring of `x`, `out` and `t` at each device terminal, from the estimate's resistance (section Wiring resistance). For each point, RD2 is set to VGS1/(ISS/2) at tt by a few iterations of the operating point, then the rppd widths are set for the largest corner current and CVB and CNB for at least 2 pF at the corner where each is least. A point is refused if it breaks the headroom rule, leaves a device below the tables' 0.1 V of VDS, overloads a rppd, or misses the RD2 balance by more than 1%, at any corner or at slow_cold. RF is then the least value on its grid that meets the transimpedance target at every corner and at slow_cold (55 dBΩ in pass 1, 54.5 dBΩ in pass 2, the guard band of finding 25), and CF the least that holds the peaking to 1.0 dB at all of them; a point whose CF then leaves a dip below −2 dB before the peak is refused, because a larger CF only deepens the dip. CF's capacitance is the kit's cmim value at each corner. The 24 swept points with the widest coarse bandwidth are then predicted in full, and the widest that meets every target, the dip included, is chosen. The bandwidth is the first −3 dB crossing in the model as in the benches, so a mid-band dip is the band edge.
 
-The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
+The bandgap is then sized for the chosen point, and its predicted Iref at each corner replaces the 1/R estimate. Where that Iref takes the largest corner current of RD1 or RD2 past 0.3 mA per µm, the resistor is widened at the same value. The other rules are not checked again at the bandgap's Iref. On the design built, M3 at fast then keeps 49.9 mV over vdss in pass 2's model with the drops, 0.1 mV under the rule, where the block's schematic bench measures 57.8 mV (morgm:sizing:bandgap_iref in signoff/pending). The final figures, the operating points and the schematic test decks all use the bandgap's Iref.
 
 While the coarse part holds no candidate, the fine grid is searched around the refused points nearest their first broken rule (the least shortfall in mV or mA per µm), because the rails' drops of pass 2 leave no coarse point that keeps every rule. The design file counts each refusal among the swept points by rule, device and corner, the first broken with the corners in the order tt, slow, fast, slow_cold, and its `[grid]` table gives, for each of the six swept quantities, its range, the chosen value and whether that lies on a bound.
 
