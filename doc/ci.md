@@ -4,6 +4,10 @@ The README gives the times of the latest runs. These are the runs of earlier com
 
 | run | cores | time |
 |---|---|---|
+| .ci/run on a clean clone of 0bb09f1, empty HOME | 8 | 559 s |
+| .ci/run on a clean clone of cba9e0c, empty HOME, under `taskset -c 2-7` | 6 | 580 s |
+| .ci/run on a clean clone of 4204f3b, empty HOME, under `taskset -c 2-7` | 6 | 602 s |
+| the same under `taskset -c 0,1`, at the same time | 2 | 1091 s |
 | .ci/run on a clean clone of c5dfdc1, empty HOME | 8 | 510 s |
 | the same under `taskset -c 0,1` | 2 | 1076 s |
 | .ci/run on a clean clone of 1772d6b, empty HOME | 8 | 555 s |
@@ -22,6 +26,8 @@ The README gives the times of the latest runs. These are the runs of earlier com
 | the same under `taskset -c 0,1` | 2 | 1199 s |
 | .ci/run on a clean clone of 9937506, empty HOME | 8 | 561 s |
 | the same under `taskset -c 0,1` | 2 | 1608 s |
+
+4204f3b puts the wiring's resistance into the estimate and the model and sizes on the widened grid (doc/tia_core.md, section Sizing). Its two runs ran at the same time, one on cores 2 to 7 and one on cores 0 and 1, so the first is a 6-core figure and the two shared the machine. Both ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 254 s of the 6-core run and 314 s of the 2-core run. cba9e0c changes only documents, a pending row's reason and the message strings of one test; its run on cores 2 to 7 ended alike (faults 264 s). 0bb09f1 changes only the README over cba9e0c, and its 8-core run ended alike too (faults 261 s), with nothing else running on the machine.
 
 9fb0e0e builds both passes: pass 1 with the wiring allowance, its netlist and layout in build/pass1, then pass 2 on that layout's estimate and the extracted form's gm/ID tables, whose netlist and layout in build/ are the ones signed off. Its runs ended with SIGNOFF OPEN, and `morgm verify` found every prediction inside its band, pass 2's against the extracted core included. lef, rebuilt (45 files, the extracted-form tables and design/design.toml among them), lvs, pex, drc and faults passed, and the spec check found the core rows met but core_bandwidth, which signoff/pending lists. During its 2-core run, other work on this machine held cores 2 to 7 for document edits only. 1a1c4c9, the same passes before in, x and out were doubled, ran on 8 cores; its 2-core run was stopped in its faults check by a kill meant for another run of `make test`, and was not repeated. eaf6da1 routes vb and iref wide; during its 2-core run other work held cores 2 to 7 with builds and simulations, and one cargo build used all eight cores for about a minute.
 
