@@ -38,11 +38,9 @@ $(PASS1_NETLISTS) &: build/pass1/design.toml layout/arrays.toml $(MORGM)
 	$(MORGM) netlist --design $< --pass build/pass1
 
 # LEAVES of every unit and dummy that the arrays place, and the gm/ID tables' reference leaves
-build/pass1/layout/leaves.json: build/pass1/netlist/tia_core.spice layout/arrays.toml $(MORGM)
-	$(MORGM) leaves --pass build/pass1
-
-build/layout/leaves.json: build/netlist/tia_core.spice layout/arrays.toml $(MORGM)
-	$(MORGM) leaves --pass build
+LEAVES := build/pass1/layout/leaves.json build/pass2/layout/leaves.json build/layout/leaves.json
+$(LEAVES): %/layout/leaves.json: %/netlist/tia_core.spice layout/arrays.toml $(MORGM)
+	$(MORGM) leaves --pass $*
 
 # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
 # folder, so two KLayout runs that start together (the faults check builds copies at once) can
@@ -68,9 +66,6 @@ build/pass2/design.toml: build/pass1/layout/tia_core.parasitics.json build/pass1
 
 $(PASS2_NETLISTS) &: build/pass2/design.toml layout/arrays.toml $(MORGM)
 	$(MORGM) netlist --design $< --pass build/pass2
-
-build/pass2/layout/leaves.json: build/pass2/netlist/tia_core.spice layout/arrays.toml $(MORGM)
-	$(MORGM) leaves --pass build/pass2
 
 build/pass2/gds/tia_core.gds build/pass2/layout/tia_core.parasitics.json &: build/pass2/layout/leaves.gds build/pass2/netlist/tia_core.spice layout/arrays.toml layout/floorplan.toml $(MORGM)
 	$(MORGM) core --pass build/pass2

@@ -481,7 +481,7 @@ fn solve(sizes: &Sizes, models: &Models, shifts: &Shifts, near: Option<&Operatin
     let m4 = whole(m4(vnb, vt))?;
     let mref = whole(mref(vnb, vnd))?;
     let mr = whole(mr(vnb, vnd))?;
-    let ml = device::mos(nmos, ML_UM, L, (vout + ml_g) - ml_s, (vdd + ml_d) - ml_s)?;
+    let ml = whole((nmos, ML_UM, (vout + ml_g) - ml_s, (vdd + ml_d) - ml_s))?;
     let id1 = rd1_current(vx);
     let cvb = sizes.cvb_units as f64 * device::mos_capacitor(nmos, CAP_UNIT_UM, CAP_L, (vb + s("CVB", "g")) - s("CVB", "s"))?;
     let cnb = sizes.cnb_units as f64 * device::mos_capacitor(pmos, CAP_UNIT_UM, CAP_L, (vdd + s("CNB", "s")) - (vnb + s("CNB", "g")))?;
