@@ -4,6 +4,8 @@ The README gives the times of the latest runs. These are the runs of earlier com
 
 | run | cores | time |
 |---|---|---|
+| .ci/run on a clean clone of 8e29153, empty HOME | 8 | 500 s |
+| the same under `taskset -c 0,1` | 2 | 887 s |
 | .ci/run on a clean clone of 0bb09f1, empty HOME | 8 | 559 s |
 | .ci/run on a clean clone of cba9e0c, empty HOME, under `taskset -c 2-7` | 6 | 580 s |
 | .ci/run on a clean clone of 4204f3b, empty HOME, under `taskset -c 2-7` | 6 | 602 s |
@@ -26,6 +28,8 @@ The README gives the times of the latest runs. These are the runs of earlier com
 | the same under `taskset -c 0,1` | 2 | 1199 s |
 | .ci/run on a clean clone of 9937506, empty HOME | 8 | 561 s |
 | the same under `taskset -c 0,1` | 2 | 1608 s |
+
+8e29153 builds the same design as 4204f3b, with sizing in about 60% of its former time (README, section TIA core sizing), and tests the sized design's rules with pass 2's drops. Its two runs ran one after the other with nothing else on the machine but document edits and, during the 2-core run, one `make shorted` on cores 2 to 7. Both ended with SIGNOFF OPEN: lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 269 s of the 8-core run and 277 s of the 2-core run. An 8-core run of 9f093cf, the commit before it, with the same sources but one test, took 449 s.
 
 4204f3b puts the wiring's resistance into the estimate and the model and sizes on the widened grid (doc/tia_core.md, section Sizing). Its two runs ran at the same time, one on cores 2 to 7 and one on cores 0 and 1, so the first is a 6-core figure and the two shared the machine. Both ended with SIGNOFF OPEN: lock, lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 254 s of the 6-core run and 314 s of the 2-core run. cba9e0c changes only documents, a pending row's reason and the message strings of one test; its run on cores 2 to 7 ended alike (faults 264 s). 0bb09f1 changes only the README over cba9e0c, and its 8-core run ended alike too (faults 261 s), with nothing else running on the machine.
 
