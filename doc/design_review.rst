@@ -75,7 +75,7 @@ Findings on the first plan
    * - rhigh would move Iref with temperature. Iref follows 1/R, and rhigh's −2300 ppm/K moves the tail current by ±13% over −40 °C to 75 °C.
      - Degrades the TIA's margins at the corners
      - The bandgap resistors are rppd (170 ppm/K).
-     - (15) R1, R2A, R2B and R3 are rppd. The bandgap testbench measured Iref of 160.2, 142.1 and 184.0 µA at tt, slow and fast, close to 1/R of rppd, and the row vref_design_iref holds it within 5% of morgm's prediction at each corner (1.11% at most). ``prediction_against_the_schematic_at_every_corner`` in tests/bandgap.rs holds Vb and Iref to ngspice at all four corners.
+     - (15) R1, R2A, R2B and R3 are rppd. On the design built the bandgap testbench measured Iref of 121.0, 107.4 and 138.9 µA at tt, slow and fast, close to 1/R of rppd, and the row vref_design_iref holds it within 5% of morgm's prediction at each corner (1.88% at most). ``prediction_against_the_schematic_at_every_corner`` in tests/bandgap.rs holds Vb and Iref to ngspice at all four corners.
 
 Later cases
 -----------
@@ -105,7 +105,7 @@ Further cases were raised against the plan after these fixes, the first three as
    * - The tail current at slow was taken from an ideal Iref. An Iref of 150 µA at tt is about 136 µA at slow, where rppd is 10% high, and the probe point of 5.17 GHz and 1.25 dB becomes 5.06 GHz and 1.48 dB.
      - Degrades bandwidth and peaking
      - Prediction and the TIA's testbenches take Iref from the bandgap at each corner.
-     - (19) After sizing the bandgap, ``morgm size`` predicts the TIA with the bandgap's Iref of each corner (140.6 µA at slow), widens RD1 and RD2 where that Iref needs it, and writes the schematic decks of tests/cases/tia_core with the same Iref, which ``prediction_against_the_schematic_at_every_corner`` in tests/tia_core.rs runs. Every testbench of ``tia`` holds the bandgap, whose Iref at slow was 142.1 µA in the bandgap testbench, and the schematic meets 5.11 GHz there with no peaking (signoff run).
+     - (19) After sizing the bandgap, ``morgm size`` predicts the TIA with the bandgap's Iref of each corner (105.4 µA at slow), widens RD1 and RD2 where that Iref needs it, and writes the schematic decks of tests/cases/tia_core with the same Iref, which ``prediction_against_the_schematic_at_every_corner`` in tests/tia_core.rs runs. Every testbench of ``tia`` holds the bandgap, whose Iref at slow was 107.4 µA in the bandgap testbench, and the schematic meets 5.08 GHz there with 0.15 dB of peaking (signoff run).
    * - The headroom rule and the bandwidth row cannot both be met at the starting point. VSD3 + VSD4 = VDD − VGS1 = 0.444 V at slow against 0.407 V of VDSsat for M3 and M4, so Vb only moves the shortfall between the two devices.
      - Blocks bandwidth, or sizing finds nothing
      - Sizing treats Vb, W1, RD1, the pair, the tail and Iref as one trade with the rule kept at every corner and at slow_cold, and the margin on bandwidth is made in layout.
@@ -164,11 +164,11 @@ These cases came from a review of the fast-node budgets, the wiring's resistance
    * - The first wiring budgets (``in`` 8, ``x`` 14, ``out`` 14, ``t`` 50 fF) keep about 41% of the drawn wiring and give about 4.8 GHz at slow.
      - The layout could meet every budget and miss its row
      - Budgets from the target: ``in`` 5, ``x`` 10, ``out`` 10, ``t`` 45 fF and 2% for the resistance; pass 2 on the estimate scaled to them must predict 5.2 GHz before the layout is drawn.
-     - (27) ``make budget`` (``morgm size --budget``, tests/pass2.rs) predicted 5.2015 GHz at slow on d90c303's estimate (doc/tia_core.md, section Sizing). ``make wiring`` holds each net to its budget, and ``make shorted`` gives the resistance's share (8.09% on the redrawn core). None is met: morgm:wiring:in, x, out and t, morgm:resistance:wiring and tia:spec:core_bandwidth stand in signoff/pending with their attempts (doc/tia_core.md, section Redrawn for the fast nodes).
+     - (27) ``make budget`` (``morgm size --budget``, tests/pass2.rs) predicted 5.2015 GHz at slow on d90c303's estimate (doc/tia_core.md, section Sizing). ``make wiring`` holds each net to its budget, and ``make shorted`` gives the resistance's share (5.17% on the design built). None is met: morgm:wiring:in, x, out and t, morgm:resistance:wiring and tia:spec:core_bandwidth stand in signoff/pending with their attempts (doc/tia_core.md, section Redrawn for the fast nodes).
    * - The budget of ``in`` lay below the arrays' own share (10 fF inside tia_input, tia_cf and tia_feedback).
      - Budget cannot be met by the means named
      - Each budget split into the share of each array and of the route.
-     - (28) ``make wiring`` splits each net by the arrays that carry it, each extracted alone with signoff/arrays.toml, and the route (tests/wiring.rs). On the redrawn core the arrays hold 10.00 fF of ``in``, 22.95 of ``x``, 23.60 of ``out`` and 114.83 of ``t``, every sum already past its net's budget.
+     - (28) ``make wiring`` splits each net by the arrays that carry it, each extracted alone with signoff/arrays.toml, and the route (tests/wiring.rs). On the design built the arrays hold 10.39 fF of ``in``, 19.79 of ``x``, 19.19 of ``out`` and 65.33 of ``t``, every sum already past its net's budget.
    * - A widened grid does not fit CI: 2.85 million points at today's steps, against 8 min 42 s for 0.9 million on 4 cores.
      - CI past its 60 minutes on 2 cores
      - The search runs coarse first and refines around its best points; faults whose patch leaves sizing alone start from the built design.
@@ -184,7 +184,7 @@ These cases came from a review of the fast-node budgets, the wiring's resistance
    * - Nothing caught a factor of two in the resistance estimate.
      - A wrong unit passes
      - The ``in`` port to M1's gates and M1's sources to the ``vss`` port held to Magic's extraction within 0.67 to 1.5.
-     - (32) ``morgm resistance`` in ``make wiring``: 12.84 against 12.89 Ω and 1.05 against 1.15 Ω on the core of the run named in the README (tests/resistance.rs, cases at 0.669 and 1.501).
+     - (32) ``morgm resistance`` in ``make wiring``: 12.88 against 12.93 Ω and 1.11 against 1.23 Ω on the core of the run named in the README (tests/resistance.rs, cases at 0.669 and 1.501).
    * - The headroom rule on vdss sits on the row's limit.
      - Headroom row flips on extraction
      - 60 mV over vdss, solved with the rails' drops and the drop along ``t``.

@@ -14,17 +14,17 @@ morgm sizes a feedback TIA and its sub-1 V bandgap on IHP SG13G2, writes their n
 | cell | devices | pattern | ring | area (µm²) |
 |---|---|---|---|---|
 | tia_input | M1 | one row | ptap to vss | 168.41 |
-| tia_pair | M2 and M3 | four rows, M3 M2 M2 M3 | ntap to t, own n-well | 706.02 |
-| tia_tail | M4 and MREF | three rows of three, MREF in the middle | ntap to vdd | 867.14 |
-| tia_replica | MR | one row | ntap to nd, own n-well | 74.93 |
-| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 173.70 |
-| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 179.41 |
+| tia_pair | M2 and M3 | four rows, M3 M2 M2 M3 | ntap to t, own n-well | 620.83 |
+| tia_tail | M4 and MREF | three rows of three, MREF in the middle | ntap to vdd | 483.60 |
+| tia_replica | MR | one row | ntap to nd, own n-well | 64.65 |
+| tia_rd1 | RD1 | one row of rppd segments | ptap to vss | 156.33 |
+| tia_rd2 | RD2 | one row of rppd segments | ptap to vss | 129.48 |
 | tia_feedback | RF | one row of rppd segments | ptap to vss | 58.67 |
-| tia_cf | CF | one cap_cmim | ptap to vss | 170.10 |
+| tia_cf | CF | one cap_cmim | ptap to vss | 183.41 |
 | tia_cvb | CVB | six rows | ptap to vss | 3668.00 |
 | tia_cnb | CNB | two rows | ntap to vdd | 1092.84 |
 | tia_load | ML | one row | ptap to vss | 42.70 |
-| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 12646 |
+| tia_core | the eleven arrays, placed in layout/floorplan.toml and routed | rows | the arrays' own | 12738.84 |
 
 Each array holds every unit of its devices as netlist/tia_core.spice lists them, one PCell a unit, and every MOS or rppd row has a one-finger dummy at each end with all its terminals on the ring's net. The areas are those of pass 2's layout in the signoff run named under CI; tia_core's is signoff's figure tia_core.area_um2, the others the LEF sizes of the same build.
 
@@ -134,4 +134,4 @@ The times of earlier commits are in doc/ci.md.
 
 ad41a4e makes the leaves list of every tree with one Makefile rule and builds byte-equal design files, GDS and estimates to 8e29153's. Its two runs ran one after the other with nothing else on the machine. Both ended with SIGNOFF OPEN: lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 234 s of the 8-core run and 278 s of the 2-core run.
 
-The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells, and the figures of doc/tia.md and of doc/tia_core.md's sections on the arrays and the core layout named "signoff run" or "the signoff run of the CI section", come from the 8-core run of 1772d6b. doc/predictions.md, the design figures of doc/tia_core.md (sections Sizes to Sizing) and signoff/pending come from 4204f3b and its runs; a figure named with another commit comes from that commit's run.
+The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells and the figures of the documents named after the signoff run, the build or the clean clone of the CI section come from an 8-core clean-clone run of d1016d4 (447 s, SIGNOFF OPEN, faults 7 of 7 in 240 s), whose design is that of 4204f3b and of every commit since. doc/predictions.md comes from the clean-clone run of 4204f3b, on the same design. The figures of signoff/pending are those of the same run as the documents' unless a row names its own, and a figure named with another commit comes from that commit's run.

@@ -7,7 +7,7 @@ The block `tia` holds one `tia_core` and one `bandgap`. The bandgap drives the g
 | port | direction | description |
 |---|---|---|
 | in | input | photodiode current |
-| out | output | to the next stage, DC level VGS1 (0.563 V at tt) |
+| out | output | to the next stage, DC level VGS1 (design value 0.5486 V at tt) |
 | vdd | supply | 1.14 V to 1.26 V |
 | vss | ground | substrate and ground |
 
@@ -29,9 +29,9 @@ Note that op.sp reads each device by its schematic name (@n.xdut.xcore.xm1_1.nsg
 
 ## Well junctions
 
-The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them (403.9 µm² and 82.2 µm for the pair, 74.928 µm² and 35.74 µm for MR, at pass 2's pair unit of 16 µm). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS. The drawn tia_pair has 403.90 µm² and 82.20 µm.
+The pair's n-well is tied to `t` and the well of MR to `nd`. Neither sg13_lv_pmos nor Magic's extraction carries the junction of these wells to the substrate, so every testbench adds the kit's ddnwpsub on xdut.xcore.t and on xdut.xcore.nd. Its w and l are those of a rectangle with the well's area and perimeter, from the wells that the tiler draws, as the design file carries them and build/benches/design.inc passes them on. At pass 2's pair unit of 10 µm the pair's well is 327.89 µm² with 76.08 µm of perimeter (13.2 × 24.84 µm) and MR's is 64.65 µm² with 32.68 µm (6.72 × 9.62 µm). `morgm tile` reports the wells that it draws in build/layout/CELL.wells.json, and ``well_report_matches_klayout_on_the_same_gds`` in tests/wells.rs holds them to KLayout's merged NWell of the same GDS.
 
-The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 51.95 fF at slow with `t` at 0.891 V, and MR's well 20.79 fF.
+The ac testbench prints the junction's capacitance at the operating point. In the signoff run of the CI section of the README, the pair's well presents 46.76 fF at slow with `t` at 0.866 V, and MR's well 19.33 fF.
 
 ## Figures on the schematic
 
@@ -39,36 +39,36 @@ From the signoff run of the CI section of the README. Every binding row is met o
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| Zt (dBΩ) | 55.13 | 55.74 | 54.54 | ≥ 54 |
-| bandwidth (GHz) | 5.873 | 5.159 | 6.848 | ≥ 5 |
-| peaking (dB) | 0 | 0 | 0 | ≤ 1.5 |
-| input noise (pA/√Hz) | 9.75 | 10.16 | 8.97 | ≤ 15 |
-| supply current (mA) | 2.559 | 2.195 | 3.029 | ≤ 4 |
-| output level (V) | 0.5633 | 0.5790 | 0.5565 | |
-| least headroom (mV) | −33.8 (MR) | 68.6 (M4) | −113.8 (MR) | ≥ 50 |
+| Zt (dBΩ) | 54.73 | 55.29 | 54.23 | ≥ 54 |
+| bandwidth (GHz) | 5.718 | 5.082 | 6.590 | ≥ 5 |
+| peaking (dB) | 0 | 0.15 | 0 | ≤ 1.5 |
+| input noise (pA/√Hz) | 9.23 | 9.66 | 8.43 | ≤ 15 |
+| supply current (mA) | 1.708 | 1.465 | 2.013 | ≤ 4 |
+| output level (V) | 0.5482 | 0.5644 | 0.5410 | |
+| least headroom (mV) | −24.4 (MR) | 76.2 (M3) | −106.6 (MR) | ≥ 50 |
 
-Over the 40 mismatch samples at tt the output level lies between −4.9 mV and +3.8 mV of its design value of 0.5631 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (54.54 dBΩ at fast against 60). The block's schematic holds pass 2's core, so its bandwidth at slow is the schematic's 5.16 GHz, where the extracted core reaches 4.12 GHz (doc/tia_core.md, section Core layout).
+Over the 40 mismatch samples at tt the output level lies between −4.8 mV and +2.4 mV of its design value of 0.5486 V, against ±100 mV. The stretch row transimpedance_1k is missed at every corner (54.23 dBΩ at fast against 60). The block's schematic holds pass 2's core, so its bandwidth at slow is the schematic's 5.08 GHz, where the extracted core reaches 4.06 GHz (doc/tia_core.md, section The extracted core).
 
-The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 63.9 mV at every corner.
+The headroom row is missed by MR alone, the replica of M3 that holds the drain of MREF at the drain voltage of M4. It runs in triode at tt and fast, as sizing predicts (morgm:sizing:headroom_mr in signoff/pending), and the tail current still follows Iref there. The other devices keep at least 57.8 mV at every corner (M3 at fast).
 
-| device | tt | slow | fast | 2·ID/gm margin at slow, from pass 2's sizing |
+| device | tt | slow | fast | pass 2's prediction at slow |
 |---|---|---|---|---|
-| M1 | 97.9 | 117.3 | 88.7 | 130 |
-| M2 | 640.8 | 681.0 | 622.7 | 691 |
-| M3 | 67.5 | 83.8 | 63.9 | 72 |
-| M4 | 178.5 | 68.6 | 281.6 | 85 |
-| MREF | 165.1 | 76.3 | 235.6 | 93 |
-| MR | −33.8 | 87.2 | −113.8 | 78 |
-| ML | 1028.4 | 970.0 | 1093.6 | 968 |
+| M1 | 82.5 | 100.6 | 75.8 | 94.7 |
+| M2 | 618.1 | 657.9 | 600.9 | 659.2 |
+| M3 | 60.7 | 76.2 | 57.8 | 68.3 |
+| M4 | 187.3 | 77.6 | 290.2 | 70.7 |
+| MREF | 175.7 | 86.3 | 247.5 | 83.7 |
+| MR | −24.4 | 97.7 | −106.6 | 97.3 |
+| ML | 1035.0 | 975.7 | 1101.6 | 975.9 |
 
-The last column is the margin that sizing computed from the gm/ID tables on that commit, VDS − 2·ID/gm. The two definitions of the saturation voltage differ by up to 17 mV, but they agree in sign and size at every device, which would expose a swapped VDS and vdss or a factor of 2. Sizing now reads vdss from the tables and holds VDS − vdss to 60 mV, the row's 50 mV and 10 mV of guard (doc/tia_core.md, section Operating point).
+The last column is VDS − vdss in pass 2's design file, solved from the extracted form's tables with the drops of the rails and the wiring (doc/tia_core.md, section Operating point), where the testbench runs the schematic without wiring. The two agree within 8 mV at every device, which would expose a swapped VDS and vdss or a factor of 2. Sizing holds VDS − vdss to the row's 50 mV, without 10 mV of guard (morgm:sizing:headroom_guard in signoff/pending).
 
 ## Faults
 
 | fault | how it is planted | caught by |
 |---|---|---|
 | rd2_from_iss | tests/faults/rd2_from_iss.patch takes the pair load as VGS1/ISS in the relation that sizing uses | `make` fails at pass 1 with "no grid point meets the rules"; the patch acts on pass 2 as well |
-| rd2_halved | tests/faults/halve_resistor.py RD2 doubles the width of every RD2 segment in the built netlist | spec:bandwidth (0.33 GHz at slow) |
-| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (48.00 dBΩ at fast) |
+| rd2_halved | tests/faults/halve_resistor.py RD2 doubles the width of every RD2 segment in the built netlist | spec:bandwidth (0.31 GHz at slow) |
+| rf_halved | tests/faults/halve_resistor.py RF doubles the width of every RF segment in the built netlist | spec:transimpedance (47.29 dBΩ at fast) |
 
-With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at every corner (0.33 GHz at slow, and no corner above 2.03 GHz).
+With RD2 at half its value, M3 takes the whole tail current and M2 turns off, so `t` rises by the extra VSG of M3 and M4 loses its headroom. Sizing refuses every grid point under the patch, so the fault never reaches a netlist, and the catch is the build's own refusal. rd2_halved plants the same error after sizing, where the output level cannot show it (RF carries no DC and pins `out` at VGS1), and the bandwidth row fails at slow and fast (0.31 and 2.87 GHz). At tt the bandwidth stays at 5.14 GHz, but the transimpedance falls to 47.55 dBΩ. The figures of both patched netlists come from the faults check of the signoff run of the CI section of the README.

@@ -2,7 +2,7 @@
 
 The core is the feedback TIA of The Design of a Transimpedance Amplifier (section The Complete Design): the common-source input M1 with its load RD1, the PMOS pair M2 and M3 on the tail node `t`, the load RD2, the feedback RF with CF, and the tail mirror M4, MREF and the replica MR. CVB holds vb and CNB holds the tail gate. ML stands in for the next stage. `morgm size` chooses every size from the binding rows of signoff/tia.limits.toml and the gm/ID tables, sizes the bandgap in the same run, and `morgm netlist` writes netlist/tia_core.spice from the result.
 
-The core is sized twice. Pass 1 reads no layout: the schematic form's tables in tables/gmid and a wiring allowance. It writes design/pass1/design.toml, which is netlisted and laid out in build/pass1/. Pass 2 reads only the tiler's estimate of that layout (build/pass1/layout/tia_core.parasitics.json) and the extracted form's tables in tables/gmid/extracted, searches the same grid again, chooses RF and CF again, and writes design/design.toml, which is the core that is netlisted, laid out in build/ and signed off (section Sizing). The figures below come from those two files, written by `make` on the commit that the CI section of the README names, and the comparison with the schematic from `cargo test --locked --test tia_core -- --nocapture` on the same commit.
+The core is sized twice. Pass 1 reads no layout: the schematic form's tables in tables/gmid and a wiring allowance. It writes design/pass1/design.toml, which is netlisted and laid out in build/pass1/. Pass 2 reads only the tiler's estimate of that layout (build/pass1/layout/tia_core.parasitics.json) and the extracted form's tables in tables/gmid/extracted, searches the same grid again, chooses RF and CF again, and writes design/design.toml, which is the core that is netlisted, laid out in build/ and signed off (section Sizing). The figures below come from those two files, and the comparison with the schematic from `cargo test --locked --test tia_core -- --nocapture` in the clean clone of the CI section of the README.
 
 ## Ports
 
@@ -129,16 +129,16 @@ The fast-hot crossing (ff, 75 °C, 1.14 V, fast passives) was tried as a sizing 
 
 Each run of pass 2 reads the estimate of the layout before it (build/pass1/layout/tia_core.parasitics.json, then build/pass2/layout/tia_core.parasitics.json), which holds each net's capacitance to every other net in the whole core and, beside it, each array's own estimate drawn alone. It stops with an error, and writes no design, when the file is missing or garbled, when its digest is not that of the netlist the layout was drawn from, when it lacks a net of that netlist, or when it lacks an array of layout/arrays.toml; it never falls back to the allowance (tests/pass2.rs). Each array's part of every coupling is scaled by the array's drawn length at the point's sizes against the drawn one's (the width of every MOS unit over all fingers, a resistor's or a cmim's width), and the rest, the routing between arrays and what the arrays add to each other, is kept as drawn. Couplings between two AC grounds (vdd, vss, the midpoint of RD1, the resistor bodies) are left out.
 
-`morgm core --design build/design/tia.toml` then holds the final layout's estimate of `in`, `x`, `out` and `t` to what pass 2 read, within 10%, and the build fails past it (`the_final_estimate_just_inside_and_just_past_ten_percent` in tests/pass2.rs). On the commit of the CI section of the README:
+`morgm core --design build/design/tia.toml` then holds the final layout's estimate of `in`, `x`, `out` and `t` to what pass 2 read, within 10%, and the build fails past it (`the_final_estimate_just_inside_and_just_past_ten_percent` in tests/pass2.rs). In the build of the CI section of the README:
 
 | net | read by pass 2 | drawn | difference |
 |---|---|---|---|
-| in | 13.06 fF | 14.03 fF | +7.4% |
-| x | 26.73 fF | 27.58 fF | +3.2% |
-| out | 31.23 fF | 29.90 fF | −4.3% |
-| t | 131.99 fF | 133.36 fF | +1.0% |
+| in | 14.34 fF | 14.34 fF | +0.0% |
+| x | 24.90 fF | 24.90 fF | +0.0% |
+| out | 27.70 fF | 27.69 fF | −0.0% |
+| t | 72.26 fF | 72.26 fF | −0.0% |
 
-Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agreed within 3.5%, and with the doubled wires of `in`, `x` and `out` within 3.1% on the layout of d90c303. On the redrawn core they agree within 7.4%, `in` the furthest.
+Two earlier layouts failed this check, and each led to a change of the router (section Core layout). First a wide vb drop landed 0.29 µm from the `in` drop in one layout and not in the other, and `in` came out 12.5% under what pass 2 read; then, with other nets kept 1 µm from `in`, `x` and `out`, `t` came out 10.05% under. With `t` among those nets, the four agreed within 3.5%, and with the doubled wires of `in`, `x` and `out` within 3.1% on the layout of d90c303. On the core of 1772d6b they agreed within 7.4%, `in` the furthest. On the design built they agree within 0.1%, because the first run of pass 2 chose the same sizes as the final run, so the final run reads the layout of its own design.
 
 ### Wiring budgets
 
@@ -178,28 +178,28 @@ tests/cases/tia_core/ holds one deck a corner for pass 1's design, written by `m
 
 | corner | figure | predicted | simulated |
 |---|---|---|---|
-| tt | Zt (dBΩ) | 55.75 | 55.74 |
-| tt | bandwidth (GHz) | 5.17 | 5.29 |
-| tt | noise (pA/√Hz) | 8.87 | 9.02 |
-| tt | supply (mA) | 2.130 | 2.130 |
-| tt | peaking (dB) | 0.84 | 0.57 |
-| slow | Zt (dBΩ) | 56.36 | 56.34 |
-| slow | bandwidth (GHz) | 4.54 | 4.64 |
-| slow | noise (pA/√Hz) | 9.24 | 9.40 |
-| slow | supply (mA) | 1.813 | 1.815 |
-| slow | peaking (dB) | 0.78 | 0.49 |
-| fast | Zt (dBΩ) | 55.14 | 55.14 |
-| fast | bandwidth (GHz) | 6.03 | 6.20 |
-| fast | noise (pA/√Hz) | 8.22 | 8.33 |
-| fast | supply (mA) | 2.532 | 2.532 |
-| fast | peaking (dB) | 1.05 | 0.74 |
-| slow_cold | Zt (dBΩ) | 56.73 | 56.70 |
-| slow_cold | bandwidth (GHz) | 5.00 | 5.05 |
-| slow_cold | noise (pA/√Hz) | 7.55 | 7.68 |
-| slow_cold | supply (mA) | 1.769 | 1.775 |
-| slow_cold | peaking (dB) | 0.68 | 0.16 |
+| tt | Zt (dBΩ) | 55.75 | 55.76 |
+| tt | bandwidth (GHz) | 5.23 | 5.37 |
+| tt | noise (pA/√Hz) | 9.09 | 9.25 |
+| tt | supply (mA) | 2.140 | 2.141 |
+| tt | peaking (dB) | 0.87 | 0.68 |
+| slow | Zt (dBΩ) | 56.39 | 56.38 |
+| slow | bandwidth (GHz) | 4.60 | 4.70 |
+| slow | noise (pA/√Hz) | 9.43 | 9.61 |
+| slow | supply (mA) | 1.825 | 1.828 |
+| slow | peaking (dB) | 0.80 | 0.55 |
+| fast | Zt (dBΩ) | 55.14 | 55.16 |
+| fast | bandwidth (GHz) | 6.09 | 6.27 |
+| fast | noise (pA/√Hz) | 8.44 | 8.56 |
+| fast | supply (mA) | 2.539 | 2.537 |
+| fast | peaking (dB) | 1.13 | 0.88 |
+| slow_cold | Zt (dBΩ) | 56.78 | 56.73 |
+| slow_cold | bandwidth (GHz) | 5.08 | 5.11 |
+| slow_cold | noise (pA/√Hz) | 7.73 | 7.85 |
+| slow_cold | supply (mA) | 1.787 | 1.786 |
+| slow_cold | peaking (dB) | 0.82 | 0.25 |
 
-Every figure is inside its band, and the test lists no miss. The output level and tail current agree within 1 mV and 0.5%. The bandwidth is predicted 1 to 3% low and the peaking 0.27 to 0.52 dB high.
+Every figure is inside its band. The output level and tail current agree within 0.1 mV and 0.3%. The bandwidth is predicted 0.6 to 2.8% low and the peaking 0.20 to 0.58 dB high, the most at slow_cold.
 
 ## Arrays
 
@@ -208,18 +208,18 @@ The core's units are drawn in eleven array cells, each placed by `morgm tile` fr
 | cell | devices | pattern | ring | area (µm²) | n-well |
 |---|---|---|---|---|---|
 | tia_input | M1, 12 units of 4 µm in 2 fingers | one row | ptap to vss | 168.41 | |
-| tia_pair | M3 and M2, 4 units of 16 µm each in 8 fingers | four rows, M3 M2 M2 M3 from the bottom | ntap to t | 706.02 | 403.90 µm², 82.20 µm, on t |
-| tia_tail | M4, 8 units of 40 µm in 20 fingers, and MREF, 1 unit | three rows of three, MREF in the middle | ntap to vdd | 867.14 | on vdd |
-| tia_replica | MR, 1 unit as M3's | one row | ntap to nd | 74.93 | 74.93 µm², 35.74 µm, on nd |
-| tia_rd1 | RD1, 2 rppd segments of w 2.1 µm and l 7.04 µm in series | one row | ptap to vss | 173.70 | |
-| tia_rd2 | RD2, one rppd segment of w 3 µm and l 7.78 µm | one row | ptap to vss | 179.41 | |
+| tia_pair | M3 and M2, 4 units of 10 µm each in 5 fingers | four rows, M3 M2 M2 M3 from the bottom | ntap to t | 620.83 | 327.89 µm², 76.08 µm, on t |
+| tia_tail | M4, 8 units of 16 µm in 8 fingers, and MREF, 1 unit | three rows of three, MREF in the middle | ntap to vdd | 483.60 | on vdd |
+| tia_replica | MR, 1 unit as M3's | one row | ntap to nd | 64.65 | 64.65 µm², 32.68 µm, on nd |
+| tia_rd1 | RD1, 2 rppd segments of w 1.7 µm and l 7.3 µm in series | one row | ptap to vss | 156.33 | |
+| tia_rd2 | RD2, one rppd segment of w 1.8 µm and l 7.65 µm | one row | ptap to vss | 129.48 | |
 | tia_feedback | RF, one rppd segment of w 1 µm and l 2.35 µm | one row | ptap to vss | 58.67 | |
-| tia_cf | CF, one cap_cmim of 9.5 × 9.5 µm | one unit | ptap to vss | 170.10 | |
+| tia_cf | CF, one cap_cmim of 10 × 10 µm | one unit | ptap to vss | 183.41 | |
 | tia_cvb | CVB, 44 units of 20 µm in 10 fingers, L 1 µm | six rows | ptap to vss | 3668.00 | |
 | tia_cnb | CNB, 11 units of 20 µm in 10 fingers, L 1 µm | two rows | ntap to vdd | 1092.84 | on vdd |
 | tia_load | ML, 1 unit of 5 µm in 2 fingers | one row | ptap to vss | 42.70 | |
 
-The units are pass 2's, and the areas are the LEF sizes of the build on the commit that the CI section of the README names. The pair's area includes its exits and risers outside the ring; its well is the ring's.
+The units are pass 2's, and the areas are the LEF sizes of the build of the CI section of the README. The pair's area includes its exits and risers outside the ring; its well is the ring's.
 
 Inside an array, each drain and source strip continues on Metal1 to a strap above the row, and the gate contact bar below the row reaches its strap below. A dummy's gate joins its own source strip under the Activ, so a row has no strap for the dummies' gates. A bar or resistor head of 2 µm or more takes two stubs and two vias, and a resistor head on a rail reaches its strap over its whole width with a row of Via1. The nets that carry an array's DC current (layout/arrays.toml, `wide`: vss of M1, t and vss of the pair, vdd of the tail, of RD1 and of ML, vss of RD2 and ML, vb of CVB and iref of CNB) have 0.8 µm straps with two Via1 on each stub, at least 0.24 µm from the next strap (M2.e), and the router reaches every strap of such a net, not only the first. Nets strapped in more than one row are joined by Metal3 risers at the left. The top plate of CF leaves the MIM on a 1.64 µm TopMetal1 arm to a TopVia1 on a Metal5 island outside the bottom plate, and both plates drop to a Metal2 pad through Via4, Via3 and Via2.
 
@@ -245,7 +245,7 @@ The straps decide most of the wiring that an array adds to `in`, `x` and `out`. 
 
 In tia_pair at the first pitch, 13.4 fF of `x` was coupling to the vb strap beside it.
 
-`make caps` extracts each array with `signoff extract signoff/arrays.toml` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (in and out at 0.592 V, x at 0.303 V, t at 0.886 V, vdd at 1.14 V) and every port but the measured one at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. This is the run of `make caps` on the commit that the CI section of the README names.
+`make caps` extracts each array with `signoff extract signoff/arrays.toml` and measures the capacitance of `in`, `x` and `out` with `morgm caps`, at 1 MHz with every port held at the slow corner's operating point of the design (vdd at 1.14 V) and every port but the measured one at AC ground. The schematic column is the array's own netlist in the kit's schematic form, and the extracted column is Magic's extraction, in which each finger is a device of its own with its measured diffusion and the wiring is drawn. The table is the run of `make caps` on 1e77bd0, an earlier pass-1 sizing with the arrays before the redraw, and `make caps` has not been run on the design built.
 
 | cell | node | schematic | extracted | wiring in the extraction |
 |---|---|---|---|---|
@@ -265,7 +265,7 @@ The wiring column sums the capacitors that Magic writes from the net's pieces to
 
 ## Core layout
 
-`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are RF, CF, RD2 and ML, then M1, RD1 and MR, then the pair and the tail, then CVB, then CNB, each row filled from the left with 2 µm between cells and rows. The first two rows start 4 µm in, which leaves a channel at the core's west edge for the pair's `out` exit. This puts M1's drain strap right under the pair's `x` exit and RD1 beside it, so `x` is one short trunk, RF and CF under M1's gate strap, so `in` is a trunk a few micrometres long between them, the tail beside the pair's `t` risers, and RD2 and ML beside RF and CF on the `out` trunk. The decoupling arrays lie at the top, off the paths of `in`, `x` and `out`, and vb leaves the pair upward to CVB. The core of pass 2 measures 122.43 × 103.29 µm.
+`morgm core` places the eleven arrays in the rows of layout/floorplan.toml and routes the nets between them into build/gds/tia_core.gds and build/lef/tia_core.lef. The rows, bottom first, are RF, CF, RD2 and ML, then M1, RD1 and MR, then the pair and the tail, then CVB, then CNB, each row filled from the left with 2 µm between cells and rows. The first two rows start 4 µm in, which leaves a channel at the core's west edge for the pair's `out` exit. This puts M1's drain strap right under the pair's `x` exit and RD1 beside it, so `x` is one short trunk, RF and CF under M1's gate strap, so `in` is a trunk a few micrometres long between them, the tail beside the pair's `t` risers, and RD2 and ML beside RF and CF on the `out` trunk. The decoupling arrays lie at the top, off the paths of `in`, `x` and `out`, and vb leaves the pair upward to CVB. The core of pass 2 measures 122.43 × 104.05 µm.
 
 Each net that reaches two arrays or more gets a Metal3 drop from the strap of each array to one Metal4 trunk, at the free height nearest the median of its straps. A lone drop takes the free place along its strap nearest the middle of the net's other straps, so the trunk is no longer than the straps' spread. A drop may overlap another drop of its net, with which it merges, but not pass it closer than the space. vdd and vss have 2.4 µm drops and trunks with six vias across each junction (Via3 at 0.29 µm in the other direction, V3.b1), `t`, `nd`, vb and iref have 1.2 µm ones with three, and a long strap of theirs takes a drop every 20 µm. On a strap of 0.8 µm a drop takes two rows of Via2. The vdd port is labelled on the drop of tia_rd1 and the vss port on that of tia_input (`[ports]` in layout/floorplan.toml), the arrays whose rail currents lie furthest from the others; the other ports are labelled on their net's first drop. Before these rails, with 0.29 µm drops and single vias on these nets, the extracted core sat 70 mV low on vdd and 74 mV apart across `t` at slow, and its supply current was 10% under the schematic's. vb and iref carry no DC current, but they are wide as well: each joins its gates to its decoupling array (CVB, CNB) across the core, and the resistance of a narrow route sits in series with that capacitance, so the gates of M3 and M4 are no longer held at AC ground at a few GHz. With narrow vb and iref the extracted core gave 3.69 GHz and 1.99 dB of peaking at slow; wide, it gives 3.84 GHz and 1.49 dB (`signoff sim signoff/tia.toml core --corner slow` on each layout). `x` and `out` also carry DC current, but their wide drops added 10 fF to `out` and gave 3.60 GHz at slow against 3.68 GHz with narrow ones (runs made before the fallback below and before vb and iref were wide). With vb and iref wide, making `in`, `x` and `out` wide as well put 46.8 fF on `out` and gave 3.71 GHz with 0.72 dB of peaking at slow, so the three signal nets are not wide. They are doubled instead: 0.7 µm drops and trunks with two vias across each junction (two by two Via3, and two Via2 where the strap holds them), which halves the vias' resistance and more than halves the wires', for about 1 fF on each net. A wide net also falls back to one narrow drop on a strap with no room for wide ones. Every other net's drop or trunk keeps 1 µm from a wire of `in`, `x`, `out` or `t` (0.25 µm between other nets), so that a decoupling drop never lands beside a signal wire: without it a wide vb drop ran 6 µm along the `in` drop at 0.29 µm in pass 1's layout, and the wiring of `in` and `t` moved by more than 10% between the two passes' layouts (section Sizing, subsection Pass 2's reading of the layout). With it, `in` carried 14.5 fF on pass 2's layout with 0.29 µm wires, from 15.5 fF on the layout of commit eaf6da1. The ports are labelled on Metal3. The routing lives in src/route.rs, beside the tiler.
 
@@ -273,7 +273,7 @@ tia_core is DRC, LVS and pex clean in signoff with `parasitics = "rc"`, and `mak
 
 ### Redrawn for the fast nodes
 
-The first drawn core (d90c303) lost 1.2 GHz at slow between its schematic (5.11 GHz) and its RC extraction (3.90 GHz), in the wiring of `in`, `x`, `out` and `t` and in the rails' resistance. The core was redrawn for these nets one change at a time, and each change was measured on the slow corner's extraction (`signoff sim signoff/tia.toml core --corner slow`) and with the tiler's estimate of the four nets, which `make wiring` holds within 3% of Magic on these layouts. "Shorted" is the same run with every wiring resistor at 1 mΩ, as `make shorted` does. These runs were made on the working tree between d90c303 and the commit that the CI section of the README names; steps 1 to 3 keep d90c303's design, and from step 4 on pass 2 sized again on each layout.
+The first drawn core (d90c303) lost 1.2 GHz at slow between its schematic (5.11 GHz) and its RC extraction (3.90 GHz), in the wiring of `in`, `x`, `out` and `t` and in the rails' resistance. The core was redrawn for these nets one change at a time, and each change was measured on the slow corner's extraction (`signoff sim signoff/tia.toml core --corner slow`) and with the tiler's estimate of the four nets, which `make wiring` holds within 3% of Magic on these layouts. "Shorted" is the same run with every wiring resistor at 1 mΩ, as `make shorted` does. These runs were made on the working tree between d90c303 and 1772d6b; steps 1 to 3 keep d90c303's design, and from step 4 on pass 2 sized again on each layout.
 
 | step | change | in (fF) | x (fF) | out (fF) | t (fF) | slow (GHz) | peaking (dB) | shorted (GHz) |
 |---|---|---|---|---|---|---|---|---|
@@ -296,43 +296,37 @@ Three more means were tried and not kept:
 - RF's segment 1.5 µm from its ring instead of 0.5 µm. The segment's own coupling to the ring is small: tia_feedback's share of `in` went from 0.85 to 0.84 fF, while the larger cell lengthened the routes (14.03 to 14.13 fF on `in` and 29.90 to 30.05 fF on `out` by the estimate, on the design of step 8).
 - The peaking margin, the next lever when the budgets cannot be drawn. With sizing's peaking target at 1.2 dB, pass 2 chose Iref 140 µA, M1 of 11 units, a pair unit of 12 µm and a tail unit of 24 µm, and the extracted core gave 4.19 GHz at slow but 1.54 dB of peaking at fast, past the core_peaking row. At 1.1 dB it chose Vb 0.24 V and Iref 190 µA and gave 4.12 GHz at slow with 1.20 dB at fast, no gain. The target stays at 1.0 dB.
 
-The wiring resistance is still worth about 8% of the slow bandwidth. Shorting one net's resistors at a time on the layout of step 5 gave 4.23 GHz for `t`, 4.22 for iref, 4.21 for `in` and for `out`, 4.20 for vdd and for vb, 4.18 for vss and for `x`, from 4.17 GHz. Shorting `x` also took the peaking from 1.39 to 1.18 dB and vb to 1.22 dB. These were one-off copies of the slow run (a script that is not kept); `make shorted` gives the total.
+On the redrawn core of 1772d6b the wiring resistance was worth about 8% of the slow bandwidth, and on the design built it is worth 5.2% (section The extracted core). Shorting one net's resistors at a time on the layout of step 5 gave 4.23 GHz for `t`, 4.22 for iref, 4.21 for `in` and for `out`, 4.20 for vdd and for vb, 4.18 for vss and for `x`, from 4.17 GHz. Shorting `x` also took the peaking from 1.39 to 1.18 dB and vb to 1.22 dB. These were one-off copies of the slow run (a script that is not kept); `make shorted` gives the total.
 
 M1, the pair and the tail keep their 2 µm fingers. Fewer, longer fingers shorten the straps but leave the strips of the PCell as they are: their Metal1 strips run side by side over every finger's length, so the drain strips of M3 alone hold about 6 fF of `out` to `t` by the kit's Metal1 sidewall value, whatever the finger width. A 4 µm finger would also need its own reference leaf and extracted-form table, and it was not tried.
 
 ### The extracted core
 
-The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. core_rail_drop holds rail_drop_mv, the largest difference at the operating point between any piece of vdd or vss of the extraction and its port, to 5 mV. The layout of d90c303 missed it at every corner, with 34.9, 29.6 and 41.5 mV on vdd and 21.6, 19.5 and 26.4 mV on vss at tt, slow and fast (`signoff run signoff/tia.toml --only spec`). The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout; the schematic rows are `signoff sim signoff/tia.toml core --corner CORNER --schematic` on the same commit, the schematic netlist of the same core in the same testbench, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
+The core testbench (benches/core_ac.sp) drives the extraction as the specification's bench drives the block, with vb and Iref from sources at the bandgap's predicted values and the wells' junctions on `t` and `nd`. The rows core_transimpedance, core_bandwidth, core_peaking, core_dip, core_noise and core_supply_current hold the specification's limits, and core_dip the lowest point before the peak at −2 dB or above. core_rail_drop holds rail_drop_mv, the largest difference at the operating point between any piece of vdd or vss of the extraction and its port, to 5 mV. The layout of d90c303 missed it at every corner, with 34.9, 29.6 and 41.5 mV on vdd and 21.6, 19.5 and 26.4 mV on vss at tt, slow and fast (`signoff run signoff/tia.toml --only spec`). The extracted figures are from the signoff run of the CI section of the README, on pass 2's layout, and pass 2's prediction is that of design/design.toml, which `morgm verify` holds to the extracted figures (doc/predictions.md).
 
 | figure | form | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| Zt (dBΩ) | extracted | 55.48 | 56.07 | 54.92 | ≥ 54 |
-| Zt (dBΩ) | schematic | 55.13 | 55.74 | 54.55 | |
-| Zt (dBΩ) | pass 2's prediction | 55.11 | 55.74 | 54.51 | |
-| bandwidth (GHz) | extracted | 4.69 | 4.12 | 5.47 | ≥ 5 |
-| bandwidth (GHz) | schematic | 5.91 | 5.19 | 6.90 | |
-| bandwidth (GHz) | pass 2's prediction | 5.07 | 4.42 | 5.98 | |
-| peaking (dB) | extracted | 0.78 | 0.69 | 0.98 | ≤ 1.5 |
-| peaking (dB) | schematic | 0.00 | 0 | 0.09 | |
-| peaking (dB) | pass 2's prediction | 0.67 | 0.70 | 0.71 | |
-| dip before the peak (dB) | extracted | −1.32 | −1.36 | −1.29 | ≥ −2 |
-| dip before the peak (dB) | schematic | −1.95 | −1.99 | −1.93 | |
-| dip before the peak (dB) | pass 2's prediction | −1.26 | −1.27 | −1.29 | |
-| input noise (pA/√Hz) | extracted | 9.94 | 10.41 | 9.08 | ≤ 15 |
-| input noise (pA/√Hz) | schematic | 9.78 | 10.19 | 9.02 | |
-| input noise (pA/√Hz) | pass 2's prediction | 9.25 | 9.67 | 8.47 | |
-| supply current (mA) | extracted | 2.405 | 2.055 | 2.850 | ≤ 4 |
-| supply current (mA) | schematic | 2.437 | 2.084 | 2.895 | |
-| supply current (mA) | pass 2's prediction | 2.437 | 2.082 | 2.897 | |
-| rail drop (mV) | extracted | 4.59 | 3.65 | 5.82 | ≤ 5 |
+| Zt (dBΩ) | extracted | 55.10 | 55.64 | 54.62 | ≥ 54 |
+| Zt (dBΩ) | pass 2's prediction | 55.19 | 55.74 | 54.73 | |
+| bandwidth (GHz) | extracted | 4.60 | 4.06 | 5.34 | ≥ 5 |
+| bandwidth (GHz) | pass 2's prediction | 4.63 | 4.10 | 5.38 | |
+| peaking (dB) | extracted | 1.10 | 1.19 | 1.08 | ≤ 1.5 |
+| peaking (dB) | pass 2's prediction | 0.85 | 1.02 | 0.88 | |
+| dip before the peak (dB) | extracted | −0.99 | −0.94 | −1.08 | ≥ −2 |
+| dip before the peak (dB) | pass 2's prediction | −1.12 | −1.06 | −1.22 | |
+| input noise (pA/√Hz) | extracted | 9.82 | 10.31 | 8.93 | ≤ 15 |
+| input noise (pA/√Hz) | pass 2's prediction | 9.42 | 9.90 | 8.56 | |
+| supply current (mA) | extracted | 1.575 | 1.345 | 1.862 | ≤ 4 |
+| supply current (mA) | pass 2's prediction | 1.578 | 1.347 | 1.868 | |
+| rail drop (mV) | extracted | 3.73 | 3.44 | 4.14 | ≤ 5 |
 
-The extracted core misses the bandwidth at every corner but fast and the rail drop at fast, and both rows stand in signoff/pending with their attempts; every other core row is met at every corner. Against d90c303 (3.90, 4.42 and 5.14 GHz at slow, tt and fast, 0.86 to 1.01 dB of peaking, and rail drops of 19.5 to 41.5 mV), the redrawn core gains 5.5% at slow and 6.1% at tt with less peaking, on a design that pass 2 sized again on the new layout (Vb 0.23 V, Iref 200 µA, a tail unit of 40 µm; section Redrawn for the fast nodes). The schematic rows are the same core with no wiring in the schematic form, and the bandwidth falls from 5.19 to 4.12 GHz at slow between them. The supply current of the extraction is 1.4% under the schematic's at slow, against 1.7% on d90c303.
+The extracted core misses the bandwidth at tt and slow and meets it at fast, and the row stands in signoff/pending with its attempts. Every other core row is met at every corner. The block's schematic, which holds the same core in the schematic form and without wiring, reaches 5.08 GHz at slow (doc/tia.md, section Figures on the schematic), and the extracted core 20% less. The core of 1772d6b, sized without the wiring's resistance and with a larger current (Vb 0.23 V, Iref 200 µA, a tail unit of 40 µm), reached 4.69, 4.12 and 5.47 GHz at tt, slow and fast and missed the rail drop at fast with 5.82 mV.
 
-Magic's extraction of the same GDS is not the same from run to run: two `signoff extract` runs of this layout split the nets into differently named pieces and resistors, and the signoff run of `make test` on this machine before the clean-clone run gave 4.43, 3.90 and 5.15 GHz and 0.95, 0.89 and 1.05 dB at tt, slow and fast, against 4.42, 3.90 and 5.14 GHz and 0.91, 0.86 and 1.01 dB above. The figures here are the clean-clone run's; a row near its limit can move by that much between runs.
+Magic's extraction of the same GDS is not the same from run to run: two `signoff extract` runs of one layout split the nets into differently named pieces and resistors. On the layout of d90c303, the signoff run of `make test` on this machine before its clean-clone run gave 4.43, 3.90 and 5.15 GHz and 0.95, 0.89 and 1.05 dB at tt, slow and fast, against 4.42, 3.90 and 5.14 GHz and 0.91, 0.86 and 1.01 dB in the clean-clone run, so a row near its limit can move by that much between runs.
 
-Pass 2's prediction reads the slow bandwidth 8% high against the extraction, and the peaking within 0.01 dB: the model holds every capacitor of the estimate, but it has no wiring resistance. Shrinking every wiring resistance of the slow extraction by 1000 in a copy of its run folder gives 4.22 GHz and 1.01 dB, which is pass 2's prediction (`make shorted` now measures this; see below). Shrinking those of one net at a time gives 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
+On the layout of d90c303, before the wiring's resistance entered the model, pass 2's prediction read the slow bandwidth 8% high against the extraction and the peaking within 0.01 dB. Shrinking every wiring resistance of that slow extraction by 1000 in a copy of its run folder gave 4.22 GHz and 1.01 dB, which was pass 2's prediction (`make shorted` now measures this; see below). Shrinking those of one net at a time gave 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
 
-`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's 11 Rfloat paths from floating metal to ground. It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the earlier probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`. On the redrawn core, the run of `make shorted` on the commit that the CI section of the README names gives 4.116 GHz as extracted and 4.449 GHz shorted, +8.09%, with 0.69 and 0.95 dB of peaking, against the budget of 2%; the row morgm:resistance:wiring in signoff/pending keeps it. On the design that pass 2 now chooses with the wiring's resistance in its model, `make shorted` on 8e29153 gives 4.060 GHz as extracted and 4.270 GHz shorted, +5.17%, with 1.18 dB of peaking in both, Zt from 55.64 to 55.17 dBΩ and the input noise from 10.28 to 9.72 pA/√Hz.
+`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's 11 Rfloat paths from floating metal to ground. It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the earlier probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`. On the redrawn core of 1772d6b, `make shorted` gave 4.116 GHz as extracted and 4.449 GHz shorted, +8.09%, with 0.69 and 0.95 dB of peaking, against the budget of 2%. On the design built, which pass 2 chooses with the wiring's resistance in its model, `make shorted` on 8e29153 gives 4.060 GHz as extracted and 4.270 GHz shorted, +5.17%, with 1.18 dB of peaking in both, Zt from 55.64 to 55.17 dBΩ and the input noise from 10.28 to 9.72 pA/√Hz. The row morgm:resistance:wiring in signoff/pending keeps it.
 
 Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The rest of the gap to 5 GHz is capacitance: the model with the drawn capacitance and no resistance gives 4.21 GHz at slow, and most of the wiring on `x` and `out` lies inside tia_input and tia_pair (section Arrays).
 
@@ -355,7 +349,7 @@ These rules were found by extracting small layouts with Magic 8.3.629 and the ki
 | out | 34.79 | 35.21 | 0.988 |
 | t | 133.49 | 132.63 | 1.007 |
 
-Over all nets the estimate summed to 858.1 fF on that layout against 835.1 fF in Magic's extraction, a ratio of 1.028, and it sums to 879.6 fF on the redrawn core against 855.0 fF, a ratio of 1.029 (`morgm verify` after the signoff run of the CI section of the README); `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). On d90c303 the supplies agreed less well: the estimate put 54.7 fF between vdd and vss where Magic found 34.7 fF, and vss carried 545 fF against 520 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
+Over all nets the estimate summed to 858.1 fF on that layout against 835.1 fF in Magic's extraction, a ratio of 1.028, and 879.6 fF against 855.0 fF, a ratio of 1.029, on the core of 1772d6b. On the design built it sums to 759.65 fF against 737.19 fF, a ratio of 1.031 (`morgm verify` after the signoff run of the CI section of the README), and `morgm verify` holds the sum to signoff's tia_core.wiring_fF in the locked band (doc/predictions.md). On d90c303 the supplies agreed less well: the estimate put 54.7 fF between vdd and vss where Magic found 34.7 fF, and vss carried 545 fF against 520 fF. The cause was not found, and it does not reach `in`, `x`, `out` or `t`.
 
 Of d90c303's estimate, `in` had 11.5 fF to vss, 1.61 fF to `out`, 1.38 fF to `x` and 0.80 fF to vb; `x` had 14.4 fF to vss, 9.1 fF to `t` and 5.1 fF to vb; `out` had 14.4 fF to vss, 11.7 fF to `t` and 3.8 fF to vb; `t` had 46.8 fF to vdd, 32.0 fF to vss, 13.4 fF to iref and 11.7 fF to `out`. Against the target of 10 fF on each of `in`, `x` and `out`, `in` was 6 fF over and `x` and `out` about 25 fF over, most of it inside tia_input and tia_pair (section Arrays).
 
@@ -373,12 +367,12 @@ The route's figures come from its drops, trunk and vias alone, so the route is c
 
 The resistances come from a graph of every shape of the net. On each wire a node sits wherever something joins it (a touching shape of its layer, a via, a pin, the port's label), and neighbouring nodes are joined by the sheet value times their distance along the wire over its width. Vias that Magic reads as one contact (gaps up to 0.22 µm) are one resistor, the via's value over the count of cuts, and a contact larger than one cut counts as the cuts that fit in it (three on RF's 0.86 µm head). The values are the nominal ones of the kit's Magic rules (`resist` and `contact` of `variants (),(lvs)`): 110 mΩ/sq on Metal1, 88 on Metal2 to Metal5 and 18 on TopMetal1, 9 Ω a via, 2.2 Ω a TopVia1, 15 Ω a contact on poly and 17 Ω on diffusion. Poly and diffusion have no sheet value there, so Magic and the estimate take them as ideal. A drain or source reaches its leaf's Metal1 through the leaf's own contacts, which `morgm core` reads from leaves.gds. The network is reduced by eliminating one node at a time, the one of fewest neighbours first, which adds about 0.1 s to the 0.7 s of `morgm core`.
 
-`make wiring` runs `morgm resistance` after the extraction. It takes the resistance from the `in` port to M1's gates and from M1's sources to the `vss` port in the estimate (the route from the port to tia_input and M1's branch) and in build/extracted/tia_core.spice (the wiring resistors of the net from the port's node to the terminals of every extracted finger of M1, shorted), and fails unless each ratio lies within 0.67 to 1.5, which catches a factor of two that the bandwidth alone would not show. On the redrawn core (build/resistance.md):
+`make wiring` runs `morgm resistance` after the extraction. It takes the resistance from the `in` port to M1's gates and from M1's sources to the `vss` port in the estimate (the route from the port to tia_input and M1's branch) and in build/extracted/tia_core.spice (the wiring resistors of the net from the port's node to the terminals of every extracted finger of M1, shorted), and fails unless each ratio lies within 0.67 to 1.5, which catches a factor of two that the bandwidth alone would not show. In the build of the CI section of the README (build/resistance.md):
 
 | path | estimated Ω | extracted Ω | ratio |
 |---|---|---|---|
-| in port to M1's gates | 12.84 | 12.89 | 0.996 |
-| M1's sources to vss port | 1.05 | 1.15 | 0.913 |
+| in port to M1's gates | 12.88 | 12.93 | 0.996 |
+| M1's sources to vss port | 1.11 | 1.23 | 0.903 |
 
 tests/resistance.rs holds a strap, a via array, a branch and a route of two and of three arrays to hand calculations, a route counted twice to a failure, the band just inside and past each end, and a missing kit value and a garbled extraction to failures.
 
@@ -397,7 +391,7 @@ The run of `make wiring` on the layout of d90c303 (build/wiring.md):
 | out | 10 | 35.21 | 25.51 | tia_pair 18.36, tia_rd2 2.08, tia_feedback 0.95, tia_load 0.95, tia_cf 3.17 | 9.70 |
 | t | 45 | 132.63 | 109.07 | tia_pair 57.65, tia_tail 51.42 | 23.55 |
 
-Every net was past its budget. The run of `make wiring` on the redrawn core (the commit that the CI section of the README names):
+Every net was past its budget. The run of `make wiring` on the redrawn core of 1772d6b:
 
 | net | budget fF | extracted fF | arrays fF | each array fF | route fF |
 |---|---|---|---|---|---|
@@ -406,4 +400,15 @@ Every net was past its budget. The run of `make wiring` on the redrawn core (the
 | out | 10 | 30.33 | 23.60 | tia_pair 16.39, tia_rd2 2.20, tia_feedback 0.95, tia_load 0.84, tia_cf 3.23 | 6.73 |
 | t | 45 | 132.18 | 114.83 | tia_pair 47.36, tia_tail 67.47 | 17.35 |
 
-The redraw took 12% from `in`, 20% from `x` and 14% from `out`, most of it from the pair (15.04 to 10.59 fF of `x`, 18.36 to 16.39 fF of `out`) and from the routes, whose share fell by 26 to 33%. `t` is where it was: the pair lost 10 fF of it and the route 6 fF, but pass 2 chose a tail of 40 µm units in place of 32 µm, and the tail carries 16 fF more. Every net is still past its budget, and signoff/pending lists all four with these figures and the attempts of section Redrawn for the fast nodes. The arrays carry 65% of `in`, 79% of `x`, 72% of `out` and 82% of `t`, and their sum alone is past the budget on every net: tia_input alone is past the budget of `in`, tia_pair alone past those of `x`, `out` and `t`, and tia_tail alone past that of `t`.
+The redraw took 12% from `in`, 20% from `x` and 14% from `out`, most of it from the pair (15.04 to 10.59 fF of `x`, 18.36 to 16.39 fF of `out`) and from the routes, whose share fell by 26 to 33%. `t` is where it was: the pair lost 10 fF of it and the route 6 fF, but pass 2 chose a tail of 40 µm units in place of 32 µm, and the tail carries 16 fF more. Every net was still past its budget.
+
+The run of `make wiring` in the build of the CI section of the README, on the design built (pair units of 10 µm, tail units of 16 µm):
+
+| net | budget fF | extracted fF | arrays fF | each array fF | route fF |
+|---|---|---|---|---|---|
+| in | 5 | 14.40 | 10.39 | tia_input 6.58, tia_feedback 0.95, tia_cf 2.86 | 4.01 |
+| x | 10 | 25.07 | 19.79 | tia_input 10.34, tia_pair 7.75, tia_rd1 1.70 | 5.28 |
+| out | 10 | 28.01 | 19.19 | tia_pair 12.33, tia_rd2 1.47, tia_feedback 0.95, tia_load 0.84, tia_cf 3.60 | 8.82 |
+| t | 45 | 70.99 | 65.33 | tia_pair 34.97, tia_tail 30.36 | 5.66 |
+
+Every net is past its budget, and signoff/pending lists all four with these figures and the attempts of section Redrawn for the fast nodes. The arrays carry 72% of `in`, 79% of `x`, 69% of `out` and 92% of `t`, and their sum alone is past the budget on every net. tia_input alone is past the budget of `in`, and tia_pair alone past that of `out`.
