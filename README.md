@@ -127,11 +127,11 @@ lef21 0.2.0 writes a semicolon after the MACRO name, which LEF readers refuse, s
 
 | run | cores | time |
 |---|---|---|
-| .ci/run on a clean clone of ad41a4e, empty HOME | 8 | 464 s |
-| the same under `taskset -c 0,1` | 2 | 848 s |
+| .ci/run on a clean clone of f55a861, empty HOME | 8 | 478 s |
+| .ci/run on a clean clone of d1016d4, empty HOME | 8 | 447 s |
 
 The times of earlier commits are in doc/ci.md.
 
-ad41a4e makes the leaves list of every tree with one Makefile rule and builds byte-equal design files, GDS and estimates to 8e29153's. Its two runs ran one after the other with nothing else on the machine. Both ended with SIGNOFF OPEN: lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 234 s of the 8-core run and 278 s of the 2-core run.
+f55a861 changes only documents and two reasons of signoff/pending over d1016d4, whose design is that of ad41a4e. Both runs ran with nothing else on the machine but document edits, and both ended with SIGNOFF OPEN: lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 253 s of the run of f55a861 and 240 s of that of d1016d4.
 
 The lock check is N/A in a clone, where the shared lock is not beside the project. The areas in the table of cells and the figures of the documents named after the signoff run, the build or the clean clone of the CI section come from an 8-core clean-clone run of d1016d4 (447 s, SIGNOFF OPEN, faults 7 of 7 in 240 s), whose design is that of 4204f3b and of every commit since. doc/predictions.md comes from the clean-clone run of 4204f3b, on the same design. The figures of signoff/pending are those of the same run as the documents' unless a row names its own, and a figure named with another commit comes from that commit's run.

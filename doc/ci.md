@@ -4,6 +4,8 @@ The README gives the times of the latest runs. These are the runs of earlier com
 
 | run | cores | time |
 |---|---|---|
+| .ci/run on a clean clone of ad41a4e, empty HOME | 8 | 464 s |
+| the same under `taskset -c 0,1` | 2 | 848 s |
 | .ci/run on a clean clone of 8e29153, empty HOME | 8 | 500 s |
 | the same under `taskset -c 0,1` | 2 | 887 s |
 | .ci/run on a clean clone of 0bb09f1, empty HOME | 8 | 559 s |
@@ -28,6 +30,8 @@ The README gives the times of the latest runs. These are the runs of earlier com
 | the same under `taskset -c 0,1` | 2 | 1199 s |
 | .ci/run on a clean clone of 9937506, empty HOME | 8 | 561 s |
 | the same under `taskset -c 0,1` | 2 | 1608 s |
+
+ad41a4e makes the leaves list of every tree with one Makefile rule and builds byte-equal design files, GDS and estimates to 8e29153's. Its two runs ran one after the other with nothing else on the machine. Both ended with SIGNOFF OPEN: lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 234 s of the 8-core run and 278 s of the 2-core run.
 
 8e29153 builds the same design as 4204f3b, with sizing in about 60% of its former time (README, section TIA core sizing), and tests the sized design's rules with pass 2's drops. Its two runs ran one after the other with nothing else on the machine but document edits and, during the 2-core run, one `make shorted` on cores 2 to 7. Both ended with SIGNOFF OPEN: lef, rebuilt (45 files), lvs, pex, drc and faults (7 of 7) passed, the spec check found every core row met but core_bandwidth, which signoff/pending lists, and `morgm verify` found every figure inside its band and every core figure inside our aim. The faults took 269 s of the 8-core run and 277 s of the 2-core run. An 8-core run of 9f093cf, the commit before it, with the same sources but one test, took 449 s.
 

@@ -326,7 +326,7 @@ Magic's extraction of the same GDS is not the same from run to run: two `signoff
 
 On the layout of d90c303, before the wiring's resistance entered the model, pass 2's prediction read the slow bandwidth 8% high against the extraction and the peaking within 0.01 dB. Shrinking every wiring resistance of that slow extraction by 1000 in a copy of its run folder gave 4.22 GHz and 1.01 dB, which was pass 2's prediction (`make shorted` now measures this; see below). Shrinking those of one net at a time gave 3.98 GHz for vss, 3.95 for `t`, 3.95 for `out`, 3.95 for vdd, 3.94 for `in`, 3.94 for vb and iref together and 3.91 for `x`, from 3.90 GHz (a one-off script that is not kept). Before `in`, `x` and `out` were doubled, the same probe on `x` alone took the peaking at slow from 1.42 to 0.90 dB, the resistance from M1's drain to the gates of M2 adding phase in the loop, and the doubled wires took it to 0.86 to 0.89 dB in the runs of this layout, with the bandwidth unchanged.
 
-`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's 11 Rfloat paths from floating metal to ground. It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the earlier probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`. On the redrawn core of 1772d6b, `make shorted` gave 4.116 GHz as extracted and 4.449 GHz shorted, +8.09%, with 0.69 and 0.95 dB of peaking, against the budget of 2%. On the design built, which pass 2 chooses with the wiring's resistance in its model, `make shorted` on 8e29153 gives 4.060 GHz as extracted and 4.270 GHz shorted, +5.17%, with 1.18 dB of peaking in both, Zt from 55.64 to 55.17 dBΩ and the input noise from 10.28 to 9.72 pA/√Hz. The row morgm:resistance:wiring in signoff/pending keeps it.
+`make shorted` measures the wiring's share on each layout. It runs `signoff sim signoff/tia.toml core --corner slow`. `morgm shorted` then copies that run's folder (build/signoff/tia.sim.core/spec/core/slow, which holds signoff's deck run.sp, the extracted netlist cells.spice and the bench's outputs) twice into build/shorted. In one copy it sets every wiring resistor of the extracted tia_core to 1 mΩ: every R element between two pieces of one net, 3308 of them on the layout of d90c303. The devices are X instances of the kit's subcircuits and keep their values, and so do signoff's Rfloat paths from floating metal to ground (11 on that layout). It runs both copies in ngspice with one thread each and signoff's own .spiceinit, reads each with the core bench's post step, and writes build/shorted.md. `make shorted` on the layout of d90c303 gives 3.90 GHz as extracted (3.9016 GHz; the unchanged copy gives the same figure) and 4.22 GHz with the wiring shorted (4.2226 GHz), +8.2%. In the same run the peaking goes from 0.88 to 1.01 dB, Zt from 56.20 to 55.91 dBΩ, the input noise from 10.05 to 9.52 pA/√Hz, and the rails' drop from 29.6 mV to under 1 µV. The shorted figure matches the earlier probe, 4.22 GHz. It no longer depends on how Magic splits the nets: three runs of this layout came out at 4.2226 GHz each, while their extracted figure ran from 3.9016 to 3.9043 GHz. The target takes 27 s on this machine after `make all` (8 cores), and it is not part of `make test`. On the redrawn core of 1772d6b, `make shorted` gave 4.116 GHz as extracted and 4.449 GHz shorted, +8.09%, with 0.69 and 0.95 dB of peaking, against the budget of 2%. On the design built, which pass 2 chooses with the wiring's resistance in its model, `make shorted` on 8e29153 gives 4.060 GHz as extracted and 4.270 GHz shorted, +5.17%, with 1.18 dB of peaking in both, Zt from 55.64 to 55.17 dBΩ and the input noise from 10.28 to 9.72 pA/√Hz. The row morgm:resistance:wiring in signoff/pending keeps it.
 
 Of the resistance, the largest parts lie between the pins and the devices: in the extracted netlist at slow of commit 38f9279, the drains of the pair lay 62 to 95 Ω from `out`, the gates of M2 71 to 104 Ω from `x`, and the gates of M1 about 55 Ω from `in`, through single 9 Ω vias and 0.29 µm drops, trunks and straps. Shrinking chosen resistances of that extracted netlist by 1000 in a copy of the slow run gave 3.82 GHz for `in`, `x` and `out` alone, 3.90 GHz for iref, vb and `nd`, and 4.21 GHz for all of them, from 3.69 GHz; the script was a one-off and is not kept. The rest of the gap to 5 GHz is capacitance: the model with the drawn capacitance and no resistance gives 4.21 GHz at slow, and most of the wiring on `x` and `out` lies inside tia_input and tia_pair (section Arrays).
 
